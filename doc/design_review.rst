@@ -1,0 +1,158 @@
+Design review
+=============
+
+The plan was reviewed before design work began, and again later from the plan alone. Each finding
+below is a case that breaks the plan as first written. The last column names the bench, test or run
+that covers it in this tree, or the part not yet built that will. Rows marked *open* are listed in
+``signoff/pending`` until their cover runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The lock window compared the up or dn pulse, which always contains the PFD reset delay
+       (40 ps at tt, up to 90 ps at ss), with W = 50 ps, so ``win`` fired every cycle at ss and
+       lock was never declared.
+     - serious
+     - ``win`` times the gap between the up and dn rising edges against W, and W is built from the
+       same gates as the reset delay.
+     - bench pfdcp prints ``w_ps`` at each seed; the logic bench declares lock after a clean
+       retarget.
+   * - 2
+     - With V1 to V5 at 0.25 to 0.45 V and a ring that just covers 2.0 to 3.9 GHz, ratio 15 at ss
+       reads all ones and ratio 8 at ff all zeros, so both fail calibration.
+     - serious
+     - Every target sits at least 5 % inside some band's [f(V1), f(V5)] at every corner, so the
+       ring covers about 1.45 to 5.4 GHz at tt.
+     - bench ring prints ``window_margin_pct``; bench preset covers ratios 8 and 15.
+   * - 3
+     - A binary capacitor bank makes the fastest band step the largest, and the two fastest bands
+       overlap by only 5.5 % at ss.
+     - serious
+     - Bands in near-geometric steps, each about 1.35x wide.
+     - row band_overlap at every corner.
+   * - 4
+     - With a fixed 8-cycle window and a target capacitor set by the ratio, the converter swing
+       falls to 0.12 V at N = 15, where offsets reach 6 % of frequency, and one target hold fed all
+       five comparators.
+     - serious
+     - Each replica window counts N of its own cycles, each comparator has its own target
+       integrator on an equal capacitor, the mirrors are biased from a switched capacitor, the
+       followers are double sampled and the comparators auto-zeroed.
+     - bench preset at ratios 8 to 15 with seeds; its conversion prints the swing and the decision
+       error.
+   * - 5
+     - Precharge reset switches sized to empty 24 pF in 5 ns leak 50 to 500 nA onto vz at 125 C,
+       worth up to 86 ps of static phase error.
+     - serious
+     - No reset to ground. Ratioed sources drive vz and vctl from where they are, stop on vz, and
+       sit behind T-switches when off.
+     - bench pre prints the off-state leakage; row static_phase at ss with pre switched off.
+   * - 6
+     - Loss of reference judged on the feedback clock misses a reference lost while the ring is
+       off, can flag falsely in lock, and leaves lock high after a long outage.
+     - serious
+     - The detector runs on the always-on wdog oscillator. ``lor`` clears lock, aborts a
+       conversion or precharge, holds the PFD and closes the gate, and a full retarget follows the
+       reference's return.
+     - logic bench cases with the reference stopped in calibration, conversion, precharge, mid-lock
+       and after lock.
+   * - 7
+     - A conversion with no bracket had no tap, lock might never come, and loss of lock only set a
+       flag.
+     - serious
+     - Step one band and convert again, a 2 us lock timeout that searches again and retries once,
+       and relock on loss of lock with ``relock_en``.
+     - logic bench cases with a drifted ring model and a ring model that can't lock.
+   * - 8
+     - Without hysteresis, the error at N = 8 with R and C at 0.8 overshoots to 68 ps after 8 quiet
+       cycles, so a clean retarget opens the gate and then sets ``lol``.
+     - serious
+     - Lock after 16 cycles within W, loss of lock only beyond 2W for 4 cycles.
+     - logic bench retarget at every ratio with ``lol`` checked clear.
+   * - 9
+     - A pump code equal to N with Kvco proportional to frequency gives 46.5 degrees of phase
+       margin at N = 8 with R and C at 0.8.
+     - serious
+     - C1/C2 = 16, and the pump law is chosen from the measured Kvco by phase margin at R C = 0.64
+       and 1.44 and by bandwidth.
+     - rows bw_low, bw_high and phase_margin over ratios and the four spreads.
+   * - 10
+     - At 12 ms a device and simulated ns, a 450-device loop needed 20 to 47 minutes a corner and
+       the preset bench about 5 CPU hours.
+     - serious
+     - The loop deck holds only the blocks on the loop's nets and starts from the preset state, and
+       the preset bench is composed from transistor parts with one end-to-end run.
+     - each bench prints ``cpu_s``; ``.ci/run`` prints its wall time.
+   * - 11
+     - The lock-time sum took 12 ns for a conversion (it is 24 ns), too little for precharge at ss,
+       and too little for settling from a 10 % preset error.
+     - minor
+     - Budget corrected to 525 ns.
+     - row lock_time.
+   * - 12
+     - A ratio write during calibration would load an unfilled table entry.
+     - minor
+     - Writes are held while busy.
+     - logic bench case.
+   * - 13
+     - The gate synchronisers had no reset, and a ring stopped with the gate open leaves a runt.
+     - minor
+     - ``rstb`` clears every gate closed, and the gate is confirmed closed before the ring stops.
+     - bench obuf with reset, row gate_pulse.
+   * - 14
+     - Comparator outputs changed on the edge at which the logic samples them.
+     - minor
+     - ``q`` is latched until the next conversion.
+     - fdc conversion run in bench preset.
+   * - 15
+     - The out-of-range case never ran the band search, since ratios 0 to 7 are refused first.
+     - minor
+     - The logic bench also runs a narrowed ring model that can't reach ratio 15.
+     - logic bench case with ``cal_fail`` and ``range_err``.
+   * - 16
+     - The converter lacked its level and bias ports, and the diagram drew ck0 into the precharge
+       stage.
+     - minor
+     - Ports and diagram corrected.
+     - the netlists in ``spice/``.
+   * - 17
+     - Locked at ratio 12, a write of 15 and then of 8 while busy opens the gate at 3.75 GHz and
+       locks ratio 8 about 950 ns after its write.
+     - serious
+     - A valid write during a retarget abandons that sequence, keeps the gate closed and restarts
+       from the ring stop with the new ratio.
+     - logic bench case.
+   * - 18
+     - A reference lost during calibration leaves ratios 10 to 15 with their reset band code and no
+       ``cal_fail``, so a later retarget misses the lock budget or never locks.
+     - serious
+     - A calibration-done flag, cleared by reset. When the reference returns with it clear, the
+       full band search runs again before a ratio is acquired.
+     - logic bench case.
+   * - 19
+     - A target in the gap between two bands reads all ones in one band and all zeros in the next,
+       and the retarget steps up and down without end with busy set.
+     - serious
+     - Preset to the nearest end level of the slower band, limit the band steps, then set timeout
+       and end busy. The ring bench checks the V1 to V5 windows of neighbouring bands.
+     - logic bench case; ``window_margin_pct`` of bench ring.
+   * - 20
+     - No block generated the pump's unit current, so every loop figure rested on an ideal Iu.
+     - serious
+     - Cell ``cpbias``: a reference voltage across a resistor of the filter's kind, with enable
+       and start-up, in ``pll`` and the pump benches.
+     - bench pfdcp and the loop deck.
+   * - 21
+     - Loss of lock needs a 2W flag that the detector did not provide, so a 70 ps error for 4 cycles
+       could set ``lol``.
+     - serious
+     - A second detector output ``win2`` above 2W. Both flags are held for the logic's next
+       reference edge.
+     - bench pfdcp prints ``w2_ps``; logic bench case.
