@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: test pytest signoff loop bench clean
+.PHONY: test pytest signoff loop bench sweep-pfdcp sweep-preset clean
 
 test: pytest signoff
 
@@ -20,6 +20,13 @@ bench:
 loop:
 	signoff sim signoff/pll.toml loop --corner $(CORNER)
 	$(PYTHON) bench/plot_lock.py build/signoff/pll.sim.loop/spec/loop/$(CORNER) doc/lock_$(CORNER).png "transistor loop at $(CORNER), ratio 15"
+
+# full mismatch sweeps, recorded by hand in doc/ (too long for CI)
+sweep-pfdcp:
+	PFDCP_SEEDS=1-10 signoff sim signoff/pll.toml pfdcp --corner ss
+
+sweep-preset:
+	PRESET_SEEDS=1,2,3,4,5,6,7,8 PRESET_CONVERSIONS=all signoff sim signoff/pll.toml preset --corner $(CORNER)
 
 clean:
 	rm -rf build

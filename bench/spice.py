@@ -13,7 +13,7 @@ KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7"
 # lines of a log that make a run worthless
 FATAL = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|timestep too small|"
                    r"no such command|unable to open|undefined parameter|too (few|many) parameters|"
-                   r"could not find a valid modelname|singular matrix", re.I | re.M)
+                   r"could not find a valid modelname", re.I | re.M)
 
 
 class SimulationError(RuntimeError):

@@ -1,0 +1,124 @@
+"""Takes pll_ctrl through the stock OpenROAD flow on asap7, then times the routed block at both corners."""
+
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+DESIGN = "pll_ctrl"
+DERATE = 0.05
+
+TIMING = """\
+foreach lib {{{libs}}} {{ read_liberty $lib }}
+read_verilog {results}/6_final.v
+link_design {design}
+read_sdc {results}/6_final.sdc
+read_spef {results}/6_final.spef
+set_propagated_clock [all_clocks]
+set sta_recovery_removal_checks_enabled 1
+set_timing_derate -early {early}
+set_timing_derate -late {late}
+report_worst_slack -max -digits 2
+report_worst_slack -min -digits 2
+report_checks -path_delay max -digits 1
+report_checks -path_delay min -digits 1
+"""
+
+SLACK = re.compile(r"^worst slack (max|min) (\S+)$", re.M)
+
+
+class FlowError(RuntimeError):
+    pass
+
+
+def parse_slacks(text):
+    """Setup and hold slack (ps) from OpenSTA's report_worst_slack lines; each must appear once."""
+    found = {}
+    for kind, value in SLACK.findall(text):
+        if kind in found:
+            raise FlowError(f"two worst {kind} slacks")
+        try:
+            found[kind] = float(value)
+        except ValueError as error:
+            raise FlowError(f"unreadable {kind} slack {value!r}") from error
+    if set(found) != {"max", "min"}:
+        raise FlowError(f"missing slack: found {sorted(found)}")
+    if re.search(r"^Error", text, re.M):
+        raise FlowError("OpenSTA reported an error")
+    return found["max"], found["min"]
+
+
+def parse_violations(text):
+    """Routing violations left by the detailed router, from its metrics file."""
+    try:
+        metrics = json.loads(text)
+    except json.JSONDecodeError as error:
+        raise FlowError(f"route metrics unreadable: {error}") from error
+    value = metrics.get("detailedroute__route__drc_errors")
+    if not isinstance(value, int) or isinstance(value, bool) or value < 0:
+        raise FlowError(f"route metrics hold no violation count ({value!r})")
+    return value
+
+
+def make(arguments, folder, log):
+    env = dict(os.environ, TMPDIR="/tmp", NUM_CORES=os.environ.get("NUM_CORES", "2"))
+    command = ["make", "-C", os.environ.get("FLOW_HOME", "/opt/orfs/flow"),
+               f"DESIGN_CONFIG={folder / 'design' / 'config.mk'}", f"WORK_HOME={folder / 'work'}", *arguments]
+    with open(log, "w") as output:
+        done = subprocess.run(command, stdout=output, stderr=subprocess.STDOUT, env=env)
+    if done.returncode != 0:
+        raise FlowError(f"make {' '.join(arguments)} failed ({done.returncode}), see {log}")
+    return Path(log).read_text()
+
+
+def library_files(folder, corner):
+    text = make(["-s", f"print-{corner}_LIB_FILES"], folder, folder / f"print_{corner}.log")
+    match = re.search(rf"^{corner}_LIB_FILES: (.+)$", text, re.M)
+    if not match or not match[1].split():
+        raise FlowError(f"no {corner} Liberty files from the flow")
+    return match[1].split()
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "run" / "flow")).resolve()
+    if (folder / "work").exists():
+        shutil.rmtree(folder / "work")
+    design = folder / "design"
+    design.mkdir(parents=True, exist_ok=True)
+    for source in ("rtl/pll_ctrl.sv", "flow/config.mk", "flow/constraint.sdc"):
+        shutil.copy(ROOT / source, design)
+
+    make([], folder, folder / "flow.log")
+    base = folder / "work" / "{}" / "asap7" / DESIGN / "base"
+    results = Path(str(base).format("results"))
+    violations = parse_violations((Path(str(base).format("logs")) / "5_2_route.json").read_text())
+
+    setups, holds = [], []
+    for corner in ("SLOW", "FAST"):
+        script = folder / f"timing_{corner.lower()}.tcl"
+        script.write_text(TIMING.format(libs=" ".join(library_files(folder, corner)), results=results,
+                                        design=DESIGN, early=1 - DERATE, late=1 + DERATE))
+        done = subprocess.run(["sta", "-no_init", "-exit", str(script)], cwd=folder, capture_output=True, text=True)
+        (folder / f"timing_{corner.lower()}.log").write_text(done.stdout + done.stderr)
+        if done.returncode != 0:
+            raise FlowError(f"OpenSTA failed at the {corner.lower()} corner ({done.returncode})")
+        setup, hold = parse_slacks(done.stdout)
+        print(f"{corner.lower()}: setup {setup:.1f} ps, hold {hold:.1f} ps", file=sys.stderr)
+        setups.append(setup)
+        holds.append(hold)
+
+    print(f"violations = {violations}")
+    print(f"setup_slack_ps = {min(setups):.1f}")
+    print(f"hold_slack_ps = {min(holds):.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (FlowError, OSError) as error:
+        print(f"flow bench: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,142 @@
+"""Runs the logic against the real-number models in Icarus, and the reset test."""
+
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+CASES = ["retarget", "preset_off", "out_of_range", "narrow", "write_busy", "write_calibration", "lor_calibration",
+         "lor_convert", "lor_precharge", "lor_midlock", "lor_locked", "lor_aligned", "hole", "hole_stuck", "drift",
+         "no_lock", "lol", "spread"]
+
+# watchdog edges on the reference edges, for the case that looks for a false loss of reference
+ALIGNED = "wdog.period_ns 2.0\nwdog.phase_ns 1.0\n"
+
+# R and C at 0.8, where the lock count sees the largest overshoot
+SPREAD = "lf.rscale 0.8\nlf.cscale 0.8\n"
+
+CASE_PARAMS = {"lor_aligned": ALIGNED, "spread": SPREAD}
+
+MODELS = ["model/model_file.sv", "model/pfd_model.sv", "model/cp_lf_model.sv", "model/ring_model.sv",
+          "model/div_model.sv", "model/fdc_model.sv", "model/pre_model.sv", "model/obuf_model.sv",
+          "model/wdog_model.sv"]
+
+FINISH = re.compile(r"^\S+:\d+: \$finish called at \d+ \(\w+\)$")
+FAIL = re.compile(r"^FAIL \S+ ns (\w+): .+$")
+LOCK = re.compile(r"^LOCK (\w+) ratio=(\d+) preset=([01]) ns=([0-9.]+)$")
+NOTE = re.compile(r"^NOTE (\w+) .+$")
+RESULT = re.compile(r"^RESULT (\w+) checks=(\d+) failures=(\d+) lock_worst_ns=([0-9.]+)$")
+UNKNOWN = re.compile(r"^UNKNOWN \S+ .+$")
+RESET = re.compile(r"^RESET unknown_outputs=(\d+)$")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def parse_case(name, text):
+    """Checks, failures and preset lock times (ns) of one case's output; raises on anything odd."""
+    fails, locks, result = 0, [], None
+    for line in text.splitlines():
+        line = line.strip()
+        if not line or FINISH.match(line) or NOTE.match(line):
+            continue
+        if match := FAIL.match(line):
+            fails += 1
+        elif match := LOCK.match(line):
+            if match[1] != name:
+                raise BenchError(f"{name}: lock line of case {match[1]}")
+            if match[3] == "1":
+                locks.append(float(match[4]))
+        elif match := RESULT.match(line):
+            if result is not None or match[1] != name:
+                raise BenchError(f"{name}: unexpected result line: {line}")
+            result = (int(match[2]), int(match[3]))
+        else:
+            raise BenchError(f"{name}: unparsed line: {line}")
+    if result is None:
+        raise BenchError(f"{name}: no result line")
+    checks, failures = result
+    if failures != fails:
+        raise BenchError(f"{name}: {failures} failures reported against {fails} FAIL lines")
+    if checks == 0:
+        raise BenchError(f"{name}: no check ran")
+    return {"checks": checks, "failures": failures, "locks": locks}
+
+
+def parse_reset(text):
+    """Number of outputs unknown after reset; raises on anything odd."""
+    listed, count = 0, None
+    for line in text.splitlines():
+        line = line.strip()
+        if not line or FINISH.match(line):
+            continue
+        if UNKNOWN.match(line):
+            listed += 1
+        elif match := RESET.match(line):
+            if count is not None:
+                raise BenchError("reset: two result lines")
+            count = int(match[1])
+        else:
+            raise BenchError(f"reset: unparsed line: {line}")
+    if count is None:
+        raise BenchError("reset: no result line")
+    if count != listed:
+        raise BenchError(f"reset: {count} unknown outputs reported against {listed} listed")
+    return count
+
+
+def worst_lock(results):
+    """Longest preset lock time over the cases (ns)."""
+    times = [time for result in results for time in result["locks"]]
+    if not times:
+        raise BenchError("no preset lock time in any case")
+    return max(times)
+
+
+def run(command, folder):
+    done = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    if done.returncode != 0 or done.stderr.strip():
+        raise BenchError(f"{' '.join(command)} failed ({done.returncode}): {done.stderr.strip()[:2000]}")
+    return done.stdout
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "run" / "logic"))
+    folder.mkdir(parents=True, exist_ok=True)
+    sources = [str(ROOT / path) for path in MODELS + ["rtl/pll_ctrl.sv", "tb/pll_tb.sv"]]
+    run(["iverilog", "-g2012", "-o", "pll_tb.vvp", *sources], folder)
+    run(["iverilog", "-g2012", "-o", "reset_test.vvp", str(ROOT / "rtl/pll_ctrl.sv"),
+         str(ROOT / "tb/reset_test.sv")], folder)
+
+    def one(name):
+        command = ["vvp", "-n", "pll_tb.vvp", f"+case={name}"]
+        if name in CASE_PARAMS:
+            params = folder / f"{name}.params"
+            params.write_text(CASE_PARAMS[name])
+            command.append(f"+model_params={params.name}")
+        text = run(command, folder)
+        (folder / f"{name}.log").write_text(text)
+        return parse_case(name, text)
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        results = list(pool.map(one, CASES))
+    unknown = parse_reset(run(["vvp", "-n", "reset_test.vvp"], folder))
+
+    for name, result in zip(CASES, results):
+        print(f"{name}: {result['checks']} checks, {result['failures']} failed", file=sys.stderr)
+    print(f"failures = {sum(result['failures'] for result in results)}")
+    print(f"unknown_outputs = {unknown}")
+    print(f"lock_ns_worst = {worst_lock(results):.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, OSError) as error:
+        print(f"logic bench: {error}", file=sys.stderr)
+        sys.exit(1)

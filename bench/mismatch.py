@@ -1,0 +1,142 @@
+"""Seeded threshold mismatch for SPICE netlists: every instance gets its own draw."""
+
+import math
+import re
+
+import numpy as np
+
+# 15 mV on a minimum device (one fin, one finger, 21 nm), falling as one over the square root of area
+SIGMA_V = 0.015
+MINIMUM_LENGTH = 21e-9
+
+SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+class MismatchError(ValueError):
+    pass
+
+
+def number(text):
+    """A SPICE number such as 21n, 4.2e-8 or 3; anything else fails."""
+    found = re.fullmatch(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.strip().lower())
+    if not found:
+        raise MismatchError(f"not a number: {text!r}")
+    return float(found.group(1)) * SUFFIX.get(found.group(2), 1.0)
+
+
+def sigma(nfin, nf, length):
+    """Threshold sigma (V) of a device of nfin fins, nf fingers and the given length (m)."""
+    area = nfin * nf * length / MINIMUM_LENGTH
+    if area <= 0:
+        raise MismatchError(f"device area {area} is not positive")
+    return SIGMA_V / math.sqrt(area)
+
+
+def device_sigma(line):
+    """Sigma of one device line 'Nname d g s b model l=.. nfin=.. [nf=..]'."""
+    code = line.split("$")[0].split(";")[0]
+    words = code.split()
+    params = dict(word.lower().split("=", 1) for word in words if "=" in word)
+    nodes = [word for word in words[1:] if "=" not in word]
+    if len(nodes) != 5:
+        raise MismatchError(f"expected four nodes and a model: {line.strip()!r}")
+    if "delvtrand" in params:
+        raise MismatchError(f"already has a mismatch draw: {line.strip()!r}")
+    if "l" not in params or "nfin" not in params:
+        raise MismatchError(f"l or nfin missing: {line.strip()!r}")
+    return sigma(number(params["nfin"]), number(params.get("nf", "1")), number(params["l"]))
+
+
+def joined(text):
+    """Netlist lines with '+' continuations folded into the line they continue."""
+    lines = []
+    for line in text.split("\n"):
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+def subcircuits(text):
+    """{name: (header line, body lines)} of every .subckt in the text."""
+    found, current = {}, None
+    for line in joined(text):
+        words = line.split()
+        head = words[0].lower() if words else ""
+        if head == ".subckt":
+            if current:
+                raise MismatchError(f"nested .subckt {words[1]} inside {current}")
+            current = words[1]
+            found[current] = (line, [])
+        elif head == ".ends":
+            if not current:
+                raise MismatchError(".ends without .subckt")
+            current = None
+        elif current:
+            found[current][1].append(line)
+    if current:
+        raise MismatchError(f".subckt {current} has no .ends")
+    return found
+
+
+def instance_cell(line, known):
+    """The subcircuit an X line instantiates, or None when it is not one of ours."""
+    words = [word for word in line.split("$")[0].split() if "=" not in word]
+    return words[-1] if len(words) > 1 and words[-1] in known else None
+
+
+def apply(cells, body, seed):
+    """Copy every cell that body instantiates, once per instance, with a fresh delvtrand on each device.
+
+    Returns (subcircuit text, body) in which each instance names its own copy. The draw order follows the
+    text, so a seed gives the same values every time. Seed None makes the copies without a draw.
+    """
+    known = subcircuits(cells)
+    generator = None if seed is None else np.random.default_rng(seed)
+    copies = []
+
+    def drawn(line):
+        spread = device_sigma(line)
+        if generator is None:
+            return line
+        draw = generator.normal(0.0, spread)
+        code, _, comment = line.partition("$")
+        return f"{code.rstrip()} delvtrand={draw:.6e}" + (f" ${comment}" if comment else "")
+
+    def copy(cell, path):
+        header, lines = known[cell]
+        name = f"{cell}__{path}"
+        words = header.split()
+        out = [" ".join([words[0], name] + words[2:])]
+        for line in lines:
+            stripped = line.strip()
+            if stripped[:1].lower() == "n":
+                out.append(drawn(stripped))
+            elif stripped[:1].lower() == "x" and instance_cell(stripped, known):
+                out.append(renamed(stripped, path))
+            else:
+                out.append(line)
+        out.append(".ends")
+        copies.append("\n".join(out))
+        return name
+
+    def renamed(line, path):
+        cell = instance_cell(line, known)
+        instance = line.split()[0]
+        name = copy(cell, f"{path}_{instance}" if path else instance)
+        words = line.split("$")[0].split()
+        index = len(words) - 1 - words[::-1].index(cell)
+        words[index] = name
+        return " ".join(words)
+
+    out = []
+    for line in joined(body):
+        stripped = line.strip()
+        if stripped[:1].lower() == "x" and instance_cell(stripped, known):
+            out.append(renamed(stripped, ""))
+        elif stripped[:1].lower() == "n":
+            out.append(drawn(stripped))
+        else:
+            out.append(line)
+    return "\n\n".join(copies) + "\n", "\n".join(out)

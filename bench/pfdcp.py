@@ -1,0 +1,330 @@
+#!/usr/bin/env python3
+"""Detector-and-pump bench: static phase error with mismatch, window thresholds, leakage and up/down match."""
+
+import os
+import re
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+import mismatch  # noqa: E402
+import spice  # noqa: E402
+
+# Mismatch: each device draws delvtrand from numpy's default_rng(seed), sigma 15 mV / sqrt(nfin nf L / 21 nm).
+# CI runs seeds 1 and 2; PFDCP_SEEDS="1-10" runs the full list.
+SEEDS = "1,2"
+VCTL = (0.20, 0.35, 0.50)
+CODE = 12
+PERIOD = 4e-9
+EDGE = 20e-12
+
+# static phase error: two cycles either side of zero, interpolated
+SPE_OFFSETS = (-10e-12, 10e-12)
+
+# window thresholds: a sweep for W, then one around the 2W guess
+WINDOW_PERIOD = 2e-9
+W_SWEEP = np.arange(30, 91, 6) * 1e-12
+W2_SPAN = np.arange(-21, 22, 6) * 1e-12
+
+RING_PORTS = "vctl en band0 band1 band2 p0 p1 p2 p3 p4 p5 p6 p7 vdd vss".split()
+PRE_PORTS = "v1 v2 v3 v4 v5 m12 m23 m34 m45 mid sel0 sel1 sel2 sel3 go vctl vz done vdd vss".split()
+LADDER_PORTS = "v1 v2 v3 v4 v5 m12 m23 m34 m45 mid vdd vss".split()
+RING_INPUT = 2e-15
+
+
+def seeds(text):
+    """Seed list from '1,2' or '1-10'."""
+    chosen = []
+    for part in text.replace(" ", "").split(","):
+        low, _, high = part.partition("-")
+        if not low.isdigit() or (high and not high.isdigit()):
+            raise ValueError(f"bad seed list {text!r}")
+        chosen += list(range(int(low), int(high or low) + 1))
+    if not chosen:
+        raise ValueError("no seeds")
+    return chosen
+
+
+def clock(rising, period, vdd, edge=EDGE):
+    """PWL text of a clock with the given rising edges (s), each high for half a period."""
+    points = [(0.0, 0.0)]
+    for start in rising:
+        for time, level in ((start, vdd), (start + period / 2, 0.0)):
+            points += [(time - edge / 2, vdd - level), (time + edge / 2, level)]
+    times = [time for time, _ in points]
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise ValueError("clock edges overlap")
+    return "pwl(" + " ".join(f"{time:.6e} {level:.4f}" for time, level in points) + ")"
+
+
+def cycle_charge(time, current, start, stop):
+    """Charge (C) delivered between start and stop."""
+    time, current = np.asarray(time, float), np.asarray(current, float)
+    if not time[0] <= start < stop <= time[-1]:
+        raise measure.MeasureError(f"window {start:g} to {stop:g} s lies outside the run")
+    keep = (time > start) & (time < stop)
+    window = np.concatenate(([start], time[keep], [stop]))
+    return float(np.trapezoid(np.interp(window, time, current), window))
+
+
+def zero_offset(offsets, charges):
+    """Offset (s) at which the net charge per cycle is zero, from a straight line through the points."""
+    offsets, charges = np.asarray(offsets, float), np.asarray(charges, float)
+    if offsets.size < 2 or offsets.size != charges.size or np.ptp(offsets) <= 0:
+        raise measure.MeasureError("need two distinct offsets with a charge each")
+    slope, intercept = np.polyfit(offsets, charges, 1)
+    if not slope > 0:
+        raise measure.MeasureError(f"charge falls as feedback lags more ({slope:.3g} C/s): edges swapped")
+    return float(-intercept / slope)
+
+
+def threshold(offsets, flags):
+    """Midpoint between the largest offset without the flag and the smallest with it; flags must step once."""
+    order = np.argsort(offsets)
+    offsets, flags = np.asarray(offsets, float)[order], np.asarray(flags, bool)[order]
+    if flags.size < 2 or flags[0] or not flags[-1]:
+        raise measure.MeasureError("the sweep does not bracket the threshold")
+    first = int(np.argmax(flags))
+    if not flags[first:].all():
+        raise measure.MeasureError("the flag is not monotonic in the offset")
+    return float((offsets[first - 1] + offsets[first]) / 2)
+
+
+def level(time, wave, at, vdd):
+    """Logic level of a wave at a time; a level between 20 % and 80 % of vdd fails."""
+    value = float(np.interp(at, time, wave))
+    if 0.2 * vdd < value < 0.8 * vdd:
+        raise measure.MeasureError(f"level {value:.3f} V at {at:g} s is neither low nor high")
+    return value > vdd / 2
+
+
+def ports(text, cell):
+    """Port list of a .subckt in the text, or None when it is absent."""
+    found = re.search(rf"^\.subckt\s+{cell}\s+([^\n]*)", text, re.M | re.I)
+    return found.group(1).split() if found else None
+
+
+class Bench:
+    def __init__(self):
+        self.corner = spice.corner()
+        self.vdd = self.corner["vdd"]
+        self.folder = spice.workdir("pfdcp")
+        self.notes = []
+        names = ["pfd", "cp", "cpbias", "lf"]
+        optional = {"ring": ["ring", "vco_cell", "vco_bias"], "pre": ["pre"], "ladder": ["ladder"]}
+        present = {}
+        for key, group in optional.items():
+            if "SIGNOFF_NETLIST" in os.environ:
+                text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+                present[key] = all(ports(text, cell) for cell in group)
+            else:
+                present[key] = all((spice.ROOT / "spice" / f"{cell}.sp").exists() for cell in group)
+            if present[key]:
+                names += group
+        self.cells = spice.cells(names)
+        self.ring = present["ring"] and ports(self.cells, "ring") == RING_PORTS
+        self.pre = present["pre"] and ports(self.cells, "pre") == PRE_PORTS
+        self.ladder = self.pre and present["ladder"] and ports(self.cells, "ladder") == LADDER_PORTS
+        if present["ring"] and not self.ring:
+            raise measure.MeasureError("spice/ring.sp does not have the ring's ports")
+        if present["pre"] and not self.pre:
+            raise measure.MeasureError("spice/pre.sp does not have the precharge stage's ports")
+        self.notes.append("ring input on vctl: ring held off" if self.ring else
+                          f"ring absent: vctl loaded by {RING_INPUT * 1e15:g} fF in place of its input")
+        if self.pre:
+            self.notes.append("precharge stage present, switched off" +
+                              ("" if self.ladder else ", its taps from a resistor string in place of the ladder"))
+        else:
+            self.notes.append("precharge stage absent: its leakage is not in these figures")
+
+    def loads(self, full=True):
+        """The filter and what else hangs on vctl and vz; full=False leaves out the ring and precharge stage."""
+        code = [("vdd" if CODE >> bit & 1 else "0") for bit in range(4)]
+        lines = [f"Xcp up upb dn dnb {' '.join(code)} vctl ib vdd 0 cp", "Xbias vdd ib vdd 0 cpbias",
+                 "Xlf vctl vz 0 lf"]
+        if self.ring and full:
+            lines.append("Xring vctl 0 0 0 0 p0 p1 p2 p3 p4 p5 p6 p7 vdd 0 ring")
+        else:
+            lines.append(f"cring vctl 0 {RING_INPUT:g}")
+        if self.pre and full:
+            taps = "v1 v2 v3 v4 v5 m12 m23 m34 m45 mid"
+            lines += [f"Xpre {taps} 0 0 0 0 0 prectl prez done vdd 0 pre", "vprectl vctl prectl 0", "vprez vz prez 0"]
+            if self.ladder:
+                lines.append(f"Xladder {taps} vdd 0 ladder")
+            else:
+                string = ["vdd", "mid", "v5", "m45", "v4", "m34", "v3", "m23", "v2", "m12", "v1", "0"]
+                lines += [f"rlad{k} {a} {b} 10k" for k, (a, b) in enumerate(zip(string, string[1:]))]
+        return lines
+
+    def deck(self, seed, lines):
+        """Cells with this seed's draw and the body that uses them."""
+        return mismatch.apply(self.cells, "\n".join(lines), seed)
+
+    def run(self, name, seed, lines, control):
+        cells, body = self.deck(seed, lines)
+        folder = self.folder / name
+        folder.mkdir(parents=True, exist_ok=True)
+        spice.run(name, cells + body + "\n" + control, [], folder=folder)
+        return folder
+
+    def clocks(self, ref, fb, period):
+        vdd = self.vdd
+        return [f"vsup vdd 0 {vdd}", f"vrefs refs 0 {clock(ref, period, vdd)}", "rref refs ref 1k",
+                f"vfbs fbs 0 {clock(fb, period, vdd)}", "rfb fbs fb 1k",
+                f"vens ens 0 pwl(0 0 0.2n 0 0.22n {vdd})", "ren ens en 1k",
+                "Xpfd ref fb en up upb dn dnb win win2 vdd 0 pfd"]
+
+    def static_phase(self, seed, vctl):
+        """Zero-charge offset (s), idle current into vctl (A), charge gain (A) and the precharge stage's idle
+        current onto the filter (A, None without it) at one control voltage."""
+        first = 1e-9
+        ref = [first + k * PERIOD for k in range(len(SPE_OFFSETS))]
+        fb = [edge + offset for edge, offset in zip(ref, SPE_OFFSETS)]
+        stop = ref[-1] + PERIOD - 0.7e-9 + 0.1e-9
+        lines = self.clocks(ref, fb, PERIOD) + self.loads() + [f"vhold vctl 0 {vctl}", ".option chgtol=1e-17 klu rshunt=1e10"]
+        name = f"spe_s{seed}_v{round(vctl * 1000)}"
+        probes = ["v(ref)", "v(fb)", "i(vhold)"] + (["i(vprectl)", "i(vprez)"] if self.pre else [])
+        folder = self.run(name, seed, lines, spice.control(f"tran 1p {stop:.4e} 0 5p", probes))
+        wave = measure.load(folder / "wave.txt")
+        time, current = wave["time"], wave["i(vhold)"]
+        ref_edges = measure.crossings(time, wave["v(ref)"], self.vdd / 2)
+        fb_edges = measure.crossings(time, wave["v(fb)"], self.vdd / 2)
+        if ref_edges.size != len(ref) or fb_edges.size != len(fb):
+            raise measure.MeasureError(f"{name}: {ref_edges.size} ref and {fb_edges.size} fb edges, {len(ref)} expected")
+        offsets = fb_edges - ref_edges
+        charges = [cycle_charge(time, current, edge - 0.7e-9, edge - 0.7e-9 + PERIOD) for edge in ref_edges]
+        idle = (time > 0.05e-9) & (time < 0.15e-9)
+        if idle.sum() < 2:
+            raise measure.MeasureError(f"{name}: no samples before the detector starts")
+        gain = float(np.polyfit(offsets, charges, 1)[0])
+        pre = -float(np.mean(wave["i(vprectl)"][idle] + wave["i(vprez)"][idle])) if self.pre else None
+        return zero_offset(offsets, charges), float(np.mean(current[idle])), gain, pre
+
+    def window_run(self, seed, offsets, tag):
+        """win and win2 at each offset (fb minus ref), read on the following ref edge."""
+        first = 1e-9
+        steps = [0.0] + list(offsets) + [0.0]
+        ref = [first + k * WINDOW_PERIOD for k in range(len(steps))]
+        fb = [edge + offset for edge, offset in zip(ref, steps)]
+        stop = ref[-1] + 0.5e-9
+        lines = self.clocks(ref, fb, WINDOW_PERIOD) + self.loads(full=False) + ["vhold vctl 0 0.35", ".option chgtol=1e-17 klu rshunt=1e10"]
+        name = f"window_{tag}_s{seed}"
+        folder = self.run(name, seed, lines, spice.control(f"tran 1p {stop:.4e} 0 10p",
+                                                           ["v(ref)", "v(win)", "v(win2)"]))
+        wave = measure.load(folder / "wave.txt")
+        time = wave["time"]
+        edges = measure.crossings(time, wave["v(ref)"], self.vdd / 2)
+        if edges.size != len(ref):
+            raise measure.MeasureError(f"{name}: {edges.size} ref edges, {len(ref)} expected")
+        flags = {"win": [], "win2": []}
+        for k in range(1, len(steps) - 1):
+            for key in flags:
+                before = level(time, wave[f"v({key})"], edges[k + 1] - 50e-12, self.vdd)
+                after = level(time, wave[f"v({key})"], edges[k + 1] + 50e-12, self.vdd)
+                if before != after:
+                    raise measure.MeasureError(f"{name}: {key} changes at the ref edge that samples it")
+                flags[key].append(before)
+        return flags
+
+    def windows(self, seed):
+        """W and 2W on each side: ref leading (fb lags) and fb leading."""
+        sweep = np.concatenate((W_SWEEP, -W_SWEEP))
+        flags = self.window_run(seed, sweep, "w")
+        half = W_SWEEP.size
+        found = {"lag": threshold(W_SWEEP, flags["win"][:half]), "lead": threshold(W_SWEEP, flags["win"][half:])}
+        guess = {side: 2 * found[side] for side in found}
+        second = np.concatenate((guess["lag"] + W2_SPAN, -(guess["lead"] + W2_SPAN)))
+        flags2 = self.window_run(seed, second, "w2")
+        half = W2_SPAN.size
+        found2 = {"lag": threshold(guess["lag"] + W2_SPAN, flags2["win2"][:half]),
+                  "lead": threshold(guess["lead"] + W2_SPAN, flags2["win2"][half:])}
+        return found, found2
+
+    def match(self, seed):
+        """Up and down current (A) into vctl over the control range, one side on at a time."""
+        vdd = self.vdd
+        lines = [f"vsup vdd 0 {vdd}", f"vup up 0 {vdd}", "vupb upb 0 0", "vdn dn 0 0", f"vdnb dnb 0 {vdd}",
+                 "vhold vctl 0 0.35", ".option klu rshunt=1e10"] + self.loads()[:2]
+        sweep = "dc vhold 0.2 0.5 0.05"
+        control = (".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=10\n"
+                   f"{sweep}\nwrdata up.txt i(vhold)\n"
+                   f"alter vup dc=0\nalter vupb dc={vdd}\nalter vdn dc={vdd}\nalter vdnb dc=0\n"
+                   f"{sweep}\nwrdata dn.txt i(vhold)\necho bench finished\n.endc\n")
+        folder = self.run(f"match_s{seed}", seed, lines, control)
+        up, down = measure.load(folder / "up.txt"), measure.load(folder / "dn.txt")
+        if up["v-sweep"].size != 7 or down["v-sweep"].size != 7:
+            raise measure.MeasureError("the up/down sweep did not cover 0.20 to 0.50 V")
+        return up["v-sweep"], up["i(vhold)"], -down["i(vhold)"]
+
+
+def mismatch_pct(up, down):
+    """Up minus down over their mean, in percent, at each point."""
+    up, down = np.asarray(up, float), np.asarray(down, float)
+    if np.any(up <= 0) or np.any(down <= 0):
+        raise measure.MeasureError("a pump current is zero or flows the wrong way")
+    return 100 * (up - down) / ((up + down) / 2)
+
+
+def main():
+    bench = Bench()
+    chosen = seeds(os.environ.get("PFDCP_SEEDS", SEEDS))
+    figures, notes = [], list(bench.notes)
+    notes.append(f"mismatch sigma 15 mV / sqrt(nfin nf L / 21 nm), seeds {','.join(map(str, chosen))}")
+    notes.append(f"pump code {CODE}, vctl held at each level, reference 250 MHz")
+    notes.append("window sweeps at 500 MHz with vctl held at 0.35 V, without the ring and precharge stage")
+
+    volts, up, down = bench.match(None)
+    nominal = mismatch_pct(up, down)
+    middle = int(np.argmin(np.abs(volts - 0.35)))
+    figures.append(("icp_ua", (up[middle] + down[middle]) / 2 * 1e6))
+    figures.append(("mismatch_nom_pct", measure.worst({f"{v:.2f}": abs(x) for v, x in zip(volts, nominal)})[1]))
+
+    spe, leak, spread, gains, pre_leak = {}, {}, {}, [], {}
+    for seed in chosen:
+        volts, up, down = bench.match(seed)
+        for v, x in zip(volts, mismatch_pct(up, down)):
+            spread[f"s{seed} {v:.2f} V"] = abs(x)
+        for vctl in VCTL:
+            offset, idle, gain, pre = bench.static_phase(seed, vctl)
+            gains.append(gain)
+            if pre is not None:
+                pre_leak[f"s{seed}_v{round(vctl * 1000)}"] = pre * 1e9
+            key = f"s{seed}_v{round(vctl * 1000)}"
+            spe[key], leak[key] = offset * 1e12, idle * 1e9
+            figures.append((f"spe_ps_{key}", offset * 1e12))
+        found, found2 = bench.windows(seed)
+        for side in ("lag", "lead"):
+            figures.append((f"w_{side}_ps_s{seed}", found[side] * 1e12))
+            figures.append((f"w2_{side}_ps_s{seed}", found2[side] * 1e12))
+        figures.append((f"w_ps_s{seed}", min(found.values()) * 1e12))
+        figures.append((f"w2_ps_s{seed}", min(found2.values()) * 1e12))
+
+    figures.append(("spe_ps", measure.worst({key: abs(value) for key, value in spe.items()})[1]))
+    figures.append(("leak_na", measure.worst({key: abs(value) for key, value in leak.items()})[1]))
+    figures.append(("mismatch_pct", measure.worst(spread)[1]))
+    figures.append(("kpd_ua", float(np.mean(gains)) * 1e6))
+    if pre_leak:
+        figures.append(("pre_leak_na", measure.worst({key: abs(value) for key, value in pre_leak.items()})[1]))
+    windows = [value for name, value in figures if re.fullmatch(r"w_(lag|lead)_ps_s\d+", name)]
+    windows2 = [value for name, value in figures if re.fullmatch(r"w2_(lag|lead)_ps_s\d+", name)]
+    figures += [("w_ps", min(windows)), ("w_ps_max", max(windows)), ("w2_ps", min(windows2)),
+                ("w2_ps_max", max(windows2))]
+
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    notes.append(f"ngspice CPU {used.ru_utime + used.ru_stime:.0f} s")
+    for note in notes:
+        print(f"* {note}")
+    for name, value in figures:
+        print(f"{name} = {value:.4g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, measure.MeasureError, mismatch.MismatchError, OSError, ValueError,
+            KeyError) as error:
+        spice.fail(str(error))

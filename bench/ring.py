@@ -1,0 +1,264 @@
+"""Ring testbench: band coverage and overlap, converter window, gain per band, power at 3.75 GHz."""
+
+import json
+import os
+import re
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+import spice  # noqa: E402
+
+RING = ["vco_bias", "vco_cell", "ring"]
+BANDS = range(8)
+RATIOS = range(8, 16)
+REFERENCE = 250e6
+POWER_TARGET = 3.75e9
+
+# Control levels: the ends of the control range, then V1 and V5 of the ladder, which scale with vdd
+RANGE = (0.20, 0.50)
+LADDER = (0.25, 0.45)
+
+# Each level settles, then is measured over a window of 2.2 periods at the slowest frequency
+# expected for its band at the corner. The 2 ps step was checked against 0.25 ps (0.05 % at 6 GHz).
+# The floating plates of the switched-off bank capacitors take about 1.5 ns after a start to reach
+# their level, and the frequency drifts by up to 2 % meanwhile, so the first level is held longer.
+ENABLE = 0.1e-9
+START = 1.2e-9
+SETTLE = 0.25e-9
+SLOWEST = {"ss": (0.6e9, 1.18), "tt": (0.9e9, 1.16), "ff": (1.4e9, 1.12)}
+SPEEDUP = [1.0, 1.0, 1.3, 1.3]
+CYCLES = 2.2
+POWER_TOLERANCE = 0.005
+POWER_TRIES = 3
+POWER_WINDOW = 2.0e-9
+STEP = 2e-12
+EDGE = 10e-12
+TAIL = 20e-12
+
+# Input capacitance of the kit-sized inverters that stand in when a load block is missing (F)
+INVERTER_INPUT = 0.24e-15
+
+
+def levels(vdd):
+    """vctl 0.20, V1, V5 and 0.50 V at this supply, in rising order."""
+    return [RANGE[0], LADDER[0] * vdd / 0.7, LADDER[1] * vdd / 0.7, RANGE[1]]
+
+
+def band_pins(band):
+    return " ".join("vdd" if band >> bit & 1 else "vss" for bit in range(3))
+
+
+def staircase(values, begins, edge=EDGE):
+    """PWL points that hold values[k] from begins[k] to begins[k + 1], stepping with linear edges."""
+    if len(begins) != len(values) + 1 or np.any(np.diff(begins) <= edge):
+        raise measure.MeasureError("the staircase needs one more boundary than levels, each hold longer than an edge")
+    points = [(0.0, values[0])]
+    for index, value in enumerate(values):
+        if index:
+            points.append((begins[index] + edge, value))
+        points.append((begins[index + 1], value))
+    return " ".join(f"{time:.5e} {value:.4f}" for time, value in points)
+
+
+def has_cell(name):
+    """Whether the netlist in force defines the cell."""
+    if "SIGNOFF_NETLIST" in os.environ:
+        text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+        return re.search(rf"^\s*\.subckt\s+{name}\s", text, re.I | re.M) is not None
+    return (spice.ROOT / "spice" / f"{name}.sp").exists()
+
+
+def load_lines():
+    """The divider on p0 and the output buffers on p0 p2 p4 p6, or capacitors in their place."""
+    lines, cells, notes = [], [], []
+    if has_cell("div") and has_cell("div23"):
+        lines += ["Xdiv p0 vload vload vload vss fb vload vss div", "Cfb fb vss 1f"]
+        cells += ["div23", "div"]
+    else:
+        lines.append(f"Cdiv p0 vss {2 * INVERTER_INPUT:.3e}")
+        notes.append(f"div is missing: p0 carries {2 * INVERTER_INPUT * 1e15:.2f} fF in its place")
+    if has_cell("obuf"):
+        lines += ["Xobuf p0 p2 p4 p6 vss vload ck0 ck90 ck180 ck270 vload vss obuf"]
+        lines += [f"Cout{phase} ck{phase} vss 20f" for phase in (0, 90, 180, 270)]
+        cells.append("obuf")
+    else:
+        lines += [f"Cobuf{phase} p{phase} vss {INVERTER_INPUT:.3e}" for phase in (0, 2, 4, 6)]
+        notes.append(f"obuf is missing: p0 p2 p4 p6 carry {INVERTER_INPUT * 1e15:.2f} fF each in its place")
+    return lines, cells, notes
+
+
+def deck(band, vctl_points, stop, loads, data):
+    # ngspice finds no operating point at ff for the divider and the buffers with their clocks low,
+    # where the stopped ring leaves them, so every run starts from zero (uic) and settles while stopped.
+    return "\n".join([
+        "vring vdd 0 {vdd}",
+        "vloads vload 0 {vdd}",
+        "vss vss 0 0",
+        f"vctl vctl 0 pwl({vctl_points})",
+        f"ven ensrc 0 pwl(0 0 {ENABLE:.4e} 0 {ENABLE + EDGE:.4e} {{vdd}})",
+        "Ren ensrc en 1k",
+        f"Xring vctl en {band_pins(band)} p0 p1 p2 p3 p4 p5 p6 p7 vdd vss ring",
+        *[f"Cw{k} p{k} vss {{cwire}}" for k in range(8)],
+        *loads,
+        spice.control(f"tran {STEP:g} {stop + TAIL:.4e} 0 {STEP:g} uic", ["v(p0)", "i(vring)"], data),
+    ])
+
+
+def window_figures(time, signal, current, vdd, start, stop):
+    """Frequency, swing and ring power over one window."""
+    rising = measure.crossings(time, signal, vdd / 2)
+    keep = (time >= start) & (time <= stop)
+    return {"freq": measure.frequency(rising, start, stop), "high": float(signal[keep].max()),
+            "low": float(signal[keep].min()), "power": measure.average_power(time, -current, vdd, start, stop)}
+
+
+def duty_cycle(rising, falling, start, stop):
+    """Mean high time over mean period of the whole cycles between start and stop."""
+    rising = np.asarray(rising, float)
+    rising = rising[(rising >= start) & (rising <= stop)]
+    if rising.size < 3:
+        raise measure.MeasureError(f"{rising.size} rising edges in the window, three or more needed")
+    falling = np.asarray(falling, float)
+    after = np.searchsorted(falling, rising[:-1])
+    if np.any(after >= falling.size):
+        raise measure.MeasureError("a cycle has no falling edge")
+    high = falling[after] - rising[:-1]
+    period = np.diff(rising)
+    if np.any(high >= period):
+        raise measure.MeasureError("a cycle has no falling edge before the next rise")
+    return float(high.mean() / period.mean())
+
+
+def band_figures(table):
+    """fmin, fmax and the smallest overlap of adjacent bands from {band: [f(0.20), f(V1), f(V5), f(0.50)]}."""
+    if sorted(table) != list(BANDS):
+        raise measure.MeasureError(f"bands {sorted(table)} measured, 0 to 7 needed")
+    overlaps = {}
+    for band in BANDS[:-1]:
+        top, bottom = table[band][-1], table[band + 1][0]
+        overlaps[f"b{band}-b{band + 1}"] = 100 * (top - bottom) / bottom
+    _, overlap = measure.worst(overlaps, smallest=True)
+    return table[0][0], table[7][-1], overlap
+
+
+def window_margin(table, ratios=RATIOS):
+    """Worst over ratios of the best band's margin of N x 250 MHz inside [f(V1), f(V5)] (%)."""
+    margins = {}
+    for ratio in ratios:
+        target = ratio * REFERENCE
+        margins[f"N{ratio}"] = max(100 * min(table[band][2] / target - 1, 1 - table[band][1] / target)
+                                   for band in table)
+    return measure.worst(margins, smallest=True)
+
+
+def best_band(table, target):
+    """The band whose converter window holds the target with the most margin."""
+    return max(table, key=lambda band: min(table[band][2] / target - 1, 1 - table[band][1] / target))
+
+
+def vctl_for(vctls, freqs, target):
+    """Control voltage giving the target, interpolated on a measured curve that must rise."""
+    vctls, freqs = np.asarray(vctls, float), np.asarray(freqs, float)
+    if np.any(np.diff(vctls) <= 0) or np.any(np.diff(freqs) <= 0):
+        raise measure.MeasureError("frequency does not rise with vctl")
+    if not freqs[0] <= target <= freqs[-1]:
+        raise measure.MeasureError(f"{target:g} Hz lies outside {freqs[0]:g} to {freqs[-1]:g} Hz")
+    return float(np.interp(target, freqs, vctls))
+
+
+def window(band, corner_name):
+    """Measuring time at vctl 0.20 V, from a low guess of the band's frequency at the corner."""
+    bottom, step = SLOWEST.get(corner_name, min(SLOWEST.values()))
+    return CYCLES / (bottom * step ** band)
+
+
+def sweep_band(band, vctls, vdd, loads, cells, folder, corner_name="tt"):
+    """One run through the control levels; the upper levels run faster and get shorter windows."""
+    speedup = SPEEDUP if len(vctls) == len(SPEEDUP) else [1.0] * len(vctls)
+    holds = [SETTLE + window(band, corner_name) / factor for factor in speedup]
+    begins = START + np.concatenate(([0.0], np.cumsum(holds)))
+    stop = begins[-1]
+    name = f"ring_b{band}"
+    body = deck(band, staircase(vctls, begins), stop, loads, f"{name}.txt")
+    spice.run(name, body, RING + cells, folder=folder)
+    wave = measure.load(folder / f"{name}.txt")
+    return [window_figures(wave["time"], wave["v(p0)"], wave["i(vring)"], vdd, begins[index] + SETTLE,
+                           begins[index + 1]) for index in range(len(vctls))]
+
+
+def power_point(band, vctl, vdd, loads, cells, folder):
+    """Frequency, power, swing and duty cycle at one band and control voltage."""
+    start, stop = START + SETTLE, START + SETTLE + POWER_WINDOW
+    name = "ring_power"
+    body = deck(band, f"0 {vctl:.4f} {stop:.4e} {vctl:.4f}", stop, loads, f"{name}.txt")
+    spice.run(name, body, RING + cells, folder=folder)
+    wave = measure.load(folder / f"{name}.txt")
+    time, signal = wave["time"], wave["v(p0)"]
+    figures = window_figures(time, signal, wave["i(vring)"], vdd, start, stop)
+    figures["duty"] = duty_cycle(measure.crossings(time, signal, vdd / 2),
+                                 measure.crossings(time, signal, vdd / 2, rising=False), start, stop)
+    return figures
+
+
+def main():
+    here = spice.corner()
+    vdd = here["vdd"]
+    folder = spice.workdir("ring")
+    loads, cells, notes = load_lines()
+    for note in notes:
+        print(f"* {note}")
+
+    vctls = levels(vdd)
+    runs = {band: sweep_band(band, vctls, vdd, loads, cells, folder, here["name"]) for band in BANDS}
+    table = {band: [point["freq"] for point in runs[band]] for band in BANDS}
+
+    fmin, fmax, overlap = band_figures(table)
+    worst_ratio, margin = window_margin(table)
+    target_band = best_band(table, POWER_TARGET)
+    target_vctl = vctl_for(vctls, table[target_band], POWER_TARGET)
+    gain = (table[target_band][2] - table[target_band][1]) / (vctls[2] - vctls[1])
+    for _ in range(POWER_TRIES):
+        point = power_point(target_band, target_vctl, vdd, loads, cells, folder)
+        if abs(point["freq"] / POWER_TARGET - 1) < POWER_TOLERANCE:
+            break
+        target_vctl += (POWER_TARGET - point["freq"]) / gain
+    else:
+        raise measure.MeasureError(f"no control voltage within {POWER_TOLERANCE:.1%} of {POWER_TARGET:g} Hz")
+
+    print(f"fmin_ghz = {fmin / 1e9:.4f}")
+    print(f"fmax_ghz = {fmax / 1e9:.4f}")
+    print(f"overlap_pct = {overlap:.2f}")
+    print(f"window_margin_pct = {margin:.2f}")
+    print(f"window_worst_ratio = {int(worst_ratio[1:])}")
+    for band in BANDS:
+        kvco = (table[band][2] - table[band][1]) / (vctls[2] - vctls[1])
+        print(f"kvco_b{band}_ghz_per_v = {kvco / 1e9:.4f}")
+    print(f"power_band = {target_band}")
+    print(f"power_vctl_v = {target_vctl:.4f}")
+    print(f"power_freq_ghz = {point['freq'] / 1e9:.4f}")
+    print(f"power_mw = {point['power'] * 1e3:.4f}")
+    every = [figures for band in BANDS for figures in runs[band]] + [point]
+    print(f"swing_low_v = {max(figures['low'] for figures in every):.4f}")
+    print(f"swing_high_v = {min(figures['high'] for figures in every):.4f}")
+    print(f"duty_pct = {100 * point['duty']:.2f}")
+
+    record = {"corner": here["name"], "vdd": vdd, "vctl": vctls, "loads": notes or ["div and obuf"],
+              "freq_hz": {str(band): table[band] for band in BANDS},
+              "power_w": {str(band): [figures["power"] for figures in runs[band]] for band in BANDS},
+              "power_point": {"band": target_band, "vctl": target_vctl, "freq_hz": point["freq"],
+                              "power_w": point["power"]}}
+    (folder / "ring_bands.json").write_text(json.dumps(record, indent=1) + "\n")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (measure.MeasureError, spice.SimulationError, OSError, KeyError, ValueError) as error:
+        spice.fail(str(error))

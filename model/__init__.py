@@ -1,0 +1,1 @@
+"""Loop model, fits and noise budget of the PLL."""

@@ -1,0 +1,95 @@
+// Charge pump into the loop filter (R in series with C1, C2 on vctl), with the precharge currents
+`timescale 1ns/1fs
+
+module cp_lf_model #(
+  parameter real IU        = 3.0e-6,
+  parameter real R         = 4.0e3,
+  parameter real C1        = 20.0e-12,
+  parameter real C2        = 1.25e-12,
+  parameter real RSCALE    = 1.0,
+  parameter real CSCALE    = 1.0,
+  parameter real LEAK      = 10.0e-9,
+  parameter real MISMATCH  = 0.0,
+  parameter real VDD       = 0.70,
+  parameter real VCTL_INIT = 0.0,
+  parameter real STEP_NS   = 0.025
+) (
+  input  logic       up,
+  input  logic       dn,
+  input  logic [3:0] code,
+  input  logic       en,
+  input  real        pre_vz,
+  input  real        pre_vctl,
+  output real        vctl,
+  output real        vz
+);
+  import model_file::*;
+
+  real unit, resistance, c1, c2, leak, mismatch, supply;
+  real charge, difference, last;
+  real into_vctl, into_vz;
+
+  initial begin
+    unit       = lookup("cp.iu", IU);
+    resistance = lookup("lf.r", R) * lookup("lf.rscale", RSCALE);
+    c1         = lookup("lf.c1", C1) * lookup("lf.cscale", CSCALE);
+    c2         = lookup("lf.c2", C2) * lookup("lf.cscale", CSCALE);
+    leak       = lookup("cp.leak", LEAK);
+    mismatch   = lookup("cp.mismatch", MISMATCH);
+    supply     = lookup("vdd", VDD);
+    vctl       = VCTL_INIT;
+    vz         = VCTL_INIT;
+    charge     = (c1 + c2) * VCTL_INIT;
+    difference = 0;
+    last       = 0;
+    into_vctl  = 0;
+    into_vz    = 0;
+  end
+
+  function automatic real pump_current();
+    real current;
+    current = 0;
+    if (en) begin
+      if (up) current += code * unit * (1 + mismatch / 2);
+      if (dn) current -= code * unit * (1 - mismatch / 2);
+    end
+    return current - leak;
+  endfunction
+
+  // Advance the exact solution for the currents in force since the last event, then take the new
+  // ones. The total charge grows with the sum of the currents, and vctl - vz relaxes with
+  // tau = R C1 C2 / (C1 + C2).
+  task automatic advance();
+    real dt, tau, settled;
+    dt = ($realtime - last) * 1e-9;
+    last = $realtime;
+    tau       = resistance * c1 * c2 / (c1 + c2);
+    settled   = tau * (into_vctl / c2 - into_vz / c1);
+    charge     += (into_vctl + into_vz) * dt;
+    difference = settled + (difference - settled) * $exp(-dt / tau);
+    vctl = (charge + c1 * difference) / (c1 + c2);
+    vz   = (charge - c2 * difference) / (c1 + c2);
+
+    // the pump and the precharge stage saturate at the rails
+    if (vctl < 0 || vctl > supply) begin
+      vctl = vctl < 0 ? 0 : supply;
+      charge = (c1 + c2) * vctl - c1 * difference;
+      vz = (charge - c2 * difference) / (c1 + c2);
+    end
+
+    into_vctl = pump_current() + pre_vctl;
+    into_vz   = pre_vz;
+  endtask
+
+  // state before each change of current, then on a short step while anything moves
+  always @(up or dn or code or en or pre_vz or pre_vctl) advance();
+
+  // a coarse step once the filter rests and only the leakage flows
+  always begin
+    if (into_vctl + leak != 0 || into_vz != 0 || difference > 1e-6 || difference < -1e-6)
+      #(STEP_NS);
+    else
+      #1;
+    advance();
+  end
+endmodule

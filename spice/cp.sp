@@ -1,0 +1,112 @@
+* cp: current-steering charge pump with replica bias and dummy-branch buffer
+* ib carries the unit current Iu from cpbias into the diode Nbias (ib sits one NMOS Vgs above vss).
+.subckt cp up upb dn dnb code0 code1 code2 code3 vctl ib vdd vss
+
+* bias
+Nbias ib ib vss vss nmos_lvt l=84n nfin=4 $ one unit: every source below is a multiple of it, long for matching
+Nbfeed vbp ib vss vss nmos_lvt l=84n nfin=4 $ one unit into the PMOS diode
+Nbpdio vbp vbp vdd vdd pmos_lvt l=84n nfin=4 $ one PMOS unit, sets vbp
+
+* code decode
+Ncb0p cb0 code0 vdd vdd pmos_lvt l=21n nfin=1 $ static logic, minimum
+Ncb0n cb0 code0 vss vss nmos_lvt l=21n nfin=1 $ static logic, minimum
+Ncb1p cb1 code1 vdd vdd pmos_lvt l=21n nfin=1 $ static logic, minimum
+Ncb1n cb1 code1 vss vss nmos_lvt l=21n nfin=1 $ static logic, minimum
+Ncb2p cb2 code2 vdd vdd pmos_lvt l=21n nfin=1 $ static logic, minimum
+Ncb2n cb2 code2 vss vss nmos_lvt l=21n nfin=1 $ static logic, minimum
+Ncb3p cb3 code3 vdd vdd pmos_lvt l=21n nfin=1 $ static logic, minimum
+Ncb3n cb3 code3 vss vss nmos_lvt l=21n nfin=1 $ static logic, minimum
+
+* bank gate selects, PMOS side
+Ngp0n vbp code0 gp0 vss nmos_lvt l=21n nfin=1 $ carries no DC current, minimum
+Ngp0p vbp cb0 gp0 vdd pmos_lvt l=21n nfin=1 $ carries no DC current, minimum
+Ngp0u gp0 code0 vdd vdd pmos_lvt l=21n nfin=1 $ holds an unused bank off, minimum
+Ngp1n vbp code1 gp1 vss nmos_lvt l=21n nfin=1 $ carries no DC current, minimum
+Ngp1p vbp cb1 gp1 vdd pmos_lvt l=21n nfin=1 $ carries no DC current, minimum
+Ngp1u gp1 code1 vdd vdd pmos_lvt l=21n nfin=1 $ holds an unused bank off, minimum
+Ngp2n vbp code2 gp2 vss nmos_lvt l=21n nfin=1 $ carries no DC current, minimum
+Ngp2p vbp cb2 gp2 vdd pmos_lvt l=21n nfin=1 $ carries no DC current, minimum
+Ngp2u gp2 code2 vdd vdd pmos_lvt l=21n nfin=1 $ holds an unused bank off, minimum
+Ngp3n vbp code3 gp3 vss nmos_lvt l=21n nfin=1 $ carries no DC current, minimum
+Ngp3p vbp cb3 gp3 vdd pmos_lvt l=21n nfin=1 $ carries no DC current, minimum
+Ngp3u gp3 code3 vdd vdd pmos_lvt l=21n nfin=1 $ holds an unused bank off, minimum
+
+* bank gate selects, NMOS side
+Ngn0n vbn code0 gn0 vss nmos_lvt l=21n nfin=1 $ carries no DC current, minimum
+Ngn0p vbn cb0 gn0 vdd pmos_lvt l=21n nfin=1 $ carries no DC current, minimum
+Ngn0d gn0 cb0 vss vss nmos_lvt l=21n nfin=1 $ holds an unused bank off, minimum
+Ngn1n vbn code1 gn1 vss nmos_lvt l=21n nfin=1 $ carries no DC current, minimum
+Ngn1p vbn cb1 gn1 vdd pmos_lvt l=21n nfin=1 $ carries no DC current, minimum
+Ngn1d gn1 cb1 vss vss nmos_lvt l=21n nfin=1 $ holds an unused bank off, minimum
+Ngn2n vbn code2 gn2 vss nmos_lvt l=21n nfin=1 $ carries no DC current, minimum
+Ngn2p vbn cb2 gn2 vdd pmos_lvt l=21n nfin=1 $ carries no DC current, minimum
+Ngn2d gn2 cb2 vss vss nmos_lvt l=21n nfin=1 $ holds an unused bank off, minimum
+Ngn3n vbn code3 gn3 vss nmos_lvt l=21n nfin=1 $ carries no DC current, minimum
+Ngn3p vbn cb3 gn3 vdd pmos_lvt l=21n nfin=1 $ carries no DC current, minimum
+Ngn3d gn3 cb3 vss vss nmos_lvt l=21n nfin=1 $ holds an unused bank off, minimum
+
+* source banks, binary weighted
+Nps0 px gp0 vdd vdd pmos_lvt l=84n nfin=4 $ 1 unit; long channel for output resistance and matching
+Nps1 px gp1 vdd vdd pmos_lvt l=84n nfin=8 $ 2 units
+Nps2 px gp2 vdd vdd pmos_lvt l=84n nfin=16 $ 4 units
+Nps3 px gp3 vdd vdd pmos_lvt l=84n nfin=32 $ 8 units
+Nns0 nx gn0 vss vss nmos_lvt l=84n nfin=4 $ 1 unit; long channel for output resistance and matching
+Nns1 nx gn1 vss vss nmos_lvt l=84n nfin=8 $ 2 units
+Nns2 nx gn2 vss vss nmos_lvt l=84n nfin=16 $ 4 units
+Nns3 nx gn3 vss vss nmos_lvt l=84n nfin=32 $ 8 units
+
+* steering switches
+Nsuo vctl upb px vdd pmos_lvt l=21n nfin=6 $ small drop at 45 uA, little charge injection
+Nsud vdm up px vdd pmos_lvt l=21n nfin=6 $ matches its output switch
+Nsdo vctl dn nx vss nmos_lvt l=21n nfin=6 $ small drop at 45 uA, little charge injection
+Nsdd vdm dnb nx vss nmos_lvt l=21n nfin=6 $ matches its output switch
+
+* replica leg
+Nrps rpx vbp vdd vdd pmos_lvt l=84n nfin=16 $ 4 units, a copy of the bank at lower current
+Nrpw rep vss rpx vdd pmos_lvt l=21n nfin=2 $ the switch scaled to 4 of 12 units
+Nrnw rep vdd rnx vss nmos_lvt l=21n nfin=2 $ the switch scaled to 4 of 12 units
+Nrns rnx vbn vss vss nmos_lvt l=84n nfin=16 $ 4 units
+Crep rep vss {0.5p*cscale}
+
+* replica amplifier: moves vbn until the replica node sits at vctl
+Nrat rat ib vss vss nmos_lvt l=84n nfin=8 $ tail of 2 units
+Nraa fold vctl rat vss nmos_slvt l=42n nfin=48 $ wide for a low gate drive, so the tail keeps its headroom at 0.2 V
+Nrab vdd rep rat vss nmos_slvt l=42n nfin=48 $ matches its pair
+Nraf fold vbp vdd vdd pmos_lvt l=84n nfin=8 $ 2 units folded against the pair
+Nrac vbn vss fold vdd pmos_rvt l=84n nfin=1 $ high threshold keeps fold well above the pair's tail
+Nrad vbn vbn vss vss nmos_lvt l=84n nfin=4 $ one unit, sets vbn
+
+* dummy-branch buffer
+Nbut but ib vss vss nmos_lvt l=84n nfin=4 $ tail of 1 unit
+Nbua bua vctl but vss nmos_slvt l=84n nfin=64 $ wide for a low gate drive at 0.2 V, long for a small offset
+Nbub vdm vdm but vss nmos_slvt l=84n nfin=64 $ matches its pair
+Nbuc bua bua vdd vdd pmos_slvt l=84n nfin=16 $ large, its offset moves vdm and so the charge shared at each switching
+Nbud vdm bua vdd vdd pmos_slvt l=84n nfin=16 $ matches its pair
+Cdm vdm vss {0.5p*cscale}
+
+* wire load
+cw1 vbp vss {cwire}
+cw2 vbn vss {cwire}
+cw3 cb0 vss {cwire}
+cw4 cb1 vss {cwire}
+cw5 cb2 vss {cwire}
+cw6 cb3 vss {cwire}
+cw7 gp0 vss {cwire}
+cw8 gp1 vss {cwire}
+cw9 gp2 vss {cwire}
+cw10 gp3 vss {cwire}
+cw11 gn0 vss {cwire}
+cw12 gn1 vss {cwire}
+cw13 gn2 vss {cwire}
+cw14 gn3 vss {cwire}
+cw15 px vss {cwire}
+cw16 nx vss {cwire}
+cw17 vdm vss {cwire}
+cw18 rpx vss {cwire}
+cw19 rnx vss {cwire}
+cw20 rep vss {cwire}
+cw21 rat vss {cwire}
+cw22 fold vss {cwire}
+cw23 but vss {cwire}
+cw24 bua vss {cwire}
+.ends

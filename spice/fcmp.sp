@@ -1,0 +1,76 @@
+* fcmp: clocked comparator with output offset storage
+.subckt fcmp inp inn ck q vdd vss
+
+* clock, evaluate while ck is high
+Nckbn ckb ck vss vss nmos_lvt l=21n nfin=2 $ drives the latch tail and four resets
+Nckbp ckb ck vdd vdd pmos_lvt l=21n nfin=2 $ as above
+
+* preamplifier, gain near 5, always on
+Npa pa inp tail vss nmos_lvt l=21n nfin=4 nf=2 $ wide for gain at 10 uA a side; its offset is stored
+Npb pb inn tail vss nmos_lvt l=21n nfin=4 nf=2 $ as above
+rtail tail vss {20k*rscale} $ about 20 uA with both inputs near vdd
+rla vdd pa {25k*rscale} $ gain near 5, outputs near 0.45 V
+rlb vdd pb {25k*rscale} $ as above
+
+* offset storage
+* The latch inputs are cleared to vss while the latch holds a decision, and float while it is
+* precharged, so the preamplifier's offset and the integrators' clamp charge are stored here.
+coa pb c {20f*cscale} $ five times the latch input, little loss
+cob pa d {20f*cscale} $ as above
+Nzc c az vss vss nmos_lvt l=21n nfin=1 $ small, matched charge on both sides
+Nzd d az vss vss nmos_lvt l=21n nfin=1 $ as above
+
+* latch, p inputs near vss
+Ntail t ckb vdd vdd pmos_lvt l=21n nfin=4 $ fast regeneration at ss
+Nic di1 c t vdd pmos_lvt l=42n nfin=4 nf=4 $ large for a 2.7 mV threshold sigma
+Nid di2 d t vdd pmos_lvt l=42n nfin=4 nf=4 $ as above
+Nxp1 o1 o2 di1 vdd pmos_lvt l=21n nfin=2 $ cross-coupled pair
+Nxp2 o2 o1 di2 vdd pmos_lvt l=21n nfin=2 $ as above
+Nxn1 o1 o2 vss vss nmos_lvt l=21n nfin=2 $ as above
+Nxn2 o2 o1 vss vss nmos_lvt l=21n nfin=2 $ as above
+Nro1 o1 ckb vss vss nmos_lvt l=21n nfin=1 $ precharge to vss
+Nro2 o2 ckb vss vss nmos_lvt l=21n nfin=1 $ as above
+Nrd1 di1 ckb vss vss nmos_lvt l=21n nfin=1 $ as above
+Nrd2 di2 ckb vss vss nmos_lvt l=21n nfin=1 $ as above
+
+* auto-zero while a decision is held
+Nvn1 dec o1 vss vss nmos_lvt l=21n nfin=1 $ nor of the latch outputs
+Nvn2 dec o2 vss vss nmos_lvt l=21n nfin=1 $ as above
+Nvp1 decm o1 vdd vdd pmos_lvt l=21n nfin=1 $ as above
+Nvp2 dec o2 decm vdd pmos_lvt l=21n nfin=1 $ as above
+Nazn az dec vss vss nmos_lvt l=21n nfin=1 $ drives two switch gates
+Nazp az dec vdd vdd pmos_lvt l=21n nfin=1 $ as above
+
+* output latch, holds q while the latch is precharged
+* o2 high means inp above inn.
+Nqn1 qa o1 vss vss nmos_lvt l=21n nfin=1 $ nor latch
+Nqn2 qa qab vss vss nmos_lvt l=21n nfin=1 $ as above
+Nqp1 qam o1 vdd vdd pmos_lvt l=21n nfin=1 $ as above
+Nqp2 qa qab qam vdd pmos_lvt l=21n nfin=1 $ as above
+Nqbn1 qab o2 vss vss nmos_lvt l=21n nfin=1 $ as above
+Nqbn2 qab qa vss vss nmos_lvt l=21n nfin=1 $ as above
+Nqbp1 qabm o2 vdd vdd pmos_lvt l=21n nfin=1 $ as above
+Nqbp2 qab qa qabm vdd pmos_lvt l=21n nfin=1 $ as above
+Nqon q qab vss vss nmos_lvt l=21n nfin=2 $ drives the logic input
+Nqop q qab vdd vdd pmos_lvt l=21n nfin=2 $ as above
+
+* wire load
+cwckb ckb vss {cwire}
+cwpa pa vss {cwire}
+cwpb pb vss {cwire}
+cwtail tail vss {cwire}
+cwc c vss {cwire}
+cwd d vss {cwire}
+cwt t vss {cwire}
+cwdi1 di1 vss {cwire}
+cwdi2 di2 vss {cwire}
+cwo1 o1 vss {cwire}
+cwo2 o2 vss {cwire}
+cwdec dec vss {cwire}
+cwdecm decm vss {cwire}
+cwaz az vss {cwire}
+cwqa qa vss {cwire}
+cwqab qab vss {cwire}
+cwqam qam vss {cwire}
+cwqabm qabm vss {cwire}
+.ends fcmp

@@ -1,0 +1,563 @@
+// Closed-loop testbench of pll_ctrl against the real-number models
+`timescale 1ns/1fs
+
+module pll_tb;
+  import model_file::*;
+
+  localparam real TREF = 4.0;
+  localparam real LOCK_LIMIT_NS = 600.0;
+
+  // reference with a phase offset the cases can step, or a fixed lag behind the feedback
+  logic ref_clk = 0;
+  logic fb;
+  logic ref_run = 1;
+  real  ref_shift = 0;
+  real  ref_lag = 0;
+  real  ref_base = 2.0;
+
+  always begin
+    if (ref_lag > 0) begin
+      @(posedge fb);
+      #(ref_lag);
+    end else begin
+      #(ref_base + ref_shift - $realtime);
+    end
+    if (ref_run) ref_clk = 1;
+    #(TREF / 2);
+    ref_clk = 0;
+    ref_base += TREF;
+  end
+
+  // logic and models
+  logic       rst_n = 0;
+  logic [1:0] reg_sel = 0;
+  logic       reg_wr = 0, reg_rd = 0;
+  logic [7:0] reg_wdata = 0;
+  logic [8:0] reg_rdata;
+  logic       win, win2, done, up, dn, wdog_clk;
+  logic [4:0] q;
+  logic [2:0] band, p;
+  logic [3:0] code, sel;
+  logic       bias_en, pfd_en, ring_en, fdc_en, pre_go, div_rst, gate, rstb;
+  logic       p0, p2, p4, p6, ck0, ck90, ck180, ck270;
+  real        vctl, vz, i_vz, i_vctl, freq;
+
+  pll_ctrl dut (
+    .ref_clk, .wdog_clk, .rst_n, .reg_sel, .reg_wr, .reg_rd, .reg_wdata, .reg_rdata,
+    .win, .win2, .q, .done, .band, .code, .p, .sel, .bias_en, .pfd_en, .ring_en, .fdc_en,
+    .pre_go, .div_rst, .gate, .rstb
+  );
+
+  pfd_model   u_pfd (.ref_clk, .fb, .en(pfd_en), .up, .dn, .win, .win2);
+  cp_lf_model u_cp (.up, .dn, .code, .en(bias_en), .pre_vz(i_vz), .pre_vctl(i_vctl), .vctl, .vz);
+  ring_model  u_ring (.vctl, .en(ring_en), .band, .p0, .p2, .p4, .p6, .freq);
+  div_model   u_div (.ck(p0), .p, .rst(div_rst), .fb);
+  fdc_model   u_fdc (.ref_clk, .en(fdc_en), .band, .p, .q);
+  pre_model   u_pre (.go(pre_go), .sel, .vz, .i_vz, .i_vctl, .done);
+  obuf_model  u_obuf (.p0, .p2, .p4, .p6, .gate, .rstb, .ck0, .ck90, .ck180, .ck270);
+  wdog_model  u_wdog (.en(1'b1), .ck(wdog_clk));
+
+  // bookkeeping
+  integer failures = 0;
+  integer checks = 0;
+  real    write_time = 0;
+  integer write_ratio = 8;
+  real    lock_worst = 0;
+  string  name;
+
+  task automatic check(input bit ok, input string what);
+    checks++;
+    if (!ok) begin
+      failures++;
+      $display("FAIL %.3f ns %s: %s", $realtime, name, what);
+    end
+  endtask
+
+  // register port, driven between reference edges
+  task automatic write_ctrl(input integer ratio, input bit preset = 1, input bit relock = 1);
+    @(negedge ref_clk);
+    reg_sel   = 0;
+    reg_wdata = {2'b0, relock, preset, 4'(ratio)};
+    reg_wr    = 1;
+    write_time  = $realtime;
+    write_ratio = ratio;
+    @(negedge ref_clk);
+    reg_wr = 0;
+  endtask
+
+  task automatic read_reg(input logic [1:0] select, output logic [8:0] value);
+    @(negedge ref_clk);
+    reg_sel = select;
+    reg_rd  = 1;
+    @(negedge ref_clk);
+    reg_rd = 0;
+    value  = reg_rdata;
+  endtask
+
+  // time from the last write to lock, or -1
+  task automatic wait_lock(input real limit, output real elapsed);
+    real start;
+    start = $realtime;
+    while (!dut.lock && $realtime - start < limit) #1;
+    elapsed = dut.lock ? $realtime - write_time : -1;
+  endtask
+
+  task automatic wait_idle(input real limit, output bit ok);
+    real start;
+    #(2 * TREF);
+    start = $realtime;
+    while (dut.busy && $realtime - start < limit) #1;
+    ok = !dut.busy;
+  endtask
+
+  // one retarget with its lock time, held to the limit when asked
+  task automatic retarget(input integer ratio, input bit preset, input real limit);
+    real elapsed;
+    write_ctrl(ratio, preset);
+    #5;
+    wait_lock(4000, elapsed);
+    check(elapsed >= 0, $sformatf("no lock at ratio %0d", ratio));
+    if (elapsed >= 0) begin
+      $display("LOCK %s ratio=%0d preset=%0d ns=%.1f", name, ratio, preset, elapsed);
+      check(elapsed <= limit, $sformatf("lock at ratio %0d took %.1f ns", ratio, elapsed));
+      if (preset && elapsed > lock_worst) lock_worst = elapsed;
+    end
+  endtask
+
+  task automatic locked_at(input integer ratio);
+    real target;
+    target = ratio * 1e9 / TREF;
+    check(dut.lock && gate, $sformatf("not locked with the gate open at ratio %0d", ratio));
+    check(freq > 0.995 * target && freq < 1.005 * target,
+          $sformatf("ring at %.4f GHz for ratio %0d", freq / 1e9, ratio));
+  endtask
+
+  task automatic stop_reference(input real outage);
+    real start;
+    ref_run = 0;
+    start = $realtime;
+    #40;
+    check(!gate && !pfd_en && !fdc_en && !pre_go, "gate, PFD, converter or precharge still on 40 ns into an outage");
+    #(outage - ($realtime - start));
+    ref_run = 1;
+    #(4 * TREF);
+    check(!dut.lock && dut.lor_flag, "lock not cleared or lor not flagged after the reference returned");
+  endtask
+
+  task automatic wait_state(input logic [3:0] state, input real limit, output bit ok);
+    real start;
+    start = $realtime;
+    while (dut.state != state && $realtime - start < limit) #0.5;
+    ok = dut.state == state;
+  endtask
+
+  // every stored band must bracket its ratio on the converter
+  task automatic check_table();
+    for (int r = 0; r < 8; r++)
+      if (!dut.cal_fail[r]) begin
+        logic [4:0] answer;
+        answer = u_fdc.answer(dut.band_table[r], 3'(r));
+        check(answer != 5'b11111 && answer != 5'b00000 || dut.band_table[r] == 0 || dut.band_table[r] == 7,
+              $sformatf("band %0d stored for ratio %0d reads %b", dut.band_table[r], r + 8, answer));
+      end
+  endtask
+
+  // ------------------------------------------------------------------------------------------------
+  // assertions held through every case
+
+  // no runt on any output phase
+  real last_edge [0:3];
+  initial for (int i = 0; i < 4; i++) last_edge[i] = 0;
+
+  task automatic pulse(input int index);
+    if (rst_n && $realtime - last_edge[index] < 0.1)
+      check(0, $sformatf("output phase %0d pulse of %.1f ps", index, ($realtime - last_edge[index]) * 1e3));
+    last_edge[index] = $realtime;
+  endtask
+
+  always @(ck0)   pulse(0);
+  always @(ck90)  pulse(1);
+  always @(ck180) pulse(2);
+  always @(ck270) pulse(3);
+
+  // the gate opens only in lock, at the written ratio
+  always @(posedge gate) begin
+    real target;
+    target = dut.ctrl_ratio * 1e9 / TREF;
+    check(dut.lock, "gate opened without lock");
+    check(freq > 0.99 * target && freq < 1.01 * target,
+          $sformatf("gate opened at %.3f GHz for ratio %0d", freq / 1e9, dut.ctrl_ratio));
+    check(ring_en && pfd_en, "gate opened with the ring or PFD off");
+  end
+
+  // the gate is closed and applied before the ring stops
+  always @(negedge ring_en)
+    if (rst_n) check(u_obuf.open == 4'b0000, "ring stopped with an output gate open");
+
+  // sequencing of the analog enables
+  always @(fdc_en or pre_go or ring_en or pfd_en or gate) begin
+    #0;
+    check(!(fdc_en && pre_go), "converter and precharge on together");
+    check(!(pre_go && ring_en), "precharge with the ring running");
+    check(!(pfd_en && !ring_en), "PFD on with the ring stopped");
+    check(!(gate && !(pfd_en && ring_en)), "gate open with the loop off");
+  end
+
+  // ------------------------------------------------------------------------------------------------
+  // cases
+
+  task automatic start_up();
+    rst_n = 0;
+    #20;
+    rst_n = 1;
+  endtask
+
+  task automatic first_lock(input logic [7:0] failing = 0);
+    real elapsed;
+    start_up();
+    wait_lock(8000, elapsed);
+    check(elapsed >= 0, "no lock after start-up");
+    check(dut.cal_done && dut.cal_fail == failing,
+          $sformatf("calibration done %0d with cal_fail %b, %b expected", dut.cal_done, dut.cal_fail, failing));
+    check_table();
+    locked_at(8);
+  endtask
+
+  task automatic case_retarget();
+    first_lock();
+    for (int r = 9; r <= 15; r++) begin
+      retarget(r, 1, LOCK_LIMIT_NS);
+      #200;
+      locked_at(r);
+    end
+    retarget(8, 1, LOCK_LIMIT_NS);
+    #200;
+    locked_at(8);
+    retarget(15, 1, LOCK_LIMIT_NS);
+    #200;
+    locked_at(15);
+    retarget(11, 1, LOCK_LIMIT_NS);
+    #2000;
+    locked_at(11);
+    check(!dut.lol && !dut.timeout && !dut.range_err, "a sticky flag was set in clean retargets");
+  endtask
+
+  task automatic case_preset_off();
+    first_lock();
+    for (int r = 8; r <= 15; r++) begin
+      retarget(r, 0, 2000);
+      #200;
+      locked_at(r);
+    end
+    check(!dut.lol && !dut.timeout, "lol or timeout in fallback retargets");
+  endtask
+
+  task automatic case_out_of_range();
+    logic [8:0] value;
+    first_lock();
+    retarget(12, 1, LOCK_LIMIT_NS);
+    #100;
+    write_ctrl(5);
+    #100;
+    check(dut.range_err, "ratio 5 did not set range_err");
+    check(dut.ctrl_ratio == 12, "ratio 5 changed CTRL");
+    locked_at(12);
+    read_reg(1, value);
+    check(value[3] && value[0], "STATUS did not show range_err and lock");
+    read_reg(1, value);
+    check(!value[3], "range_err not cleared by the read");
+  endtask
+
+  // replica and ring both too slow for ratio 15 in every band
+  task automatic case_narrow();
+    logic [8:0] value;
+    #0.001;
+    for (int b = 0; b < 8; b++) begin
+      u_ring.f0[b] = u_ring.f0[b] * 0.70;
+      u_fdc.f0[b]  = u_fdc.f0[b] * 0.70;
+    end
+    first_lock(8'b1000_0000);
+    retarget(12, 1, LOCK_LIMIT_NS);
+    #100;
+    write_ctrl(15);
+    #500;
+    check(dut.range_err, "ratio 15 did not set range_err");
+    locked_at(12);
+    read_reg(2, value);
+    check(value[7] && value[8], "CAL did not show cal_fail for ratio 15 and cal_done");
+  endtask
+
+  // a: a new ratio during a retarget
+  task automatic case_write_busy();
+    real elapsed;
+    bit  seen_fast;
+    first_lock();
+    retarget(12, 1, LOCK_LIMIT_NS);
+    #300;
+    write_ctrl(15);
+    #(100 - ($realtime - write_time));
+    write_ctrl(8);
+    wait_lock(2000, elapsed);
+    check(elapsed >= 0 && elapsed <= LOCK_LIMIT_NS, $sformatf("ratio 8 after 15 took %.1f ns", elapsed));
+    if (elapsed >= 0) $display("LOCK %s ratio=8 preset=1 ns=%.1f", name, elapsed);
+    if (elapsed > lock_worst) lock_worst = elapsed;
+    #200;
+    locked_at(8);
+  endtask
+
+  // writes during calibration wait for the table, and the last one is served
+  task automatic case_write_calibration();
+    real elapsed;
+    start_up();
+    #300;
+    check(dut.sweep && !dut.cal_done, "not calibrating at 300 ns");
+    write_ctrl(13);
+    #100;
+    write_ctrl(14);
+    check(!dut.cal_done, "calibration finished before the second write");
+    wait_lock(8000, elapsed);
+    check(elapsed >= 0, "no lock after writes during calibration");
+    check(dut.cal_done && dut.cal_fail == 0, "calibration incomplete or flagged");
+    check(dut.ctrl_ratio == 14, $sformatf("ratio %0d acquired, 14 expected", dut.ctrl_ratio));
+    check_table();
+    #200;
+    locked_at(14);
+  endtask
+
+  // b: reference lost during calibration
+  task automatic case_lor_calibration();
+    real elapsed;
+    start_up();
+    #300;
+    check(dut.sweep && !dut.cal_done, "not calibrating at 300 ns");
+    stop_reference(2000);
+    wait_lock(8000, elapsed);
+    check(elapsed >= 0, "no lock after an outage during calibration");
+    check(dut.cal_done && dut.cal_fail == 0, "calibration not redone after the outage");
+    check_table();
+    #200;
+    locked_at(8);
+  endtask
+
+  task automatic case_lor_convert();
+    bit ok;
+    real elapsed;
+    first_lock();
+    write_ctrl(13);
+    wait_state(dut.CONVERT, 200, ok);
+    check(ok, "no conversion after a write");
+    #10;
+    stop_reference(1000);
+    wait_lock(2000, elapsed);
+    check(elapsed >= 0, "no lock after an outage during conversion");
+    #200;
+    locked_at(13);
+    check(dut.lor_flag, "lor not flagged");
+  endtask
+
+  task automatic case_lor_precharge();
+    bit ok;
+    real elapsed;
+    first_lock();
+    write_ctrl(14);
+    wait_state(dut.PRECHARGE, 200, ok);
+    check(ok, "no precharge after a write");
+    #10;
+    stop_reference(1000);
+    wait_lock(2000, elapsed);
+    check(elapsed >= 0, "no lock after an outage during precharge");
+    #200;
+    locked_at(14);
+  endtask
+
+  task automatic case_lor_midlock();
+    bit ok;
+    real elapsed;
+    first_lock();
+    write_ctrl(12);
+    wait_state(dut.ACQUIRE, 300, ok);
+    check(ok, "no acquisition after a write");
+    #60;
+    stop_reference(1000);
+    wait_lock(2000, elapsed);
+    check(elapsed >= 0, "no lock after an outage mid-lock");
+    #200;
+    locked_at(12);
+  endtask
+
+  // a long outage after lock: the loop drifts on leakage and must be retargeted, not reopened
+  task automatic case_lor_locked();
+    real elapsed, drift;
+    first_lock();
+    retarget(10, 1, LOCK_LIMIT_NS);
+    #500;
+    stop_reference(100000);
+    drift = freq / (10 * 1e9 / TREF) - 1;
+    $display("NOTE %s ring drift over the outage %.2f %%", name, drift * 100);
+    #30;
+    check(!gate, "gate open right after the reference returned");
+    wait_lock(2000, elapsed);
+    check(elapsed >= 0, "no lock after a 100 us outage");
+    #200;
+    locked_at(10);
+  endtask
+
+  // watchdog exactly aligned with the reference: no false loss of reference in lock
+  task automatic case_lor_aligned();
+    first_lock();
+    retarget(15, 1, LOCK_LIMIT_NS);
+    #20000;
+    check(!dut.lor_flag, "false loss of reference with aligned clocks");
+    locked_at(15);
+  endtask
+
+  // c: the target falls in a hole between two bands, 3 % from each
+  task automatic open_hole(input integer ratio);
+    real target;
+    integer below;
+    target = ratio * 1e9 / TREF;
+    below  = dut.band_table[ratio - 8];
+    if (below == 7) below = 6;
+    u_fdc.f0[below]     = target / 1.03 / (1 + u_fdc.k * (u_fdc.level(4) - u_fdc.vmid));
+    u_fdc.f0[below + 1] = target * 1.03 / (1 + u_fdc.k * (u_fdc.level(0) - u_fdc.vmid));
+    u_ring.f0[below]     = u_fdc.f0[below];
+    u_ring.f0[below + 1] = u_fdc.f0[below + 1];
+  endtask
+
+  task automatic retarget_into_hole(input integer ratio, output integer conversions);
+    bit ok;
+    conversions = 0;
+    fork
+      begin
+        write_ctrl(ratio);
+        wait_idle(6000, ok);
+      end
+      forever @(posedge fdc_en) conversions++;
+    join_any
+    disable fork;
+    check(ok, "still busy 6 us after a retarget into a hole");
+    $display("NOTE %s hole ended lock=%0d timeout=%0d conversions=%0d", name, dut.lock, dut.timeout, conversions);
+  endtask
+
+  // the loop can still reach the target above V5 of the slower band
+  task automatic case_hole();
+    integer conversions;
+    first_lock();
+    retarget(11, 1, LOCK_LIMIT_NS);
+    #200;
+    open_hole(13);
+    retarget_into_hole(13, conversions);
+    check(conversions <= 3, $sformatf("%0d conversions for a hole", conversions));
+    check(dut.lock && gate, "no lock above V5 of the slower band");
+  endtask
+
+  // the ring tops out at V5, so the retarget must end in a timeout
+  task automatic case_hole_stuck();
+    integer conversions;
+    first_lock();
+    retarget(11, 1, LOCK_LIMIT_NS);
+    #200;
+    open_hole(13);
+    u_ring.vmax = 0.45;
+    retarget_into_hole(13, conversions);
+    check(conversions <= 3 + 4 + 3, $sformatf("%0d conversions for a hole with a retry", conversions));
+    check(dut.timeout && !dut.lock && !gate, "hole retarget did not end in a timeout with the gate closed");
+  endtask
+
+  // the ring drifts by one band after calibration: the retarget steps a band and updates the table
+  task automatic case_drift();
+    logic [2:0] stored;
+    first_lock();
+    stored = dut.band_table[2];
+    for (int b = 0; b < 8; b++) begin
+      u_fdc.f0[b]  = u_fdc.f0[b] * 1.25;
+      u_ring.f0[b] = u_ring.f0[b] * 1.25;
+    end
+    retarget(10, 1, LOCK_LIMIT_NS);
+    #200;
+    locked_at(10);
+    check(dut.band_table[2] != stored, "table not updated after a drift");
+  endtask
+
+  // a ring that cannot follow vctl: timeout, one re-search and retry, then give up
+  task automatic case_no_lock();
+    bit ok;
+    first_lock();
+    u_ring.k = 0;
+    for (int b = 0; b < 8; b++) u_ring.f0[b] = u_ring.f0[b] * 1.06;
+    write_ctrl(12);
+    wait_idle(6000, ok);
+    check(ok, "still busy 6 us after a retarget that cannot lock");
+    check(dut.timeout && !dut.lock && !gate, "no timeout, or a lock, with a dead ring");
+    check(dut.retried, "no retry after the first timeout");
+  endtask
+
+  // d: errors between W and 2W never set lol; beyond 2W they do, and relock follows
+  task automatic case_lol();
+    real elapsed;
+    first_lock();
+    retarget(10, 1, LOCK_LIMIT_NS);
+    #400;
+    // exactly four comparisons at 70 ps, whatever the loop does meanwhile
+    @(posedge ref_clk);
+    ref_lag = 0.070;
+    repeat (4) @(posedge ref_clk);
+    ref_lag = 0;
+    #400;
+    check(!dut.lol && dut.lock, "a 70 ps error for 4 cycles set lol");
+    @(negedge ref_clk);
+    ref_shift = 0.7;
+    #200;
+    check(dut.lol, "a 700 ps phase step did not set lol");
+    ref_shift = 0;
+    write_time = $realtime;
+    wait_lock(2000, elapsed);
+    check(elapsed >= 0, "no relock after lol");
+    #200;
+    locked_at(10);
+  endtask
+
+  // the spread that overshoots most: R and C at 0.8
+  task automatic case_spread();
+    first_lock();
+    for (int r = 8; r <= 15; r += 7) begin
+      retarget(r, 1, LOCK_LIMIT_NS);
+      #3000;
+      locked_at(r);
+    end
+    check(!dut.lol, "lol after clean retargets at R and C 0.8");
+  endtask
+
+  initial begin
+    if (!$value$plusargs("case=%s", name)) name = "retarget";
+    if (name == "retarget") case_retarget();
+    else if (name == "preset_off") case_preset_off();
+    else if (name == "out_of_range") case_out_of_range();
+    else if (name == "narrow") case_narrow();
+    else if (name == "write_busy") case_write_busy();
+    else if (name == "write_calibration") case_write_calibration();
+    else if (name == "lor_calibration") case_lor_calibration();
+    else if (name == "lor_convert") case_lor_convert();
+    else if (name == "lor_precharge") case_lor_precharge();
+    else if (name == "lor_midlock") case_lor_midlock();
+    else if (name == "lor_locked") case_lor_locked();
+    else if (name == "lor_aligned") case_lor_aligned();
+    else if (name == "hole") case_hole();
+    else if (name == "hole_stuck") case_hole_stuck();
+    else if (name == "drift") case_drift();
+    else if (name == "no_lock") case_no_lock();
+    else if (name == "lol") case_lol();
+    else if (name == "spread") case_spread();
+    else check(0, "unknown case");
+    $display("RESULT %s checks=%0d failures=%0d lock_worst_ns=%.1f", name, checks, failures, lock_worst);
+    $finish;
+  end
+
+  // a hung case is a failure, never a pass
+  initial begin
+    #400000;
+    check(0, "case did not finish");
+    $display("RESULT %s checks=%0d failures=%0d lock_worst_ns=%.1f", name, checks, failures, lock_worst);
+    $finish;
+  end
+endmodule

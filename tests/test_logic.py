@@ -1,0 +1,99 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "bench"))
+import logic  # noqa: E402
+
+FINISH = "tb/pll_tb.sv:514: $finish called at 7559000000 (1fs)"
+
+
+def case_text(name="retarget", fails=(), locks=((9, 1, 319.0),), checks=40):
+    lines = [f"FAIL 100.000 ns {name}: {what}" for what in fails]
+    lines += [f"LOCK {name} ratio={ratio} preset={preset} ns={ns:.1f}" for ratio, preset, ns in locks]
+    lines += [f"NOTE {name} ring drift -7.08 %",
+              f"RESULT {name} checks={checks} failures={len(fails)} lock_worst_ns=0.0", FINISH]
+    return "\n".join(lines) + "\n"
+
+
+def test_case_counts_failures_and_preset_locks():
+    text = case_text(fails=["no lock at ratio 9", "gate opened at 3.750 GHz"],
+                     locks=[(9, 1, 319.0), (10, 0, 900.0), (11, 1, 512.5)])
+    result = logic.parse_case("retarget", text)
+    assert result == {"checks": 40, "failures": 2, "locks": [319.0, 512.5]}
+
+
+def test_case_clean_run():
+    assert logic.parse_case("lol", case_text("lol"))["failures"] == 0
+
+
+@pytest.mark.parametrize("text", [
+    case_text().replace("RESULT retarget checks=40 failures=0", "RESULT retarget checks=40 failures=1"),
+    case_text(fails=["x"]).replace("failures=1", "failures=0"),
+    case_text().replace("RESULT", "RESULTS"),
+    "\n".join(line for line in case_text().splitlines() if not line.startswith("RESULT")),
+    case_text() + "VVP ERROR: something\n",
+    case_text(checks=0),
+    case_text() + case_text().splitlines()[-2] + "\n",
+    case_text("hole"),
+    "",
+])
+def test_case_rejects_garbled_or_missing_output(text):
+    with pytest.raises(logic.BenchError):
+        logic.parse_case("retarget", text)
+
+
+def test_worst_lock_in_either_order():
+    early, late = {"locks": [310.0, 250.0]}, {"locks": [480.5]}
+    assert logic.worst_lock([early, late]) == 480.5
+    assert logic.worst_lock([late, early]) == 480.5
+
+
+def test_worst_lock_needs_a_lock():
+    with pytest.raises(logic.BenchError):
+        logic.worst_lock([{"locks": []}])
+
+
+def test_reset_counts_unknown_outputs():
+    text = "UNKNOWN gate in reset before any clock\nUNKNOWN sel[2] after reset\nRESET unknown_outputs=2\n" + FINISH
+    assert logic.parse_reset(text) == 2
+    assert logic.parse_reset("RESET unknown_outputs=0\n") == 0
+
+
+@pytest.mark.parametrize("text", [
+    "UNKNOWN gate in reset\nRESET unknown_outputs=0\n",
+    "RESET unknown_outputs=1\n",
+    "",
+    "RESET unknown_outputs=0\nRESET unknown_outputs=0\n",
+    "RESET unknown_outputs=zero\n",
+    "RESET unknown_outputs=0\nWARNING: port mismatch\n",
+])
+def test_reset_rejects_garbled_or_missing_output(text):
+    with pytest.raises(logic.BenchError):
+        logic.parse_reset(text)
+
+
+def reset_unknowns(folder, source):
+    build = subprocess.run(["iverilog", "-g2012", "-o", str(folder / "reset.vvp"), str(source),
+                            str(ROOT / "tb/reset_test.sv")], capture_output=True, text=True)
+    assert build.returncode == 0, build.stderr
+    run = subprocess.run(["vvp", "-n", str(folder / "reset.vvp")], capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    return logic.parse_reset(run.stdout)
+
+
+def test_reset_test_passes_the_design(tmp_path):
+    assert reset_unknowns(tmp_path, ROOT / "rtl/pll_ctrl.sv") == 0
+
+
+def test_reset_test_catches_a_register_without_reset(tmp_path):
+    # Deliberate test bug: the tap select loses its reset value in a copy of the design.
+    text = (ROOT / "rtl/pll_ctrl.sv").read_text()
+    planted = text.replace("      sel          <= TAP_MID;\n", "", 1)
+    assert planted != text
+    copy = tmp_path / "pll_ctrl.sv"
+    copy.write_text(planted)
+    assert reset_unknowns(tmp_path, copy) == 4

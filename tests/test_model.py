@@ -1,0 +1,437 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model import loop  # noqa: E402
+
+TABLE = {ratio: 12 for ratio in loop.RATIOS}
+
+
+def second_order(icp=36e-6, kvco=3.75e9, ratio=15, r=4e3, c1=20e-12):
+    """A loop with C2 negligible, whose bandwidth and margin have closed forms."""
+    return loop.Loop(icp=icp, kvco=kvco, ratio=ratio, r=r, c1=c1, c2=1e-19)
+
+
+def exponential_band(target, gain_share=1.0, centre=0.35):
+    """A band whose f(vctl) rises exponentially through the target at the centre voltage."""
+    vctl = np.linspace(0.15, 0.55, 9)
+    return loop.fit_curve(vctl, target * np.exp(gain_share * (vctl - centre)))
+
+
+# ---- linear model ----
+
+def test_second_order_closed_forms():
+    case = second_order()
+    natural = math.sqrt(case.icp * case.kvco / (case.ratio * case.c1))
+    tau = case.r * case.c1
+    zeta = natural * tau / 2
+    unity = math.sqrt((natural ** 4 * tau ** 2 + math.sqrt(natural ** 8 * tau ** 4 + 4 * natural ** 4)) / 2)
+    three_db = natural * math.sqrt(1 + 2 * zeta ** 2 + math.sqrt((1 + 2 * zeta ** 2) ** 2 + 1))
+    result = loop.analyse(case)
+    assert result["unity_hz"] == pytest.approx(unity / (2 * math.pi), rel=1e-4)
+    assert result["pm_deg"] == pytest.approx(math.degrees(math.atan(unity * tau)), abs=0.01)
+    assert result["bw_hz"] == pytest.approx(three_db / (2 * math.pi), rel=1e-4)
+
+
+def test_plan_filter_peaks_its_margin_between_zero_and_pole():
+    case = loop.Loop(icp=36e-6, kvco=3.75e9, ratio=15)
+    assert case.zero / (2 * math.pi) == pytest.approx(1.989e6, rel=1e-3)
+    assert case.pole / (2 * math.pi) == pytest.approx(33.8e6, rel=1e-3)
+    best = math.degrees(math.atan(math.sqrt(17)) - math.atan(1 / math.sqrt(17)))
+    margins = [loop.phase_margin(loop.Loop(icp=icp, kvco=3.75e9, ratio=15)) for icp in np.geomspace(5e-6, 200e-6, 60)]
+    assert max(margins) == pytest.approx(best, abs=0.1)
+
+
+def test_pump_current_moves_bandwidth_the_right_way():
+    base = loop.Loop(icp=36e-6, kvco=3.75e9, ratio=15)
+    middle = loop.bandwidth(base)
+    assert loop.bandwidth(loop.Loop(icp=72e-6, kvco=3.75e9, ratio=15)) > 1.3 * middle
+    assert loop.bandwidth(loop.Loop(icp=18e-6, kvco=3.75e9, ratio=15)) < middle / 1.3
+    # the same gain from a doubled ratio undoes a doubled current
+    assert loop.bandwidth(loop.Loop(icp=72e-6, kvco=3.75e9, ratio=30)) == pytest.approx(middle, rel=1e-6)
+
+
+def test_spread_holds_icp_r_and_scales_capacitors():
+    base = loop.Loop(icp=30e-6, kvco=3e9, ratio=12)
+    spread = loop.at_spread(base, 0.8, 1.2, rscale=1.2)
+    assert spread.icp == pytest.approx(45e-6)
+    assert spread.r == pytest.approx(3.2e3)
+    assert spread.c1 == pytest.approx(24e-12) and spread.c2 == pytest.approx(1.5e-12)
+    assert spread.icp * spread.r == pytest.approx(base.icp * 1.2 * base.r)
+
+
+def test_short_rc_costs_margin_and_long_rc_bandwidth():
+    base = loop.Loop(icp=36e-6, kvco=3.75e9, ratio=15)
+    short = loop.analyse(loop.at_spread(base, 0.8, 0.8))
+    long = loop.analyse(loop.at_spread(base, 1.2, 1.2))
+    nominal = loop.analyse(base)
+    assert short["pm_deg"] < nominal["pm_deg"] < long["pm_deg"]
+    assert short["bw_hz"] > nominal["bw_hz"] > long["bw_hz"]
+
+
+def test_step_response_rises_to_one_and_faster_with_more_current():
+    times = np.linspace(0, 800e-9, 8001)
+    slow = loop.step_response(loop.Loop(icp=18e-6, kvco=3.75e9, ratio=15), times)
+    fast = loop.step_response(loop.Loop(icp=36e-6, kvco=3.75e9, ratio=15), times)
+    assert slow[0] == pytest.approx(0, abs=1e-9) and slow[-1] == pytest.approx(1, abs=0.01)
+    assert times[np.argmax(fast > 0.5)] < times[np.argmax(slow > 0.5)]
+
+
+@pytest.mark.parametrize("field, value", [("icp", -1e-6), ("kvco", 0.0), ("r", math.nan), ("c1", "20p"),
+                                          ("ratio", 8.5), ("ratio", "8"), ("ratio", True), ("ratio", 0)])
+def test_garbled_loop_fails(field, value):
+    arguments = {"icp": 36e-6, "kvco": 3.75e9, "ratio": 15, field: value}
+    with pytest.raises(loop.LoopError):
+        loop.Loop(**arguments)
+
+
+# ---- code table ----
+
+def flat_gain(ratio):
+    return {"band": (3e-6, 4e9)}
+
+
+def following_gain(ratio):
+    return {"band": (3e-6, 1.0 * ratio * loop.F_REF)}
+
+
+def test_code_law_follows_the_ring_gain():
+    following = loop.choose_table({ratio: [(following_gain(ratio), 1.0)] for ratio in loop.RATIOS})
+    flat = loop.choose_table({ratio: [(flat_gain(ratio), 1.0)] for ratio in loop.RATIOS})
+    assert max(following.values()) - min(following.values()) <= 1
+    assert flat[15] > flat[8] + 2
+    assert flat[15] / flat[8] == pytest.approx(15 / 8, rel=0.2)
+
+
+def test_chosen_codes_meet_the_limits_over_spreads():
+    table = loop.choose_table({ratio: [(following_gain(ratio), 1.0)] for ratio in loop.RATIOS})
+    worst = loop.worst_cases(table, {ratio: following_gain(ratio) for ratio in loop.RATIOS})
+    assert worst["bw_min"][1] >= loop.BW_MIN and worst["bw_max"][1] <= loop.BW_MAX
+    assert worst["pm_min"][1] >= loop.PM_MIN
+
+
+def test_measured_pump_currents_stand_in_for_code_times_unit():
+    unit = loop.worst_cases(TABLE, {ratio: following_gain(ratio) for ratio in loop.RATIOS})
+    measured = {code: code * 3e-6 for code in loop.CODES}
+    table = loop.worst_cases(TABLE, {ratio: {"band": (measured, 1.0 * ratio * loop.F_REF)}
+                                               for ratio in loop.RATIOS})
+    assert table == unit
+    with pytest.raises(loop.LoopError):
+        loop.pump_current({12: 36e-6}, 11)
+
+
+@pytest.mark.parametrize("order", [("slow", "fast"), ("fast", "slow")])
+def test_worst_cases_pick_the_right_band_in_either_order(order):
+    gains = {"slow": (3e-6, 2.5e9), "fast": (3e-6, 5e9)}
+    points = {ratio: {name: gains[name] for name in order} for ratio in loop.RATIOS}
+    worst = loop.worst_cases(TABLE, points)
+    assert "fast R0.8 C0.8" in worst["bw_max"][0]
+    assert "slow R1.2 C1.2" in worst["bw_min"][0]
+    assert "R0.8 C0.8" in worst["pm_min"][0]
+    assert worst["bw_min"][1] < worst["bw_max"][1]
+
+
+def test_garbled_table_or_gains_fail():
+    points = {ratio: following_gain(ratio) for ratio in loop.RATIOS}
+    with pytest.raises(loop.LoopError):
+        loop.worst_cases({**TABLE, 15: 16}, points)
+    with pytest.raises(loop.LoopError):
+        loop.worst_cases({ratio: 12 for ratio in range(8, 15)}, points)
+    with pytest.raises(loop.LoopError):
+        loop.worst_cases(TABLE, {ratio: points[ratio] for ratio in range(9, 16)})
+    with pytest.raises(loop.LoopError):
+        loop.worst_cases(TABLE, {**points, 12: {}})
+    with pytest.raises(loop.LoopError):
+        loop.worst_cases(TABLE, {**points, 12: {"band": (math.nan, 3e9)}})
+
+
+# ---- ring curve ----
+
+def test_curve_fit_inverts_and_gives_gain():
+    band = exponential_band(3.75e9)
+    assert band.vctl(3.75e9) == pytest.approx(0.35, abs=1e-4)
+    assert band.gain(0.35) == pytest.approx(3.75e9, rel=0.01)
+
+
+@pytest.mark.parametrize("vctl, frequency", [
+    ([0.2, 0.3, 0.4, 0.5, 0.6], [3e9, 2.9e9, 3.1e9, 3.2e9, 3.3e9]),   # folds
+    ([0.2, 0.3, 0.4], [3e9, 3.1e9, 3.2e9]),                           # too few points
+    ([0.2, 0.3, 0.4, 0.5, 0.6], [3e9, 3.1e9, math.nan, 3.3e9, 3.4e9]),
+])
+def test_garbled_curve_fails(vctl, frequency):
+    with pytest.raises(loop.LoopError):
+        loop.fit_curve(vctl, frequency)
+
+
+def test_curve_refuses_a_target_outside_the_band():
+    with pytest.raises(loop.LoopError):
+        exponential_band(3.75e9).vctl(6e9)
+
+
+# ---- cycle by cycle ----
+
+def test_lock_count_needs_sixteen_clean_cycles_in_a_row():
+    errors = np.zeros(40)
+    assert loop.lock_cycle(errors) == 15
+    errors[10] = 60e-12
+    assert loop.lock_cycle(errors) == 26
+    errors[20] = math.nan
+    assert loop.lock_cycle(errors) == 36
+    errors[30] = -51e-12
+    assert loop.lock_cycle(errors) is None
+
+
+def test_loss_of_lock_needs_four_cycles_beyond_twice_the_window():
+    errors = np.zeros(20)
+    errors[5:8] = 120e-12
+    assert not loop.loses_lock(errors, 0)
+    errors[8] = -101e-12
+    assert loop.loses_lock(errors, 0)
+    assert not loop.loses_lock(errors, 9)
+
+
+def test_loop_started_on_target_locks_after_the_count():
+    band = exponential_band(3.75e9)
+    case = loop.Loop(icp=36e-6, kvco=float(band.gain(0.35)), ratio=15)
+    assert loop.settle_time(case, band, 0.0) == pytest.approx(16 / loop.F_REF, rel=1e-9)
+
+
+@pytest.mark.parametrize("preset, sign", [(0.1, -1), (-0.1, 1)])
+def test_preset_error_sign_and_recovery(preset, sign):
+    band = exponential_band(3.75e9)
+    case = loop.Loop(icp=36e-6, kvco=float(band.gain(0.35)), ratio=15)
+    _, errors, vctl = loop.settle(case, band, band.vctl(3.75e9 * (1 + preset)), cycles=200)
+    # a fast ring sends feedback early, by about the error share of a period
+    assert np.sign(errors[0]) == sign
+    assert abs(errors[0]) == pytest.approx(abs(preset) / (1 + preset) * 4e-9, rel=0.1)
+    assert abs(errors[-1]) < 10e-12
+    assert vctl[-1] == pytest.approx(0.35, abs=2e-3)
+    assert 150e-9 < loop.settle_time(case, band, preset) < 500e-9
+
+
+def test_started_late_the_feedback_lags():
+    band = exponential_band(3.75e9)
+    case = loop.Loop(icp=36e-6, kvco=float(band.gain(0.35)), ratio=15)
+    _, errors, _ = loop.settle(case, band, 0.35, cycles=20, phase_error=40e-12)
+    assert errors[0] == pytest.approx(40e-12, abs=1e-12)
+    assert errors[-1] < errors[0]
+
+
+def test_less_current_settles_slower():
+    band = exponential_band(3.75e9)
+    fast = loop.Loop(icp=36e-6, kvco=float(band.gain(0.35)), ratio=15)
+    slow = loop.Loop(icp=18e-6, kvco=float(band.gain(0.35)), ratio=15)
+    assert loop.settle_time(slow, band, 0.1) > loop.settle_time(fast, band, 0.1)
+
+
+def test_discrete_step_follows_the_linear_response():
+    band = exponential_band(3.75e9)
+    case = loop.Loop(icp=36e-6, kvco=float(band.gain(0.35)), ratio=15)
+    step = 20e-12
+    reference, errors, _ = loop.phase_step(case, band, step, cycles=120, step_cycle=10)
+    after = reference[10:] - reference[10]
+    linear = -step * (1 - loop.step_response(case, after))
+    assert errors[9] == pytest.approx(0, abs=0.2e-12)
+    assert errors[10] == pytest.approx(-step, rel=0.02)
+    assert np.max(np.abs(errors[10:] - linear)) < 0.15 * step
+
+
+def test_lock_time_adds_the_sequence():
+    # 45 ns of precharge ends in the 12th cycle, seen two cycles later
+    assert loop.lock_time(300e-9, 45e-9, 11) == pytest.approx((11 + 12 + 2) * 4e-9 + 300e-9)
+    assert loop.lock_time(300e-9, 44e-9, 11) == pytest.approx((11 + 11 + 2) * 4e-9 + 300e-9)
+    assert loop.lock_time(300e-9, 1e-9, 11, precharge_min_cycles=5) == pytest.approx((11 + 5) * 4e-9 + 300e-9)
+
+
+# ---- bench helpers ----
+
+def bench_model():
+    """bench/model.py under another name, since the model package holds the name model."""
+    import importlib.util
+    path = Path(__file__).resolve().parent.parent / "bench" / "model.py"
+    sys.path.insert(0, str(path.parent))
+    spec = importlib.util.spec_from_file_location("bench_model", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_staircase_holds_each_level():
+    bench = bench_model()
+    pwl, stop = bench.staircase((0.2, 0.3, 0.4), 2.5, 2.0)
+    assert pwl == "0 0.2 2.5n 0.2 2.52n 0.3 4.5n 0.3 4.52n 0.4"
+    assert stop == pytest.approx(6.5)
+
+
+def staircase_wave(frequencies, stop_ns=None, step=1e-12):
+    """Differential ring outputs whose frequency steps as the bench's staircase does."""
+    bench = bench_model()
+    stop_ns = stop_ns or bench.FIRST_NS + (len(frequencies) - 1) * bench.HOLD_NS
+    time = np.arange(0, stop_ns * 1e-9, step)
+    edges = bench.FIRST_NS * 1e-9 + np.arange(len(frequencies) - 1) * bench.HOLD_NS * 1e-9
+    rate = np.array(frequencies)[np.searchsorted(edges, time, side="right")]
+    phase = np.cumsum(rate) * step
+    return {"time": time, "v(r0)": 0.35 + 0.3 * np.sin(2 * np.pi * phase), "v(r4)": 0.35 - 0.3 * np.sin(2 * np.pi * phase)}
+
+
+def test_level_frequencies_read_each_step():
+    bench = bench_model()
+    frequencies = [2.0e9, 2.6e9, 3.3e9]
+    assert bench.level_frequencies(staircase_wave(frequencies), 3) == pytest.approx(frequencies, rel=2e-3)
+
+
+def test_level_frequencies_refuse_a_short_run():
+    bench = bench_model()
+    with pytest.raises(bench.measure.MeasureError):
+        bench.level_frequencies(staircase_wave([2.0e9, 2.6e9, 3.3e9], stop_ns=5.0), 3)
+
+
+def pump_wave(up, down, codes=(1, 2)):
+    bench = bench_model()
+    low, high, step = bench.PUMP_SWEEP
+    vctl = np.arange(low, high + step / 2, step)
+    wave = {"v-sweep": vctl}
+    for code in codes:
+        wave[f"i(vsense_up{code})"] = np.full(vctl.size, -code * up)
+        wave[f"i(vsense_dn{code})"] = np.full(vctl.size, code * down)
+    return wave
+
+
+def test_pump_table_signs_and_mean():
+    bench = bench_model()
+    table = bench.pump_table(pump_wave(3.0e-6, 3.2e-6), (1, 2))
+    vctl, up, down = table[2]
+    assert up == pytest.approx(np.full(vctl.size, 6.0e-6))
+    assert down == pytest.approx(np.full(vctl.size, 6.4e-6))
+    assert bench.icp_at(table, 0.35)[2] == pytest.approx(6.2e-6)
+
+
+@pytest.mark.parametrize("wave", [pump_wave(-3e-6, 3e-6), pump_wave(3e-6, -3e-6), pump_wave(3e-6, 3e-6, codes=(1,))])
+def test_pump_table_refuses_swapped_or_missing_currents(wave):
+    bench = bench_model()
+    with pytest.raises(bench.measure.MeasureError):
+        bench.pump_table(wave, (1, 2))
+
+
+def test_holding_bands_use_the_ladder_at_the_supply():
+    bench = bench_model()
+    vctl = np.linspace(0.15, 0.55, 9)
+    # over V1 to V5 at 0.70 V, band 0 spans 2.2 to 2.6 GHz and band 1 3.0 to 3.55 GHz
+    curves = {0: loop.fit_curve(vctl, 2.2e9 + 2e9 * (vctl - 0.25)), 1: loop.fit_curve(vctl, 3.0e9 + 2.75e9 * (vctl - 0.25))}
+    assert bench.holding_bands(curves, 9, 0.70) == [0]
+    assert bench.holding_bands(curves, 14, 0.70) == [1]
+    assert bench.holding_bands(curves, 11, 0.70) == []
+    # the ladder follows vdd, so at 0.665 V band 1 tops out at 3.50 GHz less 1 %
+    assert bench.holding_bands(curves, 14, 0.665) == []
+    assert bench.holding_bands(curves, 9, 0.665) == [0]
+
+
+def synthetic_bands(count=8, slowest=1.7e9, step=1.18, share=1.2):
+    """Bands with Kvco at share times f per volt through the centre level, in geometric steps."""
+    vctl = np.array(bench_model().LEVELS)
+    return {band: loop.fit_curve(vctl, slowest * step ** band * np.exp(share * (vctl - 0.35))) for band in range(count)}
+
+
+def unit_pump(iu=3e-6):
+    sweep = np.arange(0.15, 0.5551, 0.01)
+    return {code: (sweep, np.full(sweep.size, code * iu), np.full(sweep.size, code * iu)) for code in loop.CODES}
+
+
+def test_band_search_follows_the_logic():
+    bench = bench_model()
+    curves = synthetic_bands()
+    # 2.5 GHz: band 4 is fast at V1, band 2 brackets it first, though band 3 would too
+    assert set(bench.holding_bands(curves, 10, 0.70)) == {2, 3}
+    assert bench.searched_band(curves, 10, 0.70) == 2
+    assert bench.searched_band(curves, 15, 0.70) == 5
+    # a ring too slow for 3.75 GHz in every band
+    assert bench.searched_band(synthetic_bands(slowest=0.8e9), 15, 0.70) is None
+    with pytest.raises(bench.measure.MeasureError):
+        bench.searched_band({band: curve for band, curve in curves.items() if band != 4}, 10, 0.70)
+
+
+def test_operating_points_and_lock_estimate_on_synthetic_blocks():
+    bench = bench_model()
+    curves = synthetic_bands()
+    corner = {"vdd": 0.70, "rscale": 1.0, "cscale": 1.0}
+    points, locks = bench.operating_points(curves, unit_pump(), corner["vdd"])
+    assert set(points[10]) == {"band2"}
+    band = curves[2]
+    assert locks[10]["band2"] == pytest.approx(band.vctl(2.5e9), abs=1e-4)
+    assert points[10]["band2"][1] == pytest.approx(1.2 * 2.5e9, rel=0.02)
+    assert points[10]["band2"][0][12] == pytest.approx(36e-6)
+    tag, lock, settle, charge = bench.lock_worst(TABLE, curves, points, corner, 40e-9, 11, 3)
+    assert charge == pytest.approx(40e-9 * 1.2)
+    assert lock == pytest.approx(loop.lock_time(settle, charge, 11, 3))
+    assert 16 / loop.F_REF < settle < 450e-9
+    assert "C1.2" in tag
+
+
+def test_operating_points_refuse_a_ratio_no_band_holds():
+    bench = bench_model()
+    with pytest.raises(bench.measure.MeasureError):
+        bench.operating_points(synthetic_bands(slowest=1.2e9, step=1.05), unit_pump(), 0.70)
+
+
+@pytest.mark.parametrize("literal, expected", [
+    ("{8{4'd12}}", [12] * 8),
+    ("{4'd7, 4'd15, 4'd6, 4'd5, 4'd6, 4'd10, 4'd5, 4'd6}", [6, 5, 10, 6, 5, 6, 15, 7]),
+    ("32'h7F65_6A56", [6, 5, 10, 6, 5, 6, 15, 7]),
+])
+def test_code_table_reads_the_logic_with_ratio_8_lowest(literal, expected):
+    bench = bench_model()
+    text = f"module pll_ctrl #(\n  parameter int GATE_CYCLES = 2,\n  parameter int CONV_CYCLES = 7,\n" \
+           f"  parameter int PRE_MIN_CYCLES = 3,\n  parameter int LOCK_CYCLES = 16,\n" \
+           f"  parameter logic [31:0] CODE_TABLE = {literal}\n) ();"
+    parameters = bench.logic_parameters(text)
+    assert [parameters["CODE_TABLE"][ratio] for ratio in loop.RATIOS] == expected
+    assert bench.sequence_cycles(parameters) == 11
+
+
+@pytest.mark.parametrize("literal", ["{8{4'd0}}", "{7{4'd12}}", "32'h7F65", "table"])
+def test_code_table_refuses_a_garbled_literal(literal):
+    bench = bench_model()
+    with pytest.raises(bench.measure.MeasureError):
+        bench.code_table(literal)
+
+
+def test_logic_parameters_need_the_lock_count_of_the_model():
+    bench = bench_model()
+    text = "parameter int GATE_CYCLES = 2, parameter int CONV_CYCLES = 7, parameter int PRE_MIN_CYCLES = 3,\n" \
+           "parameter int LOCK_CYCLES = 8, parameter logic [31:0] CODE_TABLE = {8{4'd12}}"
+    with pytest.raises(bench.measure.MeasureError):
+        bench.logic_parameters(text)
+    with pytest.raises(bench.measure.MeasureError):
+        bench.logic_parameters(text.replace("CODE_TABLE", "PUMP_TABLE"))
+
+
+def test_running_curve_goes_straight_on_past_the_ends():
+    band = loop.fit_curve([0.2, 0.3, 0.4, 0.5], [2.0e9, 2.4e9, 2.8e9, 3.2e9])
+    assert band.running(0.35) == pytest.approx(band.frequency(0.35))
+    assert band.running(0.6) == pytest.approx(3.6e9, rel=0.01)
+    assert band.running(0.1) == pytest.approx(1.6e9, rel=0.01)
+    assert band.running(-5.0) == pytest.approx(0.2e9)
+    with pytest.raises(loop.LoopError):
+        band.frequency(0.6)
+
+
+def test_bands_are_measured_only_when_the_search_asks(monkeypatch):
+    bench = bench_model()
+    synthetic = synthetic_bands()
+    asked = []
+
+    def fake(band, levels=bench.LEVELS, *others):
+        asked.append(band)
+        return synthetic[band].frequency(np.array(levels))
+
+    monkeypatch.setattr(bench, "ring_frequencies", fake)
+    curves = bench.Bands(range(8))
+    assert bench.searched_band(curves, 15, 0.70) == 5
+    assert asked == [4, 6, 5]
+    bench.searched_band(curves, 10, 0.70)
+    assert asked == [4, 6, 5, 2]
+    assert 7 in curves and 8 not in curves

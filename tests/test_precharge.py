@@ -1,0 +1,191 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
+import measure  # noqa: E402
+import precharge  # noqa: E402
+
+
+def step(time, at, high=0.7, low=0.0, ramp=20e-12):
+    """A clean edge from low to high centred at `at`."""
+    return low + (high - low) * np.clip((time - at) / ramp + 0.5, 0, 1)
+
+
+def run_wave(go_at=2e-9, done_at=30e-9, stop=90e-9, vz_end=0.2475, vctl_end=0.2476):
+    time = np.linspace(0, stop, 9001)
+    done = np.zeros_like(time) if done_at is None else step(time, done_at)
+    return {"time": time, "v(go)": step(time, go_at), "v(done)": done,
+            "v(vz)": np.linspace(0.5, vz_end, time.size), "v(vctl)": np.linspace(0.5, vctl_end, time.size),
+            "v(xpre.tap)": np.full(time.size, 0.25), "i(vlad)": np.full(time.size, -20e-6)}
+
+
+# tap codes
+
+def test_tap_levels_follow_the_code_table():
+    assert precharge.tap_level(0, 0.70) == pytest.approx(0.25)
+    assert precharge.tap_level(4, 0.70) == pytest.approx(0.45)
+    assert precharge.tap_level(5, 0.70) == pytest.approx(0.275)
+    assert precharge.tap_level(8, 0.70) == pytest.approx(0.425)
+    assert precharge.tap_level(9, 0.70) == pytest.approx(0.35)
+
+
+def test_tap_levels_scale_with_supply():
+    assert precharge.tap_level(0, 0.665) == pytest.approx(0.2375)
+    assert precharge.tap_level(4, 0.735) == pytest.approx(0.4725)
+
+
+def test_unknown_tap_code_fails():
+    with pytest.raises(ValueError):
+        precharge.tap_level(10, 0.70)
+
+
+def test_select_lines_tie_each_bit_to_its_rail():
+    lines = precharge.select_lines(9).splitlines()
+    assert lines == ["rsel0 sel0 vdd 1k", "rsel1 sel1 0 1k", "rsel2 sel2 0 1k", "rsel3 sel3 vdd 1k"]
+
+
+# one precharge run
+
+def test_time_runs_from_go_to_done():
+    result = precharge.summary(run_wave(go_at=2e-9, done_at=30e-9), 0.70)
+    assert result["done"] is True
+    assert result["time_ns"] == pytest.approx(28.0, abs=0.01)
+    assert result["vz"] == pytest.approx(0.2475)
+    assert result["vctl"] == pytest.approx(0.2476)
+    assert result["ladder_ua"] == pytest.approx(20.0)
+
+
+def test_time_is_not_swapped_with_a_later_go():
+    early = precharge.summary(run_wave(go_at=2e-9, done_at=30e-9), 0.70)["time_ns"]
+    late = precharge.summary(run_wave(go_at=10e-9, done_at=30e-9), 0.70)["time_ns"]
+    assert early == pytest.approx(28.0, abs=0.01)
+    assert late == pytest.approx(20.0, abs=0.01)
+
+
+def test_level_weights_vz_by_the_capacitor_ratio():
+    result = precharge.summary(run_wave(vz_end=0.25, vctl_end=0.267), 0.70)
+    assert result["level"] == pytest.approx(0.251)
+    swapped = precharge.summary(run_wave(vz_end=0.267, vctl_end=0.25), 0.70)
+    assert swapped["level"] == pytest.approx(0.266)
+
+
+def test_done_too_near_the_end_fails():
+    with pytest.raises(measure.MeasureError):
+        precharge.summary(run_wave(done_at=89.5e-9, stop=90e-9), 0.70)
+
+
+def test_missing_done_is_reported_not_timed():
+    result = precharge.summary(run_wave(done_at=None), 0.70)
+    assert result["done"] is False
+    assert result["time_ns"] is None
+
+
+def test_done_that_toggles_fails():
+    wave = run_wave()
+    wave["v(done)"] = step(wave["time"], 30e-9) - step(wave["time"], 40e-9) + step(wave["time"], 50e-9)
+    with pytest.raises(measure.MeasureError):
+        precharge.summary(wave, 0.70)
+
+
+def test_edges_while_the_supply_ramps_are_ignored():
+    wave = run_wave(go_at=2e-9, done_at=30e-9)
+    blip = np.exp(-((wave["time"] - 0.2e-9) / 0.05e-9) ** 2)
+    wave["v(done)"] = wave["v(done)"] + 0.6 * blip
+    wave["v(go)"] = wave["v(go)"] + 0.6 * blip
+    assert precharge.summary(wave, 0.70)["time_ns"] == pytest.approx(28.0, abs=0.01)
+
+
+def test_done_before_go_fails():
+    with pytest.raises(measure.MeasureError):
+        precharge.summary(run_wave(go_at=20e-9, done_at=10e-9), 0.70)
+
+
+def test_run_without_a_vector_fails():
+    wave = run_wave()
+    del wave["v(vctl)"]
+    with pytest.raises(measure.MeasureError):
+        precharge.summary(wave, 0.70)
+
+
+# off-state leakage
+
+def leak_wave(points, into_vz, into_vctl):
+    grid = np.linspace(0.2, 0.5, points)
+    vz, vctl = np.meshgrid(grid, grid)
+    return {"v-sweep": vz.ravel(), "v(vctl)": vctl.ravel(),
+            "i(vz)": -np.asarray(into_vz, float).ravel(), "i(vctl)": -np.asarray(into_vctl, float).ravel()}
+
+
+def test_leakage_adds_both_pins_by_magnitude():
+    into_vz = np.full((3, 3), 2e-9)
+    into_vctl = np.full((3, 3), -1e-9)
+    worst, rows = precharge.leakage_summary(leak_wave(3, into_vz, into_vctl), 3)
+    assert worst == pytest.approx(3e-9)
+    assert rows[0, 2] == pytest.approx(2e-9)
+    assert rows[0, 3] == pytest.approx(-1e-9)
+
+
+def test_leakage_takes_the_worst_point_in_either_order():
+    small, large = np.full((2, 2), 1e-9), np.full((2, 2), 1e-9)
+    large[1, 0] = 7e-9
+    assert precharge.leakage_summary(leak_wave(2, large, small), 2)[0] == pytest.approx(8e-9)
+    assert precharge.leakage_summary(leak_wave(2, small, large), 2)[0] == pytest.approx(8e-9)
+
+
+def test_leakage_with_a_short_sweep_fails():
+    wave = leak_wave(3, np.zeros((3, 3)), np.zeros((3, 3)))
+    with pytest.raises(measure.MeasureError):
+        precharge.leakage_summary(wave, 4)
+
+
+def test_leakage_without_a_current_fails():
+    wave = leak_wave(2, np.zeros((2, 2)), np.zeros((2, 2)))
+    del wave["i(vctl)"]
+    with pytest.raises(measure.MeasureError):
+        precharge.leakage_summary(wave, 2)
+
+
+# stalled runs
+
+def fake_runs(monkeypatch, outcomes):
+    """Replace ngspice: each call takes the next outcome, an error text or None for a clean run."""
+    steps = []
+
+    def run(name, body, cells, folder):
+        steps.append(int(body.split("\ntran ")[1].split("p")[0]))
+        outcome = outcomes[len(steps) - 1]
+        if outcome:
+            raise precharge.spice.SimulationError(outcome)
+        wave = run_wave(stop=60e-9)
+        names = list(wave)
+        rows = np.column_stack([wave[key] for key in names])
+        np.savetxt(Path(folder) / "wave.txt", rows, header=" ".join(names), comments="")
+        return "bench finished"
+
+    monkeypatch.setattr(precharge.spice, "run", run)
+    monkeypatch.setattr(precharge.spice, "corner", lambda: {"vdd": 0.70})
+    return steps
+
+
+def test_stalled_run_is_repeated_with_a_smaller_step(monkeypatch, tmp_path):
+    steps = fake_runs(monkeypatch, ["precharge: ['Timestep too small; time = 3e-08']", None])
+    result = precharge.precharge(0, 0.5, 0.5, folder=tmp_path)
+    assert steps == [5, 2]
+    assert result["step_ps"] == 2
+    assert result["time_ns"] == pytest.approx(28.0, abs=0.01)
+
+
+def test_run_that_stalls_at_every_step_fails(monkeypatch, tmp_path):
+    fake_runs(monkeypatch, ["Timestep too small", "Timestep too small"])
+    with pytest.raises(precharge.spice.SimulationError):
+        precharge.precharge(0, 0.5, 0.5, folder=tmp_path)
+
+
+def test_other_errors_are_not_repeated(monkeypatch, tmp_path):
+    steps = fake_runs(monkeypatch, ["unable to open pre.sp", None])
+    with pytest.raises(precharge.spice.SimulationError):
+        precharge.precharge(0, 0.5, 0.5, folder=tmp_path)
+    assert steps == [5]

@@ -1,0 +1,264 @@
+"""Measurement and composition code of the preset bench, on synthetic waveforms."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
+import measure  # noqa: E402
+import preset  # noqa: E402
+
+VDD = 0.7
+STEP = 1e-12
+STOP = 26e-9
+
+
+def square(time, period, first, width=None):
+    """A rail-to-rail clock with 10 ps edges, rising first at first."""
+    width = period / 2 if width is None else width
+    phase = np.mod(time - first, period)
+    wave = np.clip(phase / 10e-12, 0, 1) * VDD - np.clip((phase - width) / 10e-12, 0, 1) * VDD
+    return np.where(time < first, 0.0, wave)
+
+
+def pulse(time, rise, fall=None, high=VDD, low=0.0):
+    """Low, then high from rise, then low again from fall, with 10 ps edges."""
+    wave = low + (high - low) * np.clip((time - rise) / 10e-12, 0, 1)
+    if fall is not None:
+        wave = wave - (high - low) * np.clip((time - fall) / 10e-12, 0, 1)
+    return wave
+
+
+def ramp(time, start, stop, begin, end):
+    """begin until start, then linear to end at stop, then held."""
+    return begin + (end - begin) * np.clip((time - start) / (stop - start), 0, 1)
+
+
+def synthetic(ratio=12, frequencies=(2.7e9, 2.85e9, 3.0e9, 3.15e9, 3.3e9), swing=0.2, answers=None):
+    """A conversion as fdc should make it: ref at 1 ns + k 4 ns, en at 1.5 ns."""
+    time = np.arange(0, STOP, STEP)
+    edges = [1e-9 + k * 4e-9 for k in range(7)]
+    start = edges[2]
+    wave = {"time": time, "v(ref)": square(time, 4e-9, edges[0]), "v(en)": pulse(time, 1.5e-9),
+            "v(xfdc.twin)": pulse(time, start + 10e-12, edges[3] + 10e-12),
+            "v(xfdc.smp)": VDD - pulse(time, edges[5]), "v(xfdc.cmp)": pulse(time, edges[5] + 5e-12)}
+    target = ratio / 4e-9
+    for k, frequency in enumerate(frequencies, start=1):
+        first = start + 0.1e-9
+        opens = first + 7 / frequency
+        closes = opens + ratio / frequency
+        wave[f"v(xfdc.ck{k})"] = square(time, 1 / frequency, first)
+        wave[f"v(xfdc.win{k})"] = pulse(time, opens, closes)
+        wave[f"v(xfdc.xtgt{k}.x)"] = ramp(time, start, edges[3], VDD, VDD - swing)
+        wave[f"v(xfdc.xrep{k}.x)"] = ramp(time, opens, closes, VDD, VDD - swing * target / frequency)
+        wave[f"v(xfdc.tgt{k})"] = wave[f"v(xfdc.xtgt{k}.x)"]
+        wave[f"v(xfdc.rep{k})"] = wave[f"v(xfdc.xrep{k}.x)"]
+        slow = frequency < target if answers is None else answers[k - 1]
+        wave[f"v(q{k - 1})"] = pulse(time, edges[5] + 50e-12) if slow else np.zeros_like(time)
+    return wave
+
+
+def test_judge_reads_codes_windows_and_swings():
+    result = preset.judge_conversion(synthetic(), 12, VDD)
+    assert result["q"] == [True, True, False, False, False]
+    assert result["code"] == 0b00011
+    assert result["target_window_ns"] == pytest.approx(4.0, abs=0.01)
+    for level, frequency in zip(result["levels"], (2.7, 2.85, 3.0, 3.15, 3.3)):
+        assert level["f_ghz"] == pytest.approx(frequency, rel=1e-3)
+        assert level["cycles"] == pytest.approx(12, abs=0.02)
+        assert level["swing_target_mv"] == pytest.approx(200, abs=0.5)
+        assert level["implied_err_pct"] == pytest.approx(0, abs=0.1)
+    assert not result["levels"][0]["q_before"]
+    assert result["window_err_cycles"] == pytest.approx(0, abs=0.02)
+
+
+def test_judge_sees_a_replica_swing_off_by_two_percent():
+    wave = synthetic()
+    wave["v(xfdc.xrep3.x)"] = VDD - (VDD - wave["v(xfdc.xrep3.x)"]) * 1.02
+    level = preset.judge_conversion(wave, 12, VDD)["levels"][2]
+    # a larger replica swing reads as a slower replica
+    assert level["implied_err_pct"] == pytest.approx(100 / 1.02 - 100, abs=0.1)
+
+
+def test_judge_rejects_a_missing_or_doubled_edge():
+    wave = synthetic()
+    wave["v(xfdc.cmp)"] = np.zeros_like(wave["time"])
+    with pytest.raises(measure.MeasureError):
+        preset.judge_conversion(wave, 12, VDD)
+    wave = synthetic()
+    wave["v(en)"] = pulse(wave["time"], 1.5e-9, 2e-9) + pulse(wave["time"], 3e-9)
+    with pytest.raises(measure.MeasureError):
+        preset.judge_conversion(wave, 12, VDD)
+    wave = synthetic()
+    del wave["v(q2)"]
+    with pytest.raises(KeyError):
+        preset.judge_conversion(wave, 12, VDD)
+
+
+def test_codes_and_taps():
+    assert preset.tap([1, 0, 0, 0, 0]) == 5
+    assert preset.tap([1, 1, 1, 1, 0]) == 8
+    assert preset.thermometer([1, 1, 0, 0, 0]) and not preset.thermometer([0, 1, 0, 0, 0])
+    for code in ([0] * 5, [1] * 5):
+        assert not preset.bracketed(code)
+        with pytest.raises(ValueError):
+            preset.tap(code)
+    with pytest.raises(ValueError):
+        preset.ones([1, 0, 0])
+
+
+def test_ideal_code_and_choices():
+    frequencies = [2.9e9, 2.98e9, 3.05e9, 3.2e9, 3.4e9]
+    assert preset.ideal_code(frequencies, 12) == [True, True, False, False, False]
+    choices = preset.code_choices(frequencies, 12, 1.0)
+    # 2.98 GHz is 0.67 % below 3 GHz, 3.05 GHz is 1.67 % above it
+    assert choices == [[True, True, False, False, False], [True, False, False, False, False]]
+    assert len(preset.code_choices(frequencies, 12, 2.0)) == 4
+
+
+def fake_converter(centres, ratio):
+    """A converter whose band b has its replicas at centres[b] x (0.9, 0.95, 1, 1.05, 1.1)."""
+    def convert(band):
+        return preset.ideal_code([centres[band] * scale for scale in (0.9, 0.95, 1.0, 1.05, 1.1)], ratio)
+    return convert
+
+
+def test_band_search_finds_the_bracketing_band():
+    centres = [2.0e9 * 1.12 ** band for band in range(8)]
+    band, code, steps = preset.band_search(fake_converter(centres, 14))
+    assert band == 5 and preset.bracketed(code)
+    assert [visited for visited, _ in steps] == [4, 6, 5]
+    band, code, steps = preset.band_search(fake_converter(centres, 8))
+    assert band == 0 and len(steps) == 4
+
+
+def test_band_search_ends_on_the_slower_side_of_a_gap():
+    centres = [1.5e9, 1.6e9, 1.7e9, 1.8e9, 4.0e9, 4.2e9, 4.4e9, 4.6e9]
+    band, code, steps = preset.band_search(fake_converter(centres, 12))
+    assert band == 3 and code == [True] * 5
+
+
+def test_error_pct_sign_and_size():
+    assert preset.error_pct(3.3e9, 12) == pytest.approx(10.0)
+    assert preset.error_pct(2.7e9, 12) == pytest.approx(-10.0)
+    with pytest.raises(measure.MeasureError):
+        preset.error_pct(0.0, 12)
+
+
+def test_decision_error_picks_the_worst_near_level():
+    result = {"levels": [{"f_ghz": 2.9, "implied_err_pct": 0.4}, {"f_ghz": 3.1, "implied_err_pct": -0.9},
+                         {"f_ghz": 4.0, "implied_err_pct": 30.0}]}
+    assert preset.decision_error(result, 12) == pytest.approx(-0.9)
+    result["levels"].reverse()
+    assert preset.decision_error(result, 12) == pytest.approx(-0.9)
+    with pytest.raises(measure.MeasureError):
+        preset.decision_error({"levels": [{"f_ghz": 4.0, "implied_err_pct": 1.0}]}, 12)
+
+
+def test_wrong_decisions_counts_clear_misreads_only():
+    levels = [{"f_ghz": 2.8, "q": True}, {"f_ghz": 2.98, "q": False}, {"f_ghz": 3.2, "q": True}]
+    assert preset.wrong_decisions({"levels": levels}, 12, 1.5) == [2]
+
+
+def test_held_frequencies_per_hold():
+    starts = preset.hold_starts([0, 5, 7])
+    time = np.arange(0, starts[-1], STEP)
+    clock = np.zeros_like(time)
+    for begin, end, frequency in zip(starts, starts[1:], (1e9, 3e9, 4e9)):
+        inside = (time >= begin) & (time < end)
+        clock[inside] = square(time[inside], 1 / frequency, begin)
+    table = preset.held_frequencies({"time": time, "v(ck)": clock}, ["v(ck)"], starts)
+    assert table[0] == pytest.approx([1e9, 3e9, 4e9], rel=2e-3)
+    assert starts[1] - starts[0] > starts[2] - starts[1]
+    slow = {"time": time, "v(ck)": np.where(time < starts[1], square(time, 2.5e-9, 0.5e-9), clock)}
+    with pytest.raises(measure.MeasureError):
+        preset.held_frequencies(slow, ["v(ck)"], starts)
+    bounded = preset.held_frequencies(slow, ["v(ck)"], starts, bound=True)[0]
+    assert bounded[0] == pytest.approx(2 / (starts[1] - starts[0] - preset.BAND_SETTLE))
+    assert bounded[1:] == pytest.approx([3e9, 4e9], rel=2e-3)
+
+
+def test_seed_list(monkeypatch):
+    monkeypatch.delenv("PRESET_SEEDS", raising=False)
+    assert preset.seeds() == [1, 2]
+    monkeypatch.setenv("PRESET_SEEDS", "3,5,8")
+    assert preset.seeds() == [3, 5, 8]
+    monkeypatch.setenv("PRESET_SEEDS", "3,x")
+    with pytest.raises(ValueError):
+        preset.seeds()
+
+
+CELLS = """.subckt inv a y vdd vss
+Nn y a vss vss nmos_lvt l=21n nfin=2 $ pull-down
+Np y a vdd vdd pmos_lvt l=42n nfin=2 nf=2
+.ends inv
+.subckt pair a y vdd vss
+x1 a m vdd vss inv
+x2 m y vdd vss inv
+.ends pair
+.subckt fdc a y vdd vss
+xring1 a y vdd vss pair
+.ends fdc
+"""
+
+
+def offsets(text):
+    """delvtrand of every device line, by the subcircuit that holds it and the device name."""
+    found, cell = {}, None
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0] == ".subckt":
+            cell = words[1]
+        elif words and words[0].startswith("N"):
+            found[(cell, words[0])] = float(words[-1].split("=")[1])
+    return found
+
+
+def test_device_sigma_scales_with_area():
+    assert preset.device_sigma("Nn y a 0 0 nmos_lvt l=21n nfin=1") == pytest.approx(15e-3)
+    assert preset.device_sigma("Nn y a 0 0 nmos_lvt l=42n nfin=2 nf=2") == pytest.approx(15e-3 / np.sqrt(8))
+    with pytest.raises(ValueError):
+        preset.device_sigma("Nn y a 0 0 nmos_lvt nfin=2")
+
+
+def test_every_instance_gets_its_own_offsets():
+    values = offsets(preset.uniquified(CELLS, {"xa": "pair", "xb": "pair"}, 1))
+    assert values[("inv__xa_x1", "Nn")] != values[("inv__xa_x2", "Nn")]
+    assert values[("inv__xa_x1", "Nn")] != values[("inv__xb_x1", "Nn")]
+    assert len(values) == 8
+
+
+def test_offsets_follow_the_seed_and_the_path():
+    first = offsets(preset.uniquified(CELLS, {"xring1": "pair"}, 1))
+    again = offsets(preset.uniquified(CELLS, {"xring1": "pair"}, 1))
+    other = offsets(preset.uniquified(CELLS, {"xring1": "pair"}, 2))
+    inside = offsets(preset.uniquified(CELLS, {"xfdc": "fdc"}, 1))
+    assert first == again and first != other
+    # a replica named alike inside fdc and alone in a deck is the same replica
+    assert inside[("inv__xring1_x1", "Nn")] == first[("inv__xring1_x1", "Nn")]
+    spread = np.array([preset.offset(7, f"x{index}/n") for index in range(2000)])
+    assert abs(spread.mean()) < 0.1 and spread.std() == pytest.approx(1.0, abs=0.06)
+
+
+def test_uniquified_rejects_a_missing_cell_or_a_second_offset():
+    with pytest.raises(ValueError):
+        preset.uniquified(CELLS, {"xa": "ring"}, 1)
+    with pytest.raises(ValueError):
+        preset.uniquified(CELLS.replace("nfin=2 $", "nfin=2 delvtrand=0.01 $"), {"xa": "pair"}, 1)
+
+
+def test_retarget_steps_to_the_neighbour_or_takes_an_end():
+    # five levels at band b run at centre(b) x (0.9 ... 1.1), 3 GHz is ratio 12
+    centres = [2.0e9 * 1.12 ** band for band in range(8)]
+    table = [[centre * scale for centre in centres] for scale in (0.9, 0.95, 1.0, 1.05, 1.1)]
+    assert preset.retarget(table, 12, 4, [1, 1, 0, 0, 0]) == (4, 6)
+    # all slow at band 3 steps up to band 4, whose exact code brackets 3 GHz
+    assert preset.retarget(table, 12, 3, [1] * 5) == (4, preset.tap(preset.ideal_code([row[4] for row in table], 12)))
+    assert preset.retarget(table, 12, 7, [1] * 5) == (7, preset.TAP_V5)
+    assert preset.retarget(table, 12, 0, [0] * 5) == (0, preset.TAP_V1)
+    # a gap: band 5 all fast, band 4 all slow, so the slower band's V5
+    gap = [[1.0e9] * 5 + [5.0e9] * 3 for _ in range(5)]
+    assert preset.retarget(gap, 12, 5, [0] * 5) == (4, preset.TAP_V5)
+    assert preset.retarget(gap, 12, 4, [1] * 5) == (4, preset.TAP_V5)

@@ -1,0 +1,151 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
+import measure  # noqa: E402
+import ring  # noqa: E402
+
+
+def clock(period, high_time, stop, step=0.5e-12, vdd=0.7):
+    """Synthetic clock with 10 ps linear edges, rising through vdd/2 at 5 ps past each multiple of the period."""
+    time = np.arange(0.0, stop, step)
+    phase = np.mod(time, period)
+    ramp = 10e-12
+    wave = np.clip(phase / ramp, 0, 1) - np.clip((phase - high_time) / ramp, 0, 1)
+    return time, vdd * wave
+
+
+def geometric_table(bottom=1.45e9, step=1.16, width=1.4):
+    """Bands whose f(0.20), f(V1), f(V5), f(0.50) rise geometrically."""
+    table = {}
+    for band in ring.BANDS:
+        low = bottom * step ** band
+        table[band] = [low, low * width ** (1 / 6), low * width ** (5 / 6), low * width]
+    return table
+
+
+def test_levels_scale_with_supply():
+    assert ring.levels(0.7) == pytest.approx([0.20, 0.25, 0.45, 0.50])
+    assert ring.levels(0.665) == pytest.approx([0.20, 0.2375, 0.4275, 0.50])
+
+
+def test_band_pins_follow_code():
+    assert ring.band_pins(0) == "vss vss vss"
+    assert ring.band_pins(1) == "vdd vss vss"
+    assert ring.band_pins(6) == "vss vdd vdd"
+
+
+def test_staircase_holds_each_level():
+    points = np.array(ring.staircase([0.2, 0.5], [1e-9, 3e-9, 4e-9]).split(), float).reshape(-1, 2)
+    assert points[:, 0] == pytest.approx([0, 3e-9, 3e-9 + ring.EDGE, 4e-9])
+    assert points[:, 1] == pytest.approx([0.2, 0.2, 0.5, 0.5])
+    assert np.all(np.diff(points[:, 0]) > 0)
+
+
+def test_staircase_rejects_bad_boundaries():
+    with pytest.raises(measure.MeasureError):
+        ring.staircase([0.2, 0.5], [1e-9, 3e-9])
+    with pytest.raises(measure.MeasureError):
+        ring.staircase([0.2, 0.5], [1e-9, 3e-9, 2e-9])
+
+
+def test_duty_cycle_of_known_clock():
+    period = 1 / 3.75e9
+    for share in (0.4, 0.6):
+        time, wave = clock(period, share * period, 4e-9)
+        rising = measure.crossings(time, wave, 0.35)
+        falling = measure.crossings(time, wave, 0.35, rising=False)
+        assert ring.duty_cycle(rising, falling, 0.5e-9, 4e-9) == pytest.approx(share, abs=2e-3)
+
+
+def test_duty_cycle_needs_edges():
+    with pytest.raises(measure.MeasureError):
+        ring.duty_cycle([1e-9, 2e-9], [1.5e-9], 0, 3e-9)
+    with pytest.raises(measure.MeasureError):
+        ring.duty_cycle([1e-9, 2e-9, 3e-9], [1.5e-9], 0, 4e-9)
+
+
+def test_window_figures_of_known_clock():
+    period = 1 / 2.5e9
+    time, wave = clock(period, period / 2, 6e-9)
+    current = np.full(time.size, -2e-3)
+    figures = ring.window_figures(time, wave, current, 0.7, 1e-9, 5.9e-9)
+    assert figures["freq"] == pytest.approx(2.5e9, rel=1e-3)
+    assert figures["power"] == pytest.approx(1.4e-3, rel=1e-6)
+    assert figures["high"] == pytest.approx(0.7)
+    assert figures["low"] == pytest.approx(0.0)
+
+
+def test_band_figures_of_geometric_bands():
+    table = geometric_table()
+    fmin, fmax, overlap = ring.band_figures(table)
+    assert fmin == pytest.approx(1.45e9)
+    assert fmax == pytest.approx(1.45e9 * 1.16 ** 7 * 1.4)
+    assert overlap == pytest.approx(100 * (1.4 / 1.16 - 1))
+
+
+def test_band_figures_pick_smallest_overlap_anywhere():
+    for narrow in (1, 5):
+        table = geometric_table()
+        table[narrow + 1] = [value * 1.1 for value in table[narrow + 1]]
+        _, _, overlap = ring.band_figures(table)
+        assert overlap == pytest.approx(100 * (1.4 / (1.16 * 1.1) - 1))
+
+
+def test_band_figures_sign_of_a_gap():
+    table = geometric_table(step=1.5)
+    _, _, overlap = ring.band_figures(table)
+    assert overlap == pytest.approx(100 * (1.4 / 1.5 - 1))
+    assert overlap < 0
+
+
+def test_band_figures_need_every_band():
+    table = geometric_table()
+    del table[3]
+    with pytest.raises(measure.MeasureError):
+        ring.band_figures(table)
+
+
+def test_window_margin_of_one_band():
+    table = {0: [1.0e9, 1.9e9, 2.2e9, 2.4e9]}
+    label, margin = ring.window_margin(table, ratios=[8])
+    assert label == "N8"
+    assert margin == pytest.approx(100 * (1 - 1.9 / 2.0))
+    label, margin = ring.window_margin(table, ratios=[8, 9])
+    assert label == "N9"
+    assert margin == pytest.approx(100 * (2.2 / 2.25 - 1))
+
+
+def test_window_margin_takes_best_band_in_either_order():
+    narrow = [1.0e9, 1.98e9, 2.02e9, 2.5e9]
+    wide = [1.0e9, 1.8e9, 2.4e9, 2.5e9]
+    for table in ({0: narrow, 1: wide}, {0: wide, 1: narrow}):
+        _, margin = ring.window_margin(table, ratios=[8])
+        assert margin == pytest.approx(10.0)
+        assert table[ring.best_band(table, 2.0e9)] is wide
+
+
+def test_vctl_for_interpolates():
+    vctls = [0.20, 0.25, 0.45, 0.50]
+    freqs = [3.0e9, 3.2e9, 4.0e9, 4.2e9]
+    assert ring.vctl_for(vctls, freqs, 3.6e9) == pytest.approx(0.35)
+    assert ring.vctl_for(vctls, freqs, 3.1e9) == pytest.approx(0.225)
+
+
+def test_vctl_for_rejects_falling_or_outside():
+    with pytest.raises(measure.MeasureError):
+        ring.vctl_for([0.2, 0.5], [4e9, 3e9], 3.5e9)
+    with pytest.raises(measure.MeasureError):
+        ring.vctl_for([0.2, 0.5], [3e9, 4e9], 4.5e9)
+
+
+def test_has_cell_reads_the_netlist(tmp_path, monkeypatch):
+    netlist = tmp_path / "cells.sp"
+    netlist.write_text("* cells\n.subckt div ck p0 p1 p2 rst fb vdd vss\n.ends div\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    assert ring.has_cell("div")
+    assert not ring.has_cell("div23")
+    assert not ring.has_cell("obuf")

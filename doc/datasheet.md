@@ -1,0 +1,53 @@
+# bogen datasheet
+
+bogen multiplies a 250 MHz reference by N = 8 to 15 and delivers four phases of a 2.00 to 3.75 GHz
+tile clock. A ratio write retargets the loop. The ring is stopped, the converter finds the control
+voltage of the new ratio, the precharge stage sets the filter there, and the output gate opens once
+the loop has locked. Every figure below names the run that made it and says whether it comes from
+the transistors (schematic, pre-layout), the model or an estimate. Nothing is drawn yet, so no
+figure comes from an extracted layout.
+
+## Operating conditions
+
+| Quantity | Value |
+|---|---|
+| Supply | 0.70 V (0.665 to 0.735 V), one supply |
+| Temperature | -40 to 125 C |
+| Reference | 250 MHz, rail to rail |
+| Ratio | 8 to 15 (CTRL.ratio), output N x 250 MHz |
+| Corners signed off | tt (0.70 V, 25 C), ss (0.665 V, 125 C, R and C at 1.2), ff (0.735 V, -40 C, R and C at 0.8) |
+
+## Analog top (`pll`, spice/pll.sp)
+
+| Port | Direction | Meaning |
+|---|---|---|
+| ref | in | reference clock |
+| pfd_en | in | releases the detector; low holds up and dn reset |
+| win, win2 | out | phase error above W = 50 ps and above 2W, held for the next reference edge |
+| code0..code3 | in | pump code, Icp = code x Iu |
+| bias_en | in | pump bias enable |
+| band0..band2 | in | ring band, 0 slowest |
+| ring_en | in | ring enable; low stops the ring at fixed levels |
+| p0..p2 | in | divider code, N = 8 + 4 p2 + 2 p1 + p0 |
+| div_rst | in | holds the divider while the ring is stopped |
+| fb | out | divided clock into the detector |
+| sel0..sel3 | in | precharge tap |
+| pre_go, pre_done | in, out | precharge start and finish |
+| gate, rstb | in | output gate (high opens) and gate reset (low closes all) |
+| ck0, ck90, ck180, ck270 | out | tile clock phases, 20 fF each |
+| wdog_en, wdog_ck | in, out | watchdog oscillator for the loss-of-reference detector |
+| v1..v5 | out | converter levels from the ladder |
+| vctl, vz | inout | filter nodes, for test |
+| vdd, vss | supply | |
+
+The converter (`fdc`, spice/fdc.sp) and the control logic (`pll_ctrl`, see doc/logic.md) sit beside
+it. Registers, modes and the logic's ports are described in doc/logic.md.
+
+## Performance
+
+PERFORMANCE_TABLE
+
+## Not yet characterised
+
+The lock-time table in both modes at every ratio and corner, the margins with doubled wire load,
+and the runs at the range crossings are not made yet. They are listed in `signoff/pending`.
