@@ -22,7 +22,7 @@ import spice  # noqa: E402
 RATIO = 15
 REF_PERIOD = 4e-9
 FIRST_EDGE = 1e-9
-SETTLE_CYCLES = 80              # settling run length in reference cycles
+SETTLE_CYCLES = 55              # settling run length in reference cycles, about twice the settling time
 LOCK_CYCLES = 10                # lock run length in reference cycles after the ring starts
 LAST = 20                       # cycles judged for lock
 START_OFFSET = 0.6e-9           # first feedback edge after its reference edge, the starting phase error
@@ -228,7 +228,7 @@ def main():
     settle_folder = folder / "settle"
     settle_folder.mkdir(exist_ok=True)
     body, start, stop = settle_deck(state, RATIO, fitted, options.cycles)
-    spice.run("settle", body, ["pll"], folder=settle_folder, minutes=40, netlist=cells_text(BEHAVIOURAL))
+    spice.run("settle", body, ["pll"], folder=settle_folder, minutes=60, netlist=cells_text(BEHAVIOURAL))
     settled = judge_settling(measure.load(settle_folder / "wave.txt"), start, stop, RATIO)
     print("* settling run: pfd, cp, cpbias, lf, ladder, pre and wdog on transistors; ring, div and obuf behavioural")
     for name in ("lock_err_ps", "settle_ns", "start_err_ps", "fout_ghz"):
