@@ -16,10 +16,10 @@ signoff:
 bench:
 	signoff sim signoff/pll.toml $(BENCH) --corner $(CORNER)
 
-# the transistor loop at one corner, with the lock transient plotted to doc/
+# the loop bench at one corner, with the settling run plotted to doc/
 loop:
 	signoff sim signoff/pll.toml loop --corner $(CORNER)
-	$(PYTHON) bench/plot_lock.py build/signoff/pll.sim.loop/spec/loop/$(CORNER) doc/lock_$(CORNER).png "transistor loop at $(CORNER), ratio 15"
+	$(PYTHON) bench/plot_lock.py build/signoff/pll.sim.loop/spec/loop/$(CORNER)/settle doc/lock_$(CORNER).png "settling run at $(CORNER), ratio 15"
 
 # full mismatch sweeps, recorded by hand in doc/ (too long for CI)
 sweep-pfdcp:

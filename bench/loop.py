@@ -3,8 +3,8 @@
 The settling run holds pfd, cp, cpbias, lf, ladder, pre (off) and wdog on transistors, with the
 oscillator, divider and output gates behavioural and fitted to transistor runs at the same corner.
 The lock run then holds every loop block on transistors for LOCK_CYCLES reference cycles, started in
-lock with the feedback a little late, and shows the divide count, the sign of the correction and the
-supply power."""
+lock at the fitted control voltage with the feedback a little late, and shows the divide count, the
+sign of the correction and the supply power."""
 
 import argparse
 import importlib.util
@@ -22,7 +22,7 @@ import spice  # noqa: E402
 RATIO = 15
 REF_PERIOD = 4e-9
 FIRST_EDGE = 1e-9
-SETTLE_CYCLES = 55              # settling run length in reference cycles, about twice the settling time
+SETTLE_CYCLES = 30              # settling run length in reference cycles, held short by its CPU time
 LOCK_CYCLES = 10                # lock run length in reference cycles after the ring starts
 LAST = 20                       # cycles judged for lock
 START_OFFSET = 0.6e-9           # first feedback edge after its reference edge, the starting phase error
@@ -146,6 +146,14 @@ def settle_deck(state, ratio, fitted, cycles):
     return "\n".join(lines) + "\n" + spice.control(f"save {' '.join(save)}\ntran 1p {stop} 0 {STEP}", save), release, stop
 
 
+def settling(reference_edges, feedback, start):
+    """Settling time within the lock limit (ns), or None where the run ends outside it."""
+    try:
+        return measure.settling_time(reference_edges, feedback, TOLERANCE, start) * 1e9
+    except measure.MeasureError:
+        return None
+
+
 def judge_settling(data, start, stop, ratio):
     time = data["time"]
     half = data["v(ref)"].max() / 2
@@ -160,7 +168,7 @@ def judge_settling(data, start, stop, ratio):
             "start_err_ps": errors[0] * 1e12, "errors": errors,
             "start_vctl": float(np.interp(reference_edges[0], time, data["v(vctl)"])),
             "start_vz": float(np.interp(reference_edges[0], time, data["v(vz)"])),
-            "settle_ns": measure.settling_time(reference_edges, feedback, TOLERANCE, start) * 1e9,
+            "settle_ns": settling(reference_edges, feedback, start),
             "fout_ghz": measure.frequency(feedback, *window) * ratio / 1e9,
             "vctl": float(data["v(vctl)"][-1]), "vz": float(data["v(vz)"][-1])}
 
@@ -231,8 +239,12 @@ def main():
     spice.run("settle", body, ["pll"], folder=settle_folder, minutes=60, netlist=cells_text(BEHAVIOURAL))
     settled = judge_settling(measure.load(settle_folder / "wave.txt"), start, stop, RATIO)
     print("* settling run: pfd, cp, cpbias, lf, ladder, pre and wdog on transistors; ring, div and obuf behavioural")
-    for name in ("lock_err_ps", "settle_ns", "start_err_ps", "fout_ghz"):
+    for name in ("start_err_ps", "fout_ghz"):
         print(f"{mark}{name} = {settled[name]:.4g}")
+    if settled["settle_ns"] is None:
+        print(f"* the edge error is still outside {TOLERANCE * 1e12:.0f} ps at the end of the settling run")
+    else:
+        print(f"{mark}settle_ns = {settled['settle_ns']:.4g}")
     if settled["start_err_ps"] < 500:
         raise SystemExit(f"error: starting phase error {settled['start_err_ps']:.0f} ps is under 0.5 ns")
     icp = agreement.pump_current(pump_code(RATIO))
@@ -243,19 +255,28 @@ def main():
 
     lock_folder = folder / "lock"
     lock_folder.mkdir(exist_ok=True)
-    body, judged, stop = lock_deck(settled, RATIO, fitted, LOCK_CYCLES)
+    # the lock run starts at the control voltage that the transistor fit gives for N x 250 MHz
+    target = fitted["vmid"] + (RATIO * 0.25e9 / fitted["f0"] - 1) / fitted["kv"]
+    body, judged, stop = lock_deck({**state, "vctl": target, "vz": target}, RATIO, fitted, LOCK_CYCLES)
     spice.run("lock", body, ["pll"], folder=lock_folder, minutes=40, netlist=cells_text())
     locked = judge_lock(measure.load(lock_folder / "wave.txt"), judged, stop, RATIO, corner["vdd"])
-    print("* lock run: every loop block on transistors, started in lock")
+    print(f"* lock run: every loop block on transistors, started in lock at {target:.4f} V")
     print(f"* lock run edge errors (ps): {' '.join(f'{error:.1f}' for error in locked['errors_ps'])}")
-    print(f"{mark}power_mw = {locked['power_mw']:.4g}")
     print(f"{mark}lock_run_fout_ghz = {locked['fout_ghz']:.4g}")
     print(f"{mark}lock_run_count = {min(locked['count'])}")
     print(f"{mark}lock_run_correction_mv = {locked['correction_mv']:.3f}")
-    if set(locked["count"]) != {RATIO}:
-        raise SystemExit(f"error: the divider counted {locked['count']} ring cycles, not {RATIO}")
-    if locked["correction_mv"] <= 0:
-        raise SystemExit("error: late feedback did not raise vctl in the lock run")
+
+    # The power row is taken at 3.75 GHz, and the settling run's error counts only where the lock
+    # run confirms the divide count and the sign of the correction on transistors.
+    if abs(locked["fout_ghz"] / (RATIO * 0.25) - 1) < 0.02:
+        print(f"{mark}power_mw = {locked['power_mw']:.4g}")
+    else:
+        print(f"* no power figure: the lock run ran at {locked['fout_ghz']:.4g} GHz")
+    if set(locked["count"]) == {RATIO} and locked["correction_mv"] > 0:
+        print(f"{mark}lock_err_ps = {settled['lock_err_ps']:.4g}")
+    else:
+        print(f"* no lock error figure: the lock run counted {locked['count']} and moved vctl by "
+              f"{locked['correction_mv']:.3f} mV")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
 

@@ -30,7 +30,8 @@ that covers it in this tree, or the part not yet built that will. Rows marked *o
      - serious
      - Every target sits at least 5 % inside some band's [f(V1), f(V5)] at every corner, so the
        ring covers about 1.45 to 5.4 GHz at tt.
-     - bench ring prints ``window_margin_pct``; bench preset covers ratios 8 and 15.
+     - bench ring prints ``window_margin_pct`` (met at tt and ff, 2.5 % at ss and open); bench
+       preset covers ratios 8 and 15.
    * - 3
      - A binary capacitor bank makes the fastest band step the largest, and the two fastest bands
        overlap by only 5.5 % at ss.
@@ -53,7 +54,8 @@ that covers it in this tree, or the part not yet built that will. Rows marked *o
      - serious
      - No reset to ground. Ratioed sources drive vz and vctl from where they are, stop on vz, and
        sit behind T-switches when off.
-     - bench pre prints the off-state leakage; row static_phase at ss with pre switched off.
+     - bench pre prints the off-state leakage (1.6 nA at ss); bench pfdcp holds pre switched off
+       and prints its leakage; row static_phase at ss.
    * - 6
      - Loss of reference judged on the feedback clock misses a reference lost while the ring is
        off, can flag falsely in lock, and leaves lock high after a long outage.
@@ -89,7 +91,8 @@ that covers it in this tree, or the part not yet built that will. Rows marked *o
      - serious
      - The loop deck holds only the blocks on the loop's nets and starts from the preset state, and
        the preset bench is composed from transistor parts with one end-to-end run.
-     - each bench prints ``cpu_s``; ``.ci/run`` prints its wall time.
+     - each bench prints ``cpu_s``; ``.ci/run`` prints its wall time. The detector and output
+       buffers exceed the device budget, so the loop bench runs in the two-run form (open).
    * - 11
      - The lock-time sum took 12 ns for a conversion (it is 24 ns), too little for precharge at ss,
        and too little for settling from a 10 % preset error.

@@ -45,7 +45,28 @@ it. Registers, modes and the logic's ports are described in doc/logic.md.
 
 ## Performance
 
-PERFORMANCE_TABLE
+The specification's rows, with the run behind each figure, are in the results table of the README.
+The block figures below come from the same `signoff run` of commit 21312c6 where a bench is named,
+and otherwise from the hand runs named beside them. All are schematic (pre-layout) figures.
+
+| Block figure | tt | ss | ff | Run |
+|---|---|---|---|---|
+| Ring Kvco, band 0 to band 7 (GHz/V) | 2.49 to 7.93 | 1.49 to 6.00 | 3.81 to 9.03 | bench ring |
+| Ring power at 3.75 GHz (mW) | 0.20 | 0.13 | 0.31 | bench ring |
+| Converter-window margin, worst ratio (%) | 6.6 | 2.5 | 11.3 | bench ring |
+| Pump unit current Iu (uA) | 3.03 | 2.40 | 4.01 | bench model |
+| Pump code, N = 8 to 15 | 10, 7, 7, 7, 7, 8, 6, 7 | same | same | model bench, from tt and ss |
+| Static phase error, seeds 1 and 2 (ps) | | 10.6 | | bench pfdcp |
+| W and 2W of the lock detector (ps) | 51 to 57, 108 to 114 | 75, 156 | | bench pfdcp (tt by hand) |
+| Filter leakage with pre off (nA) | | 1.5 | | bench pfdcp |
+| Precharge time, worst tap (ns) | 29.6 | 45.0 | 18.9 | bench pre, by hand |
+| Ladder current (uA) | 20.0 | 15.9 | 26.3 | bench pre, by hand |
+| Narrowest gated output pulse (ps) | 129.1 | 122.6 | 130.5 | bench obuf |
+| Output duty cycle (%) | 48.1 | 45.9 | 49.0 | bench obuf |
+| Divider ratio errors, N = 8 to 15 | 0 | 0 | 0 | bench div, by hand |
+| Watchdog frequency (GHz) | 0.51 | 0.28 | 0.99 | bench div, by hand |
+| Converter swing (mV) and decision error (%) | 169, 1.1 | 99, 1.4 | no operating point | bench preset |
+
 
 ## Not yet characterised
 

@@ -1,0 +1,12 @@
+# Unmet rows and their attempts
+
+Each row below is unmet on the last run and is listed in signoff/pending. An attempt is a design
+change made to meet the row and run on its bench.
+
+| Row | Attempt | What was tried | Result |
+|---|---|---|---|
+| lock_typical | 1 | two-run loop bench, settling run of 80 cycles from a 5.1 % preset | the run exceeded its 40-minute limit at tt on a loaded machine |
+| lock_typical | 2 | settling run cut to 55, then 30 cycles, to fit the CI time | ends before the loop settles (see loop-settling-length.md) |
+| jitter | 1 | ring as built, estimate from impulse sensitivity and .noise | 8.3 ps, ring 7.2 ps |
+| preset_error | 1 | composed bench, replica search and one conversion | 7.6 % at tt, 6.4 % at ss, no operating point at ff |
+| bw_low, bw_high, phase_margin, lock_time | 1 | code table from measured Kvco at tt and ss | met at tt and ss, no operating point at ff |
