@@ -29,32 +29,36 @@ internal net carries `cwire` of wire load. The logic is SystemVerilog in `rtl/`.
 ## Results
 
 The figures below come from `signoff run signoff/pll.toml` on a clean clone of commit 21312c6
-(2026-12-20), except the loop's, which come from `signoff sim signoff/pll.toml loop --corner tt` on
-commit LOOP_COMMIT. All transistor figures are from the schematic (pre-layout); nothing is drawn.
+(2026-12-20), except the power, which comes from a hand run of the loop bench's lock deck at tt
+(`lock_deck` of bench/loop.py, started at 0.349 V in band 6), since the loop bench changed after
+that commit. All transistor figures are from the schematic (pre-layout); nothing is drawn.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
 | ring_low, slowest band at 0.20 V | at most 2.0 GHz | 1.07 | 0.72 | 1.67 | transistors, bench ring |
 | ring_high, fastest band at 0.50 V | at least 3.9 GHz | 5.61 | 4.62 | 6.36 | transistors, bench ring |
 | band_overlap | at least 10 % | 25.8 | 17.7 | 29.6 | transistors, bench ring |
-| preset_error, ratios 8 to 15, seeds 1 and 2 | at most 10 % | PRESET_TT | 6.35 | no figure (no operating point) | transistors, bench preset |
+| preset_error, ratios 8 to 15, seeds 1 and 2 | at most 10 % | 7.63 | 6.35 | no figure (no operating point) | transistors, bench preset |
 | lock_time after a retarget | at most 600 ns | 540 | 544 | no figure | Python loop model, bench model |
 | bandwidth over ratios and R/C spreads | 5 to 15 MHz | 7.4 to 13.2 | 6.7 to 9.6 | no figure | model, bench model |
 | phase_margin | at least 50 deg | 54.7 | 53.1 | no figure | model, bench model |
 | gate_pulse | at least 100 ps | 129.1 | 122.6 | 130.5 | transistors, bench obuf |
 | static_phase, seeds 1 and 2 | at most 20 ps | | 10.6 | | transistors, bench pfdcp |
 | jitter, 100 kHz to 125 MHz at 3.75 GHz | at most 5 ps | 8.3 | | | estimate, bench noise |
-| power at 3.75 GHz, converter off | at most 13 mW | POWER_TT | | | transistors, lock run of bench loop |
+| power at 3.75 GHz, converter off | at most 13 mW | 0.46 | | | transistors, lock run of bench loop |
 | lock_typical, last 20 reference cycles | at most 25 ps | not met | | | settling run of bench loop, which ends before the loop settles |
 | logic_bench failures | 0 | 0 | | | logic against the real-number models |
 | logic_reset unknown outputs | 0 | 0 | | | Icarus |
-| flow violations, setup and hold slack | 0, at least 0, at least 0 | FLOW | | | routed logic, stock ORFS flow |
+| flow violations, setup and hold slack | 0, at least 0, at least 0 | 0, 1502 ps, 12.9 ps | | | routed logic, stock ORFS flow |
 
 The settling run of the loop holds pfd, cp, cpbias, lf, ladder, pre and wdog on transistors with the
 ring, divider and output buffers behavioural and fitted to transistor runs at the same corner. The
 lock run then holds every loop block on transistors for ten reference cycles, started in lock. This
 is the specification's two-run form, used because the loop on transistors alone takes over an hour
-a corner. The jitter figure is an estimate from the ring's impulse sensitivity and device noise,
+a corner. In the hand run of the lock deck at tt the divider counted 15 ring cycles in every
+reference cycle, feedback 28 ps late raised vctl by 0.26 mV in the first cycle, and the output ran at
+3.749 GHz. The settling run is still too short for the loop to settle from the preset, so
+lock_typical is not met (doc/notes/loop-settling-length.md). The jitter figure is an estimate from the ring's impulse sensitivity and device noise,
 since ngspice devices are silent in transient.
 
 Rows not met yet, and parts not built yet, are listed in `signoff/pending`, which CI prints.
