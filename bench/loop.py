@@ -7,6 +7,7 @@ lock at the fitted control voltage with the feedback a little late, and shows th
 sign of the correction and the supply power."""
 
 import argparse
+import functools
 import importlib.util
 import resource
 import sys
@@ -39,6 +40,7 @@ BEHAVIOURAL = ["ring", "div", "obuf"]
 BEHAVE = Path(__file__).resolve().parent / "behave"
 
 
+@functools.cache
 def pump_code(ratio):
     """The logic's pump code for the ratio, from CODE_TABLE in pll_ctrl."""
     where = Path(__file__).resolve().parent / "model.py"
@@ -70,8 +72,6 @@ def reference():
 
 def cells_text(behavioural=()):
     """The loop's cells, with the named ones swapped for their behavioural copies."""
-    if not behavioural:
-        return spice.cells(TRANSISTOR_CELLS)
     text = spice.cells(TRANSISTOR_CELLS)
     for name in behavioural:
         start = text.lower().find(f".subckt {name} ")
@@ -117,14 +117,13 @@ def fit(state, ratio, folder):
         feedback = measure.crossings(data["time"], data["v(fb)"], half)
         if feedback.size < 2:
             raise measure.MeasureError(f"fit at vctl {vctl:.3f}: {feedback.size} feedback edges")
-        count = np.count_nonzero((ring > feedback[0]) & (ring <= feedback[1]))
         points.append({"vctl": vctl, "freq": measure.frequency(ring, start=2e-9), "first_fb": feedback[0] - 0.5e-9,
-                       "count": int(count), "delay": float(feedback[1] - ring[ring <= feedback[1]][-1])})
+                       "delay": float(feedback[1] - ring[ring <= feedback[1]][-1])})
     low, high = points
     freq = (low["freq"] + high["freq"]) / 2
     return {"f0": freq, "kv": (high["freq"] - low["freq"]) / (high["vctl"] - low["vctl"]) / freq,
             "vmid": state["vctl"], "first_fb": (low["first_fb"] + high["first_fb"]) / 2,
-            "count": min(low["count"], high["count"]), "div_delay": (low["delay"] + high["delay"]) / 2}
+            "div_delay": (low["delay"] + high["delay"]) / 2}
 
 
 # ---- settling run ----
