@@ -1,15 +1,10 @@
-"""Closed loop from the preset deck's codes and voltages, in the specification's two-run form.
-
-The settling run holds pfd, cp, cpbias, lf, ladder, pre (off) and wdog on transistors, with the
-oscillator, divider and output gates behavioural and fitted to transistor runs at the same corner.
-The lock run then holds every loop block on transistors for LOCK_CYCLES reference cycles, started in
-lock at the fitted control voltage with the feedback a little late, and shows the divide count, the
-sign of the correction and the supply power."""
+"""Closed loop from the preset deck's codes and voltages, in the specification's two-run form."""
 
 import argparse
 import functools
 import importlib.util
 import resource
+import string
 import sys
 from pathlib import Path
 
@@ -20,24 +15,26 @@ import agreement  # noqa: E402
 import measure  # noqa: E402
 import spice  # noqa: E402
 
+DECKS = Path(__file__).resolve().parent / "decks"
 RATIO = 15
 REF_PERIOD = 4e-9
 FIRST_EDGE = 1e-9
-SETTLE_CYCLES = 30              # settling run length in reference cycles, held short by its CPU time
-LOCK_CYCLES = 10                # lock run length in reference cycles after the ring starts
+EDGE = 25e-12
+SETTLE_CYCLES = 90              # settling run length in reference cycles from the starting error
+LOCK_CYCLES = 10                # lock run length in reference cycles
 LAST = 20                       # cycles judged for lock
 START_OFFSET = 0.6e-9           # first feedback edge after its reference edge, the starting phase error
-LOCK_OFFSET = 30e-12            # feedback lateness at the start of the lock run
+LOCK_OFFSET = 20e-12            # feedback lateness at the start of the lock run
+IN_LOCK = 30e-12                # a lock run whose first edge error is larger did not start in lock
+SMALLEST_CORRECTION = 0.02e-3   # vctl move (V) that counts as a correction
 TOLERANCE = 25e-12              # lock_typical limit, for the settling time
-FIT_SPAN = 0.02                 # vctl either side of the preset for the oscillator fit
-STEP = "5p"                     # 53 steps a 3.75 GHz cycle; within 0.1 % of 2 ps on ring and divider
-# A tight charge tolerance and a shunt on every node keep the kit models from collapsing the step.
-OPTIONS = ".option method=trap chgtol=1e-17 klu rshunt=1e12"
-EDGE = 25e-12
-TRANSISTOR_CELLS = ["pfd", "cp", "cpbias", "lf", "ladder", "pre", "vco_bias", "vco_cell", "ring", "div23", "div",
-                    "obuf", "wdog"]
-BEHAVIOURAL = ["ring", "div", "obuf"]
-BEHAVE = Path(__file__).resolve().parent / "behave"
+FIT_SPAN = 0.03                 # vctl either side of the preset for the oscillator fit
+RING_STEP = "5p"                # 53 steps a 3.75 GHz cycle; within 0.1 % of 2 ps on ring and divider
+SETTLE_STEP = "5p"
+SETTLE_CELLS = ["pfd", "cpbias", "cp", "lf", "ladder", "pre", "wdog"]
+LOOP_CELLS = ["pfd", "cp", "cpbias", "lf", "ladder", "pre", "vco_bias", "vco_cell", "ring", "div23", "div", "obuf",
+              "wdog"]
+FIT_CELLS = ["vco_bias", "vco_cell", "ring", "div23", "div", "obuf"]
 
 
 @functools.cache
@@ -50,99 +47,103 @@ def pump_code(ratio):
     return module.logic_parameters((spice.ROOT / "rtl" / "pll_ctrl.sv").read_text())["CODE_TABLE"][ratio]
 
 
-def bits(value, count):
-    return [(value >> index) & 1 for index in range(count)]
+def rails(value, count):
+    """A code as rail names, least significant bit first."""
+    return " ".join("vdd" if (value >> index) & 1 else "0" for index in range(count))
 
 
-def level(bit):
-    return "vdd" if bit else "0"
+def deck(name, **values):
+    """A deck from bench/decks with its placeholders filled; a missing value fails."""
+    text = (DECKS / f"{name}.sp").read_text()
+    filled = {key: f"{value:.6e}" if isinstance(value, float) else str(value) for key, value in values.items()}
+    try:
+        return string.Template(text).substitute(filled)
+    except (KeyError, ValueError) as error:
+        raise spice.SimulationError(f"deck {name}: placeholder {error} has no value") from error
 
 
-def step(name, time, rising=True, through="1k"):
-    """A control edge at time, through a source resistance."""
-    low, high = ("0", "{vdd}") if rising else ("{vdd}", "0")
-    return [f"v{name}src {name}src 0 pwl(0 {low} {time:.5e} {low} {time + EDGE:.5e} {high})",
-            f"r{name} {name}src {name} {through}"]
-
-
-def reference():
-    return [f"vrefsrc refsrc 0 pulse(0 {{vdd}} {FIRST_EDGE - EDGE / 2} {EDGE} {EDGE} {REF_PERIOD / 2 - EDGE} {REF_PERIOD})",
-            "rref refsrc ref 200"]
-
-
-def cells_text(behavioural=()):
-    """The loop's cells, with the named ones swapped for their behavioural copies."""
-    text = spice.cells(TRANSISTOR_CELLS)
-    for name in behavioural:
-        start = text.lower().find(f".subckt {name} ")
-        if start < 0:
-            raise spice.SimulationError(f"cell {name} is missing from the netlist")
-        end = text.lower().index(f".ends", start)
-        text = text[:start] + text[text.index("\n", end) + 1:]
-        text += "\n" + (BEHAVE / f"{name}.sp").read_text()
-    return text
-
-
-def pll_line(band, ratio):
-    code = bits(pump_code(ratio), 4)
-    ports = ["ref", "pfd_en", "win", "win2", *map(level, code), "vdd", *map(level, bits(band, 3)), "ring_en",
-             *map(level, bits(ratio - 8, 3)), "div_rst", "fb", "0", "0", "0", "0", "0", "pre_done", "vdd", "vdd",
-             "ck0", "ck90", "ck180", "ck270", "vdd", "wdog_ck", "v1", "v2", "v3", "v4", "v5", "vctl", "vz", "vdd", "0"]
-    return ["vsupply vdd 0 {vdd}", "xpll " + " ".join(ports) + " pll",
-            *(f"cload{phase} ck{phase} 0 20f" for phase in (0, 90, 180, 270))]
+def timing(release, start):
+    """Placeholders of the reference, the detector's release and the ring's start."""
+    return {"ref_delay": FIRST_EDGE - EDGE / 2, "edge": EDGE, "ref_high": REF_PERIOD / 2 - EDGE,
+            "ref_period": REF_PERIOD, "pfd_release": release, "pfd_release_end": release + EDGE,
+            "ring_start": start, "ring_start_end": start + EDGE}
 
 
 # ---- oscillator and divider fit, on transistors ----
 
+def fit_point(vctl, band, ratio, folder, stop):
+    """Ring frequency at a held vctl, and the first feedback edge and divider delay where the run holds two."""
+    start = 0.5e-9
+    body = deck("fit", vctl=vctl, start=start, start_end=start + EDGE, band=rails(band, 3),
+                divide=rails(ratio - 8, 3), stop=stop, max_step=RING_STEP)
+    folder.mkdir(parents=True, exist_ok=True)
+    spice.run("fit", body, FIT_CELLS, folder=folder)
+    data = measure.load(folder / "wave.txt")
+    half = spice.corner()["vdd"] / 2
+    ring = measure.crossings(data["time"], data["v(r0)"], half)
+    feedback = measure.crossings(data["time"], data["v(fb)"], half)
+    point = {"vctl": vctl, "freq": measure.frequency(ring, start=start + 1e-9)}
+    if feedback.size >= 2:
+        point["first_fb"] = float(feedback[0] - start)
+        point["div_delay"] = float(feedback[1] - ring[ring <= feedback[1]][-1])
+    return point
+
+
+def fit_curve(points):
+    """f0 at the last point and the coefficients of f = f0 (1 + k1 dv + k2 dv^2) through three points."""
+    vmid, f0 = points[-1]["vctl"], points[-1]["freq"]
+    volts = np.array([point["vctl"] for point in points]) - vmid
+    ratios = np.array([point["freq"] for point in points]) / f0 - 1
+    if np.unique(np.round(volts, 6)).size != 3:
+        raise measure.MeasureError("the oscillator fit needs three distinct control voltages")
+    k2, k1, constant = np.polyfit(volts, ratios, 2)
+    if abs(constant) > 1e-9:
+        raise measure.MeasureError("the oscillator fit does not pass through its last point")
+    return {"f0": f0, "k1": float(k1), "k2": float(k2), "vmid": vmid}
+
+
+def frequency_at(curve, vctl):
+    dv = vctl - curve["vmid"]
+    return curve["f0"] * (1 + curve["k1"] * dv + curve["k2"] * dv ** 2)
+
+
+def lock_voltage(low, high, ratio):
+    """vctl for N x 250 MHz on the straight line through two fit points."""
+    target = ratio / REF_PERIOD
+    slope = (high["freq"] - low["freq"]) / (high["vctl"] - low["vctl"])
+    if slope <= 0:
+        raise measure.MeasureError("the ring does not speed up with vctl")
+    return low["vctl"] + (target - low["freq"]) / slope
+
+
 def fit(state, ratio, folder):
-    """Frequency at two control levels, and the delay from ring start to the first feedback edge."""
-    points = []
-    for index, vctl in enumerate((state["vctl"] - FIT_SPAN, state["vctl"] + FIT_SPAN)):
-        stop = 8e-9
-        body = ["vsupply vdd 0 {vdd}", f"vctl vctl 0 {vctl}", *step("en", 0.5e-9), *step("rst", 0.5e-9, rising=False),
-                "xring vctl en " + " ".join(map(level, bits(state["band"], 3))) + " r0 r1 r2 r3 r4 r5 r6 r7 vdd 0 ring",
-                "xdiv r0 " + " ".join(map(level, bits(ratio - 8, 3))) + " rst fb vdd 0 div",
-                "xobuf r0 r2 r4 r6 vdd vdd ck0 ck90 ck180 ck270 vdd 0 obuf",
-                *(f"cload{phase} ck{phase} 0 20f" for phase in (0, 90, 180, 270)),
-                *(f"cw{net} {net} 0 {{cwire}}" for net in ("r0", "r1", "r2", "r3", "r4", "r5", "r6", "r7")),
-                OPTIONS]
-        save = ["v(r0)", "v(fb)"]
-        run = folder / f"fit{index}"
-        run.mkdir(exist_ok=True)
-        spice.run("fit", "\n".join(body) + "\n" + spice.control(f"tran 1p {stop} 0 {STEP}", save),
-                  ["vco_bias", "vco_cell", "ring", "div23", "div", "obuf"], folder=run)
-        data = measure.load(run / "wave.txt")
-        half = spice.corner()["vdd"] / 2
-        ring = measure.crossings(data["time"], data["v(r0)"], half)
-        feedback = measure.crossings(data["time"], data["v(fb)"], half)
-        if feedback.size < 2:
-            raise measure.MeasureError(f"fit at vctl {vctl:.3f}: {feedback.size} feedback edges")
-        points.append({"vctl": vctl, "freq": measure.frequency(ring, start=2e-9), "first_fb": feedback[0] - 0.5e-9,
-                       "delay": float(feedback[1] - ring[ring <= feedback[1]][-1])})
-    low, high = points
-    freq = (low["freq"] + high["freq"]) / 2
-    return {"f0": freq, "kv": (high["freq"] - low["freq"]) / (high["vctl"] - low["vctl"]) / freq,
-            "vmid": state["vctl"], "first_fb": (low["first_fb"] + high["first_fb"]) / 2,
-            "div_delay": (low["delay"] + high["delay"]) / 2}
+    """Two points either side of the preset, then one at the lock voltage that they give, which also
+    times the first feedback edge for the lock run."""
+    low = fit_point(state["vctl"] - FIT_SPAN, state["band"], ratio, folder / "low", 4e-9)
+    high = fit_point(state["vctl"] + FIT_SPAN, state["band"], ratio, folder / "high", 4e-9)
+    target = lock_voltage(low, high, ratio)
+    locked = fit_point(target, state["band"], ratio, folder / "lock", 8e-9)
+    if "first_fb" not in locked:
+        raise measure.MeasureError(f"fit at the lock voltage {target:.4f} V shows under two feedback edges")
+    return {**fit_curve([low, high, locked]), "first_fb": locked["first_fb"], "div_delay": locked["div_delay"],
+            "kv": (high["freq"] - low["freq"]) / (high["vctl"] - low["vctl"]) / locked["freq"]}
 
 
 # ---- settling run ----
 
 def settle_deck(state, ratio, fitted, cycles):
-    """Behavioural oscillator and divider; the first feedback edge START_OFFSET after its reference edge."""
-    judged = FIRST_EDGE + 3 * REF_PERIOD
-    # the behavioural ring starts a quarter cycle before its first rising edge, and the divider counts
-    # from the second, since its reset is released through a flip-flop on the falling edge
-    start = judged + START_OFFSET - fitted["div_delay"] - 1.25 / fitted["f0"]
+    """The first feedback edge START_OFFSET after the first reference edge that the detector sees."""
+    judged = FIRST_EDGE + 2 * REF_PERIOD
     release = judged - 1e-9
-    stop = FIRST_EDGE + cycles * REF_PERIOD + 1e-9
-    lines = [*reference(), *step("ring_en", start), *step("pfd_en", release), *step("div_rst", start, rising=False),
-             *pll_line(state["band"], ratio),
-             f".param ring_f0={fitted['f0']:.6e} ring_kv={fitted['kv']:.6f} ring_vmid={fitted['vmid']:.6f} ring_phase0=-0.25",
-             f".param div_n={ratio} div_high={ratio // 2} div_delay={fitted['div_delay']:.4e}",
-             f".ic v(vctl)={state['vctl']} v(vz)={state['vz']}", OPTIONS]
-    save = ["v(ref)", "v(fb)", "v(vctl)", "v(vz)"]
-    return "\n".join(lines) + "\n" + spice.control(f"save {' '.join(save)}\ntran 1p {stop} 0 {STEP}", save), release, stop
+    stop = judged + cycles * REF_PERIOD + 0.5e-9
+    # the count starts short of the whole number at which fb rises, by the ring's cycles in START_OFFSET
+    count_start = -START_OFFSET * frequency_at(fitted, state["vctl"]) / ratio
+    if not -0.5 < count_start < 0:
+        raise measure.MeasureError(f"starting count {count_start:.3f} puts fb high at the start")
+    body = deck("settle", **timing(release, judged), code=rails(pump_code(ratio), 4), ratio=ratio,
+                f0=fitted["f0"], k1=fitted["k1"], k2=fitted["k2"], vmid=fitted["vmid"], count_start=count_start,
+                vctl=state["vctl"], vz=state["vz"], stop=stop, max_step=SETTLE_STEP)
+    return body, release, stop
 
 
 def settling(reference_edges, feedback, start):
@@ -158,7 +159,7 @@ def judge_settling(data, start, stop, ratio):
     half = data["v(ref)"].max() / 2
     reference_edges = measure.crossings(time, data["v(ref)"], half)
     feedback = measure.crossings(time, data["v(fb)"], half)
-    reference_edges = reference_edges[(reference_edges > start) & (reference_edges < stop - 1e-9)]
+    reference_edges = reference_edges[(reference_edges > start) & (reference_edges < stop - 0.2e-9)]
     if reference_edges.size < LAST + 5:
         raise measure.MeasureError(f"{reference_edges.size} reference edges after the start")
     window = reference_edges[-LAST - 1], reference_edges[-1]
@@ -175,33 +176,52 @@ def judge_settling(data, start, stop, ratio):
 # ---- lock run, every block on transistors ----
 
 def lock_deck(state, ratio, fitted, cycles):
-    """Started in lock: the first feedback edge LOCK_OFFSET after its reference edge."""
+    """Started in lock: the first feedback edge LOCK_OFFSET after the first reference edge that counts."""
     judged = FIRST_EDGE + 2 * REF_PERIOD
     start = judged + LOCK_OFFSET - fitted["first_fb"]
     stop = judged + cycles * REF_PERIOD + 1e-9
-    lines = [*reference(), *step("ring_en", start), *step("pfd_en", judged - 1e-9), *step("div_rst", start, rising=False),
-             *pll_line(state["band"], ratio), f".ic v(vctl)={state['vctl']} v(vz)={state['vz']}", OPTIONS]
-    save = ["v(ref)", "v(fb)", "v(vctl)", "v(vz)", "v(xpll.r0)", "v(ck0)", "i(vsupply)"]
-    return "\n".join(lines) + "\n" + spice.control(f"save {' '.join(save)}\ntran 1p {stop} 0 {STEP}", save), judged, stop
+    body = deck("lock", **timing(judged - 1e-9, start), code=rails(pump_code(ratio), 4), band=rails(state["band"], 3),
+                divide=rails(ratio - 8, 3), vctl=state["vctl"], vz=state["vz"], stop=stop, max_step=RING_STEP)
+    return body, judged, stop
 
 
 def judge_lock(data, judged, stop, ratio, vdd):
+    """Divide counts, edge errors, the first correction of vctl, power and output frequency of the lock run."""
     time = data["time"]
     half = vdd / 2
     reference_edges = measure.crossings(time, data["v(ref)"], half)
-    reference_edges = reference_edges[(reference_edges > judged - 1e-9) & (reference_edges < stop - 1e-9)]
+    reference_edges = reference_edges[(reference_edges > judged - 0.5e-9) & (reference_edges < stop - 1e-9)]
     feedback = measure.crossings(time, data["v(fb)"], half)
     ring = measure.crossings(time, data["v(xpll.r0)"], half)
     if feedback.size < 4 or reference_edges.size < 4:
         raise measure.MeasureError(f"lock run: {feedback.size} feedback and {reference_edges.size} reference edges")
-    counts = [int(np.count_nonzero((ring > first) & (ring <= second))) for first, second in zip(feedback[1:], feedback[2:])]
+    if feedback[0] > reference_edges[0] + REF_PERIOD / 2:
+        raise measure.MeasureError("lock run: no feedback edge near the first reference edge")
+    counts = [int(np.count_nonzero((ring > first) & (ring <= second))) for first, second in zip(feedback, feedback[1:])]
     errors = measure.phase_errors(reference_edges, feedback)
     vctl_at = [float(np.interp(edge, time, data["v(vctl)"])) for edge in reference_edges]
-    window = feedback[1], feedback[-1]
-    return {"count": counts, "errors_ps": errors * 1e12,
+    window = feedback[0], feedback[-1]
+    return {"count": counts, "errors_ps": errors * 1e12, "first_err_ps": errors[0] * 1e12,
             "correction_mv": (vctl_at[1] - vctl_at[0]) * 1e3,
             "power_mw": measure.average_power(time, -data["i(vsupply)"], vdd, *window) * 1e3,
-            "fout_ghz": measure.frequency(feedback[1:], *window) * ratio / 1e9}
+            "fout_ghz": measure.frequency(feedback, *window) * ratio / 1e9}
+
+
+def lock_faults(locked, ratio):
+    """Why the lock run fails to show the right count and a correction of the right sign; empty if it does.
+
+    Feedback late (a positive error) asks for a faster ring, so vctl must rise, and early for a fall."""
+    faults = []
+    if set(locked["count"]) != {ratio}:
+        faults.append(f"the divider counted {locked['count']} ring cycles, {ratio} expected")
+    first = locked["first_err_ps"] * 1e-12
+    if abs(first) > IN_LOCK:
+        faults.append(f"the first edge error {first * 1e12:.1f} ps is over {IN_LOCK * 1e12:.0f} ps, "
+                      "so the run did not start in lock")
+    correction = locked["correction_mv"] * 1e-3
+    if abs(correction) < SMALLEST_CORRECTION or np.sign(correction) != np.sign(first):
+        faults.append(f"vctl moved {correction * 1e3:.3f} mV after a first edge error of {first * 1e12:.1f} ps")
+    return faults
 
 
 def main():
@@ -226,18 +246,18 @@ def main():
         print(f"preset_conversions = {state['conversions']}")
     print(f"{mark}start_vctl = {state['vctl']:.4f}")
 
-    fit_folder = folder / "fit"
-    fit_folder.mkdir(exist_ok=True)
-    fitted = fit(state, RATIO, fit_folder)
+    fitted = fit(state, RATIO, folder / "fit")
     print(f"* oscillator fit on transistors: {fitted['f0'] / 1e9:.4f} GHz at {fitted['vmid']:.4f} V, "
-          f"Kvco {fitted['kv']:.3f} f/V, divider delay {fitted['div_delay'] * 1e12:.1f} ps")
+          f"Kvco {fitted['kv']:.3f} f/V, divider delay {fitted['div_delay'] * 1e12:.1f} ps, "
+          f"first feedback edge {fitted['first_fb'] * 1e9:.3f} ns after the start")
 
     settle_folder = folder / "settle"
     settle_folder.mkdir(exist_ok=True)
     body, start, stop = settle_deck(state, RATIO, fitted, options.cycles)
-    spice.run("settle", body, ["pll"], folder=settle_folder, minutes=60, netlist=cells_text(BEHAVIOURAL))
+    spice.run("settle", body, SETTLE_CELLS, folder=settle_folder, minutes=30)
     settled = judge_settling(measure.load(settle_folder / "wave.txt"), start, stop, RATIO)
-    print("* settling run: pfd, cp, cpbias, lf, ladder, pre and wdog on transistors; ring, div and obuf behavioural")
+    print("* settling run: pfd, cp, cpbias, lf, ladder, pre (off) and wdog on transistors; "
+          "oscillator and divider behavioural, fitted")
     for name in ("start_err_ps", "fout_ghz"):
         print(f"{mark}{name} = {settled[name]:.4g}")
     if settled["settle_ns"] is None:
@@ -247,35 +267,34 @@ def main():
     if settled["start_err_ps"] < 500:
         raise SystemExit(f"error: starting phase error {settled['start_err_ps']:.0f} ps is under 0.5 ns")
     icp = agreement.pump_current(pump_code(RATIO))
-    step_err = agreement.step_err_pct(settled["errors"], settled["errors"][0], fitted["f0"], fitted["kv"], fitted["vmid"],
-                                      settled["start_vctl"], settled["start_vz"], RATIO, icp)
+    step_err = agreement.step_err_pct(settled["errors"], settled["errors"][0], fitted["f0"], fitted["kv"],
+                                      fitted["vmid"], settled["start_vctl"], settled["start_vz"], RATIO, icp)
     print(f"* model agreement: the Python loop model against the settling run, pump {icp * 1e6:.2f} uA")
     print(f"{mark}step_err_pct = {step_err:.2f}")
 
     lock_folder = folder / "lock"
     lock_folder.mkdir(exist_ok=True)
-    # the lock run starts at the control voltage that the transistor fit gives for N x 250 MHz
-    target = fitted["vmid"] + (RATIO * 0.25e9 / fitted["f0"] - 1) / fitted["kv"]
+    target = fitted["vmid"]
     body, judged, stop = lock_deck({**state, "vctl": target, "vz": target}, RATIO, fitted, LOCK_CYCLES)
-    spice.run("lock", body, ["pll"], folder=lock_folder, minutes=40, netlist=cells_text())
+    spice.run("lock", body, ["pll"] + LOOP_CELLS, folder=lock_folder, minutes=30)
     locked = judge_lock(measure.load(lock_folder / "wave.txt"), judged, stop, RATIO, corner["vdd"])
-    print(f"* lock run: every loop block on transistors, started in lock at {target:.4f} V")
+    print(f"* lock run: every loop block on transistors, started at the fitted lock voltage {target:.4f} V")
     print(f"* lock run edge errors (ps): {' '.join(f'{error:.1f}' for error in locked['errors_ps'])}")
     print(f"{mark}lock_run_fout_ghz = {locked['fout_ghz']:.4g}")
     print(f"{mark}lock_run_count = {min(locked['count'])}")
     print(f"{mark}lock_run_correction_mv = {locked['correction_mv']:.3f}")
 
     # The power row is taken at 3.75 GHz, and the settling run's error counts only where the lock
-    # run confirms the divide count and the sign of the correction on transistors.
+    # run shows the divide count and a correction of the right sign on transistors.
     if abs(locked["fout_ghz"] / (RATIO * 0.25) - 1) < 0.02:
         print(f"{mark}power_mw = {locked['power_mw']:.4g}")
     else:
         print(f"* no power figure: the lock run ran at {locked['fout_ghz']:.4g} GHz")
-    if set(locked["count"]) == {RATIO} and locked["correction_mv"] > 0:
-        print(f"{mark}lock_err_ps = {settled['lock_err_ps']:.4g}")
+    faults = lock_faults(locked, RATIO)
+    if faults:
+        print(f"* no lock error figure: {'; '.join(faults)}")
     else:
-        print(f"* no lock error figure: the lock run counted {locked['count']} and moved vctl by "
-              f"{locked['correction_mv']:.3f} mV")
+        print(f"{mark}lock_err_ps = {settled['lock_err_ps']:.4g}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
 

@@ -25,7 +25,7 @@ def main(folder, output, title):
     top.plot(reference * 1e9, errors * 1e12, ".-", markersize=3)
     top.axhspan(-25, 25, color="tab:green", alpha=0.2, label="lock_typical limit")
     top.set_ylabel("fb - ref edge (ps)")
-    top.set_ylim(-200, max(200, errors.max() * 1e12 * 1.05))
+    top.set_ylim(min(-200, errors.min() * 1e12 * 1.05), max(200, errors.max() * 1e12 * 1.05))
     top.legend(loc="upper right")
     top.set_title(title)
     bottom.plot(time * 1e9, data["v(vctl)"] * 1e3, label="vctl")

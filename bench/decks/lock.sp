@@ -1,0 +1,36 @@
+* lock run: every loop block on transistors, started in lock
+vsupply vdd 0 {vdd}
+
+* 250 MHz reference through its source impedance
+vrefsrc refsrc 0 pulse(0 {vdd} ${ref_delay} ${edge} ${edge} ${ref_high} ${ref_period})
+rref refsrc ref 200
+
+* controls from the logic, through its output impedance
+vpfd_ensrc pfd_ensrc 0 pwl(0 0 ${pfd_release} 0 ${pfd_release_end} {vdd})
+rpfd_en pfd_ensrc pfd_en 1k
+vring_ensrc ring_ensrc 0 pwl(0 0 ${ring_start} 0 ${ring_start_end} {vdd})
+rring_en ring_ensrc ring_en 1k
+vdiv_rstsrc div_rstsrc 0 pwl(0 {vdd} ${ring_start} {vdd} ${ring_start_end} 0)
+rdiv_rst div_rstsrc div_rst 1k
+
+* the loop, gate open, converter aside; codes tied to the rails
+xpll ref pfd_en win win2 ${code} vdd ${band} ring_en ${divide} div_rst fb 0 0 0 0 0 pre_done vdd vdd
++ ck0 ck90 ck180 ck270 vdd wdog_ck v1 v2 v3 v4 v5 vctl vz vdd 0 pll
+.ic v(vctl)=${vctl} v(vz)=${vz}
+
+* output loads
+cload0 ck0 0 20f
+cload90 ck90 0 20f
+cload180 ck180 0 20f
+cload270 ck270 0 20f
+
+.option method=trap chgtol=1e-17 klu rshunt=1e12
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+save v(ref) v(fb) v(vctl) v(vz) v(xpll.r0) v(ck0) i(vsupply)
+tran 1p ${stop} 0 ${max_step}
+wrdata wave.txt v(ref) v(fb) v(vctl) v(vz) v(xpll.r0) v(ck0) i(vsupply)
+echo bench finished
+.endc
