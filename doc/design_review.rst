@@ -159,3 +159,33 @@ that covers it in this tree, or the part not yet built that will. Rows marked *o
      - A second detector output ``win2`` above 2W. Both flags are held for the logic's next
        reference edge.
      - bench pfdcp prints ``w2_ps``; logic bench case.
+   * - 22
+     - The lock run accepted any rise of vctl, so feedback 40 ps early with vctl rising passed as a
+       correction of the right sign.
+     - serious
+     - The correction must have the sign that the first edge error asks for (late feedback raises
+       vctl), and the first edge error must be within 30 ps, well inside W, for the run to count
+       as started in lock. The lock run starts at a fit point taken at its own vctl.
+     - ``tests/test_loop.py`` (both signs, early and late, counts of 14 and 16, a missing edge);
+       bench loop.
+   * - 23
+     - The loop deck held about 1000 devices (pfd 284, obuf 282, pre 146), so the settling run
+       cost about 50 s of CPU a reference cycle and was cut to 30 cycles, far short of the 80 that
+       the loop needs from the preset.
+     - serious
+     - pfd, obuf and pre redesigned to 120, 114 and 63 devices. The settling run's oscillator and
+       divider are one fitted block that emits ``fb`` only.
+     - bench loop prints ``settle_ns`` and ``cpu_s``; benches pfdcp, obuf and pre.
+   * - 24
+     - Each output phase had its own two-flop synchroniser, so a gate edge near one phase's
+       sampling edge could open that phase a ring cycle after the phases that follow it.
+     - serious
+     - One clearable synchroniser on ck0 and a latch chain through the four phases.
+     - bench obuf, ``gate_pulse`` at every corner.
+   * - 25
+     - The lock run's first feedback edge came 12.5 ps later than planned, because the fit timed it
+       from the middle of the enable edge and the lock deck from its start, so the run began 35 ps
+       off and no longer counted as started in lock.
+     - minor
+     - Both time the first feedback edge from the start of the enable edge.
+     - bench loop prints the lock run's edge errors.
