@@ -16,12 +16,16 @@ REF_PERIOD = 4e-9
 REF_FIRST = 1e-9                # first reference rising edge
 EN_AT = REF_FIRST + 0.5e-9      # en rises half a nanosecond after a reference edge, as from the logic
 BIAS_RUN = 150e-9
-STEP = "3p"                     # about 90 steps a replica cycle
+BIAS_STEP = "20p"               # ib within 0.01 mV of a 10 ps run at tt
+STEP = "3p"                     # about 90 steps a replica cycle; 4 ps and 5 ps stall on a ring edge
 
 # A tight charge tolerance keeps the step from growing until the models stall on an edge, and the
 # 1 TOhm shunt lets KLU solve the nodes that only device capacitance ties down (0.5 pA at most
 # onto an integrator, well under its 10 uA).
-OPTIONS = ".option chgtol=1e-17 klu rshunt=1e12\n"
+OPTIONS = ".option chgtol=1e-16 klu rshunt=1e12\n"
+# The conversion deck's operating point takes about 1600 iterations of gmin stepping and 80 of
+# source stepping, which lands on the same node voltages within 0.2 mV, so gmin stepping is skipped.
+CONVERSION_OPTIONS = OPTIONS.replace("\n", " gminsteps=0\n")
 EDGE = 20e-12
 LEVELS = 5
 CONVERTER = ["fdc", "ftime", "rring", "ring", "vco_bias", "vco_cell", "fwin", "div23", "fvc", "fcmp", "ladder"]
@@ -84,7 +88,7 @@ def bias_level(folder, seed=None):
     start = float(measure.load(Path(folder) / "wave.txt")["v(ibr)"][0])
     body = (f"vsup vdd 0 {{vdd}}\nxtime ref 0 rst start twin smp cmp ib vdd 0 {cell_name('ftime', 'xtime', seed)}\n"
             + reference(BIAS_RUN) + f".ic v(ib)={start:.5f} v(xtime.ibr)={start:.5f}\n" + OPTIONS
-            + spice.control(f"tran 10p {BIAS_RUN:.4e} 0 10p", ["v(ib)"]))
+            + saved(["v(ib)"]) + spice.control(f"tran {BIAS_STEP} {BIAS_RUN:.4e} 0 {BIAS_STEP}", ["v(ib)"]))
     spice.run("bias", body, ["ftime"], folder=folder, netlist=seeded(["ftime"], seed, {"xtime": "ftime"}))
     wave = measure.load(Path(folder) / "wave.txt")
     last = wave["time"] > BIAS_RUN - 2 * REF_PERIOD
@@ -108,8 +112,15 @@ def conversion_deck(ratio, band, bias, stop, seed=None):
     body += driver("en", "ensrc", "en")
     body += "".join(logic_load(f"q{k}") for k in range(LEVELS))
     body += f".ic v(xfdc.ib)={bias:.5f} v(xfdc.xtime.ibr)={bias:.5f}\n"
-    body += OPTIONS
+    body += CONVERSION_OPTIONS
     return body
+
+
+def saved(names):
+    """A .save card for the vectors a deck writes out.
+
+    Without it ngspice keeps every node at every step, which costs a large deck about a tenth of its CPU."""
+    return f".save {' '.join(names)}\n"
 
 
 def conversion_save():
@@ -192,8 +203,8 @@ def conversion(ratio, band, name="conversion", folder=None, seed=None):
     folder.mkdir(parents=True, exist_ok=True)
     bias = bias_level(folder, seed)
     stop = REF_FIRST + REGISTER_EDGES["compare"] * REF_PERIOD + Q_READ
-    body = conversion_deck(ratio, band, bias, stop, seed) + spice.control(f"tran {STEP} {stop:.4e} 0 {STEP}",
-                                                                    conversion_save())
+    body = (conversion_deck(ratio, band, bias, stop, seed) + saved(conversion_save())
+            + spice.control(f"tran {STEP} {stop:.4e} 0 {STEP}", conversion_save()))
     netlist = seeded(CONVERTER, seed, {"xladder": "ladder", "xfdc": "fdc"})
     names = CONVERTER if netlist is None else [cell for cell in CONVERTER if cell != "fdc"]
     spice.run(name, body, names, folder=folder, netlist=netlist)
@@ -300,10 +311,18 @@ BAND_SETTLE = 0.7e-9
 RING_START = 0.2e-9
 RING_CELLS = ["rring", "ring", "vco_bias", "vco_cell"]
 
+# The search starts at band 4 and at high ratios stays in bands 4 to 7, so preset() sweeps that half
+# first and bands 0 to 3 only when the search asks for one. The upper half waits UPPER_LEAD after
+# the rings start, since the ladder taps recover slowly from the start. Band 4 then reads within
+# 0.32 % of the full sweep at tt and ss, and bands 5 to 7 within 0.07 %.
+SWEEP_HALVES = ((4, 5, 6, 7), (0, 1, 2, 3))
+UPPER_LEAD = 4e-9
 
-def hold_starts(bands):
-    """Start of each hold for a sequence of bands, and the end of the last."""
-    starts = [RING_START]
+
+def hold_starts(bands, lead=0.0):
+    """Start of each hold for a sequence of bands, and the end of the last; the first hold begins
+    lead after the rings start."""
+    starts = [RING_START + lead]
     for band in bands:
         starts.append(starts[-1] + BAND_HOLDS[band])
     return starts
@@ -319,12 +338,12 @@ def steps_pwl(name, values, out, starts, driven=True):
     return source + driver(name, f"{name}src", out) if driven else source.replace(f"{name}src 0", f"{out} 0", 1)
 
 
-def band_bits_lines(bands):
+def band_bits_lines(bands, lead=0.0):
     """Band inputs stepping through the bands, each bit behind two inverters (inverted twice)."""
     lines = ""
     for bit in range(3):
         values = ["{vdd}" if band >> bit & 1 else "0" for band in bands]
-        lines += steps_pwl(f"b{bit}", values, f"b{bit}", hold_starts(bands))
+        lines += steps_pwl(f"b{bit}", values, f"b{bit}", hold_starts(bands, lead))
     return lines
 
 
@@ -353,21 +372,36 @@ def held_frequencies(wave, clocks, starts, bound=False):
     return table
 
 
-def replica_sweep(folder, seed=None):
-    """Frequencies of the five replicas at V1..V5 in every band (Hz), [level][band]."""
+def replica_sweep(folder, seed=None, bands=tuple(range(8)), lead=0.0):
+    """Frequencies of the five replicas at V1..V5 in each of bands, held in that order (Hz),
+    [level][index in bands]. The first hold begins lead after the rings start."""
     Path(folder).mkdir(parents=True, exist_ok=True)
-    bands = list(range(8))
     tops = {"xladder": "ladder", **{f"xring{k}": "rring" for k in range(1, LEVELS + 1)}}
     body = (f"vsup vdd 0 {{vdd}}\nxladder v1 v2 v3 v4 v5 m12 m23 m34 m45 mid vdd 0 {cell_name('ladder', 'xladder', seed)}\n"
             + "".join(f"xring{k} v{k} en b0 b1 b2 ck{k} vdd 0 {cell_name('rring', f'xring{k}', seed)}\n"
                       + logic_load(f"ck{k}") for k in range(1, LEVELS + 1))
-            + enable_lines() + band_bits_lines(bands) + OPTIONS)
-    starts = hold_starts(bands)
+            + enable_lines() + band_bits_lines(bands, lead) + OPTIONS)
+    starts = hold_starts(bands, lead)
     clocks = [f"v(ck{k})" for k in range(1, LEVELS + 1)]
-    body += spice.control(f"tran {STEP} {starts[-1]:.4e} 0 {STEP}", clocks, data="replicas.txt")
+    body += saved(clocks) + spice.control(f"tran {STEP} {starts[-1]:.4e} 0 {STEP}", clocks, data="replicas.txt")
     spice.run("replicas", body, RING_CELLS + ["ladder"], folder=folder,
               netlist=seeded(RING_CELLS + ["ladder"], seed, tops))
     return held_frequencies(measure.load(Path(folder) / "replicas.txt"), clocks, starts, bound=True)
+
+
+def swept_codes(sweep, ratio):
+    """convert(band) for band_search from replica frequencies, each half of the bank swept once and
+    only when the search first asks for one of its bands. sweep(bands, lead) returns [level][index]."""
+    table = {}
+
+    def convert(band):
+        if band not in table:
+            half = next(half for half in SWEEP_HALVES if band in half)
+            rows = sweep(half, UPPER_LEAD if half[0] else 0.0)
+            table.update({member: [row[index] for row in rows] for index, member in enumerate(half)})
+        return ideal_code(table[band], ratio)
+
+    return convert
 
 
 def main_ring(pairs, folder, seed=None):
@@ -385,7 +419,7 @@ def main_ring(pairs, folder, seed=None):
             + steps_pwl("vctl", [f"{vctl:.5f}" for _, vctl in pairs], "vctl", hold_starts(bands), driven=False)
             + OPTIONS)
     starts = hold_starts(bands)
-    body += spice.control(f"tran {STEP} {starts[-1]:.4e} 0 {STEP}", ["v(ck)"], data="mainring.txt")
+    body += saved(["v(ck)"]) + spice.control(f"tran {STEP} {starts[-1]:.4e} 0 {STEP}", ["v(ck)"], data="mainring.txt")
     spice.run("mainring", body, RING_CELLS, folder=folder, netlist=seeded(RING_CELLS, seed, {"xring": "rring"}))
     return held_frequencies(measure.load(Path(folder) / "mainring.txt"), ["v(ck)"], starts)[0]
 
@@ -601,8 +635,10 @@ def preset(ratio, seed=None, folder=None, search="conversions"):
     if search == "conversions":
         band, code, steps = band_search(convert)
     else:
-        replicas = replica_sweep(folder / "replicas", seed)
-        band, _, _ = band_search(lambda band: ideal_code([row[band] for row in replicas], ratio))
+        def sweep(bands, lead):
+            return replica_sweep(folder / f"replicas{bands[0]}", seed, bands, lead)
+
+        band, _, _ = band_search(swept_codes(sweep, ratio))
         code, steps = convert(band), [band]
     sel = tap(code) if bracketed(code) else TAP_V5
     charged = precharged(sel, folder, vdd)

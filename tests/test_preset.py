@@ -97,6 +97,16 @@ def test_judge_rejects_a_missing_or_doubled_edge():
         preset.judge_conversion(wave, 12, VDD)
 
 
+def test_the_saved_vectors_are_all_that_the_judge_reads():
+    names = preset.conversion_save()
+    wave = {key: value for key, value in synthetic().items() if key == "time" or key in names}
+    assert preset.judge_conversion(wave, 12, VDD)["code"] == 0b00011
+    assert preset.saved(names).split() == [".save", *names]
+    del wave["v(xfdc.win4)"]
+    with pytest.raises(KeyError):
+        preset.judge_conversion(wave, 12, VDD)
+
+
 def test_codes_and_taps():
     assert preset.tap([1, 0, 0, 0, 0]) == 5
     assert preset.tap([1, 1, 1, 1, 0]) == 8
@@ -132,6 +142,22 @@ def test_band_search_finds_the_bracketing_band():
     assert [visited for visited, _ in steps] == [4, 6, 5]
     band, code, steps = preset.band_search(fake_converter(centres, 8))
     assert band == 0 and len(steps) == 4
+
+
+def test_swept_codes_sweep_each_half_once_and_only_when_asked():
+    centres = [2.0e9 * 1.12 ** band for band in range(8)]
+    calls = []
+
+    def sweep(bands, lead):
+        calls.append((bands, lead))
+        return [[centres[band] * scale for band in bands] for scale in (0.9, 0.95, 1.0, 1.05, 1.1)]
+
+    band, code, _ = preset.band_search(preset.swept_codes(sweep, 14))
+    assert band == 5 and code == preset.ideal_code([centres[5] * scale for scale in (0.9, 0.95, 1.0, 1.05, 1.1)], 14)
+    assert calls == [((4, 5, 6, 7), preset.UPPER_LEAD)]
+    calls.clear()
+    band, _, _ = preset.band_search(preset.swept_codes(sweep, 8))
+    assert band == 0 and calls == [((4, 5, 6, 7), preset.UPPER_LEAD), ((0, 1, 2, 3), 0.0)]
 
 
 def test_band_search_ends_on_the_slower_side_of_a_gap():
