@@ -51,15 +51,19 @@ that commit. All transistor figures are from the schematic (pre-layout); nothing
 | logic_reset unknown outputs | 0 | 0 | | | Icarus |
 | flow violations, setup and hold slack | 0, at least 0, at least 0 | 0, 1502 ps, 12.9 ps | | | routed logic, stock ORFS flow |
 
-The settling run of the loop holds pfd, cp, cpbias, lf, ladder, pre and wdog on transistors with the
-ring, divider and output buffers behavioural and fitted to transistor runs at the same corner. The
-lock run then holds every loop block on transistors for ten reference cycles, started in lock. This
-is the specification's two-run form, used because the loop on transistors alone takes over an hour
-a corner. In the hand run of the lock deck at tt the divider counted 15 ring cycles in every
-reference cycle, feedback 28 ps late raised vctl by 0.26 mV in the first cycle, and the output ran at
-3.749 GHz. The settling run is still too short for the loop to settle from the preset, so
-lock_typical is not met (doc/notes/loop-settling-length.md). The jitter figure is an estimate from the ring's impulse sensitivity and device noise,
-since ngspice devices are silent in transient.
+The loop bench uses the specification's two-run form. Its preset deck runs the converter,
+ladder and precharge stage on transistors at ratio 15. The settling run then holds pfd, cp, cpbias,
+lf, ladder, pre (off) and wdog on transistors, with the oscillator and divider as one behavioural
+block fitted to transistor runs of ring, divider and output buffers at the same corner, for 90
+reference cycles from a 0.6 ns starting phase error. The lock run holds every loop block on
+transistors for ten reference cycles, started in lock, and must show a divide count of 15 and a
+correction of the sign that the first edge error asks for. In `signoff sim signoff/pll.toml loop
+--corner tt` the preset left the ring 4.97 % fast, the loop settled inside 25 ps after 237 ns and
+held 8.99 ps over the last 20 cycles (doc/lock_tt.png). The lock run started 21.9 ps late, raised
+vctl by 0.196 mV in its first cycle and ran at 3.749 GHz on 0.483 mW. The bench took 41 minutes of
+CPU at tt, against the 20 it is allowed, so its time stays listed in `signoff/pending`. The jitter
+figure is an estimate from the ring's impulse sensitivity and device noise, since ngspice devices
+are silent in transient.
 
 Rows not met yet, and parts not built yet, are listed in `signoff/pending`, which CI prints.
 
@@ -86,7 +90,7 @@ make test        # pytest of the measurement code, then signoff run signoff/pll.
 | Folder | Contents |
 |---|---|
 | spice/ | one cell a file; `fdc.sp` and `pll.sp` are the levels above |
-| bench/ | the command benches and their measurement code; `behave/` holds behavioural cells for closing the loop by stages |
+| bench/ | the command benches and their measurement code; `decks/` holds the loop bench's plain decks |
 | rtl/ | `pll_ctrl` and its parts |
 | model/ | real-number models, loop analysis, noise budget |
 | tb/ | SystemVerilog benches of the logic against the models |

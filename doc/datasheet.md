@@ -46,8 +46,10 @@ it. Registers, modes and the logic's ports are described in doc/logic.md.
 ## Performance
 
 The specification's rows, with the run behind each figure, are in the results table of the README.
-The block figures below come from the same `signoff run` of commit 21312c6 where a bench is named,
-and otherwise from the hand runs named beside them. All are schematic (pre-layout) figures.
+The detector, precharge and output-buffer rows below come from `signoff sim` runs of the redesigned
+cells, one bench and corner a run (pfd 120, pre 63 and obuf 114 devices). The other rows come from
+the `signoff run` of commit 21312c6 where a bench is named, and otherwise from the hand runs named
+beside them. All are schematic (pre-layout) figures.
 
 | Block figure | tt | ss | ff | Run |
 |---|---|---|---|---|
@@ -56,16 +58,17 @@ and otherwise from the hand runs named beside them. All are schematic (pre-layou
 | Converter-window margin, worst ratio (%) | 6.6 | 2.5 | 11.3 | bench ring |
 | Pump unit current Iu (uA) | 3.03 | 2.40 | 4.01 | bench model |
 | Pump code, N = 8 to 15 | 10, 7, 7, 7, 7, 8, 6, 7 | same | same | model bench, from tt and ss |
-| Static phase error, seeds 1 and 2 (ps) | | 10.6 | | bench pfdcp |
-| W and 2W of the lock detector (ps) | 51 to 57, 108 to 114 | 75, 156 | | bench pfdcp (tt by hand) |
-| Filter leakage with pre off (nA) | | 1.5 | | bench pfdcp |
-| Precharge time, worst tap (ns) | 29.6 | 45.0 | 18.9 | bench pre, by hand |
-| Ladder current (uA) | 20.0 | 15.9 | 26.3 | bench pre, by hand |
-| Narrowest gated output pulse (ps) | 129.1 | 122.6 | 130.5 | bench obuf |
-| Output duty cycle (%) | 48.1 | 45.9 | 49.0 | bench obuf |
+| Static phase error, seeds 1 and 2 (ps) | 9.94 | 12.25 | 12.38 | bench pfdcp, signoff sim |
+| W and 2W of the lock detector (ps) | 51, 102 | 69 to 75, 144 to 150 | 33 to 39, 72 to 78 | bench pfdcp, signoff sim |
+| Filter leakage, pump and pre off (nA) | 0.63 | 1.79 | 0.66 | bench pfdcp, signoff sim |
+| Precharge time, worst tap (ns) | 28.7 | 43.5 | 18.8 | bench pre, signoff sim |
+| Ladder current (uA) | 20.0 | 15.9 | 26.3 | bench pre, signoff sim |
+| Narrowest gated output pulse (ps) | 129.5 | 122.8 | 130.9 | bench obuf, signoff sim |
+| Output duty cycle (%) | 48.2 | 46.0 | 49.1 | bench obuf, signoff sim |
 | Divider ratio errors, N = 8 to 15 | 0 | 0 | 0 | bench div, by hand |
 | Watchdog frequency (GHz) | 0.51 | 0.28 | 0.99 | bench div, by hand |
 | Converter swing (mV) and decision error (%) | 169, 1.1 | 99, 1.4 | no operating point | bench preset |
+| Precharge settled error, worst tap (mV) | 0.49 | 0.68 | 1.44 | bench pre, signoff sim |
 
 
 ## Not yet characterised

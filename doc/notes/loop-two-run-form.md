@@ -21,3 +21,7 @@ to transistor runs of ring, divider and buffers at the same corner. The lock run
 block on transistors for ten reference cycles, started in lock with the feedback 30 ps late, and
 shows the divide count, the sign of the correction and the supply power. Slimming pfd and obuf
 toward the plan's device budget is open.
+
+The settling run later changed form (loop-settle-step.md): the oscillator and divider became one
+fitted block that emits only `fb`, and the output buffers, which only the ring drives, left the
+settling run. The behavioural cells that had closed the loop by stages were removed from the tree.

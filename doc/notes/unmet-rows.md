@@ -1,12 +1,16 @@
 # Unmet rows and their attempts
 
 Each row below is unmet on the last run and is listed in signoff/pending. An attempt is a design
-change made to meet the row and run on its bench.
+change made to meet the row and run on its bench. lock_typical has been met at tt since its third
+attempt, and its rows stay here as the record. The loop bench's own CPU time is kept the same way.
 
 | Row | Attempt | What was tried | Result |
 |---|---|---|---|
 | lock_typical | 1 | two-run loop bench, settling run of 80 cycles from a 5.1 % preset | the run exceeded its 40-minute limit at tt on a loaded machine |
 | lock_typical | 2 | settling run cut to 55, then 30 cycles, to fit the CI time | ends before the loop settles (see loop-settling-length.md) |
+| lock_typical | 3 | pfd, obuf and pre at 120, 114 and 63 devices, oscillator and divider as one block emitting fb, 90-cycle settling run | met at tt: 8.99 ps over the last 20 cycles, settled after 237 ns (signoff sim, schematic) |
 | jitter | 1 | ring as built, estimate from impulse sensitivity and .noise | 8.3 ps, ring 7.2 ps |
 | preset_error | 1 | composed bench, replica search and one conversion | 7.6 % at tt, 6.4 % at ss, no operating point at ff |
 | bw_low, bw_high, phase_margin, lock_time | 1 | code table from measured Kvco at tt and ss | met at tt and ss, no operating point at ff |
+| loop bench CPU at tt | 1 | two-run form, settling run of 30 cycles | about 65 to 70 minutes against the 20 asked |
+| loop bench CPU at tt | 2 | lean pfd, obuf and pre, fb-only oscillator block, cheaper preset deck | 41 minutes (2475 s, signoff sim at tt): preset deck 14, fit 2, settling run 13, lock run 13 |
