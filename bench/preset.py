@@ -611,10 +611,10 @@ def preset(ratio, seed=None, folder=None, search="conversions"):
     """Band search, precharge to the chosen tap, and the main ring measured there, all on transistors.
 
     With search="conversions" the logic's binary search runs with one full conversion of fdc a step
-    (about 1700 devices for 23 ns, near 12 minutes of CPU at tt on a loaded machine), so a search of
-    three or four steps costs 35 to 50 minutes. With search="replicas" the search runs on the replica
-    frequencies of every band (one run of the five replicas, near 3 minutes) and one conversion
-    confirms the band it picks. Precharge and the main ring add about 2 minutes.
+    (about 1800 devices for 22 ns, 9 to 12 minutes of CPU at tt), so a search of three or four steps
+    costs 30 to 50 minutes. With search="replicas" the search runs on the replica frequencies, bands
+    4 to 7 first and bands 0 to 3 only when it asks for one (about 2 minutes), and one conversion
+    confirms the band it picks. Precharge and the main ring add under a minute.
 
     Returns band, q (the last code), tap (pre's code), tap_name, vctl and vz after precharge,
     freq_ghz and err_pct of the main ring there, swing_mv and decision_err_pct of the last
