@@ -28,25 +28,26 @@ internal net carries `cwire` of wire load. The logic is SystemVerilog in `rtl/`.
 
 ## Results
 
-The figures below come from `signoff run signoff/pll.toml` on a clean clone of commit 21312c6
-(2026-12-20), except the power, which comes from a hand run of the loop bench's lock deck at tt
-(`lock_deck` of bench/loop.py, started at 0.349 V in band 6), since the loop bench changed after
-that commit. All transistor figures are from the schematic (pre-layout); nothing is drawn.
+The figures below come from `signoff run signoff/pll.toml`, run by `bash .ci/run` on a clean clone
+of commit b899049 (2026-12-21), which ended SIGNOFF OPEN. All transistor figures are from the
+schematic (pre-layout); nothing is drawn.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| ring_low, slowest band at 0.20 V | at most 2.0 GHz | 1.07 | 0.72 | 1.67 | transistors, bench ring |
+| ring_low, slowest band at 0.20 V | at most 2.0 GHz | 1.07 | 0.71 | 1.67 | transistors, bench ring |
 | ring_high, fastest band at 0.50 V | at least 3.9 GHz | 5.61 | 4.62 | 6.36 | transistors, bench ring |
-| band_overlap | at least 10 % | 25.8 | 17.7 | 29.6 | transistors, bench ring |
-| preset_error, ratios 8 to 15, seeds 1 and 2 | at most 10 % | 7.63 | 6.35 | no figure (no operating point) | transistors, bench preset |
-| lock_time after a retarget | at most 600 ns | 540 | 544 | no figure | Python loop model, bench model |
-| bandwidth over ratios and R/C spreads | 5 to 15 MHz | 7.4 to 13.2 | 6.7 to 9.6 | no figure | model, bench model |
-| phase_margin | at least 50 deg | 54.7 | 53.1 | no figure | model, bench model |
-| gate_pulse | at least 100 ps | 129.1 | 122.6 | 130.5 | transistors, bench obuf |
-| static_phase, seeds 1 and 2 | at most 20 ps | | 10.6 | | transistors, bench pfdcp |
+| band_overlap | at least 10 % | 25.8 | 17.7 | 29.7 | transistors, bench ring |
+| preset_error, ratios 8 to 15, seeds 1 and 2 | at most 10 % | 7.66 | 6.77 | no figure (replica sweep stops) | transistors, bench preset |
+| lock_time after a retarget | at most 600 ns | 536 | 540 | no figure | Python loop model, bench model |
+| bandwidth over ratios and R/C spreads | 5 to 15 MHz | 7.4 to 13.2 | 6.7 to 9.5 | no figure | model, bench model |
+| phase_margin | at least 50 deg | 54.6 | 53.0 | no figure | model, bench model |
+| gate_pulse | at least 100 ps | 129.5 | 122.8 | 130.9 | transistors, bench obuf |
+| static_phase, seeds 1 and 2 | at most 20 ps | | 12.25 | | transistors, bench pfdcp |
 | jitter, 100 kHz to 125 MHz at 3.75 GHz | at most 5 ps | 8.3 | | | estimate, bench noise |
-| power at 3.75 GHz, converter off | at most 13 mW | 0.46 | | | transistors, lock run of bench loop |
-| lock_typical, last 20 reference cycles | at most 25 ps | not met | | | settling run of bench loop, which ends before the loop settles |
+| power at 3.75 GHz, converter off | at most 13 mW | 0.483 | | | transistors, lock run of bench loop |
+| lock_typical, last 20 reference cycles | at most 25 ps | 8.99 | | | settling run of bench loop |
+| lock_corners | at most 25 ps | 8.99 | 24.6 | no figure (replica sweep stops) | settling run of bench loop |
+| model_agreement, phase-step response | at most 20 % | 8.12 | 2.28 | no figure | Python loop model against the settling run |
 | logic_bench failures | 0 | 0 | | | logic against the real-number models |
 | logic_reset unknown outputs | 0 | 0 | | | Icarus |
 | flow violations, setup and hold slack | 0, at least 0, at least 0 | 0, 1502 ps, 12.9 ps | | | routed logic, stock ORFS flow |
@@ -57,11 +58,13 @@ lf, ladder, pre (off) and wdog on transistors, with the oscillator and divider a
 block fitted to transistor runs of ring, divider and output buffers at the same corner, for 90
 reference cycles from a 0.6 ns starting phase error. The lock run holds every loop block on
 transistors for ten reference cycles, started in lock, and must show a divide count of 15 and a
-correction of the sign that the first edge error asks for. In `signoff sim signoff/pll.toml loop
---corner tt` the preset left the ring 4.97 % fast, the loop settled inside 25 ps after 237 ns and
-held 8.99 ps over the last 20 cycles (doc/lock_tt.png). The lock run started 21.9 ps late, raised
-vctl by 0.196 mV in its first cycle and ran at 3.749 GHz on 0.483 mW. The bench took 41 minutes of
-CPU at tt, against the 20 it is allowed, so its time stays listed in `signoff/pending`. The jitter
+correction of the sign that the first edge error asks for. In the run above the preset left the ring
+4.97 % fast at tt, the loop came inside 25 ps after 237 ns and held 8.99 ps over the last 20 cycles
+(doc/lock_tt.png, from `signoff sim` of the same bench at tt). The lock run started 21.5 ps late,
+raised vctl by 0.193 mV in its first cycle and ran at 3.748 GHz on 0.483 mW. At ss the preset left
+the ring 0.41 % slow, the loop came inside 25 ps after 285 ns, and the lock run ran 0.37 % slow
+with the correction still rising. The bench took 2506 s of CPU at tt and 2271 s at ss, against the
+20 minutes a corner it is allowed, so its time stays listed in `signoff/pending`. The jitter
 figure is an estimate from the ring's impulse sensitivity and device noise, since ngspice devices
 are silent in transient.
 
