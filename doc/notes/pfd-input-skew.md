@@ -15,3 +15,5 @@ its fb twin.
 The flag registers now have their own inverter on ref, and fb drives a matching dummy inverter, so
 both pins and both detector paths see the same load. The skew at zero offset is now below 0.3 ps at
 tt.
+
+The detector was later redesigned to 120 devices (pfd-lean-redesign.md), and this part of it changed.

@@ -22,3 +22,5 @@ corner. To make sure that a cycle with no reset (a missing edge or a slip) never
 sampler is preset to an error while ref is low, and a reset overwrites the preset only when it comes.
 A sweep with 20 ps clock edges at tt put W between 50 and 55 ps and 2W between 105 and 110 ps on
 both sides.
+
+The detector was later redesigned to 120 devices (pfd-lean-redesign.md), and this part of it changed.

@@ -39,3 +39,5 @@ A first try with an eighth of the input width left 5.3 mV at ff (taps V1 and V5 
 These runs draw no mismatch. The input pair alone adds an offset of about 2.7 mV sigma, an
 estimate from the area rule (15 mV over the square root of 64 for each device), which the preset
 bench's seeds cover.
+
+The precharge stage was later redesigned to 63 devices (pre-lean-redesign.md), and this part of it changed.

@@ -35,3 +35,5 @@ Three things in the first netlist made those edges hard for the solver:
 * The leakage sweep (a DC sweep with go low) failed its first operating point on the FF card in
   the same way. It runs with `.option rshunt=1e11`, which raises the leakage figure by about 30 pA
   (0.066 to 0.096 nA at tt).
+
+The precharge stage was later redesigned to 63 devices (pre-lean-redesign.md), and this part of it changed.
