@@ -13,6 +13,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import agreement  # noqa: E402
 import measure  # noqa: E402
+import preset  # noqa: E402
 import spice  # noqa: E402
 
 DECKS = Path(__file__).resolve().parent / "decks"
@@ -30,7 +31,7 @@ SMALLEST_CORRECTION = 0.02e-3   # vctl move (V) that counts as a correction
 TOLERANCE = 25e-12              # lock_typical limit, for the settling time
 FIT_SPAN = 0.03                 # vctl either side of the preset for the oscillator fit
 RING_STEP = "5p"                # 53 steps a 3.75 GHz cycle; within 0.1 % of 2 ps on ring and divider
-SETTLE_STEP = "5p"
+SETTLE_STEP = "5p"              # trap stops on "timestep too small" at 10 ps in the watchdog ring
 SETTLE_CELLS = ["pfd", "cpbias", "cp", "lf", "ladder", "pre", "wdog"]
 LOOP_CELLS = ["pfd", "cp", "cpbias", "lf", "ladder", "pre", "vco_bias", "vco_cell", "ring", "div23", "div", "obuf",
               "wdog"]
@@ -49,7 +50,7 @@ def pump_code(ratio):
 
 def rails(value, count):
     """A code as rail names, least significant bit first."""
-    return " ".join("vdd" if (value >> index) & 1 else "0" for index in range(count))
+    return " ".join(map(preset.rail, preset.bits(value, count)))
 
 
 def deck(name, **values):
@@ -237,7 +238,6 @@ def main():
         band, vctl, vz = options.start.split(",")
         state = {"band": int(band), "vctl": float(vctl), "vz": float(vz)}
     else:
-        import preset
         state = preset.preset(RATIO, folder=folder / "preset", search="replicas")
         print("* preset deck: replica search over bands, one conversion, precharge and ring on transistors")
         print(f"preset_err_pct = {state['err_pct']:.3f}")
