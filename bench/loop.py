@@ -21,17 +21,23 @@ RATIO = 15
 REF_PERIOD = 4e-9
 FIRST_EDGE = 1e-9
 EDGE = 25e-12
-SETTLE_CYCLES = 90              # settling run length in reference cycles from the starting error
-LOCK_CYCLES = 10                # lock run length in reference cycles
+SETTLE_CYCLES = 100             # from the starting error: about 65 to come inside 25 ps at ss, then 20 judged, and a margin
+LOCK_CYCLES = 5                 # lock run length in reference cycles: four counts and the first correction
 LAST = 20                       # cycles judged for lock
+SETTLE_JUDGED = FIRST_EDGE + 2 * REF_PERIOD   # first reference edge the settling run's detector sees
 START_OFFSET = 0.6e-9           # first feedback edge after its reference edge, the starting phase error
 LOCK_OFFSET = 20e-12            # feedback lateness at the start of the lock run
 IN_LOCK = 30e-12                # a lock run whose first edge error is larger did not start in lock
 SMALLEST_CORRECTION = 0.02e-3   # vctl move (V) that counts as a correction
 TOLERANCE = 25e-12              # lock_typical limit, for the settling time
+FIT_START = 0.5e-9              # ring start in the fit runs
 FIT_SPAN = 0.03                 # vctl either side of the preset for the oscillator fit
 RING_STEP = "5p"                # 53 steps a 3.75 GHz cycle; within 0.1 % of 2 ps on ring and divider
-SETTLE_STEP = "5p"              # trap stops on "timestep too small" at 10 ps in the watchdog ring
+SETTLE_STEP = "20p"             # the watchdog ring stops on a time step too small at 50 ps (at 358 ns, tt)
+TABLE_SPAN = 0.1                # V either side of the fit's middle in the oscillator's table
+TABLE_STEP = 0.005              # V; straight lines within k2 (step/2)^2 of the curve, 2e-5 at k2 = 3
+FB_EDGE = 20e-12                # the divider output's ramp in the settling run
+FB_EVENT_DELAY = 0.1e-12        # the oscillator's delay from phase to event
 SETTLE_CELLS = ["pfd", "cpbias", "cp", "lf", "ladder", "pre", "wdog"]
 LOOP_CELLS = ["pfd", "cp", "cpbias", "lf", "ladder", "pre", "vco_bias", "vco_cell", "ring", "div23", "div", "obuf",
               "wdog"]
@@ -74,7 +80,7 @@ def timing(release, start):
 
 def fit_point(vctl, band, ratio, folder, stop):
     """Ring frequency at a held vctl, and the first feedback edge and divider delay where the run holds two."""
-    start = 0.5e-9
+    start = FIT_START
     body = deck("fit", vctl=vctl, start=start, start_end=start + EDGE, band=rails(band, 3),
                 divide=rails(ratio - 8, 3), stop=stop, max_step=RING_STEP)
     folder.mkdir(parents=True, exist_ok=True)
@@ -132,17 +138,33 @@ def fit(state, ratio, folder):
 
 # ---- settling run ----
 
+def oscillator_table(fitted, ratio):
+    """Control voltages and feedback frequencies of the settling run's oscillator: the fitted curve at
+    TABLE_STEP over TABLE_SPAN either side of the fit's middle, extended on the end slopes beyond."""
+    volts = fitted["vmid"] + np.arange(-TABLE_SPAN, TABLE_SPAN + TABLE_STEP / 2, TABLE_STEP)
+    freqs = frequency_at(fitted, volts) / ratio
+    if np.any(np.diff(freqs) <= 0) or freqs[0] <= 0:
+        raise measure.MeasureError("the fitted curve does not rise with vctl over the settling run's table")
+    return volts, freqs
+
+
+def first_phase(frequency, edge_at):
+    """init_phase (degrees) of the oscillator for its first rising feedback edge, the ramp's midpoint,
+    at edge_at: its rising events come where the phase passes half a cycle."""
+    event = edge_at - FB_EVENT_DELAY - FB_EDGE / 2
+    return 360 * ((0.5 - frequency * event) % 1.0)
+
+
 def settle_deck(state, ratio, fitted, cycles):
     """The first feedback edge START_OFFSET after the first reference edge that the detector sees."""
-    judged = FIRST_EDGE + 2 * REF_PERIOD
+    judged = SETTLE_JUDGED
     release = judged - 1e-9
     stop = judged + cycles * REF_PERIOD + 0.5e-9
-    # the count starts short of the whole number at which fb rises, by the ring's cycles in START_OFFSET
-    count_start = -START_OFFSET * frequency_at(fitted, state["vctl"]) / ratio
-    if not -0.5 < count_start < 0:
-        raise measure.MeasureError(f"starting count {count_start:.3f} puts fb high at the start")
-    body = deck("settle", **timing(release, judged), code=rails(pump_code(ratio), 4), ratio=ratio,
-                f0=fitted["f0"], k1=fitted["k1"], k2=fitted["k2"], vmid=fitted["vmid"], count_start=count_start,
+    volts, freqs = oscillator_table(fitted, ratio)
+    phase = first_phase(frequency_at(fitted, state["vctl"]) / ratio, judged + START_OFFSET)
+    body = deck("settle", **timing(release, judged), code=rails(pump_code(ratio), 4),
+                cntl=" ".join(f"{volt:.5f}" for volt in volts), freq=" ".join(f"{freq:.7e}" for freq in freqs),
+                init_phase=f"{phase:.6f}", event_delay=FB_EVENT_DELAY, fb_edge=FB_EDGE,
                 vctl=state["vctl"], vz=state["vz"], stop=stop, max_step=SETTLE_STEP)
     return body, release, stop
 
@@ -178,8 +200,10 @@ def judge_settling(data, start, stop, ratio):
 
 def lock_deck(state, ratio, fitted, cycles):
     """Started in lock: the first feedback edge LOCK_OFFSET after the first reference edge that counts."""
-    judged = FIRST_EDGE + 2 * REF_PERIOD
+    judged = FIRST_EDGE + REF_PERIOD
     start = judged + LOCK_OFFSET - fitted["first_fb"]
+    if start < FIT_START:
+        raise measure.MeasureError(f"the ring would start {start * 1e9:.2f} ns into the lock run, earlier than in the fit")
     stop = judged + cycles * REF_PERIOD + 1e-9
     body = deck("lock", **timing(judged - 1e-9, start), code=rails(pump_code(ratio), 4), band=rails(state["band"], 3),
                 divide=rails(ratio - 8, 3), vctl=state["vctl"], vz=state["vz"], stop=stop, max_step=RING_STEP)

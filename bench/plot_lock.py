@@ -9,6 +9,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import loop  # noqa: E402
 import measure  # noqa: E402
 
 
@@ -18,7 +19,8 @@ def main(folder, output, title):
     half = data["v(ref)"].max() / 2
     reference = measure.crossings(time, data["v(ref)"], half)
     feedback = measure.crossings(time, data["v(fb)"], half)
-    reference = reference[(reference > feedback[0] - 2e-9) & (reference < time[-1] - 1e-9)]
+    # the oscillator runs from the start, so only edges from the detector's release count
+    reference = reference[(reference > loop.SETTLE_JUDGED - 0.5e-9) & (reference < time[-1] - 1e-9)]
     errors = measure.phase_errors(reference, feedback)
 
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.8), dpi=100)

@@ -189,3 +189,13 @@ that covers it in this tree, or the part not yet built that will. Rows marked *o
      - minor
      - Both time the first feedback edge from the start of the enable edge.
      - bench loop prints the lock run's edge errors.
+   * - 26
+     - The settling run's feedback came from a smooth behavioural source with no breakpoints, and
+       the watchdog clock and the flags drove no load, so any maximum step over 5 ps stopped the
+       run at the first feedback edge or in the watchdog ring, and 800 of its 900 points a
+       reference cycle were that 5 ps step.
+     - minor
+     - The oscillator and divider are an event-driven oscillator on the fitted curve with a ramp
+       output, so the run lands on each feedback edge, and the nets to the logic carry a logic
+       input. The run's step is 20 ps and its edges agree with a 1 ps run within 0.3 ps.
+     - bench loop prints ``settle_ns`` and ``cpu_s``; ``tests/test_loop.py`` (table, first phase).

@@ -182,6 +182,39 @@ def test_lock_voltage_needs_a_rising_curve():
         loop.lock_voltage({"vctl": 0.32, "freq": 4.1e9}, {"vctl": 0.38, "freq": 3.5e9}, 15)
 
 
+
+# ---- settling run's oscillator ----
+
+CURVE = {"f0": 3.75e9, "k1": 1.6, "k2": 3.0, "vmid": 0.35}
+
+
+def test_oscillator_table_follows_the_curve_divided_by_the_ratio():
+    volts, freqs = loop.oscillator_table(CURVE, 15)
+    assert volts[0] == pytest.approx(0.25) and volts[-1] == pytest.approx(0.45)
+    assert np.interp(0.35, volts, freqs) == pytest.approx(250e6, rel=1e-9)
+    assert np.interp(0.4, volts, freqs) == pytest.approx(3.75e9 * (1 + 1.6 * 0.05 + 3.0 * 0.05 ** 2) / 15, rel=1e-6)
+    # between the table's points the straight lines stay within k2 (step / 2)^2 of the curve
+    middle = 0.35 + loop.TABLE_STEP / 2
+    assert np.interp(middle, volts, freqs) / (loop.frequency_at(CURVE, middle) / 15) - 1 < 2e-5
+
+
+def test_oscillator_table_needs_a_rising_curve():
+    with pytest.raises(measure.MeasureError):
+        loop.oscillator_table({**CURVE, "k1": -1.6}, 15)
+
+
+@pytest.mark.parametrize("edge_at, degrees", [(2e-9, 0.0), (1e-9, 90.0), (3e-9, 270.0)])
+def test_first_phase_puts_the_ramp_midpoint_on_the_edge(edge_at, degrees):
+    # the event comes half a ramp and the event delay before the midpoint
+    shift = loop.FB_EVENT_DELAY + loop.FB_EDGE / 2
+    assert loop.first_phase(250e6, edge_at + shift) == pytest.approx(degrees, abs=1e-6)
+
+
+def test_first_phase_at_twice_the_frequency():
+    shift = loop.FB_EVENT_DELAY + loop.FB_EDGE / 2
+    assert loop.first_phase(500e6, 1e-9 + shift) == pytest.approx(0.0, abs=1e-6)
+
+
 # ---- decks ----
 
 def test_deck_with_a_missing_placeholder_fails():

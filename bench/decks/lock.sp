@@ -18,6 +18,12 @@ xpll ref pfd_en win win2 ${code} vdd ${band} ring_en ${divide} div_rst fb 0 0 0 
 + ck0 ck90 ck180 ck270 vdd wdog_ck v1 v2 v3 v4 v5 vctl vz vdd 0 pll
 .ic v(vctl)=${vctl} v(vz)=${vz}
 
+* logic inputs on the nets that go to the logic, as in the settling run
+cl_wdog_ck wdog_ck 0 3f
+cl_win win 0 1f
+cl_win2 win2 0 1f
+cl_pre_done pre_done 0 1f
+
 * output loads
 cload0 ck0 0 20f
 cload90 ck90 0 20f

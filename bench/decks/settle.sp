@@ -5,11 +5,9 @@ vsupply vdd 0 {vdd}
 vrefsrc refsrc 0 pulse(0 {vdd} ${ref_delay} ${edge} ${edge} ${ref_high} ${ref_period})
 rref refsrc ref 200
 
-* controls from the logic, through its output impedance
+* the detector's release from the logic, through its output impedance
 vpfd_ensrc pfd_ensrc 0 pwl(0 0 ${pfd_release} 0 ${pfd_release_end} {vdd})
 rpfd_en pfd_ensrc pfd_en 1k
-vring_ensrc ring_ensrc 0 pwl(0 0 ${ring_start} 0 ${ring_start_end} {vdd})
-rring_en ring_ensrc ring_en 1k
 
 * detector, pump bias, pump and filter
 xpfd ref fb pfd_en up upb dn dnb win win2 vdd 0 pfd
@@ -24,11 +22,27 @@ xpre v1 v2 v3 v4 v5 m12 m23 m34 m45 mid 0 0 0 0 0 vctl vz pre_done vdd 0 pre
 * watchdog oscillator, always on
 xwdog vdd wdog_ck vdd 0 wdog
 
+* logic inputs on the nets that go to the logic: a clock net of the loss-of-reference detector's
+* flops and its wire, and one input and its wire on each flag
+cl_wdog_ck wdog_ck 0 3f
+cl_win win 0 1f
+cl_win2 win2 0 1f
+cl_pre_done pre_done 0 1f
+
 * oscillator and divider
-* The block counts ring cycles in feedback periods and emits fb only, so the time step follows the
-* reference and feedback edges rather than the ring's.
-xosc vctl ring_en fb vdd 0 oscdiv
-.ic v(xosc.count)=${count_start} v(vctl)=${vctl} v(vz)=${vz}
+* A digital oscillator at f / N whose frequency follows vctl on the fitted curve, and the divider's
+* output stage as a ramp. Its edges are events, so the time step follows the reference and feedback
+* edges rather than the ring's, and lands on each feedback edge. It runs from the start; the phase
+* is set so that the first feedback edge after the detector's release comes at the starting error,
+* and the detector, held until then, ignores the earlier ones.
+aosc vctl fbd oscdiv
+.model oscdiv d_osc(cntl_array=[${cntl}] freq_array=[${freq}] duty_cycle=0.5 init_phase=${init_phase}
++ rise_delay=${event_delay} fall_delay=${event_delay})
+afb [fbd] [fbi] fbout
+.model fbout dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=${fb_edge} t_fall=${fb_edge})
+rfb fbi fb 100
+* fb starts low; from a start at zero the operating point does not converge without it
+.ic v(fb)=0 v(vctl)=${vctl} v(vz)=${vz}
 
 * wire load, as in pll
 cw_up up 0 {cwire}
@@ -43,17 +57,8 @@ cw_m45 m45 0 {cwire}
 cw_mid mid 0 {cwire}
 cw_fb fb 0 {cwire}
 
-.subckt oscdiv vctl en fb vdd vss
-* f = f0 (1 + k1 dv + k2 dv^2) with dv = vctl - vmid, divided by N, counted while en is high
-bcount vss count i={1n/${ratio}}*${f0}*(1+${k1}*(v(vctl)-${vmid})+${k2}*(v(vctl)-${vmid})^2)*(v(en)>{vdd/2})
-ccount count vss 1n
-rcount count vss 1e15
-* the divider's output stage, a rising edge of about 20 ps at each whole count
-bfb fbi vss v={vdd}*(0.5+0.5*tanh(60*sin(6.283185307*v(count))))
-rfb fbi fb 100
-.ends oscdiv
-
-.option method=trap chgtol=1e-17 klu rshunt=1e12
+* xtrtol keeps ngspice's usual truncation tolerance, 7, which the code models would lower to 1
+.option method=trap chgtol=1e-17 klu rshunt=1e12 xtrtol=7
 .control
 set wr_singlescale
 set wr_vecnames

@@ -44,29 +44,30 @@ schematic (pre-layout); nothing is drawn.
 | gate_pulse | at least 100 ps | 129.5 | 122.8 | 130.9 | transistors, bench obuf |
 | static_phase, seeds 1 and 2 | at most 20 ps | | 12.25 | | transistors, bench pfdcp |
 | jitter, 100 kHz to 125 MHz at 3.75 GHz | at most 5 ps | 8.3 | | | estimate, bench noise |
-| power at 3.75 GHz, converter off | at most 13 mW | 0.483 | | | transistors, lock run of bench loop |
-| lock_typical, last 20 reference cycles | at most 25 ps | 8.99 | | | settling run of bench loop |
-| lock_corners | at most 25 ps | 8.99 | 24.6 | no figure (replica sweep stops) | settling run of bench loop |
-| model_agreement, phase-step response | at most 20 % | 8.12 | 2.28 | no figure | Python loop model against the settling run |
+| power at 3.75 GHz, converter off | at most 13 mW | 0.484 | | | transistors, lock run of bench loop |
+| lock_typical, last 20 reference cycles | at most 25 ps | 17.2 | | | settling run of bench loop |
+| lock_corners | at most 25 ps | 17.2 | 3.41 | no figure (replica sweep stops) | settling run of bench loop |
+| model_agreement, phase-step response | at most 20 % | 11.3 | 4.87 | no figure | Python loop model against the settling run |
 | logic_bench failures | 0 | 0 | | | logic against the real-number models |
 | logic_reset unknown outputs | 0 | 0 | | | Icarus |
 | flow violations, setup and hold slack | 0, at least 0, at least 0 | 0, 1502 ps, 12.9 ps | | | routed logic, stock ORFS flow |
 
 The loop bench uses the specification's two-run form. Its preset deck runs the converter,
 ladder and precharge stage on transistors at ratio 15. The settling run then holds pfd, cp, cpbias,
-lf, ladder, pre (off) and wdog on transistors, with the oscillator and divider as one behavioural
-block fitted to transistor runs of ring, divider and output buffers at the same corner, for 90
-reference cycles from a 0.6 ns starting phase error. The lock run holds every loop block on
-transistors for ten reference cycles, started in lock, and must show a divide count of 15 and a
-correction of the sign that the first edge error asks for. In the run above the preset left the ring
-4.97 % fast at tt, the loop came inside 25 ps after 237 ns and held 8.99 ps over the last 20 cycles
-(doc/lock_tt.png, from `signoff sim` of the same bench at tt). The lock run started 21.5 ps late,
-raised vctl by 0.193 mV in its first cycle and ran at 3.748 GHz on 0.483 mW. At ss the preset left
-the ring 0.41 % slow, the loop came inside 25 ps after 285 ns, and the lock run ran 0.37 % slow
-with the correction still rising. The bench took 2506 s of CPU at tt and 2271 s at ss, against the
-20 minutes a corner it is allowed, so its time stays listed in `signoff/pending`. The jitter
-figure is an estimate from the ring's impulse sensitivity and device noise, since ngspice devices
-are silent in transient.
+lf, ladder, pre (off) and wdog on transistors, with the oscillator and divider as one event-driven
+block on the curve fitted to transistor runs of ring, divider and output buffers at the same
+corner, for 100 reference cycles from a 0.6 ns starting phase error. The lock run holds every loop
+block on transistors for five reference cycles, started in lock, and must show a divide count of 15
+and a correction of the sign that the first edge error asks for. In the run above the preset left
+the ring 4.97 % fast at tt, the loop came inside 25 ps after 233 ns and held 17.2 ps over the last
+20 cycles (doc/lock_tt.png, from `signoff sim` of the same bench at tt). The lock run started
+21.5 ps late, raised vctl by 0.193 mV in its first cycle and ran at 3.748 GHz on 0.484 mW. At ss
+the preset left the ring 0.41 % slow and the loop came inside 25 ps after 257 ns. The bench's CPU
+time is over the 20 minutes a corner it is allowed, mostly in the preset deck's conversion, so it
+stays listed in `signoff/pending`.
+
+The jitter figure is an estimate from the ring's impulse sensitivity and device noise, since ngspice
+devices are silent in transient.
 
 Rows not met yet, and parts not built yet, are listed in `signoff/pending`, which CI prints.
 

@@ -29,3 +29,6 @@ transistors, so their load is in the fitted curve, and the lock run holds them o
 detector, output buffers and precharge stage were redesigned to 120, 114 and 63 devices. Together
 they cut the settling run from 14.2 to 9.9 s of CPU a reference cycle (26-cycle runs, tt). The
 maximum step stays at 5 ps with trap.
+
+The 5 ps step was later traced to the feedback source and to unloaded nets, and lifted to 20 ps
+(loop-settle-event-oscillator.md).
