@@ -11,7 +11,8 @@ ROOT = Path(__file__).resolve().parent.parent
 
 CASES = ["retarget", "preset_off", "out_of_range", "narrow", "write_busy", "write_calibration", "lor_calibration",
          "lor_convert", "lor_precharge", "lor_midlock", "lor_locked", "lor_aligned", "hole", "hole_stuck", "drift",
-         "no_lock", "lol", "spread"]
+         "no_lock", "lol", "spread", "refused_calibration", "refused_frozen", "lor_random", "steady_error",
+         "lol_relock", "lol_hold"]
 
 # watchdog edges on the reference edges, for the case that looks for a false loss of reference
 ALIGNED = "wdog.period_ns 2.0\nwdog.phase_ns 1.0\n"
@@ -32,6 +33,7 @@ NOTE = re.compile(r"^NOTE (\w+) .+$")
 RESULT = re.compile(r"^RESULT (\w+) checks=(\d+) failures=(\d+) lock_worst_ns=([0-9.]+)$")
 UNKNOWN = re.compile(r"^UNKNOWN \S+ .+$")
 RESET = re.compile(r"^RESET unknown_outputs=(\d+)$")
+RESET_FAIL = re.compile(r"^RESET FAIL (.+)$")
 
 
 class BenchError(RuntimeError):
@@ -69,7 +71,7 @@ def parse_case(name, text):
 
 
 def parse_reset(text):
-    """Number of outputs unknown after reset; raises on anything odd."""
+    """Number of output and flip-flop bits ever unknown in the reset test; raises on anything odd."""
     listed, count = 0, None
     for line in text.splitlines():
         line = line.strip()
@@ -77,6 +79,8 @@ def parse_reset(text):
             continue
         if UNKNOWN.match(line):
             listed += 1
+        elif match := RESET_FAIL.match(line):
+            raise BenchError(f"reset: {match[1]}")
         elif match := RESET.match(line):
             if count is not None:
                 raise BenchError("reset: two result lines")

@@ -199,3 +199,47 @@ that covers it in this tree, or the part not yet built that will. Rows marked *o
        output, so the run lands on each feedback edge, and the nets to the logic carry a logic
        input. The run's step is 20 ps and its edges agree with a 1 ps run within 0.3 ps.
      - bench loop prints ``settle_ns`` and ``cpu_s``; ``tests/test_loop.py`` (table, first phase).
+   * - 27
+     - A CTRL write refused while calibration ran or while the loop was frozen left the state in
+       IDLE with the ring off and busy low, for good (rings 30 % slow and ratio 15 written during
+       calibration; locked at 12, a 200 ns outage and ratio 5 written while frozen).
+     - serious
+     - The end of calibration and of an outage go through one state that serves the pending write
+       and otherwise acquires the ratio that CTRL holds.
+     - logic bench cases ``refused_calibration`` and ``refused_frozen``.
+   * - 28
+     - For two reference edges after the reference returned, the state bodies still ran, so band,
+       pump code, band table and cal_fail could change from an aborted conversion while loss of
+       reference was flagged.
+     - serious
+     - A flip-flop set at once by the watchdog's flag and cleared by the next reference edge
+       freezes the main part until the synchroniser shows the loss.
+     - logic bench case ``lor_random`` asserts that band, pump code, tap and ring enable hold while
+       the flag is set.
+   * - 29
+     - Lock declared on win2 instead of win, and relock_en ignored, both passed every case of the
+       logic bench.
+     - minor
+     - New cases: a steady 70 ps error through acquisition that must not lock, and a loss of lock
+       with relock_en 1 and 0.
+     - logic bench cases ``steady_error``, ``lol_relock`` and ``lol_hold``.
+   * - 30
+     - The reset test read outputs only, so a missing reset on lor_wdog, band_table, cal_fail or
+       q_sample passed.
+     - minor
+     - The test runs through calibration, lock and an outage, reads every register through the
+       port and every flip-flop on its own clock.
+     - logic bench ``logic_reset``; ``tests/test_logic.py`` fails on a register left out of the
+       test's list.
+   * - 31
+     - The pfd circuit retimes win and win2 on the falling reference edge, while the constraints
+       timed them from the rising edge and the real-number pfd flagged a cycle early.
+     - minor
+     - The constraints time win and win2 from the falling edge, and the model flags at the rising
+       edge and retimes on the falling one, as the circuit does.
+     - bench flow (``flow_setup``); logic bench.
+   * - 32
+     - relock_en reset to 0, so a loss of lock left the output gate open on an unlocked clock.
+     - serious
+     - relock_en resets to 1; a block that wants the clock kept running clears it and watches lol.
+     - logic bench cases ``lol_relock`` and ``lol_hold``; doc/logic.md.

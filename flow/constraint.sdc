@@ -8,10 +8,16 @@ create_clock -name wdog_clk -period 2000 [get_ports wdog_clk]
 set_clock_groups -asynchronous -group ref_clk -group wdog_clk
 set_clock_uncertainty 50 [all_clocks]
 
-# register port and PFD flags, launched from flip-flops on the reference
-set ref_inputs [get_ports {reg_sel* reg_wr reg_rd reg_wdata* win win2}]
+# register port, launched from flip-flops on the reference
+set ref_inputs [get_ports {reg_sel* reg_wr reg_rd reg_wdata*}]
 set_input_delay 800 -clock ref_clk $ref_inputs
 set_input_delay 300 -clock ref_clk -min $ref_inputs
+
+# The PFD retimes its window flags on the falling edge of the reference and holds them for a
+# period, so they are launched half a period before the edge that samples them.
+set window_flags [get_ports {win win2}]
+set_input_delay 800 -clock ref_clk -clock_fall $window_flags
+set_input_delay 300 -clock ref_clk -clock_fall -min $window_flags
 
 # The converter answer is static when it is sampled and done passes a synchroniser, so neither
 # path is timed; the reset is asynchronous and synchronised inside.

@@ -3,8 +3,7 @@
 
 module pfd_model #(
   parameter real W_NS     = 0.050,
-  parameter real RESET_NS = 0.040,
-  parameter real HOLD_NS  = 0.010
+  parameter real RESET_NS = 0.040
 ) (
   input  logic ref_clk,
   input  logic fb,
@@ -16,52 +15,67 @@ module pfd_model #(
 );
   import model_file::*;
 
-  real    window, reset_delay;
-  real    single_start;
-  integer single_count;
+  real  window, reset_delay;
+  real  up_rise, dn_rise, gap;
+  logic clean, clean2;
 
   initial begin
     window      = lookup("pfd.w_ns", W_NS);
     reset_delay = lookup("pfd.reset_ns", RESET_NS);
     up = 0;
     dn = 0;
-    win = 0;
-    win2 = 0;
-    single_count = 0;
-    single_start = 0;
+    win = 1;
+    win2 = 1;
+    clean = 0;
+    clean2 = 0;
+    up_rise = 0;
+    dn_rise = 0;
+    gap = 0;
   end
 
-  always @(posedge ref_clk) if (en) up = 1;
-  always @(posedge fb)      if (en) dn = 1;
+  // detector flip-flops, each remembering when it rose
+  always @(posedge ref_clk)
+    if (en && !up) begin
+      up_rise = $realtime;
+      up = 1;
+    end
+
+  always @(posedge fb)
+    if (en && !dn) begin
+      dn_rise = $realtime;
+      dn = 1;
+    end
+
   always @(negedge en) begin
     up = 0;
     dn = 0;
   end
 
+  // The samplers read the window line as the reset starts. While ref is low they are preset to an
+  // error, so a reset that starts then, or none at all, leaves the cycle flagged.
   always @(posedge up or posedge dn)
     if (up && dn) begin
+      gap = dn_rise - up_rise;
+      if (ref_clk) begin
+        if (gap <= window && gap >= -window) clean = 1;
+        if (gap <= 2 * window && gap >= -2 * window) clean2 = 1;
+      end
       #(reset_delay);
       up = 0;
       dn = 0;
     end
 
-  // time the gap between the two edges from the first one
-  always @(posedge up or posedge dn)
-    if (up ^ dn) begin : watch
-      integer mine;
-      single_count = single_count + 1;
-      mine = single_count;
-      single_start = $realtime;
-      #(window);
-      if (mine == single_count && (up ^ dn)) win = 1;
-      #(window);
-      if (mine == single_count && (up ^ dn)) win2 = 1;
-    end
-
-  // flags hold until just after the logic samples them, unless one pump pulse is still long
-  always @(posedge ref_clk) begin
-    #(HOLD_NS);
-    if (!((up ^ dn) && $realtime - single_start > window)) win = 0;
-    if (!((up ^ dn) && $realtime - single_start > 2 * window)) win2 = 0;
+  // flags retimed on the falling edge of ref and held for a period, an error while disabled
+  always @(negedge ref_clk) begin
+    win    = !(en && clean);
+    win2   = !(en && clean2);
+    clean  = 0;
+    clean2 = 0;
   end
+
+  always @(negedge en)
+    if (!ref_clk) begin
+      win  = 1;
+      win2 = 1;
+    end
 endmodule

@@ -57,7 +57,7 @@ module pll_ctrl #(
   localparam logic [1:0] DIR_NONE = 2'd0, DIR_UP = 2'd1, DIR_DOWN = 2'd2;
 
   typedef enum logic [3:0] {
-    BIAS, SEARCH, SEARCH_EVAL, IDLE, CLOSE, STOP, CONVERT, EVAL, PRECHARGE, ACQUIRE,
+    BIAS, SEARCH, SEARCH_EVAL, START, IDLE, CLOSE, STOP, CONVERT, EVAL, PRECHARGE, ACQUIRE,
     LOCKED, UNLOCKED, HOLD, FROZEN
   } state_t;
 
@@ -133,8 +133,20 @@ module pll_ctrl #(
       done_sync <= {done_sync[0], done};
     end
 
-  assign lor_seen  = lor_sync[1];
   assign done_seen = done_sync[1];
+
+  // The synchroniser alone lets the first two reference edges after an outage run the sequencer on
+  // a loop that the detector holds, so lor_early is set at once and cleared by the next edge. It
+  // takes the raw reset, so that it clears one edge before the main part leaves reset.
+  logic lor_early, lor_early_set;
+
+  assign lor_early_set = lor_wdog | ~rst_n;
+
+  always_ff @(posedge ref_clk or posedge lor_early_set)
+    if (lor_early_set) lor_early <= 1'b1;
+    else               lor_early <= 1'b0;
+
+  assign lor_seen = lor_sync[1] | lor_early;
 
   // registers and state
   state_t      state;
@@ -161,12 +173,13 @@ module pll_ctrl #(
   // register port
   logic        write_ctrl, read_status;
   logic [3:0]  pend_ratio;
-  logic        pend_ok;
+  logic        pend_ok, ctrl_ok;
 
   assign write_ctrl  = reg_wr && reg_sel == SEL_CTRL;
   assign read_status = reg_rd && reg_sel == SEL_STATUS;
   assign pend_ratio  = pend_data[3:0];
   assign pend_ok     = pend_ratio[3] && !cal_fail[pend_ratio[2:0]];
+  assign ctrl_ok     = !cal_fail[ctrl_ratio[2:0]];
 
   // converter answer
   logic [2:0] ones;
@@ -181,7 +194,7 @@ module pll_ctrl #(
 
   always_comb begin
     case (state)
-      IDLE, HOLD, LOCKED, UNLOCKED, CLOSE, STOP, CONVERT, EVAL, PRECHARGE, ACQUIRE: serving = 1'b1;
+      START, IDLE, HOLD, LOCKED, UNLOCKED, CLOSE, STOP, CONVERT, EVAL, PRECHARGE, ACQUIRE: serving = 1'b1;
       SEARCH, SEARCH_EVAL: serving = !sweep;
       default: serving = 1'b0;
     endcase
@@ -203,7 +216,7 @@ module pll_ctrl #(
       timer        <= '0;
       ctrl_ratio   <= 4'd8;
       ctrl_preset  <= 1'b1;
-      ctrl_relock  <= 1'b0;
+      ctrl_relock  <= 1'b1;
       pend_valid   <= 1'b0;
       pend_data    <= '0;
       target       <= '0;
@@ -265,168 +278,181 @@ module pll_ctrl #(
 
       timer <= timer + 10'd1;
 
-      case (state)
-        BIAS:
-          if (timer == 10'(BIAS_CYCLES - 1)) begin
-            next         = SEARCH;
-            sweep        <= 1'b1;
-            cal_done     <= 1'b0;
-            search_index <= '0;
-            p            <= '0;
-            search_low   <= 4'd0;
-            search_top   <= 4'd8;
-            band         <= 3'd4;
-          end
-
-        SEARCH:
-          if (timer == 10'(CONV_CYCLES - 1)) begin
-            next     = SEARCH_EVAL;
-            q_sample <= q;
-          end
-
-        SEARCH_EVAL: begin
-          low    = search_low;
-          top    = search_top;
-          failed = 1'b0;
-          if (!all_ones && !all_zeros) begin
-            band_table[search_index] <= band;
-            cal_fail[search_index]   <= 1'b0;
-            low = top;
-          end else begin
-            if (all_ones) low = 4'(band) + 4'd1;
-            else          top = 4'(band);
-            if (low == top) begin
-              // no band brackets the target: flag the ends, keep the slower side of a hole
-              failed = low == 4'd8 || low == 4'd0;
-              cal_fail[search_index]   <= failed;
-              band_table[search_index] <= low == 4'd0 ? 3'd0 : 3'(low - 4'd1);
-            end
-          end
-          if (low != top) begin
-            next       = SEARCH;
-            search_low <= low;
-            search_top <= top;
-            middle     = (low + top) >> 1;
-            band       <= 3'(middle);
-          end else if (sweep && search_index != 3'd7) begin
-            next         = SEARCH;
-            search_index <= search_index + 3'd1;
-            p            <= search_index + 3'd1;
-            search_low   <= 4'd0;
-            search_top   <= 4'd8;
-            band         <= 3'd4;
-          end else if (sweep) begin
-            next     = IDLE;
-            sweep    <= 1'b0;
-            cal_done <= 1'b1;
-            if (!pend_valid && !write_ctrl) begin
-              pend_valid <= 1'b1;
-              pend_data  <= {ctrl_relock, ctrl_preset, ctrl_ratio};
-            end
-          end else begin
-            // single search after a lock timeout: retry once, or give up
-            if (failed) next = HOLD;
-            else        next = STOP;
-          end
-        end
-
-        CLOSE:
-          if (timer == 10'(GATE_CYCLES - 1))
-            next = STOP;
-
-        STOP: begin
-          band     <= band_table[target];
-          code     <= CODE_TABLE[4 * target +: 4];
-          p        <= target;
-          steps    <= '0;
-          last_dir <= DIR_NONE;
-          if (ctrl_preset) begin
-            next = CONVERT;
-          end else begin
-            next = PRECHARGE;
-            sel  <= TAP_MID;
-          end
-        end
-
-        CONVERT:
-          if (timer == 10'(CONV_CYCLES - 1)) begin
-            next     = EVAL;
-            q_sample <= q;
-          end
-
-        EVAL: begin
-          next = PRECHARGE;
-          if (!all_ones && !all_zeros) begin
-            sel                <= 4'(ones) + 4'd4;
-            band_table[target] <= band;
-          end else if (all_ones && last_dir == DIR_DOWN) begin
-            // hole between bands: this is the slower one, so take its top level
-            sel                <= TAP_V5;
-            band_table[target] <= band;
-          end else if (all_zeros && last_dir == DIR_UP) begin
-            sel                <= TAP_V5;
-            band               <= band - 3'd1;
-            band_table[target] <= band - 3'd1;
-          end else if (all_ones && (band == 3'd7 || steps == 2'(BAND_STEPS))) begin
-            sel                <= TAP_V5;
-            band_table[target] <= band;
-          end else if (all_zeros && (band == 3'd0 || steps == 2'(BAND_STEPS))) begin
-            sel                <= TAP_V1;
-            band_table[target] <= band;
-          end else begin
-            next     = CONVERT;
-            steps    <= steps + 2'd1;
-            band     <= all_ones ? band + 3'd1 : band - 3'd1;
-            last_dir <= all_ones ? DIR_UP : DIR_DOWN;
-          end
-        end
-
-        PRECHARGE:
-          if ((timer >= 10'(PRE_MIN_CYCLES - 1) && done_seen) || timer == 10'(PRE_CYCLES - 1))
-            next = ACQUIRE;
-
-        ACQUIRE: begin
-          clean_count <= win ? 5'd0 : clean_count + 5'd1;
-          if (!win && clean_count == 5'(LOCK_CYCLES - 1)) begin
-            next = LOCKED;
-            lock <= 1'b1;
-          end else if (timer == 10'(TIMEOUT_CYCLES - 1)) begin
-            timeout <= 1'b1;
-            if (retried) begin
-              next = HOLD;
-            end else begin
+      // a lost reference overrides everything, and no state body runs on a frozen loop
+      if (lor_seen) begin
+        next     = FROZEN;
+        lor_flag <= 1'b1;
+        lock     <= 1'b0;
+      end else begin
+        case (state)
+          BIAS:
+            if (timer == 10'(BIAS_CYCLES - 1)) begin
               next         = SEARCH;
-              retried      <= 1'b1;
-              sweep        <= 1'b0;
-              search_index <= target;
-              p            <= target;
+              sweep        <= 1'b1;
+              cal_done     <= 1'b0;
+              search_index <= '0;
+              p            <= '0;
               search_low   <= 4'd0;
               search_top   <= 4'd8;
               band         <= 3'd4;
             end
-          end
-        end
 
-        LOCKED: begin
-          error_count <= win2 ? error_count + 3'd1 : 3'd0;
-          if (win2 && error_count == 3'(LOL_CYCLES - 1)) begin
-            lol  <= 1'b1;
-            lock <= 1'b0;
-            if (ctrl_relock) next = CLOSE;
-            else             next = UNLOCKED;
-          end
-        end
+          SEARCH:
+            if (timer == 10'(CONV_CYCLES - 1)) begin
+              next     = SEARCH_EVAL;
+              q_sample <= q;
+            end
 
-        UNLOCKED: begin
-          clean_count <= win ? 5'd0 : clean_count + 5'd1;
-          if (!win && clean_count == 5'(LOCK_CYCLES - 1)) begin
-            next = LOCKED;
-            lock <= 1'b1;
+          SEARCH_EVAL: begin
+            low    = search_low;
+            top    = search_top;
+            failed = 1'b0;
+            if (!all_ones && !all_zeros) begin
+              band_table[search_index] <= band;
+              cal_fail[search_index]   <= 1'b0;
+              low = top;
+            end else begin
+              if (all_ones) low = 4'(band) + 4'd1;
+              else          top = 4'(band);
+              if (low == top) begin
+                // no band brackets the target: flag the ends, keep the slower side of a hole
+                failed = low == 4'd8 || low == 4'd0;
+                cal_fail[search_index]   <= failed;
+                band_table[search_index] <= low == 4'd0 ? 3'd0 : 3'(low - 4'd1);
+              end
+            end
+            if (low != top) begin
+              next       = SEARCH;
+              search_low <= low;
+              search_top <= top;
+              middle     = (low + top) >> 1;
+              band       <= 3'(middle);
+            end else if (sweep && search_index != 3'd7) begin
+              next         = SEARCH;
+              search_index <= search_index + 3'd1;
+              p            <= search_index + 3'd1;
+              search_low   <= 4'd0;
+              search_top   <= 4'd8;
+              band         <= 3'd4;
+            end else if (sweep) begin
+              next     = START;
+              sweep    <= 1'b0;
+              cal_done <= 1'b1;
+            end else begin
+              // single search after a lock timeout: retry once, or give up
+              if (failed) next = HOLD;
+              else        next = STOP;
+            end
           end
-        end
 
-        FROZEN:
-          if (!lor_seen) begin
+          // acquire the ratio in CTRL, or wait for a write when its band search failed
+          START:
+            if (ctrl_ok) begin
+              next    = STOP;
+              target  <= ctrl_ratio[2:0];
+              retried <= 1'b0;
+            end else if (!(pend_valid && pend_ok)) begin
+              next      = IDLE;
+              range_err <= 1'b1;
+            end
+
+          CLOSE:
+            if (timer == 10'(GATE_CYCLES - 1))
+              next = STOP;
+
+          STOP: begin
+            band     <= band_table[target];
+            code     <= CODE_TABLE[4 * target +: 4];
+            p        <= target;
+            steps    <= '0;
+            last_dir <= DIR_NONE;
+            if (ctrl_preset) begin
+              next = CONVERT;
+            end else begin
+              next = PRECHARGE;
+              sel  <= TAP_MID;
+            end
+          end
+
+          CONVERT:
+            if (timer == 10'(CONV_CYCLES - 1)) begin
+              next     = EVAL;
+              q_sample <= q;
+            end
+
+          EVAL: begin
+            next = PRECHARGE;
+            if (!all_ones && !all_zeros) begin
+              sel                <= 4'(ones) + 4'd4;
+              band_table[target] <= band;
+            end else if (all_ones && last_dir == DIR_DOWN) begin
+              // hole between bands: this is the slower one, so take its top level
+              sel                <= TAP_V5;
+              band_table[target] <= band;
+            end else if (all_zeros && last_dir == DIR_UP) begin
+              sel                <= TAP_V5;
+              band               <= band - 3'd1;
+              band_table[target] <= band - 3'd1;
+            end else if (all_ones && (band == 3'd7 || steps == 2'(BAND_STEPS))) begin
+              sel                <= TAP_V5;
+              band_table[target] <= band;
+            end else if (all_zeros && (band == 3'd0 || steps == 2'(BAND_STEPS))) begin
+              sel                <= TAP_V1;
+              band_table[target] <= band;
+            end else begin
+              next     = CONVERT;
+              steps    <= steps + 2'd1;
+              band     <= all_ones ? band + 3'd1 : band - 3'd1;
+              last_dir <= all_ones ? DIR_UP : DIR_DOWN;
+            end
+          end
+
+          PRECHARGE:
+            if ((timer >= 10'(PRE_MIN_CYCLES - 1) && done_seen) || timer == 10'(PRE_CYCLES - 1))
+              next = ACQUIRE;
+
+          ACQUIRE: begin
+            clean_count <= win ? 5'd0 : clean_count + 5'd1;
+            if (!win && clean_count == 5'(LOCK_CYCLES - 1)) begin
+              next = LOCKED;
+              lock <= 1'b1;
+            end else if (timer == 10'(TIMEOUT_CYCLES - 1)) begin
+              timeout <= 1'b1;
+              if (retried) begin
+                next = HOLD;
+              end else begin
+                next         = SEARCH;
+                retried      <= 1'b1;
+                sweep        <= 1'b0;
+                search_index <= target;
+                p            <= target;
+                search_low   <= 4'd0;
+                search_top   <= 4'd8;
+                band         <= 3'd4;
+              end
+            end
+          end
+
+          LOCKED: begin
+            error_count <= win2 ? error_count + 3'd1 : 3'd0;
+            if (win2 && error_count == 3'(LOL_CYCLES - 1)) begin
+              lol  <= 1'b1;
+              lock <= 1'b0;
+              if (ctrl_relock) next = CLOSE;
+              else             next = UNLOCKED;
+            end
+          end
+
+          UNLOCKED: begin
+            clean_count <= win ? 5'd0 : clean_count + 5'd1;
+            if (!win && clean_count == 5'(LOCK_CYCLES - 1)) begin
+              next = LOCKED;
+              lock <= 1'b1;
+            end
+          end
+
+          // the reference is back: search again if calibration was cut short
+          FROZEN:
             if (!cal_done) begin
               next         = SEARCH;
               sweep        <= 1'b1;
@@ -436,37 +462,26 @@ module pll_ctrl #(
               search_top   <= 4'd8;
               band         <= 3'd4;
             end else begin
-              next = IDLE;
-              if (!pend_valid && !write_ctrl) begin
-                pend_valid <= 1'b1;
-                pend_data  <= {ctrl_relock, ctrl_preset, ctrl_ratio};
-              end
+              next = START;
             end
+
+          default: ;
+        endcase
+
+        // a ratio write: refuse it, or abandon what runs and retarget with the gate closed
+        if (pend_valid && serving && !write_ctrl) begin
+          pend_valid <= 1'b0;
+          if (!pend_ok) begin
+            range_err <= 1'b1;
+          end else begin
+            {ctrl_relock, ctrl_preset, ctrl_ratio} <= pend_data;
+            target  <= pend_ratio[2:0];
+            retried <= 1'b0;
+            lock    <= 1'b0;
+            if (state == LOCKED || state == UNLOCKED) next = CLOSE;
+            else if (state != CLOSE)                  next = STOP;
           end
-
-        default: ;
-      endcase
-
-      // a ratio write: refuse it, or abandon what runs and retarget with the gate closed
-      if (pend_valid && serving && !write_ctrl) begin
-        pend_valid <= 1'b0;
-        if (!pend_ok) begin
-          range_err <= 1'b1;
-        end else begin
-          {ctrl_relock, ctrl_preset, ctrl_ratio} <= pend_data;
-          target  <= pend_ratio[2:0];
-          retried <= 1'b0;
-          lock    <= 1'b0;
-          if (state == LOCKED || state == UNLOCKED) next = CLOSE;
-          else if (state != CLOSE)                  next = STOP;
         end
-      end
-
-      // a lost reference overrides everything
-      if (lor_seen) begin
-        next     = FROZEN;
-        lor_flag <= 1'b1;
-        lock     <= 1'b0;
       end
 
       // entry into a state

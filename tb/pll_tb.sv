@@ -203,6 +203,39 @@ module pll_tb;
     check(!(gate && !(pfd_en && ring_en)), "gate open with the loop off");
   end
 
+  // nothing the loop holds may move while either domain flags a lost reference
+  always @(band or code or p or sel or ring_en)
+    if (rst_n && (dut.lor_wdog || dut.lor_seen))
+      check(0, $sformatf("band %0d, code %0d, p %0d, sel %0d, ring_en %0d set while the reference is flagged lost",
+                         band, code, p, sel, ring_en));
+
+  // events that the cases count
+  integer lock_rises = 0, gate_falls = 0, ring_stops = 0, unlocked_entries = 0;
+  always @(posedge dut.lock) lock_rises++;
+  always @(negedge gate) if (rst_n) gate_falls++;
+  always @(negedge ring_en) if (rst_n) ring_stops++;
+  always @(dut.state) if (dut.state == dut.UNLOCKED) unlocked_entries++;
+
+  // phase error of each pair of edges, positive when the reference leads
+  real    ref_rise = -TREF, fb_rise = -TREF, phase_error = 0;
+  integer pairs = 0;
+
+  always @(posedge ref_clk) begin
+    ref_rise = $realtime;
+    if (ref_rise - fb_rise < TREF / 2) begin
+      phase_error = fb_rise - ref_rise;
+      pairs++;
+    end
+  end
+
+  always @(posedge fb) begin
+    fb_rise = $realtime;
+    if (fb_rise - ref_rise < TREF / 2) begin
+      phase_error = fb_rise - ref_rise;
+      pairs++;
+    end
+  end
+
   // ------------------------------------------------------------------------------------------------
   // cases
 
@@ -528,6 +561,152 @@ module pll_tb;
     check(!dut.lol, "lol after clean retargets at R and C 0.8");
   endtask
 
+  // a write refused during calibration leaves CTRL to be acquired
+  task automatic case_refused_calibration();
+    real elapsed;
+    #0.001;
+    for (int b = 0; b < 8; b++) begin
+      u_ring.f0[b] = u_ring.f0[b] * 0.70;
+      u_fdc.f0[b]  = u_fdc.f0[b] * 0.70;
+    end
+    start_up();
+    #300;
+    check(dut.sweep && !dut.cal_done, "not calibrating at 300 ns");
+    write_ctrl(15);
+    wait_lock(10000, elapsed);
+    check(elapsed >= 0, "no lock after a write refused during calibration");
+    check(dut.cal_done && dut.cal_fail == 8'b1000_0000, $sformatf("cal_fail %b after calibration", dut.cal_fail));
+    check(dut.range_err, "ratio 15 did not set range_err");
+    check(dut.ctrl_ratio == 8, $sformatf("CTRL holds ratio %0d, 8 expected", dut.ctrl_ratio));
+    #200;
+    locked_at(8);
+  endtask
+
+  // a write refused while frozen leaves CTRL to be acquired again
+  task automatic case_refused_frozen();
+    bit  ok;
+    real elapsed;
+    first_lock();
+    retarget(12, 1, LOCK_LIMIT_NS);
+    #300;
+    ref_run = 0;
+    #200;
+    ref_run = 1;
+    wait_state(dut.FROZEN, 100, ok);
+    check(ok, "not frozen after a 200 ns outage");
+    write_ctrl(5);
+    check(dut.state == dut.FROZEN, "the write of ratio 5 did not land while frozen");
+    wait_lock(2000, elapsed);
+    check(elapsed >= 0, "no lock after a write refused while frozen");
+    check(dut.range_err, "ratio 5 did not set range_err");
+    check(dut.ctrl_ratio == 12, $sformatf("CTRL holds ratio %0d, 12 expected", dut.ctrl_ratio));
+    #200;
+    locked_at(12);
+  endtask
+
+  // outages of random length at random points of retargets, with a fixed seed
+  integer seed = 20;
+
+  task automatic case_lor_random();
+    integer ratio;
+    real    elapsed;
+    first_lock();
+    for (int i = 0; i < 24; i++) begin
+      ratio = 8 + $unsigned($random(seed)) % 8;
+      write_ctrl(ratio);
+      #($unsigned($random(seed)) % 800);
+      stop_reference(60 + $unsigned($random(seed)) % 340);
+    end
+    wait_lock(2000, elapsed);
+    check(elapsed >= 0, "no lock after the last outage");
+    #200;
+    locked_at(ratio);
+  endtask
+
+  // a steady error between W and 2W through acquisition never declares lock
+  task automatic case_steady_error();
+    bit     ok;
+    integer rises;
+    real    least, most, elapsed;
+    first_lock();
+    rises = lock_rises;
+    write_ctrl(12);
+    wait_state(dut.ACQUIRE, 300, ok);
+    check(ok, "no acquisition after a write");
+
+    // every comparison from the first one has the feedback 70 ps ahead
+    ref_lag = 0.070;
+    least = 1;
+    most  = -1;
+    repeat (200) begin
+      @(pairs);
+      if (phase_error < least) least = phase_error;
+      if (phase_error > most) most = phase_error;
+    end
+    @(posedge ref_clk);
+    ref_lag  = 0;
+    ref_base = $realtime;
+    $display("NOTE %s phase error %.1f to %.1f ps over 200 comparisons", name, least * 1e3, most * 1e3);
+    check(least > -0.080 && most < -0.060, $sformatf("phase error %.1f to %.1f ps, -80 to -60 ps expected", least * 1e3, most * 1e3));
+    check(dut.state == dut.ACQUIRE && lock_rises == rises && !dut.lol, "lock or lol with a steady 70 ps error");
+
+    // the loop locks once the error goes
+    wait_lock(6000, elapsed);
+    check(elapsed >= 0, "no lock after the 70 ps error ended");
+    #200;
+    locked_at(12);
+  endtask
+
+  // relock_en from reset: loss of lock closes the gate and retargets
+  task automatic case_lol_relock();
+    logic [8:0] value;
+    integer     stops;
+    real        elapsed;
+    first_lock();
+    read_reg(0, value);
+    check(value[5] === 1'b1, $sformatf("CTRL reads %b after reset, relock_en clear", value));
+    #400;
+    stops = ring_stops;
+    @(negedge ref_clk);
+    ref_shift = 0.7;
+    write_time = $realtime;
+    wait (dut.lol || $realtime - write_time > 400);
+    check(dut.lol, "a 700 ps phase step did not set lol");
+    #1;
+    check(!gate, "gate open after loss of lock with relock_en set");
+    wait_lock(2000, elapsed);
+    check(elapsed >= 0, "no relock after lol");
+    check(ring_stops == stops + 1, $sformatf("%0d ring stops after lol with relock_en set, 1 expected", ring_stops - stops));
+    #200;
+    locked_at(8);
+  endtask
+
+  // relock_en clear: loss of lock leaves the loop and the gate alone until it locks again
+  task automatic case_lol_hold();
+    integer stops, falls, entries;
+    real    elapsed;
+    first_lock();
+    write_ctrl(10, 1, 0);
+    #5;
+    wait_lock(4000, elapsed);
+    check(elapsed >= 0, "no lock at ratio 10 with relock_en clear");
+    #400;
+    stops   = ring_stops;
+    falls   = gate_falls;
+    entries = unlocked_entries;
+    @(negedge ref_clk);
+    ref_shift = 0.7;
+    write_time = $realtime;
+    wait (dut.lol || $realtime - write_time > 400);
+    check(dut.lol, "a 700 ps phase step did not set lol");
+    wait_lock(2000, elapsed);
+    check(elapsed >= 0, "no lock again after lol with relock_en clear");
+    check(unlocked_entries == entries + 1, "loss of lock did not pass through the unlocked state");
+    check(ring_stops == stops && gate_falls == falls, "ring stopped or gate closed after lol with relock_en clear");
+    #200;
+    locked_at(10);
+  endtask
+
   initial begin
     if (!$value$plusargs("case=%s", name)) name = "retarget";
     if (name == "retarget") case_retarget();
@@ -548,6 +727,12 @@ module pll_tb;
     else if (name == "no_lock") case_no_lock();
     else if (name == "lol") case_lol();
     else if (name == "spread") case_spread();
+    else if (name == "refused_calibration") case_refused_calibration();
+    else if (name == "refused_frozen") case_refused_frozen();
+    else if (name == "lor_random") case_lor_random();
+    else if (name == "steady_error") case_steady_error();
+    else if (name == "lol_relock") case_lol_relock();
+    else if (name == "lol_hold") case_lol_hold();
     else check(0, "unknown case");
     $display("RESULT %s checks=%0d failures=%0d lock_worst_ns=%.1f", name, checks, failures, lock_worst);
     $finish;

@@ -1,3 +1,4 @@
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -70,19 +71,33 @@ def test_reset_counts_unknown_outputs():
     "RESET unknown_outputs=0\nRESET unknown_outputs=0\n",
     "RESET unknown_outputs=zero\n",
     "RESET unknown_outputs=0\nWARNING: port mismatch\n",
+    "RESET FAIL no lock 400 cycles after reset\nRESET unknown_outputs=0\n",
 ])
 def test_reset_rejects_garbled_or_missing_output(text):
     with pytest.raises(logic.BenchError):
         logic.parse_reset(text)
 
 
-def reset_unknowns(folder, source):
+def reset_run(folder, source):
     build = subprocess.run(["iverilog", "-g2012", "-o", str(folder / "reset.vvp"), str(source),
                             str(ROOT / "tb/reset_test.sv")], capture_output=True, text=True)
     assert build.returncode == 0, build.stderr
     run = subprocess.run(["vvp", "-n", str(folder / "reset.vvp")], capture_output=True, text=True)
     assert run.returncode == 0, run.stderr
-    return logic.parse_reset(run.stdout)
+    return run.stdout
+
+
+def reset_unknowns(folder, source):
+    return logic.parse_reset(reset_run(folder, source))
+
+
+def planted(folder, line):
+    """A copy of the design with one line of its reset branch removed."""
+    text = (ROOT / "rtl/pll_ctrl.sv").read_text()
+    assert text.count(line) == 1
+    copy = folder / "pll_ctrl.sv"
+    copy.write_text(text.replace(line, "", 1))
+    return copy
 
 
 def test_reset_test_passes_the_design(tmp_path):
@@ -91,9 +106,40 @@ def test_reset_test_passes_the_design(tmp_path):
 
 def test_reset_test_catches_a_register_without_reset(tmp_path):
     # Deliberate test bug: the tap select loses its reset value in a copy of the design.
-    text = (ROOT / "rtl/pll_ctrl.sv").read_text()
-    planted = text.replace("      sel          <= TAP_MID;\n", "", 1)
-    assert planted != text
-    copy = tmp_path / "pll_ctrl.sv"
-    copy.write_text(planted)
+    copy = planted(tmp_path, "      sel          <= TAP_MID;\n")
     assert reset_unknowns(tmp_path, copy) == 4
+
+
+# Deliberate test bugs: flip-flops that no port shows before they are written, and cal_fail, which
+# the CAL read shows during calibration.
+@pytest.mark.parametrize("name, width, line", [
+    ("lor_wdog", 1, "      lor_wdog     <= 1'b0;\n"),
+    ("band_table", 24, "      band_table   <= '0;\n"),
+    ("cal_fail", 8, "      cal_fail     <= '0;\n"),
+    ("q_sample", 5, "      q_sample     <= '0;\n"),
+])
+def test_reset_test_catches_an_internal_register_without_reset(tmp_path, name, width, line):
+    text = reset_run(tmp_path, planted(tmp_path, line))
+    found = set(re.findall(rf"^UNKNOWN {name}\[(\d+)\] ", text, re.M))
+    assert found == {str(bit) for bit in range(width)}
+    assert logic.parse_reset(text) >= width
+
+
+def test_cal_fail_without_reset_shows_on_the_register_port(tmp_path):
+    text = reset_run(tmp_path, planted(tmp_path, "      cal_fail     <= '0;\n"))
+    assert set(re.findall(r"^UNKNOWN reg_rdata\[(\d+)\] ", text, re.M)) == {str(bit) for bit in range(8)}
+
+
+def test_reset_test_reads_every_flip_flop():
+    design = (ROOT / "rtl/pll_ctrl.sv").read_text()
+    test = (ROOT / "tb/reset_test.sv").read_text()
+    assigned = set(re.findall(r"(\w+)(?:\[[^\]]*\])*\s*<=", design))
+    assert {"band_table", "lor_early", "lor_sync", "lor_wdog", "q_sample", "ref_half", "sel"} <= assigned
+    missing = [name for name in sorted(assigned) if not re.search(rf"\blook\(\"{name}\"", test)]
+    assert not missing
+
+
+def test_bench_runs_every_case_of_the_testbench():
+    text = (ROOT / "tb/pll_tb.sv").read_text()
+    assert set(re.findall(r'name == "(\w+)"\) case_\1\(\)', text)) == set(logic.CASES)
+    assert len(logic.CASES) == len(set(logic.CASES))

@@ -50,7 +50,7 @@ schematic (pre-layout); nothing is drawn.
 | model_agreement, phase-step response | at most 20 % | 11.3 | 4.87 | no figure | Python loop model against the settling run |
 | logic_bench failures | 0 | 0 | | | logic against the real-number models |
 | logic_reset unknown outputs | 0 | 0 | | | Icarus |
-| flow violations, setup and hold slack | 0, at least 0, at least 0 | 0, 1502 ps, 12.9 ps | | | routed logic, stock ORFS flow |
+| flow violations, setup and hold slack | 0, at least 0, at least 0 | 0, 692 ps, 7.9 ps | | | routed logic, stock ORFS flow |
 
 The loop bench uses the specification's two-run form. Its preset deck runs the converter,
 ladder and precharge stage on transistors at ratio 15. The settling run then holds pfd, cp, cpbias,

@@ -23,7 +23,7 @@ figure comes from an extracted layout.
 |---|---|---|
 | ref | in | reference clock |
 | pfd_en | in | releases the detector; low holds up and dn reset |
-| win, win2 | out | phase error above W = 50 ps and above 2W, held for the next reference edge |
+| win, win2 | out | phase error above W = 50 ps and above 2W, retimed on the falling reference edge and held for a period |
 | code0..code3 | in | pump code, Icp = code x Iu |
 | bias_en | in | pump bias enable |
 | band0..band2 | in | ring band, 0 slowest |

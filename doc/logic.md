@@ -3,7 +3,8 @@
 `pll_ctrl` (rtl/pll_ctrl.sv) is one synthesisable SystemVerilog block. Its main part runs on the
 reference clock and holds the sequencer, the band table, lock detection and the registers. A small
 loss-of-reference detector runs on the watchdog clock, so it keeps working when the reference stops.
-Every flip-flop has an asynchronous reset, released through a two-stage synchroniser in each domain.
+Every flip-flop has an asynchronous reset or set, released through a two-stage synchroniser in each
+domain. lor_early alone takes the raw reset (see Loss of reference).
 
 ## Ports
 
@@ -17,8 +18,8 @@ Every flip-flop has an asynchronous reset, released through a two-stage synchron
 | reg_rd | in | 1 | read strobe, one reference cycle |
 | reg_wdata | in | 8 | write data |
 | reg_rdata | out | 9 | read data, valid on the reference edge after reg_rd |
-| win | in | 1 | phase error above W in the last comparison, held until the next reference edge |
-| win2 | in | 1 | phase error above 2W, held the same way |
+| win | in | 1 | phase error above W at the last rising reference edge, retimed on the falling edge and held for a period, high while pfd_en is low |
+| win2 | in | 1 | phase error above 2W, timed the same way |
 | q | in | 5 | converter thermometer code, q[k] = 1 when replica k runs slower than N x 250 MHz |
 | done | in | 1 | precharge finished (asynchronous, synchronised inside) |
 | band | out | 3 | band code of the ring and the replicas |
@@ -43,12 +44,14 @@ for a reference edge. Every other output comes straight from a flip-flop.
 
 | Register | Bits | Access | Reset | Meaning |
 |---|---|---|---|---|
-| CTRL | [3:0] ratio, [4] preset_en, [5] relock_en | read/write | ratio 8, preset_en 1, relock_en 0 | a write starts a retarget |
+| CTRL | [3:0] ratio, [4] preset_en, [5] relock_en | read/write | ratio 8, preset_en 1, relock_en 1 | a write starts a retarget |
 | STATUS | [0] lock, [1] lol, [2] lor, [3] range_err, [4] timeout, [5] busy, [8:6] band | read | 0, busy 1 | lol, lor, range_err and timeout are sticky and clear on read |
 | CAL | [7:0] cal_fail, [8] cal_done | read | 0 | cal_fail bit i belongs to ratio 8 + i |
 
 A write to CTRL with a ratio below 8, or with a ratio whose band search failed, is refused. It sets
-range_err and changes nothing else, so a locked loop stays locked where it was.
+range_err and changes nothing else, so a locked loop stays locked where it was. When the refusal
+comes while the loop is stopped (a write kept pending through calibration or an outage), the logic
+goes on to acquire the ratio that CTRL still holds.
 
 ## Normal operation
 
@@ -58,7 +61,9 @@ stopped. The search is binary over the eight bands, one conversion a step. A cod
 and zeros brackets the target and ends the search for that ratio. All ones means the band is too
 slow and all zeros too fast. When the search runs out of bands without a bracket, a ratio beyond
 band 7 or below band 0 gets its cal_fail bit, and a target that falls between two bands keeps the
-slower one. With all eight ratios stored, cal_done is set and the ratio in CTRL is acquired.
+slower one. With all eight ratios stored, cal_done is set and the ratio in CTRL is acquired. If
+that ratio's own search failed, the logic sets range_err and waits with the ring stopped (busy low)
+for a write it can serve.
 
 A retarget runs these steps:
 
@@ -89,7 +94,11 @@ Two ones put the target between V2 and V3, so sel = 6 (m23) and the precharge go
 Lock counts only while the PFD runs. In lock, win2 for 4 cycles in a row is a loss of lock. It
 sets lol and clears lock. With relock_en the logic closes the gate and retargets the same ratio,
 and without it the gate stays open until 16 clean cycles declare lock again. An error between W and
-2W (70 ps, say) therefore never sets lol, however long it lasts.
+2W (70 ps, say) therefore never sets lol, however long it lasts, but it never declares lock either.
+
+relock_en resets to 1, because the gate must only be open on a locked clock. A block that would
+rather keep an unlocked clock running than stop it clears relock_en in its first CTRL write, and
+must then watch lol itself.
 
 With no lock 2 us (500 cycles) after the PFD starts, the logic sets timeout, searches that ratio's
 band again and retries once. A second timeout, or a failed search, ends busy with the gate closed
@@ -97,11 +106,11 @@ and the loop left running.
 
 ## Writes while busy
 
-During calibration, and while the loop is frozen, a CTRL write is kept pending and only the last
-one is served when the logic is ready. In every other state it is served at once. During a
-retarget a valid write abandons the sequence and restarts from the ring stop with the new ratio,
-and the gate stays closed, so the old ratio never opens it. During the gate close the new ratio is
-simply taken over. In lock or after a give-up, a write starts a normal retarget.
+During calibration, and while the loop is frozen, a CTRL write is kept pending and only the last one
+is served, on the first cycle of the acquisition that follows. In every other state it is served at
+once. During a retarget a valid write abandons the sequence and restarts from the ring stop with the
+new ratio, and the gate stays closed, so the old ratio never opens it. During the gate close the new
+ratio is simply taken over. In lock or after a give-up, a write starts a normal retarget.
 
 ## Loss of reference
 
@@ -111,11 +120,13 @@ synchronises it through two stages and sets lor after 8 watchdog cycles without 
 conversion or precharge. band, code and p hold, because the reference domain has no clock. lor
 clears after the reference has toggled 8 times again.
 
-Once the reference runs, the main part sees lor through its own synchroniser, sets the sticky lor
-bit, clears lock and waits in a frozen state. Note that the lock bit is only cleared on the first
-reference edges after the return, since it lives in the reference domain. When lor clears, the
-logic runs the full band search again if cal_done is clear (an outage during calibration), and
-otherwise retargets the CTRL ratio from the ring stop.
+In the reference domain, lor passes a two-stage synchroniser, and it also sets a flip-flop
+(lor_early) asynchronously, which the next reference edge clears. The main part is frozen while
+either shows the loss, so the first reference edge after an outage already finds it frozen. It sets
+the sticky lor bit and clears lock, and no state body runs and no write is served until the
+synchroniser releases. band, code, p, sel and ring_en therefore hold through the outage and the
+return. Then the logic runs the full band search again if cal_done is clear (an outage during
+calibration), and otherwise retargets the CTRL ratio from the ring stop.
 
 ## Timing parameters
 
@@ -129,7 +140,7 @@ otherwise retargets the CTRL ratio from the ring stop.
 | TIMEOUT_CYCLES | 500 | reference |
 | BAND_STEPS | 2 | conversions a retarget |
 | LOR_IDLE, LOR_RETURN | 8, 8 | watchdog cycles, halved-reference toggles |
-| CODE_TABLE | 12 at every ratio | four bits a ratio, ratio 15 in the top nibble |
+| CODE_TABLE | 10, 7, 7, 7, 7, 8, 6, 7 for ratios 8 to 15 | four bits a ratio, ratio 15 in the top nibble |
 
 ## Real-number models
 
@@ -140,7 +151,7 @@ does not read as a key and a number stops the simulation.
 
 | Model | Behaviour | Keys |
 |---|---|---|
-| pfd_model | tri-state PFD with a 40 ps reset delay, win and win2 from the time between the two edges | pfd.w_ns, pfd.reset_ns |
+| pfd_model | tri-state PFD with a 40 ps reset delay. win and win2 compare the time between the two edges with W and 2W when the later edge comes while ref is high, and read as an error otherwise. They change on the falling edge of ref, and read as an error while en is low | pfd.w_ns, pfd.reset_ns |
 | cp_lf_model | Icp = code x Iu into R, C1 and C2, solved exactly between events, clamped at the rails | cp.iu, cp.leak, cp.mismatch, lf.r, lf.c1, lf.c2, lf.rscale, lf.cscale, vdd |
 | ring_model | f = f0[band] (1 + k (vctl - vmid)), vctl held within vmin to vmax, four phases | ring.f0_0 to ring.f0_7, ring.k, ring.vmid, ring.vmin, ring.vmax |
 | div_model | divide by 8 + p, first feedback edge after N ring cycles | none |
@@ -152,7 +163,8 @@ does not read as a key and a number stops the simulation.
 The first-cut ring has f0 = 1.704 GHz x 1.156^band and k = 1 /V, so the bands cover 1.45 to
 5.4 GHz over vctl 0.20 to 0.50 V and neighbours overlap by about 17 %. The converter levels are
 vdd x (0.25 + 0.05 k) / 0.70. These numbers stand until the block benches give fitted ones. The pump
-leaks 10 nA off vctl, so a long outage leaves a drifted loop (7 % in 100 us at ratio 10).
+leaks 10 nA off vctl, so a long outage leaves a drifted loop (5.8 % in 100 us at ratio 10, in the
+lor_locked case of the run below).
 
 ## Testbench
 
@@ -179,37 +191,50 @@ the CTRL write to the lock flag, and every preset retarget is held to 600 ns.
 | no_lock | a ring that ignores vctl: timeout, a retry, then busy ends with the gate closed |
 | lol | 70 ps for 4 cycles leaves lock and lol alone, a 700 ps step sets lol and the loop relocks |
 | spread | R and C at 0.8: lock at 8 and 15 with no lol for 3 us |
+| refused_calibration | ring and replicas 30 % slow, a write of 15 during calibration: it is refused with range_err, and ratio 8 from CTRL is acquired |
+| refused_frozen | locked at 12, a 200 ns outage and a write of 5 while frozen: it is refused with range_err, and 12 is acquired again |
+| lor_random | 24 retargets to random ratios, each cut by an outage of 60 to 400 ns at a random point (fixed seed): the last ratio locks |
+| steady_error | the reference held 70 ps behind the feedback for the first 200 comparisons of an acquisition: no lock and no lol, then lock once the error goes |
+| lol_relock | CTRL as reset: relock_en reads 1, and a 700 ps step sets lol, closes the gate, stops the ring once and relocks |
+| lol_hold | relock_en clear: a 700 ps step sets lol, and the loop passes through the unlocked state and locks again with the ring running and the gate open |
 
 Assertions run through every case: no output pulse below 100 ps on any phase, the gate opens only
 in lock within 1 % of the CTRL ratio, every obuf gate is closed when the ring stops, the converter
 and precharge are never on together, precharge never runs with the ring, and the PFD and the gate
-are never on with the ring stopped.
+are never on with the ring stopped. band, code, p, sel and ring_en never change while either clock
+domain flags a lost reference (lor_wdog or the reference domain's synchronised copy).
 
-tb/reset_test.sv asserts reset with unknown inputs and no clocks, then with both clocks, then
-releases it with known inputs for 64 reference cycles, and counts every output bit that was ever
-x or z.
+tb/reset_test.sv asserts reset with unknown inputs and no clocks, then with both clocks. It then
+releases reset with known inputs, a converter answer that brackets every ratio and no PFD error, so
+the logic calibrates, acquires ratio 8 and locks within 400 reference cycles, and then stops the
+reference for 200 ns. CTRL, STATUS and CAL are read in turn on every cycle. Every output is sampled
+on both clocks, and every flip-flop of the block by name on its own clock. lor_wdog, band_table and
+q_sample are read by name because no port shows them before they are written, and an unknown value
+there would pass unseen. The figure counts every bit that was ever x or z.
 
 | Figure | Value | Run |
 |---|---|---|
-| failures | 0 of about 4,400 checks | `python3 bench/logic.py`, model |
+| failures | 0 of 6,306 checks | `signoff sim signoff/pll.toml logic`, model |
 | unknown_outputs | 0 | same run, Icarus reset test |
-| lock_ns_worst | 343 ns (ratio 10 after 9) | same run, model with first-cut numbers |
+| lock_ns_worst | 555.0 ns (ratio 14 after 13) | same run, model with first-cut numbers |
 
 ## Flow
 
-flow/config.mk and flow/constraint.sdc take pll_ctrl through the stock ORFS flow on asap7.
-Synthesis uses the slow corner (CORNER = WC) and repair uses both, and the SDC is in ps. The
-reference is timed at 4000 ps and the watchdog at 2000 ps, as asynchronous groups. The register
-port and win are launched by reference flip-flops outside the block, so they get 800 ps of
-input delay, and 300 ps at least. q, done and rst_n are not timed, because q is static when it is
-sampled and the other two pass synchronisers. `python3 bench/flow.py` runs the flow on a copy in
-build/run/flow (or signoff's run folder), then times the routed netlist with its parasitics in
-OpenSTA at each corner with a 5 % derate, including recovery and removal.
+flow/config.mk and flow/constraint.sdc take pll_ctrl through the stock ORFS flow on asap7. Synthesis
+uses the slow corner (CORNER = WC) and repair uses both, and the SDC is in ps. The reference is
+timed at 4000 ps and the watchdog at 2000 ps, as asynchronous groups. The register port is launched
+by reference flip-flops outside the block, so it gets 800 ps of input delay, and 300 ps at least.
+win and win2 get the same delays from the falling edge of the reference, where the PFD retimes them,
+so the rising edge that samples them has half a period. q, done and rst_n are not timed, because q
+is static when it is sampled and the other two pass synchronisers. The set of lor_early comes from
+the watchdog domain and the reset pin, so it is not timed either. `python3 bench/flow.py` runs the
+flow on a copy in build/run/flow (or signoff's run folder), then times the routed netlist with its
+parasitics in OpenSTA at each corner with a 5 % derate, including recovery and removal.
 
 | Figure | Value | Run |
 |---|---|---|
-| violations | 0 | `python3 bench/flow.py`, routed layout |
-| setup_slack_ps | 1503.2 (slow corner) | same run, extracted parasitics |
-| hold_slack_ps | 13.1 (fast corner, a removal check in the watchdog domain) | same run |
+| violations | 0 | `signoff sim signoff/pll.toml flow`, routed layout |
+| setup_slack_ps | 692.4 (slow corner, from win to the timer) | same run, extracted parasitics |
+| hold_slack_ps | 7.9 (fast corner, a removal check of the reference domain's reset) | same run |
 
-The flow takes about 11 minutes on two cores.
+The flow takes about 10 minutes on two cores.
