@@ -29,8 +29,9 @@ internal net carries `cwire` of wire load. The logic is SystemVerilog in `rtl/`.
 ## Results
 
 The figures below come from `signoff run signoff/pll.toml`, run by `bash .ci/run` on a clean clone
-of commit b899049 (2026-12-21), which ended SIGNOFF OPEN. All transistor figures are from the
-schematic (pre-layout); nothing is drawn.
+of commit 4be9f28 (2026-12-21), which ended SIGNOFF OPEN. The whole of `.ci/run` took 35 minutes
+of wall time and 159 minutes of CPU on 8 cores. All transistor figures are from the schematic
+(pre-layout); nothing is drawn.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
@@ -62,9 +63,9 @@ and a correction of the sign that the first edge error asks for. In the run abov
 the ring 4.97 % fast at tt, the loop came inside 25 ps after 233 ns and held 17.2 ps over the last
 20 cycles (doc/lock_tt.png, from `signoff sim` of the same bench at tt). The lock run started
 21.5 ps late, raised vctl by 0.193 mV in its first cycle and ran at 3.748 GHz on 0.484 mW. At ss
-the preset left the ring 0.41 % slow and the loop came inside 25 ps after 257 ns. The bench's CPU
-time is over the 20 minutes a corner it is allowed, mostly in the preset deck's conversion, so it
-stays listed in `signoff/pending`.
+the preset left the ring 0.41 % slow and the loop came inside 25 ps after 257 ns. The bench took
+1452 s of CPU at tt and 1317 s at ss, over the 20 minutes a corner it is allowed, half of it in the
+preset deck's conversion, so its time stays listed in `signoff/pending`.
 
 The jitter figure is an estimate from the ring's impulse sensitivity and device noise, since ngspice
 devices are silent in transient.
