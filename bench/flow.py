@@ -3,6 +3,7 @@
 import json
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -114,6 +115,8 @@ def main():
     print(f"violations = {violations}")
     print(f"setup_slack_ps = {min(setups):.1f}")
     print(f"hold_slack_ps = {min(holds):.1f}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {used.ru_utime + used.ru_stime:.1f}")
 
 
 if __name__ == "__main__":

@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -136,6 +137,8 @@ def main():
     print(f"failures = {sum(result['failures'] for result in results)}")
     print(f"unknown_outputs = {unknown}")
     print(f"lock_ns_worst = {worst_lock(results):.1f}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {used.ru_utime + used.ru_stime:.1f}")
 
 
 if __name__ == "__main__":

@@ -241,8 +241,6 @@ def main():
     except (spice.SimulationError, measure.MeasureError) as error:
         spice.fail(str(error))
 
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"* ngspice cpu {used.ru_utime + used.ru_stime:.0f} s")
     print(f"* ring band {band}, vctl {vctl:.4f} V; narrowest pulse on {worst_name}")
     print(f"ring_ghz = {1e-9 / period:.4f}")
     print(f"min_pulse_ps = {worst_width * 1e12:.2f}")
@@ -252,6 +250,8 @@ def main():
     print(f"offsets_close = {closes}")
     print(f"reset_clear_ps = {max(clear_times) * 1e12:.2f}")
     print(f"reset_errors = {reset_errors}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {used.ru_utime + used.ru_stime:.1f}")
 
 
 if __name__ == "__main__":

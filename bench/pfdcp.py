@@ -33,7 +33,6 @@ W2_SPAN = np.arange(-21, 22, 6) * 1e-12
 RING_PORTS = "vctl en band0 band1 band2 p0 p1 p2 p3 p4 p5 p6 p7 vdd vss".split()
 PRE_PORTS = "v1 v2 v3 v4 v5 m12 m23 m34 m45 mid sel0 sel1 sel2 sel3 go vctl vz done vdd vss".split()
 LADDER_PORTS = "v1 v2 v3 v4 v5 m12 m23 m34 m45 mid vdd vss".split()
-RING_INPUT = 2e-15
 
 
 def seeds(text):
@@ -114,50 +113,30 @@ class Bench:
         self.vdd = self.corner["vdd"]
         self.folder = spice.workdir("pfdcp")
         self.notes = []
-        names = ["pfd", "cp", "cpbias", "lf"]
-        optional = {"ring": ["ring", "vco_cell", "vco_bias"], "pre": ["pre"], "ladder": ["ladder"]}
-        present = {}
-        for key, group in optional.items():
-            if "SIGNOFF_NETLIST" in os.environ:
-                text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-                present[key] = all(ports(text, cell) for cell in group)
-            else:
-                present[key] = all((spice.ROOT / "spice" / f"{cell}.sp").exists() for cell in group)
-            if present[key]:
-                names += group
+        names = ["pfd", "cp", "cpbias", "lf", "ring", "vco_cell", "vco_bias", "pre", "ladder"]
+        netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text() if "SIGNOFF_NETLIST" in os.environ else None
+        missing = [name for name in names if (ports(netlist, name) is None if netlist is not None
+                                              else not (spice.ROOT / "spice" / f"{name}.sp").exists())]
+        if missing:
+            raise measure.MeasureError(f"cells on vctl and vz not built: {', '.join(missing)} missing")
         self.cells = spice.cells(names)
-        self.ring = present["ring"] and ports(self.cells, "ring") == RING_PORTS
-        self.pre = present["pre"] and ports(self.cells, "pre") == PRE_PORTS
-        self.ladder = self.pre and present["ladder"] and ports(self.cells, "ladder") == LADDER_PORTS
-        if present["ring"] and not self.ring:
-            raise measure.MeasureError("spice/ring.sp does not have the ring's ports")
-        if present["pre"] and not self.pre:
-            raise measure.MeasureError("spice/pre.sp does not have the precharge stage's ports")
-        self.notes.append("ring input on vctl: ring held off" if self.ring else
-                          f"ring absent: vctl loaded by {RING_INPUT * 1e15:g} fF in place of its input")
-        if self.pre:
-            self.notes.append("precharge stage present, switched off" +
-                              ("" if self.ladder else ", its taps from a resistor string in place of the ladder"))
-        else:
-            self.notes.append("precharge stage absent: its leakage is not in these figures")
+        for cell, expected in (("ring", RING_PORTS), ("pre", PRE_PORTS), ("ladder", LADDER_PORTS)):
+            if ports(self.cells, cell) != expected:
+                raise measure.MeasureError(f"spice/{cell}.sp does not have the {cell} ports the bench drives")
+        self.notes.append("ring input on vctl: ring held off")
+        self.notes.append("precharge stage present, switched off")
 
     def loads(self, full=True):
-        """The filter and what else hangs on vctl and vz; full=False leaves out the ring and precharge stage."""
+        """The filter and what else hangs on vctl and vz; full=False leaves out the ring and precharge stage,
+        for runs that hold vctl from a source."""
         code = [("vdd" if CODE >> bit & 1 else "0") for bit in range(4)]
         lines = [f"Xcp up upb dn dnb {' '.join(code)} vctl ib vdd 0 cp", "Xbias vdd ib vdd 0 cpbias",
                  "Xlf vctl vz 0 lf"]
-        if self.ring and full:
-            lines.append("Xring vctl 0 0 0 0 p0 p1 p2 p3 p4 p5 p6 p7 vdd 0 ring")
-        else:
-            lines.append(f"cring vctl 0 {RING_INPUT:g}")
-        if self.pre and full:
+        if full:
             taps = "v1 v2 v3 v4 v5 m12 m23 m34 m45 mid"
-            lines += [f"Xpre {taps} 0 0 0 0 0 prectl prez done vdd 0 pre", "vprectl vctl prectl 0", "vprez vz prez 0"]
-            if self.ladder:
-                lines.append(f"Xladder {taps} vdd 0 ladder")
-            else:
-                string = ["vdd", "mid", "v5", "m45", "v4", "m34", "v3", "m23", "v2", "m12", "v1", "0"]
-                lines += [f"rlad{k} {a} {b} 10k" for k, (a, b) in enumerate(zip(string, string[1:]))]
+            lines += ["Xring vctl 0 0 0 0 p0 p1 p2 p3 p4 p5 p6 p7 vdd 0 ring",
+                      f"Xpre {taps} 0 0 0 0 0 prectl prez done vdd 0 pre", "vprectl vctl prectl 0", "vprez vz prez 0",
+                      f"Xladder {taps} vdd 0 ladder"]
         return lines
 
     def deck(self, seed, lines):
@@ -180,14 +159,14 @@ class Bench:
 
     def static_phase(self, seed, vctl):
         """Zero-charge offset (s), idle current into vctl (A), charge gain (A) and the precharge stage's idle
-        current onto the filter (A, None without it) at one control voltage."""
+        current onto the filter (A) at one control voltage."""
         first = 1e-9
         ref = [first + k * PERIOD for k in range(len(SPE_OFFSETS))]
         fb = [edge + offset for edge, offset in zip(ref, SPE_OFFSETS)]
         stop = ref[-1] + PERIOD - 0.7e-9 + 0.1e-9
         lines = self.clocks(ref, fb, PERIOD) + self.loads() + [f"vhold vctl 0 {vctl}", ".option chgtol=1e-17 klu rshunt=1e10"]
         name = f"spe_s{seed}_v{round(vctl * 1000)}"
-        probes = ["v(ref)", "v(fb)", "i(vhold)"] + (["i(vprectl)", "i(vprez)"] if self.pre else [])
+        probes = ["v(ref)", "v(fb)", "i(vhold)", "i(vprectl)", "i(vprez)"]
         folder = self.run(name, seed, lines, spice.control(f"tran 1p {stop:.4e} 0 5p", probes))
         wave = measure.load(folder / "wave.txt")
         time, current = wave["time"], wave["i(vhold)"]
@@ -201,7 +180,7 @@ class Bench:
         if idle.sum() < 2:
             raise measure.MeasureError(f"{name}: no samples before the detector starts")
         gain = float(np.polyfit(offsets, charges, 1)[0])
-        pre = -float(np.mean(wave["i(vprectl)"][idle] + wave["i(vprez)"][idle])) if self.pre else None
+        pre = -float(np.mean(wave["i(vprectl)"][idle] + wave["i(vprez)"][idle]))
         return zero_offset(offsets, charges), float(np.mean(current[idle])), gain, pre
 
     def window_run(self, seed, offsets, tag):
@@ -291,9 +270,8 @@ def main():
         for vctl in VCTL:
             offset, idle, gain, pre = bench.static_phase(seed, vctl)
             gains.append(gain)
-            if pre is not None:
-                pre_leak[f"s{seed}_v{round(vctl * 1000)}"] = pre * 1e9
             key = f"s{seed}_v{round(vctl * 1000)}"
+            pre_leak[key] = pre * 1e9
             spe[key], leak[key] = offset * 1e12, idle * 1e9
             figures.append((f"spe_ps_{key}", offset * 1e12))
         found, found2 = bench.windows(seed)
@@ -307,19 +285,18 @@ def main():
     figures.append(("leak_na", measure.worst({key: abs(value) for key, value in leak.items()})[1]))
     figures.append(("mismatch_pct", measure.worst(spread)[1]))
     figures.append(("kpd_ua", float(np.mean(gains)) * 1e6))
-    if pre_leak:
-        figures.append(("pre_leak_na", measure.worst({key: abs(value) for key, value in pre_leak.items()})[1]))
+    figures.append(("pre_leak_na", measure.worst({key: abs(value) for key, value in pre_leak.items()})[1]))
     windows = [value for name, value in figures if re.fullmatch(r"w_(lag|lead)_ps_s\d+", name)]
     windows2 = [value for name, value in figures if re.fullmatch(r"w2_(lag|lead)_ps_s\d+", name)]
     figures += [("w_ps", min(windows)), ("w_ps_max", max(windows)), ("w2_ps", min(windows2)),
                 ("w2_ps_max", max(windows2))]
 
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    notes.append(f"ngspice CPU {used.ru_utime + used.ru_stime:.0f} s")
     for note in notes:
         print(f"* {note}")
     for name, value in figures:
         print(f"{name} = {value:.4g}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {used.ru_utime + used.ru_stime:.1f}")
 
 
 if __name__ == "__main__":

@@ -40,10 +40,6 @@ STEP = 2e-12
 EDGE = 10e-12
 TAIL = 20e-12
 
-# Input capacitance of the kit-sized inverters that stand in when a load block is missing (F)
-INVERTER_INPUT = 0.24e-15
-
-
 def levels(vdd):
     """vctl 0.20, V1, V5 and 0.50 V at this supply, in rising order."""
     return [RANGE[0], LADDER[0] * vdd / 0.7, LADDER[1] * vdd / 0.7, RANGE[1]]
@@ -74,22 +70,15 @@ def has_cell(name):
 
 
 def load_lines():
-    """The divider on p0 and the output buffers on p0 p2 p4 p6, or capacitors in their place."""
-    lines, cells, notes = [], [], []
-    if has_cell("div") and has_cell("div23"):
-        lines += ["Xdiv p0 vload vload vload vss fb vload vss div", "Cfb fb vss 1f"]
-        cells += ["div23", "div"]
-    else:
-        lines.append(f"Cdiv p0 vss {2 * INVERTER_INPUT:.3e}")
-        notes.append(f"div is missing: p0 carries {2 * INVERTER_INPUT * 1e15:.2f} fF in its place")
-    if has_cell("obuf"):
-        lines += ["Xobuf p0 p2 p4 p6 vss vload ck0 ck90 ck180 ck270 vload vss obuf"]
-        lines += [f"Cout{phase} ck{phase} vss 20f" for phase in (0, 90, 180, 270)]
-        cells.append("obuf")
-    else:
-        lines += [f"Cobuf{phase} p{phase} vss {INVERTER_INPUT:.3e}" for phase in (0, 2, 4, 6)]
-        notes.append(f"obuf is missing: p0 p2 p4 p6 carry {INVERTER_INPUT * 1e15:.2f} fF each in its place")
-    return lines, cells, notes
+    """The divider on p0 and the output buffers on p0 p2 p4 p6, with the cells they need; a missing
+    cell fails, since nothing stands in for it."""
+    missing = [name for name in ("div23", "div", "obuf") if not has_cell(name)]
+    if missing:
+        raise measure.MeasureError(f"the ring's loads are not built: {', '.join(missing)} missing")
+    lines = ["Xdiv p0 vload vload vload vss fb vload vss div", "Cfb fb vss 1f",
+             "Xobuf p0 p2 p4 p6 vss vload ck0 ck90 ck180 ck270 vload vss obuf"]
+    lines += [f"Cout{phase} ck{phase} vss 20f" for phase in (0, 90, 180, 270)]
+    return lines, ["div23", "div", "obuf"]
 
 
 def deck(band, vctl_points, stop, loads, data):
@@ -209,9 +198,7 @@ def main():
     here = spice.corner()
     vdd = here["vdd"]
     folder = spice.workdir("ring")
-    loads, cells, notes = load_lines()
-    for note in notes:
-        print(f"* {note}")
+    loads, cells = load_lines()
 
     vctls = levels(vdd)
     runs = {band: sweep_band(band, vctls, vdd, loads, cells, folder, here["name"]) for band in BANDS}
@@ -247,7 +234,7 @@ def main():
     print(f"swing_high_v = {min(figures['high'] for figures in every):.4f}")
     print(f"duty_pct = {100 * point['duty']:.2f}")
 
-    record = {"corner": here["name"], "vdd": vdd, "vctl": vctls, "loads": notes or ["div and obuf"],
+    record = {"corner": here["name"], "vdd": vdd, "vctl": vctls, "loads": ["div and obuf"],
               "freq_hz": {str(band): table[band] for band in BANDS},
               "power_w": {str(band): [figures["power"] for figures in runs[band]] for band in BANDS},
               "power_point": {"band": target_band, "vctl": target_vctl, "freq_hz": point["freq"],

@@ -243,3 +243,10 @@ that covers it in this tree, or the part not yet built that will. Rows marked *o
      - serious
      - relock_en resets to 1; a block that wants the clock kept running clears it and watches lol.
      - logic bench cases ``lol_relock`` and ``lol_hold``; doc/logic.md.
+   * - 33
+     - The ring bench put capacitors on the ring in place of a missing divider or output buffer, and
+       the detector-and-pump bench a capacitor in place of a missing ring and a resistor string in
+       place of a missing ladder, so a bench could pass with a cell not built.
+     - minor
+     - Both benches fail when a cell they load is missing.
+     - ``tests/test_ring.py`` and ``tests/test_pfdcp.py`` (a netlist without obuf, without pre).

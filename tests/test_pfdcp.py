@@ -88,3 +88,13 @@ def test_ports_of_a_subcircuit():
     text = "* x\n.subckt ring vctl en vdd vss\n.ends\n"
     assert pfdcp.ports(text, "ring") == ["vctl", "en", "vdd", "vss"]
     assert pfdcp.ports(text, "pre") is None
+
+
+def test_bench_fails_when_a_cell_on_vctl_is_missing(tmp_path, monkeypatch):
+    netlist = tmp_path / "cells.sp"
+    present = ["pfd", "cp", "cpbias", "lf", "ring", "vco_cell", "vco_bias", "ladder"]
+    netlist.write_text("".join(f".subckt {name} a vdd vss\n.ends {name}\n" for name in present))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(measure.MeasureError, match="pre missing"):
+        pfdcp.Bench()

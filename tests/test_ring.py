@@ -149,3 +149,22 @@ def test_has_cell_reads_the_netlist(tmp_path, monkeypatch):
     assert ring.has_cell("div")
     assert not ring.has_cell("div23")
     assert not ring.has_cell("obuf")
+
+
+def test_ring_loads_fail_when_a_cell_is_missing(tmp_path, monkeypatch):
+    netlist = tmp_path / "cells.sp"
+    netlist.write_text("* cells\n.subckt div ck p0 p1 p2 rst fb vdd vss\n.ends div\n"
+                       ".subckt div23 a b c d e vdd vss\n.ends div23\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    with pytest.raises(measure.MeasureError, match="obuf"):
+        ring.load_lines()
+
+
+def test_ring_loads_with_every_cell(tmp_path, monkeypatch):
+    netlist = tmp_path / "cells.sp"
+    netlist.write_text("".join(f".subckt {name} a vdd vss\n.ends {name}\n" for name in ("div", "div23", "obuf")))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    lines, cells = ring.load_lines()
+    assert cells == ["div23", "div", "obuf"]
+    assert any(line.startswith("Xobuf ") for line in lines) and any(line.startswith("Xdiv ") for line in lines)
+    assert not any(line.startswith(("Cdiv", "Cobuf")) for line in lines)
