@@ -29,8 +29,8 @@ internal net carries `cwire` of wire load. The logic is SystemVerilog in `rtl/`.
 ## Results
 
 The figures below come from `signoff run signoff/pll.toml`, run by `bash .ci/run` on a clean clone
-of commit 4be9f28 (2026-12-21), which ended SIGNOFF OPEN. The whole of `.ci/run` took 35 minutes
-of wall time and 159 minutes of CPU on 8 cores. All transistor figures are from the schematic
+of commit 0dcbd9f (2026-12-21), which ended SIGNOFF OPEN. The whole of `.ci/run` took 25 minutes
+of wall time and 117 minutes of CPU on 8 cores, and prints the CPU time of each bench. All transistor figures are from the schematic
 (pre-layout); nothing is drawn.
 
 | Row | Limit | tt | ss | ff | Source |
@@ -64,8 +64,10 @@ the ring 4.97 % fast at tt, the loop came inside 25 ps after 233 ns and held 17.
 20 cycles (doc/lock_tt.png, from `signoff sim` of the same bench at tt). The lock run started
 21.5 ps late, raised vctl by 0.193 mV in its first cycle and ran at 3.748 GHz on 0.484 mW. At ss
 the preset left the ring 0.41 % slow and the loop came inside 25 ps after 257 ns. The bench took
-1452 s of CPU at tt and 1317 s at ss, over the 20 minutes a corner it is allowed, half of it in the
-preset deck's conversion, so its time stays listed in `signoff/pending`.
+1066 s of CPU at tt and 977 s at ss in that run, about half of it in the preset deck,
+but 1452 s and 1317 s in the clean-clone run of 4be9f28 before it, with the same loop bench. CPU
+time on this host moved by about a third between the two runs, so the 20 minutes a corner that the
+bench is allowed stays listed in `signoff/pending`.
 
 The jitter figure is an estimate from the ring's impulse sensitivity and device noise, since ngspice
 devices are silent in transient.

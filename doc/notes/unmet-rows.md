@@ -14,20 +14,22 @@ attempt, and its rows stay here as the record. The loop bench's own CPU time is 
 | bw_low, bw_high, phase_margin, lock_time | 1 | code table from measured Kvco at tt and ss | met at tt and ss, no operating point at ff |
 | loop bench CPU at tt | 1 | two-run form, settling run of 30 cycles | about 65 to 70 minutes against the 20 asked |
 | loop bench CPU at tt | 2 | lean pfd, obuf and pre, fb-only oscillator block, cheaper preset deck | 41 minutes (2475 s, signoff sim at tt): preset deck 14, fit 2, settling run 13, lock run 13 |
-| loop bench CPU at tt | 3 | settling run on an event-driven oscillator at a 20 ps step, logic loads on the nets to the logic, lock run of five cycles from the second reference edge | 24 minutes in CI (1452 s at tt, 1317 s at ss): replica sweep 1.8, conversion 9.3, fit 1.6, settling run 6.6 (100 cycles), lock run 4.4; 33 minutes (1995 s) in a signoff sim at tt with ss, ff and other runs at once |
+| loop bench CPU at tt | 3 | settling run on an event-driven oscillator at a 20 ps step, logic loads on the nets to the logic, lock run of five cycles from the second reference edge | 24 minutes in CI of 4be9f28 (1452 s at tt, 1317 s at ss): replica sweep 1.8, conversion 9.3, fit 1.6, settling run 6.6 (100 cycles), lock run 4.4; 18 minutes (1066 s at tt, 977 s at ss) in CI of 0dcbd9f with the same loop bench; 33 minutes (1995 s) in a signoff sim at tt with ss, ff and other runs at once |
 
 ## Loop bench CPU after three attempts
 
-The loop bench's time stays over the 20 minutes a corner, by about a fifth in CI. Its preset deck
+The loop bench's time is not reliably under the 20 minutes a corner. The same bench took 24
+minutes at tt in one clean-clone CI run and 18 in the next, since CPU time on this host moves by
+about a third from run to run; the breakdown below is from the first. Its preset deck
 runs one conversion of the flash converter on transistors: five replica rings, their window
 counters, ten integrators, five comparators and the timer, 1784 devices for 22 ns. The five rings at
 3.75 GHz run at their own phases, so their edges set the step for the whole deck (about 7400 points
 at the 3 ps maximum step, 6150 at 4 ps, and runs at 6 and 10 ps stopped on a time step too small
 with no saving up to that point). With the replica sweep that picks its band, the preset deck took
 12 of the 24 minutes in CI. The closed-loop part (fit, settling run and lock run) took the other 12.
-The cuts still seen on the closed-loop side come to about 3 minutes against the 4.2 over: the
-watchdog out of the settling run (it shares only the ideal supply with the loop there) with a 50 ps
-step, about 2 minutes, and a lock run of four cycles that starts on the first reference edge, about
-1. They were not taken, since they would not meet the row on their own and CPU time in CI varies by
-more than the margin they would leave. The row stays in signoff/pending until the whole
+The cuts still seen on the closed-loop side come to about 3 minutes in that run: the watchdog
+out of the settling run (it shares only the ideal supply with the loop there) with a 50 ps step,
+about 2 minutes, and a lock run of four cycles that starts on the first reference edge, about 1.
+They were not taken: against the 4.2 minutes over in that run they would not meet the row, and the
+run-to-run spread is larger than what they save. The row stays in signoff/pending until the whole
 specification is built.
