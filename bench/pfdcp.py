@@ -114,9 +114,7 @@ class Bench:
         self.folder = spice.workdir("pfdcp")
         self.notes = []
         names = ["pfd", "cp", "cpbias", "lf", "ring", "vco_cell", "vco_bias", "pre", "ladder"]
-        netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text() if "SIGNOFF_NETLIST" in os.environ else None
-        missing = [name for name in names if (ports(netlist, name) is None if netlist is not None
-                                              else not (spice.ROOT / "spice" / f"{name}.sp").exists())]
+        missing = [name for name in names if not spice.has_cell(name)]
         if missing:
             raise measure.MeasureError(f"cells on vctl and vz not built: {', '.join(missing)} missing")
         self.cells = spice.cells(names)

@@ -1,8 +1,6 @@
 """Ring testbench: band coverage and overlap, converter window, gain per band, power at 3.75 GHz."""
 
 import json
-import os
-import re
 import resource
 import sys
 from pathlib import Path
@@ -40,6 +38,7 @@ STEP = 2e-12
 EDGE = 10e-12
 TAIL = 20e-12
 
+
 def levels(vdd):
     """vctl 0.20, V1, V5 and 0.50 V at this supply, in rising order."""
     return [RANGE[0], LADDER[0] * vdd / 0.7, LADDER[1] * vdd / 0.7, RANGE[1]]
@@ -61,18 +60,10 @@ def staircase(values, begins, edge=EDGE):
     return " ".join(f"{time:.5e} {value:.4f}" for time, value in points)
 
 
-def has_cell(name):
-    """Whether the netlist in force defines the cell."""
-    if "SIGNOFF_NETLIST" in os.environ:
-        text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-        return re.search(rf"^\s*\.subckt\s+{name}\s", text, re.I | re.M) is not None
-    return (spice.ROOT / "spice" / f"{name}.sp").exists()
-
-
 def load_lines():
     """The divider on p0 and the output buffers on p0 p2 p4 p6, with the cells they need; a missing
     cell fails, since nothing stands in for it."""
-    missing = [name for name in ("div23", "div", "obuf") if not has_cell(name)]
+    missing = [name for name in ("div23", "div", "obuf") if not spice.has_cell(name)]
     if missing:
         raise measure.MeasureError(f"the ring's loads are not built: {', '.join(missing)} missing")
     lines = ["Xdiv p0 vload vload vload vss fb vload vss div", "Cfb fb vss 1f",

@@ -57,6 +57,14 @@ def cells(names):
     return "\n".join((ROOT / "spice" / f"{name}.sp").read_text() for name in names)
 
 
+
+def has_cell(name):
+    """Whether the netlist in force defines the cell: signoff's netlist, else a file in spice/."""
+    if "SIGNOFF_NETLIST" in os.environ:
+        text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+        return re.search(rf"^\s*\.subckt\s+{name}\s", text, re.I | re.M) is not None
+    return (ROOT / "spice" / f"{name}.sp").exists()
+
 def environment(folder):
     """ngspice start-up: signoff's .spiceinit, else one written beside the deck."""
     env = dict(os.environ)

@@ -7,6 +7,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
 import measure  # noqa: E402
 import ring  # noqa: E402
+import spice  # noqa: E402
 
 
 def clock(period, high_time, stop, step=0.5e-12, vdd=0.7):
@@ -146,9 +147,9 @@ def test_has_cell_reads_the_netlist(tmp_path, monkeypatch):
     netlist = tmp_path / "cells.sp"
     netlist.write_text("* cells\n.subckt div ck p0 p1 p2 rst fb vdd vss\n.ends div\n")
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
-    assert ring.has_cell("div")
-    assert not ring.has_cell("div23")
-    assert not ring.has_cell("obuf")
+    assert spice.has_cell("div")
+    assert not spice.has_cell("div23")
+    assert not spice.has_cell("obuf")
 
 
 def test_ring_loads_fail_when_a_cell_is_missing(tmp_path, monkeypatch):
