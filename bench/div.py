@@ -1,4 +1,4 @@
-"""Divider and watchdog testbench: every ratio at two clock rates, release delay, supply power."""
+"""Divider and watchdog testbench: every ratio at two clock rates, first edge after release, supply power."""
 
 import resource
 import sys
@@ -12,7 +12,8 @@ import spice  # noqa: E402
 
 CELLS = ["div23", "div", "wdog"]
 RATIOS = range(8, 16)
-RELEASE_CYCLES = 8
+# clock cycles from release to the first feedback edge, at the top ratio
+RELEASE_CYCLES = max(RATIOS)
 
 # Highest ring frequency the divider must follow at each corner (GHz)
 TOP_GHZ = {"tt": 5.4, "ss": 3.9, "ff": 5.4}
@@ -78,6 +79,26 @@ def release_delay(clock, feedback, release):
     return int(np.count_nonzero((clock > release) & (clock <= feedback[0])))
 
 
+def first_edge_error(rising, falling, feedback, release, ratio, period):
+    """First feedback edge after release less the ideal, ratio periods after the clock's first edge of either sense (s)."""
+    rising, falling, feedback = (np.asarray(edges, float) for edges in (rising, falling, feedback))
+    starts = [edges[edges > release][0] for edges in (rising, falling) if np.any(edges > release)]
+    if not starts:
+        raise measure.MeasureError("no clock edge after release")
+    feedback = feedback[feedback > release]
+    if feedback.size == 0:
+        raise measure.MeasureError("no feedback edge after release")
+    return float(feedback[0] - (min(starts) + ratio * period))
+
+
+def worst(values):
+    """Key and signed value of the largest magnitude in a mapping."""
+    if not values:
+        raise measure.MeasureError("no values to pick a worst from")
+    key = max(values, key=lambda name: abs(values[name]))
+    return key, values[key]
+
+
 def ratio_errors(results):
     """Count of cases whose every feedback period is not exactly its ratio; results maps (rate, N) to counts."""
     errors = 0
@@ -88,7 +109,7 @@ def ratio_errors(results):
 
 
 def sweep(rate_ghz, here, step, stopped_high):
-    """Eight dividers, one per ratio, on one clock; returns {N: counts} and {N: release delay}."""
+    """Eight dividers, one per ratio, on one clock; returns {N: counts}, {N: release delay} and {N: first edge error}."""
     vdd = here["vdd"]
     period = 1e-9 / rate_ghz
     stop = START + (PERIODS * max(RATIOS) + RELEASE_CYCLES + 3) * period
@@ -105,15 +126,17 @@ def sweep(rate_ghz, here, step, stopped_high):
     wave = measure.load(folder / f"{name}.txt")
     time = wave["time"]
     clock = measure.crossings(time, wave["v(ck)"], vdd / 2)
+    clock_falling = measure.crossings(time, wave["v(ck)"], vdd / 2, rising=False)
     release = measure.crossings(time, wave["v(rst)"], vdd / 2, rising=False)
     if release.size != 1:
         raise measure.MeasureError(f"{name}: {release.size} falling edges on rst, one expected")
-    counts, delays = {}, {}
+    counts, delays, errors = {}, {}, {}
     for ratio in RATIOS:
         feedback = measure.crossings(time, wave[f"v(fb{ratio})"], vdd / 2)
         counts[ratio] = ratio_counts(clock, feedback)
         delays[ratio] = release_delay(clock, feedback, release[0])
-    return counts, delays
+        errors[ratio] = first_edge_error(clock, clock_falling, feedback, release[0], ratio, period)
+    return counts, delays, errors
 
 
 def power(here):
@@ -154,17 +177,21 @@ def main():
     here = spice.corner()
     if here["name"] not in TOP_GHZ:
         spice.fail(f"no top clock rate for corner {here['name']}")
-    results, delays = {}, []
+    results, delay_errors, first_errors = {}, 0, {}
     try:
         # The slow sweep only checks the count, so it may take 2 ps steps between edges. The two sweeps
         # hold the clock at opposite levels before it starts, as a stopped ring might.
         for rate, step, stopped_high in ((TOP_GHZ[here["name"]], "1p", True), (LOW_GHZ, "2p", False)):
-            counts, delay = sweep(rate, here, step, stopped_high)
+            counts, delay, first = sweep(rate, here, step, stopped_high)
             results.update({(rate, ratio): value for ratio, value in counts.items()})
-            delays += delay.values()
+            delay_errors += sum(delay[ratio] != ratio for ratio in RATIOS)
+            first_errors.update({(rate, ratio): value for ratio, value in first.items()})
             for ratio in RATIOS:
                 periods = " ".join(map(str, counts[ratio]))
-                print(f"* {rate:g} GHz ratio {ratio}: periods {periods}, release delay {delay[ratio]}")
+                print(f"* {rate:g} GHz ratio {ratio}: periods {periods}, release delay {delay[ratio]}, "
+                      f"first edge error {first[ratio] * 1e12:.1f} ps")
+            ratio, value = worst(first)
+            print(f"* {rate:g} GHz: worst first edge error {value * 1e12:.1f} ps at ratio {ratio}")
         divider, rate, watchdog_power = power(here)
     except (spice.SimulationError, measure.MeasureError) as error:
         spice.fail(str(error))
@@ -173,8 +200,10 @@ def main():
     print(f"* ngspice cpu {used.ru_utime + used.ru_stime:.0f} s")
     print(f"top_ghz = {TOP_GHZ[here['name']]:g}")
     print(f"ratio_errors = {ratio_errors(results)}")
-    print(f"rst_delay_cycles = {max(delays)}")
-    print(f"rst_delay_spread = {max(delays) - min(delays)}")
+    print(f"rst_delay_errors = {delay_errors}")
+    (worst_rate, worst_ratio), worst_error = worst(first_errors)
+    print(f"* first edge error worst at {worst_rate:g} GHz, ratio {worst_ratio}")
+    print(f"first_edge_err_ps = {worst_error * 1e12:.1f}")
     print(f"power_uw = {divider * 1e6:.2f}")
     print(f"wdog_ghz = {rate * 1e-9:.4f}")
     print(f"wdog_power_uw = {watchdog_power * 1e6:.2f}")

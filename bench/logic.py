@@ -13,7 +13,8 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ["retarget", "preset_off", "out_of_range", "narrow", "write_busy", "write_calibration", "lor_calibration",
          "lor_convert", "lor_precharge", "lor_midlock", "lor_locked", "lor_aligned", "hole", "hole_stuck", "drift",
          "no_lock", "lol", "spread", "refused_calibration", "refused_frozen", "lor_random", "steady_error",
-         "lol_relock", "lol_hold"]
+         "lol_relock", "lol_hold", "fine_tap", "lor_fine", "write_fine", "top_interval", "top_interval_kept",
+         "bottom_interval", "bottom_interval_kept"]
 
 # watchdog edges on the reference edges, for the case that looks for a false loss of reference
 ALIGNED = "wdog.period_ns 2.0\nwdog.phase_ns 1.0\n"
@@ -23,7 +24,10 @@ SPREAD = "lf.rscale 0.8\nlf.cscale 0.8\n"
 
 CASE_PARAMS = {"lor_aligned": ALIGNED, "spread": SPREAD}
 
-MODELS = ["model/model_file.sv", "model/pfd_model.sv", "model/cp_lf_model.sv", "model/ring_model.sv",
+# every case runs on the fit that bench model wrote at tt, with its own values appended
+FIT = ROOT / "model" / "fit_tt.params"
+
+MODELS = ["model/model_file.sv", "model/pfd_model.sv", "model/cp_lf_model.sv", "model/ring_curve.sv", "model/ring_model.sv",
           "model/div_model.sv", "model/fdc_model.sv", "model/pre_model.sv", "model/obuf_model.sv",
           "model/wdog_model.sv"]
 
@@ -118,13 +122,12 @@ def main():
     run(["iverilog", "-g2012", "-o", "reset_test.vvp", str(ROOT / "rtl/pll_ctrl.sv"),
          str(ROOT / "tb/reset_test.sv")], folder)
 
+    fit = FIT.read_text().rstrip("\n") + "\n"
+
     def one(name):
-        command = ["vvp", "-n", "pll_tb.vvp", f"+case={name}"]
-        if name in CASE_PARAMS:
-            params = folder / f"{name}.params"
-            params.write_text(CASE_PARAMS[name])
-            command.append(f"+model_params={params.name}")
-        text = run(command, folder)
+        params = folder / f"{name}.params"
+        params.write_text(fit + CASE_PARAMS.get(name, ""))
+        text = run(["vvp", "-n", "pll_tb.vvp", f"+case={name}", f"+model_params={params.name}"], folder)
         (folder / f"{name}.log").write_text(text)
         return parse_case(name, text)
 

@@ -14,6 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import agreement  # noqa: E402
 import measure  # noqa: E402
 import preset  # noqa: E402
+import rnloop  # noqa: E402
 import spice  # noqa: E402
 
 DECKS = Path(__file__).resolve().parent / "decks"
@@ -25,7 +26,8 @@ SETTLE_CYCLES = 100             # from the starting error: about 65 to come insi
 LOCK_CYCLES = 5                 # lock run length in reference cycles: four counts and the first correction
 LAST = 20                       # cycles judged for lock
 SETTLE_JUDGED = FIRST_EDGE + 2 * REF_PERIOD   # first reference edge the settling run's detector sees
-START_OFFSET = 0.6e-9           # first feedback edge after its reference edge, the starting phase error
+RELEASE = SETTLE_JUDGED - REF_PERIOD            # reference edge on which the logic releases ring, divider and detector
+LOGIC_DELAY = 50e-12            # the logic's clock-to-output delay
 LOCK_OFFSET = 20e-12            # feedback lateness at the start of the lock run
 IN_LOCK = 30e-12                # a lock run whose first edge error is larger did not start in lock
 SMALLEST_CORRECTION = 0.02e-3   # vctl move (V) that counts as a correction
@@ -33,6 +35,8 @@ TOLERANCE = 25e-12              # lock_typical limit, for the settling time
 FIT_START = 0.5e-9              # ring start in the fit runs
 FIT_SPAN = 0.03                 # vctl either side of the preset for the oscillator fit
 RING_STEP = "5p"                # 53 steps a 3.75 GHz cycle; within 0.1 % of 2 ps on ring and divider
+# at ff the ring cells' load devices stall trap above 2.5 ps (doc/notes/rring-ff-step.md)
+FAST_RING_STEP = "2.5p"
 SETTLE_STEP = "20p"             # the watchdog ring stops on a time step too small at 50 ps (at 358 ns, tt)
 TABLE_SPAN = 0.1                # V either side of the fit's middle in the oscillator's table
 TABLE_STEP = 0.005              # V; straight lines within k2 (step/2)^2 of the curve, 2e-5 at k2 = 3
@@ -52,6 +56,11 @@ def pump_code(ratio):
     module = importlib.util.module_from_spec(found)
     found.loader.exec_module(module)
     return module.logic_parameters((spice.ROOT / "rtl" / "pll_ctrl.sv").read_text())["CODE_TABLE"][ratio]
+
+
+def ring_step():
+    """Maximum time step of the decks that hold the ring on transistors."""
+    return FAST_RING_STEP if spice.corner()["name"] == "ff" else RING_STEP
 
 
 def rails(value, count):
@@ -82,7 +91,7 @@ def fit_point(vctl, band, ratio, folder, stop):
     """Ring frequency at a held vctl, and the first feedback edge and divider delay where the run holds two."""
     start = FIT_START
     body = deck("fit", vctl=vctl, start=start, start_end=start + EDGE, band=rails(band, 3),
-                divide=rails(ratio - 8, 3), stop=stop, max_step=RING_STEP)
+                divide=rails(ratio - 8, 3), stop=stop, max_step=ring_step())
     folder.mkdir(parents=True, exist_ok=True)
     spice.run("fit", body, FIT_CELLS, folder=folder)
     data = measure.load(folder / "wave.txt")
@@ -129,7 +138,8 @@ def fit(state, ratio, folder):
     low = fit_point(state["vctl"] - FIT_SPAN, state["band"], ratio, folder / "low", 4e-9)
     high = fit_point(state["vctl"] + FIT_SPAN, state["band"], ratio, folder / "high", 4e-9)
     target = lock_voltage(low, high, ratio)
-    locked = fit_point(target, state["band"], ratio, folder / "lock", 8e-9)
+    # the divider's first edge comes N ring cycles after the start, about a reference period
+    locked = fit_point(target, state["band"], ratio, folder / "lock", FIT_START + 2.5 * REF_PERIOD)
     if "first_fb" not in locked:
         raise measure.MeasureError(f"fit at the lock voltage {target:.4f} V shows under two feedback edges")
     return {**fit_curve([low, high, locked]), "first_fb": locked["first_fb"], "div_delay": locked["div_delay"],
@@ -155,18 +165,30 @@ def first_phase(frequency, edge_at):
     return 360 * ((0.5 - frequency * event) % 1.0)
 
 
+def first_feedback(fitted, vctl, ratio):
+    """Time from the ring's start to its first feedback edge at a held vctl: the fit's own, moved by
+    the N ring cycles that the divider counts first."""
+    return fitted["first_fb"] + ratio / frequency_at(fitted, vctl) - ratio / fitted["f0"]
+
+
 def settle_deck(state, ratio, fitted, cycles):
-    """The first feedback edge START_OFFSET after the first reference edge that the detector sees."""
-    judged = SETTLE_JUDGED
-    release = judged - 1e-9
-    stop = judged + cycles * REF_PERIOD + 0.5e-9
+    """From the release: ring, divider and detector start on the reference edge RELEASE, and the first
+    feedback edge comes where the ring at the preset's vctl puts it."""
+    start = RELEASE + LOGIC_DELAY
+    stop = SETTLE_JUDGED + cycles * REF_PERIOD + 0.5e-9
     volts, freqs = oscillator_table(fitted, ratio)
-    phase = first_phase(frequency_at(fitted, state["vctl"]) / ratio, judged + START_OFFSET)
-    body = deck("settle", **timing(release, judged), code=rails(pump_code(ratio), 4),
+    frequency = frequency_at(fitted, state["vctl"]) / ratio
+    first = start + first_feedback(fitted, state["vctl"], ratio)
+    enable = first - 0.5 / frequency
+    if enable <= start:
+        raise measure.MeasureError(f"the first feedback edge {(first - start) * 1e9:.2f} ns after the start "
+                                   "comes within half a cycle of the release")
+    body = deck("settle", **timing(start, start), code=rails(pump_code(ratio), 4),
                 cntl=" ".join(f"{volt:.5f}" for volt in volts), freq=" ".join(f"{freq:.7e}" for freq in freqs),
-                init_phase=f"{phase:.6f}", event_delay=FB_EVENT_DELAY, fb_edge=FB_EDGE,
+                init_phase=f"{first_phase(frequency, first):.6f}", event_delay=FB_EVENT_DELAY, fb_edge=FB_EDGE,
+                fb_enable=enable, fb_enable_end=enable + EDGE,
                 vctl=state["vctl"], vz=state["vz"], stop=stop, max_step=SETTLE_STEP)
-    return body, release, stop
+    return body, SETTLE_JUDGED - 1e-9, stop
 
 
 def settling(reference_edges, feedback, start):
@@ -196,6 +218,28 @@ def judge_settling(data, start, stop, ratio):
             "vctl": float(data["v(vctl)"][-1]), "vz": float(data["v(vz)"][-1])}
 
 
+# ---- the real-number loop on the same start ----
+
+STEP_NODES = np.linspace(-TABLE_SPAN, TABLE_SPAN, 5)     # V about the fit's middle, as the oscillator's table
+
+
+def step_params(fitted, band, unit_current, filter_unit, reset, window, corner):
+    """model_file keys of the real-number ring, pump, filter and detector for one band, from the
+    oscillator fit, the pump's unit current (A), lf's values at unit scale, the detector's reset
+    width and W (s)."""
+    volts = fitted["vmid"] + STEP_NODES
+    dv = volts - fitted["vmid"]
+    values = {"vdd": corner["vdd"], "fref": 1 / REF_PERIOD, "ring.points": len(volts)}
+    for index, volt in enumerate(volts):
+        values[f"ring.v_{index}"] = float(volt)
+        values[f"ring.f_{band}_{index}"] = float(frequency_at(fitted, volt))
+        values[f"ring.d_{band}_{index}"] = float(fitted["f0"] * (fitted["k1"] + 2 * fitted["k2"] * dv[index]))
+    values.update({"cp.iu": unit_current, "lf.r": filter_unit["r"], "lf.c1": filter_unit["c1"],
+                   "lf.c2": filter_unit["c2"], "lf.rscale": corner["rscale"], "lf.cscale": corner["cscale"],
+                   "pfd.reset_ns": reset * 1e9, "pfd.w_ns": window * 1e9})
+    return values
+
+
 # ---- lock run, every block on transistors ----
 
 def lock_deck(state, ratio, fitted, cycles):
@@ -206,7 +250,7 @@ def lock_deck(state, ratio, fitted, cycles):
         raise measure.MeasureError(f"the ring would start {start * 1e9:.2f} ns into the lock run, earlier than in the fit")
     stop = judged + cycles * REF_PERIOD + 1e-9
     body = deck("lock", **timing(judged - 1e-9, start), code=rails(pump_code(ratio), 4), band=rails(state["band"], 3),
-                divide=rails(ratio - 8, 3), vctl=state["vctl"], vz=state["vz"], stop=stop, max_step=RING_STEP)
+                divide=rails(ratio - 8, 3), vctl=state["vctl"], vz=state["vz"], stop=stop, max_step=ring_step())
     return body, judged, stop
 
 
@@ -263,11 +307,12 @@ def main():
         state = {"band": int(band), "vctl": float(vctl), "vz": float(vz)}
     else:
         state = preset.preset(RATIO, folder=folder / "preset", search="replicas")
-        print("* preset deck: replica search over bands, one conversion, precharge and ring on transistors")
+        print("* preset deck: band search and fine answer from the replica frequencies, precharge and main ring, "
+              "on transistors; no conversion runs here, bench preset judges the converter's decisions")
+        print(f"* preset: band {state['band']}, coarse {''.join(map(str, state['q']))}, "
+              f"fine {''.join(map(str, state['fine'] or []))}, tap {state['tap_name']}")
         print(f"preset_err_pct = {state['err_pct']:.3f}")
-        print(f"preset_swing_mv = {state['swing_mv']:.2f}")
         print(f"preset_band = {state['band']}")
-        print(f"preset_conversions = {state['conversions']}")
     print(f"{mark}start_vctl = {state['vctl']:.4f}")
 
     fitted = fit(state, RATIO, folder / "fit")
@@ -288,12 +333,18 @@ def main():
         print(f"* the edge error is still outside {TOLERANCE * 1e12:.0f} ps at the end of the settling run")
     else:
         print(f"{mark}settle_ns = {settled['settle_ns']:.4g}")
-    if settled["start_err_ps"] < 500:
-        raise SystemExit(f"error: starting phase error {settled['start_err_ps']:.0f} ps is under 0.5 ns")
-    icp = agreement.pump_current(pump_code(RATIO))
-    step_err = agreement.step_err_pct(settled["errors"], settled["errors"][0], fitted["f0"], fitted["kv"],
-                                      fitted["vmid"], settled["start_vctl"], settled["start_vz"], RATIO, icp)
-    print(f"* model agreement: the Python loop model against the settling run, pump {icp * 1e6:.2f} uA")
+    code = pump_code(RATIO)
+    icp = agreement.pump_current(code)
+    bench = agreement.model_bench()
+    reset = bench.pfd_reset(code, corner["vdd"])
+    params = step_params(fitted, state["band"], icp / code, bench.filter_values(spice.cells(["lf"])), reset,
+                         bench.WINDOWS[corner["name"]][0], corner)
+    model = rnloop.phase_step(params, RATIO, code, settled["start_vctl"], settled["start_vz"], settled["errors"][0],
+                              len(settled["errors"]), folder / "step")
+    step_err, step = agreement.step_err_pct(settled["errors"], model)
+    print(f"* model agreement: the real-number loop (ring on the fit, pump {icp * 1e6:.2f} uA, detector reset "
+          f"{reset * 1e12:.1f} ps) against the settling run from the same start; step {step * 1e12:.1f} ps, "
+          "the run's largest edge error")
     print(f"{mark}step_err_pct = {step_err:.2f}")
 
     lock_folder = folder / "lock"
@@ -326,5 +377,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (measure.MeasureError, spice.SimulationError) as error:
+    except (measure.MeasureError, spice.SimulationError, rnloop.RnLoopError) as error:
         spice.fail(str(error))

@@ -1,5 +1,6 @@
 """Seeded threshold mismatch for SPICE netlists: every instance gets its own draw."""
 
+import hashlib
 import math
 import re
 
@@ -89,18 +90,20 @@ def instance_cell(line, known):
 def apply(cells, body, seed):
     """Copy every cell that body instantiates, once per instance, with a fresh delvtrand on each device.
 
-    Returns (subcircuit text, body) in which each instance names its own copy. The draw order follows the
-    text, so a seed gives the same values every time. Seed None makes the copies without a draw.
+    Returns (subcircuit text, body) in which each instance names its own copy. Each draw follows
+    from the seed and the device's path (path_offset), so a seed gives the same values every time and
+    a device added to a cell leaves every other draw as it was. Seed None makes the copies without a
+    draw.
     """
     known = subcircuits(cells)
-    generator = None if seed is None else np.random.default_rng(seed)
     copies = []
 
-    def drawn(line):
+    def drawn(line, path):
         spread = device_sigma(line)
-        if generator is None:
+        if seed is None:
             return line
-        draw = generator.normal(0.0, spread)
+        device = line.split()[0].lower()
+        draw = spread * path_offset(seed, f"{path}/{device}" if path else device)
         code, _, comment = line.partition("$")
         return f"{code.rstrip()} delvtrand={draw:.6e}" + (f" ${comment}" if comment else "")
 
@@ -112,7 +115,7 @@ def apply(cells, body, seed):
         for line in lines:
             stripped = line.strip()
             if stripped[:1].lower() == "n":
-                out.append(drawn(stripped))
+                out.append(drawn(stripped, path))
             elif stripped[:1].lower() == "x" and instance_cell(stripped, known):
                 out.append(renamed(stripped, path))
             else:
@@ -136,7 +139,62 @@ def apply(cells, body, seed):
         if stripped[:1].lower() == "x" and instance_cell(stripped, known):
             out.append(renamed(stripped, ""))
         elif stripped[:1].lower() == "n":
-            out.append(drawn(stripped))
+            out.append(drawn(stripped, ""))
         else:
             out.append(line)
     return "\n\n".join(copies) + "\n", "\n".join(out)
+
+
+# ---- draws keyed by device path ----
+
+def path_offset(seed, path):
+    """A device's threshold offset in units of its sigma, fixed by the seed and its path."""
+    digest = hashlib.sha256(f"{seed}:{path}".encode()).digest()[:8]
+    return float(np.random.default_rng([int.from_bytes(digest, "little"), seed]).standard_normal())
+
+
+def by_path(text, tops, seed, top_name):
+    """Cell text in which every instance has its own copy of its subcircuit, with delvtrand drawn.
+
+    tops maps each instance of a deck to its cell, for example {"xring1": "rring"}, and top_name(cell,
+    instance) names the copy that the deck instantiates. Each device's draw follows from the seed and
+    its path below the deck's own instances, so a replica keeps its offsets in every deck that names it
+    alike. A top copy that keeps its cell's own name (a parent level such as fdc) adds nothing to the
+    paths below it. Deeper copies are named CELL__PATH."""
+    cells, current = {}, None
+    for line in joined(text):
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            current = words[1].lower()
+            cells[current] = [line]
+        elif words and words[0].lower() == ".ends":
+            current = None
+        elif current is not None:
+            cells[current].append(line)
+    copies = []
+
+    def copy(cell, name, path):
+        if cell not in cells:
+            raise MismatchError(f"cell {cell} is not in the netlist")
+        header, *body = cells[cell]
+        lines = [" ".join([".subckt", name, *header.split()[2:]])]
+        for line in body:
+            words = line.split("$")[0].split()
+            if words and words[0][0].lower() == "x":
+                child = words[-1].lower()
+                child_path = f"{path}/{words[0].lower()}" if path else words[0].lower()
+                words[-1] = copy(child, f"{child}__{child_path.replace('/', '_')}", child_path)
+                lines.append(" ".join(words))
+            elif words and words[0][0].lower() == "n":
+                device = f"{path}/{words[0].lower()}" if path else words[0].lower()
+                value = device_sigma(" ".join(words)) * path_offset(seed, device)
+                lines.append(" ".join(words) + f" delvtrand={value:.6f}")
+            else:
+                lines.append(line)
+        copies.append("\n".join(lines + [f".ends {name}"]))
+        return name
+
+    for instance, cell in tops.items():
+        name = top_name(cell, instance)
+        copy(cell.lower(), name, "" if name == cell.lower() else instance.lower())
+    return "\n\n".join(copies) + "\n"

@@ -31,8 +31,8 @@ W_SWEEP = np.arange(30, 91, 6) * 1e-12
 W2_SPAN = np.arange(-21, 22, 6) * 1e-12
 
 RING_PORTS = "vctl en band0 band1 band2 p0 p1 p2 p3 p4 p5 p6 p7 vdd vss".split()
-PRE_PORTS = "v1 v2 v3 v4 v5 m12 m23 m34 m45 mid sel0 sel1 sel2 sel3 go vctl vz done vdd vss".split()
-LADDER_PORTS = "v1 v2 v3 v4 v5 m12 m23 m34 m45 mid vdd vss".split()
+PRE_PORTS = "t0 t1 t2 t3 t4 t5 t6 t7 v1 v5 mid sel0 sel1 sel2 sel3 go vctl vz done vdd vss".split()
+LADDER_PORTS = "v1 v2 v3 v4 v5 m12 m23 m34 m45 t0 t1 t2 t3 t4 t5 t6 t7 mid vdd vss".split()
 
 
 def seeds(text):
@@ -131,10 +131,10 @@ class Bench:
         lines = [f"Xcp up upb dn dnb {' '.join(code)} vctl ib vdd 0 cp", "Xbias vdd ib vdd 0 cpbias",
                  "Xlf vctl vz 0 lf"]
         if full:
-            taps = "v1 v2 v3 v4 v5 m12 m23 m34 m45 mid"
             lines += ["Xring vctl 0 0 0 0 p0 p1 p2 p3 p4 p5 p6 p7 vdd 0 ring",
-                      f"Xpre {taps} 0 0 0 0 0 prectl prez done vdd 0 pre", "vprectl vctl prectl 0", "vprez vz prez 0",
-                      f"Xladder {taps} vdd 0 ladder"]
+                      "Xpre t0 t1 t2 t3 t4 t5 t6 t7 v1 v5 mid 0 0 0 0 0 prectl prez done vdd 0 pre",
+                      "vprectl vctl prectl 0", "vprez vz prez 0",
+                      "Xladder v1 v2 v3 v4 v5 m12 m23 m34 m45 t0 t1 t2 t3 t4 t5 t6 t7 mid vdd 0 ladder"]
         return lines
 
     def deck(self, seed, lines):

@@ -6,7 +6,13 @@ import measure
 import precharge
 import spice
 
+# ends of the control range at 0.70 V, scaled with the supply like the taps
 STARTS = (0.20, 0.50)
+
+
+def starts(vdd):
+    """Start voltages of the runs at supply vdd."""
+    return [end * vdd / 0.70 for end in STARTS]
 
 
 def main():
@@ -15,11 +21,11 @@ def main():
     errors, times, ladder = {}, {}, []
 
     # every tap from both ends
-    for sel in sorted(precharge.LEVELS):
+    for sel in precharge.CODES:
         level = precharge.tap_level(sel, here["vdd"])
-        for start in STARTS:
-            label = f"sel {sel} from {start:.2f} V"
-            run = folder / f"sel{sel}_{int(start * 100)}"
+        for end, start in zip(STARTS, starts(here["vdd"])):
+            label = f"sel {sel} ({precharge.tap_node(sel)}) from {start:.3f} V"
+            run = folder / f"sel{sel}_{int(end * 100)}"
             run.mkdir(exist_ok=True)
             result = precharge.precharge(sel, start, start, name="precharge", folder=run)
             if not result["done"]:

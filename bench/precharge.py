@@ -10,9 +10,16 @@ import spice
 
 CELLS = ["ladder", "pre", "lf"]
 
-# tap codes, their ladder nodes and their levels at 0.70 V; codes 10 to 15 repeat 8 and 9
-NODES = ("v1", "v2", "v3", "v4", "v5", "m12", "m23", "m34", "m45", "mid")
-LEVELS = {0: 0.25, 1: 0.30, 2: 0.35, 3: 0.40, 4: 0.45, 5: 0.275, 6: 0.325, 7: 0.375, 8: 0.425, 9: 0.35}
+# ladder nodes and their levels at 0.70 V
+LADDER = {"v1": 0.25, "v2": 0.30, "v3": 0.35, "v4": 0.40, "v5": 0.45,
+          "m12": 0.275, "m23": 0.325, "m34": 0.375, "m45": 0.425,
+          **{f"t{k}": 0.2625 + 0.025 * k for k in range(8)}, "mid": 0.35}
+LADDER_PORTS = "v1 v2 v3 v4 v5 m12 m23 m34 m45 t0 t1 t2 t3 t4 t5 t6 t7 mid"
+PRE_TAPS = "t0 t1 t2 t3 t4 t5 t6 t7 v1 v5 mid"
+
+# pre's tap codes: the quarter taps, then v1 and v5, and mid for every code from 10 up
+TAPS = {**{k: f"t{k}" for k in range(8)}, 8: "v1", 9: "v5", **{code: "mid" for code in range(10, 16)}}
+CODES = tuple(range(11))
 
 RAMP_NS = 1.0
 GO_NS = 2.0
@@ -36,11 +43,16 @@ LEAK_OPTIONS = ".option rshunt=1e11\n"
 STALL = re.compile(r"timestep too small|op failed", re.I)
 
 
+def tap_node(sel):
+    """Ladder node that tap code sel selects."""
+    if sel not in TAPS:
+        raise ValueError(f"tap code {sel} is not one of 0 to 15")
+    return TAPS[sel]
+
+
 def tap_level(sel, vdd):
     """Nominal voltage of tap code sel at supply vdd: the ladder scales with vdd."""
-    if sel not in LEVELS:
-        raise ValueError(f"tap code {sel} is not one of 0 to 9")
-    return LEVELS[sel] * vdd / 0.70
+    return LADDER[tap_node(sel)] * vdd / 0.70
 
 
 def driver(name, source, out):
@@ -57,14 +69,14 @@ def select_lines(sel):
     return "".join(f"rsel{bit} sel{bit} {'vdd' if sel >> bit & 1 else '0'} 1k\n" for bit in range(4))
 
 
-def netlist(sel, vctl0, vz0, vdd, step_ps, stop_ns, go_fall_ns=None):
+def deck(sel, vctl0, vz0, vdd, step_ps, stop_ns, go_fall_ns=None):
     fall = "" if go_fall_ns is None else f" {go_fall_ns}n {{vdd}} {go_fall_ns + 0.02}n 0"
-    ladder = " ".join(f"v({node})={tap_level(code, vdd):.6f}" for code, node in enumerate(NODES))
+    ladder = " ".join(f"v({node})={level * vdd / 0.70:.6f}" for node, level in LADDER.items())
     return (
         "vsup vdd 0 pwl(0 0 50p {vdd})\n"
         "vlad vddl 0 pwl(0 0 50p {vdd})\n"
-        "xladder v1 v2 v3 v4 v5 m12 m23 m34 m45 mid vddl 0 ladder\n"
-        "xpre v1 v2 v3 v4 v5 m12 m23 m34 m45 mid sel0 sel1 sel2 sel3 go vctl vz done vdd 0 pre\n"
+        f"xladder {LADDER_PORTS} vddl 0 ladder\n"
+        f"xpre {PRE_TAPS} sel0 sel1 sel2 sel3 go vctl vz done vdd 0 pre\n"
         "xlf vctl vz 0 lf\n"
         f"vgo goraw 0 pwl(0 0 {GO_NS}n 0 {GO_NS + 0.02}n {{vdd}}{fall})\n"
         + driver("go", "goraw", "go") + select_lines(sel) +
@@ -80,8 +92,12 @@ def netlist(sel, vctl0, vz0, vdd, step_ps, stop_ns, go_fall_ns=None):
                         ["v(go)", "v(done)", "v(vz)", "v(vctl)", "v(xpre.tap)", "i(vlad)"]))
 
 
-def precharge(sel, vctl0, vz0, name="precharge", folder=None, step_ps=5, stop_ns=STOP_NS, go_fall_ns=None):
+def precharge(sel, vctl0, vz0, name="precharge", folder=None, step_ps=5, stop_ns=STOP_NS, go_fall_ns=None,
+              netlist=None):
     """Run pre from vctl0 and vz0 towards tap code sel.
+
+    netlist is cell text for spice.run in place of the cells in spice/, for example a mismatch draw.
+    Its subcircuits must keep the names ladder, pre and lf.
 
     Returns vctl and vz at the end of the run (V), level (where both settle once R has evened them out,
     from the charge on C1 and C2, V), time_ns from go to done, done (True once asserted),
@@ -96,7 +112,8 @@ def precharge(sel, vctl0, vz0, name="precharge", folder=None, step_ps=5, stop_ns
     for attempt in RETRY_STEPS:
         step = min(step_ps, attempt)
         try:
-            spice.run(name, netlist(sel, vctl0, vz0, vdd, step, stop_ns, go_fall_ns), CELLS, folder)
+            spice.run(name, deck(sel, vctl0, vz0, vdd, step, stop_ns, go_fall_ns), CELLS, folder,
+                      netlist=netlist)
             break
         except spice.SimulationError as error:
             if not STALL.search(str(error)) or step == RETRY_STEPS[-1]:
@@ -135,7 +152,7 @@ def summary(wave, vdd, go_falls=False):
             "tap": float(wave["v(xpre.tap)"][-1]), "ladder_ua": float(-wave["i(vlad)"][-1] * 1e6)}
 
 
-def leakage(name="leakage", folder=None, sel=9, low=0.2, high=0.5, points=7):
+def leakage(name="leakage", folder=None, sel=10, low=0.2, high=0.5, points=7, netlist=None):
     """Currents that pre, switched off, drives into vz and vctl held over a grid of voltages.
 
     Returns the worst of |I(vz)| + |I(vctl)| (A) and the grid as rows of (vz, vctl, i_vz, i_vctl)."""
@@ -143,13 +160,13 @@ def leakage(name="leakage", folder=None, sel=9, low=0.2, high=0.5, points=7):
     folder.mkdir(parents=True, exist_ok=True)
     step = (high - low) / (points - 1)
     body = ("vsup vdd 0 {vdd}\n"
-            "xladder v1 v2 v3 v4 v5 m12 m23 m34 m45 mid vdd 0 ladder\n"
-            "xpre v1 v2 v3 v4 v5 m12 m23 m34 m45 mid sel0 sel1 sel2 sel3 go vctl vz done vdd 0 pre\n"
+            f"xladder {LADDER_PORTS} vdd 0 ladder\n"
+            f"xpre {PRE_TAPS} sel0 sel1 sel2 sel3 go vctl vz done vdd 0 pre\n"
             "vgo go 0 0\n" + select_lines(sel) +
             "vz vz 0 0.35\nvctl vctl 0 0.35\n"
             + LEAK_OPTIONS + spice.control(f"dc vz {low} {high + step / 2} {step} vctl {low} {high + step / 2} {step}",
                             ["v(vctl)", "i(vz)", "i(vctl)"]))
-    spice.run(name, body, ["ladder", "pre"], folder)
+    spice.run(name, body, ["ladder", "pre"], folder, netlist=netlist)
     return leakage_summary(measure.load(folder / "wave.txt"), points)
 
 

@@ -10,6 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
+import mismatch  # noqa: E402
 import spice  # noqa: E402
 
 REF_PERIOD = 4e-9
@@ -17,7 +18,15 @@ REF_FIRST = 1e-9                # first reference rising edge
 EN_AT = REF_FIRST + 0.5e-9      # en rises half a nanosecond after a reference edge, as from the logic
 BIAS_RUN = 150e-9
 BIAS_STEP = "20p"               # ib within 0.01 mV of a 10 ps run at tt
+BIAS_DRIFT = 0.1e-3             # V a reference period, at the end of the bias run
 STEP = "3p"                     # about 90 steps a replica cycle; 4 ps and 5 ps stall on a ring edge
+# At ff the ring cells' load devices ring under trap at 3 ps and the step collapses
+# (doc/notes/rring-ff-step.md), so the fastest corner runs at 2.5 ps.
+FAST_STEP = "2.5p"
+
+
+def max_step():
+    return FAST_STEP if spice.corner()["name"] == "ff" else STEP
 
 # A tight charge tolerance keeps the step from growing until the models stall on an edge, and the
 # 1 TOhm shunt lets KLU solve the nodes that only device capacitance ties down (0.5 pA at most
@@ -90,21 +99,35 @@ def bias_level(folder, seed=None):
             + reference(BIAS_RUN) + f".ic v(ib)={start:.5f} v(xtime.ibr)={start:.5f}\n" + OPTIONS
             + saved(["v(ib)"]) + spice.control(f"tran {BIAS_STEP} {BIAS_RUN:.4e} 0 {BIAS_STEP}", ["v(ib)"]))
     spice.run("bias", body, ["ftime"], folder=folder, netlist=seeded(["ftime"], seed, {"xtime": "ftime"}))
-    wave = measure.load(Path(folder) / "wave.txt")
-    last = wave["time"] > BIAS_RUN - 2 * REF_PERIOD
-    drift = float(np.ptp(wave["v(ib)"][last]))
-    if drift > 1e-3:
-        raise measure.MeasureError(f"the integrator bias still moves {drift * 1e3:.2f} mV at the end of its run")
-    return float(wave["v(ib)"][last].mean())
+    return settled_bias(measure.load(Path(folder) / "wave.txt"))
 
 
-def conversion_deck(ratio, band, bias, stop, seed=None):
-    """fdc with its ladder, one conversion from en at EN_AT."""
+def settled_bias(wave):
+    """Mean of ib over the last reference period of the bias run (V).
+
+    The switched-capacitor bias ripples by about 1 mV at ff at the reference rate, so settling is
+    judged on the mean of each period: the last two must agree within BIAS_DRIFT."""
+    time, ib = wave["time"], wave["v(ib)"]
+    if time[-1] < BIAS_RUN - 1e-12:
+        raise measure.MeasureError(f"the bias run ends at {time[-1] * 1e9:.1f} ns, before {BIAS_RUN * 1e9:.0f} ns")
+    last = time > BIAS_RUN - REF_PERIOD
+    before = (time > BIAS_RUN - 2 * REF_PERIOD) & ~last
+    if not last.any() or not before.any():
+        raise measure.MeasureError("the bias run holds no point in its last two periods")
+    drift = abs(float(ib[last].mean() - ib[before].mean()))
+    if drift > BIAS_DRIFT:
+        raise measure.MeasureError(f"the integrator bias still moves {drift * 1e3:.3f} mV a period at the end of its run")
+    return float(ib[last].mean())
+
+
+def conversion_deck(ratio, band, bias, stop, seed=None, fine=False):
+    """fdc with its ladder, one conversion from en at EN_AT, coarse or fine."""
     band_bits, divide_bits = bits(band, 3), bits(ratio - 8, 3)
     lines = ["vsup vdd 0 {vdd}",
-             f"xladder v1 v2 v3 v4 v5 m12 m23 m34 m45 mid vdd 0 {cell_name('ladder', 'xladder', seed)}",
-             f"xfdc ref en {' '.join(f'b{i}' for i in range(3))} {' '.join(f'd{i}' for i in range(3))} "
-             "v1 v2 v3 v4 v5 q0 q1 q2 q3 q4 vdd 0 fdc"]
+             f"xladder {LADDER_PORTS} vdd 0 {cell_name('ladder', 'xladder', seed)}",
+             f"xfdc ref en fine {' '.join(f'b{i}' for i in range(3))} {' '.join(f'd{i}' for i in range(3))} "
+             "v1 v2 v3 v4 v5 m12 m23 m34 m45 q0 q1 q2 q3 q4 vdd 0 fdc",
+             f"rfine fine {rail(fine)} 1k"]
     lines += [f"rb{i} b{i} {rail(bit)} 1k" for i, bit in enumerate(band_bits)]
     lines += [f"rd{i} d{i} {rail(bit)} 1k" for i, bit in enumerate(divide_bits)]
     body = "\n".join(lines) + "\n" + reference(stop)
@@ -197,14 +220,14 @@ def judge_conversion(wave, ratio, vdd):
             "q": [level["q"] for level in levels], "code": sum(int(level["q"]) << k for k, level in enumerate(levels))}
 
 
-def conversion(ratio, band, name="conversion", folder=None, seed=None):
+def conversion(ratio, band, name="conversion", folder=None, seed=None, fine=False):
     """One conversion at a ratio and band on transistors; returns judge_conversion's dict."""
     folder = spice.workdir(name) if folder is None else Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     bias = bias_level(folder, seed)
     stop = REF_FIRST + REGISTER_EDGES["compare"] * REF_PERIOD + Q_READ
-    body = (conversion_deck(ratio, band, bias, stop, seed) + saved(conversion_save())
-            + spice.control(f"tran {STEP} {stop:.4e} 0 {STEP}", conversion_save()))
+    body = (conversion_deck(ratio, band, bias, stop, seed, fine) + saved(conversion_save())
+            + spice.control(f"tran {max_step()} {stop:.4e} 0 {max_step()}", conversion_save()))
     netlist = seeded(CONVERTER, seed, {"xladder": "ladder", "xfdc": "fdc"})
     names = CONVERTER if netlist is None else [cell for cell in CONVERTER if cell != "fdc"]
     spice.run(name, body, names, folder=folder, netlist=netlist)
@@ -215,11 +238,17 @@ def conversion(ratio, band, name="conversion", folder=None, seed=None):
 
 # ---- codes, taps and the band search ----
 
-# pre's tap codes: V1..V5 are 0 to 4, the midpoints m12..m45 are 5 to 8
-TAP_V1 = 0
-TAP_V5 = 4
-TAP_NAMES = {0: "v1", 1: "v2", 2: "v3", 3: "v4", 4: "v5", 5: "m12", 6: "m23", 7: "m34", 8: "m45", 9: "mid"}
-TAP_LEVELS = {0: 0.25, 1: 0.30, 2: 0.35, 3: 0.40, 4: 0.45, 5: 0.275, 6: 0.325, 7: 0.375, 8: 0.425, 9: 0.35}
+# pre's tap codes: the quarter taps t0..t7 are 0 to 7, then v1, v5 and vdd/2
+TAP_V1 = 8
+TAP_V5 = 9
+TAP_MID = 10
+TAP_NAMES = {**{k: f"t{k}" for k in range(8)}, TAP_V1: "v1", TAP_V5: "v5", TAP_MID: "mid"}
+TAP_LEVELS = {**{k: 0.2625 + 0.025 * k for k in range(8)}, TAP_V1: 0.25, TAP_V5: 0.45, TAP_MID: 0.35}
+# replica levels at 0.70 V, coarse (v1..v5) and fine (m12..m45, and v5 again)
+COARSE_NODES = ("v1", "v2", "v3", "v4", "v5")
+COARSE_LEVELS = (0.25, 0.30, 0.35, 0.40, 0.45)
+FINE_NODES = ("m12", "m23", "m34", "m45", "v5")
+LADDER_PORTS = "v1 v2 v3 v4 v5 m12 m23 m34 m45 t0 t1 t2 t3 t4 t5 t6 t7 mid"
 
 
 def ones(code):
@@ -240,11 +269,20 @@ def thermometer(code):
     return all(bool(code[k]) >= bool(code[k + 1]) for k in range(LEVELS - 1))
 
 
-def tap(code):
-    """pre's tap code for a bracketing code: the midpoint above the last slow level, as the logic picks it."""
+def bracket(code):
+    """b for a code that brackets the target between levels b and b + 1 (1 to 4)."""
     if not bracketed(code):
         raise ValueError(f"code {code} brackets no level")
-    return ones(code) + 4
+    return ones(code)
+
+
+def tap(code, fine):
+    """pre's tap code after both conversions, as the logic picks it: the quarter tap in the half of
+    the bracket that the fine answer of its midpoint replica names (slow: the upper half)."""
+    b = bracket(code)
+    if len(fine) != LEVELS:
+        raise ValueError(f"a fine code has {LEVELS} answers, not {len(fine)}")
+    return 2 * (b - 1) + int(bool(fine[b - 1]))
 
 
 def band_search(convert):
@@ -259,6 +297,13 @@ def band_search(convert):
         code = convert(band)
         steps.append((band, code))
         if bracketed(code):
+            # a target in the top or bottom interval takes the next band that way if it brackets too
+            neighbour = band + 1 if ones(code) == LEVELS - 1 else band - 1 if ones(code) == 1 else None
+            if neighbour is not None and 0 <= neighbour <= 7:
+                again = convert(neighbour)
+                steps.append((neighbour, again))
+                if bracketed(again):
+                    return neighbour, again, steps
             return band, code, steps
         if ones(code) == LEVELS:
             low = band + 1
@@ -372,21 +417,33 @@ def held_frequencies(wave, clocks, starts, bound=False):
     return table
 
 
-def replica_sweep(folder, seed=None, bands=tuple(range(8)), lead=0.0):
-    """Frequencies of the five replicas at V1..V5 in each of bands, held in that order (Hz),
-    [level][index in bands]. The first hold begins lead after the rings start."""
+def replica_sweep(folder, seed=None, bands=tuple(range(8)), lead=0.0, fine=False):
+    """Frequencies of the five replicas in each of bands, held in that order (Hz), [level][index in
+    bands]. The replicas run at v1..v5, or with fine at m12..m45 and v5 as in a fine conversion. The
+    first hold begins lead after the rings start."""
     Path(folder).mkdir(parents=True, exist_ok=True)
+    name = "replicas_fine" if fine else "replicas"
+    nodes = FINE_NODES if fine else COARSE_NODES
     tops = {"xladder": "ladder", **{f"xring{k}": "rring" for k in range(1, LEVELS + 1)}}
-    body = (f"vsup vdd 0 {{vdd}}\nxladder v1 v2 v3 v4 v5 m12 m23 m34 m45 mid vdd 0 {cell_name('ladder', 'xladder', seed)}\n"
-            + "".join(f"xring{k} v{k} en b0 b1 b2 ck{k} vdd 0 {cell_name('rring', f'xring{k}', seed)}\n"
+    body = (f"vsup vdd 0 {{vdd}}\nxladder {LADDER_PORTS} vdd 0 {cell_name('ladder', 'xladder', seed)}\n"
+            + "".join(f"xring{k} {nodes[k - 1]} en b0 b1 b2 ck{k} vdd 0 {cell_name('rring', f'xring{k}', seed)}\n"
                       + logic_load(f"ck{k}") for k in range(1, LEVELS + 1))
             + enable_lines() + band_bits_lines(bands, lead) + OPTIONS)
     starts = hold_starts(bands, lead)
     clocks = [f"v(ck{k})" for k in range(1, LEVELS + 1)]
-    body += saved(clocks) + spice.control(f"tran {STEP} {starts[-1]:.4e} 0 {STEP}", clocks, data="replicas.txt")
-    spice.run("replicas", body, RING_CELLS + ["ladder"], folder=folder,
+    body += saved(clocks) + spice.control(f"tran {max_step()} {starts[-1]:.4e} 0 {max_step()}", clocks, data=f"{name}.txt")
+    spice.run(name, body, RING_CELLS + ["ladder"], folder=folder,
               netlist=seeded(RING_CELLS + ["ladder"], seed, tops))
-    return held_frequencies(measure.load(Path(folder) / "replicas.txt"), clocks, starts, bound=True)
+    return held_frequencies(measure.load(Path(folder) / f"{name}.txt"), clocks, starts, bound=True)
+
+
+def fine_sweep(folder, seed, bands):
+    """{band: [level]} of the replicas at their fine levels, from UPPER_LEAD after the rings start,
+    when the ladder taps have recovered from it."""
+    if not bands:
+        return {}
+    rows = replica_sweep(folder, seed, tuple(bands), UPPER_LEAD, fine=True)
+    return {band: [row[index] for row in rows] for index, band in enumerate(bands)}
 
 
 def swept_codes(sweep, ratio):
@@ -419,7 +476,7 @@ def main_ring(pairs, folder, seed=None):
             + steps_pwl("vctl", [f"{vctl:.5f}" for _, vctl in pairs], "vctl", hold_starts(bands), driven=False)
             + OPTIONS)
     starts = hold_starts(bands)
-    body += saved(["v(ck)"]) + spice.control(f"tran {STEP} {starts[-1]:.4e} 0 {STEP}", ["v(ck)"], data="mainring.txt")
+    body += saved(["v(ck)"]) + spice.control(f"tran {max_step()} {starts[-1]:.4e} 0 {max_step()}", ["v(ck)"], data="mainring.txt")
     spice.run("mainring", body, RING_CELLS, folder=folder, netlist=seeded(RING_CELLS, seed, {"xring": "rring"}))
     return held_frequencies(measure.load(Path(folder) / "mainring.txt"), ["v(ck)"], starts)[0]
 
@@ -427,7 +484,6 @@ def main_ring(pairs, folder, seed=None):
 # ---- mismatch ----
 
 DEFAULT_SEEDS = (1, 2)
-SIGMA_MIN = 15e-3               # threshold sigma of a minimum device (one fin, one finger, 21 nm)
 
 
 def seeds():
@@ -439,71 +495,6 @@ def seeds():
         return [int(item) for item in text.split(",") if item.strip()]
     except ValueError as error:
         raise ValueError(f"PRESET_SEEDS={text!r} is not a list of integers") from error
-
-
-def device_sigma(line):
-    """Threshold sigma of a device line (V): SIGMA_MIN over the root of fins x fingers x L / 21 nm."""
-    values = dict(token.lower().split("=", 1) for token in line.split()[1:] if "=" in token)
-    try:
-        length = float(values["l"].rstrip("n")) * 1e-9 if values["l"].endswith("n") else float(values["l"])
-        fins = int(values.get("nfin", 1))
-        fingers = int(values.get("nf", 1))
-    except (KeyError, ValueError) as error:
-        raise ValueError(f"no size in device line: {line}") from error
-    return SIGMA_MIN / np.sqrt(fins * fingers * length / 21e-9)
-
-
-def offset(seed, path):
-    """The threshold offset of one device in units of its sigma, fixed by the seed and its path."""
-    digest = np.frombuffer(__import__("hashlib").sha256(f"{seed}:{path}".encode()).digest()[:8], dtype=np.uint64)
-    return float(np.random.default_rng([int(digest[0]), seed]).standard_normal())
-
-
-def uniquified(text, tops, seed):
-    """Cell text in which every instance has its own copy of its subcircuit, with delvtrand drawn.
-
-    tops maps each instance of the deck to its cell, for example {"xfdc": "fdc"}. Every device gets
-    its offset from the seed and its path below the deck's own instances, so that a replica keeps its
-    offsets from deck to deck when the decks name it alike. Copies are named CELL__PATH; the cells
-    of tops keep their names, since each is instantiated once."""
-    cells, current = {}, None
-    for line in text.splitlines():
-        words = line.split()
-        if words and words[0].lower() == ".subckt":
-            current = words[1].lower()
-            cells[current] = [line]
-        elif words and words[0].lower() == ".ends":
-            current = None
-        elif current is not None:
-            cells[current].append(line)
-    copies = []
-
-    def copy(cell, name, path):
-        if cell not in cells:
-            raise ValueError(f"cell {cell} is not in the netlist")
-        header, *body = cells[cell]
-        lines = [" ".join([".subckt", name, *header.split()[2:]])]
-        for line in body:
-            words = line.split("$")[0].split()
-            if words and words[0][0].lower() == "x":
-                child = words[-1].lower()
-                child_path = f"{path}/{words[0].lower()}" if path else words[0].lower()
-                words[-1] = copy(child, f"{child}__{child_path.replace('/', '_')}", child_path)
-                lines.append(" ".join(words))
-            elif words and words[0][0].lower() == "n":
-                if any(word.lower().startswith("delvtrand") for word in words):
-                    raise ValueError(f"device already carries an offset: {line}")
-                device = f"{path}/{words[0].lower()}" if path else words[0].lower()
-                value = device_sigma(" ".join(words)) * offset(seed, device)
-                lines.append(" ".join(words) + f" delvtrand={value:.6f}")
-            else:
-                lines.append(line)
-        copies.append("\n".join(lines + [f".ends {name}"]))
-        return name
-
-    for instance, cell in tops.items():
-        copy(cell.lower(), cell_name(cell, instance, seed), "" if cell == "fdc" else instance.lower())
-    return "\n\n".join(copies) + "\n"
 
 
 def cell_name(cell, instance, seed):
@@ -519,20 +510,51 @@ def seeded(cell_names, seed, tops):
     text = spice.cells(names)
     if "fdc" in cell_names:
         text += "\n" + spice.level("fdc")
-    return uniquified(text, tops, seed)
+    return mismatch.by_path(text, tops, seed, lambda cell, instance: cell_name(cell, instance, seed))
 
 
 # ---- precharge ----
 
-def precharged(sel, folder, vdd):
-    """vctl and vz after pre drives the filter from vdd/2 to tap code sel."""
+# A preset starts from wherever the last ratio left the filter, so pre runs from both ends of the
+# control range (at 0.70 V, scaled with vdd) to the lowest and the highest tap. A tap in between
+# takes the error of its direction, interpolated over the tap level.
+PRECHARGE_STARTS = {"up": 0.20, "down": 0.50}
+PRECHARGE_PROBES = (TAP_V1, TAP_V5)
+PRECHARGE_CELLS = ["ladder", "pre", "lf"]
+
+
+def precharge_netlist(seed):
+    """ladder, pre and lf with the seed's mismatch under their own names, or None without a seed."""
+    if seed is None:
+        return None
+    tops = {"xladder": "ladder", "xpre": "pre", "xlf": "lf"}
+    return mismatch.by_path(spice.cells(PRECHARGE_CELLS), tops, seed, lambda cell, instance: cell.lower())
+
+
+def precharge_errors(folder, vdd, seed=None):
+    """{direction: [(tap level, error)]}, the settled control voltage less the tap's nominal level (V)
+    at each probe tap, from each end of the control range."""
     import precharge
-    Path(folder).mkdir(parents=True, exist_ok=True)
-    start = 0.35 * vdd / 0.70
-    result = precharge.precharge(sel, start, start, name=f"precharge_{sel}", folder=folder)
-    if not result["done"]:
-        raise measure.MeasureError(f"precharge to tap {TAP_NAMES[sel]} never asserted done")
-    return result
+    netlist = precharge_netlist(seed)
+    errors = {}
+    for direction, start in PRECHARGE_STARTS.items():
+        errors[direction] = []
+        for sel in PRECHARGE_PROBES:
+            name = f"precharge_{direction}_{TAP_NAMES[sel]}"
+            result = precharge.precharge(sel, start * vdd / 0.70, start * vdd / 0.70, name=name,
+                                         folder=Path(folder) / name, netlist=netlist)
+            if not result["done"]:
+                raise measure.MeasureError(f"precharge {direction} to {TAP_NAMES[sel]} never asserted done")
+            nominal = TAP_LEVELS[sel] * vdd / 0.70
+            errors[direction].append((nominal, result["level"] - nominal))
+    return errors
+
+
+def precharged_level(errors, direction, sel, vdd):
+    """The settled control voltage after a precharge to tap sel from one end (V)."""
+    nominal = TAP_LEVELS[sel] * vdd / 0.70
+    points = sorted(errors[direction])
+    return nominal + float(np.interp(nominal, [level for level, _ in points], [error for _, error in points]))
 
 
 # ---- composition ----
@@ -542,42 +564,77 @@ DECISION_ALLOWANCE_PCT = 1.5    # decision error assumed before the conversion h
 
 
 def retarget(replicas, ratio, band, code):
-    """The (band, tap) that the logic settles on when a conversion at band gives code.
+    """Where the logic goes after a coarse conversion at band gives code: ("bracket", band, code) to
+    convert again on the midpoints, or ("end", band, tap) for a precharge to v1 or v5.
 
-    A bracket picks its midpoint. Otherwise the logic steps one band towards the target and converts
-    again, here with exact decisions. Across a gap between bands it takes the slower band's V5, and
-    at the end of the bank V5 or V1."""
+    Without a bracket the logic steps one band towards the target and converts again, here with
+    exact decisions. Across a gap between bands it takes the slower band's v5, and at the end of the
+    bank v5 or v1."""
     if bracketed(code):
-        return band, tap(code)
+        return "bracket", band, tuple(bool(answer) for answer in code)
     up = ones(code) == LEVELS
     if up and band == 7:
-        return band, TAP_V5
+        return "end", band, TAP_V5
     if not up and band == 0:
-        return band, TAP_V1
+        return "end", band, TAP_V1
     neighbour = band + 1 if up else band - 1
     again = ideal_code([row[neighbour] for row in replicas], ratio)
     if bracketed(again):
-        return neighbour, tap(again)
+        return "bracket", neighbour, tuple(again)
     if up and ones(again) == 0:
-        return band, TAP_V5
+        return "end", band, TAP_V5
     if not up and ones(again) == LEVELS:
-        return neighbour, TAP_V5
-    return neighbour, TAP_V5 if up else TAP_V1
+        return "end", neighbour, TAP_V5
+    return "end", neighbour, TAP_V5 if up else TAP_V1
 
 
-def compose(replicas, uncertainty_pct):
-    """Band, exact code and every (band, tap) a preset may reach, for each ratio, from the replica
-    table [level][band].
+def fine_taps(outcome, fine, ratio, uncertainty_pct):
+    """Every (band, tap) that an outcome of retarget may end on, given the fine replica frequencies
+    {band: [level]}. The midpoint replica's answer may go either way within uncertainty_pct."""
+    kind, band, value = outcome
+    if kind == "end":
+        return {(band, value)}
+    b = bracket(value)
+    if band not in fine:
+        raise measure.MeasureError(f"no fine replica frequencies for band {band}")
+    frequency = fine[band][b - 1]
+    slow = frequency < ratio / REF_PERIOD
+    answers = {slow}
+    if abs(error_pct(frequency, ratio)) <= uncertainty_pct:
+        answers.add(not slow)
+    choices = set()
+    for answer in answers:
+        code = [False] * LEVELS
+        code[b - 1] = answer
+        choices.add((band, tap(value, code)))
+    return choices
+
+
+def outcomes(replicas, uncertainty_pct):
+    """The band search and every coarse outcome for each ratio, from the replica table [level][band].
 
     A level within uncertainty_pct of the target may read either way at the searched band, so every
-    outcome of such decisions is kept. Returns {ratio: {"band", "code", "choices", "steps"}}."""
+    outcome of such decisions is kept. Returns {ratio: {"band", "code", "outcomes", "steps"}}."""
     plan = {}
     for ratio in RATIOS:
         band, code, steps = band_search(lambda band: ideal_code([row[band] for row in replicas], ratio))
         frequencies = [row[band] for row in replicas]
-        choices = sorted({retarget(replicas, ratio, band, choice)
-                          for choice in code_choices(frequencies, ratio, uncertainty_pct)})
-        plan[ratio] = {"band": band, "code": code, "choices": choices, "steps": len(steps)}
+        found = sorted({retarget(replicas, ratio, band, choice)
+                        for choice in code_choices(frequencies, ratio, uncertainty_pct)})
+        plan[ratio] = {"band": band, "code": code, "outcomes": found, "steps": len(steps)}
+    return plan
+
+
+def fine_bands(plan):
+    """Bands in which some ratio converts again on the midpoints."""
+    return sorted({band for entry in plan.values() for kind, band, _ in entry["outcomes"] if kind == "bracket"})
+
+
+def compose(plan, fine, uncertainty_pct):
+    """Adds to each ratio of an outcomes() plan its "choices", every (band, tap) a preset may reach."""
+    for ratio, entry in plan.items():
+        entry["choices"] = sorted(set().union(*(fine_taps(outcome, fine, ratio, uncertainty_pct)
+                                                for outcome in entry["outcomes"])))
     return plan
 
 
@@ -608,17 +665,21 @@ def wrong_decisions(result, ratio, uncertainty_pct):
 # ---- the preset for the loop bench ----
 
 def preset(ratio, seed=None, folder=None, search="conversions"):
-    """Band search, precharge to the chosen tap, and the main ring measured there, all on transistors.
+    """Band search, both conversions, precharge to the chosen tap from the low end of the control
+    range, and the main ring measured there, all on transistors.
 
     With search="conversions" the logic's binary search runs with one full conversion of fdc a step
-    (about 1800 devices for 22 ns, 9 to 12 minutes of CPU at tt), so a search of three or four steps
-    costs 30 to 50 minutes. With search="replicas" the search runs on the replica frequencies, bands
-    4 to 7 first and bands 0 to 3 only when it asks for one (about 2 minutes), and one conversion
-    confirms the band it picks. Precharge and the main ring add under a minute.
+    (about 1800 devices for 22 ns, 9 to 12 minutes of CPU at tt), and the fine conversion is run in
+    full as well. With search="replicas" the search and the fine answer are the replicas' own
+    frequencies against the target, bands 4 to 7 first and bands 0 to 3 only when the search asks for
+    one (about 3 minutes), and no conversion runs: the decisions are exact, and bench preset measures
+    how far a conversion on transistors departs from them. Precharge and the main ring add about a
+    minute.
 
-    Returns band, q (the last code), tap (pre's code), tap_name, vctl and vz after precharge,
-    freq_ghz and err_pct of the main ring there, swing_mv and decision_err_pct of the last
-    conversion, conversions (the number run) and cpu_s."""
+    Returns band, q (the coarse code), fine (the fine code or None), tap (pre's code), tap_name, vctl
+    and vz after precharge, freq_ghz and err_pct of the main ring where they settle, swing_mv and
+    decision_err_pct of the last coarse conversion (None without one), conversions (the number run)
+    and cpu_s."""
     if ratio not in RATIOS:
         raise ValueError(f"ratio {ratio} is outside 8 to 15")
     if search not in ("conversions", "replicas"):
@@ -638,18 +699,33 @@ def preset(ratio, seed=None, folder=None, search="conversions"):
         def sweep(bands, lead):
             return replica_sweep(folder / f"replicas{bands[0]}", seed, bands, lead)
 
-        band, _, _ = band_search(swept_codes(sweep, ratio))
-        code, steps = convert(band), [band]
-    sel = tap(code) if bracketed(code) else TAP_V5
-    charged = precharged(sel, folder, vdd)
-    frequency = main_ring([(band, charged["vctl"])], folder, seed)[0]
-    last = results[band]
+        band, code, _ = band_search(swept_codes(sweep, ratio))
+    fine = None
+    if not bracketed(code):
+        sel = TAP_V5
+    elif search == "conversions":
+        fine = conversion(ratio, band, name="conversion_fine", folder=folder / f"band{band}_fine", seed=seed,
+                          fine=True)["q"]
+        sel = tap(code, fine)
+    else:
+        fine = ideal_code(fine_sweep(folder / "replicas_fine", seed, [band])[band], ratio)
+        sel = tap(code, fine)
+    start = PRECHARGE_STARTS["up"] * vdd / 0.70
+    import precharge
+    charged = precharge.precharge(sel, start, start, name="precharge", folder=folder / "precharge",
+                                  netlist=precharge_netlist(seed))
+    if not charged["done"]:
+        raise measure.MeasureError(f"precharge to tap {TAP_NAMES[sel]} never asserted done")
+    frequency = main_ring([(band, charged["level"])], folder, seed)[0]
+    last = results.get(band)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return {"ratio": ratio, "seed": seed, "band": band, "q": [int(answer) for answer in code], "tap": sel,
+    return {"ratio": ratio, "seed": seed, "band": band, "q": [int(answer) for answer in code],
+            "fine": None if fine is None else [int(answer) for answer in fine], "tap": sel,
             "tap_name": TAP_NAMES[sel], "vctl": charged["vctl"], "vz": charged["vz"],
             "freq_ghz": frequency / 1e9, "err_pct": error_pct(frequency, ratio),
-            "swing_mv": float(np.mean([level["swing_target_mv"] for level in last["levels"]])),
-            "decision_err_pct": decision_error(last, ratio), "conversions": len(results),
+            "swing_mv": None if last is None else float(np.mean([level["swing_target_mv"] for level in last["levels"]])),
+            "decision_err_pct": None if last is None else decision_error(last, ratio),
+            "conversions": len(results) + (search == "conversions" and fine is not None),
             "cpu_s": usage.ru_utime + usage.ru_stime}
 
 
@@ -661,15 +737,45 @@ def seed_folder(folder, seed):
     return path
 
 
-def ring_errors(plans, folder, vdd, seed, charged):
-    """err_pct of the main ring at every (band, tap) choice of every ratio, {ratio: {(band, tap): err}}."""
-    for sel in sorted({sel for plan in plans.values() for _, sel in plan["choices"]} - set(charged)):
-        charged[sel] = precharged(sel, Path(folder) / "precharge", vdd)
+def ring_errors(plans, folder, vdd, seed, errors, replicas):
+    """err_pct of the main ring at every (band, tap) choice of every ratio, precharged from either
+    end: {ratio: {(band, tap, direction): err}}.
+
+    The two directions settle within a few mV of each other, so the main ring runs once a (band, tap),
+    at the mean of their levels, and each direction is moved from there on the slope of the seed's
+    replicas in that band."""
     pairs = sorted({pair for plan in plans.values() for pair in plan["choices"]})
-    frequencies = main_ring([(band, charged[sel]["vctl"]) for band, sel in pairs], seed_folder(folder, seed), seed)
-    by_pair = dict(zip(pairs, frequencies))
-    return {ratio: {pair: error_pct(by_pair[pair], ratio) for pair in plan["choices"]}
+    levels = {pair: {direction: precharged_level(errors, direction, pair[1], vdd) for direction in PRECHARGE_STARTS}
+              for pair in pairs}
+    middle = {pair: float(np.mean(list(levels[pair].values()))) for pair in pairs}
+    measured = dict(zip(pairs, main_ring([(band, middle[(band, sel)]) for band, sel in pairs],
+                                         seed_folder(folder, seed), seed)))
+    frequencies = {}
+    for pair in pairs:
+        band, _ = pair
+        slope = replica_slope(replicas, band, middle[pair], vdd)
+        for direction, level in levels[pair].items():
+            frequencies[(*pair, direction)] = measured[pair] + slope * (level - middle[pair])
+    return {ratio: {(band, sel, direction): error_pct(frequencies[(band, sel, direction)], ratio)
+                    for band, sel in plan["choices"] for direction in PRECHARGE_STARTS}
             for ratio, plan in plans.items()}
+
+
+def replica_slope(replicas, band, level, vdd):
+    """df/dvctl (Hz/V) of a band at a control level, from the replicas' coarse levels."""
+    volts = np.array([COARSE_LEVELS[k] * vdd / 0.70 for k in range(LEVELS)])
+    frequencies = np.array([row[band] for row in replicas])
+    slopes = np.diff(frequencies) / np.diff(volts)
+    middles = (volts[1:] + volts[:-1]) / 2
+    return float(np.interp(level, middles, slopes))
+
+
+def planned(replicas, fine, folder, seed, uncertainty_pct):
+    """outcomes() and compose() for one seed, sweeping the fine levels of any band not yet in fine."""
+    plan = outcomes(replicas, uncertainty_pct)
+    missing = [band for band in fine_bands(plan) if band not in fine]
+    fine.update(fine_sweep(seed_folder(folder, seed) / f"fine{len(fine)}", seed, missing))
+    return compose(plan, fine, uncertainty_pct)
 
 
 def main():
@@ -678,13 +784,13 @@ def main():
     folder = spice.workdir("preset")
     seed_list = seeds() or [None]
     every = os.environ.get("PRESET_CONVERSIONS", "") == "all"
-    charged = {}
-    replicas = {seed: replica_sweep(seed_folder(folder, seed), seed)
-                for seed in seed_list}
+    replicas = {seed: replica_sweep(seed_folder(folder, seed), seed) for seed in seed_list}
+    fine = {seed: {} for seed in seed_list}
+    charged = {seed: precharge_errors(seed_folder(folder, seed) / "precharge", vdd, seed) for seed in seed_list}
 
     # composition with the allowed decision error, then the conversion at the ratio with least margin
-    plans = {seed: compose(replicas[seed], DECISION_ALLOWANCE_PCT) for seed in seed_list}
-    errors = {seed: ring_errors(plans[seed], folder, vdd, seed, charged) for seed in seed_list}
+    plans = {seed: planned(replicas[seed], fine[seed], folder, seed, DECISION_ALLOWANCE_PCT) for seed in seed_list}
+    errors = {seed: ring_errors(plans[seed], folder, vdd, seed, charged[seed], replicas[seed]) for seed in seed_list}
     worst_seed, worst_ratio = max(((seed, ratio) for seed in seed_list for ratio in RATIOS),
                                   key=lambda key: max(abs(value) for value in errors[key[0]][key[1]].values()))
     checked = [(worst_seed, worst_ratio)]
@@ -699,43 +805,60 @@ def main():
 
     # recompose if the measured decision error is larger than allowed
     measured = max(abs(decision_error(result, ratio)) for (seed, ratio), result in conversions.items())
+    uncertainty = max(measured, DECISION_ALLOWANCE_PCT)
     if measured > DECISION_ALLOWANCE_PCT:
-        plans = {seed: compose(replicas[seed], measured) for seed in seed_list}
-        errors = {seed: ring_errors(plans[seed], folder, vdd, seed, charged) for seed in seed_list}
+        plans = {seed: planned(replicas[seed], fine[seed], folder, seed, measured) for seed in seed_list}
+        errors = {seed: ring_errors(plans[seed], folder, vdd, seed, charged[seed], replicas[seed]) for seed in seed_list}
 
-    # every converted ratio: its own code's tap must be one the composition allowed
+    # every converted ratio: the taps its own coarse code leads to must be ones the composition allowed
     chain = {}
     wrong = 0
     for (seed, ratio), result in conversions.items():
-        wrong += len(wrong_decisions(result, ratio, max(measured, DECISION_ALLOWANCE_PCT)))
-        pair = retarget(replicas[seed], ratio, plans[seed][ratio]["band"], result["q"])
-        if pair not in errors[seed][ratio]:
-            plans[seed][ratio]["choices"].append(pair)
-            errors[seed] = ring_errors(plans[seed], folder, vdd, seed, charged)
-        chain[(seed, ratio)] = errors[seed][ratio][pair]
+        wrong += len(wrong_decisions(result, ratio, uncertainty))
+        outcome = retarget(replicas[seed], ratio, plans[seed][ratio]["band"], result["q"])
+        if outcome[0] == "bracket" and outcome[1] not in fine[seed]:
+            fine[seed].update(fine_sweep(seed_folder(folder, seed) / f"fine{len(fine[seed])}", seed, [outcome[1]]))
+        reached = fine_taps(outcome, fine[seed], ratio, uncertainty)
+        if not reached <= set(plans[seed][ratio]["choices"]):
+            plans[seed][ratio]["choices"] = sorted(set(plans[seed][ratio]["choices"]) | reached)
+            errors[seed] = ring_errors(plans[seed], folder, vdd, seed, charged[seed], replicas[seed])
+        chain[(seed, ratio)] = max((errors[seed][ratio][(band, sel, direction)] for band, sel in reached
+                                    for direction in PRECHARGE_STARTS), key=abs)
 
     worst = max(abs(value) for seed in seed_list for ratio in RATIOS for value in errors[seed][ratio].values())
     swings = [level["swing_target_mv"] for result in conversions.values() for level in result["levels"]]
-    report = {"corner": corner, "seeds": seed_list, "replicas_ghz": {str(seed): [[value / 1e9 for value in row]
-                                                                                 for row in replicas[seed]]
-                                                                     for seed in seed_list},
+    report = {"corner": corner, "seeds": seed_list,
+              "replicas_ghz": {str(seed): [[value / 1e9 for value in row] for row in replicas[seed]]
+                               for seed in seed_list},
+              "fine_ghz": {str(seed): {band: [value / 1e9 for value in row] for band, row in fine[seed].items()}
+                           for seed in seed_list},
               "plans": {str(seed): plans[seed] for seed in seed_list},
-              "errors_pct": {str(seed): {ratio: {f"{band}/{TAP_NAMES[sel]}": value
-                                                 for (band, sel), value in table.items()}
+              "errors_pct": {str(seed): {ratio: {f"{band}/{TAP_NAMES[sel]}/{direction}": value
+                                                 for (band, sel, direction), value in table.items()}
                                          for ratio, table in errors[seed].items()} for seed in seed_list},
-              "precharge": charged,
+              "precharge_mv": {str(seed): {direction: [(level, error * 1e3) for level, error in points]
+                                           for direction, points in charged[seed].items()} for seed in seed_list},
               "conversions": {f"{seed}/{ratio}": result for (seed, ratio), result in conversions.items()}}
     (folder / "preset.json").write_text(json.dumps(report, indent=1, default=str))
 
+    print("* composed: each ratio's band search, coarse and fine decisions from the seed's replica "
+          f"frequencies (either answer where a replica is within {uncertainty:.2f} % of the target), the "
+          "precharge error of each direction interpolated from runs to v1 and v5 from both ends, and the "
+          "main ring run at the mean settled level of both directions and moved on the replicas' slope for "
+          "each; only the ratios named under conversion ran a conversion")
     for seed in seed_list:
+        for direction, points in charged[seed].items():
+            print(f"* seed {seed} precharge {direction}: " + ", ".join(f"{error * 1e3:+.2f} mV at {level:.3f} V"
+                                                                      for level, error in points))
         for ratio in RATIOS:
             plan = plans[seed][ratio]
-            taps = ", ".join(f"band {band} {TAP_NAMES[sel]} {errors[seed][ratio][(band, sel)]:+.2f} %"
-                             for band, sel in plan["choices"])
+            taps = ", ".join(f"band {band} {TAP_NAMES[sel]} {direction} {errors[seed][ratio][(band, sel, direction)]:+.2f} %"
+                             for band, sel in plan["choices"] for direction in PRECHARGE_STARTS)
             print(f"* seed {seed} ratio {ratio}: searched band {plan['band']}, {taps}")
     for (seed, ratio), result in conversions.items():
-        print(f"* conversion seed {seed} ratio {ratio}: q {''.join(str(int(q)) for q in result['q'])}, "
-              f"decision error {decision_error(result, ratio):+.3f} %, chain {chain[(seed, ratio)]:+.2f} %")
+        print(f"* conversion seed {seed} ratio {ratio} (coarse, on transistors): "
+              f"q {''.join(str(int(q)) for q in result['q'])}, decision error {decision_error(result, ratio):+.3f} %, "
+              f"chain {chain[(seed, ratio)]:+.2f} %; its fine decision is composed")
     print(f"err_pct = {worst:.3f}")
     print(f"chain_err_pct = {max(abs(value) for value in chain.values()):.3f}")
     print(f"swing_mv = {min(swings):.2f}")

@@ -250,3 +250,93 @@ that covers it in this tree, or the part not yet built that will. Rows marked *o
      - minor
      - Both benches fail when a cell they load is missing.
      - ``tests/test_ring.py`` and ``tests/test_pfdcp.py`` (a netlist without obuf, without pre).
+   * - 34
+     - The ladder's 50 mV levels are 8 to 11 % of frequency apart, so the midpoint choice alone
+       erred by up to 5.6 %, and the settling run at tt started 5.05 % fast and needed about 100
+       reference cycles.
+     - serious
+     - A second, fine conversion with replicas 1 to 4 on the midpoints m12 to m45, and a precharge
+       to the quarter taps t0 to t7, the centres of the 25 mV intervals that both answers leave.
+     - bench preset (``err_pct`` over the composed coarse and fine decisions); logic bench case
+       ``fine_tap`` (every quarter tap, both halves); the back-to-back conversion in
+       doc/notes/fdc-fine-levels.md; bench loop (``preset_err_pct``, ``settle_ns``).
+   * - 35
+     - With quantization halved, the preset error is set by replica mismatch: at tt on seed 1 the
+       replica at v3 runs 3.6 % fast in band 4, and with the decision allowance a ratio-11 preset
+       can land 6.5 % slow.
+     - serious
+     - *open*. The frequency of a replica is set by its bias devices (vco_bias and the skip
+       headers), which have to grow in area with the ring's rescaling for noise.
+     - bench preset on CI's seeds and ``make sweep-preset`` (doc/preset_sweep.md); row
+       preset_error.
+   * - 36
+     - The divider's first feedback edge came after 8 ring cycles at every ratio, 1.7 ns early at
+       N = 15, and the benches hid it by placing the ring's start.
+     - serious
+     - The clear sets every mod node high and every out low, the one chain state that is right at
+       every ratio, and a latch holds fb low until the first counted edge. The first edge follows
+       the Nth rising edge of the ring after the release.
+     - bench div (``rst_delay_errors``, ``first_edge_err_ps``); the model bench's divider fit; the
+       loop bench's settling run, which starts from the release.
+   * - 37
+     - A detector released after the first feedback edge took the next reference edge as leading
+       by 2.8 ns and the loop slipped a cycle.
+     - serious
+     - pfd_en, ring_en and div_rst change on the same reference edge, from flip-flops.
+     - logic bench assertion that pfd_en is high when div_rst falls; the settling run releases all
+       three on one edge.
+   * - 38
+     - The precharge was run once, without mismatch, from vdd/2, and reused for every seed, so
+       preset_error's mismatch left out the precharge stage.
+     - serious
+     - Every seed draws pre's devices under the one rule of bench/mismatch.py and precharges to v1
+       and v5 from both ends of the control range. The other taps take the error of their
+       direction, interpolated over the tap level, and the bench says what it composed.
+     - bench preset (its ``* seed N precharge`` lines and ``* composed`` line);
+       ``tests/test_preset.py``.
+   * - 39
+     - The model rows came from a Python cycle model with the plan's parameters, not from the
+       real-number blocks around the real logic.
+     - serious
+     - Bench model fits ring, pump, filter, precharge, detector and divider at the corner and runs
+       every ordered pair of ratios and an abandoned retarget through the logic, with the replicas
+       5 % fast and 5 % slow. The Python model stays as the design calculator and says so.
+     - bench model (``lock_ns`` and its worst pair); ``tests/test_model.py``; the logic bench runs
+       on the committed fit model/fit_tt.params.
+   * - 40
+     - model_agreement compared the Python model with a settling run whose ring was the model's
+       own straight line, and gave 56 % at tt and 70 % at ss on a clean clone.
+     - serious
+     - The real-number loop, started from the settling run's own release, vctl and vz, is run on
+       the loop bench's fit and compared edge by edge, as a share of the run's largest edge
+       error.
+     - bench loop (``step_err_pct``); ``tests/test_agreement.py`` and ``tests/test_rnloop.py``.
+   * - 41
+     - With the replicas 5 % fast, ratio 14 at ss calibrates into the top of band 6, the main ring
+       there is 5 % slow and the loop runs above v5 at half the gain its pump code was chosen for,
+       so the retarget takes 730 ns.
+     - serious
+     - Calibration converts once more in the next band when a bracket falls in a band's top
+       interval, and keeps the faster band if it brackets the target too.
+     - bench model (``lock_ns`` at ss); logic bench cases for the faster band and for a next band
+       that reads all zeros; the preset bench's band search follows the same rule.
+   * - 42
+     - At ff no operating point was found for the model bench's loaded ring or the preset bench's
+       bias run at a 1 TOhm shunt, because stack nodes between two off devices in ftime, obuf and
+       the divider, and the pfd's retiming latches and fcmp's output latch, had no defined level.
+     - serious
+     - Each stack node that is held while its block is off or in reset has a small tie on in reset,
+       as has the tail of the ring's bias while the ring is stopped, the band plates of the ring
+       cells have a 1 MOhm keeper, the pfd's retiming latches clear while the detector is held,
+       and fcmp's output clears when a conversion starts. The replica sweep runs at 2.5 ps at ff, where the ring
+       cells' load devices stall trap at 3 ps, and the model bench's ring sweep at 4 ps.
+     - bench model, preset and loop at ff; ``bench/oppoint.py`` and doc/operating_points.md, where
+       the nodes that still move by more than 1 mV between two shunts are listed (*open*).
+   * - 43
+     - The detector-and-pump bench drew mismatch in netlist order, so four devices added to pfd
+       shifted every later draw, the pump's too, and moved the seeded static phase error at ss
+       from 12.3 to 20.4 ps with the circuit itself unchanged.
+     - minor
+     - Every bench draws each device's offset from the seed and the device's path, under the one
+       rule of bench/mismatch.py.
+     - ``tests/test_mismatch.py`` (a device added to a cell leaves the other draws as they were).

@@ -25,22 +25,25 @@ module cp_lf_model #(
 );
   import model_file::*;
 
+  real pump [0:15];
   real unit, resistance, c1, c2, leak, mismatch, supply;
   real charge, difference, last;
   real into_vctl, into_vz;
 
   initial begin
     unit       = lookup("cp.iu", IU);
+    for (int c = 0; c < 16; c++)
+      pump[c] = lookup($sformatf("cp.i_%0d", c), c * unit);
     resistance = lookup("lf.r", R) * lookup("lf.rscale", RSCALE);
     c1         = lookup("lf.c1", C1) * lookup("lf.cscale", CSCALE);
     c2         = lookup("lf.c2", C2) * lookup("lf.cscale", CSCALE);
     leak       = lookup("cp.leak", LEAK);
     mismatch   = lookup("cp.mismatch", MISMATCH);
     supply     = lookup("vdd", VDD);
-    vctl       = VCTL_INIT;
-    vz         = VCTL_INIT;
-    charge     = (c1 + c2) * VCTL_INIT;
-    difference = 0;
+    vctl       = lookup("lf.vctl_init", VCTL_INIT);
+    vz         = lookup("lf.vz_init", vctl);
+    charge     = c1 * vz + c2 * vctl;
+    difference = vctl - vz;
     last       = 0;
     into_vctl  = 0;
     into_vz    = 0;
@@ -50,8 +53,8 @@ module cp_lf_model #(
     real current;
     current = 0;
     if (en) begin
-      if (up) current += code * unit * (1 + mismatch / 2);
-      if (dn) current -= code * unit * (1 - mismatch / 2);
+      if (up) current += pump[code] * (1 + mismatch / 2);
+      if (dn) current -= pump[code] * (1 - mismatch / 2);
     end
     return current - leak;
   endfunction

@@ -1,4 +1,4 @@
-// Flash converter: five replicas at V1..V5 against N x fref
+// Flash converter: five replicas at V1..V5, or at the midpoints m12..m45 and V5, against N x fref
 `timescale 1ns/1fs
 
 module fdc_model #(
@@ -12,21 +12,21 @@ module fdc_model #(
 ) (
   input  logic       ref_clk,
   input  logic       en,
+  input  logic       fine,
   input  logic [2:0] band,
   input  logic [2:0] p,
   output logic [4:0] q
 );
   import model_file::*;
 
-  real    f0 [0:7];
-  real    k, vmid, supply, fref, conversion;
+  // the replicas follow the main ring's curve (ring.* keys), off by fdc.offset
+  real    offset, supply, fref, conversion;
   integer serial;
 
+  ring_curve #(.F0_LOW(F0_LOW), .BAND_RATIO(BAND_RATIO), .K(K), .VMID(VMID)) shape ();
+
   initial begin
-    for (int b = 0; b < 8; b++)
-      f0[b] = lookup($sformatf("fdc.f0_%0d", b), F0_LOW * BAND_RATIO ** b);
-    k          = lookup("fdc.k", K);
-    vmid       = lookup("fdc.vmid", VMID);
+    offset     = lookup("fdc.offset", 0.0);
     supply     = lookup("vdd", VDD);
     fref       = lookup("fref", FREF);
     conversion = lookup("fdc.conv_ns", CONV_NS);
@@ -34,16 +34,21 @@ module fdc_model #(
     q          = 0;
   end
 
-  // ladder level k (0 to 4) is vdd x (0.25 + 0.05 k) / 0.70
-  function automatic real level(int index);
+  // ladder level of replica k (0 to 4): V(k+1), or with fine the midpoint above it, but V5 stays
+  function automatic real level(int index, logic midpoints = 1'b0);
+    if (midpoints && index < 4) return supply * (0.275 + 0.05 * index) / 0.70;
     return supply * (0.25 + 0.05 * index) / 0.70;
   endfunction
 
+  function automatic real frequency(logic [2:0] code, real control);
+    return (1 + offset) * shape.at(code, control);
+  endfunction
+
   // q_k is 1 when replica k runs slower than the target
-  function automatic logic [4:0] answer(logic [2:0] code, logic [2:0] ratio);
+  function automatic logic [4:0] answer(logic [2:0] code, logic [2:0] ratio, logic midpoints = 1'b0);
     logic [4:0] result;
     for (int i = 0; i < 5; i++)
-      result[i] = f0[code] * (1 + k * (level(i) - vmid)) < (8 + ratio) * fref;
+      result[i] = frequency(code, level(i, midpoints)) < (8 + ratio) * fref;
     return result;
   endfunction
 
@@ -53,7 +58,7 @@ module fdc_model #(
     serial = serial + 1;
     mine = serial;
     #(conversion);
-    if (en && mine == serial) q = answer(band, p);
+    if (en && mine == serial) q = answer(band, p, fine);
   end
 
   always @(negedge en) serial = serial + 1;

@@ -15,12 +15,13 @@ module pfd_model #(
 );
   import model_file::*;
 
-  real  window, reset_delay;
+  real  window, window2, reset_delay;
   real  up_rise, dn_rise, gap;
   logic clean, clean2;
 
   initial begin
     window      = lookup("pfd.w_ns", W_NS);
+    window2     = lookup("pfd.w2_ns", 2 * window);
     reset_delay = lookup("pfd.reset_ns", RESET_NS);
     up = 0;
     dn = 0;
@@ -58,7 +59,7 @@ module pfd_model #(
       gap = dn_rise - up_rise;
       if (ref_clk) begin
         if (gap <= window && gap >= -window) clean = 1;
-        if (gap <= 2 * window && gap >= -2 * window) clean2 = 1;
+        if (gap <= window2 && gap >= -window2) clean2 = 1;
       end
       #(reset_delay);
       up = 0;

@@ -17,28 +17,35 @@ module pre_model #(
 );
   import model_file::*;
 
-  real current, share, supply;
+  // current and overshoot past the tap, each for a rising and a falling vz
+  real current_up, current_down, over_up, over_down, share, supply;
 
   initial begin
-    current = lookup("pre.i", CURRENT);
-    share   = C1 / (C1 + C2);
-    supply  = lookup("vdd", VDD);
-    i_vz    = 0;
-    i_vctl  = 0;
-    done    = 0;
+    current_up   = lookup("pre.i_up", lookup("pre.i", CURRENT));
+    current_down = lookup("pre.i_down", lookup("pre.i", CURRENT));
+    over_up      = lookup("pre.over_up", 0.0);
+    over_down    = lookup("pre.over_down", 0.0);
+    share        = C1 / (C1 + C2);
+    supply       = lookup("vdd", VDD);
+    i_vz         = 0;
+    i_vctl       = 0;
+    done         = 0;
   end
 
-  // ladder taps: V1..V5, their midpoints, then vdd/2
+  // ladder taps: quarter taps t0..t7, then V1, V5 and vdd/2
   function automatic real tap(logic [3:0] code);
-    if (code <= 4) return supply * (0.25 + 0.05 * code) / 0.70;
-    if (code <= 8) return supply * (0.275 + 0.05 * (code - 5)) / 0.70;
+    if (code <= 7) return supply * (0.2625 + 0.025 * code) / 0.70;
+    if (code == 8) return supply * 0.25 / 0.70;
+    if (code == 9) return supply * 0.45 / 0.70;
     return supply / 2;
   endfunction
 
   always @(posedge go) begin : drive
-    real goal, sign;
-    goal = tap(sel);
-    sign = goal > vz ? 1.0 : -1.0;
+    real goal, sign, current;
+    goal    = tap(sel);
+    sign    = goal > vz ? 1.0 : -1.0;
+    goal    = goal + (sign > 0 ? over_up : -over_down);
+    current = sign > 0 ? current_up : current_down;
     i_vz   = sign * current * share;
     i_vctl = sign * current * (1 - share);
     while (go && sign * (goal - vz) > 0) #(POLL_NS);

@@ -7,8 +7,7 @@ module ring_model #(
   parameter real K          = 1.0,
   parameter real VMID       = 0.35,
   parameter real VMIN       = 0.10,
-  parameter real VMAX       = 0.60,
-  parameter string PREFIX   = "ring"
+  parameter real VMAX       = 0.60
 ) (
   input  real        vctl,
   input  logic       en,
@@ -21,26 +20,23 @@ module ring_model #(
 );
   import model_file::*;
 
-  // f = f0[band] * (1 + k (vctl - vmid)), held inside the ring's own control range
-  real f0 [0:7];
-  real k, vmid, vmin, vmax;
+  real vmin, vmax;
+
+  ring_curve #(.F0_LOW(F0_LOW), .BAND_RATIO(BAND_RATIO), .K(K), .VMID(VMID)) shape ();
 
   initial begin
-    for (int b = 0; b < 8; b++)
-      f0[b] = lookup($sformatf("%s.f0_%0d", PREFIX, b), F0_LOW * BAND_RATIO ** b);
-    k    = lookup({PREFIX, ".k"}, K);
-    vmid = lookup({PREFIX, ".vmid"}, VMID);
-    vmin = lookup({PREFIX, ".vmin"}, VMIN);
-    vmax = lookup({PREFIX, ".vmax"}, VMAX);
+    vmin = lookup("ring.vmin", VMIN);
+    vmax = lookup("ring.vmax", VMAX);
     p0 = 0;
     p2 = 0;
     freq = 0;
   end
 
+  // held inside the ring's own control range
   function automatic real frequency(logic [2:0] code, real control);
     real held;
     held = control < vmin ? vmin : control > vmax ? vmax : control;
-    return f0[code] * (1 + k * (held - vmid));
+    return shape.at(code, held);
   endfunction
 
   // a stopped ring finishes its half cycle, so no runt comes out

@@ -1,9 +1,10 @@
 // Control logic of the bogen clock PLL.
 //
 // The main part runs on the reference clock. After reset it enables the bias, searches the band of
-// every ratio with the converter, then acquires the ratio in CTRL: stop the ring, convert, precharge,
-// start the ring and PFD together, and open the output gate after lock. A small detector on the
-// watchdog clock sees a stopped reference, freezes the loop at once and has it retargeted on return.
+// every ratio with the converter, then acquires the ratio in CTRL: stop the ring, convert, convert
+// again on the ladder midpoints, precharge to a quarter tap, start the ring and PFD together, and
+// open the output gate after lock. A small detector on the watchdog clock sees a stopped reference,
+// freezes the loop at once and has it retargeted on return.
 
 module pll_ctrl #(
   parameter int BIAS_CYCLES    = 16,
@@ -18,7 +19,7 @@ module pll_ctrl #(
   parameter int LOR_IDLE       = 8,
   parameter int LOR_RETURN     = 8,
   // pump code for ratios 15 down to 8, four bits each
-  parameter logic [31:0] CODE_TABLE = 32'h7687_777A
+  parameter logic [31:0] CODE_TABLE = 32'h7677_7876
 ) (
   input  logic       ref_clk,
   input  logic       wdog_clk,
@@ -46,6 +47,7 @@ module pll_ctrl #(
   output logic       pfd_en,
   output logic       ring_en,
   output logic       fdc_en,
+  output logic       fdc_fine,
   output logic       pre_go,
   output logic       div_rst,
   output logic       gate,
@@ -53,11 +55,11 @@ module pll_ctrl #(
 );
 
   localparam logic [1:0] SEL_CTRL = 2'd0, SEL_STATUS = 2'd1, SEL_CAL = 2'd2;
-  localparam logic [3:0] TAP_V1 = 4'd0, TAP_V5 = 4'd4, TAP_MID = 4'd9;
+  localparam logic [3:0] TAP_V1 = 4'd8, TAP_V5 = 4'd9, TAP_MID = 4'd10;
   localparam logic [1:0] DIR_NONE = 2'd0, DIR_UP = 2'd1, DIR_DOWN = 2'd2;
 
   typedef enum logic [3:0] {
-    BIAS, SEARCH, SEARCH_EVAL, START, IDLE, CLOSE, STOP, CONVERT, EVAL, PRECHARGE, ACQUIRE,
+    BIAS, SEARCH, SEARCH_EVAL, START, IDLE, CLOSE, STOP, CONVERT, EVAL, FINE, PRECHARGE, ACQUIRE,
     LOCKED, UNLOCKED, HOLD, FROZEN
   } state_t;
 
@@ -162,11 +164,13 @@ module pll_ctrl #(
   logic        sweep;
   logic [2:0]  search_index;
   logic [3:0]  search_low, search_top;
+  logic        probe;
   logic [1:0]  steps, last_dir;
   logic        retried;
   logic [4:0]  clean_count;
   logic [2:0]  error_count;
   logic [4:0]  q_sample;
+  logic [1:0]  bracket;
   logic        lock, lol, lor_flag, range_err, timeout, busy;
   logic        gate_reg, pfd_reg, fdc_reg, pre_reg;
 
@@ -194,7 +198,7 @@ module pll_ctrl #(
 
   always_comb begin
     case (state)
-      START, IDLE, HOLD, LOCKED, UNLOCKED, CLOSE, STOP, CONVERT, EVAL, PRECHARGE, ACQUIRE: serving = 1'b1;
+      START, IDLE, HOLD, LOCKED, UNLOCKED, CLOSE, STOP, CONVERT, EVAL, FINE, PRECHARGE, ACQUIRE: serving = 1'b1;
       SEARCH, SEARCH_EVAL: serving = !sweep;
       default: serving = 1'b0;
     endcase
@@ -203,7 +207,7 @@ module pll_ctrl #(
   always_ff @(posedge ref_clk or negedge ref_rst_n) begin : main
     state_t     next;
     logic [3:0] middle, low, top;
-    logic       failed, running;
+    logic       failed, higher, lower, running;
 
     next    = state;
     running = 1'b0;
@@ -211,6 +215,8 @@ module pll_ctrl #(
     low     = '0;
     top     = '0;
     failed  = 1'b0;
+    higher  = 1'b0;
+    lower   = 1'b0;
     if (!ref_rst_n) begin
       state        <= BIAS;
       timer        <= '0;
@@ -227,12 +233,14 @@ module pll_ctrl #(
       search_index <= '0;
       search_low   <= '0;
       search_top   <= '0;
+      probe        <= 1'b0;
       steps        <= '0;
       last_dir     <= DIR_NONE;
       retried      <= 1'b0;
       clean_count  <= '0;
       error_count  <= '0;
       q_sample     <= '0;
+      bracket      <= '0;
       lock         <= 1'b0;
       lol          <= 1'b0;
       lor_flag     <= 1'b0;
@@ -249,6 +257,7 @@ module pll_ctrl #(
       gate_reg     <= 1'b0;
       pfd_reg      <= 1'b0;
       fdc_reg      <= 1'b0;
+      fdc_fine     <= 1'b0;
       pre_reg      <= 1'b0;
       rstb         <= 1'b0;
       reg_rdata    <= '0;
@@ -294,6 +303,7 @@ module pll_ctrl #(
               p            <= '0;
               search_low   <= 4'd0;
               search_top   <= 4'd8;
+              probe        <= 1'b0;
               band         <= 3'd4;
             end
 
@@ -303,6 +313,11 @@ module pll_ctrl #(
               q_sample <= q;
             end
 
+          // A bracket between V4 and V5 below band 7 is converted once more in the next band up, and
+          // one between V1 and V2 above band 0 in the next band down. That band is stored if it
+          // brackets too. With the replicas a few percent off, a target at either end of a band can
+          // need vctl beyond V1 or V5 on the main ring, where the gain is low. Only one band is probed
+          // in a search.
           SEARCH_EVAL: begin
             low    = search_low;
             top    = search_top;
@@ -310,6 +325,10 @@ module pll_ctrl #(
             if (!all_ones && !all_zeros) begin
               band_table[search_index] <= band;
               cal_fail[search_index]   <= 1'b0;
+              low    = top;
+              higher = !probe && ones == 3'd4 && band != 3'd7;
+              lower  = !probe && ones == 3'd1 && band != 3'd0;
+            end else if (probe) begin
               low = top;
             end else begin
               if (all_ones) low = 4'(band) + 4'd1;
@@ -321,7 +340,11 @@ module pll_ctrl #(
                 band_table[search_index] <= low == 4'd0 ? 3'd0 : 3'(low - 4'd1);
               end
             end
-            if (low != top) begin
+            probe <= higher || lower;
+            if (higher || lower) begin
+              next = SEARCH;
+              band <= higher ? band + 3'd1 : band - 3'd1;
+            end else if (low != top) begin
               next       = SEARCH;
               search_low <= low;
               search_top <= top;
@@ -360,13 +383,18 @@ module pll_ctrl #(
             if (timer == 10'(GATE_CYCLES - 1))
               next = STOP;
 
+          // An abandoned fine conversion leaves fdc_fine high. It is cleared here and the step is
+          // taken a cycle later, so that fdc_fine never moves on the edge that raises fdc_en.
           STOP: begin
             band     <= band_table[target];
             code     <= CODE_TABLE[4 * target +: 4];
             p        <= target;
             steps    <= '0;
             last_dir <= DIR_NONE;
-            if (ctrl_preset) begin
+            fdc_fine <= 1'b0;
+            if (fdc_fine) begin
+              next = STOP;
+            end else if (ctrl_preset) begin
               next = CONVERT;
             end else begin
               next = PRECHARGE;
@@ -380,10 +408,16 @@ module pll_ctrl #(
               q_sample <= q;
             end
 
+          // the fine answer of the bracket's own midpoint picks its lower or upper quarter tap
           EVAL: begin
             next = PRECHARGE;
-            if (!all_ones && !all_zeros) begin
-              sel                <= 4'(ones) + 4'd4;
+            if (fdc_fine) begin
+              sel      <= {1'b0, bracket, q_sample[bracket]};
+              fdc_fine <= 1'b0;
+            end else if (!all_ones && !all_zeros) begin
+              next               = FINE;
+              bracket            <= 2'(ones - 3'd1);
+              fdc_fine           <= 1'b1;
               band_table[target] <= band;
             end else if (all_ones && last_dir == DIR_DOWN) begin
               // hole between bands: this is the slower one, so take its top level
@@ -407,6 +441,10 @@ module pll_ctrl #(
             end
           end
 
+          // fdc_fine has risen, the converter stays off for this cycle
+          FINE:
+            next = CONVERT;
+
           PRECHARGE:
             if ((timer >= 10'(PRE_MIN_CYCLES - 1) && done_seen) || timer == 10'(PRE_CYCLES - 1))
               next = ACQUIRE;
@@ -428,6 +466,7 @@ module pll_ctrl #(
                 p            <= target;
                 search_low   <= 4'd0;
                 search_top   <= 4'd8;
+                probe        <= 1'b0;
                 band         <= 3'd4;
               end
             end
@@ -452,7 +491,8 @@ module pll_ctrl #(
           end
 
           // the reference is back: search again if calibration was cut short
-          FROZEN:
+          FROZEN: begin
+            fdc_fine <= 1'b0;
             if (!cal_done) begin
               next         = SEARCH;
               sweep        <= 1'b1;
@@ -460,10 +500,12 @@ module pll_ctrl #(
               p            <= '0;
               search_low   <= 4'd0;
               search_top   <= 4'd8;
+              probe        <= 1'b0;
               band         <= 3'd4;
             end else begin
               next = START;
             end
+          end
 
           default: ;
         endcase

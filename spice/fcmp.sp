@@ -2,7 +2,7 @@
 .subckt fcmp inp inn ck q vdd vss
 
 * clock, evaluate while ck is high
-Nckbn ckb ck vss vss nmos_lvt l=21n nfin=2 $ drives the latch tail and four resets
+Nckbn ckb ck vss vss nmos_lvt l=21n nfin=2 $ drives the latch tail, four resets and the q clear
 Nckbp ckb ck vdd vdd pmos_lvt l=21n nfin=2 $ as above
 
 * preamplifier, gain near 5, always on
@@ -41,10 +41,12 @@ Nvp2 dec o2 decm vdd pmos_lvt l=21n nfin=1 $ as above
 Nazn az dec vss vss nmos_lvt l=21n nfin=1 $ drives two switch gates
 Nazp az dec vdd vdd pmos_lvt l=21n nfin=1 $ as above
 
-* output latch, holds q while the latch is precharged
-* o2 high means inp above inn.
+* output latch
+* o2 high means inp above inn. q is cleared when the next conversion precharges the latch, and then
+* set or left low by its decision.
 Nqn1 qa o1 vss vss nmos_lvt l=21n nfin=1 $ nor latch
 Nqn2 qa qab vss vss nmos_lvt l=21n nfin=1 $ as above
+Nqcn qa ckb vss vss nmos_lvt l=21n nfin=1 $ clears q to low while the latch is precharged
 Nqp1 qam o1 vdd vdd pmos_lvt l=21n nfin=1 $ as above
 Nqp2 qa qab qam vdd pmos_lvt l=21n nfin=1 $ as above
 Nqbn1 qab o2 vss vss nmos_lvt l=21n nfin=1 $ as above

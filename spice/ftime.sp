@@ -6,7 +6,7 @@ Nrefbn ckb ref vss vss nmos_lvt l=21n nfin=2 $ restores the reference edge, ten 
 Nrefbp ckb ref vdd vdd pmos_lvt l=21n nfin=2 $ as above
 Nckn ck ckb vss vss nmos_lvt l=21n nfin=3 $ ten switch gates and the bias switches
 Nckp ck ckb vdd vdd pmos_lvt l=21n nfin=3 $ as above
-Nclrn clr en vss vss nmos_lvt l=21n nfin=1 $ ten nor inputs
+Nclrn clr en vss vss nmos_lvt l=21n nfin=1 $ fifteen gates
 Nclrp clr en vdd vdd pmos_lvt l=21n nfin=1 $ as above
 
 * shift register, one stage a reference period after en
@@ -29,6 +29,7 @@ Nq1n1 s1 sl1 vss vss nmos_lvt l=21n nfin=1 $ nor with the clear
 Nq1n2 s1 clr vss vss nmos_lvt l=21n nfin=1 $ as above
 Nq1p1 qm1 clr vdd vdd pmos_lvt l=21n nfin=1 $ as above
 Nq1p2 s1 sl1 qm1 vdd pmos_lvt l=21n nfin=1 $ as above
+Nq1t qm1 clr vss vss nmos_lvt l=21n nfin=1 $ ties the nor's inner node low while cleared
 Nsx1n sx1 s1 vss vss nmos_lvt l=21n nfin=1 $ slave feedback
 Nsx1p sx1 s1 vdd vdd pmos_lvt l=21n nfin=1 $ as above
 Nfs1n sl1 ckb sx1 vss nmos_lvt l=21n nfin=1 $ as above
@@ -51,6 +52,7 @@ Nq2n1 s2 sl2 vss vss nmos_lvt l=21n nfin=1 $ nor with the clear
 Nq2n2 s2 clr vss vss nmos_lvt l=21n nfin=1 $ as above
 Nq2p1 qm2 clr vdd vdd pmos_lvt l=21n nfin=1 $ as above
 Nq2p2 s2 sl2 qm2 vdd pmos_lvt l=21n nfin=1 $ as above
+Nq2t qm2 clr vss vss nmos_lvt l=21n nfin=1 $ as above
 Nsx2n sx2 s2 vss vss nmos_lvt l=21n nfin=1 $ slave feedback
 Nsx2p sx2 s2 vdd vdd pmos_lvt l=21n nfin=1 $ as above
 Nfs2n sl2 ckb sx2 vss nmos_lvt l=21n nfin=1 $ as above
@@ -73,6 +75,7 @@ Nq3n1 s3 sl3 vss vss nmos_lvt l=21n nfin=1 $ nor with the clear
 Nq3n2 s3 clr vss vss nmos_lvt l=21n nfin=1 $ as above
 Nq3p1 qm3 clr vdd vdd pmos_lvt l=21n nfin=1 $ as above
 Nq3p2 s3 sl3 qm3 vdd pmos_lvt l=21n nfin=1 $ as above
+Nq3t qm3 clr vss vss nmos_lvt l=21n nfin=1 $ as above
 Nsx3n sx3 s3 vss vss nmos_lvt l=21n nfin=1 $ slave feedback
 Nsx3p sx3 s3 vdd vdd pmos_lvt l=21n nfin=1 $ as above
 Nfs3n sl3 ckb sx3 vss nmos_lvt l=21n nfin=1 $ as above
@@ -95,6 +98,7 @@ Nq4n1 s4 sl4 vss vss nmos_lvt l=21n nfin=1 $ nor with the clear
 Nq4n2 s4 clr vss vss nmos_lvt l=21n nfin=1 $ as above
 Nq4p1 qm4 clr vdd vdd pmos_lvt l=21n nfin=1 $ as above
 Nq4p2 s4 sl4 qm4 vdd pmos_lvt l=21n nfin=1 $ as above
+Nq4t qm4 clr vss vss nmos_lvt l=21n nfin=1 $ as above
 Nsx4n sx4 s4 vss vss nmos_lvt l=21n nfin=1 $ slave feedback
 Nsx4p sx4 s4 vdd vdd pmos_lvt l=21n nfin=1 $ as above
 Nfs4n sl4 ckb sx4 vss nmos_lvt l=21n nfin=1 $ as above
@@ -160,6 +164,7 @@ Nq5n1 s5 sl5 vss vss nmos_lvt l=21n nfin=1 $ nor with the clear
 Nq5n2 s5 clr vss vss nmos_lvt l=21n nfin=1 $ as above
 Nq5p1 qm5 clr vdd vdd pmos_lvt l=21n nfin=1 $ as above
 Nq5p2 s5 sl5 qm5 vdd pmos_lvt l=21n nfin=1 $ as above
+Nq5t qm5 clr vss vss nmos_lvt l=21n nfin=1 $ as above
 Nsx5n sx5 s5 vss vss nmos_lvt l=21n nfin=1 $ slave feedback
 Nsx5p sx5 s5 vdd vdd pmos_lvt l=21n nfin=1 $ as above
 Nfs5n sl5 ckb sx5 vss nmos_lvt l=21n nfin=1 $ as above

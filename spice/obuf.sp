@@ -4,7 +4,7 @@
 * shared clear
 * The clear acts at once, so a clear that lands while a phase is high cuts that pulse short. In
 * normal operation the gate is closed before rstb falls.
-Nrstn rst rstb vss vss nmos_lvt l=21n nfin=2 $ clears six latches
+Nrstn rst rstb vss vss nmos_lvt l=21n nfin=2 $ clears six latches and ties their nor stacks
 Nrstp rst rstb vdd vdd pmos_lvt l=21n nfin=2 $ as above
 
 * restore
@@ -34,6 +34,7 @@ Nrss0 ms0 cb0 ins0 vss nmos_lvt l=21n nfin=1 $ as above
 Nins0 ins0 gate vss vss nmos_lvt l=21n nfin=1 $ as above
 Nops0 oas0 ms0 vdd vdd pmos_lvt l=21n nfin=2 $ nor pull-up, two in series
 Nors0 s0 rst oas0 vdd pmos_lvt l=21n nfin=2 $ as above
+Nlos0 oas0 rst vss vss nmos_lvt l=21n nfin=1 $ ties the nor's inner node low in reset
 Nons0 s0 ms0 vss vss nmos_lvt l=21n nfin=1 $ minimum
 Nocs0 s0 rst vss vss nmos_lvt l=21n nfin=1 $ clears the stage
 Nfps0 fps0 s0 vdd vdd pmos_lvt l=21n nfin=1 $ feedback, off while open
@@ -46,6 +47,7 @@ Nrst0 mt0 c0 int0 vss nmos_lvt l=21n nfin=1 $ as above
 Nint0 int0 s0 vss vss nmos_lvt l=21n nfin=1 $ as above
 Nopt0 oat0 mt0 vdd vdd pmos_lvt l=21n nfin=2 $ nor pull-up, two in series
 Nort0 t0 rst oat0 vdd pmos_lvt l=21n nfin=2 $ as above
+Nlot0 oat0 rst vss vss nmos_lvt l=21n nfin=1 $ as above
 Nont0 t0 mt0 vss vss nmos_lvt l=21n nfin=1 $ minimum
 Noct0 t0 rst vss vss nmos_lvt l=21n nfin=1 $ clears the stage
 Nfpt0 fpt0 t0 vdd vdd pmos_lvt l=21n nfin=1 $ feedback, off while open
@@ -60,6 +62,7 @@ Nrse0 me0 cb0 ine0 vss nmos_lvt l=21n nfin=1 $ as above
 Nine0 ine0 t0 vss vss nmos_lvt l=21n nfin=1 $ as above
 Nope0 oae0 me0 vdd vdd pmos_lvt l=21n nfin=2 $ nor pull-up, two in series
 Nore0 e0 rst oae0 vdd pmos_lvt l=21n nfin=2 $ as above
+Nloe0 oae0 rst vss vss nmos_lvt l=21n nfin=1 $ as above
 None0 e0 me0 vss vss nmos_lvt l=21n nfin=1 $ minimum
 Noce0 e0 rst vss vss nmos_lvt l=21n nfin=1 $ clears the stage
 Nfpe0 fpe0 e0 vdd vdd pmos_lvt l=21n nfin=1 $ feedback, off while open
@@ -72,6 +75,7 @@ Nrse90 me90 cb90 ine90 vss nmos_lvt l=21n nfin=1 $ as above
 Nine90 ine90 e0 vss vss nmos_lvt l=21n nfin=1 $ as above
 Nope90 oae90 me90 vdd vdd pmos_lvt l=21n nfin=2 $ nor pull-up, two in series
 Nore90 e90 rst oae90 vdd pmos_lvt l=21n nfin=2 $ as above
+Nloe90 oae90 rst vss vss nmos_lvt l=21n nfin=1 $ as above
 None90 e90 me90 vss vss nmos_lvt l=21n nfin=1 $ minimum
 Noce90 e90 rst vss vss nmos_lvt l=21n nfin=1 $ clears the stage
 Nfpe90 fpe90 e90 vdd vdd pmos_lvt l=21n nfin=1 $ feedback, off while open
@@ -84,6 +88,7 @@ Nrse180 me180 cb180 ine180 vss nmos_lvt l=21n nfin=1 $ as above
 Nine180 ine180 e90 vss vss nmos_lvt l=21n nfin=1 $ as above
 Nope180 oae180 me180 vdd vdd pmos_lvt l=21n nfin=2 $ nor pull-up, two in series
 Nore180 e180 rst oae180 vdd pmos_lvt l=21n nfin=2 $ as above
+Nloe180 oae180 rst vss vss nmos_lvt l=21n nfin=1 $ as above
 None180 e180 me180 vss vss nmos_lvt l=21n nfin=1 $ minimum
 Noce180 e180 rst vss vss nmos_lvt l=21n nfin=1 $ clears the stage
 Nfpe180 fpe180 e180 vdd vdd pmos_lvt l=21n nfin=1 $ feedback, off while open
@@ -96,6 +101,7 @@ Nrse270 me270 cb270 ine270 vss nmos_lvt l=21n nfin=1 $ as above
 Nine270 ine270 e180 vss vss nmos_lvt l=21n nfin=1 $ as above
 Nope270 oae270 me270 vdd vdd pmos_lvt l=21n nfin=2 $ nor pull-up, two in series
 Nore270 e270 rst oae270 vdd pmos_lvt l=21n nfin=2 $ as above
+Nloe270 oae270 rst vss vss nmos_lvt l=21n nfin=1 $ as above
 None270 e270 me270 vss vss nmos_lvt l=21n nfin=1 $ minimum
 Noce270 e270 rst vss vss nmos_lvt l=21n nfin=1 $ clears the stage
 Nfpe270 fpe270 e270 vdd vdd pmos_lvt l=21n nfin=1 $ feedback, off while open

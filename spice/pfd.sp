@@ -128,7 +128,7 @@ Ns2hn s2b s2 vss vss nmos_lvt l=21n nfin=1 $ keeper, minimum
 
 * flags, retimed on the falling edge of ref
 * Clocked-inverter master and slave with the clock devices next to the outputs. The slave's output
-* floats while ref is high, so an inverter drives the pin.
+* floats while ref is high, so an inverter drives the pin. While en is low both latches hold an error.
 Nm1ap m1_u s1 vdd vdd pmos_lvt l=21n nfin=1 $ master, open while ref is high
 Nm1bp m1 refb_h m1_u vdd pmos_lvt l=21n nfin=1 $ master, open while ref is high
 Nm1cn m1 refd m1_d vss nmos_lvt l=21n nfin=1 $ master, open while ref is high
@@ -151,6 +151,13 @@ Nl2cn l2 refb_h l2_d vss nmos_lvt l=21n nfin=1 $ slave, open while ref is low
 Nl2dn l2_d m2 vss vss nmos_lvt l=21n nfin=1 $ slave, open while ref is low
 No2p win2 l2 vdd vdd pmos_lvt l=21n nfin=1 $ output, minimum
 No2n win2 l2 vss vss nmos_lvt l=21n nfin=1 $ output, minimum
+
+* flag clear
+* Placed after every other device, so that the mismatch draws of the devices above keep their order.
+Nenbn enb en vss vss nmos_lvt l=21n nfin=1 $ clears the flag slaves, static
+Nenbp enb en vdd vdd pmos_lvt l=21n nfin=1 $ as above
+Nl1en l1 enb vss vss nmos_lvt l=21n nfin=1 $ holds the error from m1 while en is low, so l1 starts defined with ref high
+Nl2en l2 enb vss vss nmos_lvt l=21n nfin=1 $ as l1
 
 * wire load
 cw0 refb_i vss {cwire}
@@ -211,4 +218,5 @@ cw54 m2_d vss {cwire}
 cw55 l2_u vss {cwire}
 cw56 l2 vss {cwire}
 cw57 l2_d vss {cwire}
+cw58 enb vss {cwire}
 .ends

@@ -1,28 +1,32 @@
 * pre: filter precharge to a ladder tap
-.subckt pre v1 v2 v3 v4 v5 m12 m23 m34 m45 mid sel0 sel1 sel2 sel3 go vctl vz done vdd vss
+.subckt pre t0 t1 t2 t3 t4 t5 t6 t7 v1 v5 mid sel0 sel1 sel2 sel3 go vctl vz done vdd vss
 
 * tap tree
 * Each level passes its 1 input through an NMOS and its 0 input through a PMOS, both gated by the
 * select bit itself, so the tree needs no select inverters. An off device always has its gate at
 * least 0.2 V beyond both of its taps.
-Nt01a t01 sel0 v1 vdd pmos_slvt l=21n nfin=2 $ slvt, still on with 0.24 V at the lowest tap at ss
-Nt01b t01 sel0 v2 vss nmos_slvt l=21n nfin=2 $ slvt, still on with 0.24 V at the highest tap at ss
-Nt23a t23 sel0 v3 vdd pmos_slvt l=21n nfin=2 $ as above
-Nt23b t23 sel0 v4 vss nmos_slvt l=21n nfin=2 $ as above
-Nt45a t45 sel0 v5 vdd pmos_slvt l=21n nfin=2 $ as above
-Nt45b t45 sel0 m12 vss nmos_slvt l=21n nfin=2 $ as above
-Nt67a t67 sel0 m23 vdd pmos_slvt l=21n nfin=2 $ as above
-Nt67b t67 sel0 m34 vss nmos_slvt l=21n nfin=2 $ as above
-Nt89a t89 sel0 m45 vdd pmos_slvt l=21n nfin=2 $ as above
-Nt89b t89 sel0 mid vss nmos_slvt l=21n nfin=2 $ as above
-Nt03a t03 sel1 t01 vdd pmos_slvt l=21n nfin=2 $ as above
-Nt03b t03 sel1 t23 vss nmos_slvt l=21n nfin=2 $ as above
-Nt47a t47 sel1 t45 vdd pmos_slvt l=21n nfin=2 $ as above
-Nt47b t47 sel1 t67 vss nmos_slvt l=21n nfin=2 $ as above
-Nt07a t07 sel2 t03 vdd pmos_slvt l=21n nfin=2 $ as above
-Nt07b t07 sel2 t47 vss nmos_slvt l=21n nfin=2 $ as above
-Ntapa tap sel3 t07 vdd pmos_slvt l=21n nfin=2 $ as above
-Ntapb tap sel3 t89 vss nmos_slvt l=21n nfin=2 $ as above, so codes 10 to 15 repeat m45 and mid
+Nt01a s01 sel0 t0 vdd pmos_slvt l=21n nfin=2 $ slvt, still on with 0.24 V at the lowest tap at ss
+Nt01b s01 sel0 t1 vss nmos_slvt l=21n nfin=2 $ slvt, still on with 0.24 V at the highest tap at ss
+Nt23a s23 sel0 t2 vdd pmos_slvt l=21n nfin=2 $ as above
+Nt23b s23 sel0 t3 vss nmos_slvt l=21n nfin=2 $ as above
+Nt45a s45 sel0 t4 vdd pmos_slvt l=21n nfin=2 $ as above
+Nt45b s45 sel0 t5 vss nmos_slvt l=21n nfin=2 $ as above
+Nt67a s67 sel0 t6 vdd pmos_slvt l=21n nfin=2 $ as above
+Nt67b s67 sel0 t7 vss nmos_slvt l=21n nfin=2 $ as above
+Nt89a s89 sel0 v1 vdd pmos_slvt l=21n nfin=2 $ as above
+Nt89b s89 sel0 v5 vss nmos_slvt l=21n nfin=2 $ as above
+Nt03a s03 sel1 s01 vdd pmos_slvt l=21n nfin=2 $ as above
+Nt03b s03 sel1 s23 vss nmos_slvt l=21n nfin=2 $ as above
+Nt47a s47 sel1 s45 vdd pmos_slvt l=21n nfin=2 $ as above
+Nt47b s47 sel1 s67 vss nmos_slvt l=21n nfin=2 $ as above
+Nt8ba s8b sel1 s89 vdd pmos_slvt l=21n nfin=2 $ as above
+Nt8bb s8b sel1 mid vss nmos_slvt l=21n nfin=2 $ as above, codes 10 and 11
+Nt07a s07 sel2 s03 vdd pmos_slvt l=21n nfin=2 $ as above
+Nt07b s07 sel2 s47 vss nmos_slvt l=21n nfin=2 $ as above
+Nt8fa s8f sel2 s8b vdd pmos_slvt l=21n nfin=2 $ as above
+Nt8fb s8f sel2 mid vss nmos_slvt l=21n nfin=2 $ as above, codes 12 to 15
+Ntapa tap sel3 s07 vdd pmos_slvt l=21n nfin=2 $ as above
+Ntapb tap sel3 s8f vss nmos_slvt l=21n nfin=2 $ as above
 
 * go buffer
 Ngbp gob go vdd vdd pmos_lvt l=21n nfin=2 $ minimum, a few gate loads
@@ -112,14 +116,16 @@ Ncnw vctl goen bc vss nmos_lvt l=21n nfin=2 $ a sixteenth of Nznw
 Ncnc bc goen vdd vdd pmos_lvt l=21n nfin=1 $ minimum, only holds bc against leakage
 
 * wire load
-cw01 t01 vss {cwire}
-cw23 t23 vss {cwire}
-cw45 t45 vss {cwire}
-cw67 t67 vss {cwire}
-cw89 t89 vss {cwire}
-cw03 t03 vss {cwire}
-cw47 t47 vss {cwire}
-cw07 t07 vss {cwire}
+cws01 s01 vss {cwire}
+cws23 s23 vss {cwire}
+cws45 s45 vss {cwire}
+cws67 s67 vss {cwire}
+cws89 s89 vss {cwire}
+cws03 s03 vss {cwire}
+cws47 s47 vss {cwire}
+cws8b s8b vss {cwire}
+cws07 s07 vss {cwire}
+cws8f s8f vss {cwire}
 cwtap tap vss {cwire}
 cwgob gob vss {cwire}
 cwgoen goen vss {cwire}

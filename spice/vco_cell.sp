@@ -41,6 +41,16 @@ Nband2p bank2p band2 vdd vdd pmos_lvt l=21n nfin=8 $ on-resistance times its cap
 Cband2n outn bank2n {10.68f*cscale} $ about twice bit 1, trimmed for even band steps
 Nband2n bank2n band2 vdd vdd pmos_lvt l=21n nfin=8 $ on-resistance times its capacitor well under a stage delay
 
+* band plates while their switch is off
+* An off switch leaves its plate held by leakage alone, on which Newton's method diverges at -40 C.
+* At 1 MOhm the plate's capacitor couples less than 0.1 % of itself onto the output at 1 GHz.
+Rkeep0p bank0p vdd {1meg*rscale}
+Rkeep0n bank0n vdd {1meg*rscale}
+Rkeep1p bank1p vdd {1meg*rscale}
+Rkeep1n bank1n vdd {1meg*rscale}
+Rkeep2p bank2p vdd {1meg*rscale}
+Rkeep2n bank2n vdd {1meg*rscale}
+
 * wire load
 Cwrail rail vss {cwire}
 Cwskiprail skiprail vss {cwire}

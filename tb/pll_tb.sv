@@ -38,21 +38,21 @@ module pll_tb;
   logic [4:0] q;
   logic [2:0] band, p;
   logic [3:0] code, sel;
-  logic       bias_en, pfd_en, ring_en, fdc_en, pre_go, div_rst, gate, rstb;
+  logic       bias_en, pfd_en, ring_en, fdc_en, fdc_fine, pre_go, div_rst, gate, rstb;
   logic       p0, p2, p4, p6, ck0, ck90, ck180, ck270;
   real        vctl, vz, i_vz, i_vctl, freq;
 
   pll_ctrl dut (
     .ref_clk, .wdog_clk, .rst_n, .reg_sel, .reg_wr, .reg_rd, .reg_wdata, .reg_rdata,
     .win, .win2, .q, .done, .band, .code, .p, .sel, .bias_en, .pfd_en, .ring_en, .fdc_en,
-    .pre_go, .div_rst, .gate, .rstb
+    .fdc_fine, .pre_go, .div_rst, .gate, .rstb
   );
 
   pfd_model   u_pfd (.ref_clk, .fb, .en(pfd_en), .up, .dn, .win, .win2);
   cp_lf_model u_cp (.up, .dn, .code, .en(bias_en), .pre_vz(i_vz), .pre_vctl(i_vctl), .vctl, .vz);
   ring_model  u_ring (.vctl, .en(ring_en), .band, .p0, .p2, .p4, .p6, .freq);
   div_model   u_div (.ck(p0), .p, .rst(div_rst), .fb);
-  fdc_model   u_fdc (.ref_clk, .en(fdc_en), .band, .p, .q);
+  fdc_model   u_fdc (.ref_clk, .en(fdc_en), .fine(fdc_fine), .band, .p, .q);
   pre_model   u_pre (.go(pre_go), .sel, .vz, .i_vz, .i_vctl, .done);
   obuf_model  u_obuf (.p0, .p2, .p4, .p6, .gate, .rstb, .ck0, .ck90, .ck180, .ck270);
   wdog_model  u_wdog (.en(1'b1), .ck(wdog_clk));
@@ -203,11 +203,43 @@ module pll_tb;
     check(!(gate && !(pfd_en && ring_en)), "gate open with the loop off");
   end
 
+  // the converter's level set moves only while it is off, and the fine conversion follows a bracket
+  real fdc_en_change = -1;
+  always @(fdc_en) fdc_en_change = $realtime;
+
+  always @(fdc_fine)
+    if (rst_n) begin : fine_moves
+      real moved;
+      moved = $realtime;
+      #0.001;
+      check(!fdc_en && fdc_en_change < moved, "fdc_fine moved with the converter on");
+    end
+
+  always @(posedge fdc_en) begin
+    #0.001;
+    if (fdc_fine) begin
+      check(q != 5'b00000 && q != 5'b11111, $sformatf("fine conversion after the answer %b", q));
+      check(dut.state == dut.CONVERT, "fine conversion in the band search");
+    end
+  end
+
+  // the PFD is on by the time the divider is released, so it sees the first feedback edge
+  real pfd_rise = -1;
+  always @(posedge pfd_en) pfd_rise = $realtime;
+
+  always @(negedge div_rst)
+    if (rst_n) begin : release_order
+      real released;
+      released = $realtime;
+      #0.001;
+      check(pfd_en && pfd_rise <= released, "divider released before the PFD was enabled");
+    end
+
   // nothing the loop holds may move while either domain flags a lost reference
-  always @(band or code or p or sel or ring_en)
+  always @(band or code or p or sel or ring_en or fdc_fine)
     if (rst_n && (dut.lor_wdog || dut.lor_seen))
-      check(0, $sformatf("band %0d, code %0d, p %0d, sel %0d, ring_en %0d set while the reference is flagged lost",
-                         band, code, p, sel, ring_en));
+      check(0, $sformatf("band %0d, code %0d, p %0d, sel %0d, ring_en %0d, fdc_fine %0d set while the reference is flagged lost",
+                         band, code, p, sel, ring_en, fdc_fine));
 
   // events that the cases count
   integer lock_rises = 0, gate_falls = 0, ring_stops = 0, unlocked_entries = 0;
@@ -216,11 +248,12 @@ module pll_tb;
   always @(negedge ring_en) if (rst_n) ring_stops++;
   always @(dut.state) if (dut.state == dut.UNLOCKED) unlocked_entries++;
 
-  // phase error of each pair of edges, positive when the reference leads
+  // Phase error of each pair of edges, positive when the reference leads. Only edges that the PFD
+  // compares count, so the reference edge that starts the ring, with pfd_en still low, is left out.
   real    ref_rise = -TREF, fb_rise = -TREF, phase_error = 0;
   integer pairs = 0;
 
-  always @(posedge ref_clk) begin
+  always @(posedge ref_clk) if (pfd_en) begin
     ref_rise = $realtime;
     if (ref_rise - fb_rise < TREF / 2) begin
       phase_error = fb_rise - ref_rise;
@@ -228,7 +261,7 @@ module pll_tb;
     end
   end
 
-  always @(posedge fb) begin
+  always @(posedge fb) if (pfd_en) begin
     fb_rise = $realtime;
     if (fb_rise - ref_rise < TREF / 2) begin
       phase_error = fb_rise - ref_rise;
@@ -306,8 +339,8 @@ module pll_tb;
     logic [8:0] value;
     #0.001;
     for (int b = 0; b < 8; b++) begin
-      u_ring.f0[b] = u_ring.f0[b] * 0.70;
-      u_fdc.f0[b]  = u_fdc.f0[b] * 0.70;
+      u_ring.shape.scale[b] *= 0.70;
+      u_fdc.shape.scale[b]  *= 0.70;
     end
     first_lock(8'b1000_0000);
     retarget(12, 1, LOCK_LIMIT_NS);
@@ -388,6 +421,51 @@ module pll_tb;
     check(dut.lor_flag, "lor not flagged");
   endtask
 
+  task automatic wait_fine(input real limit, output bit ok);
+    real start;
+    start = $realtime;
+    while (!(dut.state == dut.CONVERT && fdc_fine) && $realtime - start < limit) #0.5;
+    ok = dut.state == dut.CONVERT && fdc_fine;
+  endtask
+
+  task automatic case_lor_fine();
+    bit ok;
+    real elapsed;
+    first_lock();
+    write_ctrl(13);
+    wait_fine(200, ok);
+    check(ok, "no fine conversion after a write");
+    #10;
+    stop_reference(1000);
+    check(fdc_fine, "fdc_fine not held through the outage");
+    wait_state(dut.STOP, 200, ok);
+    check(ok && !fdc_fine, "fdc_fine still high when the retarget restarts");
+    wait_lock(2000, elapsed);
+    check(elapsed >= 0, "no lock after an outage during the fine conversion");
+    #200;
+    locked_at(13);
+  endtask
+
+  // a write in the fine conversion abandons it like one in the coarse conversion
+  task automatic case_write_fine();
+    bit ok;
+    real elapsed;
+    first_lock();
+    retarget(12, 1, LOCK_LIMIT_NS);
+    #200;
+    write_ctrl(15);
+    wait_fine(200, ok);
+    check(ok, "no fine conversion after a write");
+    #10;
+    write_ctrl(9);
+    wait_lock(2000, elapsed);
+    check(elapsed >= 0 && elapsed <= LOCK_LIMIT_NS, $sformatf("ratio 9 after an abandoned 15 took %.1f ns", elapsed));
+    if (elapsed >= 0) $display("LOCK %s ratio=9 preset=1 ns=%.1f", name, elapsed);
+    if (elapsed > lock_worst) lock_worst = elapsed;
+    #200;
+    locked_at(9);
+  endtask
+
   task automatic case_lor_precharge();
     bit ok;
     real elapsed;
@@ -451,10 +529,10 @@ module pll_tb;
     target = ratio * 1e9 / TREF;
     below  = dut.band_table[ratio - 8];
     if (below == 7) below = 6;
-    u_fdc.f0[below]     = target / 1.03 / (1 + u_fdc.k * (u_fdc.level(4) - u_fdc.vmid));
-    u_fdc.f0[below + 1] = target * 1.03 / (1 + u_fdc.k * (u_fdc.level(0) - u_fdc.vmid));
-    u_ring.f0[below]     = u_fdc.f0[below];
-    u_ring.f0[below + 1] = u_fdc.f0[below + 1];
+    u_fdc.shape.scale[below]     *= target / 1.03 / u_fdc.frequency(below, u_fdc.level(4));
+    u_fdc.shape.scale[below + 1] *= target * 1.03 / u_fdc.frequency(below + 1, u_fdc.level(0));
+    u_ring.shape.scale[below]     = u_fdc.shape.scale[below];
+    u_ring.shape.scale[below + 1] = u_fdc.shape.scale[below + 1];
   endtask
 
   task automatic retarget_into_hole(input integer ratio, output integer conversions);
@@ -503,8 +581,8 @@ module pll_tb;
     first_lock();
     stored = dut.band_table[2];
     for (int b = 0; b < 8; b++) begin
-      u_fdc.f0[b]  = u_fdc.f0[b] * 1.25;
-      u_ring.f0[b] = u_ring.f0[b] * 1.25;
+      u_fdc.shape.scale[b]  *= 1.25;
+      u_ring.shape.scale[b] *= 1.25;
     end
     retarget(10, 1, LOCK_LIMIT_NS);
     #200;
@@ -512,12 +590,15 @@ module pll_tb;
     check(dut.band_table[2] != stored, "table not updated after a drift");
   endtask
 
-  // a ring that cannot follow vctl: timeout, one re-search and retry, then give up
+  // a ring held 6 % above the target whatever vctl and band: timeout, one re-search and retry, then give up
   task automatic case_no_lock();
-    bit ok;
+    bit  ok;
+    real held;
     first_lock();
-    u_ring.k = 0;
-    for (int b = 0; b < 8; b++) u_ring.f0[b] = u_ring.f0[b] * 1.06;
+    held = u_fdc.level(2);
+    u_ring.vmin = held;
+    u_ring.vmax = held;
+    for (int b = 0; b < 8; b++) u_ring.shape.scale[b] *= 1.06 * 12 * 1e9 / TREF / u_ring.frequency(b, held);
     write_ctrl(12);
     wait_idle(6000, ok);
     check(ok, "still busy 6 us after a retarget that cannot lock");
@@ -566,8 +647,8 @@ module pll_tb;
     real elapsed;
     #0.001;
     for (int b = 0; b < 8; b++) begin
-      u_ring.f0[b] = u_ring.f0[b] * 0.70;
-      u_fdc.f0[b]  = u_fdc.f0[b] * 0.70;
+      u_ring.shape.scale[b] *= 0.70;
+      u_fdc.shape.scale[b]  *= 0.70;
     end
     start_up();
     #300;
@@ -657,6 +738,130 @@ module pll_tb;
     locked_at(12);
   endtask
 
+  // The target is placed at a known control voltage of the stored band, with the ring stopped, and
+  // the tap must be the quarter tap nearest it. Each bracket is tried in its lower and upper half,
+  // in both orders.
+  task automatic place(input integer ratio, input real at);
+    integer used;
+    real    target;
+    target = ratio * 1e9 / TREF;
+    used   = dut.band_table[ratio - 8];
+    u_fdc.shape.scale[used]  *= target / u_fdc.frequency(used, at);
+    u_ring.shape.scale[used] *= target / u_ring.frequency(used, at);
+  endtask
+
+  task automatic case_fine_tap();
+    integer ratios [0:7] = '{10, 10, 13, 13, 9, 9, 14, 14};
+    real    spots [0:7]  = '{0.310, 0.340, 0.440, 0.410, 0.255, 0.290, 0.385, 0.360};
+    integer ideal, chosen;
+    real    at, unit, elapsed;
+    bit     ok;
+    first_lock();
+    unit = u_fdc.supply / 0.70;
+    for (int i = 0; i < 8; i++) begin
+      at = spots[i] * unit;
+      ideal = $rtoi((spots[i] - 0.25) / 0.025);
+      write_ctrl(ratios[i]);
+      wait_state(dut.STOP, 100, ok);
+      check(ok, $sformatf("no ring stop after the write of ratio %0d", ratios[i]));
+      place(ratios[i], at);
+      wait_state(dut.PRECHARGE, 200, ok);
+      check(ok, $sformatf("no precharge at ratio %0d", ratios[i]));
+      chosen = sel;
+      $display("NOTE %s ratio %0d target at %.3f V: tap %0d, ideal %0d", name, ratios[i], at, chosen, ideal);
+      check(chosen == ideal, $sformatf("tap %0d for a target at %.3f V, %0d expected", chosen, at, ideal));
+      check(u_pre.tap(4'(chosen)) > at - 0.0125 * unit && u_pre.tap(4'(chosen)) < at + 0.0125 * unit,
+            $sformatf("tap %0d at %.4f V is over 12.5 mV from the target at %.3f V", chosen, u_pre.tap(4'(chosen)), at));
+      wait_lock(2000, elapsed);
+      check(elapsed >= 0, $sformatf("no lock at ratio %0d", ratios[i]));
+      #200;
+      locked_at(ratios[i]);
+    end
+  endtask
+
+  // A target between V4 and V5 (or V1 and V2) of the band that its search brackets first. The next
+  // band up (or down) is placed around the target, or just beyond it, and calibration must store that
+  // band or keep the first. The ratio is the highest of band 4, 6 or 2 (the lowest of band 4, 2 or 6),
+  // since the search never visits the band above (below) those before them.
+  task automatic rescale(input integer band_index, input real factor_fdc, input real factor_ring);
+    u_fdc.shape.scale[band_index]  *= factor_fdc;
+    u_ring.shape.scale[band_index] *= factor_ring;
+  endtask
+
+  task automatic end_of_band(input bit top, input bit next_brackets);
+    integer     candidates [0:2];
+    integer     ratio, first, next, expected;
+    logic [4:0] answer, beyond;
+    real        target, unit, at, margin;
+    real        elapsed;
+    first_lock();
+    candidates[0] = 4;
+    candidates[1] = top ? 6 : 2;
+    candidates[2] = top ? 2 : 6;
+    ratio = 0;
+    for (int i = 0; i < 3 && ratio == 0; i++)
+      for (int r = 0; r < 8; r++)
+        if (dut.band_table[r] == candidates[i] && (top || ratio == 0)) ratio = r + 8;
+    check(ratio != 0, $sformatf("no ratio stored in band %0d, %0d or %0d", candidates[0], candidates[1], candidates[2]));
+    if (ratio == 0) return;
+    first    = dut.band_table[ratio - 8];
+    next     = top ? first + 1 : first - 1;
+    expected = next_brackets ? next : first;
+    target   = ratio * 1e9 / TREF;
+    unit     = u_fdc.supply / 0.70;
+
+    // The first band puts the target at 0.43 V (0.27 V), the next one at 0.32 V (0.38 V), or its
+    // V1 1 % above the target (V5 1 % below).
+    at = (top ? 0.43 : 0.27) * unit;
+    rescale(first, target / u_fdc.frequency(first, at), target / u_ring.frequency(first, at));
+    if (next_brackets) begin
+      at     = (top ? 0.32 : 0.38) * unit;
+      margin = 1.0;
+    end else begin
+      at     = u_fdc.level(top ? 0 : 4);
+      margin = top ? 1.01 : 0.99;
+    end
+    rescale(next, margin * target / u_fdc.frequency(next, at), margin * target / u_ring.frequency(next, at));
+    answer = u_fdc.answer(3'(first), 3'(ratio - 8));
+    check(answer == (top ? 5'b01111 : 5'b00001),
+          $sformatf("band %0d reads %b for ratio %0d, %b expected", first, answer, ratio, top ? 5'b01111 : 5'b00001));
+    answer = u_fdc.answer(3'(next), 3'(ratio - 8));
+    beyond = top ? 5'b00000 : 5'b11111;
+    check(next_brackets ? answer != 5'b00000 && answer != 5'b11111 : answer == beyond,
+          $sformatf("band %0d reads %b for ratio %0d", next, answer, ratio));
+    $display("NOTE %s ratio %0d at the %s of band %0d, band %0d reads %b", name, ratio, top ? "top" : "bottom",
+             first, next, answer);
+
+    // calibrate again from reset
+    start_up();
+    wait_lock(8000, elapsed);
+    check(elapsed >= 0, "no lock after the second calibration");
+    check(dut.cal_done && dut.cal_fail == 0, $sformatf("cal_fail %b after the second calibration", dut.cal_fail));
+    check(dut.band_table[ratio - 8] == expected,
+          $sformatf("band %0d stored for ratio %0d, %0d expected", dut.band_table[ratio - 8], ratio, expected));
+    check_table();
+    retarget(ratio, 1, LOCK_LIMIT_NS);
+    #200;
+    locked_at(ratio);
+    check(band == expected, $sformatf("ratio %0d locked in band %0d, %0d expected", ratio, band, expected));
+  endtask
+
+  task automatic case_top_interval();
+    end_of_band(1, 1);
+  endtask
+
+  task automatic case_top_interval_kept();
+    end_of_band(1, 0);
+  endtask
+
+  task automatic case_bottom_interval();
+    end_of_band(0, 1);
+  endtask
+
+  task automatic case_bottom_interval_kept();
+    end_of_band(0, 0);
+  endtask
+
   // relock_en from reset: loss of lock closes the gate and retargets
   task automatic case_lol_relock();
     logic [8:0] value;
@@ -733,6 +938,13 @@ module pll_tb;
     else if (name == "steady_error") case_steady_error();
     else if (name == "lol_relock") case_lol_relock();
     else if (name == "lol_hold") case_lol_hold();
+    else if (name == "fine_tap") case_fine_tap();
+    else if (name == "lor_fine") case_lor_fine();
+    else if (name == "write_fine") case_write_fine();
+    else if (name == "top_interval") case_top_interval();
+    else if (name == "top_interval_kept") case_top_interval_kept();
+    else if (name == "bottom_interval") case_bottom_interval();
+    else if (name == "bottom_interval_kept") case_bottom_interval_kept();
     else check(0, "unknown case");
     $display("RESULT %s checks=%0d failures=%0d lock_worst_ns=%.1f", name, checks, failures, lock_worst);
     $finish;

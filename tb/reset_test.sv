@@ -11,12 +11,12 @@ module reset_test;
   logic [8:0] reg_rdata;
   logic [2:0] band, p;
   logic [3:0] code, sel;
-  logic       bias_en, pfd_en, ring_en, fdc_en, pre_go, div_rst, gate, rstb;
+  logic       bias_en, pfd_en, ring_en, fdc_en, fdc_fine, pre_go, div_rst, gate, rstb;
 
   pll_ctrl dut (
     .ref_clk, .wdog_clk, .rst_n, .reg_sel, .reg_wr, .reg_rd, .reg_wdata, .reg_rdata,
     .win, .win2, .q, .done, .band, .code, .p, .sel, .bias_en, .pfd_en, .ring_en, .fdc_en,
-    .pre_go, .div_rst, .gate, .rstb
+    .fdc_fine, .pre_go, .div_rst, .gate, .rstb
   );
 
   bit ref_running = 0, wdog_running = 0;
@@ -53,6 +53,7 @@ module reset_test;
     look("pfd_en", 1, pfd_en, when);
     look("ring_en", 1, ring_en, when);
     look("fdc_en", 1, fdc_en, when);
+    look("fdc_fine", 1, fdc_fine, when);
     look("pre_go", 1, pre_go, when);
     look("div_rst", 1, div_rst, when);
     look("gate", 1, gate, when);
@@ -81,12 +82,14 @@ module reset_test;
     look("search_index", 3, dut.search_index, when);
     look("search_low", 4, dut.search_low, when);
     look("search_top", 4, dut.search_top, when);
+    look("probe", 1, dut.probe, when);
     look("steps", 2, dut.steps, when);
     look("last_dir", 2, dut.last_dir, when);
     look("retried", 1, dut.retried, when);
     look("clean_count", 5, dut.clean_count, when);
     look("error_count", 3, dut.error_count, when);
     look("q_sample", 5, dut.q_sample, when);
+    look("bracket", 2, dut.bracket, when);
     look("lock", 1, dut.lock, when);
     look("lol", 1, dut.lol, when);
     look("lor_flag", 1, dut.lor_flag, when);
@@ -148,8 +151,9 @@ module reset_test;
     #0.5;
     everything("in reset with clocks");
 
-    // Inputs driven and reset released. The converter brackets every ratio in band 4 and the PFD
-    // reports no error, so the logic calibrates, acquires ratio 8 and locks.
+    // Inputs driven and reset released. The converter brackets every ratio between V4 and V5 in
+    // every band, so each search also converts in the next band up, and the PFD reports no error.
+    // The logic calibrates, acquires ratio 8 and locks.
     reg_sel = 0;
     reg_wr = 0;
     reg_rd = 1;
@@ -157,7 +161,7 @@ module reset_test;
     win = 0;
     win2 = 0;
     done = 0;
-    q = 5'b00011;
+    q = 5'b01111;
     @(negedge ref_clk);
     rst_n = 1;
     released = 1;

@@ -11,14 +11,8 @@ import agreement  # noqa: E402
 import measure  # noqa: E402
 from model import loop  # noqa: E402
 
-# a ring fit and start like the settling run's at tt, the ring on target at the start voltage
-F0, KV, VMID = 3.7152e9, 1.942, 0.345
-VCTL = VMID + (3.75e9 / F0 - 1) / KV
 START = 0.6e-9
-RATIO, ICP = 15, 21e-6
 CYCLES = 60
-SS = {"SIGNOFF_CORNER": "ss", "SIGNOFF_PROCESS": "ss", "SIGNOFF_VDD": "0.665", "SIGNOFF_TEMP": "125",
-      "SIGNOFF_RSCALE": "1.2", "SIGNOFF_CSCALE": "1.2", "SIGNOFF_CWIRE": "0.15e-15"}
 
 
 @pytest.fixture(autouse=True)
@@ -26,56 +20,14 @@ def typical(monkeypatch):
     monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
 
 
-def model(start=START, vctl=VCTL, vz=VCTL, cycles=CYCLES):
-    return agreement.model_errors(start, F0, KV, VMID, vctl, vz, RATIO, ICP, cycles)
+def model(start=START, cycles=CYCLES):
+    """A damped ring-down of the edge error from start, as a loop gives it."""
+    cycle = np.arange(cycles)
+    return start * np.exp(-cycle / 12) * np.cos(cycle / 9)
 
 
-def score(errors, start=START):
-    return agreement.step_err_pct(errors, start, F0, KV, VMID, VCTL, VCTL, RATIO, ICP)
-
-
-# ---- the model's own run ----
-
-def test_model_starts_at_the_step_and_settles():
-    errors = model()
-    assert errors[0] == pytest.approx(START, abs=1e-15)
-    assert np.argmax(np.abs(errors)) == 0
-    assert np.all(np.isfinite(errors))
-    assert abs(errors[-1]) < 25e-12
-
-
-def test_early_start_is_matched_too():
-    errors = model(start=-0.4e-9)
-    assert errors[0] == pytest.approx(-0.4e-9, abs=1e-15)
-    assert abs(errors[-1]) < 25e-12
-
-
-def test_ring_curve_is_the_fitted_line():
-    curve = agreement.ring_curve(F0, KV, VMID)
-    vctl = np.array([0.05, 0.2, VMID, 0.5, 0.65])
-    assert curve.running(vctl) == pytest.approx(F0 * (1 + KV * (vctl - VMID)), rel=1e-12)
-
-
-def test_corner_scales_the_filter(monkeypatch):
-    for key, value in SS.items():
-        monkeypatch.setenv(key, value)
-    case = agreement.corner_loop(ICP, F0 * KV, RATIO)
-    assert (case.r, case.c1, case.c2, case.icp) == pytest.approx((4.8e3, 24e-12, 1.5e-12, ICP))
-    slow = model()
-    curve = agreement.ring_curve(F0, KV, VMID)
-    delay = agreement.start_delay(case, curve, VCTL, START)
-    _, direct, _ = loop.settle(case, curve, VCTL, CYCLES, phase_error=delay)
-    assert slow == pytest.approx(direct, abs=1e-18)
-    monkeypatch.delenv("SIGNOFF_CORNER")
-    assert np.max(np.abs(slow - model())) > 10e-12
-
-
-def test_zero_node_starts_at_the_shared_voltage():
-    offset = 0.005
-    shared = VCTL + offset * 20 / 21.25
-    assert model(vz=VCTL + offset) == pytest.approx(model(vctl=shared, vz=shared), abs=1e-18)
-    # a higher zero node speeds the ring, so the late edge closes faster
-    assert model(vz=VCTL + offset)[3] < model()[3]
+def score(errors):
+    return agreement.step_err_pct(errors, model())[0]
 
 
 # ---- agreement ----
@@ -84,9 +36,10 @@ def test_model_against_itself_is_zero():
     assert score(model()) == pytest.approx(0, abs=1e-9)
 
 
-def test_scaled_run_is_thirty_percent():
-    assert score(1.3 * model()) == pytest.approx(30, abs=1e-6)
-    assert score(0.7 * model()) == pytest.approx(30, abs=1e-6)
+def test_scaled_run_is_a_share_of_its_own_step():
+    # the step is the run's own largest error, so a run 1.3 times the model is 0.3 / 1.3 off
+    assert score(1.3 * model()) == pytest.approx(100 * 0.3 / 1.3, abs=1e-6)
+    assert score(0.7 * model()) == pytest.approx(100 * 0.3 / 0.7, abs=1e-6)
 
 
 def test_sign_swapped_run_is_two_hundred_percent():
@@ -97,7 +50,7 @@ def test_largest_difference_wins_in_either_order():
     base = model()
     for early, late in ((60e-12, 30e-12), (30e-12, 60e-12)):
         run = base.copy()
-        run[5] += early
+        run[30] += early
         run[40] -= late
         assert score(run) == pytest.approx(100 * max(early, late) / START, abs=1e-6)
 
@@ -131,28 +84,25 @@ def test_missing_edge_fails():
     with pytest.raises(measure.MeasureError, match="edge 7"):
         score(run)
     with pytest.raises(measure.MeasureError):
+        agreement.step_err_pct(model(), run)
+    with pytest.raises(measure.MeasureError):
         agreement.difference_pct(model(), run, START)
     with pytest.raises(measure.MeasureError):
         agreement.difference_pct(np.zeros(20), np.zeros(9), START)
 
 
+def test_the_step_is_the_largest_run_error_of_either_sign():
+    run = model()
+    run[3] = -2 * START
+    share, step = agreement.step_err_pct(run, model())
+    assert step == pytest.approx(2 * START)
+    assert share == pytest.approx(100 * (2 * START + model()[3]) / (2 * START))
+
+
 @pytest.mark.parametrize("start", [0.0, float("nan"), "late", None])
 def test_no_step_fails(start):
     with pytest.raises(measure.MeasureError):
-        score(model(), start)
-
-
-@pytest.mark.parametrize("f0, kv", [(F0, -KV), (F0, 0.0), (-F0, KV), (float("nan"), KV)])
-def test_falling_or_broken_ring_fit_fails(f0, kv):
-    with pytest.raises(measure.MeasureError):
-        agreement.step_err_pct(model(), START, f0, kv, VMID, VCTL, VCTL, RATIO, ICP)
-
-
-@pytest.mark.parametrize("ratio, icp, vz", [(0, ICP, VCTL), (15.5, ICP, VCTL), (RATIO, 0.0, VCTL),
-                                            (RATIO, ICP, float("nan"))])
-def test_bad_loop_fails(ratio, icp, vz):
-    with pytest.raises(measure.MeasureError):
-        agreement.step_err_pct(model(), START, F0, KV, VMID, VCTL, vz, ratio, icp)
+        agreement.difference_pct(model(), model(), start)
 
 
 # ---- pump current ----

@@ -215,6 +215,28 @@ def test_first_phase_at_twice_the_frequency():
     assert loop.first_phase(500e6, 1e-9 + shift) == pytest.approx(0.0, abs=1e-6)
 
 
+def test_first_feedback_follows_the_ring_speed():
+    fitted = {**CURVE, "first_fb": 4.12e-9}
+    assert loop.first_feedback(fitted, 0.35, 15) == pytest.approx(4.12e-9)
+    # a ring 5 % fast counts its 15 cycles 5 % sooner, and the start and divider delays stay
+    faster = loop.frequency_at(CURVE, 0.38)
+    assert loop.first_feedback(fitted, 0.38, 15) == pytest.approx(4.12e-9 - 15 / 3.75e9 + 15 / faster)
+    assert loop.first_feedback(fitted, 0.32, 15) > 4.12e-9
+
+
+def test_settle_deck_starts_from_the_release(monkeypatch):
+    monkeypatch.setattr(loop, "pump_code", lambda ratio: 7)
+    fitted = {**CURVE, "first_fb": 4.12e-9}
+    body, start, stop = loop.settle_deck({"vctl": 0.35, "vz": 0.35}, 15, fitted, 30)
+    assert start == pytest.approx(loop.SETTLE_JUDGED - 1e-9)
+    enable = float(body.split("vfb_en fb_en 0 pwl(0 0 ")[1].split()[0])
+    release = loop.RELEASE + loop.LOGIC_DELAY
+    assert enable == pytest.approx(release + 4.12e-9 - 2e-9, rel=1e-6)
+    # a first edge within half a cycle of the release cannot be gated
+    with pytest.raises(measure.MeasureError):
+        loop.settle_deck({"vctl": 0.35, "vz": 0.35}, 15, {**fitted, "first_fb": 1.5e-9}, 30)
+
+
 # ---- decks ----
 
 def test_deck_with_a_missing_placeholder_fails():

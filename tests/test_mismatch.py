@@ -33,6 +33,17 @@ def test_same_seed_same_values_and_new_seed_new_values():
     assert draws(first[0]) != draws(other[0])
 
 
+def test_a_device_added_to_a_cell_leaves_the_other_draws():
+    body = "Xa in out vdd 0 pair\nXb out in vdd 0 pair"
+    grown = CELLS.replace("Np y a vdd vdd pmos_lvt l=21n nfin=1 $ one fin",
+                          "Nt y a vss vss nmos_lvt l=21n nfin=1\nNp y a vdd vdd pmos_lvt l=21n nfin=1 $ one fin")
+    before = mismatch.apply(CELLS, body, 5)[0]
+    after = mismatch.apply(grown, body, 5)[0]
+    kept = [line for line in after.splitlines() if not line.startswith("Nt")]
+    assert [line for line in before.splitlines()] == kept
+    assert len(draws(after)) == len(draws(before)) + 4
+
+
 def test_every_instance_gets_its_own_copy_and_draw():
     cells, body = mismatch.apply(CELLS, "Xa in mid vdd 0 pair\nXb mid out vdd 0 pair", 3)
     names = re.findall(r"^\.subckt (\S+)", cells, re.M)

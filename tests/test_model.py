@@ -1,4 +1,5 @@
 import math
+import subprocess
 import sys
 from pathlib import Path
 
@@ -354,6 +355,83 @@ def test_band_search_follows_the_logic():
         bench.searched_band({band: curve for band, curve in curves.items() if band != 4}, 10, 0.70)
 
 
+def straight_bands(lowest):
+    """Bands rising 4 GHz/V from f(V1) = lowest[band] at 0.70 V, so V1 to V5 reads f(V1) + 0, 0.2, 0.4,
+    0.6 and 0.8 GHz."""
+    vctl = np.array(bench_model().LEVELS)
+    return {band: loop.fit_curve(vctl, start + 4e9 * (vctl - 0.25)) for band, start in enumerate(lowest)}
+
+
+# 2.75 GHz (ratio 11) lies between V4 and V5 of band 4, which the search converts first
+TOP_OF_FOUR = [0.9e9, 1.1e9, 1.4e9, 1.7e9, 2.0e9, 2.3e9, 2.9e9, 3.3e9]
+
+
+def test_band_search_moves_up_from_the_top_interval():
+    bench = bench_model()
+    assert bench.searched_band(straight_bands(TOP_OF_FOUR), 11, 0.70) == 5
+    # the next band reads all zeros, so the first is kept
+    assert bench.searched_band(straight_bands(TOP_OF_FOUR[:5] + [2.76e9] + TOP_OF_FOUR[6:]), 11, 0.70) == 4
+    # between V3 and V4 the first band is kept, though the next one brackets too
+    assert bench.searched_band(straight_bands(TOP_OF_FOUR), 10, 0.70) == 4
+    # replicas 5 % slow read 2.5 GHz as 2.63 GHz, in the top interval
+    assert bench.searched_band(straight_bands(TOP_OF_FOUR), 10, 0.70, -0.05) == 5
+    assert bench.searched_band(straight_bands(TOP_OF_FOUR), 10, 0.70, 0.05) == 4
+
+
+def test_band_search_stays_in_band_7_at_its_top():
+    bench = bench_model()
+    # 3.75 GHz between V4 (3.7 GHz) and V5 (3.9 GHz) of band 7, reached through bands 4 and 6
+    lowest = [0.9e9, 1.1e9, 1.4e9, 1.7e9, 2.0e9, 2.3e9, 2.6e9, 3.1e9]
+    assert bench.searched_band(straight_bands(lowest), 15, 0.70) == 7
+
+
+def test_band_search_needs_the_next_band_for_the_top_interval():
+    bench = bench_model()
+    curves = straight_bands(TOP_OF_FOUR)
+    del curves[5]
+    with pytest.raises(bench.measure.MeasureError):
+        bench.searched_band(curves, 11, 0.70)
+
+
+# 2.25 GHz (ratio 9) lies between V1 and V2 of band 4, and band 3 brackets it between V3 and V4
+BOTTOM_OF_FOUR = [0.9e9, 1.1e9, 1.4e9, 1.7e9, 2.2e9, 2.6e9, 2.9e9, 3.3e9]
+
+
+def test_band_search_moves_down_from_the_bottom_interval():
+    bench = bench_model()
+    assert bench.searched_band(straight_bands(BOTTOM_OF_FOUR), 9, 0.70) == 3
+    # the slower band reads all ones, so the first is kept
+    assert bench.searched_band(straight_bands(BOTTOM_OF_FOUR[:3] + [1.4e9] + BOTTOM_OF_FOUR[4:]), 9, 0.70) == 4
+    # between V2 and V3 the first band is kept, though the slower one brackets too
+    assert bench.searched_band(straight_bands(BOTTOM_OF_FOUR), 10, 0.70) == 4
+    # replicas 5 % fast read 2.5 GHz as 2.38 GHz, in the bottom interval
+    assert bench.searched_band(straight_bands(BOTTOM_OF_FOUR), 10, 0.70, 0.05) == 3
+    assert bench.searched_band(straight_bands(BOTTOM_OF_FOUR), 10, 0.70, -0.05) == 4
+
+
+def test_band_search_probes_one_band_only():
+    bench = bench_model()
+    # band 3 reads 2.25 GHz between V1 and V2 too, and band 2 would bracket it, but is never tried
+    assert bench.searched_band(straight_bands([0.9e9, 1.1e9, 2.0e9, 2.1e9, 2.2e9, 2.6e9, 2.9e9, 3.3e9]), 9, 0.70) == 3
+    # the same from the top: band 5 reads 2.75 GHz between V1 and V2, and band 4 is not tried again
+    assert bench.searched_band(straight_bands([0.9e9, 1.1e9, 1.4e9, 1.7e9, 2.0e9, 2.7e9, 2.9e9, 3.3e9]), 11, 0.70) == 5
+
+
+def test_band_search_stays_in_band_0_at_its_bottom():
+    bench = bench_model()
+    # 2.0 GHz between V1 (1.9 GHz) and V2 (2.1 GHz) of band 0, reached through bands 4, 2 and 1
+    lowest = [1.9e9, 2.3e9, 2.6e9, 2.9e9, 3.2e9, 3.5e9, 3.8e9, 4.1e9]
+    assert bench.searched_band(straight_bands(lowest), 8, 0.70) == 0
+
+
+def test_band_search_needs_the_next_band_for_the_bottom_interval():
+    bench = bench_model()
+    curves = straight_bands(BOTTOM_OF_FOUR)
+    del curves[3]
+    with pytest.raises(bench.measure.MeasureError):
+        bench.searched_band(curves, 9, 0.70)
+
+
 def test_operating_points_and_lock_estimate_on_synthetic_blocks():
     bench = bench_model()
     curves = synthetic_bands()
@@ -389,7 +467,7 @@ def test_code_table_reads_the_logic_with_ratio_8_lowest(literal, expected):
            f"  parameter logic [31:0] CODE_TABLE = {literal}\n) ();"
     parameters = bench.logic_parameters(text)
     assert [parameters["CODE_TABLE"][ratio] for ratio in loop.RATIOS] == expected
-    assert bench.sequence_cycles(parameters) == 11
+    assert bench.sequence_cycles(parameters) == 20
 
 
 @pytest.mark.parametrize("literal", ["{8{4'd0}}", "{7{4'd12}}", "32'h7F65", "table"])
@@ -435,3 +513,257 @@ def test_bands_are_measured_only_when_the_search_asks(monkeypatch):
     bench.searched_band(curves, 10, 0.70)
     assert asked == [4, 6, 5, 2]
     assert 7 in curves and 8 not in curves
+
+
+# ---- fitted real-number models ----
+
+LF_TEXT = """* lf
+.subckt lf vctl vz vss
+r1 vctl vz {4k*rscale}
+c1 vz vss {20p*cscale}
+c2 vctl vss {1.25p*cscale}
+.ends lf
+"""
+
+
+def test_filter_values_read_lf():
+    bench = bench_model()
+    assert bench.filter_values(LF_TEXT) == pytest.approx({"r": 4e3, "c1": 20e-12, "c2": 1.25e-12})
+    other = LF_TEXT.replace("4k*", "3.3k*").replace("20p*", "2e-11*")
+    assert bench.filter_values(other) == pytest.approx({"r": 3.3e3, "c1": 20e-12, "c2": 1.25e-12})
+    assert bench.spice_number("1meg") == 1e6 and bench.spice_number("15f") == pytest.approx(15e-15)
+
+
+@pytest.mark.parametrize("text", [
+    LF_TEXT.replace("c2 vctl vss {1.25p*cscale}\n", ""),
+    LF_TEXT.replace("{4k*rscale}", "4k"),
+    LF_TEXT.replace("20p", "20x"),
+    LF_TEXT + LF_TEXT,
+    "",
+])
+def test_garbled_filter_fails(text):
+    bench = bench_model()
+    with pytest.raises(bench.measure.MeasureError):
+        bench.filter_values(text)
+
+
+def test_band_tables_fill_unrun_bands_from_the_nearest():
+    bench = bench_model()
+    synthetic = synthetic_bands(step=1.2)
+    levels = np.array(bench.LEVELS)
+    measured = {band: synthetic[band].frequency(levels) for band in (2, 4, 5)}
+    tables, filled = bench.band_tables(measured)
+    assert sorted(tables) == list(range(8))
+    assert filled[3] == (2, pytest.approx(1.2)) and filled[7] == (5, pytest.approx(1.2 ** 2))
+    assert filled[0] == (2, pytest.approx(1.2 ** -2))
+    assert tables[3][0] == pytest.approx(measured[4] / 1.2, rel=1e-9)
+    assert tables[4][0] == pytest.approx(measured[4])
+    # the slopes are the interpolant's, so a band at share 1.2 has df/dvctl = 1.2 f at the centre
+    assert tables[4][1][3] == pytest.approx(1.2 * measured[4][3], rel=0.02)
+    assert tables[7][1][3] == pytest.approx(1.2 * 1.44 * measured[5][3], rel=0.02)
+
+
+def test_band_tables_need_two_rising_bands():
+    bench = bench_model()
+    levels = np.array(bench.LEVELS)
+    synthetic = synthetic_bands()
+    with pytest.raises(bench.measure.MeasureError):
+        bench.band_tables({4: synthetic[4].frequency(levels)})
+    with pytest.raises(bench.measure.MeasureError):
+        bench.band_tables({4: synthetic[4].frequency(levels), 5: synthetic[3].frequency(levels)})
+
+
+def precharge_result(level, time_ns):
+    return {"level": level, "time_ns": time_ns, "done": True}
+
+
+def test_precharge_fit_takes_current_and_overshoot_of_each_direction():
+    bench = bench_model()
+    runs = {"up": (0.20, 0.45, precharge_result(0.455, 30.0)), "down": (0.50, 0.25, precharge_result(0.246, 20.0))}
+    values = bench.precharge_fit(runs, 21.25e-12)
+    assert values["pre.i_up"] == pytest.approx(21.25e-12 * 0.255 / 30e-9)
+    assert values["pre.i_down"] == pytest.approx(21.25e-12 * 0.254 / 20e-9)
+    assert values["pre.over_up"] == pytest.approx(0.005)
+    assert values["pre.over_down"] == pytest.approx(0.004)
+
+
+@pytest.mark.parametrize("result", [precharge_result(0.19, 30.0), precharge_result(0.455, 0.0),
+                                    precharge_result(0.455, None)])
+def test_garbled_precharge_fails(result):
+    bench = bench_model()
+    with pytest.raises(bench.measure.MeasureError):
+        bench.precharge_fit({"up": (0.20, 0.45, result)}, 21.25e-12)
+
+
+def pulses(starts, width, stop=20e-9, step=1e-12):
+    time = np.arange(0, stop, step)
+    wave = np.zeros(time.size)
+    for start in starts:
+        wave[(time >= start) & (time < start + width)] = 0.7
+    return time, wave
+
+
+def test_pulse_width_is_the_mean_of_up_and_down():
+    bench = bench_model()
+    time, up = pulses([5e-9, 9e-9, 13e-9], 60e-12)
+    _, down = pulses([5.01e-9, 9.01e-9, 13.01e-9], 70e-12)
+    wave = {"time": time, "v(up)": up, "v(dn)": down}
+    assert bench.pulse_width(wave, 0.7, 4e-9) == pytest.approx(65e-12, abs=1e-12)
+    with pytest.raises(bench.measure.MeasureError):
+        bench.pulse_width({"time": time, "v(up)": up}, 0.7, 4e-9)
+    with pytest.raises(bench.measure.MeasureError):
+        bench.pulse_width(wave, 0.7, 12e-9)
+    _, open_ended = pulses([5e-9, 9e-9, 19.99e-9], 60e-12)
+    with pytest.raises(bench.measure.MeasureError):
+        bench.pulse_width({**wave, "v(up)": open_ended}, 0.7, 4e-9)
+
+
+def divider_wave(first, delay, ratio=15, period=0.25e-9, release=0.3e-9, skip=()):
+    time = np.arange(0, release + 0.1e-9 + 50 * period, 1e-12)
+    clock = np.where(((time - release - 0.1e-9) % period < period / 2) & (time > release + 0.1e-9), 0.7, 0.0)
+    rises = release + 0.1e-9 + np.arange(50) * period
+    feedback = np.zeros(time.size)
+    for index, cause in enumerate(range(first - 1, 50, ratio)):
+        if index in skip:
+            continue
+        feedback[(time >= rises[cause] + delay) & (time < rises[cause] + delay + period * 3)] = 0.7
+    reset = np.where(time < release, 0.7, 0.0)
+    return {"time": time, "v(ck)": clock, "v(rst)": reset, "v(fb)": feedback}
+
+
+@pytest.mark.parametrize("first, delay", [(15, 80e-12), (16, 40e-12)])
+def test_divider_delay_and_first_edge(first, delay):
+    bench = bench_model()
+    found, count = bench.divider_delay(divider_wave(first, delay), 0.7, 15)
+    assert found == pytest.approx(delay, abs=2e-12)
+    assert count == first
+
+
+def test_divider_with_a_missing_edge_fails():
+    bench = bench_model()
+    with pytest.raises(bench.measure.MeasureError):
+        bench.divider_delay(divider_wave(15, 80e-12, skip=(1,)), 0.7, 15)
+    with pytest.raises(bench.measure.MeasureError):
+        bench.divider_delay(divider_wave(15, 80e-12, ratio=14), 0.7, 15)
+
+
+def test_pair_sequence_writes_every_ordered_pair_once():
+    bench = bench_model()
+    sequence = bench.pair_sequence()
+    pairs = list(zip(sequence, sequence[1:]))
+    assert sequence[0] == 8 and len(pairs) == 56
+    assert set(pairs) == {(a, b) for a in loop.RATIOS for b in loop.RATIOS if a != b}
+    with pytest.raises(ValueError):
+        bench.pair_sequence([8, 9, 9])
+
+
+def sweep_text(sequence, times, abandoned=512.0, fails=()):
+    lines = ["START ns=1042.000"]
+    lines += [f"LOCK from={a} to={b} ns={time:.3f} band=4 tap=3" for (a, b), time in zip(zip(sequence, sequence[1:]), times)]
+    lines += [f"FAIL 100.000 ns: {what}" for what in fails]
+    lines += [f"ABANDON from={sequence[-1]} via=15 to=9 ns={abandoned:.3f} band=2 tap=1",
+              f"RESULT retargets={len(sequence)} failures={len(fails)}",
+              "/work/main/tb/lock_tb.sv:141: $finish called at 46010000000 (1fs)"]
+    return "\n".join(lines) + "\n"
+
+
+def test_sweep_parse_and_slowest_in_either_order():
+    bench = bench_model()
+    sequence = [8, 9, 10, 8]
+    locks, abandoned = bench.parse_sweep(sweep_text(sequence, [400.0, 551.5, 420.0]), sequence)
+    assert locks == {(8, 9): pytest.approx(400e-9), (9, 10): pytest.approx(551.5e-9), (10, 8): pytest.approx(420e-9)}
+    assert abandoned == ((8, 15, 9), pytest.approx(512e-9))
+    other = ({(8, 9): 580e-9, (9, 10): 300e-9}, ((8, 15, 9), 450e-9))
+    for order in ([(0.05, (locks, abandoned)), (-0.05, other)], [(-0.05, other), (0.05, (locks, abandoned))]):
+        (label, time), each = bench.slowest(order)
+        assert time == pytest.approx(580e-9) and label == "8 to 9, replicas -5%"
+        assert len(each) == 2
+    slow_abandon = ({(8, 9): 300e-9}, ((8, 15, 9), 700e-9))
+    (label, time), _ = bench.slowest([(0.05, (locks, abandoned)), (0.05, slow_abandon)])
+    assert "abandoned" in label and time == pytest.approx(700e-9)
+
+
+@pytest.mark.parametrize("text", [
+    sweep_text([8, 9, 10, 8], [400.0, 551.5, 420.0], fails=["no lock from 9 to 10"]),
+    sweep_text([8, 9, 10, 8], [400.0, 551.5]),
+    sweep_text([8, 9, 10, 8], [400.0, 551.5, 420.0]).replace("RESULT", "RESULTS"),
+    sweep_text([8, 9, 10, 8], [400.0, 551.5, 420.0]) + "VCD warning\n",
+    "\n".join(line for line in sweep_text([8, 9, 10, 8], [400.0, 551.5, 420.0]).splitlines() if "ABANDON" not in line),
+    sweep_text([8, 10, 9, 8], [400.0, 551.5, 420.0]),
+    "",
+])
+def test_garbled_sweep_fails(text):
+    bench = bench_model()
+    with pytest.raises(bench.measure.MeasureError):
+        bench.parse_sweep(text, [8, 9, 10, 8])
+
+
+def test_fitted_models_follow_the_python_curve_and_the_tap_map(tmp_path):
+    """The fit written as bench model writes it, read back by ring_model, fdc_model and pre_model."""
+    bench = bench_model()
+    levels = np.array(bench.LEVELS)
+    synthetic = synthetic_bands()
+    tables, _ = bench.band_tables({band: synthetic[band].frequency(levels) for band in range(8)})
+    corner = {"vdd": 0.70, "rscale": 1.0, "cscale": 1.0}
+    values = bench.fit_parameters(corner, tables, unit_pump(), {"pre.i_up": 90e-6}, 60e-12, (50e-12, 100e-12),
+                                  70e-12, 0, {"r": 4e3, "c1": 20e-12, "c2": 1.25e-12}, 7)
+    values["fdc.offset"] = 0.05
+    assert values["cp.i_12"] == pytest.approx(36e-6) and values["fdc.conv_ns"] == pytest.approx(24.0)
+    params = tmp_path / "fit.params"
+    params.write_text(bench.rnloop.format_params(values, ["generated by a test"]))
+    probes = [(band, vctl) for band in (0, 3, 7) for vctl in (0.21, 0.275, 0.33, 0.35, 0.4625, 0.49)]
+    lines = [f'$display("RING %0d %.4f %.6e", {band}, {vctl}, ring.frequency({band}, {vctl}));' for band, vctl in probes]
+    lines += [f'$display("FDC %0d %0d %.6f", {index}, {fine}, fdc.level({index}, {fine}));'
+              for index in range(5) for fine in (0, 1)]
+    lines += [f'$display("TAP %0d %.6f", {code}, pre.tap({code}));' for code in range(16)]
+    lines += [f'$display("REPLICA %.6e", fdc.frequency(3, 0.35));']
+    probe = tmp_path / "probe.sv"
+    probe.write_text("`timescale 1ns/1fs\nmodule probe;\n  real vctl, vz, i_vz, i_vctl, freq;\n"
+                     "  logic p0, p2, p4, p6, done;\n  logic [4:0] q;\n"
+                     "  ring_model ring (.vctl(0.35), .en(1'b0), .band(3'd0), .p0, .p2, .p4, .p6, .freq);\n"
+                     "  fdc_model fdc (.ref_clk(1'b0), .en(1'b0), .fine(1'b0), .band(3'd0), .p(3'd0), .q);\n"
+                     "  pre_model pre (.go(1'b0), .sel(4'd0), .vz(0.3), .i_vz, .i_vctl, .done);\n"
+                     "  initial begin\n    #1;\n    " + "\n    ".join(lines) + "\n    $finish;\n  end\nendmodule\n")
+    root = Path(__file__).resolve().parent.parent
+    sources = [str(root / "model" / name) for name in ("model_file.sv", "ring_curve.sv", "ring_model.sv", "fdc_model.sv", "pre_model.sv")]
+    build = subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "probe.vvp"), *sources, str(probe)],
+                           capture_output=True, text=True)
+    assert build.returncode == 0, build.stderr
+    run = subprocess.run(["vvp", "-n", str(tmp_path / "probe.vvp"), f"+model_params={params}"],
+                         capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout + run.stderr
+    found = {}
+    for line in run.stdout.splitlines():
+        parts = line.split()
+        if parts and parts[0] in ("RING", "FDC", "TAP", "REPLICA"):
+            found[tuple(parts[:-1])] = float(parts[-1])
+    for band, vctl in probes:
+        assert found[("RING", str(band), f"{vctl:.4f}")] == pytest.approx(float(synthetic[band].frequency(vctl)), rel=1e-6)
+    assert found[("REPLICA",)] == pytest.approx(1.05 * float(synthetic[3].frequency(0.35)), rel=1e-6)
+    coarse = [0.25, 0.30, 0.35, 0.40, 0.45]
+    fine = [0.275, 0.325, 0.375, 0.425, 0.45]
+    for index in range(5):
+        assert found[("FDC", str(index), "0")] == pytest.approx(coarse[index])
+        assert found[("FDC", str(index), "1")] == pytest.approx(fine[index])
+    taps = [0.2625 + 0.025 * k for k in range(8)] + [0.25, 0.45] + [0.35] * 6
+    for code, level in enumerate(taps):
+        assert found[("TAP", str(code))] == pytest.approx(level)
+
+
+def test_a_garbled_fit_stops_the_models(tmp_path):
+    root = Path(__file__).resolve().parent.parent
+    probe = tmp_path / "probe.sv"
+    probe.write_text("module probe;\n  real freq;\n  logic p0, p2, p4, p6;\n"
+                     "  ring_model ring (.vctl(0.35), .en(1'b0), .band(3'd0), .p0, .p2, .p4, .p6, .freq);\n"
+                     "  initial begin #1; $display(\"RING %e\", ring.frequency(0, 0.3)); $finish; end\nendmodule\n")
+    build = subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "probe.vvp"), str(root / "model/model_file.sv"),
+                            str(root / "model/ring_curve.sv"), str(root / "model/ring_model.sv"), str(probe)], capture_output=True, text=True)
+    assert build.returncode == 0, build.stderr
+    for text in ("ring.f_0_0 2e9 3e9\n", "ring.f_0_0\n", "ring.v_1 0.1\n", "ring.points 40\n"):
+        (tmp_path / "bad.params").write_text("# a test\n" + text)
+        run = subprocess.run(["vvp", "-n", str(tmp_path / "probe.vvp"), f"+model_params={tmp_path / 'bad.params'}"],
+                             capture_output=True, text=True)
+        assert "RING" not in run.stdout, text
+    run = subprocess.run(["vvp", "-n", str(tmp_path / "probe.vvp"), f"+model_params={tmp_path / 'missing.params'}"],
+                         capture_output=True, text=True)
+    assert "RING" not in run.stdout

@@ -25,21 +25,53 @@ def run_wave(go_at=2e-9, done_at=30e-9, stop=90e-9, vz_end=0.2475, vctl_end=0.24
 # tap codes
 
 def test_tap_levels_follow_the_code_table():
-    assert precharge.tap_level(0, 0.70) == pytest.approx(0.25)
-    assert precharge.tap_level(4, 0.70) == pytest.approx(0.45)
-    assert precharge.tap_level(5, 0.70) == pytest.approx(0.275)
-    assert precharge.tap_level(8, 0.70) == pytest.approx(0.425)
-    assert precharge.tap_level(9, 0.70) == pytest.approx(0.35)
+    assert precharge.tap_level(0, 0.70) == pytest.approx(0.2625)
+    assert precharge.tap_level(3, 0.70) == pytest.approx(0.3375)
+    assert precharge.tap_level(4, 0.70) == pytest.approx(0.3625)
+    assert precharge.tap_level(7, 0.70) == pytest.approx(0.4375)
+    assert precharge.tap_level(8, 0.70) == pytest.approx(0.25)
+    assert precharge.tap_level(9, 0.70) == pytest.approx(0.45)
+    for code in range(10, 16):
+        assert precharge.tap_level(code, 0.70) == pytest.approx(0.35)
+
+
+def test_quarter_taps_sit_between_a_level_and_its_midpoint():
+    assert precharge.tap_level(0, 0.70) == pytest.approx((precharge.LADDER["v1"] + precharge.LADDER["m12"]) / 2)
+    assert precharge.tap_level(1, 0.70) == pytest.approx((precharge.LADDER["m12"] + precharge.LADDER["v2"]) / 2)
+    assert precharge.tap_level(6, 0.70) == pytest.approx((precharge.LADDER["v4"] + precharge.LADDER["m45"]) / 2)
+    assert precharge.tap_level(7, 0.70) == pytest.approx((precharge.LADDER["m45"] + precharge.LADDER["v5"]) / 2)
+
+
+def test_bench_codes_cover_each_tap_once():
+    nodes = [precharge.tap_node(code) for code in precharge.CODES]
+    assert sorted(nodes) == sorted(precharge.PRE_TAPS.split())
 
 
 def test_tap_levels_scale_with_supply():
-    assert precharge.tap_level(0, 0.665) == pytest.approx(0.2375)
-    assert precharge.tap_level(4, 0.735) == pytest.approx(0.4725)
+    assert precharge.tap_level(8, 0.665) == pytest.approx(0.2375)
+    assert precharge.tap_level(9, 0.735) == pytest.approx(0.4725)
+    assert precharge.tap_level(0, 0.665) == pytest.approx(0.249375)
 
 
 def test_unknown_tap_code_fails():
     with pytest.raises(ValueError):
-        precharge.tap_level(10, 0.70)
+        precharge.tap_level(16, 0.70)
+    with pytest.raises(ValueError):
+        precharge.tap_level(-1, 0.70)
+
+
+def test_deck_ports_follow_the_cells():
+    root = Path(__file__).resolve().parent.parent / "spice"
+    for cell, ports in (("ladder", precharge.LADDER_PORTS), ("pre", precharge.PRE_TAPS)):
+        header = next(line for line in (root / f"{cell}.sp").read_text().splitlines() if line.startswith(".subckt"))
+        assert header.split()[2:2 + len(ports.split())] == ports.split()
+
+
+def test_deck_starts_every_ladder_node_at_its_level():
+    body = precharge.deck(0, 0.5, 0.5, 0.665, 5, 65)
+    assert "v(t0)=0.249375" in body
+    assert "v(v5)=0.427500" in body
+    assert "v(m12)=0.261250" in body
 
 
 def test_select_lines_tie_each_bit_to_its_rail():
@@ -150,12 +182,17 @@ def test_leakage_without_a_current_fails():
 
 # stalled runs
 
+class Calls(list):
+    """Maximum step of each run, with the netlists the runs were given in .netlists."""
+
+
 def fake_runs(monkeypatch, outcomes):
     """Replace ngspice: each call takes the next outcome, an error text or None for a clean run."""
-    steps = []
+    steps, netlists = Calls(), []
 
-    def run(name, body, cells, folder):
+    def run(name, body, cells, folder, netlist=None):
         steps.append(int(body.split("\ntran ")[1].split("p")[0]))
+        netlists.append(netlist)
         outcome = outcomes[len(steps) - 1]
         if outcome:
             raise precharge.spice.SimulationError(outcome)
@@ -167,6 +204,7 @@ def fake_runs(monkeypatch, outcomes):
 
     monkeypatch.setattr(precharge.spice, "run", run)
     monkeypatch.setattr(precharge.spice, "corner", lambda: {"vdd": 0.70})
+    steps.netlists = netlists
     return steps
 
 
@@ -189,3 +227,15 @@ def test_other_errors_are_not_repeated(monkeypatch, tmp_path):
     with pytest.raises(precharge.spice.SimulationError):
         precharge.precharge(0, 0.5, 0.5, folder=tmp_path)
     assert steps == [5]
+
+
+def test_netlist_reaches_every_attempt(monkeypatch, tmp_path):
+    steps = fake_runs(monkeypatch, ["Timestep too small", None])
+    precharge.precharge(0, 0.5, 0.5, folder=tmp_path, netlist="* seeded cells")
+    assert steps.netlists == ["* seeded cells", "* seeded cells"]
+
+
+def test_cells_from_spice_without_a_netlist(monkeypatch, tmp_path):
+    steps = fake_runs(monkeypatch, [None])
+    precharge.precharge(0, 0.5, 0.5, folder=tmp_path)
+    assert steps.netlists == [None]

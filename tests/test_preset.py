@@ -8,6 +8,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
 import measure  # noqa: E402
+import mismatch  # noqa: E402
 import preset  # noqa: E402
 
 VDD = 0.7
@@ -108,15 +109,24 @@ def test_the_saved_vectors_are_all_that_the_judge_reads():
 
 
 def test_codes_and_taps():
-    assert preset.tap([1, 0, 0, 0, 0]) == 5
-    assert preset.tap([1, 1, 1, 1, 0]) == 8
+    # bracket 1 (between v1 and v2): t0 below m12, t1 above it; bracket 4: t6 and t7
+    assert preset.tap([1, 0, 0, 0, 0], [0, 0, 0, 0, 0]) == 0
+    assert preset.tap([1, 0, 0, 0, 0], [1, 0, 0, 0, 0]) == 1
+    assert preset.tap([1, 1, 0, 0, 0], [1, 0, 0, 0, 0]) == 2
+    assert preset.tap([1, 1, 0, 0, 0], [1, 1, 0, 0, 0]) == 3
+    assert preset.tap([1, 1, 1, 1, 0], [1, 1, 1, 0, 0]) == 6
+    assert preset.tap([1, 1, 1, 1, 0], [1, 1, 1, 1, 0]) == 7
+    assert preset.TAP_LEVELS[3] == pytest.approx((0.325 + 0.35) / 2)
+    assert preset.TAP_NAMES[preset.TAP_V1] == "v1" and preset.TAP_NAMES[preset.TAP_V5] == "v5"
     assert preset.thermometer([1, 1, 0, 0, 0]) and not preset.thermometer([0, 1, 0, 0, 0])
     for code in ([0] * 5, [1] * 5):
         assert not preset.bracketed(code)
         with pytest.raises(ValueError):
-            preset.tap(code)
+            preset.tap(code, [0] * 5)
     with pytest.raises(ValueError):
         preset.ones([1, 0, 0])
+    with pytest.raises(ValueError):
+        preset.tap([1, 0, 0, 0, 0], [1, 0])
 
 
 def test_ideal_code_and_choices():
@@ -142,6 +152,32 @@ def test_band_search_finds_the_bracketing_band():
     assert [visited for visited, _ in steps] == [4, 6, 5]
     band, code, steps = preset.band_search(fake_converter(centres, 8))
     assert band == 0 and len(steps) == 4
+
+
+def test_band_search_takes_the_faster_band_for_a_target_at_the_top():
+    # 3.5 GHz at 1.07 x band 4's centre: the top interval of band 4, and inside band 5 as well
+    centres = [3.5e9 / 1.07 * 1.12 ** (band - 4) for band in range(8)]
+    band, code, steps = preset.band_search(fake_converter(centres, 14))
+    assert [visited for visited, _ in steps] == [4, 5] and band == 5 and preset.ones(code) == 2
+    # with band 5 beyond it (all fast) band 4 is kept
+    centres = [3.5e9 / 1.07 * 1.25 ** (band - 4) for band in range(8)]
+    band, code, steps = preset.band_search(fake_converter(centres, 14))
+    assert [visited for visited, _ in steps] == [4, 5] and band == 4 and preset.ones(code) == 4
+    # a bracket in a middle interval converts no further
+    centres = [3.5e9 / 1.02 * 1.12 ** (band - 4) for band in range(8)]
+    band, code, steps = preset.band_search(fake_converter(centres, 14))
+    assert [visited for visited, _ in steps] == [4] and band == 4
+
+
+def test_band_search_takes_the_slower_band_for_a_target_at_the_bottom():
+    # 3.5 GHz at 0.93 x band 4's centre: the bottom interval of band 4, and inside band 3 as well
+    centres = [3.5e9 / 0.93 * 1.12 ** (band - 4) for band in range(8)]
+    band, code, steps = preset.band_search(fake_converter(centres, 14))
+    assert [visited for visited, _ in steps] == [4, 3] and band == 3 and preset.ones(code) == 3
+    # with band 3 below it (all slow) band 4 is kept
+    centres = [3.5e9 / 0.93 * 1.25 ** (band - 4) for band in range(8)]
+    band, code, steps = preset.band_search(fake_converter(centres, 14))
+    assert [visited for visited, _ in steps] == [4, 3] and band == 4 and preset.ones(code) == 1
 
 
 def test_swept_codes_sweep_each_half_once_and_only_when_asked():
@@ -230,6 +266,11 @@ xring1 a y vdd vss pair
 """
 
 
+def uniquified(text, tops, seed):
+    """The preset bench's seeded copies: mismatch.by_path with the bench's own copy names."""
+    return mismatch.by_path(text, tops, seed, lambda cell, instance: preset.cell_name(cell, instance, seed))
+
+
 def offsets(text):
     """delvtrand of every device line, by the subcircuit that holds it and the device name."""
     found, cell = {}, None
@@ -242,49 +283,111 @@ def offsets(text):
     return found
 
 
-def test_device_sigma_scales_with_area():
-    assert preset.device_sigma("Nn y a 0 0 nmos_lvt l=21n nfin=1") == pytest.approx(15e-3)
-    assert preset.device_sigma("Nn y a 0 0 nmos_lvt l=42n nfin=2 nf=2") == pytest.approx(15e-3 / np.sqrt(8))
-    with pytest.raises(ValueError):
-        preset.device_sigma("Nn y a 0 0 nmos_lvt nfin=2")
-
-
 def test_every_instance_gets_its_own_offsets():
-    values = offsets(preset.uniquified(CELLS, {"xa": "pair", "xb": "pair"}, 1))
+    values = offsets(uniquified(CELLS, {"xa": "pair", "xb": "pair"}, 1))
     assert values[("inv__xa_x1", "Nn")] != values[("inv__xa_x2", "Nn")]
     assert values[("inv__xa_x1", "Nn")] != values[("inv__xb_x1", "Nn")]
     assert len(values) == 8
 
 
 def test_offsets_follow_the_seed_and_the_path():
-    first = offsets(preset.uniquified(CELLS, {"xring1": "pair"}, 1))
-    again = offsets(preset.uniquified(CELLS, {"xring1": "pair"}, 1))
-    other = offsets(preset.uniquified(CELLS, {"xring1": "pair"}, 2))
-    inside = offsets(preset.uniquified(CELLS, {"xfdc": "fdc"}, 1))
+    first = offsets(uniquified(CELLS, {"xring1": "pair"}, 1))
+    again = offsets(uniquified(CELLS, {"xring1": "pair"}, 1))
+    other = offsets(uniquified(CELLS, {"xring1": "pair"}, 2))
+    inside = offsets(uniquified(CELLS, {"xfdc": "fdc"}, 1))
     assert first == again and first != other
     # a replica named alike inside fdc and alone in a deck is the same replica
     assert inside[("inv__xring1_x1", "Nn")] == first[("inv__xring1_x1", "Nn")]
-    spread = np.array([preset.offset(7, f"x{index}/n") for index in range(2000)])
+    spread = np.array([mismatch.path_offset(7, f"x{index}/n") for index in range(2000)])
     assert abs(spread.mean()) < 0.1 and spread.std() == pytest.approx(1.0, abs=0.06)
 
 
 def test_uniquified_rejects_a_missing_cell_or_a_second_offset():
     with pytest.raises(ValueError):
-        preset.uniquified(CELLS, {"xa": "ring"}, 1)
+        uniquified(CELLS, {"xa": "ring"}, 1)
     with pytest.raises(ValueError):
-        preset.uniquified(CELLS.replace("nfin=2 $", "nfin=2 delvtrand=0.01 $"), {"xa": "pair"}, 1)
+        uniquified(CELLS.replace("nfin=2 $", "nfin=2 delvtrand=0.01 $"), {"xa": "pair"}, 1)
 
 
 def test_retarget_steps_to_the_neighbour_or_takes_an_end():
     # five levels at band b run at centre(b) x (0.9 ... 1.1), 3 GHz is ratio 12
     centres = [2.0e9 * 1.12 ** band for band in range(8)]
     table = [[centre * scale for centre in centres] for scale in (0.9, 0.95, 1.0, 1.05, 1.1)]
-    assert preset.retarget(table, 12, 4, [1, 1, 0, 0, 0]) == (4, 6)
+    assert preset.retarget(table, 12, 4, [1, 1, 0, 0, 0]) == ("bracket", 4, (True, True, False, False, False))
     # all slow at band 3 steps up to band 4, whose exact code brackets 3 GHz
-    assert preset.retarget(table, 12, 3, [1] * 5) == (4, preset.tap(preset.ideal_code([row[4] for row in table], 12)))
-    assert preset.retarget(table, 12, 7, [1] * 5) == (7, preset.TAP_V5)
-    assert preset.retarget(table, 12, 0, [0] * 5) == (0, preset.TAP_V1)
+    exact = tuple(preset.ideal_code([row[4] for row in table], 12))
+    assert preset.retarget(table, 12, 3, [1] * 5) == ("bracket", 4, exact)
+    assert preset.retarget(table, 12, 7, [1] * 5) == ("end", 7, preset.TAP_V5)
+    assert preset.retarget(table, 12, 0, [0] * 5) == ("end", 0, preset.TAP_V1)
     # a gap: band 5 all fast, band 4 all slow, so the slower band's V5
     gap = [[1.0e9] * 5 + [5.0e9] * 3 for _ in range(5)]
-    assert preset.retarget(gap, 12, 5, [0] * 5) == (4, preset.TAP_V5)
-    assert preset.retarget(gap, 12, 4, [1] * 5) == (4, preset.TAP_V5)
+    assert preset.retarget(gap, 12, 5, [0] * 5) == ("end", 4, preset.TAP_V5)
+    assert preset.retarget(gap, 12, 4, [1] * 5) == ("end", 4, preset.TAP_V5)
+
+
+def test_fine_taps_pick_the_half_and_keep_both_when_in_doubt():
+    # bracket 2 (v2 to v3) at band 4; the midpoint replica m23 is the second fine level
+    outcome = ("bracket", 4, (True, True, False, False, False))
+    slow = {4: [2.9e9, 2.95e9, 3.1e9, 3.2e9, 3.3e9]}
+    fast = {4: [2.9e9, 3.05e9, 3.1e9, 3.2e9, 3.3e9]}
+    assert preset.fine_taps(outcome, slow, 12, 1.0) == {(4, 3)}
+    assert preset.fine_taps(outcome, fast, 12, 1.0) == {(4, 2)}
+    # 1.7 % off the target: one answer at 1 %, both at 2 %
+    assert preset.fine_taps(outcome, fast, 12, 2.0) == {(4, 2), (4, 3)}
+    assert preset.fine_taps(("end", 6, preset.TAP_V5), {}, 12, 1.0) == {(6, preset.TAP_V5)}
+    with pytest.raises(measure.MeasureError):
+        preset.fine_taps(outcome, {5: slow[4]}, 12, 1.0)
+
+
+def test_compose_ends_each_ratio_on_quarter_taps():
+    centres = [2.0e9 * 1.12 ** band for band in range(8)]
+    scales = (0.92, 0.96, 1.0, 1.04, 1.08)
+    table = [[centre * scale for centre in centres] for scale in scales]
+    plan = preset.outcomes(table, 0.5)
+    bands = preset.fine_bands(plan)
+    fine = {band: [centres[band] * (a + b) / 2 for a, b in zip(scales, scales[1:])] + [centres[band] * 1.08]
+            for band in bands}
+    plan = preset.compose(plan, fine, 0.5)
+    for ratio, entry in plan.items():
+        for band, sel in entry["choices"]:
+            assert 0 <= sel <= 7 or sel in (preset.TAP_V1, preset.TAP_V5)
+            if sel <= 7:
+                # the quarter tap sits within a quarter level step of the target
+                level = preset.TAP_LEVELS[sel]
+                frequency = centres[band] * (0.92 + (level - 0.25) / 0.05 * 0.04)
+                assert abs(frequency / (ratio * 250e6) - 1) < 0.011 + 0.006
+
+
+def test_precharged_level_interpolates_each_direction():
+    errors = {"up": [(0.25, 0.004), (0.45, 0.002)], "down": [(0.45, -0.003), (0.25, -0.001)]}
+    assert preset.precharged_level(errors, "up", 0, 0.70) == pytest.approx(0.2625 + 0.004 - 0.002 * 0.0625)
+    assert preset.precharged_level(errors, "down", 7, 0.70) == pytest.approx(0.4375 - 0.001 - 0.002 * 0.9375)
+    assert preset.precharged_level(errors, "up", preset.TAP_V5, 0.70) == pytest.approx(0.452)
+    with pytest.raises(KeyError):
+        preset.precharged_level(errors, "sideways", 0, 0.70)
+
+
+def bias_wave(drift_per_ns=0.0, ripple=1.2e-3, stop=preset.BIAS_RUN):
+    time = np.arange(0, stop + 1e-12, 20e-12)
+    ib = 0.44 + drift_per_ns * time * 1e9 + ripple / 2 * np.sin(2 * np.pi * time / preset.REF_PERIOD)
+    return {"time": time, "v(ib)": ib}
+
+
+def test_settled_bias_takes_the_mean_through_the_ripple():
+    assert preset.settled_bias(bias_wave()) == pytest.approx(0.44, abs=2e-5)
+
+
+def test_a_bias_still_moving_or_cut_short_fails():
+    with pytest.raises(measure.MeasureError, match="still moves"):
+        preset.settled_bias(bias_wave(drift_per_ns=0.05e-3))
+    with pytest.raises(measure.MeasureError, match="ends at"):
+        preset.settled_bias(bias_wave(stop=100e-9))
+
+
+def test_replica_slope_between_levels():
+    # five levels of band 0 at 2.0, 2.1, 2.3, 2.4, 2.5 GHz: slopes of 2, 4, 2 and 2 GHz/V
+    table = [[value] for value in (2.0e9, 2.1e9, 2.3e9, 2.4e9, 2.5e9)]
+    assert preset.replica_slope(table, 0, 0.325, 0.70) == pytest.approx(4e9)
+    assert preset.replica_slope(table, 0, 0.30, 0.70) == pytest.approx(3e9)
+    # below the first midpoint the first slope holds
+    assert preset.replica_slope(table, 0, 0.25, 0.70) == pytest.approx(2e9)

@@ -7,10 +7,13 @@ vensrc ensrc 0 pwl(0 0 ${start} 0 ${start_end} {vdd})
 ren ensrc en 1k
 vrstsrc rstsrc 0 pwl(0 {vdd} ${start} {vdd} ${start_end} 0)
 rrst rstsrc rst 1k
+* the output buffers leave their clear with the start, so that no latch of theirs starts undecided
+vrstbsrc rstbsrc 0 pwl(0 0 ${start} 0 ${start_end} {vdd})
+rrstb rstbsrc rstb 1k
 
 xring vctl en ${band} r0 r1 r2 r3 r4 r5 r6 r7 vdd 0 ring
 xdiv r0 ${divide} rst fb vdd 0 div
-xobuf r0 r2 r4 r6 vdd vdd ck0 ck90 ck180 ck270 vdd 0 obuf
+xobuf r0 r2 r4 r6 vdd rstb ck0 ck90 ck180 ck270 vdd 0 obuf
 
 * output loads and wire load, as in pll
 cload0 ck0 0 20f

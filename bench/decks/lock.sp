@@ -12,10 +12,13 @@ vring_ensrc ring_ensrc 0 pwl(0 0 ${ring_start} 0 ${ring_start_end} {vdd})
 rring_en ring_ensrc ring_en 1k
 vdiv_rstsrc div_rstsrc 0 pwl(0 {vdd} ${ring_start} {vdd} ${ring_start_end} 0)
 rdiv_rst div_rstsrc div_rst 1k
+* the output buffers leave their clear with the start, so that no latch of theirs starts undecided
+vrstbsrc rstbsrc 0 pwl(0 0 ${ring_start} 0 ${ring_start_end} {vdd})
+rrstb rstbsrc rstb 1k
 
 * the loop, gate open, converter aside; codes tied to the rails
-xpll ref pfd_en win win2 ${code} vdd ${band} ring_en ${divide} div_rst fb 0 0 0 0 0 pre_done vdd vdd
-+ ck0 ck90 ck180 ck270 vdd wdog_ck v1 v2 v3 v4 v5 vctl vz vdd 0 pll
+xpll ref pfd_en win win2 ${code} vdd ${band} ring_en ${divide} div_rst fb 0 0 0 0 0 pre_done vdd rstb
++ ck0 ck90 ck180 ck270 vdd wdog_ck v1 v2 v3 v4 v5 m12 m23 m34 m45 vctl vz vdd 0 pll
 .ic v(vctl)=${vctl} v(vz)=${vz}
 
 * logic inputs on the nets that go to the logic, as in the settling run

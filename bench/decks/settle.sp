@@ -16,8 +16,8 @@ xcp up upb dn dnb ${code} vctl ib vdd 0 cp
 xlf vctl vz 0 lf
 
 * ladder and precharge stage, switched off
-xladder v1 v2 v3 v4 v5 m12 m23 m34 m45 mid vdd 0 ladder
-xpre v1 v2 v3 v4 v5 m12 m23 m34 m45 mid 0 0 0 0 0 vctl vz pre_done vdd 0 pre
+xladder v1 v2 v3 v4 v5 m12 m23 m34 m45 t0 t1 t2 t3 t4 t5 t6 t7 mid vdd 0 ladder
+xpre t0 t1 t2 t3 t4 t5 t6 t7 v1 v5 mid 0 0 0 0 0 vctl vz pre_done vdd 0 pre
 
 * watchdog oscillator, always on
 xwdog vdd wdog_ck vdd 0 wdog
@@ -32,13 +32,19 @@ cl_pre_done pre_done 0 1f
 * oscillator and divider
 * A digital oscillator at f / N whose frequency follows vctl on the fitted curve, and the divider's
 * output stage as a ramp. Its edges are events, so the time step follows the reference and feedback
-* edges rather than the ring's, and lands on each feedback edge. It runs from the start; the phase
-* is set so that the first feedback edge after the detector's release comes at the starting error,
-* and the detector, held until then, ignores the earlier ones.
+* edges rather than the ring's, and lands on each feedback edge. It runs from the start with its
+* phase set so that an edge comes where the ring, started at the release, gives its first feedback
+* edge. The gate holds the output low until half a cycle before that edge, as the divider holds it
+* until its first count.
 aosc vctl fbd oscdiv
 .model oscdiv d_osc(cntl_array=[${cntl}] freq_array=[${freq}] duty_cycle=0.5 init_phase=${init_phase}
 + rise_delay=${event_delay} fall_delay=${event_delay})
-afb [fbd] [fbi] fbout
+vfb_en fb_en 0 pwl(0 0 ${fb_enable} 0 ${fb_enable_end} 1)
+afb_en [fb_en] [fb_end] fbenable
+.model fbenable adc_bridge(in_low=0.5 in_high=0.5)
+agate [fbd fb_end] fbg fbgate
+.model fbgate d_and(rise_delay=1e-15 fall_delay=1e-15)
+afb [fbg] [fbi] fbout
 .model fbout dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=${fb_edge} t_fall=${fb_edge})
 rfb fbi fb 100
 * fb starts low; from a start at zero the operating point does not converge without it
@@ -50,10 +56,14 @@ cw_upb upb 0 {cwire}
 cw_dn dn 0 {cwire}
 cw_dnb dnb 0 {cwire}
 cw_ib ib 0 {cwire}
-cw_m12 m12 0 {cwire}
-cw_m23 m23 0 {cwire}
-cw_m34 m34 0 {cwire}
-cw_m45 m45 0 {cwire}
+cw_t0 t0 0 {cwire}
+cw_t1 t1 0 {cwire}
+cw_t2 t2 0 {cwire}
+cw_t3 t3 0 {cwire}
+cw_t4 t4 0 {cwire}
+cw_t5 t5 0 {cwire}
+cw_t6 t6 0 {cwire}
+cw_t7 t7 0 {cwire}
 cw_mid mid 0 {cwire}
 cw_fb fb 0 {cwire}
 

@@ -1,0 +1,186 @@
+"""Real-number loop in Icarus: the model_file format and a phase-step run of ring, divider, PFD and filter."""
+
+import math
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+import measure
+
+ROOT = Path(__file__).resolve().parent.parent
+
+MODELS = ["model/model_file.sv", "model/pfd_model.sv", "model/cp_lf_model.sv", "model/ring_curve.sv", "model/ring_model.sv",
+          "model/div_model.sv", "model/fdc_model.sv", "model/pre_model.sv", "model/obuf_model.sv",
+          "model/wdog_model.sv"]
+
+KEY = re.compile(r"[a-z][a-z0-9_]*(\.[a-z0-9_]+)*")
+NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
+
+# keys a phase step needs besides the ring curve
+STEP_KEYS = ("vdd", "fref", "cp.iu", "lf.r", "lf.c1", "lf.c2", "pfd.reset_ns", "pfd.w_ns")
+POSITIVE = ("fref", "cp.iu", "lf.r", "lf.c1", "lf.c2", "pfd.reset_ns", "pfd.w_ns", "vdd")
+
+
+class RnLoopError(RuntimeError):
+    pass
+
+
+# ---- parameter files ----
+
+def format_params(values, comments=()):
+    """Text of a parameter file: comment lines, then one "key value" line a key, in the given order."""
+    lines = [f"# {comment}" for comment in comments]
+    for key, value in values.items():
+        if not isinstance(key, str) or not KEY.fullmatch(key):
+            raise RnLoopError(f"bad parameter name {key!r}")
+        if isinstance(value, bool) or not isinstance(value, (int, float, np.integer, np.floating)):
+            raise RnLoopError(f"{key}: {value!r} is not a number")
+        if not math.isfinite(float(value)):
+            raise RnLoopError(f"{key}: {value!r} is not finite")
+        lines.append(f"{key} {float(value):.10g}")
+    return "\n".join(lines) + "\n"
+
+
+def parse_params(text):
+    """{key: value} from the text of a parameter file; comments start with #, and anything else odd fails."""
+    values = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        line = line.strip()
+        if not line or line.startswith("#"):
+            continue
+        parts = line.split()
+        if len(parts) != 2 or not KEY.fullmatch(parts[0]) or not NUMBER.fullmatch(parts[1]):
+            raise RnLoopError(f"line {number} is not 'key value': {line!r}")
+        value = float(parts[1])
+        if not math.isfinite(value):
+            raise RnLoopError(f"line {number}: {parts[1]} is not finite")
+        values[parts[0]] = value
+    if not values:
+        raise RnLoopError("no parameters in the file")
+    return values
+
+
+# ---- Icarus ----
+
+def run(command, folder):
+    done = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    if done.returncode != 0 or done.stderr.strip() or "FATAL" in done.stdout:
+        raise RnLoopError(f"{' '.join(command[:3])} failed ({done.returncode}): "
+                          f"{(done.stderr.strip() or done.stdout.strip())[:2000]}")
+    return done.stdout
+
+
+def compile_bench(bench, folder, extra=()):
+    """Compile a testbench in tb/ with the models (and extra sources) into folder; returns the image name."""
+    image = f"{Path(bench).stem}.vvp"
+    sources = [str(ROOT / path) for path in [*MODELS, *extra, bench]]
+    run(["iverilog", "-g2012", "-o", image, *sources], folder)
+    return image
+
+
+# ---- phase step ----
+
+def step_band(params):
+    """The one band whose curve the parameters give, after checking that curve."""
+    bands = {int(match[1]) for key in params if (match := re.fullmatch(r"ring\.f_(\d)_\d+", key))}
+    if len(bands) != 1:
+        raise RnLoopError(f"the parameters hold the curves of {len(bands)} bands, one is needed")
+    band = bands.pop()
+    points = params.get("ring.points")
+    if points is None or points != int(points) or not 2 <= points <= 16:
+        raise RnLoopError(f"ring.points {points!r} is not 2 to 16")
+    nodes = []
+    for index in range(int(points)):
+        for key in (f"ring.v_{index}", f"ring.f_{band}_{index}", f"ring.d_{band}_{index}"):
+            if key not in params:
+                raise RnLoopError(f"the ring curve lacks {key}")
+        if not params[f"ring.f_{band}_{index}"] > 0:
+            raise RnLoopError(f"ring.f_{band}_{index} is not positive")
+        nodes.append(params[f"ring.v_{index}"])
+    if np.any(np.diff(nodes) <= 0):
+        raise RnLoopError("the ring curve's nodes do not rise")
+    return band
+
+
+def check_step_params(params):
+    if not isinstance(params, dict):
+        raise RnLoopError("params must be a dict of model_file keys")
+    for key, value in params.items():
+        if not isinstance(key, str) or not KEY.fullmatch(key):
+            raise RnLoopError(f"bad parameter name {key!r}")
+        if isinstance(value, bool) or not isinstance(value, (int, float, np.integer, np.floating)) \
+                or not math.isfinite(float(value)):
+            raise RnLoopError(f"{key}: {value!r} is not a finite number")
+    missing = [key for key in STEP_KEYS if key not in params]
+    if missing:
+        raise RnLoopError(f"params lack {', '.join(missing)}")
+    for key in POSITIVE:
+        if not params[key] > 0:
+            raise RnLoopError(f"{key} must be positive")
+    return step_band(params)
+
+
+def phase_step(params, ratio, code, vctl, vz, first_error_s, cycles, folder):
+    """Feedback-minus-reference edge errors (s), one a reference cycle for cycles cycles, of the
+    real-number loop started at vctl and vz with its first feedback edge first_error_s after the
+    first reference edge (positive: feedback late). No logic runs and the PFD is on from the start."""
+    band = check_step_params(params)
+    if isinstance(ratio, bool) or ratio not in range(8, 16):
+        raise RnLoopError(f"ratio {ratio!r} is not 8 to 15")
+    if isinstance(code, bool) or code not in range(1, 16):
+        raise RnLoopError(f"pump code {code!r} is not 1 to 15")
+    if isinstance(cycles, bool) or not isinstance(cycles, int) or cycles < 2:
+        raise RnLoopError(f"cycles {cycles!r} must be an integer of two or more")
+    for name, value in (("vctl", vctl), ("vz", vz), ("first_error_s", first_error_s)):
+        if not math.isfinite(float(value)):
+            raise RnLoopError(f"{name} is not a number")
+    period = 1 / params["fref"]
+    if abs(first_error_s) >= period / 2:
+        raise RnLoopError(f"a first error of {first_error_s * 1e12:.0f} ps is not within half a reference period")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    values = {**params, "lf.vctl_init": float(vctl), "lf.vz_init": float(vz)}
+    (folder / "step.params").write_text(format_params(values, ["phase step of the real-number loop"]))
+    image = compile_bench("tb/step_tb.sv", folder)
+    text = run(["vvp", "-n", image, "+model_params=step.params", f"+band={band}", f"+ratio={ratio}",
+                f"+code={code}", f"+cycles={cycles}", f"+first_error_ns={first_error_s * 1e9:.9f}"], folder)
+    (folder / "step.log").write_text(text)
+    reference, feedback = step_edges(text)
+    return step_errors(reference, feedback, cycles, period)
+
+
+def step_edges(text):
+    """Reference and feedback rising edges (s) of a step_tb run; fails on an unfinished run or an odd line."""
+    reference, feedback, done = [], [], False
+    for line in text.splitlines():
+        line = line.strip()
+        if not line or re.fullmatch(r"\S+:\d+: \$finish called at \d+ \(\w+\)", line):
+            continue
+        if match := re.fullmatch(r"(REF|FB) (\d+\.\d+)", line):
+            (reference if match[1] == "REF" else feedback).append(float(match[2]) * 1e-9)
+        elif line == "DONE" and not done:
+            done = True
+        else:
+            raise RnLoopError(f"unparsed line of the step run: {line!r}")
+    if not done:
+        raise RnLoopError("the step run did not finish")
+    return np.array(reference), np.array(feedback)
+
+
+def step_errors(reference, feedback, cycles, period):
+    """Error of the nearest feedback edge at each of the first cycles reference edges (s).
+
+    Every reference edge must have its own feedback edge within half a period."""
+    if reference.size < cycles:
+        raise RnLoopError(f"{reference.size} reference edges, {cycles} needed")
+    reference = reference[:cycles]
+    feedback = feedback[feedback < reference[-1] + period / 2]
+    if feedback.size == 0:
+        raise RnLoopError("no feedback edge")
+    errors = measure.phase_errors(reference, feedback)
+    paired = np.round((reference + errors) / 1e-15).astype(np.int64)
+    if np.any(np.abs(errors) >= period / 2) or np.unique(paired).size != cycles or feedback.size != cycles:
+        raise RnLoopError(f"{feedback.size} feedback edges for {cycles} reference edges: an edge is missing or extra")
+    return errors

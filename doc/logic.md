@@ -25,11 +25,12 @@ domain. lor_early alone takes the raw reset (see Loss of reference).
 | band | out | 3 | band code of the ring and the replicas |
 | code | out | 4 | pump code |
 | p | out | 3 | divider code, N = 8 + p |
-| sel | out | 4 | ladder tap: 0 to 4 = V1 to V5, 5 to 8 = m12 to m45, 9 = vdd/2 |
+| sel | out | 4 | ladder tap: 0 to 7 = quarter taps t0 to t7, 8 = V1, 9 = V5, 10 to 15 = vdd/2 |
 | bias_en | out | 1 | pump bias enable (cpbias en), high from the first reference edge after reset |
 | pfd_en | out | 1 | PFD enable |
 | ring_en | out | 1 | ring enable |
 | fdc_en | out | 1 | converter enable, high for one conversion |
+| fdc_fine | out | 1 | converter level set: low for V1 to V5, high for m12 to m45 and V5. It changes only while fdc_en is low |
 | pre_go | out | 1 | precharge go |
 | div_rst | out | 1 | divider reset, high while the ring is stopped |
 | gate | out | 1 | output gate of obuf, high opens |
@@ -65,29 +66,80 @@ slower one. With all eight ratios stored, cal_done is set and the ratio in CTRL 
 that ratio's own search failed, the logic sets range_err and waits with the ring stopped (busy low)
 for a write it can serve.
 
+A bracket with four ones puts the target between V4 and V5, at the top of the band. Below band 7
+the logic then converts once more in the next band up, and stores that band if it brackets the
+target too. If it reads all zeros (or all ones), the first band is kept. We do this because the
+replicas can run a few percent fast of the main ring, and a target at the top of a band can then
+need vctl above V5 on the main ring, where its gain is about half of the gain in the next band.
+For example, with band 4 reading q = 01111 for ratio 11 and band 5 reading 00011, ratio 11 is
+stored in band 5. The extra conversion costs 8 reference cycles. The search after a lock timeout
+follows the same rule, and a retarget's own conversion and band steps do not.
+
+A bracket with one one is the mirror case. The target lies between V1 and V2, and above band 0 the
+logic converts once more in the next band down and stores that band if it brackets the target. With
+the replicas a few percent slow, the main ring can otherwise need vctl below V1, where the ring's
+gain falls to a quarter of its gain in the band below. At ff, ratio 8 with the replicas 5 % slow
+reads 00001 in band 2 and brackets in band 1 too, so it is stored in band 1. Only one extra conversion is
+made in a search. A band taken by either rule is stored or rejected on its own answer and is not
+probed again, even if its own bracket lies in its top or bottom interval.
+
 A retarget runs these steps:
 
 1. Close the gate and wait 2 reference cycles while the ring keeps running, so that every obuf
    gate has been applied before the ring stops.
 2. Stop the ring and hold the PFD and the divider. Load band from the table, code from the pump
    table and p from the ratio.
-3. With preset_en, convert for 7 cycles and pick the tap from the code. With k ones (1 to 4), the
-   target lies between V(k) and V(k+1) and the tap is their midpoint. With preset_en clear, the tap
-   is vdd/2.
-4. Precharge until done, at least 3 cycles and at most 64.
-5. On one reference edge, start the ring, release the divider and enable the PFD. The first
+3. With preset_en, convert for 7 cycles. With k ones (1 to 4) the target lies between V(k) and
+   V(k+1), which is a bracket.
+4. After a bracket, turn the converter off for two cycles, raising fdc_fine between them, and
+   convert again for 7 cycles with replicas 1 to 4 on the midpoints m12 to m45. Replica k now sits
+   in the middle of the bracket. If it runs slow the target is in the upper half, so the tap is the
+   quarter tap t(2k - 1), and otherwise t(2k - 2). fdc_fine falls one cycle after the conversion.
+   With preset_en clear, the tap is vdd/2 and neither conversion runs.
+5. Precharge until done, at least 3 cycles and at most 64.
+6. On one reference edge, start the ring, release the divider and enable the PFD. The first
    comparison is then at the next reference edge, close to the divider's first edge after N ring
-   cycles.
-6. Declare lock after 16 reference cycles in a row without win, then open the gate.
+   cycles. pfd_en, ring_en and div_rst come from flip-flops on the same edge, so the PFD is never
+   enabled after the divider is released.
+7. Declare lock after 16 reference cycles in a row without win, then open the gate.
+
+The quarter taps t0 to t7 lie at 0.2625 + 0.025 k V at 0.70 V, the centres of the eight 25 mV
+steps between V1 and V5, so the tap is never more than 12.5 mV from the target's level. With the
+ladder's 50 mV steps alone the midpoint could be 25 mV off.
 
 A conversion at a retarget that does not bracket steps one band towards the target and converts
-again, at most twice. When the stored band and its neighbour read all ones and all zeros, the
-target lies in a hole between them, so we precharge to V5 of the slower band. With no bracket after
-the steps, or at band 0 or 7, the nearest end level is used. The band that was used goes back
-into the table.
+again, at most twice, with the converter off for one cycle in between. Only a bracket leads to the
+fine conversion. When the stored band and its neighbour read all ones and all zeros, the target
+lies in a hole between them, so we precharge to V5 (sel = 9) of the slower band. With no bracket
+after the steps, or at band 0 or 7, the nearest end level is used (V1 is sel = 8). The band that
+was used goes back into the table.
 
-For example, a write of ratio 12 with the table's band 4 gives q = 00011 at band 4 in the model.
-Two ones put the target between V2 and V3, so sel = 6 (m23) and the precharge goes to 0.325 V.
+For example, a write of ratio 12 with the table's band 4 gives q = 00011 at band 4 in the first-cut
+model. Two ones put the target between V2 and V3. In the fine conversion replica 2 runs at m23
+(0.325 V). It reads slow (q[1] = 1), so the target lies above 0.325 V and sel = 3 (t3, 0.3375 V).
+
+## States
+
+| State | Converter | Ring and PFD | Leaves when |
+|---|---|---|---|
+| BIAS | off | off | 16 cycles after reset |
+| SEARCH, SEARCH_EVAL | one coarse conversion a step, and one in the next band up after a bracket between V4 and V5, or down after one between V1 and V2 | off | every ratio has a band, or one ratio after a timeout |
+| START | off | off | CTRL's ratio can be served, or not (IDLE) |
+| IDLE | off | off | a write it can serve |
+| CLOSE | off | running | 2 cycles with the gate closed |
+| STOP | off | stopped | at once, or a cycle later if fdc_fine was left high |
+| CONVERT | on, coarse or fine | stopped | 7 cycles |
+| EVAL | off | stopped | at once: a band step, FINE, or PRECHARGE |
+| FINE | off, fdc_fine high | stopped | at once |
+| PRECHARGE | off | stopped | done, within 3 to 64 cycles |
+| ACQUIRE | off | running | lock, or a timeout after 500 cycles |
+| LOCKED, UNLOCKED | off | running | loss of lock, or lock again |
+| HOLD | off | running | a write |
+| FROZEN | off | held | the reference is back |
+
+A write or a loss of reference during the fine conversion, or between the two conversions, acts as
+during the coarse one. A write goes to STOP, and the loss of reference to FROZEN with fdc_fine
+held until the reference is back. STOP and FROZEN clear fdc_fine with the converter off.
 
 ## Lock, loss of lock and timeout
 
@@ -134,7 +186,7 @@ calibration), and otherwise retargets the CTRL ratio from the ring stop.
 |---|---|---|
 | BIAS_CYCLES | 16 | reference |
 | GATE_CYCLES | 2 | reference |
-| CONV_CYCLES | 7 | reference |
+| CONV_CYCLES | 7 | reference, for each of the two conversions |
 | PRE_MIN_CYCLES, PRE_CYCLES | 3, 64 | reference |
 | LOCK_CYCLES, LOL_CYCLES | 16, 4 | reference |
 | TIMEOUT_CYCLES | 500 | reference |
@@ -146,25 +198,50 @@ calibration), and otherwise retargets the CTRL ratio from the ring stop.
 
 The models in model/ are plain SystemVerilog with real variables, in ns with a 1 fs precision.
 Each takes its numbers from module parameters, and a plusarg file (`+model_params=FILE`) with lines
-of `key value` overrides them, so fitted values can be passed in without a rebuild. A line that
-does not read as a key and a number stops the simulation.
+of `key value` overrides them, so fitted values can be passed in without a rebuild. Lines starting
+with `#` are comments. Any other line that does not read as a key and a number stops the
+simulation, and a key given twice takes its last value, so a case can append its own values to a
+fitted file.
 
 | Model | Behaviour | Keys |
 |---|---|---|
-| pfd_model | tri-state PFD with a 40 ps reset delay. win and win2 compare the time between the two edges with W and 2W when the later edge comes while ref is high, and read as an error otherwise. They change on the falling edge of ref, and read as an error while en is low | pfd.w_ns, pfd.reset_ns |
-| cp_lf_model | Icp = code x Iu into R, C1 and C2, solved exactly between events, clamped at the rails | cp.iu, cp.leak, cp.mismatch, lf.r, lf.c1, lf.c2, lf.rscale, lf.cscale, vdd |
-| ring_model | f = f0[band] (1 + k (vctl - vmid)), vctl held within vmin to vmax, four phases | ring.f0_0 to ring.f0_7, ring.k, ring.vmid, ring.vmin, ring.vmax |
-| div_model | divide by 8 + p, first feedback edge after N ring cycles | none |
-| fdc_model | q[k] from the replica's frequency at level k against N x fref, 24 ns after en | fdc.f0_0 to fdc.f0_7, fdc.k, fdc.vmid, fdc.conv_ns, fref, vdd |
-| pre_model | 94 uA split C1 : C2 until vz crosses the tap, about 45 ns for 0.2 V | pre.i, vdd |
+| pfd_model | tri-state PFD with a reset delay. win and win2 compare the time between the two edges with W and 2W when the later edge comes while ref is high, and read as an error otherwise. They change on the falling edge of ref, and read as an error while en is low | pfd.w_ns, pfd.w2_ns, pfd.reset_ns |
+| cp_lf_model | Icp of the code into R, C1 and C2, solved exactly between events, clamped at the rails | cp.i_1 to cp.i_15 (else code x cp.iu), cp.leak, cp.mismatch, lf.r, lf.c1, lf.c2, lf.rscale, lf.cscale, lf.vctl_init, lf.vz_init, vdd |
+| ring_model | f(band, vctl) from a table of f and df/dvctl at the nodes of each band, joined by cubic Hermite segments and straight on past the ends, vctl held within vmin to vmax, four phases | ring.points, ring.v_i, ring.f_b_i, ring.d_b_i, ring.vmin, ring.vmax |
+| div_model | divide by 8 + p, first feedback edge on ring edge N + first_extra after the reset is released, then a clock-to-output delay | div.delay_ns, div.first_extra |
+| fdc_model | q[k] from replica k against N x fref, conv_ns after en. The replicas follow the ring's table times 1 + offset, at V1 to V5, or with fine at m12 to m45 and V5 | the ring's keys, fdc.offset, fdc.conv_ns, fref, vdd |
+| pre_model | a current split C1 : C2 until vz is an overshoot past the tap, then done. Taps as for sel | pre.i_up, pre.i_down, pre.over_up, pre.over_down (else pre.i), vdd |
 | obuf_model | each gate taken on the falling edge of its own phase | none |
 | wdog_model | free-running clock | wdog.period_ns, wdog.phase_ns |
 
-The first-cut ring has f0 = 1.704 GHz x 1.156^band and k = 1 /V, so the bands cover 1.45 to
-5.4 GHz over vctl 0.20 to 0.50 V and neighbours overlap by about 17 %. The converter levels are
-vdd x (0.25 + 0.05 k) / 0.70. These numbers stand until the block benches give fitted ones. The pump
-leaks 10 nA off vctl, so a long outage leaves a drifted loop (5.8 % in 100 us at ratio 10, in the
-lor_locked case of the run below).
+Without a table the ring and the replicas fall back to the first-cut line f0 x 1.156^band x
+(1 + k (vctl - vmid)) with f0 = 1.704 GHz and k = 1 /V, on the keys ring.f0_b, ring.k and ring.vmid.
+The converter levels are vdd x (0.25 + 0.05 k) / 0.70 and the taps scale with vdd the same way. The
+pump leaks 10 nA off vctl unless cp.leak says otherwise, so a long outage leaves a drifted loop.
+
+`python3 bench/model.py` fits the models at the corner in force and writes the fit to fit.params in
+its run folder (`--write FILE` writes a copy). model/fit_tt.params is such a copy at tt, and its first
+line names the run that made it. The fit takes:
+
+| Keys | From |
+|---|---|
+| ring.* | the ring staircase runs of each band the band search visits, with the replicas 5 % fast and 5 % slow, and the interpolant's slope at each node. A band that is not run is the nearest run band scaled by the mean step between bands, and the file says so |
+| cp.i_k, cp.iu | the pump sweep, mean of up and down at 0.35 V (scaled with vdd) |
+| lf.* | R, C1 and C2 read from spice/lf.sp, with the corner's rscale and cscale |
+| pre.* | precharge runs from 0.20 V to V5 and from 0.50 V to V1. The current moves the filter from the start to where the run settled in the time from go to done |
+| pfd.reset_ns | a short pfd run with ref and fb aligned and the pump as load |
+| pfd.w_ns, pfd.w2_ns | bench pfdcp's figures at the corner, fixed in bench/model.py, not fitted in the run |
+| div.delay_ns, div.first_extra | a div run at N = 15 on a 3.75 GHz clock that starts as the reset is released |
+| fdc.conv_ns | (CONV_CYCLES - 1) reference periods of pll_ctrl |
+
+tb/lock_tb.sv closes the loop of the real pll_ctrl around the fitted models for the lock_time row.
+After start-up it writes the ratios in an order that makes every ordered pair of two ratios from 8 to
+15 one retarget with the preset on (56 in all), then abandons a retarget to 15 in its fine conversion
+with a write of 9. Each lock time runs from the write to the rise of the lock flag, and the loop
+must still be locked within 0.5 % of the target 200 ns later. bench/model.py runs the sweep twice,
+with fdc.offset at +0.05 and -0.05, so the preset is never ideal, and prints the slowest retarget as
+lock_ns. tb/step_tb.sv runs the same ring, divider, PFD and filter models with no logic from a given
+vctl, vz and first edge error, for bench/rnloop.py's phase-step runs.
 
 ## Testbench
 
@@ -197,26 +274,50 @@ the CTRL write to the lock flag, and every preset retarget is held to 600 ns.
 | steady_error | the reference held 70 ps behind the feedback for the first 200 comparisons of an acquisition: no lock and no lol, then lock once the error goes |
 | lol_relock | CTRL as reset: relock_en reads 1, and a 700 ps step sets lol, closes the gate, stops the ring once and relocks |
 | lol_hold | relock_en clear: a 700 ps step sets lol, and the loop passes through the unlocked state and locks again with the ring running and the gate open |
+| fine_tap | with the ring stopped, the target is placed at a known level of the stored band, in the lower and the upper half of four brackets (each bracket in its own order). The tap must be the quarter tap nearest the target, within 12.5 mV, and the loop must lock |
+| lor_fine | an outage during the fine conversion: fdc_fine holds through it and is low when the retarget restarts, and the ratio relocks |
+| write_fine | a write of 9 during the fine conversion of a retarget to 15: 9 locks within 600 ns of its write |
+| top_interval | the highest ratio of band 4 (else 6 or 2) placed at 0.43 V in its band and at 0.32 V in the next band up, then a new calibration from reset: the next band is stored and the ratio locks in it |
+| top_interval_kept | the same ratio at 0.43 V, with the next band's V1 1 % above the target: the first band is kept and the ratio locks in it |
+| bottom_interval | the lowest ratio of band 4 (else 2 or 6) placed at 0.27 V in its band and at 0.38 V in the next band down, then a new calibration from reset: the lower band is stored and the ratio locks in it |
+| bottom_interval_kept | the same ratio at 0.27 V, with the lower band's V5 1 % below the target: the first band is kept and the ratio locks in it |
 
 Assertions run through every case: no output pulse below 100 ps on any phase, the gate opens only
 in lock within 1 % of the CTRL ratio, every obuf gate is closed when the ring stops, the converter
 and precharge are never on together, precharge never runs with the ring, and the PFD and the gate
-are never on with the ring stopped. band, code, p, sel and ring_en never change while either clock
-domain flags a lost reference (lor_wdog or the reference domain's synchronised copy).
+are never on with the ring stopped. band, code, p, sel, ring_en and fdc_fine never change while
+either clock domain flags a lost reference (lor_wdog or the reference domain's synchronised copy).
+fdc_fine never changes while fdc_en is high or in the time step in which fdc_en changes, a fine
+conversion only follows a bracket and never runs in the band search, and pfd_en is high by the time
+div_rst falls.
 
 tb/reset_test.sv asserts reset with unknown inputs and no clocks, then with both clocks. It then
-releases reset with known inputs, a converter answer that brackets every ratio and no PFD error, so
-the logic calibrates, acquires ratio 8 and locks within 400 reference cycles, and then stops the
-reference for 200 ns. CTRL, STATUS and CAL are read in turn on every cycle. Every output is sampled
-on both clocks, and every flip-flop of the block by name on its own clock. lor_wdog, band_table and
-q_sample are read by name because no port shows them before they are written, and an unknown value
+releases reset with known inputs, a converter answer of four ones (so every search also converts in
+the next band up) and no PFD error, so the logic calibrates, acquires ratio 8 and locks within 400
+reference cycles, and then stops the reference for 200 ns. CTRL, STATUS and CAL are read in turn on every cycle. Every output is sampled
+on both clocks, and every flip-flop of the block by name on its own clock. lor_wdog, band_table,
+q_sample and bracket are read by name because no port shows them before they are written, and an unknown value
 there would pass unseen. The figure counts every bit that was ever x or z.
 
 | Figure | Value | Run |
 |---|---|---|
-| failures | 0 of 6,306 checks | `signoff sim signoff/pll.toml logic`, model |
+| failures | 0 of 10,690 checks | `python3 bench/logic.py` with model/fit_tt.params, model |
 | unknown_outputs | 0 | same run, Icarus reset test |
-| lock_ns_worst | 555.0 ns (ratio 14 after 13) | same run, model with first-cut numbers |
+| lock_ns_worst | 355.0 ns | same run, model fitted at tt |
+
+The lock_time row comes from bench model's own sweep on the fit of the corner in force, not from
+these cases. Its runs, with the replicas 5 % fast and 5 % slow (`python3 bench/model.py` with the
+corner set by hand, model):
+
+| Corner | lock_ns | Slowest retarget | Bench CPU |
+|---|---|---|---|
+| tt | 586.0 | 10 to 14, replicas 5 % fast | 618 s |
+| ss | 514.0 | 8 to 14, replicas 5 % fast | 550 s |
+| ff | 458.0 | 8 to 13, replicas 5 % fast | 743 s |
+
+Before the search converted in the next band down after a bracket between V1 and V2, ff gave
+846.0 ns (doc/notes/model-replica-offset-band-bottom.md), and before it converted in the next band up
+after a bracket between V4 and V5, ss gave 730.0 ns (doc/notes/model-replica-offset-band.md).
 
 ## Flow
 
@@ -233,8 +334,8 @@ parasitics in OpenSTA at each corner with a 5 % derate, including recovery and r
 
 | Figure | Value | Run |
 |---|---|---|
-| violations | 0 | `signoff sim signoff/pll.toml flow`, routed layout |
-| setup_slack_ps | 692.4 (slow corner, from win to the timer) | same run, extracted parasitics |
-| hold_slack_ps | 7.9 (fast corner, a removal check of the reference domain's reset) | same run |
+| violations | 0 | `python3 bench/flow.py` with the extra conversion of the band search, routed layout |
+| setup_slack_ps | 694.0 (slow corner, from win to the timer) | same run, extracted parasitics |
+| hold_slack_ps | 11.2 (fast corner, from pend_data to ctrl_relock) | same run |
 
-The flow takes about 10 minutes on two cores.
+The flow took 785 s of CPU with NUM_CORES = 2 in that run.

@@ -15,10 +15,13 @@ Scratch runs of that sweep (loop bench, ff, band 4 first):
   operating point: every node of the timer is `nan` after the first iteration at -40 C. The same
   deck converges with `rshunt=1e10` and not with `1e11`.
 
-## Not done yet
+## Fix
 
-A 2 ps step at ff alone only moves the failure to the bias run and makes the sweep at ff cost more,
-so it is not taken in. The shunt is the open question of the ff operating point: 1e10 Ohm takes
-70 pA from a node at 0.7 V, which moves an unkept 1 fF node by 70 mV a nanosecond, so it can only
-be used with the held nodes shown to be kept. Both wait for that work, and the rows at ff stay in
-signoff/pending.
+The bias run's operating point failed on ftime's output-nor stacks, whose inner nodes sit between
+two off devices while en is low. Each now has a tie to ground that is on while the timer is
+cleared (ftime-ff-stack.md), and the run converges at the bench's 1 TOhm shunt. Its integrator
+bias ripples by 1.16 mV at the reference rate at ff, so the run's settling check now compares the
+means of its last two periods rather than the ripple.
+
+The step collapse comes from the ring cells' load devices under trap (rring-ff-step.md). The
+preset bench runs its replica sweep, main ring and conversion at 2.5 ps at ff and at 3 ps elsewhere.
