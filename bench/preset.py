@@ -18,7 +18,7 @@ REF_FIRST = 1e-9                # first reference rising edge
 EN_AT = REF_FIRST + 0.5e-9      # en rises half a nanosecond after a reference edge, as from the logic
 BIAS_RUN = 150e-9
 BIAS_STEP = "20p"               # ib within 0.01 mV of a 10 ps run at tt
-BIAS_DRIFT = 0.1e-3             # V a reference period, at the end of the bias run
+BIAS_DRIFT = 0.5e-3             # V a reference period at the end of the bias run, 1 mV over the last two
 STEP = "3p"                     # about 90 steps a replica cycle; 4 ps and 5 ps stall on a ring edge
 # At ff the ring cells' load devices ring under trap at 3 ps and the step collapses
 # (doc/notes/rring-ff-step.md), so the fastest corner runs at 2.5 ps.

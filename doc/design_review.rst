@@ -316,18 +316,20 @@ that covers it in this tree, or the part not yet built that will. Rows marked *o
        there is 5 % slow and the loop runs above v5 at half the gain its pump code was chosen for,
        so the retarget takes 730 ns.
      - serious
-     - Calibration converts once more in the next band when a bracket falls in a band's top
-       interval, and keeps the faster band if it brackets the target too.
-     - bench model (``lock_ns`` at ss); logic bench cases for the faster band and for a next band
-       that reads all zeros; the preset bench's band search follows the same rule.
+     - Calibration converts once more in the next faster band when a bracket falls in a band's top
+       interval, and in the next slower band when it falls in the bottom interval, and keeps that
+       band if it brackets the target too. The mirror case cost 846 ns at ff (11 to 8, replicas 5 %
+       slow, the ring pulled below v1). The code table was then chosen over tt, ss and ff.
+     - bench model (``lock_ns``, ``bw_max_mhz`` at every corner); logic bench cases
+       ``top_interval``, ``top_interval_kept``, ``bottom_interval`` and ``bottom_interval_kept``;
+       the preset bench's band search follows the same rule (``tests/test_preset.py``).
    * - 42
      - At ff no operating point was found for the model bench's loaded ring or the preset bench's
        bias run at a 1 TOhm shunt, because stack nodes between two off devices in ftime, obuf and
        the divider, and the pfd's retiming latches and fcmp's output latch, had no defined level.
      - serious
      - Each stack node that is held while its block is off or in reset has a small tie on in reset,
-       as has the tail of the ring's bias while the ring is stopped, the band plates of the ring
-       cells have a 1 MOhm keeper, the pfd's retiming latches clear while the detector is held,
+       the band plates of the ring cells have a 1 MOhm keeper, the pfd's retiming latches clear while the detector is held,
        and fcmp's output clears when a conversion starts. The replica sweep runs at 2.5 ps at ff, where the ring
        cells' load devices stall trap at 3 ps, and the model bench's ring sweep at 4 ps.
      - bench model, preset and loop at ff; ``bench/oppoint.py`` and doc/operating_points.md, where

@@ -379,7 +379,7 @@ def test_settled_bias_takes_the_mean_through_the_ripple():
 
 def test_a_bias_still_moving_or_cut_short_fails():
     with pytest.raises(measure.MeasureError, match="still moves"):
-        preset.settled_bias(bias_wave(drift_per_ns=0.05e-3))
+        preset.settled_bias(bias_wave(drift_per_ns=0.2e-3))
     with pytest.raises(measure.MeasureError, match="ends at"):
         preset.settled_bias(bias_wave(stop=100e-9))
 

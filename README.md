@@ -4,7 +4,8 @@ bogen is a per-tile clock PLL for a many-core accelerator on ASAP7. It is an int
 loop that multiplies a 250 MHz reference by N = 8 to 15, so each tile clock moves between 2.00 and
 3.75 GHz in 250 MHz steps, and it relocks after a retarget through a fast-lock preset. Before the
 ring starts, a flash frequency-to-digital converter finds the control voltage that gives
-N x 250 MHz, and a precharge stage sets the loop filter to it. The circuits run from one 0.7 V
+N x 250 MHz, in a coarse conversion on five ladder levels and a fine one on their midpoints, and a
+precharge stage sets the loop filter to the quarter tap between them. The circuits run from one 0.7 V
 supply (0.665 to 0.735 V) from -40 to 125 C.
 
 ```
@@ -13,8 +14,8 @@ supply (0.665 to 0.735 V) from -40 to 125 C.
        |       fb |  v         cpbias lf (vz)      8 bands, replica bias)
        |          +-- div <----------|----------------- p0 ----+
        |            (3 x 2/3)        |
-       |                            pre <-- tap -- ladder (V1..V5, midpoints, vdd/2)
-       |                                              | V1..V5
+       |                            pre <-- tap -- ladder (V1..V5, midpoints, quarter taps, vdd/2)
+       |                                              | V1..V5, midpoints
        +--------------------------------------------> fdc (5 replica rings, N-cycle windows,
                                                           10 integrators, 5 comparators) --q--> logic
  wdog --> logic (sequencer, band table, lock and loss of lock, loss of reference, registers)

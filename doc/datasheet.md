@@ -31,12 +31,12 @@ figure comes from an extracted layout.
 | p0..p2 | in | divider code, N = 8 + 4 p2 + 2 p1 + p0 |
 | div_rst | in | holds the divider while the ring is stopped |
 | fb | out | divided clock into the detector |
-| sel0..sel3 | in | precharge tap |
+| sel0..sel3 | in | precharge tap: quarter taps t0 to t7 are 0 to 7, v1 is 8, v5 is 9, vdd/2 is 10 to 15 |
 | pre_go, pre_done | in, out | precharge start and finish |
 | gate, rstb | in | output gate (high opens) and gate reset (low closes all) |
 | ck0, ck90, ck180, ck270 | out | tile clock phases, 20 fF each |
 | wdog_en, wdog_ck | in, out | watchdog oscillator for the loss-of-reference detector |
-| v1..v5 | out | converter levels from the ladder |
+| v1..v5, m12..m45 | out | converter levels from the ladder, and their midpoints for the fine conversion |
 | vctl, vz | inout | filter nodes, for test |
 | vdd, vss | supply | |
 

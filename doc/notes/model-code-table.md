@@ -26,3 +26,11 @@ choice is 10, 7, 7, 7, 7, 8, 6 and 7 for N = 8 to 15, which is CODE_TABLE = 32'h
 analysis on those runs' operating points gives 7.2 to 13.0 MHz and at least 54 degrees at tt, and
 6.6 to 9.4 MHz and at least 53 degrees at ss. Until the logic carries such a table, bw_high stays
 missed (19.1 MHz at tt and 15.5 MHz at ss with code 12).
+
+## The table over three corners
+
+Once the model bench ran at ff, the table above gave 16.1 MHz at N = 8 at ff, where the pump's unit
+current is 4.0 uA against 3.0 uA at tt. The same choice over tt, ss and ff, on the operating points
+of the calibration that probes the neighbouring band, gives 6, 7, 8, 7, 7, 7, 6 and 7 for N = 8 to 15
+(CODE_TABLE = 32'h7677_7876). bench model then gave 6.2 to 11.5 MHz and 51.9 degrees at tt, 6.5 to
+9.8 MHz and 52.4 degrees at ss, and 7.8 to 12.7 MHz and 55.5 degrees at ff (model).
