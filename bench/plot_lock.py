@@ -19,7 +19,7 @@ def main(folder, output, title):
     half = data["v(ref)"].max() / 2
     reference = measure.crossings(time, data["v(ref)"], half)
     feedback = measure.crossings(time, data["v(fb)"], half)
-    # the oscillator runs from the start, so only edges from the detector's release count
+    # only the edges from the first one the released detector compares count
     reference = reference[(reference > loop.SETTLE_JUDGED - 0.5e-9) & (reference < time[-1] - 1e-9)]
     errors = measure.phase_errors(reference, feedback)
 

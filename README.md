@@ -30,45 +30,52 @@ internal net carries `cwire` of wire load. The logic is SystemVerilog in `rtl/`.
 ## Results
 
 The figures below come from `signoff run signoff/pll.toml`, run by `bash .ci/run` on a clean clone
-of commit 0dcbd9f (2026-12-21), which ended SIGNOFF OPEN. The whole of `.ci/run` took 25 minutes
-of wall time and 117 minutes of CPU on 8 cores, and prints the CPU time of each bench. All transistor figures are from the schematic
-(pre-layout); nothing is drawn.
+of commit 3639c92 (2026-12-21), which ended SIGNOFF OPEN. The whole of `.ci/run` took 47.5 minutes of
+wall time and 256 minutes of CPU on 8 cores, and prints the CPU time of each bench. All transistor
+figures are from the schematic (pre-layout); nothing is drawn.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
 | ring_low, slowest band at 0.20 V | at most 2.0 GHz | 1.07 | 0.71 | 1.67 | transistors, bench ring |
-| ring_high, fastest band at 0.50 V | at least 3.9 GHz | 5.61 | 4.62 | 6.36 | transistors, bench ring |
-| band_overlap | at least 10 % | 25.8 | 17.7 | 29.7 | transistors, bench ring |
-| preset_error, ratios 8 to 15, seeds 1 and 2 | at most 10 % | 7.66 | 6.77 | no figure (replica sweep stops) | transistors, bench preset |
-| lock_time after a retarget | at most 600 ns | 536 | 540 | no figure | Python loop model, bench model |
-| bandwidth over ratios and R/C spreads | 5 to 15 MHz | 7.4 to 13.2 | 6.7 to 9.5 | no figure | model, bench model |
-| phase_margin | at least 50 deg | 54.6 | 53.0 | no figure | model, bench model |
-| gate_pulse | at least 100 ps | 129.5 | 122.8 | 130.9 | transistors, bench obuf |
-| static_phase, seeds 1 and 2 | at most 20 ps | | 12.25 | | transistors, bench pfdcp |
-| jitter, 100 kHz to 125 MHz at 3.75 GHz | at most 5 ps | 8.3 | | | estimate, bench noise |
-| power at 3.75 GHz, converter off | at most 13 mW | 0.484 | | | transistors, lock run of bench loop |
-| lock_typical, last 20 reference cycles | at most 25 ps | 17.2 | | | settling run of bench loop |
-| lock_corners | at most 25 ps | 17.2 | 3.41 | no figure (replica sweep stops) | settling run of bench loop |
-| model_agreement, phase-step response | at most 20 % | 11.3 | 4.87 | no figure | Python loop model against the settling run |
+| ring_high, fastest band at 0.50 V | at least 3.9 GHz | 5.64 | 4.66 | 6.39 | transistors, bench ring |
+| band_overlap | at least 10 % | 25.9 | 18.0 | 29.7 | transistors, bench ring |
+| preset_error, ratios 8 to 15, seeds 1 and 2 | at most 10 % | 7.25 | 5.99 | no figure (no operating point) | transistors, bench preset |
+| lock_time after a retarget | at most 600 ns | 586 | 514 | 458 | real-number loop around the logic, bench model |
+| bandwidth over ratios and R/C spreads | 5 to 15 MHz | 6.2 to 11.5 | 6.5 to 9.8 | 7.8 to 12.7 | model, bench model |
+| phase_margin | at least 50 deg | 51.9 | 52.4 | 55.5 | model, bench model |
+| gate_pulse | at least 100 ps | 129.4 | 122.7 | 130.8 | transistors, bench obuf |
+| static_phase, seeds 1 and 2 | at most 20 ps | | 7.69 | | transistors, bench pfdcp |
+| jitter, 100 kHz to 125 MHz at 3.75 GHz | at most 5 ps | 7.4 | | | estimate, bench noise |
+| power at 3.75 GHz, converter off | at most 13 mW | 0.485 | | | transistors, lock run of bench loop |
+| lock_typical, last 20 reference cycles | at most 25 ps | 3.81 | | | settling run of bench loop |
+| lock_corners | at most 25 ps | 3.81 | 5.76 | 0.53 | settling run of bench loop |
+| model_agreement, phase-step response | at most 20 % | 9.50 | 13.4 | 10.6 | real-number loop against the settling run |
 | logic_bench failures | 0 | 0 | | | logic against the real-number models |
 | logic_reset unknown outputs | 0 | 0 | | | Icarus |
-| flow violations, setup and hold slack | 0, at least 0, at least 0 | 0, 692 ps, 7.9 ps | | | routed logic, stock ORFS flow |
+| flow violations, setup and hold slack | 0, at least 0, at least 0 | 0, 727 ps, 13.2 ps | | | routed logic, stock ORFS flow |
 
-The loop bench uses the specification's two-run form. Its preset deck runs the converter,
-ladder and precharge stage on transistors at ratio 15. The settling run then holds pfd, cp, cpbias,
-lf, ladder, pre (off) and wdog on transistors, with the oscillator and divider as one event-driven
-block on the curve fitted to transistor runs of ring, divider and output buffers at the same
-corner, for 100 reference cycles from a 0.6 ns starting phase error. The lock run holds every loop
-block on transistors for five reference cycles, started in lock, and must show a divide count of 15
-and a correction of the sign that the first edge error asks for. In the run above the preset left
-the ring 4.97 % fast at tt, the loop came inside 25 ps after 233 ns and held 17.2 ps over the last
-20 cycles (doc/lock_tt.png, from `signoff sim` of the same bench at tt). The lock run started
-21.5 ps late, raised vctl by 0.193 mV in its first cycle and ran at 3.748 GHz on 0.484 mW. At ss
-the preset left the ring 0.41 % slow and the loop came inside 25 ps after 257 ns. The bench took
-1066 s of CPU at tt and 977 s at ss in that run, about half of it in the preset deck,
-but 1452 s and 1317 s in the clean-clone run of 4be9f28 before it, with the same loop bench. CPU
-time on this host moved by about a third between the two runs, so the 20 minutes a corner that the
-bench is allowed stays listed in `signoff/pending`.
+The loop bench uses the specification's two-run form at ratio 15. Its preset deck takes the band
+search and the fine answer from the replica frequencies, precharges the filter from the low end of
+the control range and measures the main ring there, all on transistors; bench preset runs the
+converter itself and measures its decisions. The settling run then holds pfd, cp, cpbias, lf,
+ladder, pre (off) and wdog on transistors, with the oscillator and divider as one event-driven block
+on the curve fitted to transistor runs of ring, divider and output buffers at the same corner. It
+starts from the release: ring, divider and detector leave reset on one reference edge, and the first
+feedback edge comes where the fitted ring puts it, N ring cycles later. The lock run holds every
+loop block on transistors for five reference cycles, started in lock, and must show a divide count
+of 15 and a correction of the sign that the first edge error asks for. The real-number loop, run on
+the same fit from the same release, is compared with the settling run edge by edge for
+model_agreement. In the run above the preset left the ring 1.63 % slow at tt, 1.51 % fast at ss and
+0.08 % slow at ff, and the loop came inside 25 ps after 181 ns at tt, 197 ns at ss and 141 ns
+at ff. The loop bench took 1329 s of CPU at tt, 1147 s at ss and 1518 s at ff, over the 20 minutes a
+corner it is allowed at tt and ff, and the whole run took 256 minutes of CPU against 180; both are
+listed in `signoff/pending`.
+
+lock_time comes from the real-number models closed around `rtl/pll_ctrl.sv` in Icarus, fitted at
+each corner from transistor runs of the ring, pump, filter, precharge, detector and divider, over
+every ordered pair of ratios and a retarget abandoned by a second write, with the replicas 5 % fast
+and 5 % slow. The Python cycle model in `model/loop.py` is the design calculator and gives the
+bandwidth and phase margin from the same fit.
 
 The jitter figure is an estimate from the ring's impulse sensitivity and device noise, since ngspice
 devices are silent in transient.

@@ -12,12 +12,13 @@ attempt, and its rows stay here as the record. The loop bench's own CPU time is 
 | jitter | 1 | ring as built, estimate from impulse sensitivity and .noise | 8.3 ps, ring 7.2 ps |
 | preset_error | 1 | composed bench, replica search and one conversion | 7.6 % at tt, 6.4 % at ss, no operating point at ff |
 | bw_low, bw_high, phase_margin, lock_time | 1 | code table from measured Kvco at tt and ss | met at tt and ss, no operating point at ff |
-| preset_error, half the limit | 1 | second conversion on the midpoints and a precharge to quarter taps; each seed's precharge stage with mismatch, from both ends | 6.54 % at tt on seeds 1 and 2 (7.66 % before); 9.72 % at tt and 6.61 % at ss on the full sweep of eight seeds (doc/preset_sweep.md), set by replica mismatch |
+| preset_error, half the limit | 1 | second conversion on the midpoints and a precharge to quarter taps; each seed's precharge stage with mismatch, from both ends | 6.54 % at tt on seeds 1 and 2 (7.66 % before), 7.25 % at tt and 5.99 % at ss in the CI of 3639c92 with the calibration's band probes; 9.72 % at tt and 6.61 % at ss on the full sweep of eight seeds (doc/preset_sweep.md), set by replica mismatch |
 | lock_time | 2 | the real-number loop around the logic, fitted at the corner, replicas 5 % fast and slow | 562 ns at tt, 730 ns at ss: ratio 14 calibrated into the top of band 6, where the ring's gain is half |
 | lock_time | 3 | calibration converts once more in the next band for a bracket in a band's top interval | 430 ns at tt, 514 ns at ss (bench model, model) |
 | loop bench CPU at tt | 1 | two-run form, settling run of 30 cycles | about 65 to 70 minutes against the 20 asked |
 | loop bench CPU at tt | 2 | lean pfd, obuf and pre, fb-only oscillator block, cheaper preset deck | 41 minutes (2475 s, signoff sim at tt): preset deck 14, fit 2, settling run 13, lock run 13 |
 | loop bench CPU at tt | 3 | settling run on an event-driven oscillator at a 20 ps step, logic loads on the nets to the logic, lock run of five cycles from the second reference edge | 24 minutes in CI of 4be9f28 (1452 s at tt, 1317 s at ss): replica sweep 1.8, conversion 9.3, fit 1.6, settling run 6.6 (100 cycles), lock run 4.4; 18 minutes (1066 s at tt, 977 s at ss) in CI of 0dcbd9f with the same loop bench; 33 minutes (1995 s) in a signoff sim at tt with ss, ff and other runs at once |
+| loop bench CPU | 4 | preset from the replica frequencies with no conversion, settling run from the release | 1329 s at tt, 1147 s at ss and 1518 s at ff in the CI of 3639c92, where the lock run now starts a reference period earlier and the ff ring decks run at 2.5 ps |
 
 ## Loop bench CPU after three attempts
 
