@@ -161,22 +161,13 @@ def by_path(text, tops, seed, top_name):
     its path below the deck's own instances, so a replica keeps its offsets in every deck that names it
     alike. A top copy that keeps its cell's own name (a parent level such as fdc) adds nothing to the
     paths below it. Deeper copies are named CELL__PATH."""
-    cells, current = {}, None
-    for line in joined(text):
-        words = line.split()
-        if words and words[0].lower() == ".subckt":
-            current = words[1].lower()
-            cells[current] = [line]
-        elif words and words[0].lower() == ".ends":
-            current = None
-        elif current is not None:
-            cells[current].append(line)
+    cells = {name.lower(): found for name, found in subcircuits(text).items()}
     copies = []
 
     def copy(cell, name, path):
         if cell not in cells:
             raise MismatchError(f"cell {cell} is not in the netlist")
-        header, *body = cells[cell]
+        header, body = cells[cell]
         lines = [" ".join([".subckt", name, *header.split()[2:]])]
         for line in body:
             words = line.split("$")[0].split()

@@ -11,6 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 import mismatch  # noqa: E402
+import precharge  # noqa: E402
 import spice  # noqa: E402
 
 REF_PERIOD = 4e-9
@@ -124,7 +125,7 @@ def conversion_deck(ratio, band, bias, stop, seed=None, fine=False):
     """fdc with its ladder, one conversion from en at EN_AT, coarse or fine."""
     band_bits, divide_bits = bits(band, 3), bits(ratio - 8, 3)
     lines = ["vsup vdd 0 {vdd}",
-             f"xladder {LADDER_PORTS} vdd 0 {cell_name('ladder', 'xladder', seed)}",
+             f"xladder {precharge.LADDER_PORTS} vdd 0 {cell_name('ladder', 'xladder', seed)}",
              f"xfdc ref en fine {' '.join(f'b{i}' for i in range(3))} {' '.join(f'd{i}' for i in range(3))} "
              "v1 v2 v3 v4 v5 m12 m23 m34 m45 q0 q1 q2 q3 q4 vdd 0 fdc",
              f"rfine fine {rail(fine)} 1k"]
@@ -242,13 +243,9 @@ def conversion(ratio, band, name="conversion", folder=None, seed=None, fine=Fals
 TAP_V1 = 8
 TAP_V5 = 9
 TAP_MID = 10
-TAP_NAMES = {**{k: f"t{k}" for k in range(8)}, TAP_V1: "v1", TAP_V5: "v5", TAP_MID: "mid"}
-TAP_LEVELS = {**{k: 0.2625 + 0.025 * k for k in range(8)}, TAP_V1: 0.25, TAP_V5: 0.45, TAP_MID: 0.35}
 # replica levels at 0.70 V, coarse (v1..v5) and fine (m12..m45, and v5 again)
 COARSE_NODES = ("v1", "v2", "v3", "v4", "v5")
-COARSE_LEVELS = (0.25, 0.30, 0.35, 0.40, 0.45)
 FINE_NODES = ("m12", "m23", "m34", "m45", "v5")
-LADDER_PORTS = "v1 v2 v3 v4 v5 m12 m23 m34 m45 t0 t1 t2 t3 t4 t5 t6 t7 mid"
 
 
 def ones(code):
@@ -425,7 +422,7 @@ def replica_sweep(folder, seed=None, bands=tuple(range(8)), lead=0.0, fine=False
     name = "replicas_fine" if fine else "replicas"
     nodes = FINE_NODES if fine else COARSE_NODES
     tops = {"xladder": "ladder", **{f"xring{k}": "rring" for k in range(1, LEVELS + 1)}}
-    body = (f"vsup vdd 0 {{vdd}}\nxladder {LADDER_PORTS} vdd 0 {cell_name('ladder', 'xladder', seed)}\n"
+    body = (f"vsup vdd 0 {{vdd}}\nxladder {precharge.LADDER_PORTS} vdd 0 {cell_name('ladder', 'xladder', seed)}\n"
             + "".join(f"xring{k} {nodes[k - 1]} en b0 b1 b2 ck{k} vdd 0 {cell_name('rring', f'xring{k}', seed)}\n"
                       + logic_load(f"ck{k}") for k in range(1, LEVELS + 1))
             + enable_lines() + band_bits_lines(bands, lead) + OPTIONS)
@@ -534,25 +531,24 @@ def precharge_netlist(seed):
 def precharge_errors(folder, vdd, seed=None):
     """{direction: [(tap level, error)]}, the settled control voltage less the tap's nominal level (V)
     at each probe tap, from each end of the control range."""
-    import precharge
     netlist = precharge_netlist(seed)
     errors = {}
     for direction, start in PRECHARGE_STARTS.items():
         errors[direction] = []
         for sel in PRECHARGE_PROBES:
-            name = f"precharge_{direction}_{TAP_NAMES[sel]}"
+            name = f"precharge_{direction}_{precharge.tap_node(sel)}"
             result = precharge.precharge(sel, start * vdd / 0.70, start * vdd / 0.70, name=name,
                                          folder=Path(folder) / name, netlist=netlist)
             if not result["done"]:
-                raise measure.MeasureError(f"precharge {direction} to {TAP_NAMES[sel]} never asserted done")
-            nominal = TAP_LEVELS[sel] * vdd / 0.70
+                raise measure.MeasureError(f"precharge {direction} to {precharge.tap_node(sel)} never asserted done")
+            nominal = precharge.tap_level(sel, vdd)
             errors[direction].append((nominal, result["level"] - nominal))
     return errors
 
 
 def precharged_level(errors, direction, sel, vdd):
     """The settled control voltage after a precharge to tap sel from one end (V)."""
-    nominal = TAP_LEVELS[sel] * vdd / 0.70
+    nominal = precharge.tap_level(sel, vdd)
     points = sorted(errors[direction])
     return nominal + float(np.interp(nominal, [level for level, _ in points], [error for _, error in points]))
 
@@ -711,17 +707,16 @@ def preset(ratio, seed=None, folder=None, search="conversions"):
         fine = ideal_code(fine_sweep(folder / "replicas_fine", seed, [band])[band], ratio)
         sel = tap(code, fine)
     start = PRECHARGE_STARTS["up"] * vdd / 0.70
-    import precharge
     charged = precharge.precharge(sel, start, start, name="precharge", folder=folder / "precharge",
                                   netlist=precharge_netlist(seed))
     if not charged["done"]:
-        raise measure.MeasureError(f"precharge to tap {TAP_NAMES[sel]} never asserted done")
+        raise measure.MeasureError(f"precharge to tap {precharge.tap_node(sel)} never asserted done")
     frequency = main_ring([(band, charged["level"])], folder, seed)[0]
     last = results.get(band)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return {"ratio": ratio, "seed": seed, "band": band, "q": [int(answer) for answer in code],
             "fine": None if fine is None else [int(answer) for answer in fine], "tap": sel,
-            "tap_name": TAP_NAMES[sel], "vctl": charged["vctl"], "vz": charged["vz"],
+            "tap_name": precharge.tap_node(sel), "vctl": charged["vctl"], "vz": charged["vz"],
             "freq_ghz": frequency / 1e9, "err_pct": error_pct(frequency, ratio),
             "swing_mv": None if last is None else float(np.mean([level["swing_target_mv"] for level in last["levels"]])),
             "decision_err_pct": None if last is None else decision_error(last, ratio),
@@ -763,7 +758,7 @@ def ring_errors(plans, folder, vdd, seed, errors, replicas):
 
 def replica_slope(replicas, band, level, vdd):
     """df/dvctl (Hz/V) of a band at a control level, from the replicas' coarse levels."""
-    volts = np.array([COARSE_LEVELS[k] * vdd / 0.70 for k in range(LEVELS)])
+    volts = np.array([precharge.LADDER[COARSE_NODES[k]] * vdd / 0.70 for k in range(LEVELS)])
     frequencies = np.array([row[band] for row in replicas])
     slopes = np.diff(frequencies) / np.diff(volts)
     middles = (volts[1:] + volts[:-1]) / 2
@@ -833,7 +828,7 @@ def main():
               "fine_ghz": {str(seed): {band: [value / 1e9 for value in row] for band, row in fine[seed].items()}
                            for seed in seed_list},
               "plans": {str(seed): plans[seed] for seed in seed_list},
-              "errors_pct": {str(seed): {ratio: {f"{band}/{TAP_NAMES[sel]}/{direction}": value
+              "errors_pct": {str(seed): {ratio: {f"{band}/{precharge.tap_node(sel)}/{direction}": value
                                                  for (band, sel, direction), value in table.items()}
                                          for ratio, table in errors[seed].items()} for seed in seed_list},
               "precharge_mv": {str(seed): {direction: [(level, error * 1e3) for level, error in points]
@@ -852,7 +847,7 @@ def main():
                                                                       for level, error in points))
         for ratio in RATIOS:
             plan = plans[seed][ratio]
-            taps = ", ".join(f"band {band} {TAP_NAMES[sel]} {direction} {errors[seed][ratio][(band, sel, direction)]:+.2f} %"
+            taps = ", ".join(f"band {band} {precharge.tap_node(sel)} {direction} {errors[seed][ratio][(band, sel, direction)]:+.2f} %"
                              for band, sel in plan["choices"] for direction in PRECHARGE_STARTS)
             print(f"* seed {seed} ratio {ratio}: searched band {plan['band']}, {taps}")
     for (seed, ratio), result in conversions.items():

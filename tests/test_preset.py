@@ -9,6 +9,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
 import measure  # noqa: E402
 import mismatch  # noqa: E402
+import precharge  # noqa: E402
 import preset  # noqa: E402
 
 VDD = 0.7
@@ -116,8 +117,8 @@ def test_codes_and_taps():
     assert preset.tap([1, 1, 0, 0, 0], [1, 1, 0, 0, 0]) == 3
     assert preset.tap([1, 1, 1, 1, 0], [1, 1, 1, 0, 0]) == 6
     assert preset.tap([1, 1, 1, 1, 0], [1, 1, 1, 1, 0]) == 7
-    assert preset.TAP_LEVELS[3] == pytest.approx((0.325 + 0.35) / 2)
-    assert preset.TAP_NAMES[preset.TAP_V1] == "v1" and preset.TAP_NAMES[preset.TAP_V5] == "v5"
+    assert precharge.tap_level(3, VDD) == pytest.approx((0.325 + 0.35) / 2)
+    assert precharge.tap_node(preset.TAP_V1) == "v1" and precharge.tap_node(preset.TAP_V5) == "v5"
     assert preset.thermometer([1, 1, 0, 0, 0]) and not preset.thermometer([0, 1, 0, 0, 0])
     for code in ([0] * 5, [1] * 5):
         assert not preset.bracketed(code)
@@ -353,7 +354,7 @@ def test_compose_ends_each_ratio_on_quarter_taps():
             assert 0 <= sel <= 7 or sel in (preset.TAP_V1, preset.TAP_V5)
             if sel <= 7:
                 # the quarter tap sits within a quarter level step of the target
-                level = preset.TAP_LEVELS[sel]
+                level = precharge.tap_level(sel, 0.70)
                 frequency = centres[band] * (0.92 + (level - 0.25) / 0.05 * 0.04)
                 assert abs(frequency / (ratio * 250e6) - 1) < 0.011 + 0.006
 
