@@ -705,8 +705,6 @@ def main():
     mark = "* " if options.bands else ""
     corner, curves, currents, points, locks = measure_corner(bands)
     vdd = corner["vdd"]
-    iu = float(np.mean([np.interp(0.35 * vdd / 0.70, sweep, (up + down) / 2) / code
-                        for code, (sweep, up, down) in currents.items()]))
     parameters = logic_parameters((spice.ROOT / "rtl" / "pll_ctrl.sv").read_text())
     table = parameters["CODE_TABLE"]
 
@@ -774,7 +772,7 @@ def main():
           f"the slowest is {label}")
     for ratio in loop.RATIOS:
         print(f"{mark}code_n{ratio} = {table[ratio]}")
-    print(f"{mark}iu_ua = {iu * 1e6:.3f}")
+    print(f"{mark}iu_ua = {values['cp.iu'] * 1e6:.3f}")
     print(f"{mark}bw_min_mhz = {worst['bw_min'][1] / 1e6:.3f}")
     print(f"{mark}bw_max_mhz = {worst['bw_max'][1] / 1e6:.3f}")
     print(f"{mark}pm_min_deg = {worst['pm_min'][1]:.2f}")
