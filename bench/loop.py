@@ -183,7 +183,7 @@ def settle_deck(state, ratio, fitted, cycles):
     if enable <= start:
         raise measure.MeasureError(f"the first feedback edge {(first - start) * 1e9:.2f} ns after the start "
                                    "comes within half a cycle of the release")
-    body = deck("settle", **timing(start, start), code=rails(pump_code(ratio), 4),
+    body = deck("settle", **timing(start, start), code=rails(pump_code(ratio), 5),
                 cntl=" ".join(f"{volt:.5f}" for volt in volts), freq=" ".join(f"{freq:.7e}" for freq in freqs),
                 init_phase=f"{first_phase(frequency, first):.6f}", event_delay=FB_EVENT_DELAY, fb_edge=FB_EDGE,
                 fb_enable=enable, fb_enable_end=enable + EDGE,
@@ -249,7 +249,7 @@ def lock_deck(state, ratio, fitted, cycles):
     if start < FIT_START:
         raise measure.MeasureError(f"the ring would start {start * 1e9:.2f} ns into the lock run, earlier than in the fit")
     stop = judged + cycles * REF_PERIOD + 1e-9
-    body = deck("lock", **timing(judged - 1e-9, start), code=rails(pump_code(ratio), 4), band=rails(state["band"], 3),
+    body = deck("lock", **timing(judged - 1e-9, start), code=rails(pump_code(ratio), 5), band=rails(state["band"], 3),
                 divide=rails(ratio - 8, 3), vctl=state["vctl"], vz=state["vz"], stop=stop, max_step=ring_step())
     return body, judged, stop
 

@@ -135,7 +135,7 @@ def pump_deck(codes):
     """For each code one pump held up and one held down, each with its own bias, on a swept vctl."""
     lines = ["vsupply vdd 0 {vdd}", f"vctl vctl 0 {PUMP_SWEEP[0]}"]
     for code in codes:
-        code_nets = " ".join(level(bit) for bit in bits(code, 4))
+        code_nets = " ".join(level(bit) for bit in bits(code, 5))
         for side, switches in (("up", "vdd 0 0 vdd"), ("dn", "0 vdd vdd 0")):
             lines += [f"xbias_{side}{code} vdd ib_{side}{code} vdd 0 cpbias",
                       f"xcp_{side}{code} {switches} {code_nets} out_{side}{code} ib_{side}{code} vdd 0 cp",
@@ -227,7 +227,7 @@ def pfd_reset(code, vdd):
     if not all(spice.has_cell(cell) for cell in PFD_CELLS):
         raise measure.MeasureError(f"the netlist lacks one of {', '.join(PFD_CELLS)}")
     period = 1 / loop.F_REF
-    code_nets = " ".join(level(bit) for bit in bits(code, 4))
+    code_nets = " ".join(level(bit) for bit in bits(code, 5))
     lines = ["vsupply vdd 0 {vdd}",
              f"vclock clock 0 pulse(0 {{vdd}} 1n 20p 20p {period / 2 - 20e-12:.4e} {period:.4e})",
              precharge.driver("ref", "clock", "ref").strip(), precharge.driver("fb", "clock", "fb").strip(),

@@ -255,7 +255,7 @@ def control_noise(wave, vctl, netlist, vdd):
 
 def pump_noise(vctl, code, vdd):
     """Noise current of the pump with up and down both on (A^2/Hz), as during the PFD's reset pulse."""
-    bits = " ".join("vdd" if code >> index & 1 else "0" for index in range(4))
+    bits = " ".join("vdd" if code >> index & 1 else "0" for index in range(5))
     lines = ["vsupply vdd 0 {vdd}", "xbias vdd ib vdd 0 cpbias", f"xcp vdd 0 vdd 0 {bits} out ib vdd 0 cp",
              f"vhold hold 0 dc {vctl:.6f} ac 1", "rhold out hold 1 noisy=0", ".option rshunt=1e12"]
     folder = spice.workdir("noise") / "pump"
@@ -269,7 +269,7 @@ def pump_noise(vctl, code, vdd):
 def reset_pulse(code, vdd):
     """Mean width of the up and down pulses (s) with ref and fb aligned, the pump as load."""
     period = 1 / loop.F_REF
-    bits = " ".join("vdd" if code >> index & 1 else "0" for index in range(4))
+    bits = " ".join("vdd" if code >> index & 1 else "0" for index in range(5))
     lines = ["vsupply vdd 0 {vdd}",
              f"vclock clock 0 pulse(0 {{vdd}} 1n 20p 20p {period / 2 - 20e-12:.4e} {period:.4e})",
              precharge.driver("ref", "clock", "ref").strip(), precharge.driver("fb", "clock", "fb").strip(),

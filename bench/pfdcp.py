@@ -127,9 +127,9 @@ class Bench:
     def loads(self, full=True):
         """The filter and what else hangs on vctl and vz; full=False leaves out the ring and precharge stage,
         for runs that hold vctl from a source."""
-        code = [("vdd" if CODE >> bit & 1 else "0") for bit in range(4)]
+        code = [("vdd" if CODE >> bit & 1 else "0") for bit in range(5)]
         lines = [f"Xcp up upb dn dnb {' '.join(code)} vctl ib vdd 0 cp", "Xbias vdd ib vdd 0 cpbias",
-                 "Xlf vctl vz 0 lf"]
+                 "Xlf vctl vz 0 vdd 0 lf"]
         if full:
             lines += ["Xring vctl 0 0 0 0 p0 p1 p2 p3 p4 p5 p6 p7 vdd 0 ring",
                       "Xpre t0 t1 t2 t3 t4 t5 t6 t7 v1 v5 mid 0 0 0 0 0 prectl prez done vdd 0 pre",

@@ -77,7 +77,7 @@ def deck(sel, vctl0, vz0, vdd, step_ps, stop_ns, go_fall_ns=None):
         "vlad vddl 0 pwl(0 0 50p {vdd})\n"
         f"xladder {LADDER_PORTS} vddl 0 ladder\n"
         f"xpre {PRE_TAPS} sel0 sel1 sel2 sel3 go vctl vz done vdd 0 pre\n"
-        "xlf vctl vz 0 lf\n"
+        "xlf vctl vz 0 vdd 0 lf\n"
         f"vgo goraw 0 pwl(0 0 {GO_NS}n 0 {GO_NS + 0.02}n {{vdd}}{fall})\n"
         + driver("go", "goraw", "go") + select_lines(sel) +
         "* done loaded by a logic input\n"

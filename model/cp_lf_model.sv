@@ -1,4 +1,5 @@
 // Charge pump into the loop filter (R in series with C1, C2 on vctl), with the precharge currents
+// and the acquisition boost, which halves R
 `timescale 1ns/1fs
 
 module cp_lf_model #(
@@ -16,7 +17,8 @@ module cp_lf_model #(
 ) (
   input  logic       up,
   input  logic       dn,
-  input  logic [3:0] code,
+  input  logic [4:0] code,
+  input  logic       boost,
   input  logic       en,
   input  real        pre_vz,
   input  real        pre_vctl,
@@ -25,16 +27,18 @@ module cp_lf_model #(
 );
   import model_file::*;
 
-  real pump [0:15];
-  real unit, resistance, c1, c2, leak, mismatch, supply;
+  real pump [0:31];
+  real unit, resistance, r_normal, r_boost, c1, c2, leak, mismatch, supply;
   real charge, difference, last;
   real into_vctl, into_vz;
 
   initial begin
     unit       = lookup("cp.iu", IU);
-    for (int c = 0; c < 16; c++)
+    for (int c = 0; c < 32; c++)
       pump[c] = lookup($sformatf("cp.i_%0d", c), c * unit);
-    resistance = lookup("lf.r", R) * lookup("lf.rscale", RSCALE);
+    r_normal   = lookup("lf.r", R) * lookup("lf.rscale", RSCALE);
+    r_boost    = lookup("lf.r_boost", r_normal / 2);
+    resistance = r_normal;
     c1         = lookup("lf.c1", C1) * lookup("lf.cscale", CSCALE);
     c2         = lookup("lf.c2", C2) * lookup("lf.cscale", CSCALE);
     leak       = lookup("cp.leak", LEAK);
@@ -80,12 +84,13 @@ module cp_lf_model #(
       vz = (charge - c2 * difference) / (c1 + c2);
     end
 
-    into_vctl = pump_current() + pre_vctl;
-    into_vz   = pre_vz;
+    into_vctl  = pump_current() + pre_vctl;
+    into_vz    = pre_vz;
+    resistance = boost ? r_boost : r_normal;
   endtask
 
   // state before each change of current, then on a short step while anything moves
-  always @(up or dn or code or en or pre_vz or pre_vctl) advance();
+  always @(up or dn or code or boost or en or pre_vz or pre_vctl) advance();
 
   // a coarse step once the filter rests and only the leakage flows
   always begin

@@ -3,7 +3,9 @@
 // The main part runs on the reference clock. After reset it enables the bias, searches the band of
 // every ratio with the converter, then acquires the ratio in CTRL: stop the ring, convert, convert
 // again on the ladder midpoints, precharge to a quarter tap, start the ring and PFD together, and
-// open the output gate after lock. A small detector on the watchdog clock sees a stopped reference,
+// open the output gate after lock. For the first BOOST_CYCLES after the start the pump runs at four
+// times its code and the filter's R is halved, which doubles the bandwidth at the same damping, and
+// lock is counted only once the loop is back at its own bandwidth. A small detector on the watchdog clock sees a stopped reference,
 // freezes the loop at once and has it retargeted on return.
 
 module pll_ctrl #(
@@ -13,6 +15,7 @@ module pll_ctrl #(
   parameter int PRE_MIN_CYCLES = 3,
   parameter int PRE_CYCLES     = 64,
   parameter int LOCK_CYCLES    = 16,
+  parameter int BOOST_CYCLES   = 48,
   parameter int LOL_CYCLES     = 4,
   parameter int TIMEOUT_CYCLES = 500,
   parameter int BAND_STEPS     = 2,
@@ -40,7 +43,8 @@ module pll_ctrl #(
 
   // to the analog side
   output logic [2:0] band,
-  output logic [3:0] code,
+  output logic [4:0] code,
+  output logic       boost,
   output logic [2:0] p,
   output logic [3:0] sel,
   output logic       bias_en,
@@ -173,6 +177,7 @@ module pll_ctrl #(
   logic [1:0]  bracket;
   logic        lock, lol, lor_flag, range_err, timeout, busy;
   logic        gate_reg, pfd_reg, fdc_reg, pre_reg;
+  logic [3:0]  code_base;
 
   // register port
   logic        write_ctrl, read_status;
@@ -207,10 +212,11 @@ module pll_ctrl #(
   always_ff @(posedge ref_clk or negedge ref_rst_n) begin : main
     state_t     next;
     logic [3:0] middle, low, top;
-    logic       failed, higher, lower, running;
+    logic       failed, higher, lower, running, boosting;
 
     next    = state;
     running = 1'b0;
+    boosting = 1'b0;
     middle  = '0;
     low     = '0;
     top     = '0;
@@ -249,6 +255,8 @@ module pll_ctrl #(
       busy         <= 1'b1;
       band         <= '0;
       code         <= '0;
+      code_base    <= '0;
+      boost        <= 1'b0;
       p            <= '0;
       sel          <= TAP_MID;
       bias_en      <= 1'b0;
@@ -387,7 +395,7 @@ module pll_ctrl #(
           // taken a cycle later, so that fdc_fine never moves on the edge that raises fdc_en.
           STOP: begin
             band     <= band_table[target];
-            code     <= CODE_TABLE[4 * target +: 4];
+            code_base <= CODE_TABLE[4 * target +: 4];
             p        <= target;
             steps    <= '0;
             last_dir <= DIR_NONE;
@@ -449,9 +457,10 @@ module pll_ctrl #(
             if ((timer >= 10'(PRE_MIN_CYCLES - 1) && done_seen) || timer == 10'(PRE_CYCLES - 1))
               next = ACQUIRE;
 
+          // lock is counted once the boost has ended
           ACQUIRE: begin
-            clean_count <= win ? 5'd0 : clean_count + 5'd1;
-            if (!win && clean_count == 5'(LOCK_CYCLES - 1)) begin
+            clean_count <= win || boost ? 5'd0 : clean_count + 5'd1;
+            if (!win && !boost && clean_count == 5'(LOCK_CYCLES - 1)) begin
               next = LOCKED;
               lock <= 1'b1;
             end else if (timer == 10'(TIMEOUT_CYCLES - 1)) begin
@@ -539,6 +548,11 @@ module pll_ctrl #(
       pfd_reg  <= running;
       fdc_reg  <= next == CONVERT || next == SEARCH;
       pre_reg  <= next == PRECHARGE;
+
+      // boost from the start of acquisition for BOOST_CYCLES, the pump code four times the table's
+      boosting = next == ACQUIRE && (state != ACQUIRE || (boost && timer != 10'(BOOST_CYCLES - 1)));
+      boost <= boosting;
+      code  <= !boosting ? {1'b0, code_base} : code_base > 4'd7 ? 5'd31 : {code_base[2:0], 2'b00};
       if (next != FROZEN) begin
         ring_en <= running;
         div_rst <= !running;

@@ -1,6 +1,6 @@
 * cp: current-steering charge pump with replica bias and dummy-branch buffer
 * ib carries the unit current Iu from cpbias into the diode Nbias (ib sits one NMOS Vgs above vss).
-.subckt cp up upb dn dnb code0 code1 code2 code3 vctl ib vdd vss
+.subckt cp up upb dn dnb code0 code1 code2 code3 code4 vctl ib vdd vss
 
 * bias
 Nbias ib ib vss vss nmos_lvt l=84n nfin=4 $ one unit: every source below is a multiple of it, long for matching
@@ -16,6 +16,8 @@ Ncb2p cb2 code2 vdd vdd pmos_lvt l=21n nfin=1 $ static logic, minimum
 Ncb2n cb2 code2 vss vss nmos_lvt l=21n nfin=1 $ static logic, minimum
 Ncb3p cb3 code3 vdd vdd pmos_lvt l=21n nfin=1 $ static logic, minimum
 Ncb3n cb3 code3 vss vss nmos_lvt l=21n nfin=1 $ static logic, minimum
+Ncb4p cb4 code4 vdd vdd pmos_lvt l=21n nfin=1 $ static logic, minimum
+Ncb4n cb4 code4 vss vss nmos_lvt l=21n nfin=1 $ static logic, minimum
 
 * bank gate selects, PMOS side
 Ngp0n vbp code0 gp0 vss nmos_lvt l=21n nfin=1 $ carries no DC current, minimum
@@ -30,6 +32,9 @@ Ngp2u gp2 code2 vdd vdd pmos_lvt l=21n nfin=1 $ holds an unused bank off, minimu
 Ngp3n vbp code3 gp3 vss nmos_lvt l=21n nfin=1 $ carries no DC current, minimum
 Ngp3p vbp cb3 gp3 vdd pmos_lvt l=21n nfin=1 $ carries no DC current, minimum
 Ngp3u gp3 code3 vdd vdd pmos_lvt l=21n nfin=1 $ holds an unused bank off, minimum
+Ngp4n vbp code4 gp4 vss nmos_lvt l=21n nfin=1 $ carries no DC current, minimum
+Ngp4p vbp cb4 gp4 vdd pmos_lvt l=21n nfin=1 $ carries no DC current, minimum
+Ngp4u gp4 code4 vdd vdd pmos_lvt l=21n nfin=1 $ holds an unused bank off, minimum
 
 * bank gate selects, NMOS side
 Ngn0n vbn code0 gn0 vss nmos_lvt l=21n nfin=1 $ carries no DC current, minimum
@@ -44,16 +49,21 @@ Ngn2d gn2 cb2 vss vss nmos_lvt l=21n nfin=1 $ holds an unused bank off, minimum
 Ngn3n vbn code3 gn3 vss nmos_lvt l=21n nfin=1 $ carries no DC current, minimum
 Ngn3p vbn cb3 gn3 vdd pmos_lvt l=21n nfin=1 $ carries no DC current, minimum
 Ngn3d gn3 cb3 vss vss nmos_lvt l=21n nfin=1 $ holds an unused bank off, minimum
+Ngn4n vbn code4 gn4 vss nmos_lvt l=21n nfin=1 $ carries no DC current, minimum
+Ngn4p vbn cb4 gn4 vdd pmos_lvt l=21n nfin=1 $ carries no DC current, minimum
+Ngn4d gn4 cb4 vss vss nmos_lvt l=21n nfin=1 $ holds an unused bank off, minimum
 
 * source banks, binary weighted
 Nps0 px gp0 vdd vdd pmos_lvt l=84n nfin=4 $ 1 unit; long channel for output resistance and matching
 Nps1 px gp1 vdd vdd pmos_lvt l=84n nfin=8 $ 2 units
 Nps2 px gp2 vdd vdd pmos_lvt l=84n nfin=16 $ 4 units
 Nps3 px gp3 vdd vdd pmos_lvt l=84n nfin=32 $ 8 units
+Nps4 px gp4 vdd vdd pmos_lvt l=84n nfin=64 $ 16 units, used only by the acquisition boost
 Nns0 nx gn0 vss vss nmos_lvt l=84n nfin=4 $ 1 unit; long channel for output resistance and matching
 Nns1 nx gn1 vss vss nmos_lvt l=84n nfin=8 $ 2 units
 Nns2 nx gn2 vss vss nmos_lvt l=84n nfin=16 $ 4 units
 Nns3 nx gn3 vss vss nmos_lvt l=84n nfin=32 $ 8 units
+Nns4 nx gn4 vss vss nmos_lvt l=84n nfin=64 $ 16 units, used only by the acquisition boost
 
 * steering switches
 Nsuo vctl upb px vdd pmos_lvt l=21n nfin=6 $ small drop at 45 uA, little charge injection
@@ -109,4 +119,7 @@ cw21 rat vss {cwire}
 cw22 fold vss {cwire}
 cw23 but vss {cwire}
 cw24 bua vss {cwire}
+cw25 cb4 vss {cwire}
+cw26 gp4 vss {cwire}
+cw27 gn4 vss {cwire}
 .ends

@@ -1,6 +1,19 @@
-* lf: second-order passive loop filter
-.subckt lf vctl vz vss
+* lf: second-order passive loop filter, with R halved during the acquisition boost
+.subckt lf vctl vz boost vdd vss
 r1 vctl vz {4k*rscale}
 c1 vz vss {20p*cscale}
 c2 vctl vss {1.25p*cscale}
+
+* boost path
+* With boost high a second resistor joins R through a transmission gate. Both ends of the gate
+* sit near vz at rest, so its off-state channel leakage only shunts R.
+rboost vctl bx {3.6k*rscale} $ with the gate's on-resistance, near 4k, so R halves
+Nbsn bx boost vz vss nmos_slvt l=21n nfin=8 $ slvt, still on with vz at 0.5 V at ss
+Nbsp bx boostb vz vdd pmos_slvt l=21n nfin=8 $ slvt, still on with vz at 0.2 V at ss
+Nbip boostb boost vdd vdd pmos_lvt l=21n nfin=1 $ static logic, minimum
+Nbin boostb boost vss vss nmos_lvt l=21n nfin=1 $ static logic, minimum
+
+* wire load
+cwbx bx vss {cwire}
+cwboostb boostb vss {cwire}
 .ends lf

@@ -1,13 +1,13 @@
 * pll: analog top of the loop, converter aside
-.subckt pll ref pfd_en win win2 code0 code1 code2 code3 bias_en band0 band1 band2 ring_en
+.subckt pll ref pfd_en win win2 code0 code1 code2 code3 code4 boost bias_en band0 band1 band2 ring_en
 + p0 p1 p2 div_rst fb sel0 sel1 sel2 sel3 pre_go pre_done gate rstb ck0 ck90 ck180 ck270
 + wdog_en wdog_ck v1 v2 v3 v4 v5 m12 m23 m34 m45 vctl vz vdd vss
 
 * detector and pump
 xpfd ref fb pfd_en up upb dn dnb win win2 vdd vss pfd
 xbias bias_en ib vdd vss cpbias
-xcp up upb dn dnb code0 code1 code2 code3 vctl ib vdd vss cp
-xlf vctl vz vss lf
+xcp up upb dn dnb code0 code1 code2 code3 code4 vctl ib vdd vss cp
+xlf vctl vz boost vdd vss lf
 
 * precharge from the ladder
 xladder v1 v2 v3 v4 v5 m12 m23 m34 m45 t0 t1 t2 t3 t4 t5 t6 t7 mid vdd vss ladder

@@ -37,19 +37,21 @@ module pll_tb;
   logic       win, win2, done, up, dn, wdog_clk;
   logic [4:0] q;
   logic [2:0] band, p;
-  logic [3:0] code, sel;
+  logic [4:0] code;
+  logic [3:0] sel;
+  logic       boost;
   logic       bias_en, pfd_en, ring_en, fdc_en, fdc_fine, pre_go, div_rst, gate, rstb;
   logic       p0, p2, p4, p6, ck0, ck90, ck180, ck270;
   real        vctl, vz, i_vz, i_vctl, freq;
 
   pll_ctrl dut (
     .ref_clk, .wdog_clk, .rst_n, .reg_sel, .reg_wr, .reg_rd, .reg_wdata, .reg_rdata,
-    .win, .win2, .q, .done, .band, .code, .p, .sel, .bias_en, .pfd_en, .ring_en, .fdc_en,
+    .win, .win2, .q, .done, .band, .code, .boost, .p, .sel, .bias_en, .pfd_en, .ring_en, .fdc_en,
     .fdc_fine, .pre_go, .div_rst, .gate, .rstb
   );
 
   pfd_model   u_pfd (.ref_clk, .fb, .en(pfd_en), .up, .dn, .win, .win2);
-  cp_lf_model u_cp (.up, .dn, .code, .en(bias_en), .pre_vz(i_vz), .pre_vctl(i_vctl), .vctl, .vz);
+  cp_lf_model u_cp (.up, .dn, .code, .boost, .en(bias_en), .pre_vz(i_vz), .pre_vctl(i_vctl), .vctl, .vz);
   ring_model  u_ring (.vctl, .en(ring_en), .band, .p0, .p2, .p4, .p6, .freq);
   div_model   u_div (.ck(p0), .p, .rst(div_rst), .fb);
   fdc_model   u_fdc (.ref_clk, .en(fdc_en), .fine(fdc_fine), .band, .p, .q);

@@ -10,12 +10,14 @@ module reset_test;
   logic [4:0] q = 'x;
   logic [8:0] reg_rdata;
   logic [2:0] band, p;
-  logic [3:0] code, sel;
+  logic [4:0] code;
+  logic [3:0] sel;
+  logic       boost;
   logic       bias_en, pfd_en, ring_en, fdc_en, fdc_fine, pre_go, div_rst, gate, rstb;
 
   pll_ctrl dut (
     .ref_clk, .wdog_clk, .rst_n, .reg_sel, .reg_wr, .reg_rd, .reg_wdata, .reg_rdata,
-    .win, .win2, .q, .done, .band, .code, .p, .sel, .bias_en, .pfd_en, .ring_en, .fdc_en,
+    .win, .win2, .q, .done, .band, .code, .boost, .p, .sel, .bias_en, .pfd_en, .ring_en, .fdc_en,
     .fdc_fine, .pre_go, .div_rst, .gate, .rstb
   );
 
@@ -46,7 +48,8 @@ module reset_test;
   task automatic outputs(input string when);
     look("reg_rdata", 9, reg_rdata, when);
     look("band", 3, band, when);
-    look("code", 4, code, when);
+    look("code", 5, code, when);
+    look("boost", 1, boost, when);
     look("p", 3, p, when);
     look("sel", 4, sel, when);
     look("bias_en", 1, bias_en, when);
@@ -70,6 +73,7 @@ module reset_test;
     look("state", 4, dut.state, when);
     look("timer", 10, dut.timer, when);
     look("ctrl_ratio", 4, dut.ctrl_ratio, when);
+    look("code_base", 4, dut.code_base, when);
     look("ctrl_preset", 1, dut.ctrl_preset, when);
     look("ctrl_relock", 1, dut.ctrl_relock, when);
     look("pend_valid", 1, dut.pend_valid, when);

@@ -10,12 +10,12 @@ module step_tb;
 
   logic       ref_clk = 0, ring_en = 0;
   logic [2:0] band, p;
-  logic [3:0] code;
+  logic [4:0] code;
   logic       up, dn, win, win2, fb, p0, p2, p4, p6;
   real        vctl, vz, freq;
 
   pfd_model   u_pfd (.ref_clk, .fb, .en(1'b1), .up, .dn, .win, .win2);
-  cp_lf_model u_cp (.up, .dn, .code, .en(1'b1), .pre_vz(0.0), .pre_vctl(0.0), .vctl, .vz);
+  cp_lf_model u_cp (.up, .dn, .code, .boost(1'b0), .en(1'b1), .pre_vz(0.0), .pre_vctl(0.0), .vctl, .vz);
   ring_model  u_ring (.vctl, .en(ring_en), .band, .p0, .p2, .p4, .p6, .freq);
   div_model   u_div (.ck(p0), .p, .rst(!ring_en), .fb);
 
@@ -26,7 +26,7 @@ module step_tb;
       $fatal(1, "step_tb: band, ratio, code, cycles and first_error_ns are all needed");
     band   = 3'(band_in_use);
     p      = 3'(ratio - 8);
-    code   = 4'(pump_code);
+    code   = 5'(pump_code);
     period = 1e9 / lookup("fref", 250e6);
 
     // The ring's first rising edge comes half a period after its start and the divider's first

@@ -17,7 +17,7 @@ vrstbsrc rstbsrc 0 pwl(0 0 ${ring_start} 0 ${ring_start_end} {vdd})
 rrstb rstbsrc rstb 1k
 
 * the loop, gate open, converter aside; codes tied to the rails
-xpll ref pfd_en win win2 ${code} vdd ${band} ring_en ${divide} div_rst fb 0 0 0 0 0 pre_done vdd rstb
+xpll ref pfd_en win win2 ${code} 0 vdd ${band} ring_en ${divide} div_rst fb 0 0 0 0 0 pre_done vdd rstb
 + ck0 ck90 ck180 ck270 vdd wdog_ck v1 v2 v3 v4 v5 m12 m23 m34 m45 vctl vz vdd 0 pll
 .ic v(vctl)=${vctl} v(vz)=${vz}
 

@@ -13,7 +13,7 @@ rpfd_en pfd_ensrc pfd_en 1k
 xpfd ref fb pfd_en up upb dn dnb win win2 vdd 0 pfd
 xbias vdd ib vdd 0 cpbias
 xcp up upb dn dnb ${code} vctl ib vdd 0 cp
-xlf vctl vz 0 lf
+xlf vctl vz 0 vdd 0 lf
 
 * ladder and precharge stage, switched off
 xladder v1 v2 v3 v4 v5 m12 m23 m34 m45 t0 t1 t2 t3 t4 t5 t6 t7 mid vdd 0 ladder
