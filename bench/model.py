@@ -336,6 +336,51 @@ def filter_values(text):
     return values
 
 
+# ---- boost path of the filter ----
+
+# vz levels at 0.70 V for the boost resistance, moved with vdd; the gate's on-resistance rises
+# towards either end of the control range
+BOOST_LEVELS = (0.20, 0.275, 0.35, 0.425, 0.50)
+BOOST_PROBE = 0.01
+
+
+def boost_deck(levels, vdd):
+    """lf with boost high, vz held at each level and vctl BOOST_PROBE above it, one copy a level."""
+    lines = ["vsupply vdd 0 {vdd}"]
+    for index, level_0 in enumerate(levels):
+        vz = level_0 * vdd / 0.70
+        lines += [f"xlf{index} vctl{index} vz{index} vdd vdd 0 lf",
+                  f"vz{index} vz{index} 0 {vz:.5f}", f"vctl{index} vctl{index} 0 {vz + BOOST_PROBE:.5f}"]
+    lines.append(".option rshunt=1e12")
+    save = [f"i(vctl{index})" for index in range(len(levels))]
+    return "\n".join(lines) + "\n" + spice.control("op", save), save
+
+
+def boost_resistance(vdd):
+    """The filter's resistance from vctl to vz with boost high (Ohm), the mean over BOOST_LEVELS, and
+    the resistance at each level."""
+    folder = spice.workdir("model") / "boost"
+    folder.mkdir(parents=True, exist_ok=True)
+    body, save = boost_deck(BOOST_LEVELS, vdd)
+    spice.run("boost", body, ["lf"], folder=folder, minutes=5)
+    return boost_values(measure.load(folder / "wave.txt"), save)
+
+
+def boost_values(wave, save):
+    """(mean, [each]) resistance (Ohm) from the currents of boost_deck's probes."""
+    missing = [name for name in save if name not in wave]
+    if missing:
+        raise measure.MeasureError(f"the boost run lacks {', '.join(missing)}")
+    each = []
+    for name in save:
+        # the probe's current runs from its + node through the filter, so it is negative
+        current = -float(np.asarray(wave[name]).ravel()[-1])
+        if not math.isfinite(current) or current <= 0:
+            raise measure.MeasureError(f"{name}: {current!r} A does not flow from vctl to vz")
+        each.append(BOOST_PROBE / current)
+    return float(np.mean(each)), each
+
+
 def band_tables(measured):
     """f (Hz) and df/dvctl (Hz/V) at LEVELS for every band, and the bands filled in.
 

@@ -767,3 +767,19 @@ def test_a_garbled_fit_stops_the_models(tmp_path):
     run = subprocess.run(["vvp", "-n", str(tmp_path / "probe.vvp"), f"+model_params={tmp_path / 'missing.params'}"],
                          capture_output=True, text=True)
     assert "RING" not in run.stdout
+
+
+def test_boost_values_take_the_mean_resistance():
+    save = ["i(vctl0)", "i(vctl1)"]
+    wave = {"i(vctl0)": np.array([-5e-6]), "i(vctl1)": np.array([-4e-6])}
+    mean, each = bench_model().boost_values(wave, save)
+    assert each == pytest.approx([2000.0, 2500.0])
+    assert mean == pytest.approx(2250.0)
+
+
+@pytest.mark.parametrize("wave", [{"i(vctl0)": np.array([-5e-6])}, {"i(vctl0)": np.array([5e-6]), "i(vctl1)": np.array([-4e-6])},
+                                  {"i(vctl0)": np.array([np.nan]), "i(vctl1)": np.array([-4e-6])}])
+def test_boost_values_reject_a_missing_or_backward_probe(wave):
+    bench = bench_model()
+    with pytest.raises(bench.measure.MeasureError):
+        bench.boost_values(wave, ["i(vctl0)", "i(vctl1)"])
