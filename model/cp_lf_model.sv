@@ -86,7 +86,7 @@ module cp_lf_model #(
 
     into_vctl  = pump_current() + pre_vctl;
     into_vz    = pre_vz;
-    resistance = boost ? r_boost : r_normal;
+    resistance = boost === 1'b1 ? r_boost : r_normal;
   endtask
 
   // state before each change of current, then on a short step while anything moves
