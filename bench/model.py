@@ -245,6 +245,81 @@ def pfd_reset(code, vdd):
     return pulse_width(wave, vdd, 1e-9 + period)
 
 
+# The window flags compare the window line's taps w5 (W) and w9 (2W), which start on the first of
+# the two edges, with the start of the reset (rs0 falling), which follows the later edge. A flag is
+# raised when the tap turns first, so each threshold is the tap's delay from the first edge less the
+# reset's delay from the later one. One run holds a cycle with fb late and one with fb early by SKEW,
+# which is past 2W at every corner, so each cycle shows the whole line.
+SKEW = 200e-12
+WINDOW_NODES = ("v(ref)", "v(fb)", "v(xpfd.w5)", "v(xpfd.w9)", "v(xpfd.rs0)")
+
+
+def detector_windows(vdd, code=7):
+    """W and 2W of the detector (s), the smaller of fb late and fb early, from one run at two skews."""
+    if not all(spice.has_cell(cell) for cell in PFD_CELLS):
+        raise measure.MeasureError(f"the netlist lacks one of {', '.join(PFD_CELLS)}")
+    period = 1 / loop.F_REF
+    first = 1e-9 + period
+    edges = {"ref": [first, first + period], "fb": [first + SKEW, first + period - SKEW]}
+    lines = ["vsupply vdd 0 {vdd}"]
+    for name, times in edges.items():
+        points = ["0 0"]
+        for edge in times:
+            points += [f"{edge - 10e-12:.5e} 0", f"{edge + 10e-12:.5e} {{vdd}}", f"{edge + period / 2 - 10e-12:.5e} {{vdd}}",
+                       f"{edge + period / 2 + 10e-12:.5e} 0"]
+        lines.append(f"v{name}src {name}src 0 pwl({' '.join(points)})")
+        lines.append(precharge.driver(name, f"{name}src", name).strip())
+    code_nets = " ".join(level(bit) for bit in bits(code, 5))
+    lines += ["* released after the start, as the logic releases it, so that its latches start cleared",
+              "ven en 0 pwl(0 0 0.5n 0 0.52n {vdd})",
+              "xpfd ref fb en up upb dn dnb win win2 vdd 0 pfd", "xbias vdd ib vdd 0 cpbias",
+              f"xcp up upb dn dnb {code_nets} vctl ib vdd 0 cp", f"vctl vctl 0 {0.35 * vdd / 0.70:.4f}",
+              ".option method=trap rshunt=1e12"]
+    stop = first + 1.5 * period
+    folder = spice.workdir("model") / "window"
+    folder.mkdir(parents=True, exist_ok=True)
+    body = "\n".join(lines) + "\n" + spice.control(f"tran 1p {stop:.4e} 0 2p", list(WINDOW_NODES))
+    spice.run("window", body, PFD_CELLS, folder=folder, minutes=15)
+    return window_thresholds(measure.load(folder / "wave.txt"), vdd, first - period / 2)
+
+
+def window_thresholds(wave, vdd, after):
+    """(W, 2W) in seconds from a run of detector_windows: for each of its two cycles, each tap's
+    rise after the earlier input edge less the fall of rs0 after the later one; the smaller of the
+    two cycles."""
+    missing = [name for name in WINDOW_NODES if name not in wave]
+    if missing:
+        raise measure.MeasureError(f"the window run lacks {', '.join(missing)}")
+    time = wave["time"]
+    half = vdd / 2
+
+    def edges(name, rising=True):
+        found = measure.crossings(time, wave[name], half, rising)
+        return found[found > after]
+
+    reference, feedback = edges("v(ref)"), edges("v(fb)")
+    taps = {tap: edges(f"v(xpfd.{tap})") for tap in ("w5", "w9")}
+    resets = edges("v(xpfd.rs0)", rising=False)
+    if reference.size != 2 or feedback.size != 2 or resets.size != 2 or any(found.size != 2 for found in taps.values()):
+        raise measure.MeasureError(f"the window run shows {reference.size} ref, {feedback.size} fb, "
+                                   f"{resets.size} reset and {[found.size for found in taps.values()]} tap edges, "
+                                   "two of each expected")
+    found = {tap: [] for tap in taps}
+    for cycle in range(2):
+        earlier, later = sorted((reference[cycle], feedback[cycle]))
+        if not later < resets[cycle]:
+            raise measure.MeasureError(f"cycle {cycle}: the reset starts before the later edge")
+        for tap, rises in taps.items():
+            if not earlier < rises[cycle]:
+                raise measure.MeasureError(f"cycle {cycle}: {tap} turns before the earlier edge")
+            found[tap].append((rises[cycle] - earlier) - (resets[cycle] - later))
+    windows = min(found["w5"]), min(found["w9"])
+    if not 0 < windows[0] < windows[1]:
+        raise measure.MeasureError(f"window thresholds {windows[0] * 1e12:.1f} and {windows[1] * 1e12:.1f} ps are not "
+                                   "two rising positive delays")
+    return windows
+
+
 def pulse_width(wave, vdd, after):
     """Mean width (s) of the up and down pulses that start after the given time."""
     widths = []

@@ -783,3 +783,39 @@ def test_boost_values_reject_a_missing_or_backward_probe(wave):
     bench = bench_model()
     with pytest.raises(bench.measure.MeasureError):
         bench.boost_values(wave, ["i(vctl0)", "i(vctl1)"])
+
+
+def window_wave(w5=230e-12, w9=280e-12, reset=30e-12, vdd=0.7):
+    """Synthetic window run: ref at 5 and 9 ns, fb 200 ps late then 200 ps early, the taps turning
+    w5 and w9 after the earlier edge and rs0 falling reset after the later."""
+    time = np.arange(0, 12e-9, 1e-12)
+
+    def pulses(edges, high=True):
+        signal = np.zeros_like(time)
+        for edge in edges:
+            signal = np.where((time >= edge) & (time < edge + 1e-9), vdd, signal)
+        return signal if high else vdd - signal
+
+    ref, fb = [5e-9, 9e-9], [5.2e-9, 8.8e-9]
+    earlier = [min(pair) for pair in zip(ref, fb)]
+    later = [max(pair) for pair in zip(ref, fb)]
+    return {"time": time, "v(ref)": pulses(ref), "v(fb)": pulses(fb),
+            "v(xpfd.w5)": pulses([edge + w5 for edge in earlier]), "v(xpfd.w9)": pulses([edge + w9 for edge in earlier]),
+            "v(xpfd.rs0)": pulses([edge + reset for edge in later], high=False)}
+
+
+def test_window_thresholds_take_tap_less_reset_delay():
+    bench = bench_model()
+    w, w2 = bench.window_thresholds(window_wave(), 0.7, 3e-9)
+    # the taps turn 230 and 280 ps after the earlier edge and rs0 falls 30 ps after the later
+    assert w == pytest.approx(200e-12, abs=2e-12)
+    assert w2 == pytest.approx(250e-12, abs=2e-12)
+    assert bench.window_thresholds(window_wave(reset=60e-12), 0.7, 3e-9)[0] == pytest.approx(170e-12, abs=2e-12)
+
+
+def test_window_thresholds_reject_a_missing_tap():
+    bench = bench_model()
+    wave = window_wave()
+    del wave["v(xpfd.w9)"]
+    with pytest.raises(bench.measure.MeasureError):
+        bench.window_thresholds(wave, 0.7, 3e-9)
