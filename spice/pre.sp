@@ -89,6 +89,7 @@ Ndp1 dx sh vdd vdd pmos_lvt l=21n nfin=3 $ static NOR
 Ndp2 done sl dx vdd pmos_lvt l=21n nfin=3 $ static NOR, drives the logic input and its wire
 Ndn1 done sh vss vss nmos_lvt l=21n nfin=2 $ static NOR
 Ndn2 done sl vss vss nmos_lvt l=21n nfin=2 $ static NOR
+Ndxt dx gob vss vss nmos_lvt l=21n nfin=1 $ holds dx while go is low, when both PMOS of the NOR are off
 
 * vz source and sink
 * Each output sits behind a T: the killed mirror, a clamp to the far rail while go is low, and the
