@@ -1,31 +1,40 @@
 # bogen: per-tile clock PLL on ASAP7
-PYTHON ?= python3
 CORNER ?= tt
+VENV := build/venv
+PYTHON := $(VENV)/bin/python3
+
+# the benches run under signoff as python3, so the venv goes first on the path
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: test pytest signoff loop bench sweep-pfdcp sweep-preset clean
 
 test: pytest signoff
 
-pytest:
+$(VENV)/ready: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check --no-cache-dir -r requirements.txt
+	touch $@
+
+pytest: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: $(VENV)/ready
 	signoff run signoff/pll.toml
 
 # one bench at one corner while designing: make bench BENCH=ring CORNER=ss
-bench:
+bench: $(VENV)/ready
 	signoff sim signoff/pll.toml $(BENCH) --corner $(CORNER)
 
 # the loop bench at one corner, with the settling run plotted to doc/
-loop:
+loop: $(VENV)/ready
 	signoff sim signoff/pll.toml loop --corner $(CORNER)
 	$(PYTHON) bench/plot_lock.py build/signoff/pll.sim.loop/spec/loop/$(CORNER)/settle doc/lock_$(CORNER).png "settling run at $(CORNER), ratio 15"
 
 # full mismatch sweeps, recorded by hand in doc/ (too long for CI)
-sweep-pfdcp:
+sweep-pfdcp: $(VENV)/ready
 	PFDCP_SEEDS=1-10 signoff sim signoff/pll.toml pfdcp --corner ss
 
-sweep-preset:
+sweep-preset: $(VENV)/ready
 	PRESET_SEEDS=1,2,3,4,5,6,7,8 PRESET_CONVERSIONS=all signoff sim signoff/pll.toml preset --corner $(CORNER)
 
 clean:
