@@ -14,7 +14,7 @@ CASES = ["retarget", "preset_off", "out_of_range", "narrow", "write_busy", "writ
          "lor_convert", "lor_precharge", "lor_midlock", "lor_locked", "lor_aligned", "hole", "hole_stuck", "drift",
          "no_lock", "lol", "spread", "refused_calibration", "refused_frozen", "lor_random", "steady_error",
          "lol_relock", "lol_hold", "fine_tap", "lor_fine", "write_fine", "top_interval", "top_interval_kept",
-         "bottom_interval", "bottom_interval_kept"]
+         "bottom_interval", "bottom_interval_kept", "boost", "lor_boost", "write_boost"]
 
 # watchdog edges on the reference edges, for the case that looks for a false loss of reference
 ALIGNED = "wdog.period_ns 2.0\nwdog.phase_ns 1.0\n"

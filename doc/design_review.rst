@@ -342,3 +342,13 @@ that covers it in this tree, or the part not yet built that will. Rows marked *o
      - Every bench draws each device's offset from the seed and the device's path, under the one
        rule of bench/mismatch.py.
      - ``tests/test_mismatch.py`` (a device added to a cell leaves the other draws as they were).
+   * - 44
+     - With the first cut of the acquisition boost, an outage during the boost left the pump at
+       four times its code and R halved through the whole outage, and the boost and code then
+       fell on the first reference edge after the return, while loss of reference was still
+       flagged.
+     - minor
+     - boost is gated by the watchdog's flag like gate and pfd_en, and code is decoded from it, so
+       the boost ends and the table's code returns as the loop freezes.
+     - logic bench case ``lor_boost`` and the boost assertions held in every case
+       (doc/notes/logic-boost-freeze.md).

@@ -3,10 +3,9 @@
 // The main part runs on the reference clock. After reset it enables the bias, searches the band of
 // every ratio with the converter, then acquires the ratio in CTRL: stop the ring, convert, convert
 // again on the ladder midpoints, precharge to a quarter tap, start the ring and PFD together, and
-// open the output gate after lock. For the first BOOST_CYCLES after the start the pump runs at four
-// times its code and the filter's R is halved, which doubles the bandwidth at the same damping, and
-// lock is counted only once the loop is back at its own bandwidth. A small detector on the watchdog clock sees a stopped reference,
-// freezes the loop at once and has it retargeted on return.
+// open the output gate after lock. For BOOST_CYCLES from that start the pump runs at four times its
+// code and the filter's R is halved, and lock is counted only after that. A small detector on the
+// watchdog clock sees a stopped reference, freezes the loop at once and has it retargeted on return.
 
 module pll_ctrl #(
   parameter int BIAS_CYCLES    = 16,
@@ -176,7 +175,7 @@ module pll_ctrl #(
   logic [4:0]  q_sample;
   logic [1:0]  bracket;
   logic        lock, lol, lor_flag, range_err, timeout, busy;
-  logic        gate_reg, pfd_reg, fdc_reg, pre_reg;
+  logic        gate_reg, pfd_reg, fdc_reg, pre_reg, boost_reg;
   logic [3:0]  code_base;
 
   // register port
@@ -212,11 +211,10 @@ module pll_ctrl #(
   always_ff @(posedge ref_clk or negedge ref_rst_n) begin : main
     state_t     next;
     logic [3:0] middle, low, top;
-    logic       failed, higher, lower, running, boosting;
+    logic       failed, higher, lower, running;
 
     next    = state;
     running = 1'b0;
-    boosting = 1'b0;
     middle  = '0;
     low     = '0;
     top     = '0;
@@ -254,9 +252,8 @@ module pll_ctrl #(
       timeout      <= 1'b0;
       busy         <= 1'b1;
       band         <= '0;
-      code         <= '0;
       code_base    <= '0;
-      boost        <= 1'b0;
+      boost_reg    <= 1'b0;
       p            <= '0;
       sel          <= TAP_MID;
       bias_en      <= 1'b0;
@@ -459,8 +456,8 @@ module pll_ctrl #(
 
           // lock is counted once the boost has ended
           ACQUIRE: begin
-            clean_count <= win || boost ? 5'd0 : clean_count + 5'd1;
-            if (!win && !boost && clean_count == 5'(LOCK_CYCLES - 1)) begin
+            clean_count <= win || boost_reg ? 5'd0 : clean_count + 5'd1;
+            if (!win && !boost_reg && clean_count == 5'(LOCK_CYCLES - 1)) begin
               next = LOCKED;
               lock <= 1'b1;
             end else if (timer == 10'(TIMEOUT_CYCLES - 1)) begin
@@ -549,10 +546,8 @@ module pll_ctrl #(
       fdc_reg  <= next == CONVERT || next == SEARCH;
       pre_reg  <= next == PRECHARGE;
 
-      // boost from the start of acquisition for BOOST_CYCLES, the pump code four times the table's
-      boosting = next == ACQUIRE && (state != ACQUIRE || (boost && timer != 10'(BOOST_CYCLES - 1)));
-      boost <= boosting;
-      code  <= !boosting ? {1'b0, code_base} : code_base > 4'd7 ? 5'd31 : {code_base[2:0], 2'b00};
+      // boost from the release edge for BOOST_CYCLES
+      boost_reg <= next == ACQUIRE && (state != ACQUIRE || (boost_reg && timer != 10'(BOOST_CYCLES - 1)));
       if (next != FROZEN) begin
         ring_en <= running;
         div_rst <= !running;
@@ -565,5 +560,10 @@ module pll_ctrl #(
   assign pfd_en = pfd_reg & ~lor_wdog;
   assign fdc_en = fdc_reg & ~lor_wdog;
   assign pre_go = pre_reg & ~lor_wdog;
+
+  // The boost ends as the loop freezes, so a frozen loop holds the table's code. lor_wdog rises
+  // only after 8 watchdog cycles without a reference edge, never next to a change of boost_reg.
+  assign boost = boost_reg & ~lor_wdog;
+  assign code  = !boost ? {1'b0, code_base} : code_base > 4'd7 ? 5'd31 : {code_base[2:0], 2'b00};
 
 endmodule

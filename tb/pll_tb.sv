@@ -238,10 +238,109 @@ module pll_tb;
     end
 
   // nothing the loop holds may move while either domain flags a lost reference
-  always @(band or code or p or sel or ring_en or fdc_fine)
+  always @(band or p or sel or ring_en or fdc_fine)
     if (rst_n && (dut.lor_wdog || dut.lor_seen))
-      check(0, $sformatf("band %0d, code %0d, p %0d, sel %0d, ring_en %0d, fdc_fine %0d set while the reference is flagged lost",
-                         band, code, p, sel, ring_en, fdc_fine));
+      check(0, $sformatf("band %0d, p %0d, sel %0d, ring_en %0d, fdc_fine %0d set while the reference is flagged lost",
+                         band, p, sel, ring_en, fdc_fine));
+
+  // The boost ends as the loop freezes, so the pump code may move then, to the table's code, and at
+  // no other time while the reference is flagged lost.
+  real lor_rise = -1;
+  always @(posedge dut.lor_wdog) lor_rise = $realtime;
+
+  always @(code or boost)
+    if (rst_n && (dut.lor_wdog || dut.lor_seen)) begin : frozen_code
+      #0;
+      check($realtime == lor_rise && !boost && code == table_code(p),
+            $sformatf("code %0d, boost %0d set while the reference is flagged lost", code, boost));
+    end
+
+  // ------------------------------------------------------------------------------------------------
+  // acquisition boost
+
+  // a forced table entry stands in for the table in the saturation check of case boost
+  bit         code_forced = 0;
+  logic [3:0] forced_code;
+
+  function automatic logic [4:0] table_code(input logic [2:0] ratio_code);
+    return code_forced ? {1'b0, forced_code} : {1'b0, dut.CODE_TABLE[4 * ratio_code +: 4]};
+  endfunction
+
+  function automatic logic [4:0] boosted_code(input logic [2:0] ratio_code);
+    integer four;
+    four = 4 * table_code(ratio_code);
+    return four > 31 ? 5'd31 : 5'(four);
+  endfunction
+
+  // zero from reset, or an entry of the table
+  function automatic bit in_table(input logic [4:0] value);
+    if (value == 0) return 1;
+    for (int r = 0; r < 8; r++)
+      if (value == {1'b0, dut.CODE_TABLE[4 * r +: 4]}) return 1;
+    return 0;
+  endfunction
+
+  // it rises with ring_en and pfd_en on the release edge
+  real    ring_rise = -1, boost_rise = -1;
+  integer boosts = 0, boost_edges = 0, edges_after_boost = 0;
+
+  always @(posedge ring_en) ring_rise = $realtime;
+
+  always @(posedge ref_clk) begin
+    boost_edges++;
+    edges_after_boost++;
+    #0.001;
+    if (boost && boost_edges == dut.BOOST_CYCLES + 1)
+      check(0, $sformatf("boost still high %0d reference edges after it rose", boost_edges));
+  end
+
+  always @(posedge boost) begin : boost_start
+    real risen;
+    risen = $realtime;
+    boosts++;
+    boost_edges = 0;
+    boost_rise = risen;
+    #0.001;
+    check(ring_rise == risen && pfd_rise == risen && dut.state == dut.ACQUIRE,
+          "boost rose without the ring and PFD starting on the same edge");
+  end
+
+  // it lasts BOOST_CYCLES unless a write or a lost reference cuts it short
+  always @(negedge boost)
+    if (rst_n) begin : boost_end
+      integer edges;
+      edges = boost_edges;
+      edges_after_boost = 0;
+      #0.001;
+      if (dut.lor_wdog)
+        check(code == table_code(p), "code not the table's as the loop froze");
+      else if (dut.state == dut.ACQUIRE)
+        check(edges == dut.BOOST_CYCLES, $sformatf("boost lasted %0d reference cycles, %0d expected", edges, dut.BOOST_CYCLES));
+      else
+        check(dut.state == dut.STOP && !dut.pend_valid, $sformatf("boost ended in state %0d without a write", dut.state));
+    end
+
+  // four times the table's code while it is high and the table's code after, on a running loop only
+  always @(code or boost or p or ring_en or pfd_en or dut.state)
+    if (rst_n) begin : boost_code
+      #0.001;
+      if (boost)
+        check(ring_en && pfd_en && dut.state == dut.ACQUIRE && code == boosted_code(p),
+              $sformatf("boost with code %0d at ratio %0d in state %0d, ring_en %0d, pfd_en %0d", code, p + 8,
+                        dut.state, ring_en, pfd_en));
+      else if (ring_en)
+        check(code == table_code(p), $sformatf("code %0d at ratio %0d, %0d expected", code, p + 8, table_code(p)));
+      else
+        check(in_table(code), $sformatf("code %0d with the loop stopped", code));
+    end
+
+  // lock is counted only once the boost has ended, and every start boosts
+  always @(posedge dut.lock) begin
+    check(!boost, "lock declared during the boost");
+    check(boost_rise >= ring_rise, "lock without a boost since the ring started");
+    check(edges_after_boost >= dut.LOCK_CYCLES,
+          $sformatf("lock %0d reference edges after the boost ended", edges_after_boost));
+  end
 
   // events that the cases count
   integer lock_rises = 0, gate_falls = 0, ring_stops = 0, unlocked_entries = 0;
@@ -864,16 +963,113 @@ module pll_tb;
     end_of_band(0, 0);
   endtask
 
+  // one full boost in every acquisition, and four times every table entry, saturated at 31
+  task automatic case_boost();
+    integer started, ratio;
+    bit     ok;
+    real    elapsed;
+    first_lock();
+    check(boosts == 1, $sformatf("%0d boosts in the first acquisition, 1 expected", boosts));
+    for (int i = 0; i < 8; i++) begin
+      ratio  = i == 7 ? 8 : 9 + i;
+      started = boosts;
+      retarget(ratio, 1, LOCK_LIMIT_NS);
+      check(boosts == started + 1, $sformatf("%0d boosts in the retarget to %0d, 1 expected", boosts - started, ratio));
+      $display("NOTE %s ratio %0d code %0d, %0d in the boost", name, ratio, table_code(3'(ratio - 8)),
+               boosted_code(3'(ratio - 8)));
+    end
+
+    // every entry from 1 to 15 held in place of the table's for a cycle in a boost
+    write_ctrl(12);
+    wait_state(dut.ACQUIRE, 300, ok);
+    check(ok, "no acquisition after a write");
+    @(negedge ref_clk);
+    check(boost, "no boost in the acquisition");
+    forced_code = 4'd1;
+    code_forced = 1;
+    force dut.code_base = forced_code;
+    for (int c = 1; c < 16; c++) begin
+      forced_code = 4'(c);
+      @(negedge ref_clk);
+      check(code == (4 * c > 31 ? 31 : 4 * c), $sformatf("code %0d in the boost for an entry of %0d", code, c));
+    end
+    release dut.code_base;
+    dut.code_base = dut.CODE_TABLE[4 * 4 +: 4];
+    code_forced = 0;
+    check(boost, "boost ended within 16 cycles");
+    wait_lock(2000, elapsed);
+    check(elapsed >= 0, "no lock at ratio 12 after the forced entries");
+    #200;
+    locked_at(12);
+  endtask
+
+  // an outage during the boost ends it as the loop freezes, and the retarget on return boosts in full
+  task automatic case_lor_boost();
+    bit     ok;
+    integer started;
+    real    elapsed, start;
+    first_lock();
+    write_ctrl(12);
+    wait_state(dut.ACQUIRE, 300, ok);
+    check(ok, "no acquisition after a write");
+    #40;
+    check(boost && code == boosted_code(p), "no boost 10 cycles into the acquisition");
+    started = boosts;
+    ref_run = 0;
+    start = $realtime;
+    wait (dut.lor_wdog || $realtime - start > 100);
+    #0.001;
+    check(dut.lor_wdog && !boost && code == table_code(p),
+          $sformatf("boost %0d and code %0d in a frozen loop at ratio 12", boost, code));
+    #500;
+    check(!boost && code == table_code(p), "boost or boosted code 500 ns into an outage");
+    ref_run = 1;
+    wait (!dut.lor_seen);
+    check(!boost && code == table_code(p), "boost or boosted code as the reference came back");
+    wait_lock(2000, elapsed);
+    check(elapsed >= 0, "no lock after an outage during the boost");
+    check(boosts == started + 1, $sformatf("%0d boosts after the outage, 1 expected", boosts - started));
+    #200;
+    locked_at(12);
+  endtask
+
+  // a write during the boost ends it on the edge that serves the write, and the new ratio boosts in full
+  task automatic case_write_boost();
+    bit     ok;
+    integer started;
+    real    elapsed;
+    first_lock();
+    write_ctrl(15);
+    wait_state(dut.ACQUIRE, 300, ok);
+    check(ok, "no acquisition after a write");
+    #40;
+    check(boost, "no boost 10 cycles into the acquisition");
+    started = boosts;
+    write_ctrl(9);
+    @(posedge ref_clk);
+    #0.001;
+    check(dut.state == dut.STOP && !boost && code == table_code(p),
+          $sformatf("state %0d, boost %0d, code %0d on the edge that served a write in the boost", dut.state, boost, code));
+    wait_lock(2000, elapsed);
+    check(elapsed >= 0 && elapsed <= LOCK_LIMIT_NS, $sformatf("ratio 9 after a boost at 15 took %.1f ns", elapsed));
+    if (elapsed >= 0) $display("LOCK %s ratio=9 preset=1 ns=%.1f", name, elapsed);
+    if (elapsed > lock_worst) lock_worst = elapsed;
+    check(boosts == started + 1, $sformatf("%0d boosts after the write, 1 expected", boosts - started));
+    #200;
+    locked_at(9);
+  endtask
+
   // relock_en from reset: loss of lock closes the gate and retargets
   task automatic case_lol_relock();
     logic [8:0] value;
-    integer     stops;
+    integer     stops, started;
     real        elapsed;
     first_lock();
     read_reg(0, value);
     check(value[5] === 1'b1, $sformatf("CTRL reads %b after reset, relock_en clear", value));
     #400;
-    stops = ring_stops;
+    stops   = ring_stops;
+    started = boosts;
     @(negedge ref_clk);
     ref_shift = 0.7;
     write_time = $realtime;
@@ -884,13 +1080,14 @@ module pll_tb;
     wait_lock(2000, elapsed);
     check(elapsed >= 0, "no relock after lol");
     check(ring_stops == stops + 1, $sformatf("%0d ring stops after lol with relock_en set, 1 expected", ring_stops - stops));
+    check(boosts == started + 1, $sformatf("%0d boosts in the relock, 1 expected", boosts - started));
     #200;
     locked_at(8);
   endtask
 
   // relock_en clear: loss of lock leaves the loop and the gate alone until it locks again
   task automatic case_lol_hold();
-    integer stops, falls, entries;
+    integer stops, falls, entries, started;
     real    elapsed;
     first_lock();
     write_ctrl(10, 1, 0);
@@ -901,6 +1098,7 @@ module pll_tb;
     stops   = ring_stops;
     falls   = gate_falls;
     entries = unlocked_entries;
+    started = boosts;
     @(negedge ref_clk);
     ref_shift = 0.7;
     write_time = $realtime;
@@ -910,6 +1108,7 @@ module pll_tb;
     check(elapsed >= 0, "no lock again after lol with relock_en clear");
     check(unlocked_entries == entries + 1, "loss of lock did not pass through the unlocked state");
     check(ring_stops == stops && gate_falls == falls, "ring stopped or gate closed after lol with relock_en clear");
+    check(boosts == started, "boost on a loop that was not restarted");
     #200;
     locked_at(10);
   endtask
@@ -940,6 +1139,9 @@ module pll_tb;
     else if (name == "steady_error") case_steady_error();
     else if (name == "lol_relock") case_lol_relock();
     else if (name == "lol_hold") case_lol_hold();
+    else if (name == "boost") case_boost();
+    else if (name == "lor_boost") case_lor_boost();
+    else if (name == "write_boost") case_write_boost();
     else if (name == "fine_tap") case_fine_tap();
     else if (name == "lor_fine") case_lor_fine();
     else if (name == "write_fine") case_write_fine();

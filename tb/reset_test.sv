@@ -104,6 +104,7 @@ module reset_test;
     look("pfd_reg", 1, dut.pfd_reg, when);
     look("fdc_reg", 1, dut.fdc_reg, when);
     look("pre_reg", 1, dut.pre_reg, when);
+    look("boost_reg", 1, dut.boost_reg, when);
   endtask
 
   task automatic watchdog_registers(input string when);
@@ -136,6 +137,10 @@ module reset_test;
       outputs(phase);
       watchdog_registers(phase);
     end
+
+  // the acquisition must boost, so that the boosted code is sampled too
+  bit boosted = 0;
+  always @(posedge boost) boosted = 1;
 
   // CTRL, STATUS and CAL read in turn on every reference cycle
   always @(negedge ref_clk)
@@ -171,6 +176,7 @@ module reset_test;
     released = 1;
     repeat (400) @(negedge ref_clk);
     if (dut.lock !== 1'b1) $display("RESET FAIL no lock 400 cycles after reset, so the sequence was not covered");
+    if (!boosted) $display("RESET FAIL no boost before lock, so the boosted code was not covered");
     everything("in lock");
 
     // a reference outage, seen on the watchdog clock alone, and the retarget after it

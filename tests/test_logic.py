@@ -125,6 +125,17 @@ def test_reset_test_catches_an_internal_register_without_reset(tmp_path, name, w
     assert logic.parse_reset(text) >= width
 
 
+# Deliberate test bugs: the boost flip-flop and the table's pump code, which reach boost and code.
+@pytest.mark.parametrize("name, width, line, port, bits", [
+    ("boost_reg", 1, "      boost_reg    <= 1'b0;\n", "boost", 1),
+    ("code_base", 4, "      code_base    <= '0;\n", "code", 4),
+])
+def test_reset_test_catches_the_pump_code_without_reset(tmp_path, name, width, line, port, bits):
+    text = reset_run(tmp_path, planted(tmp_path, line))
+    assert set(re.findall(rf"^UNKNOWN {name}\[(\d+)\] ", text, re.M)) == {str(bit) for bit in range(width)}
+    assert len(re.findall(rf"^UNKNOWN {port}\[\d+\] ", text, re.M)) >= bits
+
+
 def test_cal_fail_without_reset_shows_on_the_register_port(tmp_path):
     text = reset_run(tmp_path, planted(tmp_path, "      cal_fail     <= '0;\n"))
     assert set(re.findall(r"^UNKNOWN reg_rdata\[(\d+)\] ", text, re.M)) == {str(bit) for bit in range(8)}
@@ -134,7 +145,8 @@ def test_reset_test_reads_every_flip_flop():
     design = (ROOT / "rtl/pll_ctrl.sv").read_text()
     test = (ROOT / "tb/reset_test.sv").read_text()
     assigned = set(re.findall(r"(\w+)(?:\[[^\]]*\])*\s*<=", design))
-    assert {"band_table", "lor_early", "lor_sync", "lor_wdog", "q_sample", "ref_half", "sel"} <= assigned
+    assert {"band_table", "boost_reg", "code_base", "lor_early", "lor_sync", "lor_wdog", "q_sample", "ref_half",
+            "sel"} <= assigned
     missing = [name for name in sorted(assigned) if not re.search(rf"\blook\(\"{name}\"", test)]
     assert not missing
 

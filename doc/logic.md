@@ -23,7 +23,8 @@ domain. lor_early alone takes the raw reset (see Loss of reference).
 | q | in | 5 | converter thermometer code, q[k] = 1 when replica k runs slower than N x 250 MHz |
 | done | in | 1 | precharge finished (asynchronous, synchronised inside) |
 | band | out | 3 | band code of the ring and the replicas |
-| code | out | 4 | pump code |
+| code | out | 5 | pump code: the table's code, or four times it (31 at most) while boost is high |
+| boost | out | 1 | acquisition boost of the pump and filter, high for BOOST_CYCLES from the start of acquisition |
 | p | out | 3 | divider code, N = 8 + p |
 | sel | out | 4 | ladder tap: 0 to 7 = quarter taps t0 to t7, 8 = V1, 9 = V5, 10 to 15 = vdd/2 |
 | bias_en | out | 1 | pump bias enable (cpbias en), high from the first reference edge after reset |
@@ -37,9 +38,10 @@ domain. lor_early alone takes the raw reset (see Loss of reference).
 | rstb | out | 1 | obuf reset, low clears every gate closed |
 
 The watchdog's own en is tied high at the top level, since the detector must run from power-up.
-gate, pfd_en, fdc_en and pre_go are each the AND of a reference-domain flip-flop and the inverted
-loss-of-reference flag, so a stopped reference closes the gate and holds the loop without waiting
-for a reference edge. Every other output comes straight from a flip-flop.
+gate, pfd_en, fdc_en, pre_go and boost are each the AND of a reference-domain flip-flop and the
+inverted loss-of-reference flag, so a stopped reference closes the gate, holds the loop and ends
+the boost without waiting for a reference edge. code is decoded from boost and the table's code,
+which a flip-flop holds. Every other output comes straight from a flip-flop.
 
 ## Registers
 
@@ -97,11 +99,21 @@ A retarget runs these steps:
    quarter tap t(2k - 1), and otherwise t(2k - 2). fdc_fine falls one cycle after the conversion.
    With preset_en clear, the tap is vdd/2 and neither conversion runs.
 5. Precharge until done, at least 3 cycles and at most 64.
-6. On one reference edge, start the ring, release the divider and enable the PFD. The first
-   comparison is then at the next reference edge, close to the divider's first edge after N ring
-   cycles. pfd_en, ring_en and div_rst come from flip-flops on the same edge, so the PFD is never
-   enabled after the divider is released.
-7. Declare lock after 16 reference cycles in a row without win, then open the gate.
+6. On one reference edge, start the ring, release the divider, enable the PFD and raise boost.
+   The first comparison is then at the next reference edge, close to the divider's first edge after
+   N ring cycles. pfd_en, ring_en, div_rst and boost come from flip-flops on the same edge, so the
+   PFD is never enabled after the divider is released.
+7. Keep boost high for 48 reference cycles (BOOST_CYCLES). It falls on the 48th reference edge
+   after the one that raised it.
+8. Declare lock after 16 reference cycles in a row without win, counted from the edge after the
+   boost ends, then open the gate.
+
+While boost is high the pump runs at four times the table's code, saturated at 31, and a switched
+second path in the filter halves R. That doubles the loop bandwidth at the same damping, so a
+preset that leaves the ring 10 % off still settles in time. Lock is counted only after the boost,
+so that it is declared on the loop at its own bandwidth. With the table of today, ratio 10 (code 8) saturates at 31 and every other ratio runs at exactly four times
+its code, for example 28 for code 7. The code is the table's in every other state, calibration
+included.
 
 The quarter taps t0 to t7 lie at 0.2625 + 0.025 k V at 0.70 V, the centres of the eight 25 mV
 steps between V1 and V5, so the tap is never more than 12.5 mV from the target's level. With the
@@ -132,7 +144,7 @@ model. Two ones put the target between V2 and V3. In the fine conversion replica
 | EVAL | off | stopped | at once: a band step, FINE, or PRECHARGE |
 | FINE | off, fdc_fine high | stopped | at once |
 | PRECHARGE | off | stopped | done, within 3 to 64 cycles |
-| ACQUIRE | off | running | lock, or a timeout after 500 cycles |
+| ACQUIRE | off | running, boosted for the first 48 cycles | lock, or a timeout after 500 cycles |
 | LOCKED, UNLOCKED | off | running | loss of lock, or lock again |
 | HOLD | off | running | a write |
 | FROZEN | off | held | the reference is back |
@@ -156,29 +168,36 @@ With no lock 2 us (500 cycles) after the PFD starts, the logic sets timeout, sea
 band again and retries once. A second timeout, or a failed search, ends busy with the gate closed
 and the loop left running.
 
+Every start of the ring boosts, so a relock with relock_en boosts again, and so does the retry
+after a timeout. A loss of lock without relock_en keeps the ring running and does not boost.
+
 ## Writes while busy
 
 During calibration, and while the loop is frozen, a CTRL write is kept pending and only the last one
 is served, on the first cycle of the acquisition that follows. In every other state it is served at
 once. During a retarget a valid write abandons the sequence and restarts from the ring stop with the
 new ratio, and the gate stays closed, so the old ratio never opens it. During the gate close the new
-ratio is simply taken over. In lock or after a give-up, a write starts a normal retarget.
+ratio is simply taken over. In lock or after a give-up, a write starts a normal retarget. A write
+served during the boost ends it on the same edge, and the new ratio's acquisition boosts in full.
 
 ## Loss of reference
 
 The reference domain toggles a flip-flop on every edge (the halved reference). The watchdog domain
 synchronises it through two stages and sets lor after 8 watchdog cycles without a toggle, about
-16 ns. lor forces gate, pfd_en, fdc_en and pre_go low at once, which freezes vctl and aborts a
-conversion or precharge. band, code and p hold, because the reference domain has no clock. lor
-clears after the reference has toggled 8 times again.
+16 ns. lor forces gate, pfd_en, fdc_en, pre_go and boost low at once, which freezes vctl, aborts a
+conversion or precharge, and puts the pump code back to the table's. band, p and the table's code
+hold, because the reference domain has no clock. lor clears after the reference has toggled 8
+times again. Because lor rises only after 8 watchdog cycles without a reference edge, boost never
+falls on it close to a change of the flip-flop behind it.
 
 In the reference domain, lor passes a two-stage synchroniser, and it also sets a flip-flop
 (lor_early) asynchronously, which the next reference edge clears. The main part is frozen while
 either shows the loss, so the first reference edge after an outage already finds it frozen. It sets
 the sticky lor bit and clears lock, and no state body runs and no write is served until the
 synchroniser releases. band, code, p, sel and ring_en therefore hold through the outage and the
-return. Then the logic runs the full band search again if cal_done is clear (an outage during
-calibration), and otherwise retargets the CTRL ratio from the ring stop.
+return, after code has fallen back to the table's if the outage cut a boost. Then the logic runs the
+full band search again if cal_done is clear (an outage during calibration), and otherwise retargets
+the CTRL ratio from the ring stop, which boosts again.
 
 ## Timing parameters
 
@@ -189,10 +208,11 @@ calibration), and otherwise retargets the CTRL ratio from the ring stop.
 | CONV_CYCLES | 7 | reference, for each of the two conversions |
 | PRE_MIN_CYCLES, PRE_CYCLES | 3, 64 | reference |
 | LOCK_CYCLES, LOL_CYCLES | 16, 4 | reference |
+| BOOST_CYCLES | 48 | reference |
 | TIMEOUT_CYCLES | 500 | reference |
 | BAND_STEPS | 2 | conversions a retarget |
 | LOR_IDLE, LOR_RETURN | 8, 8 | watchdog cycles, halved-reference toggles |
-| CODE_TABLE | 10, 7, 7, 7, 7, 8, 6, 7 for ratios 8 to 15 | four bits a ratio, ratio 15 in the top nibble |
+| CODE_TABLE | 6, 7, 8, 7, 7, 7, 6, 7 for ratios 8 to 15 | four bits a ratio, ratio 15 in the top nibble |
 
 ## Real-number models
 
@@ -206,7 +226,7 @@ fitted file.
 | Model | Behaviour | Keys |
 |---|---|---|
 | pfd_model | tri-state PFD with a reset delay. win and win2 compare the time between the two edges with W and 2W when the later edge comes while ref is high, and read as an error otherwise. They change on the falling edge of ref, and read as an error while en is low | pfd.w_ns, pfd.w2_ns, pfd.reset_ns |
-| cp_lf_model | Icp of the code into R, C1 and C2, solved exactly between events, clamped at the rails | cp.i_1 to cp.i_15 (else code x cp.iu), cp.leak, cp.mismatch, lf.r, lf.c1, lf.c2, lf.rscale, lf.cscale, lf.vctl_init, lf.vz_init, vdd |
+| cp_lf_model | Icp of the code into R, C1 and C2, solved exactly between events, clamped at the rails. With boost high R is lf.r_boost | cp.i_1 to cp.i_31 (else code x cp.iu), cp.leak, cp.mismatch, lf.r, lf.r_boost (else half of R), lf.c1, lf.c2, lf.rscale, lf.cscale, lf.vctl_init, lf.vz_init, vdd |
 | ring_model | f(band, vctl) from a table of f and df/dvctl at the nodes of each band, joined by cubic Hermite segments and straight on past the ends, vctl held within vmin to vmax, four phases | ring.points, ring.v_i, ring.f_b_i, ring.d_b_i, ring.vmin, ring.vmax |
 | div_model | divide by 8 + p, first feedback edge on ring edge N + first_extra after the reset is released, then a clock-to-output delay | div.delay_ns, div.first_extra |
 | fdc_model | q[k] from replica k against N x fref, conv_ns after en. The replicas follow the ring's table times 1 + offset, at V1 to V5, or with fine at m12 to m45 and V5 | the ring's keys, fdc.offset, fdc.conv_ns, fref, vdd |
@@ -272,8 +292,8 @@ the CTRL write to the lock flag, and every preset retarget is held to 600 ns.
 | refused_frozen | locked at 12, a 200 ns outage and a write of 5 while frozen: it is refused with range_err, and 12 is acquired again |
 | lor_random | 24 retargets to random ratios, each cut by an outage of 60 to 400 ns at a random point (fixed seed): the last ratio locks |
 | steady_error | the reference held 70 ps behind the feedback for the first 200 comparisons of an acquisition: no lock and no lol, then lock once the error goes |
-| lol_relock | CTRL as reset: relock_en reads 1, and a 700 ps step sets lol, closes the gate, stops the ring once and relocks |
-| lol_hold | relock_en clear: a 700 ps step sets lol, and the loop passes through the unlocked state and locks again with the ring running and the gate open |
+| lol_relock | CTRL as reset: relock_en reads 1, and a 700 ps step sets lol, closes the gate, stops the ring once and relocks with one boost |
+| lol_hold | relock_en clear: a 700 ps step sets lol, and the loop passes through the unlocked state and locks again with the ring running, the gate open and no boost |
 | fine_tap | with the ring stopped, the target is placed at a known level of the stored band, in the lower and the upper half of four brackets (each bracket in its own order). The tap must be the quarter tap nearest the target, within 12.5 mV, and the loop must lock |
 | lor_fine | an outage during the fine conversion: fdc_fine holds through it and is low when the retarget restarts, and the ratio relocks |
 | write_fine | a write of 9 during the fine conversion of a retarget to 15: 9 locks within 600 ns of its write |
@@ -281,29 +301,46 @@ the CTRL write to the lock flag, and every preset retarget is held to 600 ns.
 | top_interval_kept | the same ratio at 0.43 V, with the next band's V1 1 % above the target: the first band is kept and the ratio locks in it |
 | bottom_interval | the lowest ratio of band 4 (else 2 or 6) placed at 0.27 V in its band and at 0.38 V in the next band down, then a new calibration from reset: the lower band is stored and the ratio locks in it |
 | bottom_interval_kept | the same ratio at 0.27 V, with the lower band's V5 1 % below the target: the first band is kept and the ratio locks in it |
+| boost | one boost in the first acquisition and in each retarget to 9 to 15 and back to 8, then every table entry from 1 to 15 forced for a reference cycle each in a boost at ratio 12: the code is four times the entry, 31 from 8 up |
+| lor_boost | an outage 10 cycles into the boost at ratio 12: boost low and the table's code as the loop freezes, through the outage and on return, then one full boost in the retarget and lock |
+| write_boost | a write of 9 10 cycles into the boost at 15: boost low and the table's code on the edge that serves it, then one full boost and lock within 600 ns of the write |
 
 Assertions run through every case: no output pulse below 100 ps on any phase, the gate opens only
 in lock within 1 % of the CTRL ratio, every obuf gate is closed when the ring stops, the converter
 and precharge are never on together, precharge never runs with the ring, and the PFD and the gate
-are never on with the ring stopped. band, code, p, sel, ring_en and fdc_fine never change while
-either clock domain flags a lost reference (lor_wdog or the reference domain's synchronised copy).
+are never on with the ring stopped. band, p, sel, ring_en and fdc_fine never change while either
+clock domain flags a lost reference (lor_wdog or the reference domain's synchronised copy), and code
+changes then only in the time step in which lor_wdog rises, to the table's code with boost low.
 fdc_fine never changes while fdc_en is high or in the time step in which fdc_en changes, a fine
 conversion only follows a bracket and never runs in the band search, and pfd_en is high by the time
 div_rst falls.
 
+The boost has its own assertions in every case. It rises only in the time step in which ring_en
+and pfd_en rise, in ACQUIRE. It falls on the 48th reference edge after that, unless a write sends
+the logic to STOP on that edge or lor_wdog has risen. While it is high the loop runs and code is
+four times the table's code of p, saturated at 31. With the ring running and boost low, code is the
+table's code of p, and with the ring stopped, an entry of the table (or 0 from reset). Lock never rises while
+boost is high, only 16 or more reference edges after it fell, and only after a boost that followed
+the last start of the ring.
+
 tb/reset_test.sv asserts reset with unknown inputs and no clocks, then with both clocks. It then
 releases reset with known inputs, a converter answer of four ones (so every search also converts in
 the next band up) and no PFD error, so the logic calibrates, acquires ratio 8 and locks within 400
-reference cycles, and then stops the reference for 200 ns. CTRL, STATUS and CAL are read in turn on every cycle. Every output is sampled
-on both clocks, and every flip-flop of the block by name on its own clock. lor_wdog, band_table,
+reference cycles, and then stops the reference for 200 ns. The acquisition must raise boost, so that
+the boosted code is sampled too. CTRL, STATUS and CAL are read in turn on every cycle. Every output
+is sampled on both clocks, and every flip-flop of the block by name on its own clock. lor_wdog, band_table,
 q_sample and bracket are read by name because no port shows them before they are written, and an unknown value
 there would pass unseen. The figure counts every bit that was ever x or z.
 
 | Figure | Value | Run |
 |---|---|---|
-| failures | 0 of 10,690 checks | `python3 bench/logic.py` with model/fit_tt.params, model |
+| failures | 0 of 15,352 checks | `python3 bench/logic.py` with the boost, on model/fit_tt.params, model |
 | unknown_outputs | 0 | same run, Icarus reset test |
-| lock_ns_worst | 355.0 ns | same run, model fitted at tt |
+| lock_ns_worst | 387.0 ns (drift, ratio 10) | same run, model fitted at tt |
+
+That fit has no keys for the boost yet (cp.i_16 to cp.i_31 and lf.r_boost), so those cases ran with
+the boosted pump at code x cp.iu and R halved, the model's own fallbacks. The bench took 112 s of
+CPU.
 
 The lock_time row comes from bench model's own sweep on the fit of the corner in force, not from
 these cases. Its runs, with the replicas 5 % fast and 5 % slow (`python3 bench/model.py` with the
