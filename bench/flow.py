@@ -25,11 +25,17 @@ set_timing_derate -early {early}
 set_timing_derate -late {late}
 report_worst_slack -max -digits 2
 report_worst_slack -min -digits 2
+puts "== setup path"
 report_checks -path_delay max -digits 1
+puts "== hold path"
 report_checks -path_delay min -digits 1
 """
 
 SLACK = re.compile(r"^worst slack (max|min) (\S+)$", re.M)
+START = re.compile(r"^Startpoint: (\S+)", re.M)
+END = re.compile(r"^Endpoint: (\S+)", re.M)
+PATH_SLACK = re.compile(r"^\s*(-?\d+(?:\.\d+)?)\s+slack \((?:MET|VIOLATED)\)$", re.M)
+AREA = "finish__design__instance__area__stdcell"
 
 
 class FlowError(RuntimeError):
@@ -51,6 +57,50 @@ def parse_slacks(text):
     if re.search(r"^Error", text, re.M):
         raise FlowError("OpenSTA reported an error")
     return found["max"], found["min"]
+
+
+def worst_path(section):
+    """Slack (ps), start and end point of the path with the least slack in one report_checks output,
+    which holds one path for each path group."""
+    paths = []
+    for block in section.split("Startpoint: ")[1:]:
+        block = "Startpoint: " + block
+        start, end, slack = START.search(block), END.search(block), PATH_SLACK.findall(block)
+        if not start or not end or len(slack) != 1:
+            raise FlowError(f"path report without one start point, end point and slack: {block[:200]!r}")
+        paths.append((float(slack[0]), start[1], end[1]))
+    if not paths:
+        raise FlowError("no path in the report")
+    return min(paths)
+
+
+def parse_paths(text):
+    """Worst setup path and worst hold path as (slack, start, end), from the marked reports."""
+    found = {}
+    for kind in ("setup", "hold"):
+        sections = text.split(f"== {kind} path\n")
+        if len(sections) != 2:
+            raise FlowError(f"{len(sections) - 1} {kind} path reports")
+        found[kind] = worst_path(re.split(r"^== ", sections[1], flags=re.M)[0])
+    return found["setup"], found["hold"]
+
+
+def parse_area(text):
+    """Standard-cell area of the finished block without fill (um2), from the flow's final metrics."""
+    def pairs(items):
+        keys = [key for key, _ in items]
+        if keys.count(AREA) > 1:
+            raise FlowError(f"final metrics hold {AREA} twice")
+        return dict(items)
+
+    try:
+        metrics = json.loads(text, object_pairs_hook=pairs)
+    except json.JSONDecodeError as error:
+        raise FlowError(f"final metrics unreadable: {error}") from error
+    value = metrics.get(AREA)
+    if not isinstance(value, (int, float)) or isinstance(value, bool) or value <= 0:
+        raise FlowError(f"final metrics hold no cell area ({value!r})")
+    return float(value)
 
 
 def parse_violations(text):
@@ -96,7 +146,9 @@ def main():
     make([], folder, folder / "flow.log")
     base = folder / "work" / "{}" / "asap7" / DESIGN / "base"
     results = Path(str(base).format("results"))
-    violations = parse_violations((Path(str(base).format("logs")) / "5_2_route.json").read_text())
+    logs = Path(str(base).format("logs"))
+    violations = parse_violations((logs / "5_2_route.json").read_text())
+    area = parse_area((logs / "6_report.json").read_text())
 
     setups, holds = [], []
     for corner in ("SLOW", "FAST"):
@@ -108,11 +160,18 @@ def main():
         if done.returncode != 0:
             raise FlowError(f"OpenSTA failed at the {corner.lower()} corner ({done.returncode})")
         setup, hold = parse_slacks(done.stdout)
-        print(f"{corner.lower()}: setup {setup:.1f} ps, hold {hold:.1f} ps", file=sys.stderr)
+        paths = parse_paths(done.stdout)
+
+        # the paths are printed with one decimal, the worst slacks with two
+        for kind, worst, (slack, start, end) in zip(("setup", "hold"), (setup, hold), paths):
+            if abs(slack - worst) > 0.06:
+                raise FlowError(f"worst {kind} path at {slack} ps against a worst slack of {worst} ps")
+            print(f"* {corner.lower()} {kind}: {worst:.1f} ps from {start} to {end}")
         setups.append(setup)
         holds.append(hold)
 
     print(f"violations = {violations}")
+    print(f"cell_area_um2 = {area:.2f}")
     print(f"setup_slack_ps = {min(setups):.1f}")
     print(f"hold_slack_ps = {min(holds):.1f}")
     used = resource.getrusage(resource.RUSAGE_CHILDREN)

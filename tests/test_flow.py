@@ -50,3 +50,66 @@ def test_violations_from_route_metrics():
 def test_violations_reject_garbled_or_missing_metrics(text):
     with pytest.raises(flow.FlowError):
         flow.parse_violations(text)
+
+
+def path(start, end, slack, group):
+    return (f"Startpoint: {start}\n            (rising edge-triggered flip-flop clocked by ref_clk)\n"
+            f"Endpoint: {end}\n          (rising edge-triggered flip-flop clocked by ref_clk)\n"
+            f"Path Group: {group}\nPath Type: max\n\n Delay   Time   Description\n"
+            f"   0.0    0.0   clock ref_clk (rise edge)\n        {slack:.1f}   slack ({'MET' if slack >= 0 else 'VIOLATED'})\n\n")
+
+
+SETUP_REPORT = ("== setup path\n" + path("wdog_rst_sync[1]$_DFF_PN0_", "return_count[1]$_DFFE_PN0P_", 765.0, "asynchronous")
+                + path("win", "timer[0]$_DFF_PN0_", 702.0, "ref_clk")
+                + path("return_count[1]$_DFFE_PN0P_", "return_count[3]$_DFFE_PN0P_", 398.3, "wdog_clk"))
+HOLD_REPORT = ("== hold path\n" + path("ref_rst_sync[1]$_DFF_PN0_", "lor_flag$_DFFE_PN0P_", 10.0, "asynchronous")
+               + path("bracket[1]$_DFFE_PN0P_", "sel[2]$_DFFE_PN0P_", 13.4, "ref_clk"))
+
+
+def test_paths_name_the_worst_setup_and_hold_path():
+    setup, hold = flow.parse_paths(f"{REPORT_MAX}\n{REPORT_MIN}\n{SETUP_REPORT}{HOLD_REPORT}")
+    assert setup == (398.3, "return_count[1]$_DFFE_PN0P_", "return_count[3]$_DFFE_PN0P_")
+    assert hold == (10.0, "ref_rst_sync[1]$_DFF_PN0_", "lor_flag$_DFFE_PN0P_")
+
+
+def test_worst_path_in_either_order_and_negative():
+    early, late = path("a", "b", 20.0, "ref_clk"), path("c", "d", -3.5, "wdog_clk")
+    assert flow.worst_path(early + late) == (-3.5, "c", "d")
+    assert flow.worst_path(late + early) == (-3.5, "c", "d")
+
+
+@pytest.mark.parametrize("text", [
+    SETUP_REPORT,
+    HOLD_REPORT,
+    "",
+    SETUP_REPORT + SETUP_REPORT + HOLD_REPORT,
+    SETUP_REPORT.replace("Endpoint", "End point") + HOLD_REPORT,
+    SETUP_REPORT + HOLD_REPORT.replace("13.4   slack (MET)", "13.4   slack"),
+    SETUP_REPORT.replace("702.0   slack", "7o2.0   slack") + HOLD_REPORT,
+    "== setup path\n== hold path\n" + HOLD_REPORT.split("\n", 1)[1],
+])
+def test_paths_reject_garbled_or_missing_reports(text):
+    with pytest.raises(flow.FlowError):
+        flow.parse_paths(text)
+
+
+def test_area_from_final_metrics():
+    metrics = ('{"finish__design__instance__area": 393.8, "finish__design__instance__area": 196.9, '
+               '"finish__design__instance__area__stdcell": 196.888}')
+    assert flow.parse_area(metrics) == 196.888
+
+
+@pytest.mark.parametrize("text", [
+    "{}",
+    '{"finish__design__instance__area": 196.888}',
+    '{"finish__design__instance__area__stdcell": "196.888"}',
+    '{"finish__design__instance__area__stdcell": 0}',
+    '{"finish__design__instance__area__stdcell": -3.0}',
+    '{"finish__design__instance__area__stdcell": true}',
+    '{"finish__design__instance__area__stdcell": 196.9, "finish__design__instance__area__stdcell": 393.8}',
+    '{"finish__design__instance__area__stdcell": 196.888',
+    "",
+])
+def test_area_rejects_garbled_or_missing_metrics(text):
+    with pytest.raises(flow.FlowError):
+        flow.parse_area(text)

@@ -360,19 +360,25 @@ after a bracket between V4 and V5, ss gave 730.0 ns (doc/notes/model-replica-off
 
 flow/config.mk and flow/constraint.sdc take pll_ctrl through the stock ORFS flow on asap7. Synthesis
 uses the slow corner (CORNER = WC) and repair uses both, and the SDC is in ps. The reference is
-timed at 4000 ps and the watchdog at 2000 ps, as asynchronous groups. The register port is launched
+timed at 4000 ps and the watchdog at 1013 ps, as asynchronous groups. The watchdog's period is its
+fastest at ff, where bench div measures 0.9868 GHz (schematic, `signoff sim signoff/pll.toml div
+--corner ff`), so no corner clocks the detector faster than it is timed. The register port is launched
 by reference flip-flops outside the block, so it gets 800 ps of input delay, and 300 ps at least.
 win and win2 get the same delays from the falling edge of the reference, where the PFD retimes them,
 so the rising edge that samples them has half a period. q, done and rst_n are not timed, because q
 is static when it is sampled and the other two pass synchronisers. The set of lor_early comes from
 the watchdog domain and the reset pin, so it is not timed either. `python3 bench/flow.py` runs the
 flow on a copy in build/run/flow (or signoff's run folder), then times the routed netlist with its
-parasitics in OpenSTA at each corner with a 5 % derate, including recovery and removal.
+parasitics in OpenSTA at each corner with a 5 % derate, including recovery and removal. It prints the
+cell area without fill and, at each corner, the worst setup and hold path by start and end point.
 
 | Figure | Value | Run |
 |---|---|---|
-| violations | 0 | `python3 bench/flow.py` with the extra conversion of the band search, routed layout |
-| setup_slack_ps | 694.0 (slow corner, from win to the timer) | same run, extracted parasitics |
-| hold_slack_ps | 11.2 (fast corner, from pend_data to ctrl_relock) | same run |
+| violations | 0 | `signoff sim signoff/pll.toml flow` with the boost and the watchdog at 1013 ps, routed layout |
+| setup_slack_ps | 398.3 (slow corner, wdog_clk, from return_count[1] to return_count[3]) | same run, extracted parasitics |
+| hold_slack_ps | 10.0 (fast corner, removal check from ref_rst_sync[1] to lor_flag) | same run |
+| cell_area_um2 | 196.89 (standard cells without fill) | same run |
 
-The flow took 785 s of CPU with NUM_CORES = 2 in that run.
+The worst setup path of the reference domain is from win to the timer, 702.0 ps at the slow corner,
+and its worst hold path from bracket[1] to sel[2], 13.4 ps at the fast corner. The flow took 561 s of
+CPU with NUM_CORES = 2 in that run.
