@@ -1,4 +1,4 @@
-"""Edge-error agreement of the real-number loop with the settling run, and the pump current both take."""
+"""Edge-error agreement of the real-number loop with the runs on transistors."""
 
 import importlib.util
 import math
@@ -7,16 +7,10 @@ from pathlib import Path
 
 import numpy as np
 
-# the project root goes first so that the model package wins over the model bench
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import measure  # noqa: E402
-import spice  # noqa: E402
-from model import loop  # noqa: E402
 
 MIN_EDGES = 10
-# Iu is read at this vctl at 0.70 V, moved with vdd, as the model bench reads it
-IU_VCTL = 0.35
 
 
 # ---- run and model edge errors ----
@@ -58,13 +52,14 @@ def difference_pct(run, model, step):
 def step_err_pct(run, model):
     """Largest difference of the run's and the model's edge errors as a share of the step, the run's
     largest edge error, and that step (%, s). Both start from the same release, so the step is the
-    whole excursion that the preset's frequency error and the first edge's phase error set."""
+    whole excursion that the preset's frequency error and the first edge's phase error set. Errors
+    unwrapped through a slip may run past half a period."""
     run = edge_errors(run)
     step = float(np.max(np.abs(run)))
     return difference_pct(run, model, step), step
 
 
-# ---- pump current on transistors ----
+# ---- the model bench's block runs ----
 
 def model_bench():
     """bench/model.py, loaded once under its own name since `model` is the model package."""
@@ -74,29 +69,3 @@ def model_bench():
         found.loader.exec_module(module)
         sys.modules["model_bench"] = module
     return sys.modules["model_bench"]
-
-
-def unit_current(currents, vdd):
-    """Iu (A): the mean over codes of the current a unit carries at IU_VCTL moved with vdd.
-
-    currents is {code: (vctl, up, down)} from the model bench's pump sweep."""
-    if not currents:
-        raise measure.MeasureError("no pump currents to take Iu from")
-    vctl = IU_VCTL * vdd / 0.70
-    units = []
-    for code, (sweep, up, down) in currents.items():
-        if not sweep[0] <= vctl <= sweep[-1]:
-            raise measure.MeasureError(f"code {code}: the pump sweep misses {vctl:.3f} V")
-        units.append(float(np.interp(vctl, sweep, (up + down) / 2)) / code)
-    iu = float(np.mean(units))
-    if not math.isfinite(iu) or iu <= 0:
-        raise measure.MeasureError(f"Iu {iu!r} A is not a current")
-    return iu
-
-
-def pump_current(code):
-    """code x Iu (A), with Iu from the pump sweep on transistors at the corner in force."""
-    if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or code not in loop.CODES:
-        raise measure.MeasureError(f"pump code {code!r} is not 1 to 15")
-    currents = model_bench().pump_currents(loop.CODES)
-    return code * unit_current(currents, spice.corner()["vdd"])

@@ -1,18 +1,19 @@
-"""Closed loop from the preset deck's codes and voltages, in the specification's two-run form."""
+"""Closed loop at ratio 15 in the specification's two-run form: a settling run and a lock run."""
 
 import argparse
 import functools
-import importlib.util
 import resource
 import string
 import sys
 from pathlib import Path
 
 import numpy as np
+from scipy import interpolate, optimize
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import agreement  # noqa: E402
 import measure  # noqa: E402
+import precharge  # noqa: E402
 import preset  # noqa: E402
 import rnloop  # noqa: E402
 import spice  # noqa: E402
@@ -22,40 +23,69 @@ RATIO = 15
 REF_PERIOD = 4e-9
 FIRST_EDGE = 1e-9
 EDGE = 25e-12
-SETTLE_CYCLES = 100             # from the starting error: about 65 to come inside 25 ps at ss, then 20 judged, and a margin
-LOCK_CYCLES = 5                 # lock run length in reference cycles: four counts and the first correction
-LAST = 20                       # cycles judged for lock
-SETTLE_JUDGED = FIRST_EDGE + 2 * REF_PERIOD   # first reference edge the settling run's detector sees
-RELEASE = SETTLE_JUDGED - REF_PERIOD            # reference edge on which the logic releases ring, divider and detector
 LOGIC_DELAY = 50e-12            # the logic's clock-to-output delay
-LOCK_OFFSET = 20e-12            # feedback lateness at the start of the lock run
-IN_LOCK = 30e-12                # a lock run whose first edge error is larger did not start in lock
-SMALLEST_CORRECTION = 0.02e-3   # vctl move (V) that counts as a correction
-TOLERANCE = 25e-12              # lock_typical limit, for the settling time
-FIT_START = 0.5e-9              # ring start in the fit runs
-FIT_SPAN = 0.03                 # vctl either side of the preset for the oscillator fit
 RING_STEP = "5p"                # 53 steps a 3.75 GHz cycle; within 0.1 % of 2 ps on ring and divider
 # at ff the ring cells' load devices stall trap above 2.5 ps (doc/notes/rring-ff-step.md)
 FAST_RING_STEP = "2.5p"
-SETTLE_STEP = "20p"             # the watchdog ring stops on a time step too small at 50 ps (at 358 ns, tt)
-TABLE_SPAN = 0.1                # V either side of the fit's middle in the oscillator's table
-TABLE_STEP = 0.005              # V; straight lines within k2 (step/2)^2 of the curve, 2e-5 at k2 = 3
+
+# ring staircase: every ladder level that the converter compares, coarse and fine
+STAIR_NODES = tuple(sorted(set(preset.COARSE_NODES) | set(preset.FINE_NODES), key=precharge.LADDER.get))
+RING_START = 0.5e-9
+# A started ring runs about 0.7 % fast in its second nanosecond and 0.05 % in its fourth, as the
+# band plates behind off switches settle (doc/notes/ring-bank-drift.md), so the first level and the
+# lock point are measured late.
+STAIR_FIRST = 4.5e-9            # the first level, ring start included
+STAIR_FIRST_SKIP = 2.5e-9       # from the ring's start
+STAIR_HOLD = 2.0e-9
+STAIR_SKIP = 0.6e-9             # the ring follows a 25 mV step within 0.01 % after this
+PRESET_HOLD = 4e-9              # held run at the precharged level
+PRESET_SKIP = 1e-9              # as bench preset reads the main ring after a precharge
+LOCK_SKIP = 5e-9                # the lock point, as the lock run's ring is from its first judged edge on
+LOCK_TOLERANCE = 2e-4           # ring at the lock run's start against N x 250 MHz
+
+# settling run
+SETTLE_MARGIN = 10              # cycles between the end of the boost and the 20 judged
+LAST = 20                       # cycles judged for lock
+SETTLE_JUDGED = FIRST_EDGE + 2 * REF_PERIOD   # first reference edge the settling run's detector sees
+RELEASE = SETTLE_JUDGED - REF_PERIOD            # reference edge on which the logic releases the loop
+TOLERANCE = 25e-12              # lock_typical limit, for the settling time
+SETTLE_STEP = "20p"
+TABLE_SPAN = 0.1                # V either side of the lock voltage in the oscillator's table
+TABLE_STEP = 0.005              # V; straight lines within 2e-5 of the curve
 FB_EDGE = 20e-12                # the divider output's ramp in the settling run
 FB_EVENT_DELAY = 0.1e-12        # the oscillator's delay from phase to event
-SETTLE_CELLS = ["pfd", "cpbias", "cp", "lf", "ladder", "pre", "wdog"]
+START_LEAD = 0.1e-9             # the filter's start is read this long before the first pump pulse
+SETTLE_CELLS = ["pfd", "cpbias", "cp", "lf", "ladder", "pre"]
+
+# lock run
+LOCK_EDGES = 10                 # reference edges judged
+LOCK_OFFSET = 20e-12            # feedback lateness at the first of them
+STEP_EDGE = 5                   # from this edge on the reference comes REF_STEP later
+REF_STEP = 40e-12
+IN_LOCK = 30e-12                # a lock run whose first edge error is larger did not start in lock
+CHARGE_FACTOR = 2.0             # filter charge against Icp x edge error, either way
+BEFORE = -0.3e-9                # the filter's charge is read over whole ring cycles before this
+AFTER = 0.4e-9                  # and after this, about each reference edge
+WINDOW_CYCLES = 2
 LOOP_CELLS = ["pfd", "cp", "cpbias", "lf", "ladder", "pre", "vco_bias", "vco_cell", "ring", "div23", "div", "obuf",
               "wdog"]
-FIT_CELLS = ["vco_bias", "vco_cell", "ring", "div23", "div", "obuf"]
+RING_CELLS = ["vco_bias", "vco_cell", "ring", "div23", "div", "obuf"]
+WDOG_RUN = 20e-9
 
 
 @functools.cache
+def logic():
+    """BOOST_CYCLES, CODE_TABLE and the rest of pll_ctrl's parameters."""
+    return agreement.model_bench().logic_parameters((spice.ROOT / "rtl" / "pll_ctrl.sv").read_text())
+
+
 def pump_code(ratio):
-    """The logic's pump code for the ratio, from CODE_TABLE in pll_ctrl."""
-    where = Path(__file__).resolve().parent / "model.py"
-    found = importlib.util.spec_from_file_location("model_bench", where)
-    module = importlib.util.module_from_spec(found)
-    found.loader.exec_module(module)
-    return module.logic_parameters((spice.ROOT / "rtl" / "pll_ctrl.sv").read_text())["CODE_TABLE"][ratio]
+    return logic()["CODE_TABLE"][ratio]
+
+
+def boost_code(code):
+    """The logic's pump code during the boost: four times the table's, saturated at 31."""
+    return min(4 * code, 31)
 
 
 def ring_step():
@@ -78,83 +108,207 @@ def deck(name, **values):
         raise spice.SimulationError(f"deck {name}: placeholder {error} has no value") from error
 
 
-def timing(release, start):
-    """Placeholders of the reference, the detector's release and the ring's start."""
-    return {"ref_delay": FIRST_EDGE - EDGE / 2, "edge": EDGE, "ref_high": REF_PERIOD / 2 - EDGE,
-            "ref_period": REF_PERIOD, "pfd_release": release, "pfd_release_end": release + EDGE,
-            "ring_start": start, "ring_start_end": start + EDGE}
+def steps(levels, times):
+    """PWL points that hold levels[0] and move to levels[k] over EDGE from times[k - 1]."""
+    points = [f"0 {levels[0]}"]
+    for time, before, after in zip(times, levels, levels[1:]):
+        points.append(f"{time:.6e} {before} {time + EDGE:.6e} {after}")
+    return " ".join(points)
 
 
-# ---- oscillator and divider fit, on transistors ----
+class Clock:
+    """CPU time of the bench and its simulators, booked to parts."""
 
-def fit_point(vctl, band, ratio, folder, stop):
-    """Ring frequency at a held vctl, and the first feedback edge and divider delay where the run holds two."""
-    start = FIT_START
-    body = deck("fit", vctl=vctl, start=start, start_end=start + EDGE, band=rails(band, 3),
+    def __init__(self):
+        self.parts = {}
+        self.last = self.now()
+
+    @staticmethod
+    def now():
+        total = 0.0
+        for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+            usage = resource.getrusage(who)
+            total += usage.ru_utime + usage.ru_stime
+        return total
+
+    def book(self, part):
+        now = self.now()
+        self.parts[part] = self.parts.get(part, 0.0) + now - self.last
+        self.last = now
+
+
+# ---- ring on transistors ----
+
+def stair_levels(vdd):
+    """The ladder levels of STAIR_NODES at the supply (V)."""
+    return np.array([precharge.LADDER[node] * vdd / 0.70 for node in STAIR_NODES])
+
+
+def stair_times(count):
+    """End of each level's hold (s)."""
+    return STAIR_FIRST + STAIR_HOLD * np.arange(count)
+
+
+def held_frequencies(time, ring, count):
+    """Ring frequency on each hold of the staircase (Hz)."""
+    ends = stair_times(count)
+    if time[-1] < ends[-1] - 1e-12:
+        raise measure.MeasureError(f"the staircase ends at {time[-1] * 1e9:.2f} ns, before its last level")
+    starts = np.concatenate(([RING_START + STAIR_FIRST_SKIP], ends[:-1] + STAIR_SKIP))
+    return np.array([measure.frequency(ring, start, end) for start, end in zip(starts, ends)])
+
+
+def staircase(band, ratio, folder):
+    """The main ring in one band, with its divider and output buffers, at every ladder level (Hz)."""
+    levels = stair_levels(spice.corner()["vdd"])
+    ends = stair_times(len(levels))
+    body = deck("fit", vctl=f"pwl({steps([f'{level:.5f}' for level in levels], ends[:-1])})",
+                start=RING_START, start_end=RING_START + EDGE, band=rails(band, 3), divide=rails(ratio - 8, 3),
+                stop=float(ends[-1]), max_step=ring_step())
+    folder.mkdir(parents=True, exist_ok=True)
+    spice.run("staircase", body, RING_CELLS, folder=folder)
+    data = measure.load(folder / "wave.txt")
+    ring = measure.crossings(data["time"], data["v(r0)"], spice.corner()["vdd"] / 2)
+    return held_frequencies(data["time"], ring, len(levels))
+
+
+def held_point(vctl, band, ratio, folder, stop, skip):
+    """Ring frequency at a held vctl from skip after the start, and the first feedback edge and the
+    divider's delay where the run holds two feedback edges."""
+    body = deck("fit", vctl=f"{vctl:.6f}", start=RING_START, start_end=RING_START + EDGE, band=rails(band, 3),
                 divide=rails(ratio - 8, 3), stop=stop, max_step=ring_step())
     folder.mkdir(parents=True, exist_ok=True)
-    spice.run("fit", body, FIT_CELLS, folder=folder)
+    spice.run("fit", body, RING_CELLS, folder=folder)
     data = measure.load(folder / "wave.txt")
     half = spice.corner()["vdd"] / 2
     ring = measure.crossings(data["time"], data["v(r0)"], half)
     feedback = measure.crossings(data["time"], data["v(fb)"], half)
-    point = {"vctl": vctl, "freq": measure.frequency(ring, start=start + 1e-9)}
+    point = {"vctl": vctl, "freq": measure.frequency(ring, start=RING_START + skip)}
     if feedback.size >= 2:
-        point["first_fb"] = float(feedback[0] - start)
+        point["first_fb"] = float(feedback[0] - RING_START)
         point["div_delay"] = float(feedback[1] - ring[ring <= feedback[1]][-1])
     return point
 
 
-def fit_curve(points):
-    """f0 at the last point and the coefficients of f = f0 (1 + k1 dv + k2 dv^2) through three points."""
-    vmid, f0 = points[-1]["vctl"], points[-1]["freq"]
-    volts = np.array([point["vctl"] for point in points]) - vmid
-    ratios = np.array([point["freq"] for point in points]) / f0 - 1
-    if np.unique(np.round(volts, 6)).size != 3:
-        raise measure.MeasureError("the oscillator fit needs three distinct control voltages")
-    k2, k1, constant = np.polyfit(volts, ratios, 2)
-    if abs(constant) > 1e-9:
-        raise measure.MeasureError("the oscillator fit does not pass through its last point")
-    return {"f0": f0, "k1": float(k1), "k2": float(k2), "vmid": vmid}
+# ---- start: band search, precharge and the preset error ----
+
+def fine_answer(frequencies, ratio):
+    """The fine code from a band's staircase: the replicas at the ladder's midpoints and v5."""
+    at = dict(zip(STAIR_NODES, frequencies))
+    return preset.ideal_code([at[node] for node in preset.FINE_NODES], ratio)
+
+
+def coarse_code(frequencies, ratio):
+    at = dict(zip(STAIR_NODES, frequencies))
+    return preset.ideal_code([at[node] for node in preset.COARSE_NODES], ratio)
+
+
+def choose_tap(code, fine):
+    """pre's tap code as the logic picks it: a quarter tap on a bracket, else v5."""
+    return preset.tap(code, fine) if preset.bracketed(code) else preset.TAP_V5
+
+
+def start(ratio, folder):
+    """The logic's band search and fine answer on the main ring's own frequencies at the ladder levels,
+    taken as ideal replicas, then the precharge on transistors and the ring where it lands."""
+    vdd = spice.corner()["vdd"]
+    stairs = {}
+
+    def convert(band):
+        stairs[band] = staircase(band, ratio, folder / f"band{band}")
+        return coarse_code(stairs[band], ratio)
+
+    band, code, _ = preset.band_search(convert)
+    fine = fine_answer(stairs[band], ratio)
+    sel = choose_tap(code, fine)
+    low = preset.PRECHARGE_STARTS["up"] * vdd / 0.70
+    charged = precharge.precharge(sel, low, low, name="precharge", folder=folder / "precharge")
+    if not charged["done"]:
+        raise measure.MeasureError(f"precharge to tap {precharge.tap_node(sel)} never asserted done")
+    landed = held_point(charged["level"], band, ratio, folder / "landed", PRESET_HOLD, PRESET_SKIP)
+    return {"band": band, "q": [int(answer) for answer in code], "fine": [int(answer) for answer in fine],
+            "tap": sel, "tap_name": precharge.tap_node(sel), "vctl": charged["vctl"], "vz": charged["vz"],
+            "level": charged["level"], "freq": landed["freq"], "err_pct": preset.error_pct(landed["freq"], ratio),
+            "searched": sorted(stairs), "stair": stairs[band]}
+
+
+# ---- oscillator curve ----
+
+def ring_curve(volts, freqs):
+    """f(vctl) through the measured points as cubic Hermite segments with monotone slopes, as the
+    real-number ring joins its nodes."""
+    volts, freqs = np.asarray(volts, float), np.asarray(freqs, float)
+    if volts.size < 3 or volts.shape != freqs.shape:
+        raise measure.MeasureError("the ring curve needs three points or more")
+    if np.any(np.diff(volts) <= 0) or np.any(np.diff(freqs) <= 0):
+        raise measure.MeasureError("the ring does not speed up with vctl over its levels")
+    slopes = interpolate.PchipInterpolator(volts, freqs).derivative()(volts)
+    return {"volts": volts, "freqs": freqs, "slopes": np.asarray(slopes, float)}
 
 
 def frequency_at(curve, vctl):
-    dv = vctl - curve["vmid"]
-    return curve["f0"] * (1 + curve["k1"] * dv + curve["k2"] * dv ** 2)
+    """The curve at vctl, straight on past its ends with the end slopes (Hz)."""
+    volts, freqs, slopes = curve["volts"], curve["freqs"], curve["slopes"]
+    vctl = np.asarray(vctl, float)
+    inside = interpolate.CubicHermiteSpline(volts, freqs, slopes)(np.clip(vctl, volts[0], volts[-1]))
+    below = freqs[0] + slopes[0] * (vctl - volts[0])
+    above = freqs[-1] + slopes[-1] * (vctl - volts[-1])
+    result = np.where(vctl < volts[0], below, np.where(vctl > volts[-1], above, inside))
+    return float(result) if result.ndim == 0 else result
 
 
-def lock_voltage(low, high, ratio):
-    """vctl for N x 250 MHz on the straight line through two fit points."""
+def slope_at(curve, vctl):
+    volts = curve["volts"]
+    spline = interpolate.CubicHermiteSpline(volts, curve["freqs"], curve["slopes"])
+    return float(spline.derivative()(np.clip(vctl, volts[0], volts[-1])))
+
+
+def scaled(curve, factor):
+    return {**curve, "freqs": curve["freqs"] * factor, "slopes": curve["slopes"] * factor}
+
+
+def lock_voltage(curve, ratio):
+    """vctl at which the curve gives N x 250 MHz, inside its points."""
     target = ratio / REF_PERIOD
-    slope = (high["freq"] - low["freq"]) / (high["vctl"] - low["vctl"])
-    if slope <= 0:
-        raise measure.MeasureError("the ring does not speed up with vctl")
-    return low["vctl"] + (target - low["freq"]) / slope
+    volts = curve["volts"]
+    if not curve["freqs"][0] < target < curve["freqs"][-1]:
+        raise measure.MeasureError(f"the band runs {curve['freqs'][0] / 1e9:.3f} to {curve['freqs'][-1] / 1e9:.3f} GHz "
+                                   f"over its levels, without {target / 1e9:.2f} GHz")
+    return float(optimize.brentq(lambda vctl: frequency_at(curve, vctl) - target, volts[0], volts[-1], xtol=1e-7))
 
 
-def fit(state, ratio, folder):
-    """Two points either side of the preset, then one at the lock voltage that they give, which also
-    times the first feedback edge for the lock run."""
-    low = fit_point(state["vctl"] - FIT_SPAN, state["band"], ratio, folder / "low", 4e-9)
-    high = fit_point(state["vctl"] + FIT_SPAN, state["band"], ratio, folder / "high", 4e-9)
-    target = lock_voltage(low, high, ratio)
-    # the divider's first edge comes N ring cycles after the start, about a reference period
-    locked = fit_point(target, state["band"], ratio, folder / "lock", FIT_START + 2.5 * REF_PERIOD)
-    if "first_fb" not in locked:
-        raise measure.MeasureError(f"fit at the lock voltage {target:.4f} V shows under two feedback edges")
-    return {**fit_curve([low, high, locked]), "first_fb": locked["first_fb"], "div_delay": locked["div_delay"],
-            "kv": (high["freq"] - low["freq"]) / (high["vctl"] - low["vctl"]) / locked["freq"]}
+def fit(curve, band, ratio, folder):
+    """The lock voltage on the curve, checked with the ring held there; one more point where the ring
+    misses N x 250 MHz by more than LOCK_TOLERANCE. Returns the curve scaled through the last point,
+    with that point's vctl, frequency, first feedback edge and divider delay, and every point run."""
+    target = ratio / REF_PERIOD
+    tried = []
+    for attempt in range(2):
+        vctl = lock_voltage(curve, ratio)
+        # the divider's first edge comes N ring cycles after the start, about a reference period
+        point = held_point(vctl, band, ratio, folder / f"lock{attempt}", RING_START + 2.5 * REF_PERIOD, LOCK_SKIP)
+        if "first_fb" not in point:
+            raise measure.MeasureError(f"the ring held at {vctl:.4f} V shows under two feedback edges")
+        point["miss"] = point["freq"] / target - 1
+        tried.append(point)
+        curve = scaled(curve, point["freq"] / frequency_at(curve, vctl))
+        if abs(point["miss"]) <= LOCK_TOLERANCE:
+            break
+    else:
+        raise measure.MeasureError(f"the ring at the lock voltage {vctl:.5f} V runs {point['miss'] * 100:+.4f} % off "
+                                   f"N x 250 MHz after {len(tried)} points, over {LOCK_TOLERANCE * 100:.2f} %")
+    return curve, point, tried
 
 
 # ---- settling run ----
 
-def oscillator_table(fitted, ratio):
-    """Control voltages and feedback frequencies of the settling run's oscillator: the fitted curve at
-    TABLE_STEP over TABLE_SPAN either side of the fit's middle, extended on the end slopes beyond."""
-    volts = fitted["vmid"] + np.arange(-TABLE_SPAN, TABLE_SPAN + TABLE_STEP / 2, TABLE_STEP)
-    freqs = frequency_at(fitted, volts) / ratio
+def oscillator_table(curve, centre, ratio):
+    """Control voltages and feedback frequencies of the settling run's oscillator, the curve at
+    TABLE_STEP over TABLE_SPAN either side of the centre."""
+    volts = centre + np.arange(-TABLE_SPAN, TABLE_SPAN + TABLE_STEP / 2, TABLE_STEP)
+    freqs = frequency_at(curve, volts) / ratio
     if np.any(np.diff(freqs) <= 0) or freqs[0] <= 0:
-        raise measure.MeasureError("the fitted curve does not rise with vctl over the settling run's table")
+        raise measure.MeasureError("the curve does not rise with vctl over the settling run's table")
     return volts, freqs
 
 
@@ -165,25 +319,42 @@ def first_phase(frequency, edge_at):
     return 360 * ((0.5 - frequency * event) % 1.0)
 
 
-def first_feedback(fitted, vctl, ratio):
-    """Time from the ring's start to its first feedback edge at a held vctl: the fit's own, moved by
-    the N ring cycles that the divider counts first."""
-    return fitted["first_fb"] + ratio / frequency_at(fitted, vctl) - ratio / fitted["f0"]
+def first_feedback(locked, curve, vctl, ratio):
+    """Time from the ring's start to its first feedback edge at a held vctl: the lock point's own,
+    moved by the N ring cycles that the divider counts first."""
+    return locked["first_fb"] + ratio / frequency_at(curve, vctl) - ratio / locked["freq"]
 
 
-def settle_deck(state, ratio, fitted, cycles):
-    """From the release: ring, divider and detector start on the reference edge RELEASE, and the first
-    feedback edge comes where the ring at the preset's vctl puts it."""
+def boost_schedule(code):
+    """Pump code before the release, during the boost and after it, and the times of the two changes."""
+    rise = RELEASE + LOGIC_DELAY
+    fall = rise + logic()["BOOST_CYCLES"] * REF_PERIOD
+    return [code, boost_code(code), code], [rise, fall]
+
+
+def settle_cycles():
+    """Reference cycles of the settling run after its first edge: the boost ends just after edge
+    BOOST_CYCLES - 1, then come SETTLE_MARGIN edges and the LAST judged."""
+    return logic()["BOOST_CYCLES"] - 1 + SETTLE_MARGIN + LAST
+
+
+def settle_deck(state, ratio, curve, locked, cycles):
+    """From the release: ring, divider, detector and boost start on the reference edge RELEASE, and the
+    first feedback edge comes where the ring at the preset's vctl puts it."""
     start = RELEASE + LOGIC_DELAY
     stop = SETTLE_JUDGED + cycles * REF_PERIOD + 0.5e-9
-    volts, freqs = oscillator_table(fitted, ratio)
-    frequency = frequency_at(fitted, state["vctl"]) / ratio
-    first = start + first_feedback(fitted, state["vctl"], ratio)
+    volts, freqs = oscillator_table(curve, locked["vctl"], ratio)
+    frequency = frequency_at(curve, state["vctl"]) / ratio
+    first = start + first_feedback(locked, curve, state["vctl"], ratio)
     enable = first - 0.5 / frequency
     if enable <= start:
         raise measure.MeasureError(f"the first feedback edge {(first - start) * 1e9:.2f} ns after the start "
                                    "comes within half a cycle of the release")
-    body = deck("settle", **timing(start, start), code=rails(pump_code(ratio), 5),
+    codes, times = boost_schedule(pump_code(ratio))
+    bits = {f"code{bit}": steps(["{vdd}" if code >> bit & 1 else "0" for code in codes], times) for bit in range(5)}
+    body = deck("settle", ref_delay=FIRST_EDGE - EDGE / 2, edge=EDGE, ref_high=REF_PERIOD / 2 - EDGE,
+                ref_period=REF_PERIOD, pfd_release=start, pfd_release_end=start + EDGE,
+                boost=steps(["0", "{vdd}", "0"], times), **bits,
                 cntl=" ".join(f"{volt:.5f}" for volt in volts), freq=" ".join(f"{freq:.7e}" for freq in freqs),
                 init_phase=f"{first_phase(frequency, first):.6f}", event_delay=FB_EVENT_DELAY, fb_edge=FB_EDGE,
                 fb_enable=enable, fb_enable_end=enable + EDGE,
@@ -199,7 +370,9 @@ def settling(reference_edges, feedback, start):
         return None
 
 
-def judge_settling(data, start, stop, ratio):
+def judge_settling(data, start, stop, ratio, boost_end=None):
+    """Figures of the settling run; with boost_end (s), SETTLE_MARGIN reference edges must come between
+    it and the LAST judged."""
     time = data["time"]
     half = data["v(ref)"].max() / 2
     reference_edges = measure.crossings(time, data["v(ref)"], half)
@@ -207,175 +380,352 @@ def judge_settling(data, start, stop, ratio):
     reference_edges = reference_edges[(reference_edges > start) & (reference_edges < stop - 0.2e-9)]
     if reference_edges.size < LAST + 5:
         raise measure.MeasureError(f"{reference_edges.size} reference edges after the start")
+    judged = reference_edges[-LAST:]
+    if boost_end is not None:
+        margin = np.count_nonzero((reference_edges > boost_end) & (reference_edges < judged[0]))
+        if margin < SETTLE_MARGIN:
+            raise measure.MeasureError(f"{margin} reference edges between the end of the boost and the judged "
+                                       f"cycles, {SETTLE_MARGIN} needed")
     window = reference_edges[-LAST - 1], reference_edges[-1]
     errors = measure.phase_errors(reference_edges, feedback)
+    unwrapped, slips = rnloop.pair_edges(reference_edges, feedback)
+    # the filter as the first pump pulse finds it, which starts on the earlier of the two edges
+    before = min(reference_edges[0], reference_edges[0] + errors[0]) - START_LEAD
     return {"lock_err_ps": abs(measure.worst_error(reference_edges, feedback, LAST)) * 1e12,
-            "start_err_ps": errors[0] * 1e12, "errors": errors,
-            "start_vctl": float(np.interp(reference_edges[0], time, data["v(vctl)"])),
-            "start_vz": float(np.interp(reference_edges[0], time, data["v(vz)"])),
+            "start_err_ps": errors[0] * 1e12, "errors": errors, "unwrapped": unwrapped, "slips": slips,
+            "start_vctl": float(np.interp(before, time, data["v(vctl)"])),
+            "start_vz": float(np.interp(before, time, data["v(vz)"])),
             "settle_ns": settling(reference_edges, feedback, start),
             "fout_ghz": measure.frequency(feedback, *window) * ratio / 1e9,
             "vctl": float(data["v(vctl)"][-1]), "vz": float(data["v(vz)"][-1])}
 
 
-# ---- the real-number loop on the same start ----
+# ---- the real-number loop on the same starts ----
 
-STEP_NODES = np.linspace(-TABLE_SPAN, TABLE_SPAN, 5)     # V about the fit's middle, as the oscillator's table
-
-
-def step_params(fitted, band, unit_current, filter_unit, reset, window, corner):
-    """model_file keys of the real-number ring, pump, filter and detector for one band, from the
-    oscillator fit, the pump's unit current (A), lf's values at unit scale, the detector's reset
-    width and W (s)."""
-    volts = fitted["vmid"] + STEP_NODES
-    dv = volts - fitted["vmid"]
-    values = {"vdd": corner["vdd"], "fref": 1 / REF_PERIOD, "ring.points": len(volts)}
-    for index, volt in enumerate(volts):
+def step_params(curve, band, pump, filter_unit, r_boost, reset, corner):
+    """model_file keys of the real-number ring, pump, filter and detector for one band: the fitted
+    curve's points, the pump's current at each code (A), lf's values at unit scale, its resistance
+    with boost high (Ohm) and the detector's reset width (s)."""
+    values = {"vdd": corner["vdd"], "fref": 1 / REF_PERIOD, "ring.points": len(curve["volts"])}
+    for index, volt in enumerate(curve["volts"]):
         values[f"ring.v_{index}"] = float(volt)
-        values[f"ring.f_{band}_{index}"] = float(frequency_at(fitted, volt))
-        values[f"ring.d_{band}_{index}"] = float(fitted["f0"] * (fitted["k1"] + 2 * fitted["k2"] * dv[index]))
-    values.update({"cp.iu": unit_current, "lf.r": filter_unit["r"], "lf.c1": filter_unit["c1"],
-                   "lf.c2": filter_unit["c2"], "lf.rscale": corner["rscale"], "lf.cscale": corner["cscale"],
-                   "pfd.reset_ns": reset * 1e9, "pfd.w_ns": window * 1e9})
+        values[f"ring.f_{band}_{index}"] = float(curve["freqs"][index])
+        values[f"ring.d_{band}_{index}"] = float(curve["slopes"][index])
+    values.update({f"cp.i_{code}": current for code, current in sorted(pump.items())})
+    values.update({"cp.leak": 0.0, "lf.r": filter_unit["r"], "lf.c1": filter_unit["c1"], "lf.c2": filter_unit["c2"],
+                   "lf.rscale": corner["rscale"], "lf.cscale": corner["cscale"], "lf.r_boost": r_boost,
+                   "pfd.reset_ns": reset * 1e9})
     return values
 
 
 # ---- lock run, every block on transistors ----
 
-def lock_deck(state, ratio, fitted, cycles):
-    """Started in lock: the first feedback edge LOCK_OFFSET after the first reference edge that counts."""
+def reference_pwl(count, step_edge, step):
+    """PWL of a 250 MHz reference whose rising edges from step_edge on come `step` later."""
+    points = ["0 0"]
+    for index in range(count):
+        edge = FIRST_EDGE + index * REF_PERIOD + (step if index >= step_edge else 0.0)
+        for time, level in ((edge - EDGE / 2, "0"), (edge + EDGE / 2, "{vdd}"),
+                            (edge + REF_PERIOD / 2 - EDGE / 2, "{vdd}"), (edge + REF_PERIOD / 2 + EDGE / 2, "0")):
+            points.append(f"{time:.6e} {level}")
+    return f"pwl({' '.join(points)})"
+
+
+def lock_deck(state, ratio, locked, edges=LOCK_EDGES):
+    """Started in lock: the first feedback edge LOCK_OFFSET after the first reference edge that counts,
+    and the reference REF_STEP later from its edge STEP_EDGE on."""
     judged = FIRST_EDGE + REF_PERIOD
-    start = judged + LOCK_OFFSET - fitted["first_fb"]
-    if start < FIT_START:
+    start = judged + LOCK_OFFSET - locked["first_fb"]
+    if start < RING_START:
         raise measure.MeasureError(f"the ring would start {start * 1e9:.2f} ns into the lock run, earlier than in the fit")
-    stop = judged + cycles * REF_PERIOD + 1e-9
-    body = deck("lock", **timing(judged - 1e-9, start), code=rails(pump_code(ratio), 5), band=rails(state["band"], 3),
-                divide=rails(ratio - 8, 3), vctl=state["vctl"], vz=state["vz"], stop=stop, max_step=ring_step())
+    stop = judged + (edges - 1) * REF_PERIOD + REF_STEP + AFTER + WINDOW_CYCLES * REF_PERIOD / ratio + 0.1e-9
+    count = int((stop - FIRST_EDGE) / REF_PERIOD) + 1
+    release = judged - 1e-9
+    body = deck("lock", ref=reference_pwl(count, STEP_EDGE + 1, REF_STEP), pfd_release=release,
+                pfd_release_end=release + EDGE, ring_start=start, ring_start_end=start + EDGE,
+                code=rails(pump_code(ratio), 5), band=rails(state["band"], 3), divide=rails(ratio - 8, 3),
+                vctl=state["vctl"], vz=state["vz"], stop=stop, max_step=ring_step())
     return body, judged, stop
 
 
-def judge_lock(data, judged, stop, ratio, vdd):
-    """Divide counts, edge errors, the first correction of vctl, power and output frequency of the lock run."""
+def window_mean(time, values, start, stop):
+    if not time[0] <= start < stop <= time[-1]:
+        raise measure.MeasureError(f"window {start * 1e9:.2f} to {stop * 1e9:.2f} ns lies outside the run")
+    keep = (time > start) & (time < stop)
+    span = np.concatenate(([start], time[keep], [stop]))
+    return float(np.trapezoid(np.interp(span, time, values), span) / (stop - start))
+
+
+def filter_charges(time, vctl, vz, edges, capacitance, cycle):
+    """Charge that each reference edge's pump pulse left on the filter, C1 dvz + C2 dvctl (C), from the
+    means of the two nodes over WINDOW_CYCLES ring cycles before BEFORE and after AFTER; R only moves
+    the charge between them, and whole cycles average out the ring's ripple on vctl."""
+    c1, c2 = capacitance
+    charge = c1 * np.asarray(vz, float) + c2 * np.asarray(vctl, float)
+    span = WINDOW_CYCLES * cycle
+    return np.array([window_mean(time, charge, edge + AFTER, edge + AFTER + span)
+                     - window_mean(time, charge, edge + BEFORE - span, edge + BEFORE) for edge in edges])
+
+
+def judge_lock(data, judged, stop, ratio, vdd, pump, capacitance):
+    """Divide counts, edge errors, the filter's charge after each edge against the pump's, power and
+    output frequency of the lock run.
+
+    pump is {"up": A, "down": A} at the lock voltage, capacitance (C1, C2) in F at the corner."""
     time = data["time"]
     half = vdd / 2
     reference_edges = measure.crossings(time, data["v(ref)"], half)
-    reference_edges = reference_edges[(reference_edges > judged - 0.5e-9) & (reference_edges < stop - 1e-9)]
+    cycle = REF_PERIOD / ratio
+    reference_edges = reference_edges[(reference_edges > judged - 0.5e-9)
+                                      & (reference_edges < stop - AFTER - WINDOW_CYCLES * cycle)]
     feedback = measure.crossings(time, data["v(fb)"], half)
     ring = measure.crossings(time, data["v(xpll.r0)"], half)
-    if feedback.size < 4 or reference_edges.size < 4:
-        raise measure.MeasureError(f"lock run: {feedback.size} feedback and {reference_edges.size} reference edges")
-    if feedback[0] > reference_edges[0] + REF_PERIOD / 2:
+    if reference_edges.size != LOCK_EDGES:
+        raise measure.MeasureError(f"lock run: {reference_edges.size} reference edges, {LOCK_EDGES} expected")
+    if feedback.size < 2:
+        raise measure.MeasureError(f"lock run: {feedback.size} feedback edges")
+    if abs(measure.phase_errors(reference_edges[:1], feedback)[0]) > REF_PERIOD / 2:
         raise measure.MeasureError("lock run: no feedback edge near the first reference edge")
     counts = [int(np.count_nonzero((ring > first) & (ring <= second))) for first, second in zip(feedback, feedback[1:])]
-    errors = measure.phase_errors(reference_edges, feedback)
-    vctl_at = [float(np.interp(edge, time, data["v(vctl)"])) for edge in reference_edges]
+    errors, slips = rnloop.pair_edges(reference_edges, feedback)
+    charges = filter_charges(time, data["v(vctl)"], data["v(vz)"], reference_edges, capacitance, cycle)
+    expected = np.where(errors > 0, pump["up"], pump["down"]) * errors
     window = feedback[0], feedback[-1]
-    return {"count": counts, "errors_ps": errors * 1e12, "first_err_ps": errors[0] * 1e12,
-            "correction_mv": (vctl_at[1] - vctl_at[0]) * 1e3,
+    before = reference_edges[0] + BEFORE - WINDOW_CYCLES * cycle, reference_edges[0] + BEFORE
+    return {"count": counts, "errors": errors, "slips": slips, "charges": charges, "expected": expected,
+            "first_err_ps": errors[0] * 1e12,
+            "start_vctl": window_mean(time, data["v(vctl)"], *before),
+            "start_vz": window_mean(time, data["v(vz)"], *before),
             "power_mw": measure.average_power(time, -data["i(vsupply)"], vdd, *window) * 1e3,
             "fout_ghz": measure.frequency(feedback, *window) * ratio / 1e9}
 
 
-def lock_faults(locked, ratio):
-    """Why the lock run fails to show the right count and a correction of the right sign; empty if it does.
+def sides(locked):
+    """{"late": (edges, measured charge, expected charge)} and "early", split at STEP_EDGE."""
+    split = {"late": slice(0, STEP_EDGE), "early": slice(STEP_EDGE, LOCK_EDGES)}
+    return {name: (locked["errors"][part], locked["charges"][part], locked["expected"][part])
+            for name, part in split.items()}
 
-    Feedback late (a positive error) asks for a faster ring, so vctl must rise, and early for a fall."""
+
+def charge_ratio(measured, expected):
+    total = float(np.sum(expected))
+    return float(np.sum(measured)) / total if total else float("nan")
+
+
+def lock_faults(locked, ratio):
+    """Why the lock run fails to show the right count and corrections of the right size and sign; empty
+    if it does.
+
+    Feedback late (a positive error) asks the pump to charge the filter, so vctl rises and the ring
+    speeds up; early asks it to discharge."""
     faults = []
-    if set(locked["count"]) != {ratio}:
-        faults.append(f"the divider counted {locked['count']} ring cycles, {ratio} expected")
+    if len(locked["count"]) < LOCK_EDGES - 1 or set(locked["count"]) != {ratio}:
+        faults.append(f"the divider counted {locked['count']} ring cycles, {ratio} each on {LOCK_EDGES - 1} "
+                      "cycles expected")
+    if locked["slips"]:
+        faults.append(f"{locked['slips']} cycle slips")
     first = locked["first_err_ps"] * 1e-12
     if abs(first) > IN_LOCK:
         faults.append(f"the first edge error {first * 1e12:.1f} ps is over {IN_LOCK * 1e12:.0f} ps, "
                       "so the run did not start in lock")
-    correction = locked["correction_mv"] * 1e-3
-    if abs(correction) < SMALLEST_CORRECTION or np.sign(correction) != np.sign(first):
-        faults.append(f"vctl moved {correction * 1e3:.3f} mV after a first edge error of {first * 1e12:.1f} ps")
+    for (name, (errors, measured, expected)), sign in zip(sides(locked).items(), (1, -1)):
+        if np.any(np.sign(errors) != sign):
+            faults.append(f"the {name} edges were {' '.join(f'{error * 1e12:.1f}' for error in errors)} ps")
+            continue
+        ratio_found = charge_ratio(measured, expected)
+        if not 1 / CHARGE_FACTOR <= ratio_found <= CHARGE_FACTOR:
+            faults.append(f"after the {name} edges the filter took {np.sum(measured) * 1e15:.3f} fC against "
+                          f"{np.sum(expected) * 1e15:.3f} fC from the pump")
     return faults
+
+
+def watchdog_power(folder):
+    """Supply power of the watchdog running on its own (W), over its whole cycles after the first half
+    of the run."""
+    folder.mkdir(parents=True, exist_ok=True)
+    spice.run("wdog", deck("wdog", stop=WDOG_RUN), ["wdog"], folder=folder, minutes=5)
+    data = measure.load(folder / "wave.txt")
+    vdd = spice.corner()["vdd"]
+    edges = measure.crossings(data["time"], data["v(ck)"], vdd / 2)
+    edges = edges[edges > WDOG_RUN / 2]
+    if edges.size < 2:
+        raise measure.MeasureError(f"the watchdog gives {edges.size} edges in the second half of its run")
+    return measure.average_power(data["time"], -data["i(vsupply)"], vdd, edges[0], edges[-1])
+
+
+# ---- the bench ----
+
+def pump_at(currents, code, vctl):
+    """(up, down) current (A) of one code at vctl from model.pump_currents' sweep."""
+    sweep, up, down = currents[code]
+    if not sweep[0] <= vctl <= sweep[-1]:
+        raise measure.MeasureError(f"the pump sweep misses {vctl:.3f} V")
+    return float(np.interp(vctl, sweep, up)), float(np.interp(vctl, sweep, down))
 
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--start", default="", help="band,vctl,vz instead of the preset deck, for hand runs")
-    parser.add_argument("--cycles", type=int, default=SETTLE_CYCLES)
+    parser.add_argument("--start", default="", help="band,vctl,vz instead of the band search and precharge, for hand "
+                                                    "runs; the band's staircase still runs")
     options = parser.parse_args()
     mark = "* " if options.start else ""
     corner = spice.corner()
+    vdd = corner["vdd"]
     folder = spice.workdir("loop")
+    clock = Clock()
+    code = pump_code(RATIO)
+    bench = agreement.model_bench()
 
+    # start
     if options.start:
         band, vctl, vz = options.start.split(",")
         state = {"band": int(band), "vctl": float(vctl), "vz": float(vz)}
+        state["stair"] = staircase(state["band"], RATIO, folder / f"band{band}")
     else:
-        state = preset.preset(RATIO, folder=folder / "preset", search="replicas")
-        print("* preset deck: band search and fine answer from the replica frequencies, precharge and main ring, "
-              "on transistors; no conversion runs here, bench preset judges the converter's decisions")
-        print(f"* preset: band {state['band']}, coarse {''.join(map(str, state['q']))}, "
-              f"fine {''.join(map(str, state['fine'] or []))}, tap {state['tap_name']}")
+        state = start(RATIO, folder / "start")
+        print(f"* start: band search over bands {', '.join(map(str, state['searched']))} on the main ring's "
+              "frequencies at the ladder levels (one staircase a band), taken as ideal replicas; no converter runs "
+              "here, bench preset judges its decisions")
+        print(f"* start: band {state['band']}, coarse {''.join(map(str, state['q']))}, "
+              f"fine {''.join(map(str, state['fine']))}, tap {state['tap_name']}; precharge from "
+              f"{preset.PRECHARGE_STARTS['up'] * vdd / 0.70:.3f} V on transistors settled at {state['level']:.4f} V, "
+              f"where the ring runs {state['freq'] / 1e9:.4f} GHz")
         print(f"preset_err_pct = {state['err_pct']:.3f}")
         print(f"preset_band = {state['band']}")
     print(f"{mark}start_vctl = {state['vctl']:.4f}")
+    clock.book("start")
 
-    fitted = fit(state, RATIO, folder / "fit")
-    print(f"* oscillator fit on transistors: {fitted['f0'] / 1e9:.4f} GHz at {fitted['vmid']:.4f} V, "
-          f"Kvco {fitted['kv']:.3f} f/V, divider delay {fitted['div_delay'] * 1e12:.1f} ps, "
-          f"first feedback edge {fitted['first_fb'] * 1e9:.3f} ns after the start")
+    # oscillator fit
+    stair = ring_curve(stair_levels(vdd), state["stair"])
+    curve, locked, tried = fit(stair, state["band"], RATIO, folder / "fit")
+    target = RATIO / REF_PERIOD
+    kv = slope_at(curve, locked["vctl"]) / locked["freq"]
+    print(f"* oscillator fit on transistors: band {state['band']} at {len(stair['volts'])} ladder levels, scaled by "
+          f"{curve['freqs'][0] / stair['freqs'][0]:.5f} through the point at the lock voltage; Kvco {kv:.3f} f/V there, "
+          f"divider delay {locked['div_delay'] * 1e12:.1f} ps, first feedback edge "
+          f"{locked['first_fb'] * 1e9:.3f} ns after the start")
+    for point in tried:
+        print(f"* lock voltage {point['vctl']:.5f} V: ring at {point['freq'] / 1e9:.5f} GHz, "
+              f"{point['miss'] * 100:+.4f} % off {target / 1e9:.2f} GHz")
+    print(f"lock_run_start_err_pct = {locked['miss'] * 100:.4f}")
+    clock.book("fit")
 
+    # blocks for the real-number loop
+    boosted = boost_code(code)
+    currents = bench.pump_currents(sorted({code, boosted}))
+    pump = {each: float(np.mean(pump_at(currents, each, locked["vctl"]))) for each in (code, boosted)}
+    up, down = pump_at(currents, code, locked["vctl"])
+    reset = bench.pfd_reset(code, vdd)
+    resistance = bench.boost_resistance(vdd)
+    r_boost = float(resistance[0] if isinstance(resistance, tuple) else resistance)
+    filter_unit = bench.filter_values(spice.cells(["lf"]))
+    capacitance = (filter_unit["c1"] * corner["cscale"], filter_unit["c2"] * corner["cscale"])
+    params = step_params(curve, state["band"], pump, filter_unit, r_boost, reset, corner)
+    print(f"* blocks on transistors for the real-number loop: pump {pump[code] * 1e6:.2f} uA at code {code} "
+          f"(up {up * 1e6:.2f}, down {down * 1e6:.2f}) and {pump[boosted] * 1e6:.2f} uA at code {boosted} at "
+          f"{locked['vctl']:.4f} V, detector reset {reset * 1e12:.1f} ps, R with boost high {r_boost:.0f} Ohm; "
+          "no leakage is modelled")
+    clock.book("blocks")
+
+    # settling run
     settle_folder = folder / "settle"
     settle_folder.mkdir(exist_ok=True)
-    body, start, stop = settle_deck(state, RATIO, fitted, options.cycles)
+    cycles = settle_cycles()
+    body, settle_start, stop = settle_deck(state, RATIO, curve, locked, cycles)
     spice.run("settle", body, SETTLE_CELLS, folder=settle_folder, minutes=30)
-    settled = judge_settling(measure.load(settle_folder / "wave.txt"), start, stop, RATIO)
-    print("* settling run: pfd, cp, cpbias, lf, ladder, pre (off) and wdog on transistors; "
-          "oscillator and divider behavioural, fitted")
-    for name in ("start_err_ps", "fout_ghz"):
-        print(f"{mark}{name} = {settled[name]:.4g}")
+    boost_end = boost_schedule(code)[1][1]
+    settled = judge_settling(measure.load(settle_folder / "wave.txt"), settle_start, stop, RATIO, boost_end)
+    clock.book("settle")
+    print(f"* settling run: pfd, cp, cpbias, lf, ladder and pre (off) on transistors, oscillator and divider "
+          f"behavioural on the fitted curve, the watchdog left out since nothing in the run reads it; boost and "
+          f"pump code {boosted} for {logic()['BOOST_CYCLES']} reference cycles from the release, then code {code}; "
+          f"{cycles} cycles, the last {LAST} judged from {SETTLE_MARGIN} cycles after the boost")
+    print(f"{mark}settle_start_err_ps = {settled['start_err_ps']:.4g}")
+    print(f"{mark}settle_fout_ghz = {settled['fout_ghz']:.5g}")
+    print(f"{mark}settle_slips = {settled['slips']}")
     if settled["settle_ns"] is None:
-        print(f"* the edge error is still outside {TOLERANCE * 1e12:.0f} ps at the end of the settling run")
+        print(f"* the settling run's edge error is still outside {TOLERANCE * 1e12:.0f} ps at its end")
     else:
         print(f"{mark}settle_ns = {settled['settle_ns']:.4g}")
-    code = pump_code(RATIO)
-    icp = agreement.pump_current(code)
-    bench = agreement.model_bench()
-    reset = bench.pfd_reset(code, corner["vdd"])
-    params = step_params(fitted, state["band"], icp / code, bench.filter_values(spice.cells(["lf"])), reset,
-                         bench.WINDOWS[corner["name"]][0], corner)
-    model = rnloop.phase_step(params, RATIO, code, settled["start_vctl"], settled["start_vz"], settled["errors"][0],
-                              len(settled["errors"]), folder / "step")
-    step_err, step = agreement.step_err_pct(settled["errors"], model)
-    print(f"* model agreement: the real-number loop (ring on the fit, pump {icp * 1e6:.2f} uA, detector reset "
-          f"{reset * 1e12:.1f} ps) against the settling run from the same start; step {step * 1e12:.1f} ps, "
-          "the run's largest edge error")
-    print(f"{mark}step_err_pct = {step_err:.2f}")
 
+    model, model_slips = rnloop.phase_step(params, RATIO, code, settled["start_vctl"], settled["start_vz"],
+                                           settled["errors"][0], len(settled["errors"]), folder / "step_settle",
+                                           boost=(boosted, boost_end - SETTLE_JUDGED))
+    settle_agreement, settle_step = agreement.step_err_pct(settled["unwrapped"], model)
+    print(f"* settling-run agreement: the real-number loop on the fitted curve with the same boost, from the same "
+          f"release; step {settle_step * 1e12:.1f} ps, the run's largest edge error; slips {settled['slips']} in the "
+          f"run and {model_slips} in the model")
+    print(f"{mark}settle_step_err_pct = {settle_agreement:.2f}")
+    print(f"{mark}settle_model_slips = {model_slips}")
+    clock.book("settle model")
+
+    # lock run
     lock_folder = folder / "lock"
     lock_folder.mkdir(exist_ok=True)
-    target = fitted["vmid"]
-    body, judged, stop = lock_deck({**state, "vctl": target, "vz": target}, RATIO, fitted, LOCK_CYCLES)
+    body, judged, stop = lock_deck({"band": state["band"], "vctl": locked["vctl"], "vz": locked["vctl"]}, RATIO,
+                                   locked)
     spice.run("lock", body, ["pll"] + LOOP_CELLS, folder=lock_folder, minutes=30)
-    locked = judge_lock(measure.load(lock_folder / "wave.txt"), judged, stop, RATIO, corner["vdd"])
-    print(f"* lock run: every loop block on transistors, started at the fitted lock voltage {target:.4f} V")
-    print(f"* lock run edge errors (ps): {' '.join(f'{error:.1f}' for error in locked['errors_ps'])}")
-    print(f"{mark}lock_run_fout_ghz = {locked['fout_ghz']:.4g}")
-    print(f"{mark}lock_run_count = {min(locked['count'])}")
-    print(f"{mark}lock_run_correction_mv = {locked['correction_mv']:.3f}")
+    lock = judge_lock(measure.load(lock_folder / "wave.txt"), judged, stop, RATIO, vdd, {"up": up, "down": down},
+                      capacitance)
+    clock.book("lock")
+    print(f"* lock run: every loop block on transistors, boost low and pump code {code}, watchdog held off, started at "
+          f"the lock voltage {locked['vctl']:.5f} V with the feedback {LOCK_OFFSET * 1e12:.0f} ps late; the "
+          f"reference comes {REF_STEP * 1e12:.0f} ps later from edge {STEP_EDGE} on")
+    print(f"* lock run edge errors (ps): {' '.join(f'{error * 1e12:.1f}' for error in lock['errors'])}")
+    print(f"* lock run filter charge after each edge (fC), measured/expected: "
+          + " ".join(f"{measured * 1e15:.3f}/{expected * 1e15:.3f}"
+                     for measured, expected in zip(lock["charges"], lock["expected"])))
+    print(f"{mark}lock_run_first_err_ps = {lock['first_err_ps']:.2f}")
+    for name, (errors, measured, expected) in sides(lock).items():
+        print(f"{mark}lock_run_{name}_err_ps = {np.mean(errors) * 1e12:.2f}")
+        print(f"{mark}lock_run_{name}_charge_fc = {np.sum(measured) * 1e15:.4f}")
+        print(f"{mark}lock_run_{name}_expected_fc = {np.sum(expected) * 1e15:.4f}")
+        print(f"{mark}lock_run_{name}_charge_ratio = {charge_ratio(measured, expected):.3f}")
+    print(f"{mark}lock_run_count = {min(lock['count'])}")
+    print(f"{mark}lock_run_fout_ghz = {lock['fout_ghz']:.5g}")
 
-    # The power row is taken at 3.75 GHz, and the settling run's error counts only where the lock
-    # run shows the divide count and a correction of the right sign on transistors.
-    if abs(locked["fout_ghz"] / (RATIO * 0.25) - 1) < 0.02:
-        print(f"{mark}power_mw = {locked['power_mw']:.4g}")
+    lock_agreement = None
+    if lock["errors"].size == LOCK_EDGES and not lock["slips"]:
+        model, _ = rnloop.phase_step(params, RATIO, code, lock["start_vctl"], lock["start_vz"], lock["errors"][0],
+                                     LOCK_EDGES, folder / "step_lock", ref_step=(STEP_EDGE, REF_STEP))
+        lock_agreement = agreement.difference_pct(lock["errors"], model, REF_STEP)
+        print(f"* lock-run agreement: the real-number loop on the fitted curve from the lock run's own start and "
+              f"first error, with the same reference step, as a share of the step; model edge errors (ps): "
+              f"{' '.join(f'{error * 1e12:.1f}' for error in model)}")
+        print(f"{mark}lock_run_step_err_pct = {lock_agreement:.2f}")
     else:
-        print(f"* no power figure: the lock run ran at {locked['fout_ghz']:.4g} GHz")
-    faults = lock_faults(locked, RATIO)
+        print("* no lock-run agreement: the lock run's feedback does not pair one to one with its reference edges")
+    clock.book("lock model")
+
+    # rows
+    watchdog = watchdog_power(folder / "wdog")
+    clock.book("watchdog")
+    print(f"* lock_err_ps comes from the settling run, power_mw (at tt) and lock_run_power_mw from the lock run "
+          f"with the watchdog's own run ({watchdog * 1e6:.1f} uW) added, step_err_pct is the worse of settle_step_err_pct and "
+          "lock_run_step_err_pct, preset_err_pct from the ring held where the precharge landed; every lock_run_* "
+          "figure is the lock run's and every settle_* figure the settling run's")
+    if lock_agreement is not None:
+        print(f"{mark}step_err_pct = {max(settle_agreement, lock_agreement):.2f}")
+    # the power row is the typical corner's alone, and is taken at 3.75 GHz
+    power = lock["power_mw"] + watchdog * 1e3
+    print(f"{mark}lock_run_power_mw = {power:.4g}")
+    if abs(lock["fout_ghz"] * 1e9 / target - 1) >= 0.02:
+        print(f"* no power figure: the lock run ran at {lock['fout_ghz']:.4g} GHz")
+    elif corner["name"] == "tt":
+        print(f"{mark}power_mw = {power:.4g}")
+    faults = lock_faults(lock, RATIO)
     if faults:
         print(f"* no lock error figure: {'; '.join(faults)}")
     else:
         print(f"{mark}lock_err_ps = {settled['lock_err_ps']:.4g}")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    print("* CPU by part (s): " + ", ".join(f"{part} {seconds:.0f}" for part, seconds in clock.parts.items()))
+    for part, seconds in clock.parts.items():
+        print(f"cpu_{part.replace(' ', '_')}_s = {seconds:.1f}")
+    print(f"cpu_s = {Clock.now():.1f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (measure.MeasureError, spice.SimulationError, rnloop.RnLoopError) as error:
+    except (measure.MeasureError, spice.SimulationError, rnloop.RnLoopError, ValueError) as error:
         spice.fail(str(error))

@@ -18,9 +18,9 @@ MODELS = ["model/model_file.sv", "model/pfd_model.sv", "model/cp_lf_model.sv", "
 KEY = re.compile(r"[a-z][a-z0-9_]*(\.[a-z0-9_]+)*")
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 
-# keys a phase step needs besides the ring curve
-STEP_KEYS = ("vdd", "fref", "cp.iu", "lf.r", "lf.c1", "lf.c2", "pfd.reset_ns", "pfd.w_ns")
-POSITIVE = ("fref", "cp.iu", "lf.r", "lf.c1", "lf.c2", "pfd.reset_ns", "pfd.w_ns", "vdd")
+# keys a phase step needs besides the ring curve and the pump's current at each code it runs
+STEP_KEYS = ("vdd", "fref", "lf.r", "lf.c1", "lf.c2", "pfd.reset_ns")
+POSITIVE = ("fref", "lf.r", "lf.c1", "lf.c2", "pfd.reset_ns", "vdd")
 
 
 class RnLoopError(RuntimeError):
@@ -104,7 +104,8 @@ def step_band(params):
     return band
 
 
-def check_step_params(params):
+def check_step_params(params, codes=()):
+    """The band of a phase step's parameters, after checking them; each pump code needs cp.i_<code>."""
     if not isinstance(params, dict):
         raise RnLoopError("params must be a dict of model_file keys")
     for key, value in params.items():
@@ -113,26 +114,50 @@ def check_step_params(params):
         if isinstance(value, bool) or not isinstance(value, (int, float, np.integer, np.floating)) \
                 or not math.isfinite(float(value)):
             raise RnLoopError(f"{key}: {value!r} is not a finite number")
-    missing = [key for key in STEP_KEYS if key not in params]
+    missing = [key for key in (*STEP_KEYS, *(f"cp.i_{code}" for code in codes)) if key not in params]
     if missing:
         raise RnLoopError(f"params lack {', '.join(missing)}")
-    for key in POSITIVE:
+    for key in (*POSITIVE, *(f"cp.i_{code}" for code in codes)):
         if not params[key] > 0:
             raise RnLoopError(f"{key} must be positive")
     return step_band(params)
 
 
-def phase_step(params, ratio, code, vctl, vz, first_error_s, cycles, folder):
-    """Feedback-minus-reference edge errors (s), one a reference cycle for cycles cycles, of the
-    real-number loop started at vctl and vz with its first feedback edge first_error_s after the
-    first reference edge (positive: feedback late). No logic runs and the PFD is on from the start."""
-    band = check_step_params(params)
+def pump_code(code, name="pump code"):
+    if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or code not in range(1, 32):
+        raise RnLoopError(f"{name} {code!r} is not 1 to 31")
+    return int(code)
+
+
+def phase_step(params, ratio, code, vctl, vz, first_error_s, cycles, folder, boost=None, ref_step=None):
+    """Unwrapped feedback-minus-reference edge errors (s), one a reference cycle for cycles cycles, and
+    the slips among them, of the real-number loop started at vctl and vz with its first feedback edge
+    first_error_s after the first reference edge (positive: feedback late). No logic runs and the
+    PFD is on from the start.
+
+    boost is (code, end_s): the filter's boost and that pump code from the start until end_s after the
+    first reference edge. ref_step is (edge, step_s): the reference's edges from that one on come
+    step_s later."""
+    code = pump_code(code)
+    codes, arguments = [code], []
+    if boost is not None:
+        boost_code, boost_end = boost
+        codes.append(pump_code(boost_code, "boost code"))
+        if not math.isfinite(float(boost_end)) or boost_end <= 0:
+            raise RnLoopError(f"boost end {boost_end!r} is not a time after the first reference edge")
+        arguments += [f"+boost_code={boost_code}", f"+boost_end_ns={boost_end * 1e9:.6f}"]
+    band = check_step_params(params, codes)
     if isinstance(ratio, bool) or ratio not in range(8, 16):
         raise RnLoopError(f"ratio {ratio!r} is not 8 to 15")
-    if isinstance(code, bool) or code not in range(1, 16):
-        raise RnLoopError(f"pump code {code!r} is not 1 to 15")
     if isinstance(cycles, bool) or not isinstance(cycles, int) or cycles < 2:
         raise RnLoopError(f"cycles {cycles!r} must be an integer of two or more")
+    if ref_step is not None:
+        edge, step = ref_step
+        if isinstance(edge, bool) or not isinstance(edge, (int, np.integer)) or not 0 < edge < cycles:
+            raise RnLoopError(f"reference step edge {edge!r} is not inside the {cycles} cycles")
+        if not math.isfinite(float(step)) or step == 0 or abs(step) >= 0.25 / params["fref"]:
+            raise RnLoopError(f"reference step {step!r} s is not a phase step within a quarter period")
+        arguments += [f"+step_edge={edge}", f"+step_ns={step * 1e9:.6f}"]
     for name, value in (("vctl", vctl), ("vz", vz), ("first_error_s", first_error_s)):
         if not math.isfinite(float(value)):
             raise RnLoopError(f"{name} is not a number")
@@ -145,10 +170,10 @@ def phase_step(params, ratio, code, vctl, vz, first_error_s, cycles, folder):
     (folder / "step.params").write_text(format_params(values, ["phase step of the real-number loop"]))
     image = compile_bench("tb/step_tb.sv", folder)
     text = run(["vvp", "-n", image, "+model_params=step.params", f"+band={band}", f"+ratio={ratio}",
-                f"+code={code}", f"+cycles={cycles}", f"+first_error_ns={first_error_s * 1e9:.9f}"], folder)
+                f"+code={code}", f"+cycles={cycles}", f"+first_error_ns={first_error_s * 1e9:.9f}", *arguments], folder)
     (folder / "step.log").write_text(text)
     reference, feedback = step_edges(text)
-    return step_errors(reference, feedback, cycles, period)
+    return step_errors(reference, feedback, cycles)
 
 
 def step_edges(text):
@@ -169,18 +194,36 @@ def step_edges(text):
     return np.array(reference), np.array(feedback)
 
 
-def step_errors(reference, feedback, cycles, period):
-    """Error of the nearest feedback edge at each of the first cycles reference edges (s).
-
-    Every reference edge must have its own feedback edge within half a period."""
+def step_errors(reference, feedback, cycles):
+    """Unwrapped errors at the first cycles reference edges (s) and the slips among them."""
     if reference.size < cycles:
         raise RnLoopError(f"{reference.size} reference edges, {cycles} needed")
-    reference = reference[:cycles]
-    feedback = feedback[feedback < reference[-1] + period / 2]
-    if feedback.size == 0:
-        raise RnLoopError("no feedback edge")
-    errors = measure.phase_errors(reference, feedback)
-    paired = np.round((reference + errors) / 1e-15).astype(np.int64)
-    if np.any(np.abs(errors) >= period / 2) or np.unique(paired).size != cycles or feedback.size != cycles:
-        raise RnLoopError(f"{feedback.size} feedback edges for {cycles} reference edges: an edge is missing or extra")
-    return errors
+    errors, slips = pair_edges(reference[:cycles], feedback)
+    if errors.size < cycles:
+        raise RnLoopError(f"the feedback ends after {errors.size} of {cycles} reference edges")
+    return errors, slips
+
+
+def pair_edges(reference, feedback):
+    """Feedback minus reference edge times (s), unwrapped through cycle slips, and the number of slips.
+
+    The first reference edge takes the nearest feedback edge, which must lie within half a period, and
+    each later one the next feedback edge in turn, so a cycle that the feedback gains or loses shows
+    as an error that runs on past half a period. A slip is an edge at which the error crosses an odd
+    multiple of half a period, where pairing by the nearest edge would jump by a cycle. Pairing stops
+    where the feedback runs out."""
+    reference, feedback = np.asarray(reference, float), np.asarray(feedback, float)
+    if reference.ndim != 1 or feedback.ndim != 1 or reference.size < 2 or feedback.size == 0:
+        raise measure.MeasureError("pairing needs two reference edges or more and a feedback edge")
+    if not (np.all(np.isfinite(reference)) and np.all(np.isfinite(feedback))):
+        raise measure.MeasureError("an edge time is not a number")
+    if np.any(np.diff(reference) <= 0) or np.any(np.diff(feedback) <= 0):
+        raise measure.MeasureError("edge times must rise")
+    period = float(np.median(np.diff(reference)))
+    first = int(np.argmin(np.abs(feedback - reference[0])))
+    if abs(feedback[first] - reference[0]) >= period / 2:
+        raise measure.MeasureError("no feedback edge within half a period of the first reference edge")
+    count = min(reference.size, feedback.size - first)
+    errors = feedback[first:first + count] - reference[:count]
+    cycles = np.round(errors / period)
+    return errors, int(np.sum(np.abs(np.diff(cycles))))

@@ -4,18 +4,20 @@
 module step_tb;
   import model_file::*;
 
-  // taken from plusargs: band, ratio, pump code, first edge error (ns) and reference cycles
-  integer band_in_use, ratio, pump_code, cycles;
-  real    first_error, period, first_ref, start;
+  // taken from plusargs: band, ratio, pump code, first edge error (ns) and reference cycles; the boost
+  // (its pump code and its end after the first reference edge, ns) and the reference step (the
+  // first edge it moves and by how much, ns) are optional
+  integer band_in_use, ratio, pump_code, cycles, boost_code, step_edge;
+  real    first_error, period, first_ref, start, boost_end, step;
 
-  logic       ref_clk = 0, ring_en = 0;
+  logic       ref_clk = 0, ring_en = 0, boost = 0;
   logic [2:0] band, p;
   logic [4:0] code;
   logic       up, dn, win, win2, fb, p0, p2, p4, p6;
   real        vctl, vz, freq;
 
   pfd_model   u_pfd (.ref_clk, .fb, .en(1'b1), .up, .dn, .win, .win2);
-  cp_lf_model u_cp (.up, .dn, .code, .boost(1'b0), .en(1'b1), .pre_vz(0.0), .pre_vctl(0.0), .vctl, .vz);
+  cp_lf_model u_cp (.up, .dn, .code, .boost, .en(1'b1), .pre_vz(0.0), .pre_vctl(0.0), .vctl, .vz);
   ring_model  u_ring (.vctl, .en(ring_en), .band, .p0, .p2, .p4, .p6, .freq);
   div_model   u_div (.ck(p0), .p, .rst(!ring_en), .fb);
 
@@ -24,10 +26,17 @@ module step_tb;
         !$value$plusargs("code=%d", pump_code) || !$value$plusargs("cycles=%d", cycles) ||
         !$value$plusargs("first_error_ns=%f", first_error))
       $fatal(1, "step_tb: band, ratio, code, cycles and first_error_ns are all needed");
+    if ($value$plusargs("boost_code=%d", boost_code) != $value$plusargs("boost_end_ns=%f", boost_end))
+      $fatal(1, "step_tb: boost_code and boost_end_ns go together");
+    if ($value$plusargs("step_edge=%d", step_edge) != $value$plusargs("step_ns=%f", step))
+      $fatal(1, "step_tb: step_edge and step_ns go together");
+    if (!$test$plusargs("boost_code=")) boost_end = -1;
+    if (!$test$plusargs("step_edge=")) step_edge = -1;
     band   = 3'(band_in_use);
     p      = 3'(ratio - 8);
-    code   = 5'(pump_code);
     period = 1e9 / lookup("fref", 250e6);
+    boost  = boost_end > 0;
+    code   = boost ? 5'(boost_code) : 5'(pump_code);
 
     // The ring's first rising edge comes half a period after its start and the divider's first
     // edge on its Nth, so the start is set back from the wanted first feedback edge by that much.
@@ -40,15 +49,25 @@ module step_tb;
     ring_en = 1;
   end
 
+  // end of the boost
+  initial begin
+    #0.003;
+    if (boost_end > 0) begin
+      #(first_ref + boost_end - $realtime);
+      boost = 0;
+      code  = 5'(pump_code);
+    end
+  end
+
   // reference, first edge at first_ref
   initial begin
     #0.002;
     #(first_ref - $realtime);
-    repeat (cycles + 2) begin
+    for (int edge_index = 1; edge_index <= cycles + 2; edge_index++) begin
       ref_clk = 1;
       #(period / 2);
       ref_clk = 0;
-      #(period / 2);
+      #(period / 2 + (edge_index == step_edge ? step : 0.0));
     end
     $display("DONE");
     $finish;

@@ -9,15 +9,9 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
 import agreement  # noqa: E402
 import measure  # noqa: E402
-from model import loop  # noqa: E402
 
 START = 0.6e-9
 CYCLES = 60
-
-
-@pytest.fixture(autouse=True)
-def typical(monkeypatch):
-    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
 
 
 def model(start=START, cycles=CYCLES):
@@ -105,48 +99,12 @@ def test_no_step_fails(start):
         agreement.difference_pct(model(), model(), start)
 
 
-# ---- pump current ----
-
-def sweep(iu, vdd=0.70, codes=loop.CODES, slope=0.2):
-    """Pump currents of code x iu at mid-rail, rising with vctl."""
-    vctl = np.arange(0.15, 0.555, 0.01)
-    gain = 1 + slope * (vctl - 0.35 * vdd / 0.70)
-    return {code: (vctl, code * iu * gain * 1.02, code * iu * gain * 0.98) for code in codes}
-
-
-def test_unit_current_is_read_at_mid_rail():
-    assert agreement.unit_current(sweep(3e-6), 0.70) == pytest.approx(3e-6, rel=1e-9)
-    assert agreement.unit_current(sweep(3e-6, 0.735), 0.735) == pytest.approx(3e-6, rel=1e-9)
-    assert agreement.unit_current(sweep(3e-6, 0.735), 0.70) != pytest.approx(3e-6, rel=1e-3)
-
-
-def test_unit_current_averages_the_codes():
-    currents = sweep(3e-6, codes=(1, 2))
-    vctl, up, down = currents[2]
-    currents[2] = (vctl, 1.5 * up, 1.5 * down)
-    assert agreement.unit_current(currents, 0.70) == pytest.approx(3.75e-6, rel=1e-9)
-
-
-def test_unit_current_fails_without_a_reading():
-    with pytest.raises(measure.MeasureError):
-        agreement.unit_current({}, 0.70)
-    vctl, up, down = sweep(3e-6)[1]
-    with pytest.raises(measure.MeasureError):
-        agreement.unit_current({1: (vctl[25:], up[25:], down[25:])}, 0.70)
-    with pytest.raises(measure.MeasureError):
-        agreement.unit_current({1: (vctl, -up, -down)}, 0.70)
-
-
-def test_pump_current_is_code_times_unit(monkeypatch):
-    bench = agreement.model_bench()
-    asked = []
-    monkeypatch.setattr(bench, "pump_currents", lambda codes: asked.append(codes) or sweep(3e-6))
-    assert agreement.pump_current(7) == pytest.approx(21e-6, rel=1e-9)
-    assert agreement.pump_current(12) == pytest.approx(36e-6, rel=1e-9)
-    assert asked == [loop.CODES, loop.CODES]
-
-
-@pytest.mark.parametrize("code", [0, 16, True, 7.0, "7"])
-def test_pump_code_outside_the_table_fails(code):
-    with pytest.raises(measure.MeasureError):
-        agreement.pump_current(code)
+def test_errors_unwrapped_through_a_slip_are_compared_as_they_are():
+    # a run that slips a cycle against a model that does not is a whole period off
+    run = np.concatenate((np.linspace(0, -2.6e-9, 10), np.full(10, -4e-9)))
+    same = run.copy()
+    assert agreement.step_err_pct(run, same)[0] == pytest.approx(0)
+    unslipped = np.concatenate((np.linspace(0, -1.2e-9, 10), np.linspace(-1.0e-9, 0, 10)))
+    share, step = agreement.step_err_pct(run, unslipped)
+    assert step == pytest.approx(4e-9)
+    assert share == pytest.approx(100, abs=1e-6)

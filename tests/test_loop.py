@@ -1,5 +1,6 @@
-"""Loop bench judges on synthetic edges of known period, phase and power."""
+"""Loop bench judges on synthetic edges of known period, phase, charge and power."""
 
+import re
 import sys
 from pathlib import Path
 
@@ -14,8 +15,12 @@ import spice  # noqa: E402
 VDD = 0.7
 STEP = 1e-12
 PERIOD = loop.REF_PERIOD
-JUDGED = loop.FIRST_EDGE + 2 * PERIOD
-STOP = JUDGED + 10 * PERIOD + 1e-9
+RATIO = 15
+C1, C2 = 20e-12, 1.25e-12
+PUMP = {"up": 21e-6, "down": 20e-6}
+RESET = 60e-12
+LATE = np.array([20, 17.5, 15, 12.5, 10]) * 1e-12
+EARLY = np.array([-30, -28, -26, -24, -22]) * 1e-12
 
 
 def square(time, rising, high):
@@ -27,110 +32,201 @@ def square(time, rising, high):
     return VDD * level
 
 
-def lock_run(first_error=20e-12, count=15, correction=0.3e-3, supply=-1e-3, missing=None, late_start=False):
-    """A lock run whose feedback trails the reference by first_error, with count ring cycles a
-    feedback period and vctl stepped by correction just after the first reference edge."""
-    time = np.arange(0, STOP, STEP)
-    references = loop.FIRST_EDGE + PERIOD * np.arange(12)
-    feedback = JUDGED + first_error + PERIOD * np.arange(-1, 11)
-    if late_start:
-        feedback = feedback[2:]
+def lock_edges():
+    judged = loop.FIRST_EDGE + PERIOD
+    edges = judged + PERIOD * np.arange(loop.LOCK_EDGES)
+    edges[loop.STEP_EDGE:] += loop.REF_STEP
+    return judged, edges
+
+
+def lock_run(errors=None, up=1.0, down=1.0, counts=None, missing=None, supply=-1e-3, ripple=True):
+    """A lock run whose feedback edges are off the reference edges by errors, with counts ring cycles
+    in each feedback period, and a pump whose up and down currents are the given shares of PUMP.
+
+    Each edge leaves up x PUMP["up"] x error (late) or down x PUMP["down"] x error (early) on the filter,
+    besides the reset's overlap, in which both halves run; a dead half (share 0) carries none."""
+    errors = np.concatenate((LATE, EARLY)) if errors is None else np.asarray(errors, float)
+    judged, references = lock_edges()
+    stop = references[-1] + loop.AFTER + loop.WINDOW_CYCLES * PERIOD / RATIO + 0.1e-9
+    time = np.arange(0, stop, STEP)
+    feedback = references + errors
+    counts = [RATIO] * (feedback.size - 1) if counts is None else counts
+    ring = [feedback[0] - 0.5 * PERIOD / RATIO]
+    for first, second, count in zip(feedback, feedback[1:], counts):
+        ring += list(first + (np.arange(count) + 0.5) * (second - first) / count)
+    charge = np.zeros_like(time)
+    for edge, error in zip(references, errors):
+        up_on, down_on = RESET + max(error, 0), RESET + max(-error, 0)
+        step = up * PUMP["up"] * up_on - down * PUMP["down"] * down_on
+        charge += step * (time > edge + max(error, 0) + RESET)
+    level = 0.35 + charge / (C1 + C2)
+    # ring ripple on vctl, which the windows must average out
+    vctl = level + (0.2e-3 * np.sin(2 * np.pi * time * RATIO / PERIOD) if ripple else 0)
     if missing is not None:
         feedback = np.delete(feedback, missing)
-    ring_period = PERIOD / count
-    ring = np.arange(feedback[0] - 0.5 * ring_period, STOP, ring_period)
-    vctl = 0.35 + correction * (time > JUDGED + 0.1e-9)
-    return {"time": time, "v(ref)": square(time, references, PERIOD / 2),
-            "v(fb)": square(time, feedback, PERIOD / 2), "v(xpll.r0)": square(time, ring, ring_period / 2),
-            "v(vctl)": vctl, "i(vsupply)": np.full_like(time, supply)}
+    data = {"time": time, "v(ref)": square(time, np.concatenate(([loop.FIRST_EDGE], references)), PERIOD / 2),
+            "v(fb)": square(time, feedback, PERIOD / 2), "v(xpll.r0)": square(time, ring, PERIOD / RATIO / 2),
+            "v(vctl)": vctl, "v(vz)": level, "i(vsupply)": np.full_like(time, supply)}
+    return data, judged, stop
 
 
 def judged(**changes):
-    return loop.judge_lock(lock_run(**changes), JUDGED, STOP, 15, VDD)
+    data, first, stop = lock_run(**changes)
+    return loop.judge_lock(data, first, stop, RATIO, VDD, PUMP, (C1, C2))
+
+
+def faults(**changes):
+    return loop.lock_faults(judged(**changes), RATIO)
 
 
 # ---- lock run ----
 
-def test_lock_run_with_right_count_and_sign_passes():
+def test_right_run_passes():
     locked = judged()
-    assert set(locked["count"]) == {15}
-    assert locked["first_err_ps"] == pytest.approx(20, abs=0.5)
-    assert locked["correction_mv"] == pytest.approx(0.3, abs=1e-6)
-    assert loop.lock_faults(locked, 15) == []
+    assert locked["count"] == [RATIO] * (loop.LOCK_EDGES - 1)
+    assert locked["errors"] * 1e12 == pytest.approx(np.concatenate((LATE, EARLY)) * 1e12, abs=0.05)
+    assert locked["first_err_ps"] == pytest.approx(20, abs=0.05)
+    # the reset overlap moves the charge by (up - down) x reset, 0.06 fC an edge
+    late, early = loop.sides(locked)["late"], loop.sides(locked)["early"]
+    assert loop.charge_ratio(*late[1:]) == pytest.approx(1 + 1e-6 * 60e-12 / (21e-6 * np.mean(LATE)), rel=1e-3)
+    assert loop.charge_ratio(*early[1:]) == pytest.approx(1 + 1e-6 * 60e-12 / (20e-6 * np.mean(EARLY)), rel=1e-3)
+    assert loop.lock_faults(locked, RATIO) == []
+
+
+def test_charges_follow_the_pump_and_the_edge():
+    locked = judged()
+    assert locked["expected"][0] == pytest.approx(21e-6 * 20e-12, rel=1e-3)
+    assert locked["expected"][-1] == pytest.approx(-20e-6 * 22e-12, rel=1e-3)
+    assert locked["charges"][0] == pytest.approx(21e-6 * 20e-12 + 1e-6 * RESET, rel=2e-3)
+
+
+def test_wrong_sign_fails_on_both_sides():
+    found = faults(up=-1.0, down=-1.0)
+    assert any("late" in fault and "filter took" in fault for fault in found)
+    assert any("early" in fault and "filter took" in fault for fault in found)
+
+
+def test_quarter_current_fails():
+    found = faults(up=0.25, down=0.25)
+    assert len([fault for fault in found if "filter took" in fault]) == 2
+
+
+@pytest.mark.parametrize("share", [0.6, 1.6])
+def test_within_a_factor_of_two_passes(share):
+    assert faults(up=share, down=share) == []
+
+
+# A dead half also leaves the reset's overlap unbalanced, which charges the filter the other way on
+# the edges that the live half serves, so each fails on both sides.
+
+def test_dead_down_half_fails():
+    found = faults(down=0.0)
+    assert any("early" in fault and "filter took" in fault for fault in found)
+
+
+def test_dead_up_half_fails():
+    found = faults(up=0.0)
+    assert any("late" in fault and "filter took" in fault for fault in found)
 
 
 @pytest.mark.parametrize("count", [14, 16])
-def test_wrong_count_is_a_fault(count):
-    faults = loop.lock_faults(judged(count=count), 15)
-    assert any("counted" in fault for fault in faults)
+def test_miscount_fails(count):
+    counts = [RATIO] * (loop.LOCK_EDGES - 1)
+    counts[6] = count
+    found = faults(counts=counts)
+    assert any("counted" in fault for fault in found)
 
 
-def test_early_feedback_wants_vctl_to_fall():
-    assert loop.lock_faults(judged(first_error=-20e-12, correction=-0.3e-3), 15) == []
+def test_missing_feedback_edge_fails():
+    found = faults(missing=4)
+    assert any("counted" in fault for fault in found)
 
 
-@pytest.mark.parametrize("first_error, correction", [(20e-12, -0.3e-3), (-20e-12, 0.3e-3)])
-def test_correction_of_the_wrong_sign_is_a_fault(first_error, correction):
-    faults = loop.lock_faults(judged(first_error=first_error, correction=correction), 15)
-    assert any("vctl moved" in fault for fault in faults)
+def test_missing_reference_edge_fails():
+    data, first, stop = lock_run()
+    time = data["time"]
+    gap = (time > first + 3 * PERIOD - 0.5e-9) & (time < first + 3 * PERIOD + 2.5e-9)
+    data["v(ref)"][gap] = 0
+    with pytest.raises(measure.MeasureError, match="reference edges"):
+        loop.judge_lock(data, first, stop, RATIO, VDD, PUMP, (C1, C2))
 
 
-def test_no_correction_is_a_fault():
-    faults = loop.lock_faults(judged(correction=0.0), 15)
-    assert any("vctl moved" in fault for fault in faults)
+def test_feedback_of_one_sign_only_fails():
+    found = faults(errors=np.concatenate((LATE, -EARLY)))
+    assert any("early edges were" in fault for fault in found)
 
 
-@pytest.mark.parametrize("first_error", [40e-12, -40e-12])
-def test_a_run_not_started_in_lock_is_a_fault(first_error):
-    faults = loop.lock_faults(judged(first_error=first_error, correction=np.sign(first_error) * 0.3e-3), 15)
-    assert any("did not start in lock" in fault for fault in faults)
-
-
-def test_power_from_the_supply_current():
-    assert judged(supply=-1e-3)["power_mw"] == pytest.approx(0.7, rel=1e-6)
-    assert judged(supply=-2e-3)["power_mw"] == pytest.approx(1.4, rel=1e-6)
-
-
-def test_output_frequency_is_the_ratio_times_the_feedback_rate():
-    assert judged()["fout_ghz"] == pytest.approx(3.75, rel=1e-4)
-
-
-def test_missing_feedback_edge_is_a_fault():
-    faults = loop.lock_faults(judged(missing=5), 15)
-    assert any("counted" in fault for fault in faults)
+@pytest.mark.parametrize("first", [40e-12, -40e-12])
+def test_a_run_not_started_in_lock_fails(first):
+    errors = np.concatenate((LATE, EARLY))
+    errors[0] = first
+    assert any("did not start in lock" in fault for fault in faults(errors=errors))
 
 
 def test_no_feedback_near_the_first_reference_edge_fails():
+    data, first, stop = lock_run()
+    data["v(fb)"] = square(data["time"], lock_edges()[1][3:] + 10e-12, PERIOD / 2)
     with pytest.raises(measure.MeasureError):
-        judged(late_start=True)
+        loop.judge_lock(data, first, stop, RATIO, VDD, PUMP, (C1, C2))
 
 
-def test_lock_run_without_edges_fails():
-    data = lock_run()
+def test_lock_run_without_feedback_fails():
+    data, first, stop = lock_run()
     data["v(fb)"] = np.zeros_like(data["time"])
     with pytest.raises(measure.MeasureError):
-        loop.judge_lock(data, JUDGED, STOP, 15, VDD)
+        loop.judge_lock(data, first, stop, RATIO, VDD, PUMP, (C1, C2))
+
+
+def test_power_and_output_frequency():
+    assert judged(supply=-1e-3)["power_mw"] == pytest.approx(0.7, rel=1e-6)
+    assert judged(supply=-2e-3)["power_mw"] == pytest.approx(1.4, rel=1e-6)
+    assert judged(errors=np.zeros(loop.LOCK_EDGES) + 5e-12)["fout_ghz"] == pytest.approx(3.75 * (1 - 40e-12 / 36e-9),
+                                                                                       rel=1e-4)
+
+
+def test_filter_charge_windows_average_the_ripple():
+    time = np.arange(0, 10e-9, STEP)
+    vz = 0.35 + 1e-4 * (time > 5e-9)
+    vctl = vz + 0.3e-3 * np.sin(2 * np.pi * time * 3.75e9)
+    charges = loop.filter_charges(time, vctl, vz, [5e-9], (C1, C2), 1 / 3.75e9)
+    assert charges[0] == pytest.approx(1e-4 * (C1 + C2), rel=1e-3)
+    with pytest.raises(measure.MeasureError):
+        loop.filter_charges(time, vctl, vz, [9.5e-9], (C1, C2), 1 / 3.75e9)
 
 
 # ---- settling run ----
 
-def settle_run(errors):
-    """Reference edges from JUDGED and feedback edges off them by the given errors."""
-    references = JUDGED + PERIOD * np.arange(len(errors))
+def settle_run(errors, extra=()):
+    """Reference edges from SETTLE_JUDGED and feedback edges off them by the given errors, and any
+    extra feedback edges."""
+    references = loop.SETTLE_JUDGED + PERIOD * np.arange(len(errors))
     stop = references[-1] + 0.5e-9
     time = np.arange(0, stop, STEP)
-    return {"time": time, "v(ref)": square(time, references, PERIOD / 2),
-            "v(fb)": square(time, references + np.asarray(errors), PERIOD / 2),
+    feedback = np.sort(np.concatenate((references + np.asarray(errors), extra)))
+    return {"time": time, "v(ref)": square(time, references, PERIOD / 2), "v(fb)": square(time, feedback, PERIOD / 2),
             "v(vctl)": np.full_like(time, 0.35), "v(vz)": np.full_like(time, 0.35)}, stop
 
 
 def test_settling_judges_the_last_twenty_edges():
     errors = np.concatenate((np.linspace(600e-12, 30e-12, 20), np.full(19, 10e-12), [-18e-12]))
     data, stop = settle_run(errors)
-    settled = loop.judge_settling(data, JUDGED - 1e-9, stop, 15)
+    settled = loop.judge_settling(data, loop.SETTLE_JUDGED - 1e-9, stop, RATIO)
     assert settled["lock_err_ps"] == pytest.approx(18, abs=0.5)
     assert settled["start_err_ps"] == pytest.approx(600, abs=0.5)
     assert settled["settle_ns"] == pytest.approx(20 * PERIOD * 1e9 + 1, abs=0.01)
+    assert settled["slips"] == 0
+
+
+@pytest.mark.parametrize("first", [150e-12, -150e-12])
+def test_settling_start_is_read_before_the_first_pulse(first):
+    # the first pulse moves vctl from the earlier of the two edges on
+    errors = np.concatenate(([first], np.full(29, 5e-12)))
+    data, stop = settle_run(errors)
+    pulse = loop.SETTLE_JUDGED + min(first, 0)
+    data["v(vctl)"] = 0.35 + 0.01 * (data["time"] > pulse)
+    data["v(vz)"] = 0.34 + 0.01 * (data["time"] > pulse + 1e-9)
+    settled = loop.judge_settling(data, loop.SETTLE_JUDGED - 1e-9, stop, RATIO)
+    assert settled["start_vctl"] == pytest.approx(0.35) and settled["start_vz"] == pytest.approx(0.34)
 
 
 def test_settling_picks_the_worst_of_either_sign():
@@ -138,12 +234,32 @@ def test_settling_picks_the_worst_of_either_sign():
         errors = np.concatenate((np.full(10, 300e-12), np.full(20, 5e-12)))
         errors[15], errors[20] = late, early
         data, stop = settle_run(errors)
-        assert loop.judge_settling(data, JUDGED - 1e-9, stop, 15)["lock_err_ps"] == pytest.approx(22, abs=0.5)
+        assert loop.judge_settling(data, loop.SETTLE_JUDGED - 1e-9, stop, RATIO)["lock_err_ps"] == pytest.approx(22, abs=0.5)
+
+
+def test_settling_unwraps_a_slip():
+    # the feedback gains a cycle and locks one edge ahead
+    errors = np.concatenate((np.linspace(0, -2.6e-9, 8), np.linspace(-2.6e-9, -4e-9, 8), np.full(24, -4e-9)))
+    data, stop = settle_run(errors, [loop.SETTLE_JUDGED + 39 * PERIOD])
+    settled = loop.judge_settling(data, loop.SETTLE_JUDGED - 1e-9, stop, RATIO)
+    assert settled["slips"] == 1
+    assert settled["unwrapped"][10] == pytest.approx(errors[10], abs=1e-12)
+    assert settled["lock_err_ps"] == pytest.approx(0, abs=0.5)
+
+
+def test_judged_cycles_must_follow_the_boost_by_the_margin():
+    data, stop = settle_run(np.full(40, 5e-12))
+    last = loop.SETTLE_JUDGED + 39 * PERIOD
+    first_judged = last - (loop.LAST - 1) * PERIOD
+    fine = first_judged - (loop.SETTLE_MARGIN + 0.5) * PERIOD
+    assert loop.judge_settling(data, loop.SETTLE_JUDGED - 1e-9, stop, RATIO, fine)["lock_err_ps"] == pytest.approx(5, abs=0.5)
+    with pytest.raises(measure.MeasureError, match="end of the boost"):
+        loop.judge_settling(data, loop.SETTLE_JUDGED - 1e-9, stop, RATIO, fine + PERIOD)
 
 
 def test_unsettled_run_has_no_settling_time():
     data, stop = settle_run(np.full(30, 100e-12))
-    settled = loop.judge_settling(data, JUDGED - 1e-9, stop, 15)
+    settled = loop.judge_settling(data, loop.SETTLE_JUDGED - 1e-9, stop, RATIO)
     assert settled["settle_ns"] is None
     assert settled["lock_err_ps"] == pytest.approx(100, abs=0.5)
 
@@ -151,93 +267,181 @@ def test_unsettled_run_has_no_settling_time():
 def test_short_settling_run_fails():
     data, stop = settle_run(np.full(10, 5e-12))
     with pytest.raises(measure.MeasureError):
-        loop.judge_settling(data, JUDGED - 1e-9, stop, 15)
+        loop.judge_settling(data, loop.SETTLE_JUDGED - 1e-9, stop, RATIO)
 
 
-# ---- oscillator fit ----
+# ---- ring staircase, curve and fit ----
 
-def test_fit_curve_returns_the_parabola_through_three_points():
-    curve = {"f0": 3.75e9, "k1": 1.6, "k2": 3.0, "vmid": 0.35}
-    points = [{"vctl": v, "freq": loop.frequency_at(curve, v)} for v in (0.32, 0.38, 0.35)]
-    fitted = loop.fit_curve(points)
-    assert fitted["k1"] == pytest.approx(1.6, rel=1e-6)
-    assert fitted["k2"] == pytest.approx(3.0, rel=1e-6)
-    assert fitted["f0"] == pytest.approx(3.75e9)
-    assert loop.frequency_at(fitted, 0.30) < loop.frequency_at(fitted, 0.40)
+LEVELS = loop.stair_levels(0.7)
 
 
-def test_fit_curve_needs_three_distinct_points():
+def exponential(volts, gain=1.8, centre=0.35):
+    return 3.75e9 * np.exp(gain * (np.asarray(volts) - centre))
+
+
+def test_staircase_frequencies_per_level():
+    freqs = exponential(LEVELS)
+    ends = loop.stair_times(len(LEVELS))
+    edges, time = [loop.RING_START], loop.RING_START
+    while time < ends[-1]:
+        level = min(np.searchsorted(ends, time, side="right"), len(LEVELS) - 1)
+        time += 1 / freqs[level]
+        edges.append(time)
+    found = loop.held_frequencies(np.array([0, ends[-1]]), np.array(edges), len(LEVELS))
+    assert found == pytest.approx(freqs, rel=2e-3)
     with pytest.raises(measure.MeasureError):
-        loop.fit_curve([{"vctl": 0.35, "freq": 3.7e9}, {"vctl": 0.35, "freq": 3.7e9}, {"vctl": 0.36, "freq": 3.8e9}])
+        loop.held_frequencies(np.array([0, ends[-2]]), np.array(edges), len(LEVELS))
 
 
-def test_lock_voltage_on_the_line_through_two_points():
-    low, high = {"vctl": 0.32, "freq": 3.5e9}, {"vctl": 0.38, "freq": 4.1e9}
-    assert loop.lock_voltage(low, high, 15) == pytest.approx(0.345, abs=1e-9)
-    assert loop.lock_voltage(low, high, 14) == pytest.approx(0.32, abs=1e-9)
+def test_curve_passes_through_its_points_and_runs_straight_past_them():
+    curve = loop.ring_curve(LEVELS, exponential(LEVELS))
+    assert loop.frequency_at(curve, LEVELS) == pytest.approx(exponential(LEVELS), rel=1e-12)
+    assert loop.frequency_at(curve, 0.3625) == pytest.approx(exponential(0.3625), rel=2e-4)
+    assert loop.slope_at(curve, 0.35) == pytest.approx(1.8 * 3.75e9, rel=0.01)
+    below = loop.frequency_at(curve, LEVELS[0] - 0.05)
+    assert below == pytest.approx(curve["freqs"][0] - 0.05 * curve["slopes"][0], rel=1e-12)
 
 
-def test_lock_voltage_needs_a_rising_curve():
+def test_curve_needs_a_rising_ring():
     with pytest.raises(measure.MeasureError):
-        loop.lock_voltage({"vctl": 0.32, "freq": 4.1e9}, {"vctl": 0.38, "freq": 3.5e9}, 15)
+        loop.ring_curve(LEVELS, exponential(LEVELS)[::-1])
+    with pytest.raises(measure.MeasureError):
+        loop.ring_curve(LEVELS[:2], exponential(LEVELS[:2]))
 
 
+def test_lock_voltage_on_the_curve():
+    curve = loop.ring_curve(LEVELS, exponential(LEVELS))
+    assert loop.lock_voltage(curve, 15) == pytest.approx(0.35, abs=2e-5)
+    assert loop.lock_voltage(curve, 14) == pytest.approx(0.35 + np.log(14 / 15) / 1.8, abs=1e-4)
+    with pytest.raises(measure.MeasureError):
+        loop.lock_voltage(curve, 9)
 
-# ---- settling run's oscillator ----
 
-CURVE = {"f0": 3.75e9, "k1": 1.6, "k2": 3.0, "vmid": 0.35}
+def held(measured):
+    """held_point from a ring whose true curve is `measured`, with the divider's timing fixed."""
+    calls = []
+
+    def point(vctl, band, ratio, folder, stop, skip):
+        calls.append(vctl)
+        return {"vctl": vctl, "freq": float(measured(vctl)), "first_fb": 4.1e-9, "div_delay": 30e-12}
+
+    return point, calls
+
+
+def test_fit_takes_one_point_when_the_curve_is_right(monkeypatch, tmp_path):
+    point, calls = held(exponential)
+    monkeypatch.setattr(loop, "held_point", point)
+    curve, locked, tried = loop.fit(loop.ring_curve(LEVELS, exponential(LEVELS)), 6, 15, tmp_path)
+    assert len(calls) == 1 and abs(locked["miss"]) < loop.LOCK_TOLERANCE
+    assert loop.frequency_at(curve, locked["vctl"]) == pytest.approx(locked["freq"], rel=1e-12)
+
+
+@pytest.mark.parametrize("offset", [1.003, 0.997])
+def test_fit_refines_a_start_off_by_more_than_the_tolerance(monkeypatch, tmp_path, offset):
+    point, calls = held(lambda vctl: offset * exponential(vctl))
+    monkeypatch.setattr(loop, "held_point", point)
+    curve, locked, tried = loop.fit(loop.ring_curve(LEVELS, exponential(LEVELS)), 6, 15, tmp_path)
+    assert len(tried) == 2 and abs(tried[0]["miss"]) > loop.LOCK_TOLERANCE
+    assert abs(locked["miss"]) < loop.LOCK_TOLERANCE
+    assert loop.frequency_at(curve, locked["vctl"]) == pytest.approx(locked["freq"], rel=1e-12)
+
+
+def test_fit_that_misses_twice_fails_with_its_figure(monkeypatch, tmp_path):
+    # a ring 1 % faster each time it is run
+    runs = []
+
+    def point(vctl, band, ratio, folder, stop, skip):
+        runs.append(vctl)
+        return {"vctl": vctl, "freq": float(exponential(vctl) * 1.01 ** len(runs)), "first_fb": 4.1e-9,
+                "div_delay": 30e-12}
+
+    monkeypatch.setattr(loop, "held_point", point)
+    with pytest.raises(measure.MeasureError, match=r"\+0\.99\d\d %"):
+        loop.fit(loop.ring_curve(LEVELS, exponential(LEVELS)), 6, 15, tmp_path)
+
+
+def test_codes_from_the_staircase():
+    # band running 3.60 to 3.90 GHz over the levels: v1..v2 slow, v3 fast, so bracket 2
+    freqs = np.linspace(3.60e9, 3.90e9, len(LEVELS))
+    code = loop.coarse_code(freqs, 15)
+    assert code == [True, True, False, False, False]
+    fine = loop.fine_answer(freqs, 15)
+    # the bracket's midpoint m23 (3.6375 + ...) decides the quarter tap
+    assert fine[1] == (freqs[3] < 3.75e9)
+    assert loop.choose_tap(code, fine) == 2 + int(fine[1])
+    assert loop.choose_tap([True] * 5, [True] * 5) == loop.preset.TAP_V5
+
+
+# ---- decks ----
+
+CURVE = loop.ring_curve(LEVELS, exponential(LEVELS))
+LOCKED = {"vctl": 0.35, "freq": 3.75e9, "first_fb": 4.12e-9, "div_delay": 30e-12}
+
+
+def pwl_points(body, source):
+    text = re.search(rf"^{source} \S+ 0 pwl\(([^)]*)\)", body, re.M)[1].replace("{vdd}", str(VDD))
+    values = np.array(text.split(), float)
+    return values[0::2], values[1::2]
 
 
 def test_oscillator_table_follows_the_curve_divided_by_the_ratio():
-    volts, freqs = loop.oscillator_table(CURVE, 15)
+    volts, freqs = loop.oscillator_table(CURVE, 0.35, 15)
     assert volts[0] == pytest.approx(0.25) and volts[-1] == pytest.approx(0.45)
-    assert np.interp(0.35, volts, freqs) == pytest.approx(250e6, rel=1e-9)
-    assert np.interp(0.4, volts, freqs) == pytest.approx(3.75e9 * (1 + 1.6 * 0.05 + 3.0 * 0.05 ** 2) / 15, rel=1e-6)
-    # between the table's points the straight lines stay within k2 (step / 2)^2 of the curve
+    assert np.interp(0.35, volts, freqs) == pytest.approx(250e6, rel=1e-6)
     middle = 0.35 + loop.TABLE_STEP / 2
     assert np.interp(middle, volts, freqs) / (loop.frequency_at(CURVE, middle) / 15) - 1 < 2e-5
 
 
-def test_oscillator_table_needs_a_rising_curve():
-    with pytest.raises(measure.MeasureError):
-        loop.oscillator_table({**CURVE, "k1": -1.6}, 15)
-
-
 @pytest.mark.parametrize("edge_at, degrees", [(2e-9, 0.0), (1e-9, 90.0), (3e-9, 270.0)])
 def test_first_phase_puts_the_ramp_midpoint_on_the_edge(edge_at, degrees):
-    # the event comes half a ramp and the event delay before the midpoint
     shift = loop.FB_EVENT_DELAY + loop.FB_EDGE / 2
     assert loop.first_phase(250e6, edge_at + shift) == pytest.approx(degrees, abs=1e-6)
 
 
-def test_first_phase_at_twice_the_frequency():
-    shift = loop.FB_EVENT_DELAY + loop.FB_EDGE / 2
-    assert loop.first_phase(500e6, 1e-9 + shift) == pytest.approx(0.0, abs=1e-6)
-
-
 def test_first_feedback_follows_the_ring_speed():
-    fitted = {**CURVE, "first_fb": 4.12e-9}
-    assert loop.first_feedback(fitted, 0.35, 15) == pytest.approx(4.12e-9)
-    # a ring 5 % fast counts its 15 cycles 5 % sooner, and the start and divider delays stay
+    assert loop.first_feedback(LOCKED, CURVE, 0.35, 15) == pytest.approx(4.12e-9, rel=1e-6)
     faster = loop.frequency_at(CURVE, 0.38)
-    assert loop.first_feedback(fitted, 0.38, 15) == pytest.approx(4.12e-9 - 15 / 3.75e9 + 15 / faster)
-    assert loop.first_feedback(fitted, 0.32, 15) > 4.12e-9
+    assert loop.first_feedback(LOCKED, CURVE, 0.38, 15) == pytest.approx(4.12e-9 - 15 / 3.75e9 + 15 / faster)
 
 
-def test_settle_deck_starts_from_the_release(monkeypatch):
+def test_settle_deck_boosts_from_the_release(monkeypatch):
     monkeypatch.setattr(loop, "pump_code", lambda ratio: 7)
-    fitted = {**CURVE, "first_fb": 4.12e-9}
-    body, start, stop = loop.settle_deck({"vctl": 0.35, "vz": 0.35}, 15, fitted, 30)
+    body, start, stop = loop.settle_deck({"vctl": 0.35, "vz": 0.35}, 15, CURVE, LOCKED, 78)
     assert start == pytest.approx(loop.SETTLE_JUDGED - 1e-9)
-    enable = float(body.split("vfb_en fb_en 0 pwl(0 0 ")[1].split()[0])
     release = loop.RELEASE + loop.LOGIC_DELAY
+    end = release + loop.logic()["BOOST_CYCLES"] * PERIOD
+
+    def code_at(time):
+        return sum(int(np.interp(time, *pwl_points(body, f"vcode{bit}src")) > VDD / 2) << bit for bit in range(5))
+
+    assert [code_at(time) for time in (release - 1e-9, release + 1e-9, end - 1e-9, end + 1e-9)] == [7, 28, 28, 7]
+    times, levels = pwl_points(body, "vboostsrc")
+    assert np.interp([release - 1e-12, release + 30e-12, end - 1e-12, end + 30e-12], times, levels) \
+        == pytest.approx([0, VDD, VDD, 0])
+    enable = float(body.split("vfb_en fb_en 0 pwl(0 0 ")[1].split()[0])
     assert enable == pytest.approx(release + 4.12e-9 - 2e-9, rel=1e-6)
-    # a first edge within half a cycle of the release cannot be gated
     with pytest.raises(measure.MeasureError):
-        loop.settle_deck({"vctl": 0.35, "vz": 0.35}, 15, {**fitted, "first_fb": 1.5e-9}, 30)
+        loop.settle_deck({"vctl": 0.35, "vz": 0.35}, 15, CURVE, {**LOCKED, "first_fb": 1.5e-9}, 78)
 
 
-# ---- decks ----
+def test_boost_code_is_four_times_saturated():
+    assert [loop.boost_code(code) for code in (1, 6, 7, 8, 15)] == [4, 24, 28, 31, 31]
+
+
+def test_lock_deck_steps_the_reference_late_from_its_edge(monkeypatch):
+    monkeypatch.setattr(loop, "pump_code", lambda ratio: 7)
+    body, judged_at, stop = loop.lock_deck({"band": 6, "vctl": 0.35, "vz": 0.35}, 15, LOCKED)
+    times, levels = pwl_points(body, "vrefsrc")
+    rising = measure.crossings(times, levels, VDD / 2)
+    counted = rising[rising > judged_at - 0.5e-9]
+    expected = judged_at + PERIOD * np.arange(counted.size)
+    expected[loop.STEP_EDGE:] += loop.REF_STEP
+    assert counted[:loop.LOCK_EDGES] == pytest.approx(expected[:loop.LOCK_EDGES], abs=1e-15)
+    ring_start = float(re.search(r"vring_ensrc ring_ensrc 0 pwl\(0 0 (\S+)", body)[1])
+    assert ring_start + LOCKED["first_fb"] == pytest.approx(judged_at + loop.LOCK_OFFSET, rel=1e-9)
+    assert stop > counted[loop.LOCK_EDGES - 1] + loop.AFTER + loop.WINDOW_CYCLES * PERIOD / 15
+    assert re.search(r"ck270 0 wdog_ck", body)
+
 
 def test_deck_with_a_missing_placeholder_fails():
     with pytest.raises(spice.SimulationError):
@@ -247,3 +451,11 @@ def test_deck_with_a_missing_placeholder_fails():
 def test_rails_are_least_significant_bit_first():
     assert loop.rails(0b110, 3) == "0 vdd vdd"
     assert loop.rails(7, 4) == "vdd vdd vdd 0"
+
+
+def test_pump_at_reads_each_half():
+    sweep = np.linspace(0.15, 0.55, 41)
+    currents = {7: (sweep, 21e-6 + 0 * sweep, 20e-6 + 10e-6 * (sweep - 0.35))}
+    assert loop.pump_at(currents, 7, 0.40) == pytest.approx((21e-6, 20.5e-6))
+    with pytest.raises(measure.MeasureError):
+        loop.pump_at(currents, 7, 0.6)

@@ -6,25 +6,29 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
+import agreement  # noqa: E402
+import measure  # noqa: E402
 import rnloop  # noqa: E402
 
 PS = 1e-12
 
 
-def step_params(band=3, centre=3.0e9):
-    """One band that runs at 3 GHz at 0.35 V with 3 GHz/V, the filter of lf and a 3 uA pump unit."""
-    values = {"ring.points": 7, "vdd": 0.7, "fref": 250e6, "cp.iu": 3e-6, "cp.leak": 0.0, "lf.r": 4e3,
-              "lf.c1": 20e-12, "lf.c2": 1.25e-12, "pfd.reset_ns": 0.06, "pfd.w_ns": 0.05}
+def step_params(band=3, centre=3.0e9, gain=1.0):
+    """One band that runs at 3 GHz at 0.35 V with 3 GHz/V times gain, the filter of lf and 3 uA a pump unit."""
+    values = {"ring.points": 7, "vdd": 0.7, "fref": 250e6, "cp.i_12": 36e-6, "cp.i_7": 21e-6, "cp.i_28": 84e-6,
+              "cp.leak": 0.0, "lf.r": 4e3, "lf.c1": 20e-12, "lf.c2": 1.25e-12, "lf.r_boost": 2e3, "pfd.reset_ns": 0.06}
     for index, vctl in enumerate(np.linspace(0.20, 0.50, 7)):
         values[f"ring.v_{index}"] = float(vctl)
-        values[f"ring.f_{band}_{index}"] = centre * (1 + (vctl - 0.35))
-        values[f"ring.d_{band}_{index}"] = centre
+        values[f"ring.f_{band}_{index}"] = centre * (1 + gain * (vctl - 0.35))
+        values[f"ring.d_{band}_{index}"] = centre * gain
     return values
 
 
 def step(tmp_path, error, cycles=60, **changes):
-    return rnloop.phase_step({**step_params(), **changes}, 12, 12, 0.35, 0.35, error, cycles, tmp_path)
+    return rnloop.phase_step({**step_params(), **changes}, 12, 12, 0.35, 0.35, error, cycles, tmp_path)[0]
 
+
+# ---- phase step ----
 
 def test_start_in_lock_stays_in_lock(tmp_path):
     errors = step(tmp_path, 0.0)
@@ -54,14 +58,16 @@ def test_steps_of_either_sign_mirror(tmp_path):
 
 def test_more_pump_current_corrects_faster(tmp_path):
     slow = step(tmp_path / "slow", 100 * PS, cycles=8)
-    fast = step(tmp_path / "fast", 100 * PS, cycles=8, **{"cp.iu": 6e-6})
+    fast = step(tmp_path / "fast", 100 * PS, cycles=8, **{"cp.i_12": 72e-6})
     assert 100 * PS - fast[1] > 1.6 * (100 * PS - slow[1])
 
 
 @pytest.mark.parametrize("change", [
     {"lf.r": None},
-    {"cp.iu": math.nan},
-    {"cp.iu": "3u"},
+    {"cp.i_12": math.nan},
+    {"cp.i_12": "36u"},
+    {"cp.i_12": None},
+    {"cp.i_12": 0.0},
     {"lf.c1": -20e-12},
     {"ring.d_3_4": None},
     {"ring.f_5_0": 3e9},
@@ -87,13 +93,7 @@ def test_bad_arguments_fail(tmp_path, arguments):
         rnloop.phase_step(step_params(), ratio, code, 0.35, 0.35, error, cycles, tmp_path)
 
 
-def test_missing_edges_or_an_unfinished_run_fail():
-    reference = np.arange(1, 11) * 4e-9
-    assert rnloop.step_errors(reference, reference + 5 * PS, 10, 4e-9) == pytest.approx(np.full(10, 5 * PS))
-    with pytest.raises(rnloop.RnLoopError):
-        rnloop.step_errors(reference, np.delete(reference, 4) + 5 * PS, 10, 4e-9)
-    with pytest.raises(rnloop.RnLoopError):
-        rnloop.step_errors(reference[:8], reference[:8], 10, 4e-9)
+def test_an_unfinished_run_or_an_odd_line_fails():
     text = "REF 4.0000000\nFB 4.0050000\n"
     with pytest.raises(rnloop.RnLoopError):
         rnloop.step_edges(text)
@@ -101,6 +101,124 @@ def test_missing_edges_or_an_unfinished_run_fail():
         rnloop.step_edges(text + "DONE\nVCD warning\n")
     reference, feedback = rnloop.step_edges(text + "DONE\n")
     assert feedback[0] - reference[0] == pytest.approx(5 * PS)
+    with pytest.raises(rnloop.RnLoopError):
+        rnloop.step_errors(reference, feedback, 10)
+
+
+# ---- pairing through slips ----
+
+REFERENCE = np.arange(1, 21) * 4e-9
+
+
+def test_one_to_one_edges_pair_without_slips():
+    errors, slips = rnloop.pair_edges(REFERENCE, REFERENCE + 5 * PS)
+    assert errors == pytest.approx(np.full(20, 5 * PS)) and slips == 0
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_feedback_that_gains_or_loses_a_cycle_is_unwrapped(sign):
+    # the error runs past half a period and settles a whole period off, in either direction
+    drift = sign * np.concatenate((np.linspace(0, 4e-9, 10), np.full(10, 4e-9)))
+    feedback = REFERENCE + drift
+    feedback = np.concatenate((feedback, [feedback[-1] + 4e-9])) if sign < 0 else feedback
+    errors, slips = rnloop.pair_edges(REFERENCE, feedback[feedback > REFERENCE[0] - 2e-9])
+    assert slips == 1
+    assert errors[:feedback.size] == pytest.approx(drift[:errors.size], abs=1e-18)
+
+
+def test_a_missing_feedback_edge_is_a_slip():
+    errors, slips = rnloop.pair_edges(REFERENCE, np.delete(REFERENCE, 6) + 5 * PS)
+    assert slips == 1
+    assert errors[6] == pytest.approx(4e-9 + 5 * PS)
+    assert errors.size == 19
+
+
+def test_a_slip_there_and_back_counts_twice():
+    drift = np.concatenate((np.linspace(0, -2.5e-9, 8), np.linspace(-2.5e-9, 0, 12)))
+    assert rnloop.pair_edges(REFERENCE, REFERENCE + drift)[1] == 2
+
+
+@pytest.mark.parametrize("reference, feedback", [
+    (REFERENCE, REFERENCE[5:]),
+    (REFERENCE, np.array([])),
+    (REFERENCE[:1], REFERENCE[:1]),
+    (REFERENCE, np.where(REFERENCE > 20e-9, np.nan, REFERENCE)),
+    (REFERENCE[::-1], REFERENCE),
+    (np.stack((REFERENCE, REFERENCE)), REFERENCE),
+])
+def test_pairing_garbled_or_unpaired_edges_fails(reference, feedback):
+    with pytest.raises(measure.MeasureError):
+        rnloop.pair_edges(reference, feedback)
+
+
+def test_model_slips_are_reported(tmp_path):
+    # a ring 12 % fast runs more than half a period ahead and comes back
+    errors, slips = rnloop.phase_step(step_params(centre=3.36e9), 12, 12, 0.35, 0.35, 100 * PS, 60, tmp_path)
+    assert slips == 2
+    assert errors.min() < -2e-9
+
+
+# ---- boost and reference step ----
+
+def test_boost_corrects_faster_and_ends_when_told(tmp_path):
+    plain = rnloop.phase_step(step_params(), 12, 7, 0.35, 0.35, 100 * PS, 8, tmp_path / "plain")[0]
+    boosted = rnloop.phase_step(step_params(), 12, 7, 0.35, 0.35, 100 * PS, 8, tmp_path / "boost",
+                                boost=(28, 30e-9))[0]
+    # four times the current, half the resistance: about four times the first correction
+    assert 100 * PS - boosted[1] > 3 * (100 * PS - plain[1])
+    # a boost that ends just after the third edge follows the long one up to that edge only
+    short = rnloop.phase_step(step_params(), 12, 7, 0.35, 0.35, 100 * PS, 8, tmp_path / "short",
+                              boost=(28, 8.5e-9))[0]
+    assert short[:3] == pytest.approx(boosted[:3], abs=0.05 * PS)
+    assert abs(short[3] - boosted[3]) > 2 * PS and abs(short[-1] - boosted[-1]) > 2 * PS
+
+
+def test_boost_needs_its_pump_current(tmp_path):
+    params = step_params()
+    del params["cp.i_28"]
+    with pytest.raises(rnloop.RnLoopError, match="cp.i_28"):
+        rnloop.phase_step(params, 12, 7, 0.35, 0.35, 0.0, 10, tmp_path, boost=(28, 30e-9))
+    with pytest.raises(rnloop.RnLoopError):
+        rnloop.phase_step(step_params(), 12, 7, 0.35, 0.35, 0.0, 10, tmp_path, boost=(32, 30e-9))
+    with pytest.raises(rnloop.RnLoopError):
+        rnloop.phase_step(step_params(), 12, 7, 0.35, 0.35, 0.0, 10, tmp_path, boost=(28, -1e-9))
+
+
+def test_reference_step_turns_a_late_start_early(tmp_path):
+    errors = rnloop.phase_step(step_params(), 12, 7, 0.35, 0.35, 20 * PS, 10, tmp_path, ref_step=(5, 40 * PS))[0]
+    assert errors[0] == pytest.approx(20 * PS, abs=0.5 * PS)
+    assert np.all(errors[:5] > 0) and np.all(errors[5:] < 0)
+    # late asks for a faster ring and early for a slower one
+    assert np.all(np.diff(errors[:5]) < 0) and np.all(np.diff(errors[5:]) > 0)
+    assert errors[4] - errors[5] == pytest.approx(40 * PS, abs=4 * PS)
+
+
+@pytest.mark.parametrize("ref_step", [(0, 40 * PS), (10, 40 * PS), (5, 0.0), (5, 1.5e-9), (5.0, 40 * PS)])
+def test_reference_step_outside_the_run_fails(tmp_path, ref_step):
+    with pytest.raises(rnloop.RnLoopError):
+        rnloop.phase_step(step_params(), 12, 7, 0.35, 0.35, 0.0, 10, tmp_path, ref_step=ref_step)
+
+
+def lock_run(tmp_path, name, gain=1.0, **changes):
+    """The lock run's form on a ring like the real one: 3.75 GHz at 0.35 V with 1.8 f/V, ratio 15, code 7."""
+    params = {**step_params(centre=3.75e9, gain=1.8 * gain), **changes}
+    return rnloop.phase_step(params, 15, 7, 0.35, 0.35, 20 * PS, 10, tmp_path / name, ref_step=(5, 40 * PS))[0]
+
+
+def test_a_fit_20_percent_off_in_gain_shows_against_the_lock_run(tmp_path):
+    # In ten cycles the loop takes out about a third of the step, so a gain 20 % off moves the edges by
+    # about 4 % of the step: far over the fit's own error, but under the row's 20 %.
+    run = lock_run(tmp_path, "run")
+    assert agreement.difference_pct(run, lock_run(tmp_path, "same"), 40 * PS) < 0.1
+    for gain in (1.2, 0.8):
+        share = agreement.difference_pct(run, lock_run(tmp_path, f"gain{gain}", gain), 40 * PS)
+        assert 3 < share < 6
+
+
+def test_a_quarter_pump_shows_more_against_the_lock_run(tmp_path):
+    run = lock_run(tmp_path, "run")
+    quarter = lock_run(tmp_path, "quarter", **{"cp.i_7": 21e-6 / 4})
+    assert agreement.difference_pct(run, quarter, 40 * PS) > 15
 
 
 def test_params_round_trip_and_garbled_files_fail():

@@ -1,4 +1,4 @@
-* oscillator fit: ring at a held control voltage, loaded by the divider and the output buffers
+* ring on a held or stepped control voltage, loaded by the divider and the output buffers
 vsupply vdd 0 {vdd}
 vctl vctl 0 ${vctl}
 

@@ -1,8 +1,8 @@
 * lock run: every loop block on transistors, started in lock
 vsupply vdd 0 {vdd}
 
-* 250 MHz reference through its source impedance
-vrefsrc refsrc 0 pulse(0 {vdd} ${ref_delay} ${edge} ${edge} ${ref_high} ${ref_period})
+* 250 MHz reference through its source impedance, with a step in its phase
+vrefsrc refsrc 0 ${ref}
 rref refsrc ref 200
 
 * controls from the logic, through its output impedance
@@ -16,9 +16,10 @@ rdiv_rst div_rstsrc div_rst 1k
 vrstbsrc rstbsrc 0 pwl(0 0 ${ring_start} 0 ${ring_start_end} {vdd})
 rrstb rstbsrc rstb 1k
 
-* the loop, gate open, converter aside; codes tied to the rails
+* the loop, gate open, converter aside, boost low; codes tied to the rails
+* The watchdog is held off, since nothing here reads it and its edges would set the time step.
 xpll ref pfd_en win win2 ${code} 0 vdd ${band} ring_en ${divide} div_rst fb 0 0 0 0 0 pre_done vdd rstb
-+ ck0 ck90 ck180 ck270 vdd wdog_ck v1 v2 v3 v4 v5 m12 m23 m34 m45 vctl vz vdd 0 pll
++ ck0 ck90 ck180 ck270 0 wdog_ck v1 v2 v3 v4 v5 m12 m23 m34 m45 vctl vz vdd 0 pll
 .ic v(vctl)=${vctl} v(vz)=${vz}
 
 * logic inputs on the nets that go to the logic, as in the settling run
@@ -38,8 +39,8 @@ cload270 ck270 0 20f
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-save v(ref) v(fb) v(vctl) v(vz) v(xpll.r0) v(ck0) i(vsupply)
+save v(ref) v(fb) v(vctl) v(vz) v(xpll.r0) i(vsupply)
 tran 1p ${stop} 0 ${max_step}
-wrdata wave.txt v(ref) v(fb) v(vctl) v(vz) v(xpll.r0) v(ck0) i(vsupply)
+wrdata wave.txt v(ref) v(fb) v(vctl) v(vz) v(xpll.r0) i(vsupply)
 echo bench finished
 .endc

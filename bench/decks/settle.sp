@@ -9,22 +9,31 @@ rref refsrc ref 200
 vpfd_ensrc pfd_ensrc 0 pwl(0 0 ${pfd_release} 0 ${pfd_release_end} {vdd})
 rpfd_en pfd_ensrc pfd_en 1k
 
+* pump code and boost from the logic, through its output impedance
+vcode0src code0src 0 pwl(${code0})
+rcode0 code0src code0 1k
+vcode1src code1src 0 pwl(${code1})
+rcode1 code1src code1 1k
+vcode2src code2src 0 pwl(${code2})
+rcode2 code2src code2 1k
+vcode3src code3src 0 pwl(${code3})
+rcode3 code3src code3 1k
+vcode4src code4src 0 pwl(${code4})
+rcode4 code4src code4 1k
+vboostsrc boostsrc 0 pwl(${boost})
+rboost boostsrc boost 1k
+
 * detector, pump bias, pump and filter
 xpfd ref fb pfd_en up upb dn dnb win win2 vdd 0 pfd
 xbias vdd ib vdd 0 cpbias
-xcp up upb dn dnb ${code} vctl ib vdd 0 cp
-xlf vctl vz 0 vdd 0 lf
+xcp up upb dn dnb code0 code1 code2 code3 code4 vctl ib vdd 0 cp
+xlf vctl vz boost vdd 0 lf
 
 * ladder and precharge stage, switched off
 xladder v1 v2 v3 v4 v5 m12 m23 m34 m45 t0 t1 t2 t3 t4 t5 t6 t7 mid vdd 0 ladder
 xpre t0 t1 t2 t3 t4 t5 t6 t7 v1 v5 mid 0 0 0 0 0 vctl vz pre_done vdd 0 pre
 
-* watchdog oscillator, always on
-xwdog vdd wdog_ck vdd 0 wdog
-
-* logic inputs on the nets that go to the logic: a clock net of the loss-of-reference detector's
-* flops and its wire, and one input and its wire on each flag
-cl_wdog_ck wdog_ck 0 3f
+* logic inputs on the nets that go to the logic: one input and its wire on each flag
 cl_win win 0 1f
 cl_win2 win2 0 1f
 cl_pre_done pre_done 0 1f
