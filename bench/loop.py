@@ -25,7 +25,8 @@ FIRST_EDGE = 1e-9
 EDGE = 25e-12
 LOGIC_DELAY = 50e-12            # the logic's clock-to-output delay
 RING_STEP = "5p"                # 53 steps a 3.75 GHz cycle; within 0.1 % of 2 ps on ring and divider
-# at ff the ring cells' load devices stall trap above 2.5 ps (doc/notes/rring-ff-step.md)
+# At ff the replica rings stall trap at 3 ps (doc/notes/rring-ff-step.md). A staircase of the main
+# ring ran there at 5 ps, 0.08 % slow against 2.5 ps, which the bench keeps (loop-bench-cpu.md).
 FAST_RING_STEP = "2.5p"
 
 # ring staircase: every ladder level that the converter compares, coarse and fine
@@ -616,6 +617,7 @@ def main():
     pump = {each: float(np.mean(pump_at(currents, each, locked["vctl"]))) for each in (code, boosted)}
     up, down = pump_at(currents, code, locked["vctl"])
     reset = bench.pfd_reset(code, vdd)
+    # the model bench gives the mean with the value at each level; a bare mean is taken as well
     resistance = bench.boost_resistance(vdd)
     r_boost = float(resistance[0] if isinstance(resistance, tuple) else resistance)
     filter_unit = bench.filter_values(spice.cells(["lf"]))

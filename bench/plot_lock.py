@@ -23,15 +23,19 @@ def main(folder, output, title):
     reference = reference[(reference > loop.SETTLE_JUDGED - 0.5e-9) & (reference < time[-1] - 1e-9)]
     errors = measure.phase_errors(reference, feedback)
 
+    boost_end = loop.boost_schedule(loop.pump_code(loop.RATIO))[1][1]
+
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.8), dpi=100)
     top.plot(reference * 1e9, errors * 1e12, ".-", markersize=3)
     top.axhspan(-25, 25, color="tab:green", alpha=0.2, label="lock_typical limit")
     top.set_ylabel("fb - ref edge (ps)")
     top.set_ylim(min(-200, errors.min() * 1e12 * 1.05), max(200, errors.max() * 1e12 * 1.05))
-    top.legend(loc="upper right")
     top.set_title(title)
     bottom.plot(time * 1e9, data["v(vctl)"] * 1e3, label="vctl")
     bottom.plot(time * 1e9, data["v(vz)"] * 1e3, label="vz")
+    for axes in (top, bottom):
+        axes.axvline(boost_end * 1e9, color="tab:gray", linestyle=":", label="end of boost" if axes is top else None)
+    top.legend(loc="upper right")
     bottom.set_ylabel("mV")
     bottom.set_xlabel("time (ns)")
     bottom.legend(loc="upper right")

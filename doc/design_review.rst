@@ -352,3 +352,35 @@ that covers it in this tree, or the part not yet built that will. Rows marked *o
        the boost ends and the table's code returns as the loop freezes.
      - logic bench case ``lor_boost`` and the boost assertions held in every case
        (doc/notes/logic-boost-freeze.md).
+   * - 45
+     - A settling run that slips a cycle, as from a ring 9 % slow at ss, stopped the model agreement
+       ("an edge is missing or extra"), so the row had no figure where a slip is part of acquisition.
+     - serious
+     - Run and model edges are paired through slips (each reference edge takes the next feedback
+       edge in turn), and the slips in each are printed.
+     - bench loop (``settle_slips``, ``settle_model_slips``); ``tests/test_rnloop.py`` and
+       ``tests/test_loop.py`` (slips either way, there and back, a missing edge).
+   * - 46
+     - The lock run judged only the sign of the first vctl move after a late start, so a pump at a
+       quarter of its current or with a dead down half passed, and the model agreement never met
+       the real ring, whose fitted curve the settling run's oscillator shares.
+     - serious
+     - Ten edges with the reference 40 ps later from edge 5, so the error has both signs, and the
+       filter's charge after the late and the early edges within a factor of two of the pump's
+       current times the error (doc/notes/loop-lock-run-charge.md). The real-number loop is also
+       compared with this run; a fit 20 % off in gain moves that figure by only about 4 % of the step.
+     - bench loop (``lock_run_*``, ``lock_run_step_err_pct``); ``tests/test_loop.py``,
+       ``tests/test_rnloop.py``.
+   * - 47
+     - The lock point was read through the ring's start-up, 0.03 % above the ring of the lock run,
+       which gave 17 % of the step at tt in the lock run's agreement.
+     - minor
+     - The lock point is read from 5 ns after the ring's start (doc/notes/loop-lock-point-drift.md).
+     - bench loop (``lock_run_start_err_pct``, ``lock_run_step_err_pct``).
+   * - 48
+     - With the boost, the pump at code 28 puts 5 to 14 % less charge on the filter than its DC
+       current and loses about 0.3 fC a cycle, so the boosted settling run departs from the
+       real-number loop by 21.4 % of the step at tt (doc/notes/loop-boost-agreement.md).
+     - serious
+     - Open: the model should carry the pump's charge per pulse, up and down apart, at each code.
+     - bench loop (``settle_step_err_pct``), row model_agreement at tt (*open*).

@@ -207,12 +207,12 @@ def lock_run(tmp_path, name, gain=1.0, **changes):
 
 def test_a_fit_20_percent_off_in_gain_shows_against_the_lock_run(tmp_path):
     # In ten cycles the loop takes out about a third of the step, so a gain 20 % off moves the edges by
-    # about 4 % of the step: far over the fit's own error, but under the row's 20 %.
+    # only about 4 % of the step, under the row's 20 %.
     run = lock_run(tmp_path, "run")
     assert agreement.difference_pct(run, lock_run(tmp_path, "same"), 40 * PS) < 0.1
     for gain in (1.2, 0.8):
         share = agreement.difference_pct(run, lock_run(tmp_path, f"gain{gain}", gain), 40 * PS)
-        assert 3 < share < 6
+        assert 3.5 < share < 6
 
 
 def test_a_quarter_pump_shows_more_against_the_lock_run(tmp_path):

@@ -2,7 +2,7 @@
 
 ## What failed
 
-The first lock run with a reference step (tt, bench loop at /work/runs/loop/loop_tt_run1, schematic)
+The first lock run with a reference step (`signoff sim signoff/pll.toml loop --corner tt`, schematic)
 drifted late against the real-number loop on the fitted curve. Its late edges fell from 21.4 to
 16.1 ps where the model fell to 12.1 ps, and after the step they rose from -25.3 to -11.6 ps where
 the model rose from -30.3 to -18.5 ps. lock_run_step_err_pct was 17.1 %.
@@ -21,7 +21,7 @@ voltage gave 2.5 % instead of 17.2 %.
 ## Fix
 
 The lock point is read from 5 ns after the ring's start to its end at 10.5 ns, and the staircase's
-first level from 2.5 ns after the start. In the next run at tt (/work/runs/loop/loop_tt, schematic)
-the lock point came out 0.015 % slow at 0.34748 V and lock_run_step_err_pct was 7.2 %. The ring in
-the lock run is still a little faster than the model over the run (its late edges fall from 21.6 to
-11.4 ps against 13.6 ps in the model), which fits a residual of about 0.01 %.
+first level from 2.5 ns after the start. In the next run of the bench at tt (schematic) the lock
+point came out 0.015 % slow at 0.34748 V and lock_run_step_err_pct was 7.2 %. The ring in the lock
+run is still a little faster than the model (its late edges fall from 21.6 to 11.4 ps against
+13.6 ps in the model), which fits a residual of about 0.01 %.
