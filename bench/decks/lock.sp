@@ -22,7 +22,8 @@ xpll ref pfd_en win win2 ${code} 0 vdd ${band} ring_en ${divide} div_rst fb 0 0 
 + ck0 ck90 ck180 ck270 0 wdog_ck v1 v2 v3 v4 v5 m12 m23 m34 m45 vctl vz vdd 0 pll
 .ic v(vctl)=${vctl} v(vz)=${vz}
 
-* logic inputs on the nets that go to the logic, as in the settling run
+* logic inputs on the nets that go to the logic: the loss-of-reference flops on the watchdog clock
+* and one input on each flag
 cl_wdog_ck wdog_ck 0 3f
 cl_win win 0 1f
 cl_win2 win2 0 1f

@@ -1,4 +1,4 @@
-* settling run: oscillator and divider behavioural and fitted, every other loop block on transistors
+* settling run: oscillator and divider behavioural and fitted, detector, pump, filter and precharge on transistors
 vsupply vdd 0 {vdd}
 
 * 250 MHz reference through its source impedance
