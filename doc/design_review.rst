@@ -352,3 +352,25 @@ that covers it in this tree, or the part not yet built that will. Rows marked *o
        the boost ends and the table's code returns as the loop freezes.
      - logic bench case ``lor_boost`` and the boost assertions held in every case
        (doc/notes/logic-boost-freeze.md).
+   * - 45
+     - The boost lasted a fixed 48 cycles wherever the loop then was. At ratio 14 in band 5 with R
+       and C at 1.2 and the ring 10 % slow it ended in the overshoot, the error in normal mode
+       grew past W and restarted the lock count (364 ns of settling in the cycle model), and every
+       lock had a floor of 48 boosted cycles.
+     - serious
+     - The boost ends on the first edge that sees 16 clean comparisons in a row, from 16 cycles
+       after the release, and at 64 cycles at the latest.
+     - logic bench boost assertions in every case and cases ``boost_clean``, ``boost_max``,
+       ``boost_min`` and ``boost_broken_run`` (doc/notes/logic-boost-clean-end.md). The model
+       bench's lock sweep has not been run with it.
+   * - 46
+     - With the replicas 10 % fast, ratio 10 reads 00001 in band 4 and 01111 in band 3, and the
+       probe stored band 3, where the main ring needs about 0.54 V, beyond its measured curve.
+     - serious
+     - A probed band is kept only where its own bracket lies away from its far end (below V4 after
+       a step down, above V2 after a step up). With the replicas 10 % off, four ratios still end
+       outside V1..V5 by at most 16 mV, since the converter cannot tell the offset's sign.
+     - logic bench cases ``top_interval_far``, ``bottom_interval_far``, ``replicas_fast`` and
+       ``replicas_slow``, with the four listed misses (*open*, ``logic_replicas_off``,
+       doc/notes/logic-probe-direction.md). The mirrors in bench/model.py and bench/preset.py
+       and the model bench at ss have not been updated or run with it.

@@ -3,9 +3,10 @@
 // The main part runs on the reference clock. After reset it enables the bias, searches the band of
 // every ratio with the converter, then acquires the ratio in CTRL: stop the ring, convert, convert
 // again on the ladder midpoints, precharge to a quarter tap, start the ring and PFD together, and
-// open the output gate after lock. For BOOST_CYCLES from that start the pump runs at four times its
-// code and the filter's R is halved, and lock is counted only after that. A small detector on the
-// watchdog clock sees a stopped reference, freezes the loop at once and has it retargeted on return.
+// open the output gate after lock. From that start the pump runs at four times its code and the
+// filter's R is halved until the loop has been clean for BOOST_CLEAN comparisons (within BOOST_MIN
+// to BOOST_MAX cycles), and lock is counted only after that. A small detector on the watchdog clock
+// sees a stopped reference, freezes the loop at once and has it retargeted on return.
 
 module pll_ctrl #(
   parameter int BIAS_CYCLES    = 16,
@@ -14,7 +15,9 @@ module pll_ctrl #(
   parameter int PRE_MIN_CYCLES = 3,
   parameter int PRE_CYCLES     = 64,
   parameter int LOCK_CYCLES    = 16,
-  parameter int BOOST_CYCLES   = 48,
+  parameter int BOOST_MIN      = 16,
+  parameter int BOOST_CLEAN    = 16,
+  parameter int BOOST_MAX      = 64,
   parameter int LOL_CYCLES     = 4,
   parameter int TIMEOUT_CYCLES = 500,
   parameter int BAND_STEPS     = 2,
@@ -167,7 +170,7 @@ module pll_ctrl #(
   logic        sweep;
   logic [2:0]  search_index;
   logic [3:0]  search_low, search_top;
-  logic        probe;
+  logic [1:0]  probe_dir;
   logic [1:0]  steps, last_dir;
   logic        retried;
   logic [4:0]  clean_count;
@@ -211,7 +214,7 @@ module pll_ctrl #(
   always_ff @(posedge ref_clk or negedge ref_rst_n) begin : main
     state_t     next;
     logic [3:0] middle, low, top;
-    logic       failed, higher, lower, running;
+    logic       failed, higher, lower, running, boost_end;
 
     next    = state;
     running = 1'b0;
@@ -221,6 +224,7 @@ module pll_ctrl #(
     failed  = 1'b0;
     higher  = 1'b0;
     lower   = 1'b0;
+    boost_end = 1'b0;
     if (!ref_rst_n) begin
       state        <= BIAS;
       timer        <= '0;
@@ -237,7 +241,7 @@ module pll_ctrl #(
       search_index <= '0;
       search_low   <= '0;
       search_top   <= '0;
-      probe        <= 1'b0;
+      probe_dir    <= DIR_NONE;
       steps        <= '0;
       last_dir     <= DIR_NONE;
       retried      <= 1'b0;
@@ -308,7 +312,7 @@ module pll_ctrl #(
               p            <= '0;
               search_low   <= 4'd0;
               search_top   <= 4'd8;
-              probe        <= 1'b0;
+              probe_dir    <= DIR_NONE;
               band         <= 3'd4;
             end
 
@@ -319,22 +323,27 @@ module pll_ctrl #(
             end
 
           // A bracket between V4 and V5 below band 7 is converted once more in the next band up, and
-          // one between V1 and V2 above band 0 in the next band down. That band is stored if it
-          // brackets too. With the replicas a few percent off, a target at either end of a band can
-          // need vctl beyond V1 or V5 on the main ring, where the gain is low. Only one band is probed
-          // in a search.
+          // one between V1 and V2 above band 0 in the next band down. With the replicas a few percent
+          // off, a target at either end of a band can need vctl beyond V1 or V5 on the main ring,
+          // where the gain is low. The probed band is stored only where the target lies away from its
+          // far end, below V4 after a step down and above V2 after a step up. A target between V4 and
+          // V5 of the lower band is no better placed than one between V1 and V2 of the first, and
+          // with the replicas fast it needs vctl above V5, so the first band is kept then. Only one
+          // band is probed in a search.
           SEARCH_EVAL: begin
             low    = search_low;
             top    = search_top;
             failed = 1'b0;
-            if (!all_ones && !all_zeros) begin
+            if (probe_dir != DIR_NONE) begin
+              if (!all_ones && !all_zeros && (probe_dir == DIR_UP ? ones > 3'd1 : ones < 3'd4))
+                band_table[search_index] <= band;
+              low = top;
+            end else if (!all_ones && !all_zeros) begin
               band_table[search_index] <= band;
               cal_fail[search_index]   <= 1'b0;
               low    = top;
-              higher = !probe && ones == 3'd4 && band != 3'd7;
-              lower  = !probe && ones == 3'd1 && band != 3'd0;
-            end else if (probe) begin
-              low = top;
+              higher = ones == 3'd4 && band != 3'd7;
+              lower  = ones == 3'd1 && band != 3'd0;
             end else begin
               if (all_ones) low = 4'(band) + 4'd1;
               else          top = 4'(band);
@@ -345,7 +354,7 @@ module pll_ctrl #(
                 band_table[search_index] <= low == 4'd0 ? 3'd0 : 3'(low - 4'd1);
               end
             end
-            probe <= higher || lower;
+            probe_dir <= higher ? DIR_UP : lower ? DIR_DOWN : DIR_NONE;
             if (higher || lower) begin
               next = SEARCH;
               band <= higher ? band + 3'd1 : band - 3'd1;
@@ -454,9 +463,17 @@ module pll_ctrl #(
             if ((timer >= 10'(PRE_MIN_CYCLES - 1) && done_seen) || timer == 10'(PRE_CYCLES - 1))
               next = ACQUIRE;
 
-          // lock is counted once the boost has ended
+          // The boost ends on the edge that sees BOOST_CLEAN clean comparisons in a row, from
+          // BOOST_MIN cycles after the release, or at BOOST_MAX. The count then starts again for lock.
           ACQUIRE: begin
-            clean_count <= win || boost_reg ? 5'd0 : clean_count + 5'd1;
+            if (boost_reg) begin
+              boost_end   = timer == 10'(BOOST_MAX - 1) ||
+                            (timer >= 10'(BOOST_MIN - 1) && !win && clean_count == 5'(BOOST_CLEAN - 1));
+              clean_count <= win || boost_end ? 5'd0 :
+                             clean_count == 5'(BOOST_CLEAN - 1) ? clean_count : clean_count + 5'd1;
+            end else begin
+              clean_count <= win ? 5'd0 : clean_count + 5'd1;
+            end
             if (!win && !boost_reg && clean_count == 5'(LOCK_CYCLES - 1)) begin
               next = LOCKED;
               lock <= 1'b1;
@@ -472,7 +489,7 @@ module pll_ctrl #(
                 p            <= target;
                 search_low   <= 4'd0;
                 search_top   <= 4'd8;
-                probe        <= 1'b0;
+                probe_dir    <= DIR_NONE;
                 band         <= 3'd4;
               end
             end
@@ -506,7 +523,7 @@ module pll_ctrl #(
               p            <= '0;
               search_low   <= 4'd0;
               search_top   <= 4'd8;
-              probe        <= 1'b0;
+              probe_dir    <= DIR_NONE;
               band         <= 3'd4;
             end else begin
               next = START;
@@ -546,8 +563,8 @@ module pll_ctrl #(
       fdc_reg  <= next == CONVERT || next == SEARCH;
       pre_reg  <= next == PRECHARGE;
 
-      // boost from the release edge for BOOST_CYCLES
-      boost_reg <= next == ACQUIRE && (state != ACQUIRE || (boost_reg && timer != 10'(BOOST_CYCLES - 1)));
+      // boost from the release edge until the loop is clean
+      boost_reg <= next == ACQUIRE && (state != ACQUIRE || (boost_reg && !boost_end));
       if (next != FROZEN) begin
         ring_en <= running;
         div_rst <= !running;

@@ -44,7 +44,11 @@ module pll_tb;
   logic       p0, p2, p4, p6, ck0, ck90, ck180, ck270;
   real        vctl, vz, i_vz, i_vctl, freq;
 
-  pll_ctrl dut (
+  // the bench builds one case on logic with other parameters (iverilog -DLOGIC_PARAMS=...)
+`ifndef LOGIC_PARAMS
+  `define LOGIC_PARAMS
+`endif
+  pll_ctrl #(`LOGIC_PARAMS) dut (
     .ref_clk, .wdog_clk, .rst_n, .reg_sel, .reg_wr, .reg_rd, .reg_wdata, .reg_rdata,
     .win, .win2, .q, .done, .band, .code, .boost, .p, .sel, .bias_en, .pfd_en, .ring_en, .fdc_en,
     .fdc_fine, .pre_go, .div_rst, .gate, .rstb
@@ -283,15 +287,24 @@ module pll_tb;
   // it rises with ring_en and pfd_en on the release edge
   real    ring_rise = -1, boost_rise = -1;
   integer boosts = 0, boost_edges = 0, edges_after_boost = 0;
+  integer clean_run = 0, boost_length = -1, boost_shortest = 0, boost_longest = 0, boosts_run = 0;
+  bit     boost_due = 0;
 
   always @(posedge ring_en) ring_rise = $realtime;
 
+  // Our own count of the clean comparisons in a row, from win as the logic samples it on each edge
+  // of the boost. boost_due marks the edge on which the boost must end.
   always @(posedge ref_clk) begin
     boost_edges++;
     edges_after_boost++;
+    if (boost) begin
+      clean_run = win ? 0 : clean_run + 1;
+      boost_due = boost_edges >= dut.BOOST_MIN && clean_run >= dut.BOOST_CLEAN || boost_edges >= dut.BOOST_MAX;
+    end
     #0.001;
-    if (boost && boost_edges == dut.BOOST_CYCLES + 1)
-      check(0, $sformatf("boost still high %0d reference edges after it rose", boost_edges));
+    if (boost && boost_due)
+      check(0, $sformatf("boost still high %0d reference edges after it rose, after %0d clean comparisons in a row",
+                         boost_edges, clean_run));
   end
 
   always @(posedge boost) begin : boost_start
@@ -299,25 +312,39 @@ module pll_tb;
     risen = $realtime;
     boosts++;
     boost_edges = 0;
+    clean_run = 0;
+    boost_due = 0;
     boost_rise = risen;
     #0.001;
     check(ring_rise == risen && pfd_rise == risen && dut.state == dut.ACQUIRE,
           "boost rose without the ring and PFD starting on the same edge");
   end
 
-  // it lasts BOOST_CYCLES unless a write or a lost reference cuts it short
+  // it lasts until the loop is clean, within BOOST_MIN to BOOST_MAX, unless a write or a lost
+  // reference cuts it short
   always @(negedge boost)
     if (rst_n) begin : boost_end
-      integer edges;
+      integer edges, run;
+      bit     due;
       edges = boost_edges;
+      run   = clean_run;
+      due   = boost_due;
       edges_after_boost = 0;
       #0.001;
-      if (dut.lor_wdog)
+      if (dut.lor_wdog) begin
         check(code == table_code(p), "code not the table's as the loop froze");
-      else if (dut.state == dut.ACQUIRE)
-        check(edges == dut.BOOST_CYCLES, $sformatf("boost lasted %0d reference cycles, %0d expected", edges, dut.BOOST_CYCLES));
-      else
+      end else if (dut.state == dut.ACQUIRE) begin
+        check(edges >= dut.BOOST_MIN, $sformatf("boost ended %0d reference edges after it rose, before BOOST_MIN", edges));
+        check(edges <= dut.BOOST_MAX, $sformatf("boost ended %0d reference edges after it rose, after BOOST_MAX", edges));
+        check(due, $sformatf("boost ended %0d reference edges after it rose, after %0d clean comparisons in a row",
+                             edges, run));
+        boost_length = edges;
+        if (boosts_run == 0 || edges < boost_shortest) boost_shortest = edges;
+        if (boosts_run == 0 || edges > boost_longest) boost_longest = edges;
+        boosts_run++;
+      end else begin
         check(dut.state == dut.STOP && !dut.pend_valid, $sformatf("boost ended in state %0d without a write", dut.state));
+      end
     end
 
   // four times the table's code while it is high and the table's code after, on a running loop only
@@ -881,15 +908,18 @@ module pll_tb;
   endtask
 
   // A target between V4 and V5 (or V1 and V2) of the band that its search brackets first. The next
-  // band up (or down) is placed around the target, or just beyond it, and calibration must store that
-  // band or keep the first. The ratio is the highest of band 4, 6 or 2 (the lowest of band 4, 2 or 6),
-  // since the search never visits the band above (below) those before them.
+  // band up (or down) is placed with the target inside it, at its far end or just beyond it, and
+  // calibration must store that band in the first placement only. The ratio is the highest of band
+  // 4, 6 or 2 (the lowest of band 4, 2 or 6), since the search never visits the band above (below)
+  // those before them.
+  localparam int NEXT_INSIDE = 0, NEXT_FAR_END = 1, NEXT_BEYOND = 2;
+
   task automatic rescale(input integer band_index, input real factor_fdc, input real factor_ring);
     u_fdc.shape.scale[band_index]  *= factor_fdc;
     u_ring.shape.scale[band_index] *= factor_ring;
   endtask
 
-  task automatic end_of_band(input bit top, input bit next_brackets);
+  task automatic end_of_band(input bit top, input int placement);
     integer     candidates [0:2];
     integer     ratio, first, next, expected;
     logic [4:0] answer, beyond;
@@ -907,17 +937,19 @@ module pll_tb;
     if (ratio == 0) return;
     first    = dut.band_table[ratio - 8];
     next     = top ? first + 1 : first - 1;
-    expected = next_brackets ? next : first;
+    expected = placement == NEXT_INSIDE ? next : first;
     target   = ratio * 1e9 / TREF;
     unit     = u_fdc.supply / 0.70;
 
-    // The first band puts the target at 0.43 V (0.27 V), the next one at 0.32 V (0.38 V), or its
-    // V1 1 % above the target (V5 1 % below).
+    // The first band puts the target at 0.43 V (0.27 V), and the next one at 0.32 V (0.38 V), at
+    // 0.27 V (0.43 V), or with its V1 1 % above the target (V5 1 % below).
     at = (top ? 0.43 : 0.27) * unit;
     rescale(first, target / u_fdc.frequency(first, at), target / u_ring.frequency(first, at));
-    if (next_brackets) begin
-      at     = (top ? 0.32 : 0.38) * unit;
-      margin = 1.0;
+    margin = 1.0;
+    if (placement == NEXT_INSIDE) begin
+      at = (top ? 0.32 : 0.38) * unit;
+    end else if (placement == NEXT_FAR_END) begin
+      at = (top ? 0.27 : 0.43) * unit;
     end else begin
       at     = u_fdc.level(top ? 0 : 4);
       margin = top ? 1.01 : 0.99;
@@ -928,8 +960,12 @@ module pll_tb;
           $sformatf("band %0d reads %b for ratio %0d, %b expected", first, answer, ratio, top ? 5'b01111 : 5'b00001));
     answer = u_fdc.answer(3'(next), 3'(ratio - 8));
     beyond = top ? 5'b00000 : 5'b11111;
-    check(next_brackets ? answer != 5'b00000 && answer != 5'b11111 : answer == beyond,
-          $sformatf("band %0d reads %b for ratio %0d", next, answer, ratio));
+    if (placement == NEXT_INSIDE)
+      check(answer == (top ? 5'b00011 : 5'b00111), $sformatf("band %0d reads %b for ratio %0d", next, answer, ratio));
+    else if (placement == NEXT_FAR_END)
+      check(answer == (top ? 5'b00001 : 5'b01111), $sformatf("band %0d reads %b for ratio %0d", next, answer, ratio));
+    else
+      check(answer == beyond, $sformatf("band %0d reads %b for ratio %0d", next, answer, ratio));
     $display("NOTE %s ratio %0d at the %s of band %0d, band %0d reads %b", name, ratio, top ? "top" : "bottom",
              first, next, answer);
 
@@ -948,19 +984,74 @@ module pll_tb;
   endtask
 
   task automatic case_top_interval();
-    end_of_band(1, 1);
+    end_of_band(1, NEXT_INSIDE);
+  endtask
+
+  task automatic case_top_interval_far();
+    end_of_band(1, NEXT_FAR_END);
   endtask
 
   task automatic case_top_interval_kept();
-    end_of_band(1, 0);
+    end_of_band(1, NEXT_BEYOND);
   endtask
 
   task automatic case_bottom_interval();
-    end_of_band(0, 1);
+    end_of_band(0, NEXT_INSIDE);
+  endtask
+
+  task automatic case_bottom_interval_far();
+    end_of_band(0, NEXT_FAR_END);
   endtask
 
   task automatic case_bottom_interval_kept();
-    end_of_band(0, 0);
+    end_of_band(0, NEXT_BEYOND);
+  endtask
+
+  // With the replicas 10 % off the main ring, every stored band must still hold its ratio's target
+  // between V1 and V5 on the main ring, and every ratio must lock in time from its preset.
+  function automatic real lock_level(input logic [2:0] code, input real target);
+    real low, high, middle;
+    low  = u_ring.vmin;
+    high = u_ring.vmax;
+    repeat (30) begin
+      middle = (low + high) / 2;
+      if (u_ring.frequency(code, middle) < target) low = middle;
+      else high = middle;
+    end
+    return (low + high) / 2;
+  endfunction
+
+  task automatic replicas_off(input real offset);
+    integer used;
+    real    target, low, high, level, elapsed;
+    check(u_fdc.offset > offset - 1e-6 && u_fdc.offset < offset + 1e-6,
+          $sformatf("fdc.offset %.3f, %.3f expected", u_fdc.offset, offset));
+    first_lock();
+    for (int r = 8; r <= 15; r++) begin
+      used   = dut.band_table[r - 8];
+      target = r * 1e9 / TREF;
+      low    = u_ring.frequency(3'(used), u_fdc.level(0));
+      high   = u_ring.frequency(3'(used), u_fdc.level(4));
+      level  = lock_level(3'(used), target);
+      $display("NOTE %s ratio %0d in band %0d, main ring %.3f to %.3f GHz from V1 to V5, lock at %.3f V", name, r,
+               used, low / 1e9, high / 1e9, level);
+      check(low <= target && target <= high,
+            $sformatf("ratio %0d stored in band %0d, where the main ring runs %.3f to %.3f GHz from V1 to V5 (lock at %.3f V)",
+                      r, used, low / 1e9, high / 1e9, level));
+    end
+    for (int i = 0; i < 8; i++) begin
+      retarget(i == 7 ? 8 : 9 + i, 1, LOCK_LIMIT_NS);
+      #200;
+      locked_at(i == 7 ? 8 : 9 + i);
+    end
+  endtask
+
+  task automatic case_replicas_fast();
+    replicas_off(0.10);
+  endtask
+
+  task automatic case_replicas_slow();
+    replicas_off(-0.10);
   endtask
 
   // one full boost in every acquisition, and four times every table entry, saturated at 31
@@ -1059,6 +1150,110 @@ module pll_tb;
     locked_at(9);
   endtask
 
+  // The ratio is placed at quarter tap t3 of its band with the ring stopped, so the precharge leaves
+  // the ring close to its target.
+  task automatic accurate_retarget(input integer ratio, output real elapsed);
+    bit ok;
+    write_ctrl(ratio);
+    wait_state(dut.STOP, 100, ok);
+    check(ok, $sformatf("no ring stop after the write of ratio %0d", ratio));
+    place(ratio, u_pre.tap(4'd3));
+    wait_lock(2000, elapsed);
+    check(elapsed >= 0 && elapsed <= LOCK_LIMIT_NS, $sformatf("lock at ratio %0d from an accurate preset took %.1f ns", ratio, elapsed));
+    if (elapsed >= 0) $display("LOCK %s ratio=%0d preset=1 ns=%.1f", name, ratio, elapsed);
+    if (elapsed > lock_worst) lock_worst = elapsed;
+  endtask
+
+  // From an accurate preset the loop is clean early, so the boost ends on its clean run, in the
+  // first half of its range.
+  task automatic case_boost_clean();
+    integer ratio;
+    real    elapsed;
+    first_lock();
+    for (int i = 0; i < 8; i++) begin
+      ratio = i == 7 ? 8 : 9 + i;
+      accurate_retarget(ratio, elapsed);
+      $display("NOTE %s ratio %0d boost of %0d cycles from an accurate preset", name, ratio, boost_length);
+      check(boost_length <= (dut.BOOST_MIN + dut.BOOST_MAX) / 2,
+            $sformatf("boost of %0d cycles at ratio %0d from an accurate preset", boost_length, ratio));
+      #200;
+      locked_at(ratio);
+    end
+  endtask
+
+  // a loop that is never clean keeps the boost to BOOST_MAX, then locks once the error goes
+  task automatic case_boost_max();
+    bit     ok;
+    integer ended;
+    real    start, elapsed;
+    first_lock();
+    write_ctrl(12);
+    wait_state(dut.ACQUIRE, 300, ok);
+    check(ok, "no acquisition after a write");
+    ended = boosts_run;
+    ref_lag = 0.070;
+    start = $realtime;
+    while (boost && $realtime - start < 2 * dut.BOOST_MAX * TREF) #1;
+    check(!boost && boosts_run == ended + 1 && boost_length == dut.BOOST_MAX,
+          $sformatf("boost of %0d cycles with a 70 ps error throughout, %0d expected", boost_length, dut.BOOST_MAX));
+    repeat (8) @(posedge ref_clk);
+    ref_lag  = 0;
+    ref_base = $realtime;
+    wait_lock(2000, elapsed);
+    check(elapsed >= 0, "no lock after the 70 ps error ended");
+    #200;
+    locked_at(12);
+  endtask
+
+  // One comparison at 70 ps right after BOOST_CLEAN - 1 clean ones: the run starts again, so the boost
+  // must go on through the edge that samples that error.
+  task automatic case_boost_broken_run();
+    bit     ok;
+    integer start_edge;
+    real    start, elapsed;
+    first_lock();
+    write_ctrl(12);
+    wait_state(dut.STOP, 100, ok);
+    check(ok, "no ring stop after the write of ratio 12");
+    place(12, u_pre.tap(4'd3));
+    wait_state(dut.ACQUIRE, 300, ok);
+    check(ok, "no acquisition after a write");
+    start = $realtime;
+    do begin
+      @(posedge ref_clk);
+      #0.002;
+    end while (!(boost && clean_run == dut.BOOST_CLEAN - 2) && $realtime - start < dut.BOOST_MAX * TREF);
+    check(boost && clean_run == dut.BOOST_CLEAN - 2,
+          $sformatf("no run of %0d clean comparisons in the boost", dut.BOOST_CLEAN - 2));
+    start_edge = boost_edges;
+    ref_lag = 0.070;
+    @(posedge ref_clk);
+    ref_lag = 0;
+    @(posedge ref_clk);
+    #0.002;
+    check(clean_run == 0, $sformatf("the 70 ps comparison read clean, %0d clean in a row", clean_run));
+    check(boost && boost_edges == start_edge + 2,
+          $sformatf("boost %0d on edge %0d, which sampled an error after %0d clean comparisons", boost, boost_edges,
+                    dut.BOOST_CLEAN - 1));
+    wait_lock(2000, elapsed);
+    check(elapsed >= 0, "no lock after the error in the boost");
+    $display("NOTE %s error sampled on edge %0d of the boost, which ended after %0d cycles", name, start_edge + 2, boost_length);
+    #200;
+    locked_at(12);
+  endtask
+
+  // Built with BOOST_CLEAN below BOOST_MIN, a loop that is clean early keeps the boost to BOOST_MIN.
+  task automatic case_boost_min();
+    real elapsed;
+    check(dut.BOOST_CLEAN < dut.BOOST_MIN, "case boost_min needs logic built with BOOST_CLEAN below BOOST_MIN");
+    first_lock();
+    accurate_retarget(12, elapsed);
+    check(boost_length == dut.BOOST_MIN,
+          $sformatf("boost of %0d cycles from an accurate preset, %0d expected", boost_length, dut.BOOST_MIN));
+    #200;
+    locked_at(12);
+  endtask
+
   // relock_en from reset: loss of lock closes the gate and retargets
   task automatic case_lol_relock();
     logic [8:0] value;
@@ -1142,14 +1337,25 @@ module pll_tb;
     else if (name == "boost") case_boost();
     else if (name == "lor_boost") case_lor_boost();
     else if (name == "write_boost") case_write_boost();
+    else if (name == "boost_clean") case_boost_clean();
+    else if (name == "boost_max") case_boost_max();
+    else if (name == "boost_min") case_boost_min();
+    else if (name == "boost_broken_run") case_boost_broken_run();
+    else if (name == "replicas_fast") case_replicas_fast();
+    else if (name == "replicas_slow") case_replicas_slow();
     else if (name == "fine_tap") case_fine_tap();
     else if (name == "lor_fine") case_lor_fine();
     else if (name == "write_fine") case_write_fine();
     else if (name == "top_interval") case_top_interval();
     else if (name == "top_interval_kept") case_top_interval_kept();
+    else if (name == "top_interval_far") case_top_interval_far();
+    else if (name == "bottom_interval_far") case_bottom_interval_far();
     else if (name == "bottom_interval") case_bottom_interval();
     else if (name == "bottom_interval_kept") case_bottom_interval_kept();
     else check(0, "unknown case");
+    if (boosts_run > 0)
+      $display("NOTE %s %0d boosts ended on the loop, after %0d to %0d reference cycles", name, boosts_run, boost_shortest,
+               boost_longest);
     $display("RESULT %s checks=%0d failures=%0d lock_worst_ns=%.1f", name, checks, failures, lock_worst);
     $finish;
   end

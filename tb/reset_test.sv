@@ -86,7 +86,7 @@ module reset_test;
     look("search_index", 3, dut.search_index, when);
     look("search_low", 4, dut.search_low, when);
     look("search_top", 4, dut.search_top, when);
-    look("probe", 1, dut.probe, when);
+    look("probe_dir", 2, dut.probe_dir, when);
     look("steps", 2, dut.steps, when);
     look("last_dir", 2, dut.last_dir, when);
     look("retried", 1, dut.retried, when);

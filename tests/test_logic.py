@@ -24,7 +24,7 @@ def test_case_counts_failures_and_preset_locks():
     text = case_text(fails=["no lock at ratio 9", "gate opened at 3.750 GHz"],
                      locks=[(9, 1, 319.0), (10, 0, 900.0), (11, 1, 512.5)])
     result = logic.parse_case("retarget", text)
-    assert result == {"checks": 40, "failures": 2, "locks": [319.0, 512.5]}
+    assert result == {"checks": 40, "failures": 2, "locks": [319.0, 512.5], "missed": [], "stale": []}
 
 
 def test_case_clean_run():
@@ -45,6 +45,59 @@ def test_case_clean_run():
 def test_case_rejects_garbled_or_missing_output(text):
     with pytest.raises(logic.BenchError):
         logic.parse_case("retarget", text)
+
+
+def test_listed_misses_are_kept_apart_from_failures():
+    misses = ["ratio 12 stored in band 4,", "ratio 8 stored in band 4,"]
+    text = case_text("replicas_slow", fails=["ratio 8 stored in band 4, where the main ring runs 2.050 to 2.960 GHz",
+                                            "no lock at ratio 9",
+                                            "ratio 12 stored in band 4, where the main ring runs 2.050 to 2.960 GHz"])
+    result = logic.parse_case("replicas_slow", text, misses)
+    assert result["failures"] == 1
+    assert result["missed"] == sorted(misses)
+    assert result["stale"] == []
+
+
+def test_a_listed_miss_that_passes_counts_as_a_failure():
+    text = case_text("replicas_slow", fails=["ratio 8 stored in band 4, where the main ring runs 2.050 to 2.960 GHz"])
+    result = logic.parse_case("replicas_slow", text, ["ratio 12 stored in band 6,", "ratio 8 stored in band 4,"])
+    assert result["failures"] == 1
+    assert result["missed"] == ["ratio 8 stored in band 4,"]
+    assert result["stale"] == ["ratio 12 stored in band 6,"]
+
+
+def test_a_listed_miss_that_fails_twice_counts_as_a_failure():
+    fails = ["ratio 8 stored in band 4, once", "ratio 8 stored in band 4, twice"]
+    result = logic.parse_case("replicas_slow", case_text("replicas_slow", fails=fails), ["ratio 8 stored in band 4,"])
+    assert result["failures"] == 1
+    assert result["missed"] == []
+
+
+def test_a_miss_listed_for_one_case_does_not_cover_another():
+    text = case_text("retarget", fails=["ratio 8 stored in band 4, where the main ring runs 2.050 to 2.960 GHz"])
+    assert logic.parse_case("retarget", text)["failures"] == 1
+
+
+def test_failure_line_of_another_case_is_rejected():
+    text = case_text("retarget").replace("NOTE retarget", "FAIL 1.000 ns hole: x\nNOTE retarget").replace(
+        "failures=0", "failures=1")
+    with pytest.raises(logic.BenchError):
+        logic.parse_case("retarget", text)
+
+
+def test_misses_and_variants_name_cases_of_the_bench():
+    assert set(logic.MISSES) <= set(logic.CASES)
+    assert set(logic.VARIANTS) <= set(logic.CASES)
+    assert all(len(misses) == len(set(misses)) for misses in logic.MISSES.values())
+
+
+def test_every_listed_miss_is_on_the_pending_list():
+    rows = [line for line in (ROOT / "signoff/pending").read_text().splitlines() if line.startswith("logic_replicas_off ")]
+    assert len(rows) == 1
+    for name, misses in logic.MISSES.items():
+        for miss in misses:
+            ratio = re.match(r"ratio (\d+) stored in band (\d+),$", miss)
+            assert ratio and f"{name} ratio {ratio[1]} in band {ratio[2]}" in rows[0]
 
 
 def test_worst_lock_in_either_order():
@@ -93,10 +146,11 @@ def reset_unknowns(folder, source):
 
 def planted(folder, line):
     """A copy of the design with one line of its reset branch removed."""
-    text = (ROOT / "rtl/pll_ctrl.sv").read_text()
-    assert text.count(line) == 1
+    lines = (ROOT / "rtl/pll_ctrl.sv").read_text().splitlines(keepends=True)
+    assert lines.count(line) == 1
+    lines.remove(line)
     copy = folder / "pll_ctrl.sv"
-    copy.write_text(text.replace(line, "", 1))
+    copy.write_text("".join(lines))
     return copy
 
 
@@ -117,6 +171,7 @@ def test_reset_test_catches_a_register_without_reset(tmp_path):
     ("band_table", 24, "      band_table   <= '0;\n"),
     ("cal_fail", 8, "      cal_fail     <= '0;\n"),
     ("q_sample", 5, "      q_sample     <= '0;\n"),
+    ("probe_dir", 2, "      probe_dir    <= DIR_NONE;\n"),
 ])
 def test_reset_test_catches_an_internal_register_without_reset(tmp_path, name, width, line):
     text = reset_run(tmp_path, planted(tmp_path, line))
@@ -145,8 +200,8 @@ def test_reset_test_reads_every_flip_flop():
     design = (ROOT / "rtl/pll_ctrl.sv").read_text()
     test = (ROOT / "tb/reset_test.sv").read_text()
     assigned = set(re.findall(r"(\w+)(?:\[[^\]]*\])*\s*<=", design))
-    assert {"band_table", "boost_reg", "code_base", "lor_early", "lor_sync", "lor_wdog", "q_sample", "ref_half",
-            "sel"} <= assigned
+    assert {"band_table", "boost_reg", "clean_count", "code_base", "lor_early", "lor_sync", "lor_wdog", "probe_dir",
+            "q_sample", "ref_half", "sel"} <= assigned
     missing = [name for name in sorted(assigned) if not re.search(rf"\blook\(\"{name}\"", test)]
     assert not missing
 
