@@ -21,22 +21,36 @@ POWER_TARGET = 3.75e9
 RANGE = (0.20, 0.50)
 LADDER = (0.25, 0.45)
 
-# Each level settles, then is measured over a window of 2.2 periods at the slowest frequency
-# expected for its band at the corner. The 2 ps step was checked against 0.25 ps (0.05 % at 6 GHz).
-# The floating plates of the switched-off bank capacitors take about 1.5 ns after a start to reach
-# their level, and the frequency drifts by up to 2 % meanwhile, so the first level is held longer.
+# Each level settles for SETTLE after vctl steps, then is measured over CYCLES periods of a low guess
+# of its frequency, which always holds one whole cycle of p0, rising or falling. Band 0 takes its
+# guess from SLOWEST and SPEEDUP, every later band the band below it as measured, since a band with
+# fewer capacitors in runs faster at every level. The first level starts one guessed period after
+# the enable, which is about how long the ring takes to start.
 ENABLE = 0.1e-9
-START = 1.2e-9
-SETTLE = 0.25e-9
-SLOWEST = {"ss": (0.6e9, 1.18), "tt": (0.9e9, 1.16), "ff": (1.4e9, 1.12)}
+SETTLE = 0.15e-9
+SLOWEST = {"ss": 0.6e9, "tt": 0.9e9, "ff": 1.4e9}
 SPEEDUP = [1.0, 1.0, 1.3, 1.3]
-CYCLES = 2.2
-POWER_TOLERANCE = 0.005
-POWER_TRIES = 3
-POWER_WINDOW = 2.0e-9
-STEP = 2e-12
+CYCLES = 1.6
 EDGE = 10e-12
 TAIL = 20e-12
+
+# Trap at a step that gives each band at least STEPS points a period at its top, guessed as TOP_STEP
+# times the top of the band below (band 0: TOP_FIRST times its SLOWEST guess), and no more than
+# LONGEST_STEP. A run whose top gets under MIN_STEPS points a period fails. Against 1 ps, 88 points
+# read band 7 at 0.50 V at tt 0.04 % slow and 59 points 0.12 % slow; band 0 at 6 ps (96 points)
+# read within 0.03 % of 2 ps. At ff trap stalls on the ring cells' load devices above 2.5 ps
+# (band 0 stopped at 6 ps), as in the preset and loop benches.
+STEPS = 88
+MIN_STEPS = 80
+TOP_STEP = 1.4
+TOP_FIRST = 2.0
+LONGEST_STEP = {"ff": 2.5e-12}
+LONGEST_OTHER = 6e-12
+
+POWER_TOLERANCE = 0.005
+POWER_TRIES = 3
+POWER_WINDOW = 1.0e-9
+POWER_STEP = 3e-12
 
 
 def levels(vdd):
@@ -62,19 +76,24 @@ def staircase(values, begins, edge=EDGE):
 
 def load_lines():
     """The divider on p0 and the output buffers on p0 p2 p4 p6, with the cells they need; a missing
-    cell fails, since nothing stands in for it."""
+    cell fails, since nothing stands in for it.
+
+    The divider is held in reset and the buffers are cleared with the gate closed, so every node of
+    the deck has a defined level while the ring is stopped. Their input stages still switch, and
+    the ring runs within 0.005 % of its rate with both loads running."""
     missing = [name for name in ("div23", "div", "obuf") if not spice.has_cell(name)]
     if missing:
         raise measure.MeasureError(f"the ring's loads are not built: {', '.join(missing)} missing")
-    lines = ["Xdiv p0 vload vload vload vss fb vload vss div", "Cfb fb vss 1f",
-             "Xobuf p0 p2 p4 p6 vss vload ck0 ck90 ck180 ck270 vload vss obuf"]
+    lines = ["Xdiv p0 vload vload vload vload fb vload vss div", "Cfb fb vss 1f",
+             "Xobuf p0 p2 p4 p6 vss vss ck0 ck90 ck180 ck270 vload vss obuf"]
     lines += [f"Cout{phase} ck{phase} vss 20f" for phase in (0, 90, 180, 270)]
     return lines, ["div23", "div", "obuf"]
 
 
-def deck(band, vctl_points, stop, loads, data):
-    # ngspice finds no operating point at ff for the divider and the buffers with their clocks low,
-    # where the stopped ring leaves them, so every run starts from zero (uic) and settles while stopped.
+def deck(band, vctl_points, stop, step, loads, data):
+    # Every run starts from zero (uic). The floating band plates then start below their running
+    # level and read the ring up to 0.4 % slow in the first nanoseconds (band 7 at ss). From the
+    # stopped ring's operating point they start above it and read up to 1 % fast.
     return "\n".join([
         "vring vdd 0 {vdd}",
         "vloads vload 0 {vdd}",
@@ -85,16 +104,38 @@ def deck(band, vctl_points, stop, loads, data):
         f"Xring vctl en {band_pins(band)} p0 p1 p2 p3 p4 p5 p6 p7 vdd vss ring",
         *[f"Cw{k} p{k} vss {{cwire}}" for k in range(8)],
         *loads,
-        spice.control(f"tran {STEP:g} {stop + TAIL:.4e} 0 {STEP:g} uic", ["v(p0)", "i(vring)"], data),
+        spice.control(f"tran {step:.3e} {stop + TAIL:.4e} 0 {step:.3e} uic", ["v(p0)", "i(vring)"], data),
     ])
 
 
+def cycle_frequency(rising, falling, start, stop):
+    """Mean frequency over the whole cycles between start and stop, from rising to rising and from
+    falling to falling edge (Hz); a window of 1.5 periods always holds one of either."""
+    cycles = span = 0.0
+    for edges in (rising, falling):
+        edges = np.asarray(edges, float)
+        edges = edges[(edges >= start) & (edges <= stop)]
+        if edges.size >= 2:
+            cycles += edges.size - 1
+            span += edges[-1] - edges[0]
+    if not cycles:
+        raise measure.MeasureError(f"no whole cycle between {start:g} and {stop:g} s")
+    return cycles / span
+
+
 def window_figures(time, signal, current, vdd, start, stop):
-    """Frequency, swing and ring power over one window."""
+    """Frequency and swing over one window, and ring power over its whole cycles."""
     rising = measure.crossings(time, signal, vdd / 2)
+    falling = measure.crossings(time, signal, vdd / 2, rising=False)
     keep = (time >= start) & (time <= stop)
-    return {"freq": measure.frequency(rising, start, stop), "high": float(signal[keep].max()),
-            "low": float(signal[keep].min()), "power": measure.average_power(time, -current, vdd, start, stop)}
+    inside = rising[(rising >= start) & (rising <= stop)]
+    if inside.size < 2:
+        inside = falling[(falling >= start) & (falling <= stop)]
+    if inside.size < 2:
+        raise measure.MeasureError(f"no whole cycle between {start:g} and {stop:g} s")
+    return {"freq": cycle_frequency(rising, falling, start, stop), "high": float(signal[keep].max()),
+            "low": float(signal[keep].min()),
+            "power": measure.average_power(time, -current, vdd, inside[0], inside[-1])}
 
 
 def duty_cycle(rising, falling, start, stop):
@@ -151,31 +192,55 @@ def vctl_for(vctls, freqs, target):
     return float(np.interp(target, freqs, vctls))
 
 
-def window(band, corner_name):
-    """Measuring time at vctl 0.20 V, from a low guess of the band's frequency at the corner."""
-    bottom, step = SLOWEST.get(corner_name, min(SLOWEST.values()))
-    return CYCLES / (bottom * step ** band)
+def guesses(below, corner_name):
+    """Low guesses of the band's frequency at each level: the band below as measured, else SLOWEST."""
+    if below is not None:
+        return list(below)
+    bottom = SLOWEST.get(corner_name, min(SLOWEST.values()))
+    return [bottom * factor for factor in SPEEDUP]
 
 
-def sweep_band(band, vctls, vdd, loads, cells, folder, corner_name="tt"):
-    """One run through the control levels; the upper levels run faster and get shorter windows."""
-    speedup = SPEEDUP if len(vctls) == len(SPEEDUP) else [1.0] * len(vctls)
-    holds = [SETTLE + window(band, corner_name) / factor for factor in speedup]
-    begins = START + np.concatenate(([0.0], np.cumsum(holds)))
+def time_step(below, corner_name):
+    """Maximum time step for the band, from a high guess of its top frequency."""
+    if below is None:
+        top = TOP_FIRST * SLOWEST.get(corner_name, min(SLOWEST.values()))
+    else:
+        top = TOP_STEP * below[-1]
+    return min(LONGEST_STEP.get(corner_name, LONGEST_OTHER), 1 / (STEPS * top))
+
+
+def holds(guess):
+    """Time at each level: SETTLE, then CYCLES periods of its guessed frequency."""
+    return [SETTLE + CYCLES / frequency for frequency in guess]
+
+
+def sweep_band(band, vctls, vdd, loads, cells, folder, below=None, corner_name="tt"):
+    """One run through the control levels; returns the figures of each level and the time step."""
+    guess = guesses(below, corner_name)
+    if len(guess) != len(vctls):
+        raise measure.MeasureError(f"{len(guess)} guesses for {len(vctls)} levels")
+    step = time_step(below, corner_name)
+    begins = ENABLE + 1 / guess[0] + np.concatenate(([0.0], np.cumsum(holds(guess))))
     stop = begins[-1]
     name = f"ring_b{band}"
-    body = deck(band, staircase(vctls, begins), stop, loads, f"{name}.txt")
+    body = deck(band, staircase(vctls, begins), stop, step, loads, f"{name}.txt")
     spice.run(name, body, RING + cells, folder=folder)
     wave = measure.load(folder / f"{name}.txt")
-    return [window_figures(wave["time"], wave["v(p0)"], wave["i(vring)"], vdd, begins[index] + SETTLE,
-                           begins[index + 1]) for index in range(len(vctls))]
+    figures = [window_figures(wave["time"], wave["v(p0)"], wave["i(vring)"], vdd, begins[index] + SETTLE,
+                              begins[index + 1]) for index in range(len(vctls))]
+    points = 1 / (step * max(level["freq"] for level in figures))
+    if points < MIN_STEPS:
+        raise measure.MeasureError(f"band {band}: {points:.0f} time steps a period at its top, "
+                                   f"{MIN_STEPS} needed")
+    return figures, step
 
 
 def power_point(band, vctl, vdd, loads, cells, folder):
     """Frequency, power, swing and duty cycle at one band and control voltage."""
-    start, stop = START + SETTLE, START + SETTLE + POWER_WINDOW
+    start = ENABLE + 1 / POWER_TARGET + SETTLE
+    stop = start + POWER_WINDOW
     name = "ring_power"
-    body = deck(band, f"0 {vctl:.4f} {stop:.4e} {vctl:.4f}", stop, loads, f"{name}.txt")
+    body = deck(band, f"0 {vctl:.4f} {stop:.4e} {vctl:.4f}", stop, POWER_STEP, loads, f"{name}.txt")
     spice.run(name, body, RING + cells, folder=folder)
     wave = measure.load(folder / f"{name}.txt")
     time, signal = wave["time"], wave["v(p0)"]
@@ -185,22 +250,32 @@ def power_point(band, vctl, vdd, loads, cells, folder):
     return figures
 
 
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def main():
     here = spice.corner()
     vdd = here["vdd"]
     folder = spice.workdir("ring")
     loads, cells = load_lines()
 
+    # bands in rising order, each timed from the one below
     vctls = levels(vdd)
-    runs = {band: sweep_band(band, vctls, vdd, loads, cells, folder, here["name"]) for band in BANDS}
+    runs, steps, below = {}, {}, None
+    for band in BANDS:
+        runs[band], steps[band] = sweep_band(band, vctls, vdd, loads, cells, folder, below, here["name"])
+        below = [point["freq"] for point in runs[band]]
     table = {band: [point["freq"] for point in runs[band]] for band in BANDS}
+    sweep_cpu = cpu_seconds()
 
     fmin, fmax, overlap = band_figures(table)
     worst_ratio, margin = window_margin(table)
     target_band = best_band(table, POWER_TARGET)
     target_vctl = vctl_for(vctls, table[target_band], POWER_TARGET)
     gain = (table[target_band][2] - table[target_band][1]) / (vctls[2] - vctls[1])
-    for _ in range(POWER_TRIES):
+    for tries in range(1, POWER_TRIES + 1):
         point = power_point(target_band, target_vctl, vdd, loads, cells, folder)
         if abs(point["freq"] / POWER_TARGET - 1) < POWER_TOLERANCE:
             break
@@ -224,15 +299,19 @@ def main():
     print(f"swing_low_v = {max(figures['low'] for figures in every):.4f}")
     print(f"swing_high_v = {min(figures['high'] for figures in every):.4f}")
     print(f"duty_pct = {100 * point['duty']:.2f}")
+    print(f"power_runs = {tries}")
 
-    record = {"corner": here["name"], "vdd": vdd, "vctl": vctls, "loads": ["div and obuf"],
+    record = {"corner": here["name"], "vdd": vdd, "vctl": vctls, "loads": ["div in reset", "obuf cleared"],
+              "step_s": {str(band): steps[band] for band in BANDS},
               "freq_hz": {str(band): table[band] for band in BANDS},
               "power_w": {str(band): [figures["power"] for figures in runs[band]] for band in BANDS},
               "power_point": {"band": target_band, "vctl": target_vctl, "freq_hz": point["freq"],
                               "power_w": point["power"]}}
     (folder / "ring_bands.json").write_text(json.dumps(record, indent=1) + "\n")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    total = cpu_seconds()
+    print(f"cpu_sweep_s = {sweep_cpu:.1f}")
+    print(f"cpu_power_s = {total - sweep_cpu:.1f}")
+    print(f"cpu_s = {total:.1f}")
 
 
 if __name__ == "__main__":

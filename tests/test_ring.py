@@ -80,6 +80,52 @@ def test_window_figures_of_known_clock():
     assert figures["low"] == pytest.approx(0.0)
 
 
+def test_window_power_over_whole_cycles():
+    period = 1 / 2.5e9
+    time, wave = clock(period, period / 2, 6e-9)
+    current = -1e-3 * (1 + (wave > 0.35))
+    window = (1.0e-9, 1.0e-9 + 2.6 * period)
+    figures = ring.window_figures(time, wave, current, 0.7, *window)
+    assert figures["power"] == pytest.approx(0.7 * 1.5e-3, rel=0.01)
+
+
+def test_cycle_frequency_from_either_edge():
+    period = 1 / 1.5e9
+    for share in (0.3, 0.7):
+        time, wave = clock(period, share * period, 8e-9)
+        rising = measure.crossings(time, wave, 0.35)
+        falling = measure.crossings(time, wave, 0.35, rising=False)
+        for start in np.linspace(1e-9, 1e-9 + period, 7):
+            stop = start + (1.05 + max(share, 1 - share)) * period
+            assert ring.cycle_frequency(rising, falling, start, stop) == pytest.approx(1.5e9, rel=1e-3)
+        assert ring.cycle_frequency(falling, rising, 1e-9, 7e-9) == pytest.approx(1.5e9, rel=1e-3)
+
+
+def test_cycle_frequency_needs_a_whole_cycle():
+    with pytest.raises(measure.MeasureError):
+        ring.cycle_frequency([1.0e-9], [1.3e-9], 0.5e-9, 1.6e-9)
+    with pytest.raises(measure.MeasureError):
+        ring.cycle_frequency([], [], 0.0, 1e-9)
+
+
+def test_guesses_from_the_band_below():
+    below = [1.0e9, 1.1e9, 1.5e9, 1.6e9]
+    assert ring.guesses(below, "tt") == below
+    assert ring.guesses(None, "ss") == pytest.approx([0.6e9, 0.6e9, 0.78e9, 0.78e9])
+    assert ring.holds([1e9, 2e9]) == pytest.approx([ring.SETTLE + ring.CYCLES * 1e-9,
+                                                    ring.SETTLE + ring.CYCLES * 0.5e-9])
+
+
+def test_time_step_follows_the_top_of_the_band_below():
+    slow = ring.time_step([2e9, 2.1e9, 3e9, 3.2e9], "tt")
+    fast = ring.time_step([2e9, 2.1e9, 3e9, 6.4e9], "tt")
+    assert slow == pytest.approx(min(ring.LONGEST_OTHER, 1 / (ring.STEPS * ring.TOP_STEP * 3.2e9)))
+    assert fast == pytest.approx(1 / (ring.STEPS * ring.TOP_STEP * 6.4e9))
+    assert fast < slow
+    assert ring.time_step(None, "ss") == pytest.approx(ring.LONGEST_OTHER)
+    assert ring.time_step(None, "ff") == pytest.approx(ring.LONGEST_STEP["ff"])
+
+
 def test_band_figures_of_geometric_bands():
     table = geometric_table()
     fmin, fmax, overlap = ring.band_figures(table)
