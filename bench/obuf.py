@@ -18,12 +18,32 @@ BANDS = range(8)
 # 3.75 GHz. The output names the vctl used.
 GRID = (0.20, 0.60)
 EVENTS = 16
-SPACING = 1.2e-9
 EDGE = 20e-12
 RELEASE = 1.5e-9
 FIRST_EVENT = 2.2e-9
 LOAD = "20f"
 CLEAR = 200e-12
+
+# Gate edges come three ring periods apart (and a step of the walk), which leaves the synchroniser
+# and the enable chain, at most two and a quarter periods, done with one edge before the next. The
+# reset comes after the last edge, with the gate open, and the buffers reopen after it.
+APART = 3
+RESET_AFTER = 0.8e-9
+RESET_LENGTH = 0.6e-9
+REOPEN = 1.5e-9
+
+# Runs: the tuning grid, the tuning point, the rate check and the gate run, each with its own length,
+# measuring window and trap step. The grid only picks a band and the tuning point's first guess, so
+# it is short and coarse. The tuning point's rate sets the final vctl, about 0.13 V for every GHz it
+# reads, and the ring start kicks vctl through the 1 kOhm and C2 (about 1.2 ns), so its window stays
+# 1.2 to 3 ns. The check then reads the loaded ring's rate within 0.03 % of its settled value. The
+# gate run at 2 ps gave the same narrowest pulse as at 1 ps within 0.04 ps (tt). At ff trap stalls on
+# the ring cells' load devices above 2.5 ps (the grid stopped at 6 ps), so the grid runs at 2.5 ps there.
+GRID_RUN = {"stop": 2.0e-9, "start": 0.8e-9, "step": "4p"}
+FAST_GRID_STEP = "2.5p"
+TUNE_RUN = {"stop": 3.0e-9, "start": 1.2e-9, "step": "2p"}
+CHECK_RUN = {"stop": 5.0e-9, "start": 3.0e-9, "step": "2p"}
+GATE_STEP = "2p"
 
 # Every node gets a 10 GOhm shunt, so the operating point converges at -40 C, where the inner nodes of
 # the stacks float with almost no leakage. It draws under 0.1 nA a node.
@@ -59,10 +79,11 @@ def enable_lines(vdd):
     return [f"vdd vdd 0 {vdd}", "vss vss 0 0", f"ven ensrc 0 pwl(0 0 50p 0 {50e-12 + EDGE} {vdd})", "Ren ensrc en 1k"]
 
 
-def ring_rates(settings, vdd, name, loaded=False, stop=3e-9, start=1.2e-9):
+def ring_rates(settings, vdd, name, run, loaded=False):
     """Frequency of p0 for each (band, vctl) in settings, all rings in one deck (Hz); nan if it barely runs.
 
-    loaded puts a whole obuf, held in reset, on each ring in place of its input inverters."""
+    run gives the deck's stop, the start of its measuring window and its step. loaded puts a whole
+    obuf, held in reset, on each ring in place of its input inverters."""
     lines = enable_lines(vdd)
     for index, (band, vctl) in enumerate(settings):
         tag = f"r{index}"
@@ -73,14 +94,15 @@ def ring_rates(settings, vdd, name, loaded=False, stop=3e-9, start=1.2e-9):
         else:
             lines += input_lines(tag)
     save = [f"v(r{index}p0)" for index in range(len(settings))]
-    body = "\n".join(lines + [OPTIONS]) + "\n" + spice.control(f"tran 1p {stop:.4g}", save, data=f"{name}.txt")
+    analysis = f"tran {run['step']} {run['stop']:.4g} 0 {run['step']}"
+    body = "\n".join(lines + [OPTIONS]) + "\n" + spice.control(analysis, save, data=f"{name}.txt")
     folder = spice.workdir("obuf")
     spice.run(name, body, CELLS, folder=folder)
     wave = measure.load(folder / f"{name}.txt")
     rates = []
     for index in range(len(settings)):
         edges = measure.crossings(wave["time"], wave[f"v(r{index}p0)"], vdd / 2)
-        edges = edges[edges > start]
+        edges = edges[edges > run["start"]]
         rates.append(measure.frequency(edges) if edges.size >= 3 else float("nan"))
     return rates
 
@@ -96,6 +118,40 @@ def choose_band(table, target):
     return None if best is None else best[1]
 
 
+def middle(rates):
+    """Geometric middle of a band's rates; a band that barely runs counts as below any target."""
+    return float(np.sqrt(min(rates) * max(rates))) if np.all(np.isfinite(rates)) else 0.0
+
+
+def search_band(rates_of, target, bands=BANDS):
+    """choose_band's answer over every band, from only the bands that a bisection measures; returns the
+    band (None if no band reaches the target) and the rates measured, {band: rates}.
+
+    The middle of a band's rates rises with the band, so the nearest middle lies at the first band
+    whose middle reaches the target or at the band below it. rates_of(band) measures one band."""
+    bands = list(bands)
+    table = {}
+
+    def rates(band):
+        if band not in table:
+            table[band] = list(rates_of(band))
+        return table[band]
+
+    low, high = 0, len(bands)
+    while low < high:
+        half = (low + high) // 2
+        if middle(rates(bands[half])) >= target:
+            high = half
+        else:
+            low = half + 1
+    near = [bands[index] for index in (low - 1, low) if 0 <= index < len(bands)]
+    chosen = choose_band({band: rates(band) for band in near}, target)
+    order = [middle(table[band]) for band in sorted(table)]
+    if any(later <= earlier for earlier, later in zip(order, order[1:]) if earlier > 0):
+        raise measure.MeasureError(f"the bands' middle rates do not rise with the band: {order}")
+    return chosen, table
+
+
 def control_for(vctls, rates, target):
     """Control voltage for the target rate, interpolated on a monotonic curve."""
     order = np.argsort(rates)
@@ -105,16 +161,18 @@ def control_for(vctls, rates, target):
     return float(np.interp(target, rates, vctls))
 
 
-def tune(vdd):
-    """Band and vctl for a ring near 3.75 GHz, from a grid and one correction."""
-    settings = [(band, vctl) for band in BANDS for vctl in GRID]
-    rates = ring_rates(settings, vdd, "obuf_grid")
-    table = {band: [rates[settings.index((band, vctl))] for vctl in GRID] for band in BANDS}
-    band = choose_band(table, TARGET)
+def tune(vdd, corner_name):
+    """Band and vctl for a ring near 3.75 GHz, from the grid and one correction."""
+    grid = {**GRID_RUN, "step": FAST_GRID_STEP} if corner_name == "ff" else GRID_RUN
+
+    def rates_of(band):
+        return ring_rates([(band, vctl) for vctl in GRID], vdd, f"obuf_grid_b{band}", grid)
+
+    band, table = search_band(rates_of, TARGET)
     if band is None:
         raise measure.MeasureError("no band reaches 3.75 GHz")
     vctl = control_for(GRID, table[band], TARGET)
-    rate = ring_rates([(band, vctl)], vdd, "obuf_tune")[0]
+    rate = ring_rates([(band, vctl)], vdd, "obuf_tune", TUNE_RUN)[0]
     if not np.isfinite(rate):
         raise measure.MeasureError(f"band {band} at {vctl:.4f} V does not run")
     points = sorted(zip(list(GRID) + [vctl], table[band] + [rate]))
@@ -123,7 +181,7 @@ def tune(vdd):
 
 def event_times(period):
     """Gate edges that walk through the period in steps of 1/EVENTS, opening at even and closing at odd steps."""
-    step = round(SPACING / period) * period + period / EVENTS
+    step = (APART + 1 / EVENTS) * period
     return [FIRST_EVENT + index * step for index in range(EVENTS + 1)]
 
 
@@ -138,6 +196,13 @@ def pulse_widths(rises, falls, windows):
         if any(start <= before[0] and after[0] <= stop for start, stop in windows):
             widths.append(after[0] - before[0])
     return widths
+
+
+def unopened(events, reset, rises):
+    """Gate openings (even events) after which no rising edge comes before the next opening or the reset."""
+    rises = np.asarray(rises, float)
+    ends = list(events[2::2]) + [reset]
+    return [start for start, stop in zip(events[0::2], ends) if not np.any((rises > start) & (rises < stop))]
 
 
 def duty_cycle(rises, falls, period):
@@ -176,9 +241,9 @@ def distinct_offsets(events, reference, period, separation):
 def run_gates(band, vctl, period, vdd):
     """The ring and obuf with the gate stepped through the offsets, then reset with the gate open."""
     events = event_times(period)
-    reset = events[-1] + 1e-9
-    restart = reset + 1e-9
-    stop = restart + 1.5e-9
+    reset = events[-1] + RESET_AFTER
+    restart = reset + RESET_LENGTH
+    stop = restart + REOPEN
 
     gate = [(0.0, 0.0)]
     for index, time in enumerate(events):
@@ -196,22 +261,31 @@ def run_gates(band, vctl, period, vdd):
               "Xobuf p0 p2 p4 p6 gate rstb " + " ".join(OUTPUTS) + " vdd vss obuf"]
     lines += [f"Cload{name} {name} vss {LOAD}" for name in OUTPUTS]
     save = ["v(p0)", "v(gate)", "v(rstb)"] + [f"v({name})" for name in OUTPUTS]
-    body = "\n".join(lines + [OPTIONS]) + "\n" + spice.control(f"tran 1p {stop:.6g}", save, data="obuf_gate.txt")
+    body = "\n".join(lines + [OPTIONS]) + "\n" + spice.control(f"tran {GATE_STEP} {stop:.6g} 0 {GATE_STEP}", save,
+                                                                       data="obuf_gate.txt")
     folder = spice.workdir("obuf")
     spice.run("obuf_gate", body, CELLS, folder=folder)
     return measure.load(folder / "obuf_gate.txt"), events, reset, restart
+
+
+def cpu_seconds():
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
 
 
 def main():
     here = spice.corner()
     vdd = here["vdd"]
     try:
-        band, vctl = tune(vdd)
+        band, vctl = tune(vdd, here["name"])
+        tune_cpu = cpu_seconds()
+
         # The gate edges step through the period only if the check sees the ring's real load and its
-        # settled rate. At ss the ring comes within 0.1 % of its final rate only after about 5 ns.
-        rate = ring_rates([(band, vctl)], vdd, "obuf_check", loaded=True, stop=10e-9, start=5e-9)[0]
+        # settled rate.
+        rate = ring_rates([(band, vctl)], vdd, "obuf_check", CHECK_RUN, loaded=True)[0]
         if not np.isfinite(rate):
             raise measure.MeasureError(f"band {band} at {vctl:.4f} V does not run")
+        check_cpu = cpu_seconds() - tune_cpu
         wave, events, reset, restart = run_gates(band, vctl, 1 / rate, vdd)
         time = wave["time"]
 
@@ -226,8 +300,9 @@ def main():
         for name in OUTPUTS:
             rises = measure.crossings(time, wave[f"v({name})"], vdd / 2)
             falls = measure.crossings(time, wave[f"v({name})"], vdd / 2, rising=False)
-            if rises.size < EVENTS * 2:
-                raise measure.MeasureError(f"{name}: {rises.size} rising edges, the gate never opened fully")
+            missed = unopened(events, reset, rises)
+            if missed:
+                raise measure.MeasureError(f"{name}: no pulse after the gate opened at {missed[0]:g} s")
             widths[name] = min(pulse_widths(rises, falls, windows))
             duties[name] = duty_cycle(rises, falls, period)
             during = np.concatenate((rises, falls))
@@ -250,8 +325,11 @@ def main():
     print(f"offsets_close = {closes}")
     print(f"reset_clear_ps = {max(clear_times) * 1e12:.2f}")
     print(f"reset_errors = {reset_errors}")
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {used.ru_utime + used.ru_stime:.1f}")
+    total = cpu_seconds()
+    print(f"cpu_tune_s = {tune_cpu:.1f}")
+    print(f"cpu_check_s = {check_cpu:.1f}")
+    print(f"cpu_gate_s = {total - tune_cpu - check_cpu:.1f}")
+    print(f"cpu_s = {total:.1f}")
 
 
 if __name__ == "__main__":

@@ -63,7 +63,7 @@ def test_event_times_walk_the_period():
         reference = start + PERIOD * np.arange(400)
         assert obuf.distinct_offsets(events[0::2], reference, PERIOD, PERIOD / 16) == 8
         assert obuf.distinct_offsets(events[1::2], reference, PERIOD, PERIOD / 16) == 8
-    assert np.all(np.diff(events) > 1.0e-9)
+    assert np.all(np.diff(events) >= 3 * PERIOD)
 
 
 def test_distinct_offsets_counts_clusters():
@@ -85,8 +85,53 @@ def test_choose_band_prefers_the_target_near_mid_control():
     assert obuf.choose_band({0: [float("nan"), 4.0e9], 2: table[2]}, 3.75e9) == 2
 
 
+def test_search_band_agrees_with_the_whole_grid():
+    generator = np.random.default_rng(7)
+    for _ in range(300):
+        bottoms = 1.2e9 * np.cumprod(generator.uniform(1.05, 1.4, 8))
+        widths = generator.uniform(1.5, 1.9) * generator.uniform(0.98, 1.02, 8)
+        table = {band: [bottoms[band], bottoms[band] * widths[band]] for band in range(8)}
+        if generator.uniform() < 0.3:
+            table[0] = [float("nan"), table[0][1]]
+        target = generator.uniform(1.0e9, 8.0e9)
+        asked = []
+
+        def rates_of(band):
+            asked.append(band)
+            return table[band]
+
+        band, measured = obuf.search_band(rates_of, target)
+        assert band == obuf.choose_band(table, target)
+        assert len(asked) == len(set(asked)) <= 4
+        assert all(measured[member] == table[member] for member in asked)
+
+
+def test_search_band_near_the_ends():
+    table = {band: [1e9 * 1.3 ** band, 1.7e9 * 1.3 ** band] for band in range(8)}
+    assert obuf.search_band(lambda band: table[band], 1.2e9)[0] == 0
+    assert obuf.search_band(lambda band: table[band], 1.5e9 * 1.3 ** 7)[0] == 7
+    assert obuf.search_band(lambda band: table[band], 0.5e9)[0] is None
+    assert obuf.search_band(lambda band: table[band], 2e10)[0] is None
+
+
+def test_search_band_refuses_bands_out_of_order():
+    table = {band: [1e9 * 1.3 ** band, 1.7e9 * 1.3 ** band] for band in range(8)}
+    table[3], table[4] = table[4], table[3]
+    with pytest.raises(measure.MeasureError):
+        obuf.search_band(lambda band: table[band], np.sqrt(1.7) * 1e9 * 1.3 ** 3)
+
+
 def test_control_for_interpolates_and_refuses_outside():
     assert obuf.control_for([0.2, 0.5], [3.0e9, 4.5e9], 3.75e9) == pytest.approx(0.35)
     assert obuf.control_for([0.5, 0.2], [4.5e9, 3.0e9], 4.0e9) == pytest.approx(0.4)
     with pytest.raises(measure.MeasureError):
         obuf.control_for([0.2, 0.5], [3.0e9, 3.5e9], 3.75e9)
+
+
+def test_unopened_finds_a_burst_without_pulses():
+    events = [1e-9, 2e-9, 3e-9, 4e-9, 5e-9]
+    rises = [1.5e-9, 3.5e-9, 5.5e-9]
+    assert obuf.unopened(events, 6e-9, rises) == []
+    assert obuf.unopened(events, 6e-9, [1.5e-9, 5.5e-9]) == [3e-9]
+    assert obuf.unopened(events, 6e-9, [1.5e-9, 3.5e-9]) == [5e-9]
+    assert obuf.unopened(events, 6e-9, []) == [1e-9, 3e-9, 5e-9]
