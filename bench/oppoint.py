@@ -108,6 +108,64 @@ def parse_raw(text):
     return result
 
 
+def statements(text):
+    """The deck's lines with continuations joined and comments dropped, lower case."""
+    lines = []
+    for line in text.lower().split("\n"):
+        line = line.split("$")[0].rstrip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.lstrip().startswith("*"):
+            lines.append(line.strip())
+    return lines
+
+
+def netlist(text):
+    """{subcircuit: (ports, lines)} with the top level under the name '', from a deck's text."""
+    cells, name = {"": ([], [])}, ""
+    for line in statements(text):
+        fields = line.split()
+        if fields[0] == ".subckt":
+            name = fields[1]
+            cells[name] = ([field for field in fields[2:] if "=" not in field], [])
+        elif fields[0] == ".ends":
+            name = ""
+        elif not fields[0].startswith("."):
+            cells[name][1].append(fields)
+    return cells
+
+
+def gate_count(cells, node, cell=""):
+    """How many device gates read the node, a dotted path such as xdiv.hin, through every level below.
+
+    Devices are the kit's four-terminal N cards (drain gate source bulk); a node that no gate reads is
+    the inner node of a series stack, a plate or a wire."""
+    path = node.lower().split(".")
+    for instance in path[:-1]:
+        found = [fields for fields in cells[cell][1] if fields[0] == instance]
+        if not found:
+            raise OppointError(f"no instance {instance} on the path to {node}")
+        cell = [field for field in found[0][1:] if "=" not in field][-1]
+        if cell not in cells:
+            raise OppointError(f"no subcircuit {cell} for {instance}")
+    return _gates(cells, cell, path[-1])
+
+
+def _gates(cells, cell, net):
+    count = 0
+    for fields in cells[cell][1]:
+        if fields[0].startswith("n") and len(fields) >= 6 and fields[2] == net:
+            count += 1
+        elif fields[0].startswith("x"):
+            nodes = [field for field in fields[1:] if "=" not in field]
+            child, pins = nodes[-1], nodes[:-1]
+            if child in cells and net in pins:
+                ports = cells[child][0]
+                count += sum(_gates(cells, child, ports[index]) for index, pin in enumerate(pins)
+                             if pin == net and index < len(ports))
+    return count
+
+
 def moves(first, second):
     """(node, V at the first shunt, V at the second, |difference|), largest move first."""
     if set(first) != set(second):
@@ -160,9 +218,11 @@ def main():
     first = solve(text, shunts[0], folder, "first")
     second = solve(text, shunts[1], folder, "second")
     table = moves(first, second)
+    cells = netlist(text)
     print(f"* {options.deck}: {analysis(text)} at rshunt {shunts[0]:.3g} and {shunts[1]:.3g} Ohm, {len(table)} nodes")
+    print(f"* {'node':<32} {'V first':>10} {'V second':>10} {'move':>12} gates")
     for node, low, high, move in table[:options.show]:
-        print(f"* {node:<32} {low:10.6f} {high:10.6f} {move * 1e3:9.4f} mV")
+        print(f"* {node:<32} {low:10.6f} {high:10.6f} {move * 1e3:9.4f} mV {gate_count(cells, node):5d}")
     node, _, _, worst = table[0]
     print(f"largest_move_mv = {worst * 1e3:.4f}")
     print(f"largest_move_node = {node}")

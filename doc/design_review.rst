@@ -333,7 +333,9 @@ that covers it in this tree, or the part not yet built that will. Rows marked *o
        and fcmp's output clears when a conversion starts. The replica sweep runs at 2.5 ps at ff, where the ring
        cells' load devices stall trap at 3 ps, and the model bench's ring sweep at 4 ps.
      - bench model, preset and loop at ff; ``bench/oppoint.py`` and doc/operating_points.md, where
-       the nodes that still move by more than 1 mV between two shunts are listed (*open*).
+       every node that moves by more than 1 mV between two shunts is one that no gate reads, or
+       pre's comparator output on its threshold in the leakage deck. The preset bench's conversion
+       deck at ff still finds no operating point (``preset_error``).
    * - 43
      - The detector-and-pump bench drew mismatch in netlist order, so four devices added to pfd
        shifted every later draw, the pump's too, and moved the seeded static phase error at ss
@@ -342,3 +344,15 @@ that covers it in this tree, or the part not yet built that will. Rows marked *o
      - Every bench draws each device's offset from the seed and the device's path, under the one
        rule of bench/mismatch.py.
      - ``tests/test_mismatch.py`` (a device added to a cell leaves the other draws as they were).
+   * - 44
+     - A ring started from its stopped state reads up to 1 % fast at ss for the first nanoseconds
+       (band 7), because the floating band plates start at vdd and settle through the off switch's
+       drain diode over about 10 ns. A bench that reads the ring early reads a rate that the
+       settled loop never sees.
+     - minor
+     - None in the cell: a keeper to the capacitor's own output slowed band 7 at ss by about 1 %,
+       which would move every bench that holds the ring. The ring bench starts from zero, where
+       the plates start below their level and read at most 0.4 % slow, and the figures are judged
+       on that lower reading.
+     - doc/notes/ring-plate-settling.md; bench ring (``fmax_ghz`` at ss reads 0.26 % under the
+       settled 4.6627 GHz).

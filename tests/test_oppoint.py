@@ -104,3 +104,38 @@ def test_largest_move_first_in_either_order():
 def test_different_node_sets_fail():
     with pytest.raises(oppoint.OppointError):
         oppoint.moves({"a": 0.1, "b": 0.2}, {"a": 0.1})
+
+
+NETLIST = """* two levels
+.subckt inner a b vdd vss
+Nn1 b a vss vss nmos_lvt l=21n nfin=1 $ gate on a
+Nn2 mid b vss vss nmos_lvt l=21n nfin=1
+Nn3 out a mid vss nmos_lvt l=21n nfin=1
+cw mid vss {cwire}
+.ends inner
+.subckt outer p q vdd vss
+Xa p q vdd vss inner
+Xb q p vdd vss inner
+Nload p q vdd vdd pmos_lvt
++ l=21n nfin=2
+.ends outer
+Xtop in out vdd 0 outer
+Nfoot out in 0 0 nmos_lvt l=21n nfin=1
+.end
+"""
+
+
+def test_gate_count_through_levels():
+    cells = oppoint.netlist(NETLIST)
+    assert oppoint.gate_count(cells, "xtop.xa.mid") == 0
+    assert oppoint.gate_count(cells, "xtop.xa.b") == 1
+    assert oppoint.gate_count(cells, "xtop.xa.a") == 2
+    assert oppoint.gate_count(cells, "xtop.p") == 3
+    assert oppoint.gate_count(cells, "xtop.q") == 4
+    assert oppoint.gate_count(cells, "in") == 1 + 3
+    assert oppoint.gate_count(cells, "out") == 4
+
+
+def test_gate_count_of_a_missing_instance_fails():
+    with pytest.raises(oppoint.OppointError):
+        oppoint.gate_count(oppoint.netlist(NETLIST), "xnone.mid")
