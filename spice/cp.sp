@@ -4,8 +4,10 @@
 
 * bias
 Nbias ib ib vss vss nmos_lvt l=84n nfin=4 $ one unit: every source below is a multiple of it, long for matching
-Nbfeed vbp ib vss vss nmos_lvt l=84n nfin=4 $ one unit into the PMOS diode
-Nbpdio vbp vbp vdd vdd pmos_lvt l=84n nfin=4 $ one PMOS unit, sets vbp
+Nbfeed vbp ib vss vss nmos_lvt l=84n nfin=16 $ 4 units, so vbp recovers from a bank's gate charge in about 0.5 ns
+Nbpdio vbp vbp vdd vdd pmos_lvt l=84n nfin=16 $ 4 units, sets vbp
+Nbafeed vbpa ib vss vss nmos_lvt l=84n nfin=4 $ one unit
+Nbadio vbpa vbpa vdd vdd pmos_lvt l=84n nfin=4 $ one unit, sets vbpa for the amplifier away from the banks' gates
 
 * code decode
 Ncb0p cb0 code0 vdd vdd pmos_lvt l=21n nfin=1 $ static logic, minimum
@@ -32,9 +34,6 @@ Ngp2u gp2 code2 vdd vdd pmos_lvt l=21n nfin=1 $ holds an unused bank off, minimu
 Ngp3n vbp code3 gp3 vss nmos_lvt l=21n nfin=1 $ carries no DC current, minimum
 Ngp3p vbp cb3 gp3 vdd pmos_lvt l=21n nfin=1 $ carries no DC current, minimum
 Ngp3u gp3 code3 vdd vdd pmos_lvt l=21n nfin=1 $ holds an unused bank off, minimum
-Ngp4n vbp code4 gp4 vss nmos_lvt l=21n nfin=1 $ carries no DC current, minimum
-Ngp4p vbp cb4 gp4 vdd pmos_lvt l=21n nfin=1 $ carries no DC current, minimum
-Ngp4u gp4 code4 vdd vdd pmos_lvt l=21n nfin=1 $ holds an unused bank off, minimum
 
 * bank gate selects, NMOS side
 Ngn0n vbn code0 gn0 vss nmos_lvt l=21n nfin=1 $ carries no DC current, minimum
@@ -49,21 +48,18 @@ Ngn2d gn2 cb2 vss vss nmos_lvt l=21n nfin=1 $ holds an unused bank off, minimum
 Ngn3n vbn code3 gn3 vss nmos_lvt l=21n nfin=1 $ carries no DC current, minimum
 Ngn3p vbn cb3 gn3 vdd pmos_lvt l=21n nfin=1 $ carries no DC current, minimum
 Ngn3d gn3 cb3 vss vss nmos_lvt l=21n nfin=1 $ holds an unused bank off, minimum
-Ngn4n vbn code4 gn4 vss nmos_lvt l=21n nfin=1 $ carries no DC current, minimum
-Ngn4p vbn cb4 gn4 vdd pmos_lvt l=21n nfin=1 $ carries no DC current, minimum
-Ngn4d gn4 cb4 vss vss nmos_lvt l=21n nfin=1 $ holds an unused bank off, minimum
 
 * source banks, binary weighted
 Nps0 px gp0 vdd vdd pmos_lvt l=84n nfin=4 $ 1 unit; long channel for output resistance and matching
 Nps1 px gp1 vdd vdd pmos_lvt l=84n nfin=8 $ 2 units
 Nps2 px gp2 vdd vdd pmos_lvt l=84n nfin=16 $ 4 units
 Nps3 px gp3 vdd vdd pmos_lvt l=84n nfin=32 $ 8 units
-Nps4 px gp4 vdd vdd pmos_lvt l=84n nfin=64 $ 16 units, used only by the acquisition boost
+Nps4 px4 vbp vdd vdd pmos_lvt l=84n nfin=64 $ 16 units for the acquisition boost, always biased
 Nns0 nx gn0 vss vss nmos_lvt l=84n nfin=4 $ 1 unit; long channel for output resistance and matching
 Nns1 nx gn1 vss vss nmos_lvt l=84n nfin=8 $ 2 units
 Nns2 nx gn2 vss vss nmos_lvt l=84n nfin=16 $ 4 units
 Nns3 nx gn3 vss vss nmos_lvt l=84n nfin=32 $ 8 units
-Nns4 nx gn4 vss vss nmos_lvt l=84n nfin=64 $ 16 units, used only by the acquisition boost
+Nns4 nx4 vbn vss vss nmos_lvt l=84n nfin=64 $ 16 units for the acquisition boost, always biased
 
 * steering switches
 Nsuo vctl upb px vdd pmos_lvt l=21n nfin=6 $ small drop at 45 uA, little charge injection
@@ -71,20 +67,46 @@ Nsud vdm up px vdd pmos_lvt l=21n nfin=6 $ matches its output switch
 Nsdo vctl dn nx vss nmos_lvt l=21n nfin=6 $ small drop at 45 uA, little charge injection
 Nsdd vdm dnb nx vss nmos_lvt l=21n nfin=6 $ matches its output switch
 
+* boost bank switches
+* The 16-unit banks keep their gates on vbp and vbn and steer through their own switches, so the
+* shared switches never carry more than 15 units. Switching 64 fins of gate on and off would pull
+* the bias lines by over 100 mV at every boost edge. With code4 low the boost switches are all off
+* and each bank runs into its own park diode, away from vctl and vdm.
+Nsbuo vctl bupb px4 vdd pmos_lvt l=21n nfin=12 $ 16 units at the shared switches' density at code 8, so code 24 acts as three code 8s
+Nsbud vdm bup px4 vdd pmos_lvt l=21n nfin=12 $ matches its output switch
+Nsbdo vctl bdn nx4 vss nmos_lvt l=21n nfin=12 $ 16 units at the shared switches' density at code 8
+Nsbdd vdm bdnb nx4 vss nmos_lvt l=21n nfin=12 $ matches its output switch
+Ntupn upb code4 bupb vss nmos_lvt l=21n nfin=1 $ pass gate, minimum: the detector's lines see only its drain while code4 is low
+Ntupp upb cb4 bupb vdd pmos_lvt l=21n nfin=1 $ pass gate, minimum
+Ntun up code4 bup vss nmos_lvt l=21n nfin=1 $ pass gate, minimum
+Ntup up cb4 bup vdd pmos_lvt l=21n nfin=1 $ pass gate, minimum
+Ntdn dn code4 bdn vss nmos_lvt l=21n nfin=1 $ pass gate, minimum
+Ntdp dn cb4 bdn vdd pmos_lvt l=21n nfin=1 $ pass gate, minimum
+Ntdbn dnb code4 bdnb vss nmos_lvt l=21n nfin=1 $ pass gate, minimum
+Ntdbp dnb cb4 bdnb vdd pmos_lvt l=21n nfin=1 $ pass gate, minimum
+Nhupb bupb code4 vdd vdd pmos_lvt l=21n nfin=1 $ holds the output switch off, minimum
+Nhup bup code4 vdd vdd pmos_lvt l=21n nfin=1 $ holds the dummy switch off, minimum
+Nhdn bdn cb4 vss vss nmos_lvt l=21n nfin=1 $ holds the output switch off, minimum
+Nhdnb bdnb cb4 vss vss nmos_lvt l=21n nfin=1 $ holds the dummy switch off, minimum
+Npkp px4 code4 pk4 vdd pmos_lvt l=21n nfin=4 $ PMOS, to pass px4's high resting level
+Npkd pk4 pk4 vss vss nmos_lvt l=21n nfin=8 $ park diode, px4 rests near 0.52 V
+Npkn nx4 cb4 nk4 vss nmos_lvt l=21n nfin=4 $ NMOS, to pass nx4's low resting level
+Npke nk4 nk4 vdd vdd pmos_lvt l=21n nfin=8 $ park diode, nx4 rests near 0.21 V
+
 * replica leg
-Nrps rpx vbp vdd vdd pmos_lvt l=84n nfin=16 $ 4 units, a copy of the bank at lower current
-Nrpw rep vss rpx vdd pmos_lvt l=21n nfin=2 $ the switch scaled to 4 of 12 units
-Nrnw rep vdd rnx vss nmos_lvt l=21n nfin=2 $ the switch scaled to 4 of 12 units
-Nrns rnx vbn vss vss nmos_lvt l=84n nfin=16 $ 4 units
-Crep rep vss {0.5p*cscale}
+Nrps rpx vbp vdd vdd pmos_lvt l=84n nfin=32 $ 8 units, a copy of the bank, large for a fast replica loop
+Nrpw rep vss rpx vdd pmos_lvt l=21n nfin=4 $ the output switch at code 12's density
+Nrnw rep vdd rnx vss nmos_lvt l=21n nfin=4 $ the output switch at code 12's density
+Nrns rnx vbn vss vss nmos_lvt l=84n nfin=32 $ 8 units
+Crep rep vss {0.05p*cscale} $ replica loop settles in about 1 ns after a code step
 
 * replica amplifier: moves vbn until the replica node sits at vctl
-Nrat rat ib vss vss nmos_lvt l=84n nfin=8 $ tail of 2 units
-Nraa fold vctl rat vss nmos_slvt l=42n nfin=48 $ wide for a low gate drive, so the tail keeps its headroom at 0.2 V
-Nrab vdd rep rat vss nmos_slvt l=42n nfin=48 $ matches its pair
-Nraf fold vbp vdd vdd pmos_lvt l=84n nfin=8 $ 2 units folded against the pair
-Nrac vbn vss fold vdd pmos_rvt l=84n nfin=1 $ high threshold keeps fold well above the pair's tail
-Nrad vbn vbn vss vss nmos_lvt l=84n nfin=4 $ one unit, sets vbn
+Nrat rat ib vss vss nmos_lvt l=84n nfin=32 $ tail of 8 units
+Nraa fold vctl rat vss nmos_slvt l=42n nfin=192 $ wide for a low gate drive, so the tail keeps its headroom at 0.2 V
+Nrab vdd rep rat vss nmos_slvt l=42n nfin=192 $ matches its pair
+Nraf fold vbpa vdd vdd pmos_lvt l=84n nfin=32 $ 8 units against the pair's 4, so 4 units refill vbn after a bank's gate charge
+Nrac vbn vss fold vdd pmos_rvt l=84n nfin=4 $ high threshold keeps fold well above the pair's tail
+Nrad vbn vbn vss vss nmos_lvt l=84n nfin=16 $ 4 units, sets vbn
 
 * dummy-branch buffer
 Nbut but ib vss vss nmos_lvt l=84n nfin=4 $ tail of 1 unit
@@ -120,6 +142,13 @@ cw22 fold vss {cwire}
 cw23 but vss {cwire}
 cw24 bua vss {cwire}
 cw25 cb4 vss {cwire}
-cw26 gp4 vss {cwire}
-cw27 gn4 vss {cwire}
+cw28 px4 vss {cwire}
+cw29 nx4 vss {cwire}
+cw30 bupb vss {cwire}
+cw31 bup vss {cwire}
+cw32 bdn vss {cwire}
+cw33 bdnb vss {cwire}
+cw34 pk4 vss {cwire}
+cw35 nk4 vss {cwire}
+cw36 vbpa vss {cwire}
 .ends
