@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Detector-and-pump bench: static phase error with mismatch, window thresholds, leakage and up/down match."""
+"""Detector-and-pump bench: static phase error with mismatch, window thresholds, leakage, up/down match and the
+acquisition boost's pump codes."""
 
 import os
 import re
@@ -29,6 +30,14 @@ SPE_OFFSETS = (-10e-12, 10e-12)
 WINDOW_PERIOD = 2e-9
 W_SWEEP = np.arange(30, 91, 6) * 1e-12
 W2_SPAN = np.arange(-21, 22, 6) * 1e-12
+
+# acquisition boost: each normal code against four times it (31 at most), over the control range scaled
+# with vdd as the ladder is, and a code step from the boost code to the normal one and back
+BOOST_PAIRS = ((24, 6), (28, 7), (31, 8))
+BOOST_SWEEP = (0.20, 0.50, 0.025)
+STEP_AT = (1e-9, 6e-9, 11e-9)
+SETTLE_TOLERANCE = 0.01
+SETTLE_WINDOW = 50e-12
 
 RING_PORTS = "vctl en band0 band1 band2 p0 p1 p2 p3 p4 p5 p6 p7 vdd vss".split()
 PRE_PORTS = "t0 t1 t2 t3 t4 t5 t6 t7 v1 v5 mid sel0 sel1 sel2 sel3 go vctl vz done vdd vss".split()
@@ -91,6 +100,42 @@ def threshold(offsets, flags):
     if not flags[first:].all():
         raise measure.MeasureError("the flag is not monotonic in the offset")
     return float((offsets[first - 1] + offsets[first]) / 2)
+
+
+def idle_offset(time, node, reference, start, stop):
+    """Mean of node minus reference (V) between start and stop, which must hold two samples or more."""
+    time = np.asarray(time, float)
+    keep = (time > start) & (time < stop)
+    if keep.sum() < 2:
+        raise measure.MeasureError(f"fewer than two samples between {start:g} and {stop:g} s")
+    return float(np.mean(np.asarray(node, float)[keep] - np.asarray(reference, float)[keep]))
+
+
+def settle_time(time, current, start, stop, final, tolerance=SETTLE_TOLERANCE, window=SETTLE_WINDOW):
+    """Time (s) after start at which the current, averaged over the window, enters and stays within
+    tolerance of final until stop."""
+    time, current = np.asarray(time, float), np.asarray(current, float)
+    if not time[0] <= start < stop <= time[-1]:
+        raise measure.MeasureError(f"window {start:g} to {stop:g} s lies outside the run")
+    if final == 0:
+        raise measure.MeasureError("the final current is zero")
+    grid = np.arange(start, stop, window / 10)
+    average = np.convolve(np.interp(grid, time, current), np.ones(10) / 10, mode="valid")
+    grid = grid[9:]
+    outside = np.abs(average - final) > tolerance * abs(final)
+    if outside[-1]:
+        raise measure.MeasureError(f"the current is still {average[-1]:.4g} A against {final:.4g} A at {stop:g} s")
+    if not outside.any():
+        return 0.0
+    return float(grid[np.nonzero(outside)[0][-1] + 1] - start)
+
+
+def ratio_error_pct(boost, normal, boost_code, normal_code):
+    """Boost current over normal current against the code ratio, in percent, at each point."""
+    boost, normal = np.asarray(boost, float), np.asarray(normal, float)
+    if np.any(boost <= 0) or np.any(normal <= 0):
+        raise measure.MeasureError("a pump current is zero or flows the wrong way")
+    return 100 * (boost / normal * normal_code / boost_code - 1)
 
 
 def level(time, wave, at, vdd):
@@ -156,15 +201,17 @@ class Bench:
                 "Xpfd ref fb en up upb dn dnb win win2 vdd 0 pfd"]
 
     def static_phase(self, seed, vctl):
-        """Zero-charge offset (s), idle current into vctl (A), charge gain (A) and the precharge stage's idle
-        current onto the filter (A) at one control voltage."""
+        """Zero-charge offset (s), idle current into vctl (A), charge gain (A), the precharge stage's idle
+        current onto the filter (A) and the dummy node's offset from vctl while idle (V) at one control
+        voltage."""
         first = 1e-9
         ref = [first + k * PERIOD for k in range(len(SPE_OFFSETS))]
         fb = [edge + offset for edge, offset in zip(ref, SPE_OFFSETS)]
         stop = ref[-1] + PERIOD - 0.7e-9 + 0.1e-9
-        lines = self.clocks(ref, fb, PERIOD) + self.loads() + [f"vhold vctl 0 {vctl}", ".option chgtol=1e-17 klu rshunt=1e10"]
+        # sparse solver: KLU lost this deck's operating point on some seeds at tt
+        lines = self.clocks(ref, fb, PERIOD) + self.loads() + [f"vhold vctl 0 {vctl}", ".option chgtol=1e-17 rshunt=1e10"]
         name = f"spe_s{seed}_v{round(vctl * 1000)}"
-        probes = ["v(ref)", "v(fb)", "i(vhold)", "i(vprectl)", "i(vprez)"]
+        probes = ["v(ref)", "v(fb)", "i(vhold)", "i(vprectl)", "i(vprez)", "v(vctl)", "v(xcp.vdm)"]
         folder = self.run(name, seed, lines, spice.control(f"tran 1p {stop:.4e} 0 5p", probes))
         wave = measure.load(folder / "wave.txt")
         time, current = wave["time"], wave["i(vhold)"]
@@ -179,7 +226,8 @@ class Bench:
             raise measure.MeasureError(f"{name}: no samples before the detector starts")
         gain = float(np.polyfit(offsets, charges, 1)[0])
         pre = -float(np.mean(wave["i(vprectl)"][idle] + wave["i(vprez)"][idle]))
-        return zero_offset(offsets, charges), float(np.mean(current[idle])), gain, pre
+        dummy = idle_offset(time, wave["v(xcp.vdm)"], wave["v(vctl)"], 0.05e-9, 0.15e-9)
+        return zero_offset(offsets, charges), float(np.mean(current[idle])), gain, pre, dummy
 
     def window_run(self, seed, offsets, tag):
         """win and win2 at each offset (fb minus ref), read on the following ref edge."""
@@ -237,6 +285,61 @@ class Bench:
             raise measure.MeasureError("the up/down sweep did not cover 0.20 to 0.50 V")
         return up["v-sweep"], up["i(vhold)"], -down["i(vhold)"]
 
+    def pumps(self, code_nets):
+        """For each tag, a pump held sourcing and one held sinking, each with its own bias and sense source.
+        The idle side's switches are both off, so vdm carries no bank current."""
+        lines = []
+        for tag, nets in code_nets.items():
+            for side, switches in (("up", "vdd 0 0 0"), ("dn", "vdd vdd vdd 0")):
+                lines += [f"Xbias_{side}{tag} vdd ib_{side}{tag} vdd 0 cpbias",
+                          f"Xcp_{side}{tag} {switches} {nets} out_{side}{tag} ib_{side}{tag} vdd 0 cp",
+                          f"vs_{side}{tag} vctl out_{side}{tag} 0"]
+        return lines
+
+    def boost_sweep(self):
+        """{code: (vctl, up, down)} over the control range for every code of BOOST_PAIRS, both currents
+        positive (A)."""
+        codes = sorted({code for pair in BOOST_PAIRS for code in pair})
+        nets = {code: " ".join("vdd" if code >> bit & 1 else "0" for bit in range(5)) for code in codes}
+        scale = self.vdd / 0.70
+        low, high, step = (value * scale for value in BOOST_SWEEP)
+        lines = [f"vsup vdd 0 {self.vdd}", f"vhold vctl 0 {low:.5f}", ".option rshunt=1e10"] + self.pumps(nets)
+        save = [f"i(vs_{side}{code})" for code in codes for side in ("up", "dn")]
+        control = spice.control(f"dc vhold {low:.5f} {high + step / 2:.5f} {step:.5f}", save)
+        folder = self.run("boost_sweep", None, lines, control)
+        wave = measure.load(folder / "wave.txt")
+        expected = round((BOOST_SWEEP[1] - BOOST_SWEEP[0]) / BOOST_SWEEP[2]) + 1
+        if wave["v-sweep"].size != expected:
+            raise measure.MeasureError(f"the boost sweep has {wave['v-sweep'].size} points, {expected} expected")
+        return {code: (wave["v-sweep"], -wave[f"i(vs_up{code})"], wave[f"i(vs_dn{code})"]) for code in codes}
+
+    def code_step(self):
+        """Settling time (s) of each pump current after the code steps from the boost code to the normal
+        code and back, {(boost, side, direction): time}, with vctl held mid-range."""
+        vdd, (down_at, up_at, stop) = self.vdd, STEP_AT
+        # sparse solver: KLU lost this deck's operating point at ff
+        lines = [f"vsup vdd 0 {vdd}", f"vhold vctl 0 {0.35 * vdd / 0.70:.5f}", ".option rshunt=1e10 method=gear"]
+        nets = {}
+        for boost, normal in BOOST_PAIRS:
+            for bit in range(5):
+                high, low = (boost >> bit & 1) * vdd, (normal >> bit & 1) * vdd
+                lines.append(f"vc{boost}_{bit} c{boost}_{bit} 0 pwl(0 {high} {down_at:.4e} {high} {down_at + EDGE:.4e} "
+                             f"{low} {up_at:.4e} {low} {up_at + EDGE:.4e} {high})")
+            nets[boost] = " ".join(f"c{boost}_{bit}" for bit in range(5))
+        lines += self.pumps(nets)
+        save = [f"i(vs_{side}{boost})" for boost, _ in BOOST_PAIRS for side in ("up", "dn")]
+        folder = self.run("code_step", None, lines, spice.control(f"tran 1p {stop:.4e} 0 1p", save))
+        wave = measure.load(folder / "wave.txt")
+        time, found = wave["time"], {}
+        for boost, _ in BOOST_PAIRS:
+            for side, sign in (("up", -1), ("dn", 1)):
+                current = sign * wave[f"i(vs_{side}{boost})"]
+                before = float(np.mean(current[(time > down_at - 0.5e-9) & (time < down_at)]))
+                after = float(np.mean(current[(time > up_at - 0.5e-9) & (time < up_at)]))
+                found[(boost, side, "down")] = settle_time(time, current, down_at, up_at, after)
+                found[(boost, side, "up")] = settle_time(time, current, up_at, stop, before)
+        return found
+
 
 def mismatch_pct(up, down):
     """Up minus down over their mean, in percent, at each point."""
@@ -252,6 +355,12 @@ def main():
     figures, notes = [], list(bench.notes)
     notes.append(f"mismatch sigma 15 mV / sqrt(nfin nf L / 21 nm), seeds {','.join(map(str, chosen))}")
     notes.append(f"pump code {CODE}, vctl held at each level, reference 250 MHz")
+    notes.append("vdm_mv: V(vdm) - V(vctl) at the operating point, with the detector held and the pump idle")
+    notes.append("boost_ratio_pct: codes 24, 28 and 31 against four times codes 6, 7 and 8 (31/8 for 31) at each "
+                 "vctl; boost_iu_pct: against code x Iu, Iu from codes 6 to 8 mid-range; both over 0.20 to 0.50 V "
+                 "x vdd / 0.70, no mismatch")
+    notes.append(f"step_ns: time to within {SETTLE_TOLERANCE * 100:g} % of the final current after the code steps "
+                 "from the boost code to the normal one (down) and back (up), vctl held mid-range, no mismatch")
     notes.append("window sweeps at 500 MHz with vctl held at 0.35 V, without the ring and precharge stage")
 
     volts, up, down = bench.match(None)
@@ -260,16 +369,18 @@ def main():
     figures.append(("icp_ua", (up[middle] + down[middle]) / 2 * 1e6))
     figures.append(("mismatch_nom_pct", measure.worst({f"{v:.2f}": abs(x) for v, x in zip(volts, nominal)})[1]))
 
-    spe, leak, spread, gains, pre_leak = {}, {}, {}, [], {}
+    spe, leak, spread, gains, pre_leak, dummy = {}, {}, {}, [], {}, {}
     for seed in chosen:
         volts, up, down = bench.match(seed)
         for v, x in zip(volts, mismatch_pct(up, down)):
             spread[f"s{seed} {v:.2f} V"] = abs(x)
         for vctl in VCTL:
-            offset, idle, gain, pre = bench.static_phase(seed, vctl)
+            offset, idle, gain, pre, vdm = bench.static_phase(seed, vctl)
             gains.append(gain)
             key = f"s{seed}_v{round(vctl * 1000)}"
             pre_leak[key] = pre * 1e9
+            dummy[key] = vdm * 1e3
+            figures.append((f"vdm_mv_{key}", vdm * 1e3))
             spe[key], leak[key] = offset * 1e12, idle * 1e9
             figures.append((f"spe_ps_{key}", offset * 1e12))
         found, found2 = bench.windows(seed)
@@ -284,6 +395,32 @@ def main():
     figures.append(("mismatch_pct", measure.worst(spread)[1]))
     figures.append(("kpd_ua", float(np.mean(gains)) * 1e6))
     figures.append(("pre_leak_na", measure.worst({key: abs(value) for key, value in pre_leak.items()})[1]))
+    figures.append(("vdm_mv", measure.worst({key: abs(value) for key, value in dummy.items()})[1]))
+
+    sweep = bench.boost_sweep()
+    ratio, unit_error = {}, {}
+    for boost, normal in BOOST_PAIRS:
+        volts, up, down = sweep[boost]
+        _, normal_up, normal_down = sweep[normal]
+        for side, boosted, base in (("up", up, normal_up), ("dn", down, normal_down)):
+            for v, x in zip(volts, ratio_error_pct(boosted, base, boost, normal)):
+                ratio[f"{boost} {side} {v:.3f} V"] = abs(x)
+    middle = 0.35 * bench.vdd / 0.70
+    unit = np.mean([np.interp(middle, sweep[code][0], (sweep[code][1] + sweep[code][2]) / 2) / code
+                    for _, code in BOOST_PAIRS])
+    for boost, _ in BOOST_PAIRS:
+        volts, up, down = sweep[boost]
+        for side, current in (("up", up), ("dn", down)):
+            for v, x in zip(volts, 100 * (current / (boost * unit) - 1)):
+                unit_error[f"{boost} {side} {v:.3f} V"] = abs(x)
+    worst_ratio, worst_unit = measure.worst(ratio), measure.worst(unit_error)
+    notes.append(f"boost_ratio_pct worst at code {worst_ratio[0]}, boost_iu_pct worst at code {worst_unit[0]}")
+    figures.append(("boost_ratio_pct", worst_ratio[1]))
+    figures.append(("boost_iu_pct", worst_unit[1]))
+    steps = bench.code_step()
+    for (boost, side, direction), value in steps.items():
+        figures.append((f"step_ns_{boost}_{side}_{direction}", value * 1e9))
+    figures.append(("step_ns", max(steps.values()) * 1e9))
     windows = [value for name, value in figures if re.fullmatch(r"w_(lag|lead)_ps_s\d+", name)]
     windows2 = [value for name, value in figures if re.fullmatch(r"w2_(lag|lead)_ps_s\d+", name)]
     figures += [("w_ps", min(windows)), ("w_ps_max", max(windows)), ("w2_ps", min(windows2)),

@@ -98,3 +98,44 @@ def test_bench_fails_when_a_cell_on_vctl_is_missing(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(measure.MeasureError, match="pre missing"):
         pfdcp.Bench()
+
+
+def test_idle_offset_sign_and_window():
+    time = np.linspace(0, 1e-9, 101)
+    vctl = np.full_like(time, 0.35)
+    vdm = np.where(time < 0.5e-9, 0.362, 0.30)
+    assert pfdcp.idle_offset(time, vdm, vctl, 0.05e-9, 0.15e-9) == pytest.approx(0.012)
+    assert pfdcp.idle_offset(time, vctl, vdm, 0.05e-9, 0.15e-9) == pytest.approx(-0.012)
+    assert pfdcp.idle_offset(time, vdm, vctl, 0.6e-9, 0.9e-9) == pytest.approx(-0.05)
+    with pytest.raises(measure.MeasureError):
+        pfdcp.idle_offset(time, vdm, vctl, 2e-9, 3e-9)
+
+
+def test_settle_time_of_an_exponential_step():
+    time = np.linspace(0, 6e-9, 6001)
+    tau = 0.2e-9
+    rising = np.where(time < 1e-9, 0.0, 20e-6 * (1 - np.exp(-(time - 1e-9) / tau)))
+    assert pfdcp.settle_time(time, rising, 1e-9, 6e-9, 20e-6) == pytest.approx(tau * np.log(100), abs=0.06e-9)
+    falling = np.where(time < 1e-9, 80e-6, 20e-6 + 60e-6 * np.exp(-(time - 1e-9) / tau))
+    assert pfdcp.settle_time(time, falling, 1e-9, 6e-9, 20e-6) == pytest.approx(tau * np.log(300), abs=0.06e-9)
+    assert pfdcp.settle_time(time, -falling, 1e-9, 6e-9, -20e-6) == pytest.approx(tau * np.log(300), abs=0.06e-9)
+
+
+def test_settle_time_refuses_a_current_that_never_settles():
+    time = np.linspace(0, 6e-9, 6001)
+    ramp = 20e-6 * time / 6e-9
+    with pytest.raises(measure.MeasureError):
+        pfdcp.settle_time(time, ramp, 1e-9, 6e-9, 10e-6)
+    with pytest.raises(measure.MeasureError):
+        pfdcp.settle_time(time, ramp, 1e-9, 6e-9, 0.0)
+    with pytest.raises(measure.MeasureError):
+        pfdcp.settle_time(time, ramp, 1e-9, 7e-9, 20e-6)
+
+
+def test_ratio_error_sign_and_size():
+    normal = np.array([18e-6, 20e-6])
+    assert pfdcp.ratio_error_pct(4.08 * normal, normal, 24, 6) == pytest.approx([2.0, 2.0])
+    assert pfdcp.ratio_error_pct(normal, 4.08 * normal, 24, 6)[0] == pytest.approx(100 * (1 / 16.32 - 1))
+    assert pfdcp.ratio_error_pct(3.875 * normal, normal, 31, 8) == pytest.approx([0.0, 0.0])
+    with pytest.raises(measure.MeasureError):
+        pfdcp.ratio_error_pct(-normal, normal, 24, 6)
