@@ -342,3 +342,23 @@ that covers it in this tree, or the part not yet built that will. Rows marked *o
      - Every bench draws each device's offset from the seed and the device's path, under the one
        rule of bench/mismatch.py.
      - ``tests/test_mismatch.py`` (a device added to a cell leaves the other draws as they were).
+   * - 44
+     - The acquisition boost ran its 16-unit bank through the pump's shared switches, sized for 15
+       units. At code 31 (94 uA) their drop left the PMOS bank 83 mV at vctl = 0.5 V, and the boost
+       codes fell 15 to 21 % below code x Iu at tt, with up and down 7 to 13 % apart.
+     - serious
+     - The boost bank steers through its own switches, at the shared switches' density at code 8,
+       gated by code4 so that the detector's lines see only two pass-gate drains in normal mode
+       (doc/notes/cp-boost-bank.md).
+     - bench pfdcp prints ``boost_ratio_pct`` and ``boost_iu_pct`` at each corner. At ss the boost
+       codes are 12.7 % below code x Iu at the top of the control range, where code 8 is 11.1 %
+       low (*open*).
+   * - 45
+     - A code step between the boost code and the normal code switched up to 96 fins of bank gate
+       between the rails and the bias lines. vbn fell by 200 mV, and the sinking current took 7 to
+       10 ns at tt to come within 1 %, past the next reference edge.
+     - serious
+     - The boost bank stays biased and runs into park diodes in normal mode, vbp's diode is four
+       units, the replica amplifier runs at four times its current from its own bias, and the
+       replica loop settles in about 1 ns (doc/notes/cp-code-step.md).
+     - bench pfdcp prints ``step_ns`` (at most 1.19 ns at ss).
