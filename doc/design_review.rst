@@ -355,8 +355,8 @@ that covers it in this tree, or the part not yet built that will. Rows marked *o
        low (*open*).
    * - 45
      - A code step between the boost code and the normal code switched up to 96 fins of bank gate
-       between the rails and the bias lines. vbn fell by 200 mV, and the sinking current took 7 to
-       10 ns at tt to come within 1 %, past the next reference edge.
+       between the rails and the bias lines. vbn fell by up to 190 mV, and the sinking current took
+       6 to 10 ns at tt to come within 1 %, past the next reference edge.
      - serious
      - The boost bank stays biased and runs into park diodes in normal mode, vbp's diode is four
        units, the replica amplifier runs at four times its current from its own bias, and the

@@ -5,8 +5,8 @@
 The code steps from four times the table's code to the code itself when the boost ends, and back
 at the next retarget, on a reference edge. With the first cut of the boost at tt, a step from 24
 to 6 took the sinking current 6.45 ns to come back within 1 % of its final value, and the step back
-took 9.40 ns. The sourcing current took 0.70 and 1.91 ns. For the first 0.5 ns after either step
-both currents fell close to zero, vbn dropped by 160 mV and vbp rose by 70 mV.
+took 9.40 ns. The sourcing current took 0.70 and 1.91 ns. For 0.3 to 0.8 ns after a step the
+sinking current fell close to zero, vbn dropped by up to 190 mV and vbp rose by up to 130 mV.
 
 The deck holds vctl at 0.35 V x vdd / 0.70 and carries, for each code pair, one pump held sourcing
 and one held sinking, each with its own cpbias. The idle side's two switches are off so that vdm
@@ -37,7 +37,9 @@ vbp cut the current that refills vbn. Meanwhile the replica node integrated the 
   into Nrad, a pair of 192 fins), so its gain is unchanged and 4 units refill vbn.
 * The replica leg carries 8 units, and Crep is 0.05 pF, so the replica loop settles in about 1 ns.
 
-Other steps tried at 24 to 6, down and back, on the sinking side (hand deck, schematic):
+Other steps tried at 24 to 6, down and back, on the sinking side (hand deck, schematic). Each row
+adds to the one above it, except the capacitor on vbn, which was dropped. The tt rows ran with
+trapezoidal integration and read the current without the running mean.
 
 | Change | tt | ss |
 |---|---|---|
@@ -50,8 +52,7 @@ Other steps tried at 24 to 6, down and back, on the sinking side (hand deck, sch
 | and the amplifier at four times its current | | 1.15, 1.61 ns |
 | and Crep 0.05 pF (this netlist) | | 0.84, 1.15 ns |
 
-A capacitor on vbn lowers the dip but slows its recovery through the one-unit diode, so it was
-dropped. Feeding Nrad four units without scaling the pair lowered the amplifier's gain, and the
+A capacitor on vbn lowers the dip but slows its recovery through the one-unit diode. Feeding Nrad four units without scaling the pair lowered the amplifier's gain, and the
 up/down mismatch at 0.20 V and ss rose from 1 to 3.5 %, so that was dropped too.
 
 ## Result
