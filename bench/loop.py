@@ -4,7 +4,9 @@ import argparse
 import functools
 import resource
 import string
+import subprocess
 import sys
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -45,12 +47,13 @@ LOCK_SKIP = 5e-9                # the lock point, as the lock run's ring is from
 LOCK_TOLERANCE = 2e-4           # ring at the lock run's start against N x 250 MHz
 
 # settling run
-SETTLE_MARGIN = 10              # cycles between the end of the boost and the 20 judged
-LAST = 20                       # cycles judged for lock
+LAST = 20                       # cycles judged for lock, from the first one that the lock count takes
 SETTLE_JUDGED = FIRST_EDGE + 2 * REF_PERIOD   # first reference edge the settling run's detector sees
 RELEASE = SETTLE_JUDGED - REF_PERIOD            # reference edge on which the logic releases the loop
 TOLERANCE = 25e-12              # lock_typical limit, for the settling time
 SETTLE_STEP = "20p"
+SETTLE_TAIL = 0.5e-9            # the run goes on this long after its last judged edge
+WIN_LEAD = 0.2e-9               # win is read this long before the edge that samples it
 TABLE_SPAN = 0.1                # V either side of the lock voltage in the oscillator's table
 TABLE_STEP = 0.005              # V; straight lines within 2e-5 of the curve
 FB_EDGE = 20e-12                # the divider output's ramp in the settling run
@@ -76,8 +79,35 @@ WDOG_RUN = 20e-9
 
 @functools.cache
 def logic():
-    """BOOST_CYCLES, CODE_TABLE and the rest of pll_ctrl's parameters."""
-    return agreement.model_bench().logic_parameters((spice.ROOT / "rtl" / "pll_ctrl.sv").read_text())
+    """CODE_TABLE, the boost's limits and the rest of pll_ctrl's parameters."""
+    values = agreement.model_bench().logic_parameters((spice.ROOT / "rtl" / "pll_ctrl.sv").read_text())
+    missing = [name for name in ("BOOST_MIN", "BOOST_CLEAN", "BOOST_MAX") if name not in values]
+    if missing:
+        raise measure.MeasureError(f"pll_ctrl lacks {', '.join(missing)}")
+    if not 1 <= values["BOOST_MIN"] <= values["BOOST_MAX"] or values["BOOST_CLEAN"] < 1:
+        raise measure.MeasureError("pll_ctrl's BOOST_MIN, BOOST_CLEAN and BOOST_MAX do not make a boost")
+    return values
+
+
+def boost_end(flags, parameters=None):
+    """The reference edge, counted from the release, on which pll_ctrl ends the boost, or None where
+    the flags do not decide it yet. flags[i] is win as the logic samples it on edge i + 1, True for an
+    error.
+
+    As in ACQUIRE, the state timer reads edge - 1, and the clean count saturates at BOOST_CLEAN - 1
+    and restarts on an error. The boost ends on the edge whose own flag completes BOOST_CLEAN clean
+    ones in a row, from BOOST_MIN cycles on, or on edge BOOST_MAX whatever its flag."""
+    values = logic() if parameters is None else parameters
+    least, run, most = values["BOOST_MIN"], values["BOOST_CLEAN"], values["BOOST_MAX"]
+    clean = 0
+    for edge, error in enumerate(flags, 1):
+        if not isinstance(error, (bool, np.bool_)):
+            raise measure.MeasureError(f"the win flag of edge {edge} is {error!r}, not a level")
+        timer = edge - 1
+        if timer == most - 1 or (timer >= least - 1 and not error and clean == run - 1):
+            return edge
+        clean = 0 if error else min(clean + 1, run - 1)
+    return None
 
 
 def pump_code(ratio):
@@ -136,6 +166,107 @@ class Clock:
         now = self.now()
         self.parts[part] = self.parts.get(part, 0.0) + now - self.last
         self.last = now
+
+
+class Session:
+    """ngspice in pipe mode, run from stop to stop: the bench reads the last time point, may alter a
+    source, and resumes the same transient."""
+
+    def __init__(self, name, body, cell_names, folder, minutes=30):
+        self.folder = Path(folder)
+        self.name = name
+        self.text = []
+        self.count = 0
+        self.started = False
+        deck_file = self.folder / f"{name}.sp"
+        deck_file.write_text(f"* {name}\n{spice.header()}\n{spice.cells(cell_names)}\n{body}\n.end\n")
+        self.process = subprocess.Popen(["ngspice", "-p", deck_file.name], cwd=self.folder,
+                                        env=spice.environment(self.folder), stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
+        # a hung simulator is killed, and the read that waits on it then fails
+        self.guard = threading.Timer(minutes * 60, self.process.kill)
+        self.guard.start()
+        self.command()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *failure):
+        self.close(failed=failure[0] is not None)
+
+    def fail(self, message):
+        self.close(failed=True)
+        raise spice.SimulationError(f"{self.name}: {message} (see {self.folder / (self.name + '.log')})")
+
+    def command(self, *lines):
+        """Send the lines and return what ngspice printed for them; any error line fails."""
+        self.count += 1
+        marker = f"bench step {self.count}"
+        try:
+            self.process.stdin.write("".join(f"{line}\n" for line in (*lines, f"echo {marker}")))
+            self.process.stdin.flush()
+        except (BrokenPipeError, ValueError):
+            self.fail("ngspice stopped")
+        printed = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                self.text += printed
+                self.fail("ngspice stopped")
+            line = line.rstrip("\n")
+            if line.strip() == marker:
+                break
+            printed.append(line)
+        self.text += printed
+        found = [line.strip() for line in printed if spice.FATAL.search(line)]
+        if found:
+            self.fail(str(found[:2]))
+        return printed
+
+    def run_to(self, time, stop, max_step):
+        """Run the transient on until its first time point past time; stop is the transient's end."""
+        if time >= stop:
+            self.fail(f"a stop at {time * 1e9:.3f} ns lies past the run's end at {stop * 1e9:.3f} ns")
+        start = "resume" if self.started else f"tran 1p {stop:.6e} 0 {max_step}"
+        self.started = True
+        printed = self.command("delete all", f"stop when time > {time:.6e}", start)
+        if not any("condition met" in line for line in printed):
+            self.fail(f"the transient did not stop at {time * 1e9:.3f} ns")
+        reached = self.last("time")
+        if not time < reached < time + 0.1e-9:
+            self.fail(f"the transient stopped at {reached * 1e9:.4f} ns, asked for {time * 1e9:.4f} ns")
+
+    def last(self, vector):
+        """The vector's value at the last time point."""
+        printed = self.command(f"print {vector}[length({vector}) - 1]")
+        values = [line.split("=")[-1].strip() for line in printed if "=" in line and "->" not in line]
+        try:
+            return float(values[-1])
+        except (IndexError, ValueError):
+            self.fail(f"no value of {vector} in {printed!r}")
+
+    def alter(self, source, points):
+        self.command(f"alter {source} pwl = [ {points} ]")
+
+    def write(self, file_name, vectors):
+        self.command(f"wrdata {file_name} {' '.join(vectors)}")
+
+    def close(self, failed=False):
+        if self.process.poll() is None:
+            if failed:
+                self.process.kill()
+            else:
+                try:
+                    self.process.stdin.write("quit\n")
+                    self.process.stdin.flush()
+                except (BrokenPipeError, ValueError):
+                    pass
+            rest = self.process.communicate()[0]
+            self.text += (rest or "").splitlines()
+        self.guard.cancel()
+        (self.folder / f"{self.name}.log").write_text("\n".join(self.text) + "\n")
+        if not failed and self.process.returncode:
+            raise spice.SimulationError(f"{self.name}: ngspice exit code {self.process.returncode}")
 
 
 # ---- ring on transistors ----
@@ -326,24 +457,34 @@ def first_feedback(locked, curve, vctl, ratio):
     return locked["first_fb"] + ratio / frequency_at(curve, vctl) - ratio / locked["freq"]
 
 
-def boost_schedule(code):
-    """Pump code before the release, during the boost and after it, and the times of the two changes."""
+def edge_time(edge):
+    """Time of reference edge `edge` of the settling run, counted from the release (s)."""
+    return RELEASE + edge * REF_PERIOD
+
+
+def boost_schedule(code, cycles=None):
+    """Pump codes and the times at which each after the first begins: the table's code before the
+    release, the boost's from it, and the table's again after `cycles` reference cycles. Without
+    cycles the boost is held."""
     rise = RELEASE + LOGIC_DELAY
-    fall = rise + logic()["BOOST_CYCLES"] * REF_PERIOD
-    return [code, boost_code(code), code], [rise, fall]
+    if cycles is None:
+        return [code, boost_code(code)], [rise]
+    return [code, boost_code(code), code], [rise, rise + cycles * REF_PERIOD]
 
 
-def settle_cycles():
-    """Reference cycles of the settling run after its first edge: the boost ends just after edge
-    BOOST_CYCLES - 1, then come SETTLE_MARGIN edges and the LAST judged."""
-    return logic()["BOOST_CYCLES"] - 1 + SETTLE_MARGIN + LAST
+def boost_sources(code, cycles=None, high="{vdd}"):
+    """PWL points of the code and boost sources of the settling deck, {source: points}."""
+    codes, times = boost_schedule(code, cycles)
+    sources = {f"vcode{bit}src": steps([high if each >> bit & 1 else "0" for each in codes], times) for bit in range(5)}
+    sources["vboostsrc"] = steps([high if index % 2 else "0" for index in range(len(codes))], times)
+    return sources
 
 
-def settle_deck(state, ratio, curve, locked, cycles):
+def settle_deck(state, ratio, curve, locked):
     """From the release: ring, divider, detector and boost start on the reference edge RELEASE, and the
-    first feedback edge comes where the ring at the preset's vctl puts it."""
+    first feedback edge comes where the ring at the preset's vctl puts it. The boost is held; the run
+    ends it."""
     start = RELEASE + LOGIC_DELAY
-    stop = SETTLE_JUDGED + cycles * REF_PERIOD + 0.5e-9
     volts, freqs = oscillator_table(curve, locked["vctl"], ratio)
     frequency = frequency_at(curve, state["vctl"]) / ratio
     first = start + first_feedback(locked, curve, state["vctl"], ratio)
@@ -351,16 +492,66 @@ def settle_deck(state, ratio, curve, locked, cycles):
     if enable <= start:
         raise measure.MeasureError(f"the first feedback edge {(first - start) * 1e9:.2f} ns after the start "
                                    "comes within half a cycle of the release")
-    codes, times = boost_schedule(pump_code(ratio))
-    bits = {f"code{bit}": steps(["{vdd}" if code >> bit & 1 else "0" for code in codes], times) for bit in range(5)}
+    sources = boost_sources(pump_code(ratio))
     body = deck("settle", ref_delay=FIRST_EDGE - EDGE / 2, edge=EDGE, ref_high=REF_PERIOD / 2 - EDGE,
                 ref_period=REF_PERIOD, pfd_release=start, pfd_release_end=start + EDGE,
-                boost=steps(["0", "{vdd}", "0"], times), **bits,
+                boost=sources["vboostsrc"], **{f"code{bit}": sources[f"vcode{bit}src"] for bit in range(5)},
                 cntl=" ".join(f"{volt:.5f}" for volt in volts), freq=" ".join(f"{freq:.7e}" for freq in freqs),
                 init_phase=f"{first_phase(frequency, first):.6f}", event_delay=FB_EVENT_DELAY, fb_edge=FB_EDGE,
-                fb_enable=enable, fb_enable_end=enable + EDGE,
-                vctl=state["vctl"], vz=state["vz"], stop=stop, max_step=SETTLE_STEP)
-    return body, SETTLE_JUDGED - 1e-9, stop
+                fb_enable=enable, fb_enable_end=enable + EDGE, vctl=state["vctl"], vz=state["vz"])
+    return body, SETTLE_JUDGED - 1e-9
+
+
+def win_flag(level, vdd, edge):
+    """win as the logic reads it (True: an error); a level between the rails fails."""
+    if 0.2 * vdd < level < 0.8 * vdd:
+        raise measure.MeasureError(f"win is at {level:.3f} V where edge {edge} samples it")
+    return bool(level > vdd / 2)
+
+
+def settling_run(state, ratio, curve, locked, folder):
+    """The settling run with the logic's boost rule on its own win flags: stopped before each reference
+    edge from the release on to read win, it ends the boost on the edge the rule names and then runs
+    LAST cycles more. Returns the boost's end edge, the flags read, the judging start and the end."""
+    vdd = spice.corner()["vdd"]
+    body, start = settle_deck(state, ratio, curve, locked)
+    most = logic()["BOOST_MAX"]
+    bound = edge_time(most + LAST) + 2 * SETTLE_TAIL
+    flags = []
+    with Session("settle", body, SETTLE_CELLS, folder) as session:
+        for edge in range(1, most + 1):
+            session.run_to(edge_time(edge) - WIN_LEAD, bound, SETTLE_STEP)
+            flags.append(win_flag(session.last("v(win)"), vdd, edge))
+            end = boost_end(flags)
+            if end is not None:
+                break
+        for source, points in boost_sources(pump_code(ratio), end, f"{vdd:.6g}").items():
+            session.alter(source, points)
+        stop = edge_time(end + LAST) + SETTLE_TAIL
+        session.run_to(stop, bound, SETTLE_STEP)
+        session.write("wave.txt", ["v(ref)", "v(fb)", "v(vctl)", "v(vz)", "v(win)", "v(boost)"])
+    return end, flags, start, stop
+
+
+def check_boost(data, reference_edges, end, flags):
+    """Fails unless the run's saved win, sampled on its reference edges, gives the flags that were read
+    while it ran and the same end by the rule, and the boost line is high on edges 1 to end and low
+    after."""
+    vdd = spice.corner()["vdd"]
+    time = data["time"]
+    sampled = reference_edges[:logic()["BOOST_MAX"]]
+    saved = [win_flag(level, vdd, edge) for edge, level in enumerate(np.interp(sampled, time, data["v(win)"]), 1)]
+    if saved[:end] != list(flags):
+        raise measure.MeasureError("the saved win flags differ from those read during the run")
+    if boost_end(saved) != end:
+        raise measure.MeasureError(f"the rule ends the boost on edge {boost_end(saved)} of the saved flags, the run "
+                                   f"on edge {end}")
+    high = np.interp(reference_edges, time, data["v(boost)"]) > vdd / 2
+    expected = np.arange(1, reference_edges.size + 1) <= end
+    if np.any(high != expected):
+        wrong = int(np.nonzero(high != expected)[0][0]) + 1
+        raise measure.MeasureError(f"boost is {'high' if high[wrong - 1] else 'low'} on edge {wrong}, the end on "
+                                   f"edge {end}")
 
 
 def settling(reference_edges, feedback, start):
@@ -371,9 +562,9 @@ def settling(reference_edges, feedback, start):
         return None
 
 
-def judge_settling(data, start, stop, ratio, boost_end=None):
-    """Figures of the settling run; with boost_end (s), SETTLE_MARGIN reference edges must come between
-    it and the LAST judged."""
+def judge_settling(data, start, stop, ratio, boost_edge=None):
+    """Figures of the settling run over its reference edges from start; with boost_edge, the boost's end
+    edge counted from the release, the LAST judged must all come after it."""
     time = data["time"]
     half = data["v(ref)"].max() / 2
     reference_edges = measure.crossings(time, data["v(ref)"], half)
@@ -381,18 +572,15 @@ def judge_settling(data, start, stop, ratio, boost_end=None):
     reference_edges = reference_edges[(reference_edges > start) & (reference_edges < stop - 0.2e-9)]
     if reference_edges.size < LAST + 5:
         raise measure.MeasureError(f"{reference_edges.size} reference edges after the start")
-    judged = reference_edges[-LAST:]
-    if boost_end is not None:
-        margin = np.count_nonzero((reference_edges > boost_end) & (reference_edges < judged[0]))
-        if margin < SETTLE_MARGIN:
-            raise measure.MeasureError(f"{margin} reference edges between the end of the boost and the judged "
-                                       f"cycles, {SETTLE_MARGIN} needed")
+    if boost_edge is not None and reference_edges.size - LAST < boost_edge:
+        raise measure.MeasureError(f"the judged cycles start on edge {reference_edges.size - LAST + 1}, before the "
+                                   f"boost ends on edge {boost_edge}")
     window = reference_edges[-LAST - 1], reference_edges[-1]
     errors = measure.phase_errors(reference_edges, feedback)
     unwrapped, slips = rnloop.pair_edges(reference_edges, feedback)
     # the filter as the first pump pulse finds it, which starts on the earlier of the two edges
     before = min(reference_edges[0], reference_edges[0] + errors[0]) - START_LEAD
-    return {"lock_err_ps": abs(measure.worst_error(reference_edges, feedback, LAST)) * 1e12,
+    return {"lock_err_ps": abs(measure.worst_error(reference_edges, feedback, LAST)) * 1e12, "edges": reference_edges,
             "start_err_ps": errors[0] * 1e12, "errors": errors, "unwrapped": unwrapped, "slips": slips,
             "start_vctl": float(np.interp(before, time, data["v(vctl)"])),
             "start_vz": float(np.interp(before, time, data["v(vz)"])),
@@ -632,16 +820,20 @@ def main():
     # settling run
     settle_folder = folder / "settle"
     settle_folder.mkdir(exist_ok=True)
-    cycles = settle_cycles()
-    body, settle_start, stop = settle_deck(state, RATIO, curve, locked, cycles)
-    spice.run("settle", body, SETTLE_CELLS, folder=settle_folder, minutes=30)
-    boost_end = boost_schedule(code)[1][1]
-    settled = judge_settling(measure.load(settle_folder / "wave.txt"), settle_start, stop, RATIO, boost_end)
+    end, flags, settle_start, stop = settling_run(state, RATIO, curve, locked, settle_folder)
+    data = measure.load(settle_folder / "wave.txt")
+    settled = judge_settling(data, settle_start, stop, RATIO, end)
+    check_boost(data, settled["edges"], end, flags)
+    boost_fall = boost_schedule(code, end)[1][1]
     clock.book("settle")
     print(f"* settling run: pfd, cp, cpbias, lf, ladder and pre (off) on transistors, oscillator and divider "
           f"behavioural on the fitted curve, the watchdog left out since nothing in the run reads it; boost and "
-          f"pump code {boosted} for {logic()['BOOST_CYCLES']} reference cycles from the release, then code {code}; "
-          f"{cycles} cycles, the last {LAST} judged from {SETTLE_MARGIN} cycles after the boost")
+          f"pump code {boosted} from the release until the logic's rule ends it on the run's own win flags, then "
+          f"code {code}; {settled['edges'].size} cycles, the last {LAST} judged from the first comparison that the "
+          "lock count takes")
+    print(f"* settling run: win on edges 1 to {end} after the release as the logic samples it (1 an error): "
+          f"{''.join(str(int(flag)) for flag in flags)}")
+    print(f"{mark}settle_boost_cycles = {end}")
     print(f"{mark}settle_start_err_ps = {settled['start_err_ps']:.4g}")
     print(f"{mark}settle_fout_ghz = {settled['fout_ghz']:.5g}")
     print(f"{mark}settle_slips = {settled['slips']}")
@@ -652,10 +844,10 @@ def main():
 
     model, model_slips = rnloop.phase_step(params, RATIO, code, settled["start_vctl"], settled["start_vz"],
                                            settled["errors"][0], len(settled["errors"]), folder / "step_settle",
-                                           boost=(boosted, boost_end - SETTLE_JUDGED))
+                                           boost=(boosted, boost_fall - SETTLE_JUDGED))
     settle_agreement, settle_step = agreement.step_err_pct(settled["unwrapped"], model)
-    print(f"* settling-run agreement: the real-number loop on the fitted curve with the same boost, from the same "
-          f"release; step {settle_step * 1e12:.1f} ps, the run's largest edge error; slips {settled['slips']} in the "
+    print(f"* settling-run agreement: the real-number loop on the fitted curve with the boost ending on the same "
+          f"edge, from the same release; step {settle_step * 1e12:.1f} ps, the run's largest edge error; slips {settled['slips']} in the "
           f"run and {model_slips} in the model")
     print(f"{mark}settle_step_err_pct = {settle_agreement:.2f}")
     print(f"{mark}settle_model_slips = {model_slips}")

@@ -23,7 +23,10 @@ def main(folder, output, title):
     reference = reference[(reference > loop.SETTLE_JUDGED - 0.5e-9) & (reference < time[-1] - 1e-9)]
     errors = measure.phase_errors(reference, feedback)
 
-    boost_end = loop.boost_schedule(loop.pump_code(loop.RATIO))[1][1]
+    falls = measure.crossings(time, data["v(boost)"], half, rising=False)
+    if falls.size != 1:
+        raise measure.MeasureError(f"the boost falls {falls.size} times in the run, once expected")
+    boost_end = falls[0]
 
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.8), dpi=100)
     top.plot(reference * 1e9, errors * 1e12, ".-", markersize=3)

@@ -3,6 +3,7 @@
 import re
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -247,14 +248,12 @@ def test_settling_unwraps_a_slip():
     assert settled["lock_err_ps"] == pytest.approx(0, abs=0.5)
 
 
-def test_judged_cycles_must_follow_the_boost_by_the_margin():
+def test_judged_cycles_must_follow_the_end_of_the_boost():
     data, stop = settle_run(np.full(40, 5e-12))
-    last = loop.SETTLE_JUDGED + 39 * PERIOD
-    first_judged = last - (loop.LAST - 1) * PERIOD
-    fine = first_judged - (loop.SETTLE_MARGIN + 0.5) * PERIOD
-    assert loop.judge_settling(data, loop.SETTLE_JUDGED - 1e-9, stop, RATIO, fine)["lock_err_ps"] == pytest.approx(5, abs=0.5)
-    with pytest.raises(measure.MeasureError, match="end of the boost"):
-        loop.judge_settling(data, loop.SETTLE_JUDGED - 1e-9, stop, RATIO, fine + PERIOD)
+    assert loop.judge_settling(data, loop.SETTLE_JUDGED - 1e-9, stop, RATIO, 40 - loop.LAST)["lock_err_ps"] \
+        == pytest.approx(5, abs=0.5)
+    with pytest.raises(measure.MeasureError, match="before the boost ends on edge 21"):
+        loop.judge_settling(data, loop.SETTLE_JUDGED - 1e-9, stop, RATIO, 41 - loop.LAST)
 
 
 def test_unsettled_run_has_no_settling_time():
@@ -404,24 +403,41 @@ def test_first_feedback_follows_the_ring_speed():
     assert loop.first_feedback(LOCKED, CURVE, 0.38, 15) == pytest.approx(4.12e-9 - 15 / 3.75e9 + 15 / faster)
 
 
-def test_settle_deck_boosts_from_the_release(monkeypatch):
+def code_at(sources, time):
+    return sum(int(np.interp(time, *pwl_values(sources[f"vcode{bit}src"])) > VDD / 2) << bit for bit in range(5))
+
+
+def pwl_values(points):
+    values = np.array(points.replace("{vdd}", str(VDD)).split(), float)
+    return values[0::2], values[1::2]
+
+
+def test_settle_deck_holds_the_boost_from_the_release(monkeypatch):
     monkeypatch.setattr(loop, "pump_code", lambda ratio: 7)
-    body, start, stop = loop.settle_deck({"vctl": 0.35, "vz": 0.35}, 15, CURVE, LOCKED, 78)
+    body, start = loop.settle_deck({"vctl": 0.35, "vz": 0.35}, 15, CURVE, LOCKED)
     assert start == pytest.approx(loop.SETTLE_JUDGED - 1e-9)
     release = loop.RELEASE + loop.LOGIC_DELAY
-    end = release + loop.logic()["BOOST_CYCLES"] * PERIOD
-
-    def code_at(time):
-        return sum(int(np.interp(time, *pwl_points(body, f"vcode{bit}src")) > VDD / 2) << bit for bit in range(5))
-
-    assert [code_at(time) for time in (release - 1e-9, release + 1e-9, end - 1e-9, end + 1e-9)] == [7, 28, 28, 7]
-    times, levels = pwl_points(body, "vboostsrc")
-    assert np.interp([release - 1e-12, release + 30e-12, end - 1e-12, end + 30e-12], times, levels) \
-        == pytest.approx([0, VDD, VDD, 0])
+    sources = {name: re.search(rf"^{name} \S+ 0 pwl\(([^)]*)\)", body, re.M)[1]
+               for name in [f"vcode{bit}src" for bit in range(5)] + ["vboostsrc"]}
+    assert [code_at(sources, time) for time in (release - 1e-9, release + 1e-9, release + 1e-6)] == [7, 28, 28]
+    times, levels = pwl_values(sources["vboostsrc"])
+    assert np.interp([release - 1e-12, release + 30e-12, release + 1e-6], times, levels) == pytest.approx([0, VDD, VDD])
     enable = float(body.split("vfb_en fb_en 0 pwl(0 0 ")[1].split()[0])
     assert enable == pytest.approx(release + 4.12e-9 - 2e-9, rel=1e-6)
+    assert not re.search(r"^tran", body, re.M) and "save v(ref) v(fb) v(vctl) v(vz) v(win) v(boost)" in body
     with pytest.raises(measure.MeasureError):
-        loop.settle_deck({"vctl": 0.35, "vz": 0.35}, 15, CURVE, {**LOCKED, "first_fb": 1.5e-9}, 78)
+        loop.settle_deck({"vctl": 0.35, "vz": 0.35}, 15, CURVE, {**LOCKED, "first_fb": 1.5e-9})
+
+
+@pytest.mark.parametrize("code, boosted", [(7, 28), (8, 31), (6, 24)])
+def test_boost_ends_after_the_given_cycles(code, boosted):
+    sources = loop.boost_sources(code, 36, "0.7")
+    release = loop.RELEASE + loop.LOGIC_DELAY
+    fall = loop.edge_time(36) + loop.LOGIC_DELAY
+    assert [code_at(sources, time) for time in (release - 1e-12, release + 30e-12, fall - 1e-12, fall + 30e-12)] \
+        == [code, boosted, boosted, code]
+    times, levels = pwl_values(sources["vboostsrc"])
+    assert np.interp([release - 1e-12, fall - 1e-12, fall + 30e-12], times, levels) == pytest.approx([0, VDD, 0])
 
 
 def test_boost_code_is_four_times_saturated():
@@ -459,3 +475,221 @@ def test_pump_at_reads_each_half():
     assert loop.pump_at(currents, 7, 0.40) == pytest.approx((21e-6, 20.5e-6))
     with pytest.raises(measure.MeasureError):
         loop.pump_at(currents, 7, 0.6)
+
+
+# ---- the boost's end ----
+
+SHIPPED = {"BOOST_MIN": 16, "BOOST_CLEAN": 16, "BOOST_MAX": 64}
+
+
+def flags(*runs):
+    """Win flags from (count, error) pairs."""
+    return [error for count, error in runs for _ in range(count)]
+
+
+def test_boost_limits_come_from_the_logic():
+    values = loop.logic()
+    assert {name: values[name] for name in SHIPPED} == SHIPPED
+
+
+def test_logic_without_a_boost_limit_fails(monkeypatch):
+    parameters = {**loop.logic(), "BOOST_CLEAN": None}
+    del parameters["BOOST_CLEAN"]
+    monkeypatch.setattr(loop.agreement, "model_bench", lambda: SimpleNamespace(logic_parameters=lambda text: parameters))
+    with pytest.raises(measure.MeasureError, match="BOOST_CLEAN"):
+        loop.logic.__wrapped__()
+
+
+def test_boost_ends_on_the_sixteenth_clean_comparison():
+    # the first flag after the release is always an error
+    assert loop.boost_end(flags((1, True), (30, False)), SHIPPED) == 17
+    assert loop.boost_end(flags((5, True), (16, False)), SHIPPED) == 21
+    assert loop.boost_end(flags((5, True), (15, False)), SHIPPED) is None
+
+
+def test_boost_run_broken_at_its_fifteenth_clean_comparison():
+    assert loop.boost_end(flags((1, True), (14, False), (1, True), (20, False)), SHIPPED) == 32
+
+
+def test_boost_run_broken_on_the_edge_it_would_end():
+    assert loop.boost_end(flags((1, True), (15, False), (1, True), (20, False)), SHIPPED) == 33
+
+
+def test_boost_never_clean_ends_at_the_maximum():
+    assert loop.boost_end(flags((70, True)), SHIPPED) == 64
+    assert loop.boost_end(flags((63, True)), SHIPPED) is None
+    # a clean run that would end on edge 65 ends on 64
+    assert loop.boost_end(flags((49, True), (20, False)), SHIPPED) == 64
+    assert loop.boost_end(flags((48, True), (20, False)), SHIPPED) == 64
+    assert loop.boost_end(flags((47, True), (20, False)), SHIPPED) == 63
+
+
+def test_boost_clean_before_its_minimum_ends_at_the_minimum():
+    short = {**SHIPPED, "BOOST_CLEAN": 4}
+    assert loop.boost_end(flags((1, True), (30, False)), short) == 16
+    assert loop.boost_end(flags((30, False)), SHIPPED) == 16
+    # the count saturates, so a run longer than BOOST_CLEAN still ends on the minimum
+    assert loop.boost_end(flags((1, True), (10, False), (1, True), (20, False)), short) == 16
+    assert loop.boost_end(flags((1, True), (11, False), (1, True), (20, False)), short) == 17
+    assert loop.boost_end(flags((1, True), (12, False), (1, True), (20, False)), short) == 18
+
+
+def test_boost_rule_takes_the_logic_by_default():
+    assert loop.boost_end(flags((1, True), (40, False))) == 1 + loop.logic()["BOOST_CLEAN"]
+
+
+def test_boost_rule_needs_levels():
+    with pytest.raises(measure.MeasureError, match="edge 2"):
+        loop.boost_end([True, 0.3, False], SHIPPED)
+
+
+def test_win_flag_reads_the_rails_and_fails_between():
+    assert loop.win_flag(0.69, VDD, 3) is True and loop.win_flag(0.01, VDD, 3) is False
+    with pytest.raises(measure.MeasureError, match="edge 3"):
+        loop.win_flag(0.35, VDD, 3)
+
+
+class FakeSession:
+    """Stands for ngspice: win from a list of flags, one an edge, and a record of every call."""
+
+    def __init__(self, win, *args, **kwargs):
+        self.win, self.calls, self.time = win, [], 0.0
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *failure):
+        pass
+
+    def run_to(self, time, stop, max_step):
+        assert time < stop
+        self.calls.append(("run_to", time))
+        self.time = time
+
+    def last(self, vector):
+        assert vector == "v(win)"
+        edge = round((self.time + loop.WIN_LEAD - loop.RELEASE) / PERIOD)
+        return VDD if self.win[edge - 1] else 0.0
+
+    def alter(self, source, points):
+        self.calls.append(("alter", source, points))
+
+    def write(self, file_name, vectors):
+        self.calls.append(("write", file_name, tuple(vectors)))
+
+
+def test_settling_run_reads_win_before_each_edge_and_ends_the_boost_on_the_rule(monkeypatch):
+    win = flags((1, True), (3, False), (1, True), (40, False))
+    sessions = []
+
+    def session(*args, **kwargs):
+        sessions.append(FakeSession(win))
+        return sessions[-1]
+
+    monkeypatch.setattr(loop, "Session", session)
+    monkeypatch.setattr(loop, "pump_code", lambda ratio: 7)
+    end, read, start, stop = loop.settling_run({"vctl": 0.35, "vz": 0.35}, 15, CURVE, LOCKED, None)
+    assert end == 21 and read == win[:21]
+    calls = sessions[0].calls
+    samples = [call[1] for call in calls if call[0] == "run_to"]
+    assert samples[:-1] == pytest.approx([loop.edge_time(edge) - loop.WIN_LEAD for edge in range(1, 22)])
+    assert samples[-1] == pytest.approx(loop.edge_time(21 + loop.LAST) + loop.SETTLE_TAIL) == stop
+    altered = {call[1]: call[2] for call in calls if call[0] == "alter"}
+    assert set(altered) == {f"vcode{bit}src" for bit in range(5)} | {"vboostsrc"}
+    fall = loop.edge_time(21) + loop.LOGIC_DELAY
+    assert code_at(altered, fall - 1e-12) == 28 and code_at(altered, fall + 30e-12) == 7
+    assert [call[0] for call in calls[-8:]] == ["alter"] * 6 + ["run_to", "write"]
+    assert "v(win)" in calls[-1][2] and "v(boost)" in calls[-1][2]
+
+
+def boost_run(win, boost_end_edge, edges=40):
+    """Saved settling data with win and boost levels: win[i] on edge i + 1, boost high to the end edge."""
+    references = loop.SETTLE_JUDGED + PERIOD * np.arange(edges)
+    time = np.arange(0, references[-1] + 0.5e-9, 10e-12)
+    index = np.clip(np.searchsorted(references - PERIOD / 2, time) - 1, 0, edges - 1)
+    levels = np.array(list(win) + [False] * (edges - len(win)))
+    fall = loop.edge_time(boost_end_edge) + loop.LOGIC_DELAY
+    boost = np.where((time > loop.RELEASE + loop.LOGIC_DELAY) & (time < fall), VDD, 0.0)
+    # win changes on the falling reference edge before the edge that samples it
+    return {"time": time, "v(win)": np.where(levels[index] & (time > loop.RELEASE), VDD, 0.0), "v(boost)": boost}, \
+        references
+
+
+def test_check_boost_passes_a_run_that_follows_the_rule():
+    win = flags((1, True), (2, False), (1, True), (36, False))
+    data, references = boost_run(win, 20)
+    loop.check_boost(data, references, 20, win[:20])
+
+
+def test_check_boost_fails_an_end_one_edge_late_or_early():
+    win = flags((1, True), (2, False), (1, True), (36, False))
+    for end in (19, 21):
+        data, references = boost_run(win, end)
+        with pytest.raises(measure.MeasureError, match="rule ends the boost on edge 20"):
+            loop.check_boost(data, references, end, win[:end])
+
+
+def test_check_boost_fails_flags_that_differ_from_those_read():
+    win = flags((1, True), (2, False), (1, True), (36, False))
+    data, references = boost_run(win, 20)
+    read = list(win[:20])
+    read[7] = True
+    with pytest.raises(measure.MeasureError, match="differ"):
+        loop.check_boost(data, references, 20, read)
+
+
+def test_check_boost_fails_a_boost_line_that_stays_high():
+    win = flags((1, True), (2, False), (1, True), (36, False))
+    data, references = boost_run(win, 20)
+    data["v(boost)"] = np.where(data["time"] > loop.RELEASE + loop.LOGIC_DELAY, VDD, 0.0)
+    with pytest.raises(measure.MeasureError, match="high on edge 21"):
+        loop.check_boost(data, references, 20, win[:20])
+
+
+# ---- ngspice stopped and resumed ----
+
+RC = """v1 a 0 pwl(0 0 1n 0 1.01n 0.7)
+r1 a b 1k
+c1 b 0 1p
+.control
+set wr_singlescale
+set wr_vecnames
+save v(a) v(b)
+.endc
+"""
+
+
+def test_session_stops_alters_and_resumes(tmp_path):
+    with loop.Session("rc", RC, [], tmp_path) as session:
+        session.run_to(5e-9, 20e-9, "20p")
+        assert 5e-9 < session.last("time") <= 5.02e-9
+        assert session.last("v(b)") == pytest.approx(0.7 * (1 - np.exp(-(session.last("time") - 1.01e-9) / 1e-9)),
+                                                      rel=2e-3)
+        session.alter("v1", "0 0 1n 0 1.01n 0.7 6n 0.7 6.01n 0")
+        session.run_to(12e-9, 20e-9, "20p")
+        session.write("wave.txt", ["v(a)", "v(b)"])
+    data = measure.load(tmp_path / "wave.txt")
+    assert np.interp([5.9e-9, 6.1e-9, 11.9e-9], data["time"], data["v(a)"]) == pytest.approx([0.7, 0, 0])
+    assert data["time"][-1] == pytest.approx(12e-9, abs=0.03e-9)
+    assert (tmp_path / "rc.log").exists()
+
+
+@pytest.mark.parametrize("step", ["alter", "vector", "past the end"])
+def test_session_fails_on_a_bad_step(tmp_path, step):
+    with pytest.raises(spice.SimulationError):
+        with loop.Session("rc", RC, [], tmp_path) as session:
+            session.run_to(5e-9, 20e-9, "20p")
+            if step == "alter":
+                session.alter("vnone", "0 0 1n 0.7")
+            elif step == "vector":
+                session.last("v(nowhere)")
+            else:
+                session.run_to(25e-9, 30e-9, "20p")
+
+
+def test_session_fails_on_a_transient_that_ends_before_the_stop(tmp_path):
+    with pytest.raises(spice.SimulationError, match="did not stop"):
+        with loop.Session("rc", RC, [], tmp_path) as session:
+            session.run_to(5e-9, 20e-9, "20p")
+            session.command("delete all", "resume")
+            session.run_to(25e-9, 30e-9, "20p")

@@ -9,7 +9,7 @@ rref refsrc ref 200
 vpfd_ensrc pfd_ensrc 0 pwl(0 0 ${pfd_release} 0 ${pfd_release_end} {vdd})
 rpfd_en pfd_ensrc pfd_en 1k
 
-* pump code and boost from the logic, through its output impedance
+* pump code and boost from the logic, through its output impedance; the bench ends the boost
 vcode0src code0src 0 pwl(${code0})
 rcode0 code0src code0 1k
 vcode1src code1src 0 pwl(${code1})
@@ -82,8 +82,5 @@ cw_fb fb 0 {cwire}
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-save v(ref) v(fb) v(vctl) v(vz)
-tran 1p ${stop} 0 ${max_step}
-wrdata wave.txt v(ref) v(fb) v(vctl) v(vz)
-echo bench finished
+save v(ref) v(fb) v(vctl) v(vz) v(win) v(boost)
 .endc
