@@ -829,8 +829,8 @@ def main():
     print(f"* settling run: pfd, cp, cpbias, lf, ladder and pre (off) on transistors, oscillator and divider "
           f"behavioural on the fitted curve, the watchdog left out since nothing in the run reads it; boost and "
           f"pump code {boosted} from the release until the logic's rule ends it on the run's own win flags, then "
-          f"code {code}; {settled['edges'].size} cycles, the last {LAST} judged from the first comparison that the "
-          "lock count takes")
+          f"code {code}; {settled['edges'].size} cycles, the last {LAST} judged, which are the {LAST} after the edge "
+          "the boost ends on, where the lock count starts")
     print(f"* settling run: win on edges 1 to {end} after the release as the logic samples it (1 an error): "
           f"{''.join(str(int(flag)) for flag in flags)}")
     print(f"{mark}settle_boost_cycles = {end}")
