@@ -847,8 +847,8 @@ def main():
                                            boost=(boosted, boost_fall - SETTLE_JUDGED))
     settle_agreement, settle_step = agreement.step_err_pct(settled["unwrapped"], model)
     print(f"* settling-run agreement: the real-number loop on the fitted curve with the boost ending on the same "
-          f"edge, from the same release; step {settle_step * 1e12:.1f} ps, the run's largest edge error; slips {settled['slips']} in the "
-          f"run and {model_slips} in the model")
+          f"edge, from the same release; step {settle_step * 1e12:.1f} ps, the run's largest edge error; slips "
+          f"{settled['slips']} in the run and {model_slips} in the model")
     print(f"{mark}settle_step_err_pct = {settle_agreement:.2f}")
     print(f"{mark}settle_model_slips = {model_slips}")
     clock.book("settle model")

@@ -393,8 +393,10 @@ that covers it in this tree, or the part not yet built that will. Rows marked *o
      - The boost ends on the first edge that sees 16 clean comparisons in a row, from 16 cycles
        after the release, and at 64 cycles at the latest.
      - logic bench boost assertions in every case and cases ``boost_clean``, ``boost_max``,
-       ``boost_min`` and ``boost_broken_run`` (doc/notes/logic-boost-clean-end.md). The model
-       bench's lock sweep has not been run with it.
+       ``boost_min`` and ``boost_broken_run`` (doc/notes/logic-boost-clean-end.md). Bench loop ends
+       the settling run's boost by the same rule on the transistor detector's win
+       (``settle_boost_cycles``, doc/notes/loop-boost-rule.md). The model bench's lock sweep has
+       not been run with it.
    * - 50
      - With the replicas 10 % fast, ratio 10 reads 00001 in band 4 and 01111 in band 3, and the
        probe stored band 3, where the main ring needs about 0.54 V, beyond its measured curve.

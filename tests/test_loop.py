@@ -493,9 +493,9 @@ def test_boost_limits_come_from_the_logic():
 
 
 def test_logic_without_a_boost_limit_fails(monkeypatch):
-    parameters = {**loop.logic(), "BOOST_CLEAN": None}
-    del parameters["BOOST_CLEAN"]
-    monkeypatch.setattr(loop.agreement, "model_bench", lambda: SimpleNamespace(logic_parameters=lambda text: parameters))
+    parameters = {name: value for name, value in loop.logic().items() if name != "BOOST_CLEAN"}
+    bench = SimpleNamespace(logic_parameters=lambda text: parameters)
+    monkeypatch.setattr(loop.agreement, "model_bench", lambda: bench)
     with pytest.raises(measure.MeasureError, match="BOOST_CLEAN"):
         loop.logic.__wrapped__()
 
@@ -693,3 +693,29 @@ def test_session_fails_on_a_transient_that_ends_before_the_stop(tmp_path):
             session.run_to(5e-9, 20e-9, "20p")
             session.command("delete all", "resume")
             session.run_to(25e-9, 30e-9, "20p")
+
+
+# ---- lock plot ----
+
+def plot_folder(folder, boost):
+    references = loop.SETTLE_JUDGED + PERIOD * np.arange(30)
+    time = np.arange(0, references[-1] + 2e-9, 10e-12)
+    columns = {"time": time, "v(ref)": square(time, references, PERIOD / 2),
+               "v(fb)": square(time, references + 5e-12, PERIOD / 2), "v(vctl)": np.full_like(time, 0.35),
+               "v(vz)": np.full_like(time, 0.35), "v(boost)": boost(time)}
+    folder.mkdir(parents=True, exist_ok=True)
+    np.savetxt(folder / "wave.txt", np.column_stack(list(columns.values())), header=" ".join(columns), comments="")
+
+
+def test_lock_plot_marks_the_boost_end(tmp_path):
+    import plot_lock
+    plot_folder(tmp_path / "settle", lambda time: np.where((time > 5e-9) & (time < 60e-9), VDD, 0.0))
+    plot_lock.main(tmp_path / "settle", tmp_path / "lock.png", "test")
+    assert (tmp_path / "lock.png").stat().st_size > 0
+
+
+def test_lock_plot_of_a_boost_that_never_ends_fails(tmp_path):
+    import plot_lock
+    plot_folder(tmp_path / "settle", lambda time: np.where(time > 5e-9, VDD, 0.0))
+    with pytest.raises(measure.MeasureError, match="falls 0 times"):
+        plot_lock.main(tmp_path / "settle", tmp_path / "lock.png", "test")

@@ -23,6 +23,8 @@ reads it, and its edges set time steps. The settling run was 100 cycles long.
   adds the watchdog's own 20 ns run (9.0, 5.2 and 16.0 uW at tt, ss and ff).
 * The settling run is the boost's 48 cycles, 10 more and the 20 judged, 77 cycles in all. The boosted
   loop came inside 25 ps after 85, 33 and 77 ns at tt, ss and ff, and the boost ends at 197 ns.
+  The run later took its length from the end of the boost, which follows the logic's rule on the
+  run's own flags (loop-boost-rule.md).
 
 Looser tolerances, tried at tt on copies of the bench's decks (the staircase an earlier one of
 25 ns):
