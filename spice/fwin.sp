@@ -10,6 +10,7 @@ Nckgp1 ckgp ckb vdd vdd pmos_lvt l=21n nfin=4 $ series pull-up of the nor, doubl
 Nckgp2 ckg clr ckgp vdd pmos_lvt l=21n nfin=4 $ as above
 Nckgn1 ckg ckb vss vss nmos_lvt l=21n nfin=2 $ drives the first cell's clock
 Nckgn2 ckg clr vss vss nmos_lvt l=21n nfin=2 $ holds the clock low while cleared
+Nckgt ckgp clr vss vss nmos_lvt l=21n nfin=1 $ ties the nor's inner node low while cleared
 
 * modular chain, a copy of the feedback divider
 Xcell0 ckg mod1 p0 out0 mod0 vdd vss div23
@@ -49,6 +50,7 @@ Nq1n1 f1 sl1 vss vss nmos_lvt l=21n nfin=1 $ nor with the clear
 Nq1n2 f1 clr vss vss nmos_lvt l=21n nfin=1 $ as above
 Nq1p1 qm1 clr vdd vdd pmos_lvt l=21n nfin=1 $ as above
 Nq1p2 f1 sl1 qm1 vdd pmos_lvt l=21n nfin=1 $ as above
+Nq1t qm1 clr vss vss nmos_lvt l=21n nfin=1 $ ties the nor's inner node low while cleared
 Nsx1n sx1 f1 vss vss nmos_lvt l=21n nfin=1 $ slave feedback
 Nsx1p sx1 f1 vdd vdd pmos_lvt l=21n nfin=1 $ as above
 Nfs1n sl1 fbb sx1 vss nmos_lvt l=21n nfin=1 $ as above
@@ -71,6 +73,7 @@ Nq2n1 f2 sl2 vss vss nmos_lvt l=21n nfin=1 $ nor with the clear
 Nq2n2 f2 clr vss vss nmos_lvt l=21n nfin=1 $ as above
 Nq2p1 qm2 clr vdd vdd pmos_lvt l=21n nfin=1 $ as above
 Nq2p2 f2 sl2 qm2 vdd pmos_lvt l=21n nfin=1 $ as above
+Nq2t qm2 clr vss vss nmos_lvt l=21n nfin=1 $ as above
 Nsx2n sx2 f2 vss vss nmos_lvt l=21n nfin=1 $ slave feedback
 Nsx2p sx2 f2 vdd vdd pmos_lvt l=21n nfin=1 $ as above
 Nfs2n sl2 fbb sx2 vss nmos_lvt l=21n nfin=1 $ as above
