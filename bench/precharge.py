@@ -34,12 +34,12 @@ RATIO = 16.0
 # repeated with a smaller maximum step. A run that stalls at every step fails.
 # The operating point itself can fail on the FF card, so runs start from a 50 ps supply ramp with
 # the filter and the ladder taps set by .ic (uic) instead.
-OPTIONS = ".option chgtol=1e-16\n"
+OPTIONS = "* shunt: none, the run starts from a supply ramp with uic\n.option chgtol=1e-16\n"
 RETRY_STEPS = (5, 2)
 
 # The leakage sweep's first operating point fails on the FF card without a shunt. 100 GOhm on
 # every node raises the figure by about 30 pA (0.066 to 0.096 nA at tt), against 10 nA allowed.
-LEAK_OPTIONS = ".option rshunt=1e11\n"
+LEAK_OPTIONS = "* shunt: 100 GOhm from every node to ground\n.option rshunt=1e11\n"
 STALL = re.compile(r"timestep too small|op failed", re.I)
 
 

@@ -1,5 +1,6 @@
 """Preset bench: converter, precharge and ring on transistors, and the preset for the loop bench."""
 
+import contextlib
 import json
 import os
 import resource
@@ -11,6 +12,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 import mismatch  # noqa: E402
+import oppoint  # noqa: E402
 import precharge  # noqa: E402
 import spice  # noqa: E402
 
@@ -32,10 +34,12 @@ def max_step():
 # A tight charge tolerance keeps the step from growing until the models stall on an edge, and the
 # 1 TOhm shunt lets KLU solve the nodes that only device capacitance ties down (0.5 pA at most
 # onto an integrator, well under its 10 uA).
-OPTIONS = ".option chgtol=1e-16 klu rshunt=1e12\n"
-# The conversion deck's operating point takes about 1600 iterations of gmin stepping and 80 of
-# source stepping, which lands on the same node voltages within 0.2 mV, so gmin stepping is skipped.
-CONVERSION_OPTIONS = OPTIONS.replace("\n", " gminsteps=0\n")
+OPTIONS = "* shunt: 1 TOhm from every node to ground\n.option chgtol=1e-16 klu rshunt=1e12\n"
+# At ff no operating point of the conversion deck is found at the 1 TOhm shunt, because nodes that
+# only leakage holds in the window counters' divider cells and elsewhere have no defined level
+# (doc/notes/fdc-ff-start.md). At every corner the conversion therefore solves its operating point
+# first at START_SHUNT and then runs at the bench's shunt from .ic on every node of that solution.
+START_SHUNT = 1e9
 EDGE = 20e-12
 LEVELS = 5
 CONVERTER = ["fdc", "ftime", "rring", "ring", "vco_bias", "vco_cell", "fwin", "div23", "fvc", "fcmp", "ladder"]
@@ -45,6 +49,25 @@ CONVERTER = ["fdc", "ftime", "rring", "ring", "vco_bias", "vco_cell", "fwin", "d
 # and reads q there.
 REGISTER_EDGES = {"rst": 1, "start": 2, "twin_end": 3, "compare": 5}
 Q_READ = 0.6e-9
+
+
+# CPU of the ngspice runs by part of the bench (s)
+CPU_BY_PART = {}
+
+
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+@contextlib.contextmanager
+def part(name):
+    """Adds the CPU of the runs inside the block to CPU_BY_PART[name]."""
+    before = children_cpu()
+    try:
+        yield
+    finally:
+        CPU_BY_PART[name] = CPU_BY_PART.get(name, 0.0) + children_cpu() - before
 
 
 def bits(value, count):
@@ -94,12 +117,14 @@ def bias_level(folder, seed=None):
                 "rsc vdd ibr {1/(200f*cscale*250e6)}\n"
                 "Ndiode ibr ibr 0 0 nmos_lvt l=840n nfin=5 nf=2\n"
                 + spice.control("op", ["v(ibr)"]))
-    spice.run("bias_estimate", estimate, [], folder=folder)
+    with part("bias"):
+        spice.run("bias_estimate", estimate, [], folder=folder)
     start = float(measure.load(Path(folder) / "wave.txt")["v(ibr)"][0])
     body = (f"vsup vdd 0 {{vdd}}\nxtime ref 0 rst start twin smp cmp ib vdd 0 {cell_name('ftime', 'xtime', seed)}\n"
             + reference(BIAS_RUN) + f".ic v(ib)={start:.5f} v(xtime.ibr)={start:.5f}\n" + OPTIONS
             + saved(["v(ib)"]) + spice.control(f"tran {BIAS_STEP} {BIAS_RUN:.4e} 0 {BIAS_STEP}", ["v(ib)"]))
-    spice.run("bias", body, ["ftime"], folder=folder, netlist=seeded(["ftime"], seed, {"xtime": "ftime"}))
+    with part("bias"):
+        spice.run("bias", body, ["ftime"], folder=folder, netlist=seeded(["ftime"], seed, {"xtime": "ftime"}))
     return settled_bias(measure.load(Path(folder) / "wave.txt"))
 
 
@@ -136,8 +161,34 @@ def conversion_deck(ratio, band, bias, stop, seed=None, fine=False):
     body += driver("en", "ensrc", "en")
     body += "".join(logic_load(f"q{k}") for k in range(LEVELS))
     body += f".ic v(xfdc.ib)={bias:.5f} v(xfdc.xtime.ibr)={bias:.5f}\n"
-    body += CONVERSION_OPTIONS
+    body += OPTIONS
     return body
+
+
+def start_point(name, body, cell_names, folder, netlist):
+    """Node voltages of a deck's operating point at START_SHUNT, with its own .ic nodes held: {node: V}.
+
+    Device-internal nodes are left out, since the transient solves them again."""
+    text = body.replace(OPTIONS, f"* shunt: {START_SHUNT:.0e} Ohm from every node to ground, for the start only\n"
+                                 f".option chgtol=1e-16 klu rshunt={START_SHUNT:.0e}\n")
+    if text == body:
+        raise ValueError("the deck does not hold the bench's options")
+    text += (".control\nset filetype=ascii\ntran 1e-15 1e-15\nwrite start.raw\n"
+             "echo bench finished\n.endc\n")
+    spice.run(name, text, cell_names, folder=folder, netlist=netlist)
+    return oppoint.parse_raw((Path(folder) / "start.raw").read_text())
+
+
+def held_start(body, voltages):
+    """body with its .ic line replaced by one that holds every node at voltages, except the nodes
+    that a voltage source drives."""
+    driven = {line.split()[1].lower() for line in body.split("\n") if line[:1].lower() == "v"}
+    items = [f"v({node})={value:.6f}" for node, value in voltages.items() if node.lower() not in driven]
+    lines = [(".ic " if index == 0 else "+ ") + " ".join(items[index:index + 8]) for index in range(0, len(items), 8)]
+    found = [line for line in body.split("\n") if line.startswith(".ic ")]
+    if len(found) != 1:
+        raise ValueError(f"the deck holds {len(found)} .ic lines, one expected")
+    return body.replace(found[0], "\n".join(lines))
 
 
 def saved(names):
@@ -227,11 +278,14 @@ def conversion(ratio, band, name="conversion", folder=None, seed=None, fine=Fals
     folder.mkdir(parents=True, exist_ok=True)
     bias = bias_level(folder, seed)
     stop = REF_FIRST + REGISTER_EDGES["compare"] * REF_PERIOD + Q_READ
-    body = (conversion_deck(ratio, band, bias, stop, seed, fine) + saved(conversion_save())
-            + spice.control(f"tran {max_step()} {stop:.4e} 0 {max_step()}", conversion_save()))
+    deck = conversion_deck(ratio, band, bias, stop, seed, fine)
     netlist = seeded(CONVERTER, seed, {"xladder": "ladder", "xfdc": "fdc"})
     names = CONVERTER if netlist is None else [cell for cell in CONVERTER if cell != "fdc"]
-    spice.run(name, body, names, folder=folder, netlist=netlist)
+    with part("conversion"):
+        start = start_point(f"{name}_start", deck, names, folder, netlist)
+        body = (held_start(deck, start) + saved(conversion_save())
+                + spice.control(f"tran {max_step()} {stop:.4e} 0 {max_step()}", conversion_save()))
+        spice.run(name, body, names, folder=folder, netlist=netlist)
     result = judge_conversion(measure.load(folder / "wave.txt"), ratio, spice.corner()["vdd"])
     result["bias_v"] = bias
     return result
@@ -346,9 +400,10 @@ def error_pct(frequency, ratio):
 
 # ---- replica and main-ring frequencies ----
 
-# Each band or level is held for its hold and measured after BAND_SETTLE. The slow bands are held
-# longer so that two edges fall in the measured part down to 0.75 GHz at ss.
-BAND_HOLDS = (3.4e-9, 3.0e-9, 2.6e-9, 2.2e-9, 2.0e-9, 2.0e-9, 2.0e-9, 2.0e-9)
+# Each band or level is held for HOLD and measured after BAND_SETTLE, about two periods of a 1.6 GHz
+# replica. Every target is 2 GHz or more, so a slower replica only has to read slow, and one with
+# fewer than two edges in the measured part reads a bound below every target (held_frequencies).
+HOLD = 2.0e-9
 BAND_SETTLE = 0.7e-9
 RING_START = 0.2e-9
 RING_CELLS = ["rring", "ring", "vco_bias", "vco_cell"]
@@ -364,10 +419,7 @@ UPPER_LEAD = 4e-9
 def hold_starts(bands, lead=0.0):
     """Start of each hold for a sequence of bands, and the end of the last; the first hold begins
     lead after the rings start."""
-    starts = [RING_START + lead]
-    for band in bands:
-        starts.append(starts[-1] + BAND_HOLDS[band])
-    return starts
+    return [RING_START + lead + index * HOLD for index in range(len(bands) + 1)]
 
 
 def steps_pwl(name, values, out, starts, driven=True):
@@ -415,38 +467,43 @@ def held_frequencies(wave, clocks, starts, bound=False):
 
 
 def replica_sweep(folder, seed=None, bands=tuple(range(8)), lead=0.0, fine=False):
-    """Frequencies of the five replicas in each of bands, held in that order (Hz), [level][index in
-    bands]. The replicas run at v1..v5, or with fine at m12..m45 and v5 as in a fine conversion. The
-    first hold begins lead after the rings start."""
+    """Frequencies of the replicas in each of bands, held in that order (Hz), [level][index in
+    bands]. The five replicas run at v1..v5, or with fine replicas 1 to 4 at m12..m45 alone, since
+    replica 5 stays on v5 in a fine conversion and the coarse sweep has measured it there. The first
+    hold begins lead after the rings start."""
     Path(folder).mkdir(parents=True, exist_ok=True)
     name = "replicas_fine" if fine else "replicas"
     nodes = FINE_NODES if fine else COARSE_NODES
-    tops = {"xladder": "ladder", **{f"xring{k}": "rring" for k in range(1, LEVELS + 1)}}
+    count = LEVELS - 1 if fine else LEVELS
+    tops = {"xladder": "ladder", **{f"xring{k}": "rring" for k in range(1, count + 1)}}
     body = (f"vsup vdd 0 {{vdd}}\nxladder {precharge.LADDER_PORTS} vdd 0 {cell_name('ladder', 'xladder', seed)}\n"
             + "".join(f"xring{k} {nodes[k - 1]} en b0 b1 b2 ck{k} vdd 0 {cell_name('rring', f'xring{k}', seed)}\n"
-                      + logic_load(f"ck{k}") for k in range(1, LEVELS + 1))
+                      + logic_load(f"ck{k}") for k in range(1, count + 1))
             + enable_lines() + band_bits_lines(bands, lead) + OPTIONS)
     starts = hold_starts(bands, lead)
-    clocks = [f"v(ck{k})" for k in range(1, LEVELS + 1)]
+    clocks = [f"v(ck{k})" for k in range(1, count + 1)]
     body += saved(clocks) + spice.control(f"tran {max_step()} {starts[-1]:.4e} 0 {max_step()}", clocks, data=f"{name}.txt")
-    spice.run(name, body, RING_CELLS + ["ladder"], folder=folder,
-              netlist=seeded(RING_CELLS + ["ladder"], seed, tops))
+    with part("fine" if fine else "replicas"):
+        spice.run(name, body, RING_CELLS + ["ladder"], folder=folder,
+                  netlist=seeded(RING_CELLS + ["ladder"], seed, tops))
     return held_frequencies(measure.load(Path(folder) / f"{name}.txt"), clocks, starts, bound=True)
 
 
-def fine_sweep(folder, seed, bands):
+def fine_sweep(folder, seed, bands, top):
     """{band: [level]} of the replicas at their fine levels, from UPPER_LEAD after the rings start,
-    when the ladder taps have recovered from it."""
+    when the ladder taps have recovered from it. top is {band: frequency of replica 5 at v5} from the
+    coarse sweep, which completes each row."""
     if not bands:
         return {}
     rows = replica_sweep(folder, seed, tuple(bands), UPPER_LEAD, fine=True)
-    return {band: [row[index] for row in rows] for index, band in enumerate(bands)}
+    return {band: [row[index] for row in rows] + [top[band]] for index, band in enumerate(bands)}
 
 
-def swept_codes(sweep, ratio):
+def swept_codes(sweep, ratio, table=None):
     """convert(band) for band_search from replica frequencies, each half of the bank swept once and
-    only when the search first asks for one of its bands. sweep(bands, lead) returns [level][index]."""
-    table = {}
+    only when the search first asks for one of its bands. sweep(bands, lead) returns [level][index],
+    and table ({band: [level]}) collects what was swept."""
+    table = {} if table is None else table
 
     def convert(band):
         if band not in table:
@@ -474,7 +531,8 @@ def main_ring(pairs, folder, seed=None):
             + OPTIONS)
     starts = hold_starts(bands)
     body += saved(["v(ck)"]) + spice.control(f"tran {max_step()} {starts[-1]:.4e} 0 {max_step()}", ["v(ck)"], data="mainring.txt")
-    spice.run("mainring", body, RING_CELLS, folder=folder, netlist=seeded(RING_CELLS, seed, {"xring": "rring"}))
+    with part("mainring"):
+        spice.run("mainring", body, RING_CELLS, folder=folder, netlist=seeded(RING_CELLS, seed, {"xring": "rring"}))
     return held_frequencies(measure.load(Path(folder) / "mainring.txt"), ["v(ck)"], starts)[0]
 
 
@@ -537,8 +595,9 @@ def precharge_errors(folder, vdd, seed=None):
         errors[direction] = []
         for sel in PRECHARGE_PROBES:
             name = f"precharge_{direction}_{precharge.tap_node(sel)}"
-            result = precharge.precharge(sel, start * vdd / 0.70, start * vdd / 0.70, name=name,
-                                         folder=Path(folder) / name, netlist=netlist)
+            with part("precharge"):
+                result = precharge.precharge(sel, start * vdd / 0.70, start * vdd / 0.70, name=name,
+                                             folder=Path(folder) / name, netlist=netlist)
             if not result["done"]:
                 raise measure.MeasureError(f"precharge {direction} to {precharge.tap_node(sel)} never asserted done")
             nominal = precharge.tap_level(sel, vdd)
@@ -695,7 +754,8 @@ def preset(ratio, seed=None, folder=None, search="conversions"):
         def sweep(bands, lead):
             return replica_sweep(folder / f"replicas{bands[0]}", seed, bands, lead)
 
-        band, code, _ = band_search(swept_codes(sweep, ratio))
+        swept = {}
+        band, code, _ = band_search(swept_codes(sweep, ratio, swept))
     fine = None
     if not bracketed(code):
         sel = TAP_V5
@@ -704,7 +764,8 @@ def preset(ratio, seed=None, folder=None, search="conversions"):
                           fine=True)["q"]
         sel = tap(code, fine)
     else:
-        fine = ideal_code(fine_sweep(folder / "replicas_fine", seed, [band])[band], ratio)
+        top = {band: swept[band][LEVELS - 1]}
+        fine = ideal_code(fine_sweep(folder / "replicas_fine", seed, [band], top)[band], ratio)
         sel = tap(code, fine)
     start = PRECHARGE_STARTS["up"] * vdd / 0.70
     charged = precharge.precharge(sel, start, start, name="precharge", folder=folder / "precharge",
@@ -713,7 +774,6 @@ def preset(ratio, seed=None, folder=None, search="conversions"):
         raise measure.MeasureError(f"precharge to tap {precharge.tap_node(sel)} never asserted done")
     frequency = main_ring([(band, charged["level"])], folder, seed)[0]
     last = results.get(band)
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return {"ratio": ratio, "seed": seed, "band": band, "q": [int(answer) for answer in code],
             "fine": None if fine is None else [int(answer) for answer in fine], "tap": sel,
             "tap_name": precharge.tap_node(sel), "vctl": charged["vctl"], "vz": charged["vz"],
@@ -721,7 +781,7 @@ def preset(ratio, seed=None, folder=None, search="conversions"):
             "swing_mv": None if last is None else float(np.mean([level["swing_target_mv"] for level in last["levels"]])),
             "decision_err_pct": None if last is None else decision_error(last, ratio),
             "conversions": len(results) + (search == "conversions" and fine is not None),
-            "cpu_s": usage.ru_utime + usage.ru_stime}
+            "cpu_s": children_cpu()}
 
 
 # ---- the bench ----
@@ -732,19 +792,22 @@ def seed_folder(folder, seed):
     return path
 
 
-def ring_errors(plans, folder, vdd, seed, errors, replicas):
+def ring_errors(plans, folder, vdd, seed, errors, replicas, measured):
     """err_pct of the main ring at every (band, tap) choice of every ratio, precharged from either
     end: {ratio: {(band, tap, direction): err}}.
 
     The two directions settle within a few mV of each other, so the main ring runs once a (band, tap),
     at the mean of their levels, and each direction is moved from there on the slope of the seed's
-    replicas in that band."""
+    replicas in that band. measured ({(band, tap): Hz}) holds the seed's main-ring runs so far, and
+    only the pairs not in it are run."""
     pairs = sorted({pair for plan in plans.values() for pair in plan["choices"]})
     levels = {pair: {direction: precharged_level(errors, direction, pair[1], vdd) for direction in PRECHARGE_STARTS}
               for pair in pairs}
     middle = {pair: float(np.mean(list(levels[pair].values()))) for pair in pairs}
-    measured = dict(zip(pairs, main_ring([(band, middle[(band, sel)]) for band, sel in pairs],
-                                         seed_folder(folder, seed), seed)))
+    missing = [pair for pair in pairs if pair not in measured]
+    if missing:
+        runs = seed_folder(folder, seed) / f"mainring{len(measured)}"
+        measured.update(zip(missing, main_ring([(band, middle[(band, sel)]) for band, sel in missing], runs, seed)))
     frequencies = {}
     for pair in pairs:
         band, _ = pair
@@ -765,11 +828,16 @@ def replica_slope(replicas, band, level, vdd):
     return float(np.interp(level, middles, slopes))
 
 
+def top_levels(replicas):
+    """{band: frequency of replica 5} from a replica table [level][band]."""
+    return dict(enumerate(replicas[LEVELS - 1]))
+
+
 def planned(replicas, fine, folder, seed, uncertainty_pct):
     """outcomes() and compose() for one seed, sweeping the fine levels of any band not yet in fine."""
     plan = outcomes(replicas, uncertainty_pct)
     missing = [band for band in fine_bands(plan) if band not in fine]
-    fine.update(fine_sweep(seed_folder(folder, seed) / f"fine{len(fine)}", seed, missing))
+    fine.update(fine_sweep(seed_folder(folder, seed) / f"fine{len(fine)}", seed, missing, top_levels(replicas)))
     return compose(plan, fine, uncertainty_pct)
 
 
@@ -782,10 +850,11 @@ def main():
     replicas = {seed: replica_sweep(seed_folder(folder, seed), seed) for seed in seed_list}
     fine = {seed: {} for seed in seed_list}
     charged = {seed: precharge_errors(seed_folder(folder, seed) / "precharge", vdd, seed) for seed in seed_list}
+    rings = {seed: {} for seed in seed_list}
 
     # composition with the allowed decision error, then the conversion at the ratio with least margin
     plans = {seed: planned(replicas[seed], fine[seed], folder, seed, DECISION_ALLOWANCE_PCT) for seed in seed_list}
-    errors = {seed: ring_errors(plans[seed], folder, vdd, seed, charged[seed], replicas[seed]) for seed in seed_list}
+    errors = {seed: ring_errors(plans[seed], folder, vdd, seed, charged[seed], replicas[seed], rings[seed]) for seed in seed_list}
     worst_seed, worst_ratio = max(((seed, ratio) for seed in seed_list for ratio in RATIOS),
                                   key=lambda key: max(abs(value) for value in errors[key[0]][key[1]].values()))
     checked = [(worst_seed, worst_ratio)]
@@ -803,7 +872,7 @@ def main():
     uncertainty = max(measured, DECISION_ALLOWANCE_PCT)
     if measured > DECISION_ALLOWANCE_PCT:
         plans = {seed: planned(replicas[seed], fine[seed], folder, seed, measured) for seed in seed_list}
-        errors = {seed: ring_errors(plans[seed], folder, vdd, seed, charged[seed], replicas[seed]) for seed in seed_list}
+        errors = {seed: ring_errors(plans[seed], folder, vdd, seed, charged[seed], replicas[seed], rings[seed]) for seed in seed_list}
 
     # every converted ratio: the taps its own coarse code leads to must be ones the composition allowed
     chain = {}
@@ -812,11 +881,12 @@ def main():
         wrong += len(wrong_decisions(result, ratio, uncertainty))
         outcome = retarget(replicas[seed], ratio, plans[seed][ratio]["band"], result["q"])
         if outcome[0] == "bracket" and outcome[1] not in fine[seed]:
-            fine[seed].update(fine_sweep(seed_folder(folder, seed) / f"fine{len(fine[seed])}", seed, [outcome[1]]))
+            fine[seed].update(fine_sweep(seed_folder(folder, seed) / f"fine{len(fine[seed])}", seed, [outcome[1]],
+                                         top_levels(replicas[seed])))
         reached = fine_taps(outcome, fine[seed], ratio, uncertainty)
         if not reached <= set(plans[seed][ratio]["choices"]):
             plans[seed][ratio]["choices"] = sorted(set(plans[seed][ratio]["choices"]) | reached)
-            errors[seed] = ring_errors(plans[seed], folder, vdd, seed, charged[seed], replicas[seed])
+            errors[seed] = ring_errors(plans[seed], folder, vdd, seed, charged[seed], replicas[seed], rings[seed])
         chain[(seed, ratio)] = max((errors[seed][ratio][(band, sel, direction)] for band, sel in reached
                                     for direction in PRECHARGE_STARTS), key=abs)
 
@@ -863,8 +933,9 @@ def main():
     if any(count is None for count in counts):
         raise measure.MeasureError("a conversion closed no replica window before the hold")
     print(f"window_err_cycles = {max(counts):.4f}")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    for name, seconds in CPU_BY_PART.items():
+        print(f"cpu_{name}_s = {seconds:.1f}")
+    print(f"cpu_s = {children_cpu():.1f}")
 
 
 if __name__ == "__main__":

@@ -229,12 +229,12 @@ def test_held_frequencies_per_hold():
     starts = preset.hold_starts([0, 5, 7])
     time = np.arange(0, starts[-1], STEP)
     clock = np.zeros_like(time)
-    for begin, end, frequency in zip(starts, starts[1:], (1e9, 3e9, 4e9)):
+    for begin, end, frequency in zip(starts, starts[1:], (1.6e9, 3e9, 4e9)):
         inside = (time >= begin) & (time < end)
         clock[inside] = square(time[inside], 1 / frequency, begin)
     table = preset.held_frequencies({"time": time, "v(ck)": clock}, ["v(ck)"], starts)
-    assert table[0] == pytest.approx([1e9, 3e9, 4e9], rel=2e-3)
-    assert starts[1] - starts[0] > starts[2] - starts[1]
+    assert table[0] == pytest.approx([1.6e9, 3e9, 4e9], rel=2e-3)
+    assert starts == pytest.approx([preset.RING_START + k * preset.HOLD for k in range(4)])
     slow = {"time": time, "v(ck)": np.where(time < starts[1], square(time, 2.5e-9, 0.5e-9), clock)}
     with pytest.raises(measure.MeasureError):
         preset.held_frequencies(slow, ["v(ck)"], starts)
@@ -392,3 +392,74 @@ def test_replica_slope_between_levels():
     assert preset.replica_slope(table, 0, 0.30, 0.70) == pytest.approx(3e9)
     # below the first midpoint the first slope holds
     assert preset.replica_slope(table, 0, 0.25, 0.70) == pytest.approx(2e9)
+
+
+def test_held_start_holds_every_node_but_the_driven_ones():
+    body = ("vsup vdd 0 {vdd}\nvrefsrc refsrc 0 pwl(0 0 1n 1)\nr1 a b 1k\n"
+            ".ic v(xfdc.ib)=0.46 v(xfdc.xtime.ibr)=0.46\n.option klu\n")
+    voltages = {"vdd": 0.7, "refsrc": 0.0, "a": 0.25, "xfdc.ib": 0.4601, **{f"n{k}": k / 100 for k in range(9)}}
+    held = preset.held_start(body, voltages)
+    lines = [line for line in held.split("\n") if line.startswith((".ic", "+ "))]
+    values = dict(item[2:].split(")=") for line in lines for item in line.split()[1:])
+    assert values == {"a": "0.250000", "xfdc.ib": "0.460100", **{f"n{k}": f"{k / 100:.6f}" for k in range(9)}}
+    assert held.count(".ic ") == 1 and "v(xfdc.xtime.ibr)" not in held and held.endswith(".option klu\n")
+
+
+def test_held_start_needs_exactly_one_ic_line():
+    with pytest.raises(ValueError):
+        preset.held_start("r1 a b 1k\n", {"a": 0.1})
+    with pytest.raises(ValueError):
+        preset.held_start(".ic v(a)=0.1\n.ic v(b)=0.2\n", {"a": 0.1})
+
+
+def test_start_point_needs_the_bench_options():
+    with pytest.raises(ValueError):
+        preset.start_point("start", "r1 a 0 1k\n", [], Path("."), None)
+
+
+def test_fine_sweep_completes_each_row_with_replica_five(monkeypatch):
+    asked = {}
+
+    def sweep(folder, seed, bands, lead, fine):
+        asked.update(bands=bands, lead=lead, fine=fine)
+        return [[1e9 * level + 1e8 * index for index in range(len(bands))] for level in range(1, 5)]
+
+    monkeypatch.setattr(preset, "replica_sweep", sweep)
+    rows = preset.fine_sweep("unused", 1, [6, 3], {3: 3.5e9, 6: 6.5e9})
+    assert asked == {"bands": (6, 3), "lead": preset.UPPER_LEAD, "fine": True}
+    assert rows == {6: [1e9, 2e9, 3e9, 4e9, 6.5e9], 3: [1.1e9, 2.1e9, 3.1e9, 4.1e9, 3.5e9]}
+    assert preset.fine_sweep("unused", 1, [], {}) == {}
+    with pytest.raises(KeyError):
+        preset.fine_sweep("unused", 1, [5], {3: 3.5e9})
+
+
+def test_ring_errors_run_each_pair_once(monkeypatch, tmp_path):
+    runs = []
+
+    def ring(pairs, folder, seed=None):
+        runs.append([band for band, _ in pairs])
+        return [2.5e9 + 1e8 * band for band, _ in pairs]
+
+    monkeypatch.setattr(preset, "main_ring", ring)
+    errors = {"up": [(0.25, 0.0), (0.45, 0.0)], "down": [(0.25, 0.0), (0.45, 0.0)]}
+    table = [[1e9 * level] * 8 for level in range(1, 6)]
+    measured = {}
+    plans = {10: {"choices": [(4, 3)]}, 11: {"choices": [(4, 3), (6, 5)]}}
+    first = preset.ring_errors(plans, tmp_path, 0.70, 1, errors, table, measured)
+    assert runs == [[4, 6]]
+    assert first[10][(4, 3, "up")] == pytest.approx((2.9e9 * 4e-9 / 10 - 1) * 100)
+    plans[12] = {"choices": [(6, 5), (2, 1)]}
+    again = preset.ring_errors(plans, tmp_path, 0.70, 1, errors, table, measured)
+    assert runs == [[4, 6], [2]]
+    assert again[11] == first[11]
+
+
+def test_part_adds_the_cpu_of_each_block(monkeypatch):
+    clock = iter([10.0, 12.5, 20.0, 21.0])
+    monkeypatch.setattr(preset, "children_cpu", lambda: next(clock))
+    monkeypatch.setattr(preset, "CPU_BY_PART", {})
+    with preset.part("replicas"):
+        pass
+    with preset.part("replicas"):
+        pass
+    assert preset.CPU_BY_PART == {"replicas": pytest.approx(3.5)}
