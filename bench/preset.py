@@ -113,7 +113,7 @@ def bias_level(folder, seed=None):
     capacitor's mean resistance and lasts BIAS_RUN."""
     Path(folder).mkdir(parents=True, exist_ok=True)
     # a copy of ftime's diode, for the starting point only
-    estimate = ("vsup vdd 0 {vdd}\n"
+    estimate = ("* shunt: none, a diode against one resistor\nvsup vdd 0 {vdd}\n"
                 "rsc vdd ibr {1/(200f*cscale*250e6)}\n"
                 "Ndiode ibr ibr 0 0 nmos_lvt l=840n nfin=5 nf=2\n"
                 + spice.control("op", ["v(ibr)"]))
@@ -841,6 +841,14 @@ def planned(replicas, fine, folder, seed, uncertainty_pct):
     return compose(plan, fine, uncertainty_pct)
 
 
+def worst_preset(errors):
+    """(seed, ratio, (band, tap, direction)) of the largest |error| in {seed: {ratio: {choice: err}}}."""
+    keys = [(seed, ratio, choice) for seed, table in errors.items() for ratio, row in table.items() for choice in row]
+    if not keys:
+        raise measure.MeasureError("no preset was composed")
+    return max(keys, key=lambda key: abs(errors[key[0]][key[1]][key[2]]))
+
+
 def main():
     corner = spice.corner()
     vdd = corner["vdd"]
@@ -890,7 +898,8 @@ def main():
         chain[(seed, ratio)] = max((errors[seed][ratio][(band, sel, direction)] for band, sel in reached
                                     for direction in PRECHARGE_STARTS), key=abs)
 
-    worst = max(abs(value) for seed in seed_list for ratio in RATIOS for value in errors[seed][ratio].values())
+    worst_key = worst_preset(errors)
+    worst = abs(errors[worst_key[0]][worst_key[1]][worst_key[2]])
     swings = [level["swing_target_mv"] for result in conversions.values() for level in result["levels"]]
     report = {"corner": corner, "seeds": seed_list,
               "replicas_ghz": {str(seed): [[value / 1e9 for value in row] for row in replicas[seed]]
@@ -924,6 +933,9 @@ def main():
         print(f"* conversion seed {seed} ratio {ratio} (coarse, on transistors): "
               f"q {''.join(str(int(q)) for q in result['q'])}, decision error {decision_error(result, ratio):+.3f} %, "
               f"chain {chain[(seed, ratio)]:+.2f} %; its fine decision is composed")
+    seed, ratio, (band, sel, direction) = worst_key
+    print(f"* worst preset: seed {seed} ratio {ratio}, band {band} tap {precharge.tap_node(sel)} precharged {direction}, "
+          f"{errors[seed][ratio][(band, sel, direction)]:+.3f} %")
     print(f"err_pct = {worst:.3f}")
     print(f"chain_err_pct = {max(abs(value) for value in chain.values()):.3f}")
     print(f"swing_mv = {min(swings):.2f}")

@@ -463,3 +463,13 @@ def test_part_adds_the_cpu_of_each_block(monkeypatch):
     with preset.part("replicas"):
         pass
     assert preset.CPU_BY_PART == {"replicas": pytest.approx(3.5)}
+
+
+def test_worst_preset_takes_the_largest_magnitude_in_either_order():
+    first = {1: {8: {(3, 3, "up"): -5.1, (3, 3, "down"): 2.0}}, 2: {9: {(4, 1, "up"): 4.9}}}
+    assert preset.worst_preset(first) == (1, 8, (3, 3, "up"))
+    second = {2: {9: {(4, 1, "up"): 4.9}}, 1: {8: {(3, 3, "down"): 2.0, (3, 3, "up"): -5.1}}}
+    assert preset.worst_preset(second) == (1, 8, (3, 3, "up"))
+    assert preset.worst_preset({1: {8: {(3, 3, "up"): -4.0}, 9: {(4, 2, "down"): 4.5}}}) == (1, 9, (4, 2, "down"))
+    with pytest.raises(measure.MeasureError):
+        preset.worst_preset({1: {8: {}}})
