@@ -724,7 +724,7 @@ def preset(ratio, seed=None, folder=None, search="conversions"):
     range, and the main ring measured there, all on transistors.
 
     With search="conversions" the logic's binary search runs with one full conversion of fdc a step
-    (about 1800 devices for 22 ns, 9 to 12 minutes of CPU at tt), and the fine conversion is run in
+    (about 1800 devices for 22 ns, about 5 minutes of CPU at tt), and the fine conversion is run in
     full as well. With search="replicas" the search and the fine answer are the replicas' own
     frequencies against the target, bands 4 to 7 first and bands 0 to 3 only when the search asks for
     one (about 3 minutes), and no conversion runs: the decisions are exact, and bench preset measures

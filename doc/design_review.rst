@@ -342,3 +342,13 @@ that covers it in this tree, or the part not yet built that will. Rows marked *o
      - Every bench draws each device's offset from the seed and the device's path, under the one
        rule of bench/mismatch.py.
      - ``tests/test_mismatch.py`` (a device added to a cell leaves the other draws as they were).
+   * - 44
+     - At ff the conversion deck had no operating point at the bench's 1 TOhm shunt, so bench
+       preset gave no figure there. fwin's clock-gate nor and both flops' output nors had inner nodes
+       between two off devices while the counter was cleared, and div23's dynamic nodes have no
+       defined level while fwin holds its clock low.
+     - serious
+     - fwin ties its three stack nodes low while cleared. The conversion solves its operating point
+       at 1 GOhm, holds every node there with ``.ic`` and runs at 1 TOhm. The div23 nodes are
+       *open*, since div23 is the divider's cell.
+     - bench preset at ff; doc/notes/fdc-ff-start.md; ``tests/test_preset.py`` (the held start).

@@ -12,7 +12,7 @@ tie on the inner node of a stack, so that the shunt only has to be large enough 
 | Bench | Decks | rshunt (Ohm) |
 |---|---|---|
 | model | loaded ring staircase (gear), pump DC sweep | 1e12 |
-| preset | bias run, replica sweep, conversion, main ring | 1e12 |
+| preset | bias run, replica sweep, conversion, main ring (the conversion's start at 1e9) | 1e12 |
 | loop | fit, lock and settle decks | 1e12 |
 | noise | ring noise deck | 1e12 |
 | precharge | leakage deck | 1e11 |

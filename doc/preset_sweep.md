@@ -3,37 +3,51 @@
 The preset bench composes each ratio's preset from transistor runs: the five replicas of a seed in
 every band at their coarse levels and, in the bands the search ends in, at their fine levels; the
 seed's precharge stage run to v1 and v5 from both ends of the control range; and the seed's main
-ring run where the precharge leaves the filter. A replica within the decision allowance (1.5 %) of
-the target may read either way, so each ratio keeps every tap that such a reading leads to, and the
-worst of them counts. One coarse conversion on transistors, at the seed and ratio with the largest
-error, checks the comparators' decision error against that allowance.
+ring run where the precharge leaves the filter. A replica within the decision allowance (1.5 %, or
+the conversion's measured decision error if that is larger) of the target may read either way, so
+each ratio keeps every tap that such a reading leads to, and the worst of them counts. One coarse
+conversion on transistors, at the seed and ratio with the largest error, checks the comparators'
+decision error against that allowance.
 
-CI runs seeds 1 and 2. The table below is the full sweep of eight seeds, from
-`PRESET_SEEDS=1,2,3,4,5,6,7,8 python3 bench/preset.py` (the bench of `make sweep-preset`, run
-outside signoff so that its one-hour time-out does not apply), schematic, before any trim.
+CI runs seeds 1 and 2. The tables below are full sweeps of eight seeds, from
+`PRESET_SEEDS=1,2,3,4,5,6,7,8 python3 bench/preset.py`, run outside signoff on the schematic. This is
+the bench of `make sweep-preset` with one conversion, at the seed and ratio with the least margin,
+instead of one at every seed and ratio (see below).
 
 ## tt (0.70 V, 25 C)
 
 Worst error of each ratio over its composed taps and both precharge directions, in percent of
-N x 250 MHz.
+N x 250 MHz. Run at commit 35b4b09, with fwin's stack ties, the vco_bias tail resistor and pre's dx
+tie in the cells.
 
 | Seed | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
 |---|---|---|---|---|---|---|---|---|
-| 1 | -5.50 | -2.69 | -2.12 | -6.52 | -4.77 | -0.23 | -1.92 | -3.38 |
-| 2 | +5.13 | +4.73 | +4.23 | +2.80 | +1.40 | -4.01 | +5.02 | +2.79 |
-| 3 | -3.86 | +4.95 | -0.51 | +3.02 | -3.15 | +1.79 | +5.18 | +2.92 |
-| 4 | -0.27 | +3.74 | +3.26 | +4.45 | +3.48 | +0.66 | +3.97 | -3.00 |
-| 5 | +6.00 | -0.99 | -0.76 | -0.09 | +4.73 | +1.84 | -0.38 | -2.08 |
-| 6 | +5.13 | +4.52 | -0.98 | +5.33 | +9.72 | +1.28 | +4.90 | -2.28 |
-| 7 | -3.86 | +4.91 | -0.55 | -1.07 | -3.22 | -4.08 | -0.24 | -1.88 |
-| 8 | -5.77 | -3.32 | -2.45 | -2.45 | -5.11 | -0.89 | +3.13 | -3.76 |
+| 1 | -5.08 | -0.36 | -1.83 | -6.31 | -4.37 | -7.23 | -1.40 | -2.90 |
+| 2 | +5.56 | +4.99 | +4.53 | -0.88 | +1.87 | +2.00 | +5.58 | +3.30 |
+| 3 | -3.42 | -2.38 | -0.27 | +3.26 | -2.73 | +2.29 | +0.40 | -1.37 |
+| 4 | +0.24 | +4.01 | -1.40 | +4.92 | -3.88 | +1.15 | +4.52 | -2.50 |
+| 5 | -3.74 | +0.74 | -0.47 | +0.57 | -3.07 | +1.95 | +0.37 | -1.59 |
+| 6 | -3.92 | +4.82 | -0.75 | +3.04 | -3.26 | +2.00 | +5.44 | -1.82 |
+| 7 | -3.51 | -6.06 | -0.31 | -4.94 | -2.83 | -1.81 | +0.41 | -1.40 |
+| 8 | -5.36 | -3.76 | -2.16 | -6.51 | -4.70 | -3.19 | +3.65 | -3.29 |
 
-The worst is 9.72 % (seed 6, ratio 12), under the 10 % limit but well over the 5 % that the loop's
-settling asks of the preset. The converter run at that seed and ratio read 10000, 0.62 % from its
-own replica frequencies, with a 168.5 mV target swing and its windows within 0.034 cycles of N.
-The bench took 3050 s of CPU.
+The worst is 7.23 % (seed 1, ratio 13, band 5, tap t4, from either end), under the 10 % limit, and
+9 of the 64 presets are over 5 %. There replica 4 runs 0.77 % below the 3.25 GHz target, inside the
+allowance, so the coarse code may bracket the target below v4 as well as above it. Below it, the
+replica at m34 is 1.28 % slow, also inside the allowance, so the lower quarter tap t4 stays in, and
+the main ring there runs 7.23 % slow. The conversion at that seed and ratio read 11110, with a
+decision error of +1.555 %, a 164.2 mV target swing and its windows within 0.026 cycles of N. The
+allowance for the whole sweep is therefore 1.56 %. The run took 1218 s of CPU: coarse replica
+sweeps 444 s, fine sweeps 253 s, main ring 131 s, precharge 91 s, integrator bias 12 s and the
+conversion 288 s.
+
+The sweep recorded before this one (9.72 % at seed 6, ratio 12) ran before the second conversion's
+bottom-interval rule, the ring bias's tail resistor, pre's dx tie and fwin's stack ties, and
+with the old band holds, so the two tables do not compare seed by seed.
 
 ## ss (0.665 V, 125 C)
+
+This table is the earlier sweep and has not been run again with the present cells and bench.
 
 | Seed | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
 |---|---|---|---|---|---|---|---|---|
@@ -52,21 +66,21 @@ its windows within 0.044 cycles of N. The bench took 3290 s of CPU.
 
 ## What these runs left out
 
-Both sweeps ran the band search with the rule that takes the next faster band for a target in a
-band's top interval, and without its mirror for the bottom interval, which came later. A 1 MOhm
-keeper on the ring cells' band plates was added while they ran, so their later decks have it and
-their earlier ones do not. It couples under 0.1 % of a plate's capacitor onto the ring, well below
-the figures here. No sweep was run at ff.
+`make sweep-preset` also sets `PRESET_CONVERSIONS=all`, which runs a conversion at every seed and
+ratio. That is 64 conversions of about five minutes of CPU each at tt, so it was not run, and the
+sweeps above each check the decision error at one seed and ratio only. It also runs through
+`signoff sim`, whose 30-minute limit for the bench it would exceed. No sweep was run at ff, and the
+ss sweep was not repeated.
 
 ## What sets the error
 
-Eleven of the 64 presets at tt are over 5 %, and seven at ss. Quantization is no longer what sets
-the error. At seed 6 the replica at v1 in band 6 runs 2.87 GHz where seeds 1 to 8 spread from 2.87
-to 3.11 GHz, and the main ring there runs about 5 % faster than that replica at the same control
-voltage. The spread is largest at the lowest level, where the control device runs near threshold and
-its threshold offset moves the current most. At ratio 12 the replica at m12 reads 1.2 % above the
-target, inside the allowance, so the upper quarter tap t1 is kept as a possible outcome, and there
-the main ring is 9.7 % fast.
+Nine of the 64 presets at tt are over 5 %, and seven at ss in the earlier sweep. Quantization is no
+longer what sets the error. The replicas and the main ring of one seed do not run at the same
+frequency at the same control voltage, and a replica close to the target may read either way
+within the allowance, which keeps the quarter tap on the wrong side as a possible outcome. At tt,
+seed 1, ratio 13, both happen at once: in band 5, replica 4 at v4 and replica 3 at m34 sit within
+the allowance of 3.25 GHz, and at t4 the main ring runs 7.2 % slow. The spread is largest at the lowest levels, where
+the control device runs near threshold and its threshold offset moves the current most.
 
 Halving these errors needs the replicas and the main ring to match better, which means larger bias
 devices in vco_bias and the cells' skip headers.
