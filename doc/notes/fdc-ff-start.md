@@ -53,8 +53,23 @@ orders of magnitude above the shunt. At seed 1, ratio 12, ff, the first run did 
 10 GOhm and did at 3 and 1 GOhm.
 
 At tt, where the plain operating point converges, both starts give the same conversion (seed 1,
-ratio 13, band 5): the same code 11110 and decision errors within 0.002 points (1.556 % against
-1.554 %).
+ratio 13, band 5): the same code 11110 and a decision error of 1.556 % from the plain operating point
+against 1.555 % from the 1 GOhm start.
+
+## Result
+
+`signoff sim signoff/pll.toml preset --corner ff` now finishes on seeds 1 and 2 (schematic, run
+ff5 at commit 1001dcb). The worst preset is seed 1, ratio 12, band 3, tap t3 precharged from the top
+of the range, 8.49 % slow. The conversion ran at that seed and ratio.
+
+| Figure | ff |
+|---|---|
+| err_pct | 8.490 |
+| chain_err_pct | 8.490 |
+| decision_err_pct | 2.062 |
+| wrong_decisions | 0 |
+| window_err_cycles | 0.0186 |
+| swing_mv | 246.24 |
 
 A start from a 50 ps supply ramp with `uic` was tried first and not kept. The ramp kicks the
 integrator bias through the mirror devices' gate capacitance from 0.460 to 0.479 V, and its 25 ns

@@ -23,6 +23,10 @@ four replicas and the main-ring runs kept between compositions (below). The last
 | Conversion, with its start | 315 | 288 | 367 | 295 | 238 | 350 |
 | Total (cpu_s) | 615 | 581 | 806 | 563 | 464 | 698 |
 
+Runs tt5, ss5 and ff5 at commit 1001dcb, the same bench with the worst preset printed, took 567, 545
+and 778 s (conversion 299, 298 and 423 s). The figures were the same as in tt4, ss4 and ff4 to the
+last printed digit, so the spread between the two sets is the machine's.
+
 The machine's load moved between about 1 and 11 during these runs, and the same deck's CPU moves
 with it by up to a third. ff runs every ring deck at 2.5 ps, so its ring parts cost about a fifth
 more than at tt.
@@ -56,6 +60,12 @@ measured decision error), so tt2 kept the quarter tap above (+3.39 %) and tt4 di
 ss, seed 1, ratio 13, replica 1 in band 7 read 1.485 and 1.511 % slow against 1.5 %, so ss3 kept a
 second outcome in band 6 (+2.95 %) and ss4 did not (+0.90 %). A replica that close to the allowance
 flips with any change in the numerics.
+
+## Where it stands
+
+With the 2 ns holds, tt and ss are under 10 minutes in every run (464 to 567 s). ff is at 11.6 to
+13 minutes, under the 20-minute limit of a bench. At ff the conversion alone is 350 to 420 s, because every ring deck runs at 2.5 ps there
+and a conversion cannot be made cheaper by splitting it. The rest of the ff bench is about 360 s.
 
 ## Not taken
 
