@@ -14,7 +14,7 @@ enough to do no harm.
 |---|---|---|
 | ring | band staircases and the power point, started from zero (uic) | none |
 | model | loaded ring staircase (gear), pump DC sweep | 1e12 |
-| preset | bias run, replica sweep, conversion, main ring | 1e12 |
+| preset | bias run, replica sweep, conversion, main ring (the conversion's start at 1e9) | 1e12 |
 | loop | fit, lock and settle decks | 1e12 |
 | noise | ring noise deck, pump noise | 1e12 |
 | precharge | leakage deck | 1e11 |
