@@ -348,12 +348,15 @@ def band_search(convert):
         code = convert(band)
         steps.append((band, code))
         if bracketed(code):
-            # a target in the top or bottom interval takes the next band that way if it brackets too
-            neighbour = band + 1 if ones(code) == LEVELS - 1 else band - 1 if ones(code) == 1 else None
+            # A target in the top or bottom interval takes the next band that way where that band
+            # brackets it away from its own far end: above V2 after a step up, below V4 after a
+            # step down. A probed band is never probed again.
+            up = ones(code) == LEVELS - 1
+            neighbour = band + 1 if up else band - 1 if ones(code) == 1 else None
             if neighbour is not None and 0 <= neighbour <= 7:
                 again = convert(neighbour)
                 steps.append((neighbour, again))
-                if bracketed(again):
+                if bracketed(again) and (ones(again) > 1 if up else ones(again) < LEVELS - 1):
                     return neighbour, again, steps
             return band, code, steps
         if ones(code) == LEVELS:

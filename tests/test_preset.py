@@ -473,3 +473,20 @@ def test_worst_preset_takes_the_largest_magnitude_in_either_order():
     assert preset.worst_preset({1: {8: {(3, 3, "up"): -4.0}, 9: {(4, 2, "down"): 4.5}}}) == (1, 9, (4, 2, "down"))
     with pytest.raises(measure.MeasureError):
         preset.worst_preset({1: {8: {}}})
+
+
+def test_band_search_keeps_the_first_band_where_the_probed_one_brackets_at_its_far_end():
+    # band 4 reads its top interval (four slow levels); band 5 brackets only in its own bottom
+    # interval (one slow level), so the step up is not taken
+    codes = {4: [True, True, True, True, False], 5: [True, False, False, False, False]}
+    band, code, steps = preset.band_search(codes.__getitem__)
+    assert [visited for visited, _ in steps] == [4, 5] and band == 4 and preset.ones(code) == 4
+    # the mirror case: band 4 in its bottom interval, band 3 bracketing only in its top interval
+    codes = {4: [True, False, False, False, False], 3: [True, True, True, True, False]}
+    band, code, steps = preset.band_search(codes.__getitem__)
+    assert [visited for visited, _ in steps] == [4, 3] and band == 4 and preset.ones(code) == 1
+    # two slow levels in the band above, or three in the band below, are far enough inside
+    codes = {4: [True, True, True, True, False], 5: [True, True, False, False, False]}
+    assert preset.band_search(codes.__getitem__)[0] == 5
+    codes = {4: [True, False, False, False, False], 3: [True, True, True, False, False]}
+    assert preset.band_search(codes.__getitem__)[0] == 3
