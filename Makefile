@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python3
 # the benches run under signoff as python3, so the venv goes first on the path
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: test pytest signoff loop bench sweep-pfdcp sweep-preset clean
+.PHONY: test pytest signoff loop bench fit sweep-pfdcp sweep-preset clean
 
 test: pytest signoff
 
@@ -29,6 +29,10 @@ bench: $(VENV)/ready
 loop: $(VENV)/ready
 	signoff sim signoff/pll.toml loop --corner $(CORNER)
 	$(PYTHON) bench/plot_lock.py build/signoff/pll.sim.loop/spec/loop/$(CORNER)/settle doc/lock_$(CORNER).png "settling run at $(CORNER), ratio 15"
+
+# the fit at tt that the logic bench runs on, with the hash of the cells it was measured on
+fit:
+	$(PYTHON) bench/model.py --write model/fit_tt.params
 
 # full mismatch sweeps, recorded by hand in doc/ (too long for CI)
 sweep-pfdcp: $(VENV)/ready

@@ -28,14 +28,14 @@ module cp_lf_model #(
   import model_file::*;
 
   real pump [0:31];
-  real unit, resistance, r_normal, r_boost, c1, c2, leak, mismatch, supply;
+  real resistance, r_normal, r_boost, c1, c2, leak, mismatch, supply;
   real charge, difference, last;
   real into_vctl, into_vz;
 
   initial begin
-    unit       = lookup("cp.iu", IU);
-    for (int c = 0; c < 32; c++)
-      pump[c] = lookup($sformatf("cp.i_%0d", c), c * unit);
+    pump[0]    = 0;
+    for (int c = 1; c < 32; c++)
+      pump[c] = lookup($sformatf("cp.i_%0d", c), c * IU);
     r_normal   = lookup("lf.r", R) * lookup("lf.rscale", RSCALE);
     r_boost    = lookup("lf.r_boost", r_normal / 2);
     resistance = r_normal;
@@ -92,12 +92,19 @@ module cp_lf_model #(
   // state before each change of current, then on a short step while anything moves
   always @(up or dn or code or boost or en or pre_vz or pre_vctl) advance();
 
-  // a coarse step once the filter rests and only the leakage flows
+  // A coarse step once the filter rests and only the leakage flows. Any change of current ends the
+  // coarse step at once, since vctl and vz are only brought up to date here and the precharge stage
+  // stops on vz.
   always begin
-    if (into_vctl + leak != 0 || into_vz != 0 || difference > 1e-6 || difference < -1e-6)
+    if (into_vctl + leak != 0 || into_vz != 0 || difference > 1e-6 || difference < -1e-6) begin
       #(STEP_NS);
-    else
-      #1;
+    end else begin
+      fork
+        #1;
+        @(up or dn or code or boost or en or pre_vz or pre_vctl);
+      join_any
+      disable fork;
+    end
     advance();
   end
 endmodule

@@ -52,13 +52,18 @@ module fdc_model #(
     return result;
   endfunction
 
-  // an aborted conversion leaves the last answer
-  always @(posedge en) begin : convert
-    integer mine;
-    serial = serial + 1;
-    mine = serial;
+  // An aborted conversion leaves the last answer. Each conversion waits in its own thread, so that
+  // one started while an aborted one still waits is not missed.
+  task automatic convert(integer mine);
     #(conversion);
     if (en && mine == serial) q = answer(band, p, fine);
+  endtask
+
+  always @(posedge en) begin
+    serial = serial + 1;
+    fork
+      convert(serial);
+    join_none
   end
 
   always @(negedge en) serial = serial + 1;

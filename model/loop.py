@@ -9,6 +9,8 @@ from scipy import interpolate, optimize, signal
 F_REF = 250e6
 RATIOS = tuple(range(8, 16))
 CODES = tuple(range(1, 16))
+BOOST_CODES = tuple(range(1, 32))
+# the plan's filter, which a Loop takes when it is given none
 R_NOM = 4e3
 C1_NOM = 20e-12
 C2_NOM = 1.25e-12
@@ -68,14 +70,33 @@ class Loop:
 
 
 def at_spread(loop, r_scale, c_scale, rscale=1.0):
-    """The loop with R and both capacitors at the given scales of their nominal values.
+    """The loop with R and both capacitors at the given scales of the loop's own, which are taken as
+    the values at unit scale.
 
     Iu is a reference voltage across a resistor of the filter's kind, so Icp R holds: the pump current
     measured with the corner's rscale is moved by rscale / r_scale."""
     r_scale, c_scale, rscale = (_positive(name, value) for name, value in
                                 (("r_scale", r_scale), ("c_scale", c_scale), ("rscale", rscale)))
-    return replace(loop, icp=loop.icp * rscale / r_scale, r=R_NOM * r_scale, c1=C1_NOM * c_scale,
-                   c2=C2_NOM * c_scale)
+    return replace(loop, icp=loop.icp * rscale / r_scale, r=loop.r * r_scale, c1=loop.c1 * c_scale,
+                   c2=loop.c2 * c_scale)
+
+
+def boost_code(code):
+    """The pump code while the boost is on: four times the table's, at most 31, as pll_ctrl drives it."""
+    return min(4 * code, BOOST_CODES[-1])
+
+
+def base_loop(pump, code, kvco, ratio, filter_unit=None, boost_r=None, rscale=1.0):
+    """The loop at unit scale of R and C for one operating point.
+
+    filter_unit is {"r", "c1", "c2"} of lf at unit scale (the plan's filter if None). With boost_r, the
+    filter's resistance with boost high at the corner (Ohm), the loop is the boosted one: the pump at
+    boost_code(code) and R at boost_r over the corner's rscale."""
+    values = {} if filter_unit is None else {name: filter_unit[name] for name in ("r", "c1", "c2")}
+    if boost_r is None:
+        return Loop(icp=pump_current(pump, code), kvco=kvco, ratio=ratio, **values)
+    values["r"] = _positive("boost_r", boost_r) / _positive("rscale", rscale)
+    return Loop(icp=pump_current(pump, boost_code(code)), kvco=kvco, ratio=ratio, **values)
 
 
 # ---- linear model: PFD and pump Icp / 2 pi, filter, ring Kvco / s, divider 1 / N ----
@@ -163,15 +184,16 @@ def pump_current(pump, code):
     return code * _positive("iu", pump)
 
 
-def cases(code, points, ratio, rscale=1.0, spreads=SPREADS):
+def cases(code, points, ratio, rscale=1.0, spreads=SPREADS, filter_unit=None, boost_r=None):
     """Every analysed case of one ratio and code at each R/C spread.
 
     points is {label: (pump, kvco)}, one entry for each band (or corner) that can hold the ratio,
-    with pump as for pump_current, measured at rscale. Yields (label, analysis)."""
+    with pump as for pump_current, measured at rscale. filter_unit and boost_r are as for base_loop.
+    Yields (label, analysis)."""
     if not points:
         raise LoopError(f"ratio {ratio}: no operating point to analyse")
     for label, (pump, kvco) in points.items():
-        base = Loop(icp=pump_current(pump, code), kvco=kvco, ratio=ratio)
+        base = base_loop(pump, code, kvco, ratio, filter_unit, boost_r, rscale)
         for r_scale, c_scale in spreads:
             spread = at_spread(base, r_scale, c_scale, rscale)
             yield f"N={ratio} {label} R{r_scale:g} C{c_scale:g}", analyse(spread)
@@ -187,33 +209,34 @@ def score(results):
     return worst
 
 
-def choose_code(ratio, groups):
+def choose_code(ratio, groups, filter_unit=None):
     """The code with the largest worst margin over groups [(points, rscale), ...], one per corner."""
     best = None
     for code in CODES:
-        margin = score(result for points, rscale in groups for _, result in cases(code, points, ratio, rscale))
+        margin = score(result for points, rscale in groups
+                       for _, result in cases(code, points, ratio, rscale, filter_unit=filter_unit))
         if best is None or margin > best[1]:
             best = (code, margin)
     return best[0]
 
 
-def choose_table(groups):
+def choose_table(groups, filter_unit=None):
     """A code for every ratio from {ratio: [(points, rscale), ...]}, typically every corner."""
     if sorted(groups) != list(RATIOS):
         raise LoopError(f"operating points needed for ratios {RATIOS[0]} to {RATIOS[-1]}")
-    return {ratio: choose_code(ratio, groups[ratio]) for ratio in RATIOS}
+    return {ratio: choose_code(ratio, groups[ratio], filter_unit) for ratio in RATIOS}
 
 
-def worst_cases(table, points, rscale=1.0, spreads=SPREADS):
+def worst_cases(table, points, rscale=1.0, spreads=SPREADS, filter_unit=None, boost_r=None):
     """Smallest and largest bandwidth and smallest phase margin over ratios and spreads, with labels.
 
-    points is {ratio: {label: (pump, kvco)}}."""
+    points is {ratio: {label: (pump, kvco)}}; filter_unit and boost_r are as for base_loop."""
     _check_table(table)
     bandwidths, margins = {}, {}
     for ratio in RATIOS:
         if ratio not in points:
             raise LoopError(f"no operating point for ratio {ratio}")
-        for label, result in cases(table[ratio], points[ratio], ratio, rscale, spreads):
+        for label, result in cases(table[ratio], points[ratio], ratio, rscale, spreads, filter_unit, boost_r):
             bandwidths[label] = result["bw_hz"]
             margins[label] = result["pm_deg"]
     low = min(bandwidths, key=bandwidths.get)
@@ -331,19 +354,26 @@ def _time_to(curve, filt, vctl, vz, current, cycles, limit):
     return guess
 
 
-def settle(loop, curve, vctl, cycles=200, phase_error=0.0, ref_step=0.0, step_cycle=None, icp_down=None):
+def settle(loop, curve, vctl, cycles=200, phase_error=0.0, ref_step=0.0, step_cycle=None, icp_down=None,
+           boost=None, boost_cycles=0):
     """Run the loop cycle by cycle with a tri-state PFD from vctl = vz = vctl, the ring started on a
     reference edge at t = 0.
 
     phase_error delays the ring's start (s). ref_step moves every reference edge from step_cycle on
-    (s), for a phase-step response. icp_down is the down current if it differs from loop.icp.
+    (s), for a phase-step response. icp_down is the down current if it differs from loop.icp. boost
+    is the loop's boosted form (its pump current and R), which runs for the first boost_cycles
+    reference periods and hands over on a reference edge, as the logic does.
     Returns the reference edge times, the feedback edge error at each (feedback minus reference, s,
     nan where no feedback edge paired) and the vctl samples at the reference edges."""
     if not isinstance(cycles, int) or cycles < 2:
         raise LoopError("cycles must be an integer of two or more")
-    filt = _Filter(loop.r, loop.c1, loop.c2)
-    up_current = loop.icp
-    down_current = loop.icp if icp_down is None else _positive("icp_down", icp_down)
+    if isinstance(boost_cycles, bool) or not isinstance(boost_cycles, int) or boost_cycles < 0:
+        raise LoopError(f"boost_cycles {boost_cycles!r} is not a count")
+    if boost_cycles and boost is None:
+        raise LoopError("a boost needs the boosted loop")
+    normal = (_Filter(loop.r, loop.c1, loop.c2), loop.icp,
+              loop.icp if icp_down is None else _positive("icp_down", icp_down))
+    boosted = (_Filter(boost.r, boost.c1, boost.c2), boost.icp, boost.icp) if boost_cycles else normal
     period = 1 / loop.f_ref
     # one spare reference edge closes the last cycle's up pulse
     reference = np.arange(1, cycles + 2) * period
@@ -360,6 +390,7 @@ def settle(loop, curve, vctl, cycles=200, phase_error=0.0, ref_step=0.0, step_cy
     done = -phase_error * float(curve.running(vctl))
     index = 0
     while index <= cycles:
+        filt, up_current, down_current = boosted if index < boost_cycles else normal
         current = up_current if state > 0 else -down_current if state < 0 else 0.0
         gap = reference[index] - t
         edge = _time_to(curve, filt, vctl, vz, current, loop.ratio - done, gap)
@@ -394,13 +425,14 @@ def phase_step(loop, curve, step, cycles=150, step_cycle=10):
     return settle(loop, curve, start, cycles, ref_step=step, step_cycle=step_cycle)
 
 
-def lock_cycle(errors, window=WINDOW, count=LOCK_COUNT):
-    """Index of the reference cycle at which lock is declared: the last of count clean cycles in a row.
+def lock_cycle(errors, window=WINDOW, count=LOCK_COUNT, start=0):
+    """Index of the reference cycle at which lock is declared: the last of count clean cycles in a row,
+    counted from the cycle start on.
 
     A cycle is clean when its edge error is known and within the window. None if lock never comes."""
     run = 0
     for index, error in enumerate(np.asarray(errors, float)):
-        run = run + 1 if math.isfinite(error) and abs(error) <= window else 0
+        run = run + 1 if index >= start and math.isfinite(error) and abs(error) <= window else 0
         if run == count:
             return index
     return None

@@ -21,8 +21,8 @@ module pre_model #(
   real current_up, current_down, over_up, over_down, share, supply;
 
   initial begin
-    current_up   = lookup("pre.i_up", lookup("pre.i", CURRENT));
-    current_down = lookup("pre.i_down", lookup("pre.i", CURRENT));
+    current_up   = lookup("pre.i_up", CURRENT);
+    current_down = lookup("pre.i_down", CURRENT);
     over_up      = lookup("pre.over_up", 0.0);
     over_down    = lookup("pre.over_down", 0.0);
     share        = C1 / (C1 + C2);

@@ -11,8 +11,8 @@ module ring_curve #(
 
   localparam int MOST = 16;
 
-  // Each band is a table of f and df/dvctl at the nodes, joined by cubic Hermite segments. Without
-  // a fitted table the first-cut line f0[band] (1 + k (vctl - vmid)) fills it.
+  // Each band is a table of f and df/dvctl at the nodes, joined by cubic Hermite segments. A run
+  // without a parameter file fills it from the first-cut line f0[band] (1 + k (vctl - vmid)).
   real    node [0:MOST-1];
   real    table_f [0:7][0:MOST-1];
   real    table_d [0:7][0:MOST-1];
@@ -20,19 +20,17 @@ module ring_curve #(
   integer points;
 
   initial begin : fill
-    real f0, k, vmid;
+    real f0;
     points = int'(lookup("ring.points", 7));
     if (points < 2 || points > MOST)
       $fatal(1, "ring: %0d curve points, 2 to %0d allowed", points, MOST);
-    k    = lookup("ring.k", K);
-    vmid = lookup("ring.vmid", VMID);
     for (int i = 0; i < points; i++)
       node[i] = lookup($sformatf("ring.v_%0d", i), 0.20 + 0.30 * i / (points - 1));
     for (int b = 0; b < 8; b++) begin
-      f0 = lookup($sformatf("ring.f0_%0d", b), F0_LOW * BAND_RATIO ** b);
+      f0 = F0_LOW * BAND_RATIO ** b;
       for (int i = 0; i < points; i++) begin
-        table_f[b][i] = lookup($sformatf("ring.f_%0d_%0d", b, i), f0 * (1 + k * (node[i] - vmid)));
-        table_d[b][i] = lookup($sformatf("ring.d_%0d_%0d", b, i), f0 * k);
+        table_f[b][i] = lookup($sformatf("ring.f_%0d_%0d", b, i), f0 * (1 + K * (node[i] - VMID)));
+        table_d[b][i] = lookup($sformatf("ring.d_%0d_%0d", b, i), f0 * K);
       end
       scale[b] = 1.0;
     end

@@ -47,6 +47,8 @@ module lock_tb;
   integer failures = 0, retargets = 0;
   real    write_time = 0;
   integer tap = 0;
+  real    start_error = 0;
+  logic   scan = 0;
 
   task automatic fail(input string what);
     failures++;
@@ -54,6 +56,12 @@ module lock_tb;
   endtask
 
   always @(posedge pre_go) tap = sel;
+
+  // the ring's frequency error against the ratio as it starts
+  always @(posedge ring_en) begin
+    #0;
+    start_error = u_ring.frequency(band, vctl) / ((8 + p) * 1e9 / TREF) - 1;
+  end
 
   task automatic write_ctrl(input integer ratio);
     @(negedge ref_clk);
@@ -78,6 +86,22 @@ module lock_tb;
     disable fork;
   endtask
 
+  // the ring's start after a write, or a failure
+  task automatic wait_start(input string what);
+    logic started;
+    started = 0;
+    fork
+      begin
+        @(posedge ring_en);
+        #1;
+        started = 1;
+      end
+      #(LIMIT_NS);
+    join_any
+    disable fork;
+    if (!started) fail($sformatf("the ring never starts %s", what));
+  endtask
+
   // the loop must hold lock, at the written ratio, until the next write
   task automatic hold(input integer ratio);
     real target;
@@ -90,13 +114,22 @@ module lock_tb;
       fail($sformatf("ratio %0d: ring at %.4f GHz", ratio, freq / 1e9));
   endtask
 
+  // With +scan a retarget ends as the ring starts, which is all that a search of the replicas'
+  // offset needs.
   task automatic retarget(input integer from, input integer ratio);
     real elapsed;
     write_ctrl(ratio);
+    if (scan) begin
+      wait_start($sformatf("from %0d to %0d", from, ratio));
+      retargets++;
+      $display("START from=%0d to=%0d start=%.6f band=%0d tap=%0d", from, ratio, start_error, band, tap);
+      return;
+    end
     wait_lock(elapsed);
     retargets++;
     if (elapsed < 0) fail($sformatf("no lock from %0d to %0d", from, ratio));
-    else $display("LOCK from=%0d to=%0d ns=%.3f band=%0d tap=%0d", from, ratio, elapsed, band, tap);
+    else $display("LOCK from=%0d to=%0d ns=%.3f band=%0d tap=%0d start=%.6f", from, ratio, elapsed, band, tap,
+                  start_error);
     hold(ratio);
   endtask
 
@@ -109,14 +142,19 @@ module lock_tb;
     fd = $fopen(path, "r");
     if (fd == 0)
       $fatal(1, "lock_tb: cannot open %s", path);
+    scan = $test$plusargs("scan");
 
     // start-up: calibration, then the ratio in CTRL after reset, 8
     #20;
     rst_n = 1;
-    wait_lock(elapsed);
-    if (elapsed < 0) fail("no lock after start-up");
-    else $display("START ns=%.3f", elapsed);
-    hold(8);
+    if (scan) begin
+      wait_start("after start-up");
+    end else begin
+      wait_lock(elapsed);
+      if (elapsed < 0) fail("no lock after start-up");
+      else $display("STARTUP ns=%.3f", elapsed);
+      hold(8);
+    end
 
     count = $fscanf(fd, "%d\n", last);
     if (count != 1 || last != 8) $fatal(1, "lock_tb: the sequence must start at ratio 8");
@@ -133,10 +171,18 @@ module lock_tb;
     #(ABANDON_NS - ($realtime - write_time));
     if (!fdc_fine) fail("the abandoned retarget was not in its fine conversion");
     write_ctrl(9);
+    if (scan) begin
+      wait_start("after the abandoned retarget");
+      retargets++;
+      $display("START from=%0d via=15 to=9 start=%.6f band=%0d tap=%0d", last, start_error, band, tap);
+      $display("RESULT retargets=%0d failures=%0d", retargets, failures);
+      $finish;
+    end
     wait_lock(elapsed);
     retargets++;
     if (elapsed < 0) fail("no lock after the abandoned retarget");
-    else $display("ABANDON from=%0d via=15 to=9 ns=%.3f band=%0d tap=%0d", last, elapsed, band, tap);
+    else $display("ABANDON from=%0d via=15 to=9 ns=%.3f band=%0d tap=%0d start=%.6f", last, elapsed, band, tap,
+                  start_error);
     hold(9);
 
     $display("RESULT retargets=%0d failures=%0d", retargets, failures);

@@ -1,6 +1,8 @@
 import math
+import re
 import subprocess
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -10,6 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import loop  # noqa: E402
 
 TABLE = {ratio: 12 for ratio in loop.RATIOS}
+FILTER = {"r": 4e3, "c1": 20e-12, "c2": 1.25e-12}
 
 
 def second_order(icp=36e-6, kvco=3.75e9, ratio=15, r=4e3, c1=20e-12):
@@ -248,6 +251,64 @@ def test_lock_time_adds_the_sequence():
     assert loop.lock_time(300e-9, 1e-9, 11, precharge_min_cycles=5) == pytest.approx((11 + 5) * 4e-9 + 300e-9)
 
 
+def test_lock_count_starts_after_the_boost():
+    errors = np.zeros(80)
+    assert loop.lock_cycle(errors, start=47) == 62
+    errors[50] = 80e-12
+    assert loop.lock_cycle(errors, start=47) == 66
+    assert loop.lock_cycle(errors, window=100e-12, start=47) == 62
+
+
+def test_boost_code_follows_the_logic():
+    assert [loop.boost_code(code) for code in (1, 5, 7, 8, 15)] == [4, 20, 28, 31, 31]
+
+
+def test_boosted_loop_doubles_the_bandwidth_at_the_same_damping():
+    unit = {code: code * 3e-6 for code in loop.BOOST_CODES}
+    normal = loop.base_loop(unit, 6, 4e9, 12, FILTER)
+    boosted = loop.base_loop(unit, 6, 4e9, 12, FILTER, boost_r=2.4e3, rscale=1.2)
+    assert boosted.icp == pytest.approx(4 * normal.icp) and boosted.r == pytest.approx(2e3)
+    assert boosted.c1 == normal.c1 and boosted.c2 == normal.c2
+    # four times the current with half the resistance: the natural frequency doubles and the zero halves
+    assert loop.bandwidth(boosted) / loop.bandwidth(normal) == pytest.approx(2.0, rel=0.15)
+    assert loop.phase_margin(boosted) == pytest.approx(loop.phase_margin(normal), abs=8)
+    spread = loop.at_spread(boosted, 0.8, 1.2, rscale=1.2)
+    assert spread.r == pytest.approx(1.6e3) and spread.icp == pytest.approx(boosted.icp * 1.5)
+
+
+def test_worst_cases_take_the_filter_given():
+    points = {ratio: following_gain(ratio) for ratio in loop.RATIOS}
+    plan = loop.worst_cases(TABLE, points)
+    same = loop.worst_cases(TABLE, points, filter_unit=FILTER)
+    assert same == plan
+    # a larger R raises the bandwidth, and the boost's halved R with four times the pump raises it more
+    larger = loop.worst_cases(TABLE, points, filter_unit={**FILTER, "r": 5e3})
+    assert larger["bw_max"][1] > plan["bw_max"][1]
+    unit = {code: code * 3e-6 for code in loop.BOOST_CODES}
+    measured = {ratio: {"band": (unit, 1.0 * ratio * loop.F_REF)} for ratio in loop.RATIOS}
+    table = {ratio: 6 for ratio in loop.RATIOS}
+    boosted = loop.worst_cases(table, measured, filter_unit=FILTER, boost_r=2e3)
+    normal = loop.worst_cases(table, measured, filter_unit=FILTER)
+    assert boosted["bw_min"][1] > 1.6 * normal["bw_min"][1]
+
+
+@pytest.mark.parametrize("preset", [0.1, -0.1])
+def test_boost_settles_a_large_start_faster(preset):
+    band = exponential_band(3.75e9)
+    case = loop.Loop(icp=21e-6, kvco=float(band.gain(0.35)), ratio=15)
+    boost = replace(case, icp=84e-6, r=2e3)
+    start = band.vctl(3.75e9 * (1 + preset))
+    _, plain, _ = loop.settle(case, band, start, cycles=200)
+    _, boosted, _ = loop.settle(case, band, start, cycles=200, boost=boost, boost_cycles=48)
+    # the peak error shrinks, the tail after the boost is a fraction of the plain loop's, and lock
+    # comes 50 cycles earlier though it is counted only after the boost
+    assert np.max(np.abs(boosted)) < 0.6 * np.max(np.abs(plain))
+    assert np.max(np.abs(boosted[48:])) < 0.4 * np.max(np.abs(plain[48:]))
+    assert loop.lock_cycle(boosted, start=47) < loop.lock_cycle(plain) - 50
+    with pytest.raises(loop.LoopError):
+        loop.settle(case, band, start, cycles=20, boost_cycles=4)
+
+
 # ---- bench helpers ----
 
 def bench_model():
@@ -263,32 +324,82 @@ def bench_model():
 
 def test_staircase_holds_each_level():
     bench = bench_model()
-    pwl, stop = bench.staircase((0.2, 0.3, 0.4), 2.5, 2.0)
+    pwl, edges, stop = bench.staircase((0.2, 0.3, 0.4), 2.5, 2.0)
     assert pwl == "0 0.2 2.5n 0.2 2.52n 0.3 4.5n 0.3 4.52n 0.4"
-    assert stop == pytest.approx(6.5)
+    assert stop == pytest.approx(6.5) and edges == pytest.approx([2.5, 4.5, 6.5])
+    pwl, edges, stop = bench.staircase((0.5, 0.45, 0.2), 2.0, [1.0, 3.25])
+    assert pwl == "0 0.5 2n 0.5 2.02n 0.45 3n 0.45 3.02n 0.2"
+    assert stop == pytest.approx(6.25)
+    with pytest.raises(bench.measure.MeasureError):
+        bench.staircase((0.5, 0.45, 0.2), 2.0, [1.0])
 
 
-def staircase_wave(frequencies, stop_ns=None, step=1e-12):
-    """Differential ring outputs whose frequency steps as the bench's staircase does."""
+def test_ring_sequence_runs_the_top_level_first_and_last():
     bench = bench_model()
-    stop_ns = stop_ns or bench.FIRST_NS + (len(frequencies) - 1) * bench.HOLD_NS
+    order, sequence, holds = bench.ring_sequence((0.2, 0.35, 0.5), slowest=(1e9, 2e9, 4e9))
+    assert sequence == [0.5, 0.35, 0.2, 0.5]
+    assert order == [1, 0, 2]
+    # SKIP_NS and PERIODS periods of each level's bound
+    periods = bench.PERIODS
+    assert holds == pytest.approx([bench.SKIP_NS + periods * 0.5, bench.SKIP_NS + periods, bench.SKIP_NS + periods * 0.25])
+    _, _, slow = bench.ring_sequence((0.2, 0.35, 0.5))
+    assert slow == pytest.approx([bench.SKIP_NS + periods * 1e9 / bench.SLOWEST_HZ] * 3)
+    with pytest.raises(bench.measure.MeasureError):
+        bench.ring_sequence((0.2, 0.35, 0.5), slowest=(1e9, 0.0, 4e9))
+
+
+def staircase_wave(frequencies, holds, stop_ns=None, step=1e-12):
+    """Differential ring outputs whose frequency steps as the bench's staircase does: the first of
+    frequencies for FIRST_NS, then each for its hold."""
+    bench = bench_model()
+    _, edges, length = bench.staircase([0.0] * len(frequencies), bench.FIRST_NS, holds)
+    stop_ns = stop_ns or length
     time = np.arange(0, stop_ns * 1e-9, step)
-    edges = bench.FIRST_NS * 1e-9 + np.arange(len(frequencies) - 1) * bench.HOLD_NS * 1e-9
-    rate = np.array(frequencies)[np.searchsorted(edges, time, side="right")]
+    rate = np.array(frequencies)[np.searchsorted(np.array(edges[:-1]) * 1e-9, time, side="right")]
     phase = np.cumsum(rate) * step
     return {"time": time, "v(r0)": 0.35 + 0.3 * np.sin(2 * np.pi * phase), "v(r4)": 0.35 - 0.3 * np.sin(2 * np.pi * phase)}
 
 
-def test_level_frequencies_read_each_step():
+def test_level_frequencies_read_each_step_after_the_first():
     bench = bench_model()
-    frequencies = [2.0e9, 2.6e9, 3.3e9]
-    assert bench.level_frequencies(staircase_wave(frequencies), 3) == pytest.approx(frequencies, rel=2e-3)
+    frequencies = [3.9e9, 2.0e9, 2.6e9, 3.3e9]
+    holds = [1.5, 1.2, 1.0]
+    found = bench.level_frequencies(staircase_wave(frequencies, holds), holds)
+    assert found == pytest.approx(frequencies[1:], rel=2e-3)
 
 
-def test_level_frequencies_refuse_a_short_run():
+def test_level_frequencies_refuse_a_short_run_or_a_short_hold():
     bench = bench_model()
+    holds = [1.5, 1.2, 1.0]
     with pytest.raises(bench.measure.MeasureError):
-        bench.level_frequencies(staircase_wave([2.0e9, 2.6e9, 3.3e9], stop_ns=5.0), 3)
+        bench.level_frequencies(staircase_wave([3.9e9, 2.0e9, 2.6e9, 3.3e9], holds, stop_ns=5.0), holds)
+    # a hold with room for less than a period after the skip
+    short = [0.8, 1.2, 1.0]
+    with pytest.raises(bench.measure.MeasureError):
+        bench.level_frequencies(staircase_wave([3.9e9, 1.0e9, 2.6e9, 3.3e9], short), short)
+
+
+def test_ring_frequencies_put_the_levels_back_in_order(monkeypatch):
+    bench = bench_model()
+    seen = {}
+
+    def fake_run(name, body, cells, folder=None, minutes=30):
+        seen["body"] = body
+
+    def fake_load(path):
+        return "wave"
+
+    def fake_levels(wave, holds):
+        # the run's order: 0.45 and 0.20 downwards, then the top level 0.5
+        return np.array([2.45e9, 2.20e9, 2.50e9])
+
+    monkeypatch.setattr(bench.spice, "run", fake_run)
+    monkeypatch.setattr(bench.measure, "load", fake_load)
+    monkeypatch.setattr(bench, "level_frequencies", fake_levels)
+    monkeypatch.setattr(bench.spice, "workdir", lambda name: Path(seen.setdefault("dir", "/tmp")))
+    found = bench.ring_frequencies(3, (0.20, 0.45, 0.50))
+    assert found == pytest.approx([2.20e9, 2.45e9, 2.50e9])
+    assert "pwl(0 0.5 2n 0.5 2.02n 0.45" in seen["body"]
 
 
 def pump_wave(up, down, codes=(1, 2)):
@@ -338,8 +449,8 @@ def synthetic_bands(count=8, slowest=1.7e9, step=1.18, share=1.2):
 
 
 def unit_pump(iu=3e-6):
-    sweep = np.arange(0.15, 0.5551, 0.01)
-    return {code: (sweep, np.full(sweep.size, code * iu), np.full(sweep.size, code * iu)) for code in loop.CODES}
+    sweep = np.arange(0.15, 0.5551, 0.02)
+    return {code: (sweep, np.full(sweep.size, code * iu), np.full(sweep.size, code * iu)) for code in loop.BOOST_CODES}
 
 
 def test_band_search_follows_the_logic():
@@ -442,11 +553,14 @@ def test_operating_points_and_lock_estimate_on_synthetic_blocks():
     assert locks[10]["band2"] == pytest.approx(band.vctl(2.5e9), abs=1e-4)
     assert points[10]["band2"][1] == pytest.approx(1.2 * 2.5e9, rel=0.02)
     assert points[10]["band2"][0][12] == pytest.approx(36e-6)
-    tag, lock, settle, charge = bench.lock_worst(TABLE, curves, points, corner, 40e-9, 11, 3)
+    tag, lock, settle, charge = bench.lock_worst(TABLE, curves, points, corner, 40e-9, FILTER, 2000.0, 0, 50e-12, 11, 3)
     assert charge == pytest.approx(40e-9 * 1.2)
     assert lock == pytest.approx(loop.lock_time(settle, charge, 11, 3))
     assert 16 / loop.F_REF < settle < 450e-9
     assert "C1.2" in tag
+    # with the boost, lock is counted only after it, and the boosted loop settles within it
+    _, _, boosted, _ = bench.lock_worst(TABLE, curves, points, corner, 40e-9, FILTER, 2000.0, 48, 50e-12, 11, 3)
+    assert 63 / loop.F_REF <= boosted < settle
 
 
 def test_operating_points_refuse_a_ratio_no_band_holds():
@@ -463,7 +577,7 @@ def test_operating_points_refuse_a_ratio_no_band_holds():
 def test_code_table_reads_the_logic_with_ratio_8_lowest(literal, expected):
     bench = bench_model()
     text = f"module pll_ctrl #(\n  parameter int GATE_CYCLES = 2,\n  parameter int CONV_CYCLES = 7,\n" \
-           f"  parameter int PRE_MIN_CYCLES = 3,\n  parameter int LOCK_CYCLES = 16,\n" \
+           f"  parameter int PRE_MIN_CYCLES = 3,\n  parameter int LOCK_CYCLES = 16,\n  parameter int BOOST_CYCLES = 48,\n" \
            f"  parameter logic [31:0] CODE_TABLE = {literal}\n) ();"
     parameters = bench.logic_parameters(text)
     assert [parameters["CODE_TABLE"][ratio] for ratio in loop.RATIOS] == expected
@@ -480,11 +594,15 @@ def test_code_table_refuses_a_garbled_literal(literal):
 def test_logic_parameters_need_the_lock_count_of_the_model():
     bench = bench_model()
     text = "parameter int GATE_CYCLES = 2, parameter int CONV_CYCLES = 7, parameter int PRE_MIN_CYCLES = 3,\n" \
-           "parameter int LOCK_CYCLES = 8, parameter logic [31:0] CODE_TABLE = {8{4'd12}}"
+           "parameter int BOOST_CYCLES = 48, parameter int LOCK_CYCLES = 8, parameter logic [31:0] CODE_TABLE = {8{4'd12}}"
     with pytest.raises(bench.measure.MeasureError):
         bench.logic_parameters(text)
+    right = text.replace("LOCK_CYCLES = 8", "LOCK_CYCLES = 16") + ";"
+    assert bench.logic_parameters(right)["BOOST_CYCLES"] == 48
     with pytest.raises(bench.measure.MeasureError):
-        bench.logic_parameters(text.replace("CODE_TABLE", "PUMP_TABLE"))
+        bench.logic_parameters(right.replace("CODE_TABLE", "PUMP_TABLE"))
+    with pytest.raises(bench.measure.MeasureError):
+        bench.logic_parameters(right.replace("BOOST_CYCLES", "BOOST"))
 
 
 def test_running_curve_goes_straight_on_past_the_ends():
@@ -495,24 +613,6 @@ def test_running_curve_goes_straight_on_past_the_ends():
     assert band.running(-5.0) == pytest.approx(0.2e9)
     with pytest.raises(loop.LoopError):
         band.frequency(0.6)
-
-
-def test_bands_are_measured_only_when_the_search_asks(monkeypatch):
-    bench = bench_model()
-    synthetic = synthetic_bands()
-    asked = []
-
-    def fake(band, levels=bench.LEVELS, *others):
-        asked.append(band)
-        return synthetic[band].frequency(np.array(levels))
-
-    monkeypatch.setattr(bench, "ring_frequencies", fake)
-    curves = bench.Bands(range(8))
-    assert bench.searched_band(curves, 15, 0.70) == 5
-    assert asked == [4, 6, 5]
-    bench.searched_band(curves, 10, 0.70)
-    assert asked == [4, 6, 5, 2]
-    assert 7 in curves and 8 not in curves
 
 
 # ---- fitted real-number models ----
@@ -547,30 +647,21 @@ def test_garbled_filter_fails(text):
         bench.filter_values(text)
 
 
-def test_band_tables_fill_unrun_bands_from_the_nearest():
-    bench = bench_model()
-    synthetic = synthetic_bands(step=1.2)
-    levels = np.array(bench.LEVELS)
-    measured = {band: synthetic[band].frequency(levels) for band in (2, 4, 5)}
-    tables, filled = bench.band_tables(measured)
-    assert sorted(tables) == list(range(8))
-    assert filled[3] == (2, pytest.approx(1.2)) and filled[7] == (5, pytest.approx(1.2 ** 2))
-    assert filled[0] == (2, pytest.approx(1.2 ** -2))
-    assert tables[3][0] == pytest.approx(measured[4] / 1.2, rel=1e-9)
-    assert tables[4][0] == pytest.approx(measured[4])
-    # the slopes are the interpolant's, so a band at share 1.2 has df/dvctl = 1.2 f at the centre
-    assert tables[4][1][3] == pytest.approx(1.2 * measured[4][3], rel=0.02)
-    assert tables[7][1][3] == pytest.approx(1.2 * 1.44 * measured[5][3], rel=0.02)
-
-
-def test_band_tables_need_two_rising_bands():
+def test_band_tables_need_every_band():
     bench = bench_model()
     levels = np.array(bench.LEVELS)
     synthetic = synthetic_bands()
+    measured = {band: synthetic[band].frequency(levels) for band in range(8)}
+    tables = bench.band_tables(measured)
+    assert sorted(tables) == list(range(8))
+    assert tables[4][0] == pytest.approx(measured[4])
+    # the slopes are the interpolant's, so a band at share 1.2 has df/dvctl = 1.2 f at the centre
+    assert tables[4][1][3] == pytest.approx(1.2 * measured[4][3], rel=0.02)
+    del measured[7]
     with pytest.raises(bench.measure.MeasureError):
-        bench.band_tables({4: synthetic[4].frequency(levels)})
-    with pytest.raises(bench.measure.MeasureError):
-        bench.band_tables({4: synthetic[4].frequency(levels), 5: synthetic[3].frequency(levels)})
+        bench.band_tables(measured)
+    with pytest.raises(bench.loop.LoopError):
+        bench.band_tables({**measured, 7: synthetic[3].frequency(levels)[::-1]})
 
 
 def precharge_result(level, time_ns):
@@ -657,11 +748,13 @@ def test_pair_sequence_writes_every_ordered_pair_once():
         bench.pair_sequence([8, 9, 9])
 
 
-def sweep_text(sequence, times, abandoned=512.0, fails=()):
-    lines = ["START ns=1042.000"]
-    lines += [f"LOCK from={a} to={b} ns={time:.3f} band=4 tap=3" for (a, b), time in zip(zip(sequence, sequence[1:]), times)]
+def sweep_text(sequence, times, abandoned=512.0, fails=(), starts=None):
+    starts = starts or [-0.1] * len(times)
+    lines = ["STARTUP ns=1042.000"]
+    lines += [f"LOCK from={a} to={b} ns={time:.3f} band=4 tap=3 start={start:.6f}"
+              for (a, b), time, start in zip(zip(sequence, sequence[1:]), times, starts)]
     lines += [f"FAIL 100.000 ns: {what}" for what in fails]
-    lines += [f"ABANDON from={sequence[-1]} via=15 to=9 ns={abandoned:.3f} band=2 tap=1",
+    lines += [f"ABANDON from={sequence[-1]} via=15 to=9 ns={abandoned:.3f} band=2 tap=1 start=0.031000",
               f"RESULT retargets={len(sequence)} failures={len(fails)}",
               "/work/main/tb/lock_tb.sv:141: $finish called at 46010000000 (1fs)"]
     return "\n".join(lines) + "\n"
@@ -670,15 +763,18 @@ def sweep_text(sequence, times, abandoned=512.0, fails=()):
 def test_sweep_parse_and_slowest_in_either_order():
     bench = bench_model()
     sequence = [8, 9, 10, 8]
-    locks, abandoned = bench.parse_sweep(sweep_text(sequence, [400.0, 551.5, 420.0]), sequence)
-    assert locks == {(8, 9): pytest.approx(400e-9), (9, 10): pytest.approx(551.5e-9), (10, 8): pytest.approx(420e-9)}
-    assert abandoned == ((8, 15, 9), pytest.approx(512e-9))
-    other = ({(8, 9): 580e-9, (9, 10): 300e-9}, ((8, 15, 9), 450e-9))
+    locks, abandoned = bench.parse_sweep(sweep_text(sequence, [400.0, 551.5, 420.0], starts=[-0.1, -0.02, 0.05]),
+                                         sequence)
+    assert locks == {(8, 9): pytest.approx((400e-9, -0.1)), (9, 10): pytest.approx((551.5e-9, -0.02)),
+                     (10, 8): pytest.approx((420e-9, 0.05))}
+    assert abandoned == ((8, 15, 9), pytest.approx((512e-9, 0.031)))
+    assert bench.start_range(locks, abandoned) == pytest.approx((-0.1, 0.05))
+    other = ({(8, 9): (580e-9, 0.1), (9, 10): (300e-9, 0.02)}, ((8, 15, 9), (450e-9, 0.0)))
     for order in ([(0.05, (locks, abandoned)), (-0.05, other)], [(-0.05, other), (0.05, (locks, abandoned))]):
         (label, time), each = bench.slowest(order)
-        assert time == pytest.approx(580e-9) and label == "8 to 9, replicas -5%"
+        assert time == pytest.approx(580e-9) and label == "8 to 9, replicas -5.00%, start +10.00%"
         assert len(each) == 2
-    slow_abandon = ({(8, 9): 300e-9}, ((8, 15, 9), 700e-9))
+    slow_abandon = ({(8, 9): (300e-9, 0.0)}, ((8, 15, 9), (700e-9, -0.1)))
     (label, time), _ = bench.slowest([(0.05, (locks, abandoned)), (0.05, slow_abandon)])
     assert "abandoned" in label and time == pytest.approx(700e-9)
 
@@ -690,6 +786,7 @@ def test_sweep_parse_and_slowest_in_either_order():
     sweep_text([8, 9, 10, 8], [400.0, 551.5, 420.0]) + "VCD warning\n",
     "\n".join(line for line in sweep_text([8, 9, 10, 8], [400.0, 551.5, 420.0]).splitlines() if "ABANDON" not in line),
     sweep_text([8, 10, 9, 8], [400.0, 551.5, 420.0]),
+    sweep_text([8, 9, 10, 8], [400.0, 551.5, 420.0]).replace(" start=-0.100000", "", 1),
     "",
 ])
 def test_garbled_sweep_fails(text):
@@ -698,17 +795,125 @@ def test_garbled_sweep_fails(text):
         bench.parse_sweep(text, [8, 9, 10, 8])
 
 
-def test_fitted_models_follow_the_python_curve_and_the_tap_map(tmp_path):
-    """The fit written as bench model writes it, read back by ring_model, fdc_model and pre_model."""
+def scan_text(sequence, starts, abandoned=-0.05, fails=()):
+    lines = [f"START from={a} to={b} start={start:.6f} band=3 tap=5" for (a, b), start in zip(zip(sequence, sequence[1:]), starts)]
+    lines += [f"FAIL 100.000 ns: {what}" for what in fails]
+    lines += [f"START from={sequence[-1]} via=15 to=9 start={abandoned:.6f} band=3 tap=5",
+              f"RESULT retargets={len(sequence)} failures={len(fails)}",
+              "/work/main/tb/lock_tb.sv:186: $finish called at 7010000000 (1fs)"]
+    return "\n".join(lines) + "\n"
+
+
+def test_scan_parse_keeps_every_start():
+    bench = bench_model()
+    sequence = [8, 9, 10, 8]
+    starts = bench.parse_scan(scan_text(sequence, [-0.08, 0.02, -0.101]), sequence)
+    assert starts == {(8, 9): pytest.approx(-0.08), (9, 10): pytest.approx(0.02), (10, 8): pytest.approx(-0.101),
+                      (8, 15, 9): pytest.approx(-0.05)}
+
+
+@pytest.mark.parametrize("text", [
+    scan_text([8, 9, 10, 8], [-0.08, 0.02, -0.101], fails=["the ring never starts from 9 to 10"]),
+    scan_text([8, 9, 10, 8], [-0.08, 0.02]),
+    "\n".join(line for line in scan_text([8, 9, 10, 8], [-0.08, 0.02, -0.1]).splitlines() if "via" not in line),
+    scan_text([8, 9, 10, 8], [-0.08, 0.02, -0.1]) + "LOCK from=8 to=9\n",
+    "",
+])
+def test_garbled_scan_fails(text):
+    bench = bench_model()
+    with pytest.raises(bench.measure.MeasureError):
+        bench.parse_scan(text, [8, 9, 10, 8])
+
+
+class FakeScans:
+    """A LockBench whose scans give a worst start that steps with the offset, as discrete taps do."""
+
+    def __init__(self, steps):
+        self.steps, self.asked = steps, []
+
+    def run(self, offset, scan, label=""):
+        self.asked.append(offset)
+        # the slowest start falls by 2 % each time the offset passes a step, the fastest mirrors it
+        slow = -0.03 - 0.02 * sum(offset >= step for step in self.steps)
+        fast = 0.03 + 0.02 * sum(-offset >= step for step in self.steps)
+        return {(8, 9): slow, (9, 8): fast, (8, 15, 9): 0.0}
+
+
+@pytest.mark.parametrize("side", [-1, 1])
+def test_offset_search_finds_the_smallest_offset_at_the_limit(side):
+    bench = bench_model()
+    fake = FakeScans([0.01, 0.03, 0.042, 0.07, 0.09])
+    offset, starts = bench.LockBench.offset(fake, side)
+    # the worst start reaches 10.1 % only past the fourth step, at 7 %
+    assert offset == pytest.approx(-side * 0.07, abs=bench.OFFSET_STEP)
+    assert abs(offset) >= 0.07
+    assert max(side * start for start in starts.values()) >= bench.SCAN_TARGET
+
+
+def test_offset_search_fails_when_no_offset_reaches_the_limit():
+    bench = bench_model()
+    with pytest.raises(bench.measure.MeasureError):
+        bench.LockBench.offset(FakeScans([0.3]), -1)
+
+
+def test_offset_search_keeps_no_offset_when_the_taps_alone_reach_the_limit():
+    bench = bench_model()
+    fake = FakeScans([-1.0, -0.5, -0.2, -0.1])
+    offset, _ = bench.LockBench.offset(fake, -1)
+    assert offset == 0.0 and fake.asked == [0.0]
+
+
+PRECHARGE = {"pre.i_up": 90e-6, "pre.over_up": 1e-3, "pre.i_down": 95e-6, "pre.over_down": 2e-3}
+MODEL_FILES = ("model_file.sv", "ring_curve.sv", "ring_model.sv", "fdc_model.sv", "pre_model.sv", "cp_lf_model.sv",
+               "pfd_model.sv", "div_model.sv", "wdog_model.sv")
+
+
+def synthetic_fit():
+    """The parameters bench model would fit on the synthetic bands, a unit pump and round figures."""
     bench = bench_model()
     levels = np.array(bench.LEVELS)
     synthetic = synthetic_bands()
-    tables, _ = bench.band_tables({band: synthetic[band].frequency(levels) for band in range(8)})
+    tables = bench.band_tables({band: synthetic[band].frequency(levels) for band in range(8)})
     corner = {"vdd": 0.70, "rscale": 1.0, "cscale": 1.0}
-    values = bench.fit_parameters(corner, tables, unit_pump(), {"pre.i_up": 90e-6}, 60e-12, (50e-12, 100e-12),
-                                  70e-12, 0, {"r": 4e3, "c1": 20e-12, "c2": 1.25e-12}, 7)
+    sweep = np.arange(0.15, 0.5551, 0.02)
+    leakage = (sweep, np.full(sweep.size, 2e-9))
+    values = bench.fit_parameters(corner, tables, unit_pump(), leakage, PRECHARGE, 60e-12, (50e-12, 100e-12),
+                                  (70e-12, 16, 2.05e-9, 1.4e-9), FILTER, 2100.0, TABLE, 7)
+    return values, synthetic
+
+
+def probe_models(tmp_path, params, lines):
+    """Every model in one probe module on the given parameter file; returns the finished vvp run."""
+    probe = tmp_path / "probe.sv"
+    probe.write_text("`timescale 1ns/1fs\nmodule probe;\n  real vctl, vz, i_vz, i_vctl, freq;\n"
+                     "  logic p0, p2, p4, p6, done, up, dn, win, win2, fb, ck;\n  logic [4:0] q;\n"
+                     "  ring_model ring (.vctl(0.35), .en(1'b0), .band(3'd0), .p0, .p2, .p4, .p6, .freq);\n"
+                     "  fdc_model fdc (.ref_clk(1'b0), .en(1'b0), .fine(1'b0), .band(3'd0), .p(3'd0), .q);\n"
+                     "  pre_model pre (.go(1'b0), .sel(4'd0), .vz(0.3), .i_vz, .i_vctl, .done);\n"
+                     "  cp_lf_model cp (.up(1'b0), .dn(1'b0), .code(5'd12), .boost(1'b0), .en(1'b1), .pre_vz(0.0),\n"
+                     "                  .pre_vctl(0.0), .vctl, .vz);\n"
+                     "  pfd_model pfd (.ref_clk(1'b0), .fb(1'b0), .en(1'b0), .up, .dn, .win, .win2);\n"
+                     "  div_model div (.ck(1'b0), .p(3'd0), .rst(1'b1), .fb);\n"
+                     "  wdog_model wdog (.en(1'b1), .ck);\n"
+                     "  initial begin\n    #1;\n    " + "\n    ".join(lines) + "\n    $finish;\n  end\nendmodule\n")
+    root = Path(__file__).resolve().parent.parent
+    sources = [str(root / "model" / name) for name in MODEL_FILES]
+    build = subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "probe.vvp"), *sources, str(probe)],
+                           capture_output=True, text=True)
+    assert build.returncode == 0, build.stderr
+    return subprocess.run(["vvp", "-n", str(tmp_path / "probe.vvp"), f"+model_params={params}"],
+                          capture_output=True, text=True)
+
+
+def test_fitted_models_follow_the_python_curve_and_the_tap_map(tmp_path):
+    """The fit written as bench model writes it, read back by every model."""
+    bench = bench_model()
+    values, synthetic = synthetic_fit()
     values["fdc.offset"] = 0.05
-    assert values["cp.i_12"] == pytest.approx(36e-6) and values["fdc.conv_ns"] == pytest.approx(24.0)
+    assert values["cp.i_12"] == pytest.approx(36e-6) and values["cp.i_31"] == pytest.approx(93e-6)
+    assert values["fdc.conv_ns"] == pytest.approx(24.0) and values["div.first_extra"] == 1
+    assert values["cp.leak"] == pytest.approx(2e-9) and values["lf.r_boost"] == pytest.approx(2100.0)
+    assert values["wdog.period_ns"] == pytest.approx(2.05) and values["wdog.phase_ns"] == pytest.approx(0.375)
     params = tmp_path / "fit.params"
     params.write_text(bench.rnloop.format_params(values, ["generated by a test"]))
     probes = [(band, vctl) for band in (0, 3, 7) for vctl in (0.21, 0.275, 0.33, 0.35, 0.4625, 0.49)]
@@ -716,30 +921,21 @@ def test_fitted_models_follow_the_python_curve_and_the_tap_map(tmp_path):
     lines += [f'$display("FDC %0d %0d %.6f", {index}, {fine}, fdc.level({index}, {fine}));'
               for index in range(5) for fine in (0, 1)]
     lines += [f'$display("TAP %0d %.6f", {code}, pre.tap({code}));' for code in range(16)]
-    lines += [f'$display("REPLICA %.6e", fdc.frequency(3, 0.35));']
-    probe = tmp_path / "probe.sv"
-    probe.write_text("`timescale 1ns/1fs\nmodule probe;\n  real vctl, vz, i_vz, i_vctl, freq;\n"
-                     "  logic p0, p2, p4, p6, done;\n  logic [4:0] q;\n"
-                     "  ring_model ring (.vctl(0.35), .en(1'b0), .band(3'd0), .p0, .p2, .p4, .p6, .freq);\n"
-                     "  fdc_model fdc (.ref_clk(1'b0), .en(1'b0), .fine(1'b0), .band(3'd0), .p(3'd0), .q);\n"
-                     "  pre_model pre (.go(1'b0), .sel(4'd0), .vz(0.3), .i_vz, .i_vctl, .done);\n"
-                     "  initial begin\n    #1;\n    " + "\n    ".join(lines) + "\n    $finish;\n  end\nendmodule\n")
-    root = Path(__file__).resolve().parent.parent
-    sources = [str(root / "model" / name) for name in ("model_file.sv", "ring_curve.sv", "ring_model.sv", "fdc_model.sv", "pre_model.sv")]
-    build = subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "probe.vvp"), *sources, str(probe)],
-                           capture_output=True, text=True)
-    assert build.returncode == 0, build.stderr
-    run = subprocess.run(["vvp", "-n", str(tmp_path / "probe.vvp"), f"+model_params={params}"],
-                         capture_output=True, text=True)
-    assert run.returncode == 0, run.stdout + run.stderr
+    lines += ['$display("REPLICA %.6e", fdc.frequency(3, 0.35));', '$display("PUMP %.6e", cp.pump[31]);',
+              '$display("BOOST %.3f", cp.r_boost);', '$display("HELD %.6e", ring.frequency(7, 0.7));']
+    run = probe_models(tmp_path, params, lines)
+    assert run.returncode == 0 and "FATAL" not in run.stdout, run.stdout + run.stderr
     found = {}
     for line in run.stdout.splitlines():
         parts = line.split()
-        if parts and parts[0] in ("RING", "FDC", "TAP", "REPLICA"):
+        if parts and parts[0] in ("RING", "FDC", "TAP", "REPLICA", "PUMP", "BOOST", "HELD"):
             found[tuple(parts[:-1])] = float(parts[-1])
     for band, vctl in probes:
         assert found[("RING", str(band), f"{vctl:.4f}")] == pytest.approx(float(synthetic[band].frequency(vctl)), rel=1e-6)
     assert found[("REPLICA",)] == pytest.approx(1.05 * float(synthetic[3].frequency(0.35)), rel=1e-6)
+    assert found[("PUMP",)] == pytest.approx(93e-6) and found[("BOOST",)] == pytest.approx(2100.0)
+    # past ring.vmax the frequency holds at the top of the swept range
+    assert found[("HELD",)] == pytest.approx(float(synthetic[7].frequency(bench.LEVELS[-1])), rel=1e-6)
     coarse = [0.25, 0.30, 0.35, 0.40, 0.45]
     fine = [0.275, 0.325, 0.375, 0.425, 0.45]
     for index in range(5):
@@ -748,6 +944,20 @@ def test_fitted_models_follow_the_python_curve_and_the_tap_map(tmp_path):
     taps = [0.2625 + 0.025 * k for k in range(8)] + [0.25, 0.45] + [0.35] * 6
     for code, level in enumerate(taps):
         assert found[("TAP", str(code))] == pytest.approx(level)
+
+
+@pytest.mark.parametrize("key", ["cp.leak", "lf.r_boost", "cp.i_31", "cp.mismatch", "ring.vmax", "ring.f_7_6",
+                                 "pfd.w2_ns", "pre.over_down", "div.first_extra", "wdog.period_ns", "wdog.phase_ns",
+                                 "lf.vz_init", "fdc.offset"])
+def test_a_fit_without_a_key_stops_the_run(tmp_path, key):
+    bench = bench_model()
+    values, _ = synthetic_fit()
+    del values[key]
+    params = tmp_path / "fit.params"
+    params.write_text(bench.rnloop.format_params(values, ["a fit with a key taken out"]))
+    run = probe_models(tmp_path, params, ['$display("RAN");'])
+    assert "RAN" not in run.stdout
+    assert f"has no value for {key}" in run.stdout + run.stderr
 
 
 def test_a_garbled_fit_stops_the_models(tmp_path):
@@ -786,36 +996,217 @@ def test_boost_values_reject_a_missing_or_backward_probe(wave):
 
 
 def window_wave(w5=230e-12, w9=280e-12, reset=30e-12, vdd=0.7):
-    """Synthetic window run: ref at 5 and 9 ns, fb 200 ps late then 200 ps early, the taps turning
-    w5 and w9 after the earlier edge and rs0 falling reset after the later."""
-    time = np.arange(0, 12e-9, 1e-12)
+    """Synthetic crossing run: an aligned cycle at 1 ns, then ref at 5 and 9 ns with fb 200 ps late and
+    200 ps early, the taps turning w5 and w9 after the earlier edge and rs0 falling reset after the later."""
+    time = np.arange(0, 13e-9, 1e-12)
 
-    def pulses(edges, high=True):
+    def pulses(edges, high=True, width=2e-9):
         signal = np.zeros_like(time)
         for edge in edges:
-            signal = np.where((time >= edge) & (time < edge + 1e-9), vdd, signal)
+            signal = np.where((time >= edge) & (time < edge + width), vdd, signal)
         return signal if high else vdd - signal
 
-    ref, fb = [5e-9, 9e-9], [5.2e-9, 8.8e-9]
+    ref, fb = [1e-9, 5e-9, 9e-9], [1e-9, 5.2e-9, 8.8e-9]
     earlier = [min(pair) for pair in zip(ref, fb)]
     later = [max(pair) for pair in zip(ref, fb)]
-    return {"time": time, "v(ref)": pulses(ref), "v(fb)": pulses(fb),
-            "v(xpfd.w5)": pulses([edge + w5 for edge in earlier]), "v(xpfd.w9)": pulses([edge + w9 for edge in earlier]),
-            "v(xpfd.rs0)": pulses([edge + reset for edge in later], high=False)}
+    wave = {"time": time, "v(ref)": pulses(ref), "v(fb)": pulses(fb),
+            "v(xpfd.w5)": pulses([edge + w5 for edge in earlier], width=0.3e-9),
+            "v(xpfd.w9)": pulses([edge + w9 for edge in earlier], width=0.3e-9),
+            "v(xpfd.rs0)": pulses([edge + reset for edge in later], high=False, width=0.1e-9)}
+    return wave, np.array(ref[1:])
 
 
-def test_window_thresholds_take_tap_less_reset_delay():
+def test_window_estimates_take_tap_less_reset_delay():
     bench = bench_model()
-    w, w2 = bench.window_thresholds(window_wave(), 0.7, 3e-9)
+    wave, reference = window_wave()
+    found = bench.window_estimates(wave, 0.7, reference, (200e-12, -200e-12))
     # the taps turn 230 and 280 ps after the earlier edge and rs0 falls 30 ps after the later
-    assert w == pytest.approx(200e-12, abs=2e-12)
-    assert w2 == pytest.approx(250e-12, abs=2e-12)
-    assert bench.window_thresholds(window_wave(reset=60e-12), 0.7, 3e-9)[0] == pytest.approx(170e-12, abs=2e-12)
+    assert found["w5"][1] == pytest.approx(200e-12, abs=2e-12) and found["w5"][-1] == pytest.approx(200e-12, abs=2e-12)
+    assert found["w9"][1] == pytest.approx(250e-12, abs=2e-12)
+    wave, reference = window_wave(reset=60e-12)
+    assert bench.window_estimates(wave, 0.7, reference, (200e-12, -200e-12))["w5"][-1] == pytest.approx(170e-12, abs=2e-12)
 
 
-def test_window_thresholds_reject_a_missing_tap():
+def test_window_estimates_reject_a_missing_tap_or_one_sign():
     bench = bench_model()
-    wave = window_wave()
+    wave, reference = window_wave()
+    with pytest.raises(bench.measure.MeasureError):
+        bench.window_estimates(wave, 0.7, reference, (200e-12, 200e-12))
     del wave["v(xpfd.w9)"]
     with pytest.raises(bench.measure.MeasureError):
-        bench.window_thresholds(wave, 0.7, 3e-9)
+        bench.window_estimates(wave, 0.7, reference, (200e-12, -200e-12))
+
+
+def flag_wave(skews, win, win2, vdd=0.7, period=4e-9):
+    """Synthetic flag run: an aligned cycle at 1 ns, then a cycle at each skew whose flags come out on
+    ref's falling edge and hold for a period."""
+    time = np.arange(0, 1e-9 + (len(skews) + 1) * period, 1e-12)
+    reference = 1e-9 + np.arange(len(skews) + 1) * period
+    fb_edges = reference + np.array([0.0, *skews])
+
+    def clock(edges):
+        signal = np.zeros_like(time)
+        for edge in edges:
+            signal = np.where((time >= edge) & (time < edge + period / 2), vdd, signal)
+        return signal
+
+    def flag(values):
+        signal = np.full(time.size, vdd)
+        for edge, raised in zip(reference[1:], values):
+            signal = np.where((time >= edge + period / 2) & (time < edge + 1.5 * period), vdd if raised else 0.0, signal)
+        return signal
+
+    wave = {"time": time, "v(ref)": clock(reference), "v(fb)": clock(fb_edges), "v(win)": flag(win), "v(win2)": flag(win2)}
+    return wave, reference[1:]
+
+
+def test_window_flags_read_each_cycle_and_the_threshold_brackets():
+    bench = bench_model()
+    skews = [30e-12, 40e-12, 50e-12, -30e-12, -40e-12, -50e-12]
+    win = [False, True, True, False, False, True]
+    wave, reference = flag_wave(skews, win, [False] * 6)
+    flags = bench.window_flags(wave, 0.7, reference, skews)
+    assert flags["win"] == win and flags["win2"] == [False] * 6
+    assert bench.flag_threshold(skews[:3], flags["win"][:3]) == pytest.approx(35e-12)
+    assert bench.flag_threshold(skews[3:], flags["win"][3:]) == pytest.approx(45e-12)
+    # the order of the cycles does not matter
+    assert bench.flag_threshold(skews[3:][::-1], flags["win"][3:][::-1]) == pytest.approx(45e-12)
+
+
+@pytest.mark.parametrize("skews, raised", [([30e-12, 40e-12, 50e-12], [False, False, False]),
+                                           ([30e-12, 40e-12, 50e-12], [True, True, True]),
+                                           ([30e-12, 40e-12, 50e-12], [False, True, False]),
+                                           ([30e-12], [False])])
+def test_flag_threshold_needs_one_clean_turn(skews, raised):
+    bench = bench_model()
+    with pytest.raises(bench.measure.MeasureError):
+        bench.flag_threshold(skews, raised)
+
+
+def test_window_flags_refuse_a_missing_edge_or_a_moving_flag():
+    bench = bench_model()
+    skews = [30e-12, 40e-12]
+    wave, reference = flag_wave(skews, [False, True], [False, False])
+    with pytest.raises(bench.measure.MeasureError):
+        bench.window_flags(wave, 0.7, reference, [30e-12, 80e-12])
+    moving = dict(wave)
+    moving["v(win)"] = np.where((wave["time"] > reference[0] + 3.5e-9) & (wave["time"] < reference[0] + 3.9e-9), 0.7,
+                                wave["v(win)"])
+    with pytest.raises(bench.measure.MeasureError):
+        bench.window_flags(moving, 0.7, reference, skews)
+    del wave["v(win2)"]
+    with pytest.raises(bench.measure.MeasureError):
+        bench.window_flags(wave, 0.7, reference, skews)
+
+
+def test_watchdog_timing_reads_period_and_first_edge():
+    bench = bench_model()
+    time = np.arange(0, 12e-9, 1e-12)
+    enable = 0.2e-9
+    # first rise 1.3 ns after the enable, then every 2 ns
+    wave = {"time": time, "v(wck)": np.where((time > enable + 1.3e-9) & (((time - enable - 1.3e-9) % 2e-9) < 1e-9), 0.7, 0.0)}
+    period, first = bench.watchdog_timing(wave, 0.7, enable)
+    assert period == pytest.approx(2e-9, rel=1e-3) and first == pytest.approx(1.3e-9, abs=2e-12)
+    with pytest.raises(bench.measure.MeasureError):
+        bench.watchdog_timing({"time": time, "v(wck)": np.zeros(time.size)}, 0.7, enable)
+    one = {"time": time, "v(wck)": np.where(time > enable + 1.3e-9, 0.7, 0.0)}
+    with pytest.raises(bench.measure.MeasureError):
+        bench.watchdog_timing(one, 0.7, enable)
+
+
+def test_pump_leakage_and_mismatch_tables():
+    bench = bench_model()
+    low, high, step = bench.PUMP_SWEEP
+    vctl = np.arange(low, high + step / 2, step)
+    sweep, current = bench.leakage_table({"v-sweep": vctl, "i(vsense)": np.full(vctl.size, 3e-9)})
+    assert current == pytest.approx(np.full(vctl.size, 3e-9))
+    with pytest.raises(bench.measure.MeasureError):
+        bench.leakage_table({"v-sweep": vctl[:-1], "i(vsense)": np.full(vctl.size - 1, 3e-9)})
+    with pytest.raises(bench.measure.MeasureError):
+        bench.leakage_table({"v-sweep": vctl})
+    table = bench.pump_table(pump_wave(3.1e-6, 2.9e-6), (1, 2))
+    # up 3.1 and down 2.9 against a mean of 3.0
+    assert bench.mismatch_at(table, 0.35)[2] == pytest.approx(0.2 / 3.0)
+    assert bench.mismatch_at(bench.pump_table(pump_wave(2.9e-6, 3.1e-6), (1, 2)), 0.35)[1] == pytest.approx(-0.2 / 3.0)
+
+
+def test_committed_fit_matches_the_cells_it_was_measured_on():
+    """model/fit_tt.params names the cells and their hash; a change to any of them needs `make fit`."""
+    bench = bench_model()
+    root = Path(__file__).resolve().parent.parent
+    text = (root / "model" / "fit_tt.params").read_text()
+    found = re.search(r"^# cells (.+) sha256 ([0-9a-f]{64})$", text, re.M)
+    assert found, "the committed fit does not name its cells and their hash"
+    names = found[1].split()
+    assert names == bench.FIT_CELLS
+    assert bench.cells_digest(names) == found[2], "the cells in spice/ have moved on from the committed fit: run make fit"
+    assert "command: make fit" in text
+    values, _ = synthetic_fit()
+    missing = sorted(set(values) - set(bench.rnloop.parse_params(text)))
+    assert not missing, f"the committed fit lacks {missing}"
+
+
+def test_cells_digest_moves_with_any_cell(tmp_path, monkeypatch):
+    bench = bench_model()
+    (tmp_path / "spice").mkdir()
+    for name, body in (("cp", "* cp\n"), ("lf", "* lf\n")):
+        (tmp_path / "spice" / f"{name}.sp").write_text(body)
+    monkeypatch.setattr(bench.spice, "ROOT", tmp_path)
+    first = bench.cells_digest(["cp", "lf"])
+    (tmp_path / "spice" / "lf.sp").write_text("* lf\nr1 a b 4k\n")
+    assert bench.cells_digest(["cp", "lf"]) != first
+    with pytest.raises(OSError):
+        bench.cells_digest(["cp", "lf", "pfd"])
+
+
+def test_a_conversion_started_while_an_aborted_one_waits_still_answers(tmp_path):
+    """fdc_model: a conversion cut short, and a new one begun before the first would have ended."""
+    bench = bench_model()
+    values, _ = synthetic_fit()
+    params = tmp_path / "fit.params"
+    params.write_text(bench.rnloop.format_params(values, ["a test"]))
+    # band 7 is far faster than 2.0 GHz at every level, band 0 far slower
+    lines = ["band = 3'd7; fine = 1'b0; en = 1'b1;", "#12 en = 1'b0;", "#8 band = 3'd0; en = 1'b1;",
+             "#30 $display(\"Q %b\", q);"]
+    probe = tmp_path / "probe.sv"
+    probe.write_text("`timescale 1ns/1fs\nmodule probe;\n  logic en = 0, fine = 0;\n  logic [2:0] band = 0;\n"
+                     "  logic [4:0] q;\n"
+                     "  fdc_model fdc (.ref_clk(1'b0), .en, .fine, .band, .p(3'd0), .q);\n"
+                     "  initial begin\n    #1;\n    " + "\n    ".join(lines) + "\n    $finish;\n  end\nendmodule\n")
+    root = Path(__file__).resolve().parent.parent
+    sources = [str(root / "model" / name) for name in ("model_file.sv", "ring_curve.sv", "fdc_model.sv")]
+    build = subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "probe.vvp"), *sources, str(probe)],
+                           capture_output=True, text=True)
+    assert build.returncode == 0, build.stderr
+    run = subprocess.run(["vvp", "-n", str(tmp_path / "probe.vvp"), f"+model_params={params}"], capture_output=True,
+                         text=True)
+    # band 0 reads every replica slow; a missed conversion would leave q as it started, all zeros
+    assert "Q 11111" in run.stdout, run.stdout + run.stderr
+
+
+def test_the_filter_follows_a_current_that_starts_while_it_rests(tmp_path):
+    """cp_lf_model at rest for long enough to take its coarse step, then a precharge current."""
+    bench = bench_model()
+    values, _ = synthetic_fit()
+    values["cp.leak"] = 0.0
+    params = tmp_path / "fit.params"
+    params.write_text(bench.rnloop.format_params(values, ["a test"]))
+    lines = ["#100.4;", "pre_vz = 20e-6; pre_vctl = 1.25e-6;", "#0.1 $display(\"VZ %.6e\", vz);",
+             "#0.4 $display(\"VZ %.6e\", vz);"]
+    probe = tmp_path / "probe.sv"
+    probe.write_text("`timescale 1ns/1fs\nmodule probe;\n  real vctl, vz, pre_vz = 0, pre_vctl = 0;\n"
+                     "  cp_lf_model cp (.up(1'b0), .dn(1'b0), .code(5'd0), .boost(1'b0), .en(1'b1), .pre_vz,\n"
+                     "                  .pre_vctl, .vctl, .vz);\n"
+                     "  initial begin\n    " + "\n    ".join(lines) + "\n    $finish;\n  end\nendmodule\n")
+    root = Path(__file__).resolve().parent.parent
+    sources = [str(root / "model" / name) for name in ("model_file.sv", "cp_lf_model.sv")]
+    build = subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "probe.vvp"), *sources, str(probe)],
+                           capture_output=True, text=True)
+    assert build.returncode == 0, build.stderr
+    run = subprocess.run(["vvp", "-n", str(tmp_path / "probe.vvp"), f"+model_params={params}"], capture_output=True,
+                         text=True)
+    found = [float(line.split()[1]) for line in run.stdout.splitlines() if line.startswith("VZ")]
+    assert len(found) == 2, run.stdout + run.stderr
+    # 21.25 uA into 21.25 pF is 1 mV/ns
+    assert found[0] == pytest.approx(0.1e-3, rel=0.3)
+    assert found[1] == pytest.approx(0.5e-3, rel=0.1)
