@@ -31,7 +31,7 @@ loop: $(VENV)/ready
 	$(PYTHON) bench/plot_lock.py build/signoff/pll.sim.loop/spec/loop/$(CORNER)/settle doc/lock_$(CORNER).png "settling run at $(CORNER), ratio 15"
 
 # the fit at tt that the logic bench runs on, with the hash of the cells it was measured on
-fit:
+fit: $(VENV)/ready
 	$(PYTHON) bench/model.py --write model/fit_tt.params
 
 # full mismatch sweeps, recorded by hand in doc/ (too long for CI)

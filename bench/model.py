@@ -766,18 +766,19 @@ def parse_scan(text, sequence):
 class LockBench:
     """tb/lock_tb.sv around rtl/pll_ctrl.sv on one fit, compiled once into folder.
 
-    boost_cycles, for hand runs, overrides the logic's BOOST_CYCLES."""
+    overrides, for hand runs, sets parameters of the logic: {name: value}."""
 
-    def __init__(self, fit, folder, boost_cycles=None):
+    def __init__(self, fit, folder, overrides=None):
         self.fit, self.folder = fit, Path(folder)
         self.sequence = pair_sequence()
         (self.folder / "sequence.txt").write_text("".join(f"{ratio}\n" for ratio in self.sequence))
         extra = ["rtl/pll_ctrl.sv"]
         self.tag = ""
-        if boost_cycles is not None:
-            self.tag = f"_boost{boost_cycles}"
-            override = self.folder / f"boost{boost_cycles}.sv"
-            override.write_text(f"module boost_override;\n  defparam lock_tb.dut.BOOST_CYCLES = {boost_cycles};\nendmodule\n")
+        if overrides:
+            self.tag = "_" + "_".join(f"{name.lower()}{value}" for name, value in sorted(overrides.items()))
+            override = self.folder / f"override{self.tag}.sv"
+            override.write_text("module logic_override;\n" + "".join(
+                f"  defparam lock_tb.dut.{name} = {value};\n" for name, value in sorted(overrides.items())) + "endmodule\n")
             extra.append(str(override))
         self.image = f"lock_tb{self.tag}.vvp"
         sources = [str(spice.ROOT / path) for path in [*rnloop.MODELS, *extra, "tb/lock_tb.sv"]]
@@ -871,8 +872,8 @@ def logic_parameters(text):
         if depth == 0 and character in ",)\n;":
             break
     values["CODE_TABLE"] = code_table(rest[:end])
-    missing = [name for name in ("GATE_CYCLES", "CONV_CYCLES", "PRE_MIN_CYCLES", "LOCK_CYCLES", "BOOST_CYCLES")
-               if name not in values]
+    missing = [name for name in ("GATE_CYCLES", "CONV_CYCLES", "PRE_MIN_CYCLES", "LOCK_CYCLES", "BOOST_MIN",
+                                 "BOOST_CLEAN", "BOOST_MAX") if name not in values]
     if missing:
         raise measure.MeasureError(f"pll_ctrl lacks {', '.join(missing)}")
     if values["LOCK_CYCLES"] != loop.LOCK_COUNT:
@@ -925,9 +926,9 @@ def searched_band(curves, ratio, vdd, offset=0.0):
 
     As in pll_ctrl, the search starts at band 4 between 0 and 8, moves up when the ring is slow at V5
     (all ones), down when it is fast at V1 (all zeros), and stops on the first band that brackets.
-    A bracket between V4 and V5 below band 7 is tried once more in the next band up, and one between
-    V1 and V2 above band 0 in the next band down, and that band is taken if it brackets too. offset is
-    the replicas' frequency share above the main ring's."""
+    A bracket between V4 and V5 below band 7 is tried once more in the next band up, which is taken
+    if it brackets above V2, and one between V1 and V2 above band 0 in the next band down, which is
+    taken if it brackets below V4. offset is the replicas' frequency share above the main ring's."""
     target = ratio * loop.F_REF / (1 + offset)
     scale = vdd / 0.70
 
@@ -945,10 +946,12 @@ def searched_band(curves, ratio, vdd, offset=0.0):
             low = band + 1
         elif curve(band).frequency(V1 * scale) >= target:
             top = band
-        elif band < 7 and curve(band).frequency(V4 * scale) < target and brackets(band + 1):
-            return band + 1
-        elif band > 0 and curve(band).frequency(V2 * scale) >= target and brackets(band - 1):
-            return band - 1
+        elif band < 7 and curve(band).frequency(V4 * scale) < target:
+            up = brackets(band + 1) and curve(band + 1).frequency(V2 * scale) < target
+            return band + 1 if up else band
+        elif band > 0 and curve(band).frequency(V2 * scale) >= target:
+            down = brackets(band - 1) and curve(band - 1).frequency(V4 * scale) >= target
+            return band - 1 if down else band
         else:
             return band
         if low == top:
@@ -970,10 +973,14 @@ def operating_points(curves, currents, vdd):
     return points, locks
 
 
-def lock_worst(table, curves, points, corner, precharge, filter_unit, boost_r, boost_cycles, window, sequence=11,
-               precharge_min=3):
+def boost_rule(parameters, window):
+    """The logic's rule for the end of the boost, from logic_parameters."""
+    return loop.BoostRule(parameters["BOOST_MIN"], parameters["BOOST_CLEAN"], parameters["BOOST_MAX"], window)
+
+
+def lock_worst(table, curves, points, corner, precharge, filter_unit, boost_r, rule, sequence=11, precharge_min=3):
     """Longest retarget to lock over ratios, holding bands, spreads and both signs of the preset error,
-    with the boost for its first boost_cycles reference cycles and the lock counted after it.
+    with the boost from the start until the edge that rule picks, and the lock counted after it.
 
     The precharge time measured at the corner's cscale is moved with the spread's capacitors. Returns
     (label, lock, settle, precharge) in seconds."""
@@ -993,13 +1000,13 @@ def lock_worst(table, curves, points, corner, precharge, filter_unit, boost_r, b
                     target = ratio * loop.F_REF * (1 + sign * PRESET_ERROR)
                     top, bottom = curve.frequency(V5 * scale), curve.frequency(V1 * scale)
                     start = curve.vctl(min(max(target, bottom), top))
-                    reference, errors, _ = loop.settle(case, curve, start, SETTLE_CYCLES, boost=fast,
-                                                       boost_cycles=boost_cycles)
-                    locked = loop.lock_cycle(errors, window, start=max(boost_cycles - 1, 0))
+                    reference, errors, _ = loop.settle(case, curve, start, SETTLE_CYCLES, boost=fast, boost_rule=rule)
+                    ended = loop.boost_length(errors, rule)
+                    locked = None if ended is None else loop.lock_cycle(errors, rule.window, start=ended - 1)
                     tag = f"N={ratio} {label} R{r_scale:g} C{c_scale:g} preset {sign * PRESET_ERROR:+.0%}"
                     if locked is None:
                         raise measure.MeasureError(f"{tag}: no lock within {SETTLE_CYCLES} cycles")
-                    if loop.loses_lock(errors, locked, window):
+                    if loop.loses_lock(errors, locked, rule.window):
                         raise measure.MeasureError(f"{tag}: lock is lost again after it is declared")
                     total = loop.lock_time(float(reference[locked]), charge, sequence, precharge_min)
                     if total > worst[1]:
@@ -1096,8 +1103,9 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--choose", action="store_true", help="measure every corner and print a code table")
     parser.add_argument("--write", default="", help="also write the fitted parameters to this file")
-    parser.add_argument("--boost-cycles", default="",
-                        help="comma list of BOOST_CYCLES to run the lock sweeps and the design calculator at, by hand")
+    parser.add_argument("--logic", default="",
+                        help="NAME=V1,V2,...: values of a parameter of the logic to run the lock sweeps and the design "
+                             "calculator at as well, by hand")
     parser.add_argument("--corner", default="", help="a corner of the limits file, for runs by hand outside signoff")
     options = parser.parse_args()
     if options.choose:
@@ -1161,22 +1169,26 @@ def main():
     boosted = loop.worst_cases(table, points, corner["rscale"], filter_unit=filter_unit, boost_r=boost_r)
     own = loop.choose_table({ratio: [(points[ratio], corner["rscale"])] for ratio in loop.RATIOS}, filter_unit)
     sequence = sequence_cycles(parameters)
-    calculated = lock_worst(table, curves, points, corner, precharge_time, filter_unit, boost_r, parameters["BOOST_CYCLES"],
-                            windows[0], sequence, parameters["PRE_MIN_CYCLES"])
+    calculated = lock_worst(table, curves, points, corner, precharge_time, filter_unit, boost_r,
+                            boost_rule(parameters, windows[0]), sequence, parameters["PRE_MIN_CYCLES"])
     parts.done("analysis")
 
-    if options.boost_cycles:
+    if options.logic:
+        name, _, listed = options.logic.partition("=")
+        if name not in parameters or name == "CODE_TABLE" or not listed:
+            raise measure.MeasureError(f"--logic {options.logic!r} does not name an integer parameter of pll_ctrl")
         offsets = [offset for offset, _, _ in sweeps]
-        for cycles in (int(value) for value in options.boost_cycles.split(",")):
-            other = LockBench(fit, folder, cycles)
+        for value in (int(item) for item in listed.split(",")):
+            other = LockBench(fit, folder, {name: value})
             with ThreadPoolExecutor(max_workers=2) as pool:
                 results = list(pool.map(lambda offset: (offset, other.run(offset, scan=False)), offsets))
             (case, seconds), _ = slowest(results)
-            tag, total, _, _ = lock_worst(table, curves, points, corner, precharge_time, filter_unit, boost_r, cycles,
-                                          windows[0], sequence, parameters["PRE_MIN_CYCLES"])
-            print(f"* BOOST_CYCLES {cycles}: real-number loop {seconds * 1e9:.1f} ns ({case}); "
+            tag, total, _, _ = lock_worst(table, curves, points, corner, precharge_time, filter_unit, boost_r,
+                                          boost_rule({**parameters, name: value}, windows[0]), sequence,
+                                          parameters["PRE_MIN_CYCLES"])
+            print(f"* {name} {value}: real-number loop {seconds * 1e9:.1f} ns ({case}); "
                   f"design calculator {total * 1e9:.1f} ns ({tag})")
-        parts.done("boost scan")
+        parts.done("logic scan")
 
     # report
     for ratio in loop.RATIOS:
@@ -1216,7 +1228,7 @@ def main():
                                        f"{reached:.2%}, short of the preset row's {PRESET_ERROR:.0%}")
     print(f"* smallest bandwidth at {worst['bw_min'][0]}, largest at {worst['bw_max'][0]}, "
           f"smallest margin at {worst['pm_min'][0]}")
-    print(f"* boost mode ({parameters['BOOST_CYCLES']} cycles, pump at four times the code, R {boost_r:.0f} Ohm): "
+    print(f"* boost mode (pump at four times the code, R {boost_r:.0f} Ohm): "
           f"bandwidth {boosted['bw_min'][1] / 1e6:.3f} to {boosted['bw_max'][1] / 1e6:.3f} MHz, smallest margin "
           f"{boosted['pm_min'][1]:.2f} deg at {boosted['pm_min'][0]}")
     print("* bw_min_mhz, bw_max_mhz and pm_min_deg come from the linear analysis of model/loop.py in normal mode, "

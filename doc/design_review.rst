@@ -397,8 +397,7 @@ that covers it in this tree, or the part not yet built that will. Rows marked *o
      - logic bench boost assertions in every case and cases ``boost_clean``, ``boost_max``,
        ``boost_min`` and ``boost_broken_run`` (doc/notes/logic-boost-clean-end.md). Bench loop ends
        the settling run's boost by the same rule on the transistor detector's win
-       (``settle_boost_cycles``, doc/notes/loop-boost-rule.md). The model bench's lock sweep has
-       not been run with it.
+       (``settle_boost_cycles``, doc/notes/loop-boost-rule.md); bench model (``lock_ns``, row 55).
    * - 50
      - With the replicas 10 % fast, ratio 10 reads 00001 in band 4 and 01111 in band 3, and the
        probe stored band 3, where the main ring needs about 0.54 V, beyond its measured curve.
@@ -408,8 +407,8 @@ that covers it in this tree, or the part not yet built that will. Rows marked *o
        outside V1..V5 by at most 16 mV, since the converter cannot tell the offset's sign.
      - logic bench cases ``top_interval_far``, ``bottom_interval_far``, ``replicas_fast`` and
        ``replicas_slow``, with the four listed misses (*open*, ``logic_replicas_off``,
-       doc/notes/logic-probe-direction.md). The mirrors in bench/model.py and bench/preset.py
-       and the model bench at ss have not been updated or run with it.
+       doc/notes/logic-probe-direction.md). bench/model.py's mirror follows the rule
+       (``tests/test_model.py``) and bench model runs with it at every corner.
    * - 51
      - A ring started from its stopped state reads up to 1 % fast at ss for the first nanoseconds
        (band 7), because the floating band plates start at vdd and settle through the off switch's
@@ -452,3 +451,57 @@ that covers it in this tree, or the part not yet built that will. Rows marked *o
        at 1 GOhm, holds every node there with ``.ic`` and runs at 1 TOhm. The div23 nodes are
        *open*, since div23 is the divider's cell.
      - bench preset at ff; doc/notes/fdc-ff-start.md; ``tests/test_preset.py`` (the held start).
+   * - 55
+     - lock_time was judged with the replicas 5 % off the main ring, while the preset row lets the
+       ring start 10 % off. Without the boost, the design calculator gave 576 ns at tt from a 10 %
+       start (bench model on 86203d3), 24 ns under the limit, and with a fixed 48-cycle boost and
+       the replicas at the limit the real-number loop took 614 ns at ss.
+     - serious
+     - Bench model searches the replicas' offset at each corner so that the worst start of a scan
+       over every retarget is 10 % fast and 10 % slow, runs the lock sweep there and prints every
+       start. With the boost of row 49 and the table of row 60 the worst lock is 422, 514 and
+       370 ns at tt, ss and ff.
+     - bench model (``lock_ns``, its worst pair, the offsets and every start);
+       ``tests/test_model.py`` (offset search, sweep and scan parsing, the boosted cycle model).
+   * - 56
+     - The logic bench ran on model/fit_tt.params, fitted from an earlier netlist with bands 0, 1
+       and 7 stood in from their neighbours (band 0 16 % slow at tt) and W typed in, and nothing
+       noticed when the cells moved on. The ring was measured only from 0.20 to 0.50 V, where band
+       5 at ss cannot reach 2.75 GHz, so a retarget that needs 0.51 V never locked in the model.
+     - serious
+     - Every band is run at every corner from 0.15 to 0.60 V. The fit names the cells it was
+       measured on with their SHA-256 and the command that makes it (``make fit``).
+     - ``tests/test_model.py`` fails when the cells in spice/ no longer match the committed fit.
+   * - 57
+     - A key missing from a fit fell back to the model's first-cut parameter without a word, so a
+       fit without the boost's pump codes, ``lf.r_boost``, the pump's leakage, the ring's range or
+       the watchdog still ran.
+     - serious
+     - A missing key is ``$fatal``, and the fit carries every key the models read, measured at the
+       corner where the key is a property of a block.
+     - ``tests/test_model.py`` (a fit without any of thirteen keys stops the run; the fit of a
+       synthetic corner is read back by every model).
+   * - 58
+     - W and 2W were read where the taps and the reset cross vdd/2, 7.5 to 17.5 ps above the skew
+       at which the flags really turn, so every real-number lock count allowed larger errors than
+       the detector does.
+     - serious
+     - A second run sets fb late and early around that estimate, one reference cycle a skew, and
+       reads the flags as the logic does.
+     - bench model (``w_ps``, ``w2_ps`` and a line for each side); ``tests/test_model.py``.
+   * - 59
+     - In the real-number loop a conversion started while an aborted one still waited gave no
+       answer, so a retarget abandoned in the fine conversion took a stale tap and started 15 % slow
+       at tt; and the filter model, resting on a 1 ns step, let the precharge run up to 9 mV past
+       its tap.
+     - serious
+     - Each conversion waits in its own thread, and a change of any input ends the filter model's
+       rest at once.
+     - ``tests/test_model.py`` (both cases fail on the former models); the lock sweep's starts.
+   * - 60
+     - With the probe rule of row 50, ratio 8 at ss locks in band 4 at 0.397 V, and the pump table
+       gave it 49.25 degrees of phase margin with R and C at 0.8.
+     - serious
+     - The table is chosen again over the three corners: CODE_TABLE = 32'h7677_7667
+       (doc/notes/model-code-table.md).
+     - bench model (``pm_min_deg`` 54.84, 51.68 and 55.48 at tt, ss and ff).

@@ -354,26 +354,64 @@ def _time_to(curve, filt, vctl, vz, current, cycles, limit):
     return guess
 
 
+@dataclass(frozen=True)
+class BoostRule:
+    """When pll_ctrl ends the boost: on the first reference edge that sees `clean` comparisons in a row
+    within the window, but not before `minimum` edges from the release, and on edge `maximum` at the
+    latest. clean = 0 gives a boost of exactly `minimum` edges."""
+    minimum: int
+    clean: int
+    maximum: int
+    window: float = WINDOW
+
+    def __post_init__(self):
+        for name in ("minimum", "clean", "maximum"):
+            value = getattr(self, name)
+            if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or value < 0:
+                raise LoopError(f"boost {name} {value!r} is not a count")
+        if not 1 <= self.minimum <= self.maximum:
+            raise LoopError(f"a boost of {self.minimum} to {self.maximum} edges")
+        _positive("window", self.window)
+
+
+def boost_length(errors, rule):
+    """The reference edge, counted from the release, on which the boost ends, from the edge errors of
+    a run (errors[i] belongs to edge i + 1), or None if the errors end first.
+
+    The flag the logic sees on edge k is that of edge k - 1, and the one it sees on edge 1 is always
+    an error, since the detector was held before the release."""
+    errors = np.asarray(errors, float)
+    run = 0
+    for edge in range(1, rule.maximum + 1):
+        if edge >= 2:
+            if edge - 2 >= errors.size:
+                return None
+            error = errors[edge - 2]
+            run = run + 1 if math.isfinite(error) and abs(error) <= rule.window else 0
+        if edge == rule.maximum or (edge >= rule.minimum and run >= rule.clean):
+            return edge
+    return rule.maximum
+
+
 def settle(loop, curve, vctl, cycles=200, phase_error=0.0, ref_step=0.0, step_cycle=None, icp_down=None,
-           boost=None, boost_cycles=0):
+           boost=None, boost_rule=None):
     """Run the loop cycle by cycle with a tri-state PFD from vctl = vz = vctl, the ring started on a
     reference edge at t = 0.
 
     phase_error delays the ring's start (s). ref_step moves every reference edge from step_cycle on
     (s), for a phase-step response. icp_down is the down current if it differs from loop.icp. boost
-    is the loop's boosted form (its pump current and R), which runs for the first boost_cycles
-    reference periods and hands over on a reference edge, as the logic does.
+    is the loop's boosted form (its pump current and R), which runs from the start and hands over on
+    the reference edge that boost_rule picks, as the logic does.
     Returns the reference edge times, the feedback edge error at each (feedback minus reference, s,
     nan where no feedback edge paired) and the vctl samples at the reference edges."""
     if not isinstance(cycles, int) or cycles < 2:
         raise LoopError("cycles must be an integer of two or more")
-    if isinstance(boost_cycles, bool) or not isinstance(boost_cycles, int) or boost_cycles < 0:
-        raise LoopError(f"boost_cycles {boost_cycles!r} is not a count")
-    if boost_cycles and boost is None:
-        raise LoopError("a boost needs the boosted loop")
+    if (boost is None) != (boost_rule is None):
+        raise LoopError("a boost needs both the boosted loop and its rule")
     normal = (_Filter(loop.r, loop.c1, loop.c2), loop.icp,
               loop.icp if icp_down is None else _positive("icp_down", icp_down))
-    boosted = (_Filter(boost.r, boost.c1, boost.c2), boost.icp, boost.icp) if boost_cycles else normal
+    boosted = (_Filter(boost.r, boost.c1, boost.c2), boost.icp, boost.icp) if boost is not None else normal
+    ended = 0 if boost is None else None
     period = 1 / loop.f_ref
     # one spare reference edge closes the last cycle's up pulse
     reference = np.arange(1, cycles + 2) * period
@@ -390,7 +428,10 @@ def settle(loop, curve, vctl, cycles=200, phase_error=0.0, ref_step=0.0, step_cy
     done = -phase_error * float(curve.running(vctl))
     index = 0
     while index <= cycles:
-        filt, up_current, down_current = boosted if index < boost_cycles else normal
+        # the interval up to edge index + 1 is boosted unless the boost ended on edge index or before
+        if ended is None and index >= 1:
+            ended = boost_length(errors[:index - 1], boost_rule)
+        filt, up_current, down_current = boosted if ended is None else normal
         current = up_current if state > 0 else -down_current if state < 0 else 0.0
         gap = reference[index] - t
         edge = _time_to(curve, filt, vctl, vz, current, loop.ratio - done, gap)

@@ -299,14 +299,45 @@ def test_boost_settles_a_large_start_faster(preset):
     boost = replace(case, icp=84e-6, r=2e3)
     start = band.vctl(3.75e9 * (1 + preset))
     _, plain, _ = loop.settle(case, band, start, cycles=200)
-    _, boosted, _ = loop.settle(case, band, start, cycles=200, boost=boost, boost_cycles=48)
+    _, boosted, _ = loop.settle(case, band, start, cycles=200, boost=boost, boost_rule=loop.BoostRule(48, 0, 48))
     # the peak error shrinks, the tail after the boost is a fraction of the plain loop's, and lock
     # comes 50 cycles earlier though it is counted only after the boost
     assert np.max(np.abs(boosted)) < 0.6 * np.max(np.abs(plain))
     assert np.max(np.abs(boosted[48:])) < 0.4 * np.max(np.abs(plain[48:]))
     assert loop.lock_cycle(boosted, start=47) < loop.lock_cycle(plain) - 50
     with pytest.raises(loop.LoopError):
-        loop.settle(case, band, start, cycles=20, boost_cycles=4)
+        loop.settle(case, band, start, cycles=20, boost_rule=loop.BoostRule(4, 0, 4))
+    with pytest.raises(loop.LoopError):
+        loop.BoostRule(8, 4, 6)
+
+
+def test_boost_ends_on_a_clean_run_between_its_limits():
+    rule = loop.BoostRule(16, 16, 64, 50e-12)
+    errors = np.zeros(100)
+    # the flag seen on edge 1 is an error, so sixteen clean ones are seen by edge 17
+    assert loop.boost_length(errors, rule) == 17
+    errors[:30] = 60e-12
+    # edges 2 to 31 see the errors, and the run of sixteen clean flags ends on edge 47
+    assert loop.boost_length(errors, rule) == 47
+    errors[:80] = -60e-12
+    assert loop.boost_length(errors, rule) == 64
+    assert loop.boost_length(np.zeros(10), rule) is None
+    assert loop.boost_length(np.zeros(40), loop.BoostRule(20, 4, 64, 50e-12)) == 20
+    assert loop.boost_length(np.zeros(60), loop.BoostRule(48, 0, 48)) == 48
+
+
+def test_adaptive_boost_hands_over_when_the_loop_is_clean():
+    band = exponential_band(3.75e9)
+    case = loop.Loop(icp=36e-6, kvco=float(band.gain(0.35)), ratio=15)
+    boost = replace(case, icp=144e-6, r=2e3)
+    rule = loop.BoostRule(16, 16, 64, 50e-12)
+    _, errors, _ = loop.settle(case, band, band.vctl(3.75e9 * 1.1), cycles=200, boost=boost, boost_rule=rule)
+    ended = loop.boost_length(errors, rule)
+    assert 17 < ended < 64
+    # the sixteen flags before the hand-over are clean
+    assert np.all(np.abs(errors[ended - 17:ended - 1]) <= 50e-12)
+    locked = loop.lock_cycle(errors, 50e-12, start=ended - 1)
+    assert locked is not None and locked >= ended + 14
 
 
 # ---- bench helpers ----
@@ -515,8 +546,9 @@ def test_band_search_moves_down_from_the_bottom_interval():
     assert bench.searched_band(straight_bands(BOTTOM_OF_FOUR[:3] + [1.4e9] + BOTTOM_OF_FOUR[4:]), 9, 0.70) == 4
     # between V2 and V3 the first band is kept, though the slower one brackets too
     assert bench.searched_band(straight_bands(BOTTOM_OF_FOUR), 10, 0.70) == 4
-    # replicas 5 % fast read 2.5 GHz as 2.38 GHz, in the bottom interval
-    assert bench.searched_band(straight_bands(BOTTOM_OF_FOUR), 10, 0.70, 0.05) == 3
+    # replicas 5 % fast read 2.5 GHz as 2.38 GHz, in the bottom interval, but band 3 reads it between
+    # V4 and V5, so the first band is kept
+    assert bench.searched_band(straight_bands(BOTTOM_OF_FOUR), 10, 0.70, 0.05) == 4
     assert bench.searched_band(straight_bands(BOTTOM_OF_FOUR), 10, 0.70, -0.05) == 4
 
 
@@ -524,8 +556,10 @@ def test_band_search_probes_one_band_only():
     bench = bench_model()
     # band 3 reads 2.25 GHz between V1 and V2 too, and band 2 would bracket it, but is never tried
     assert bench.searched_band(straight_bands([0.9e9, 1.1e9, 2.0e9, 2.1e9, 2.2e9, 2.6e9, 2.9e9, 3.3e9]), 9, 0.70) == 3
-    # the same from the top: band 5 reads 2.75 GHz between V1 and V2, and band 4 is not tried again
-    assert bench.searched_band(straight_bands([0.9e9, 1.1e9, 1.4e9, 1.7e9, 2.0e9, 2.7e9, 2.9e9, 3.3e9]), 11, 0.70) == 5
+    # from the top: band 5 reads 2.75 GHz between V1 and V2, its far end, so band 4 is kept
+    assert bench.searched_band(straight_bands([0.9e9, 1.1e9, 1.4e9, 1.7e9, 2.0e9, 2.7e9, 2.9e9, 3.3e9]), 11, 0.70) == 4
+    # and with band 5 reading it between V2 and V3 it is taken
+    assert bench.searched_band(straight_bands([0.9e9, 1.1e9, 1.4e9, 1.7e9, 2.0e9, 2.5e9, 2.9e9, 3.3e9]), 11, 0.70) == 5
 
 
 def test_band_search_stays_in_band_0_at_its_bottom():
@@ -553,14 +587,17 @@ def test_operating_points_and_lock_estimate_on_synthetic_blocks():
     assert locks[10]["band2"] == pytest.approx(band.vctl(2.5e9), abs=1e-4)
     assert points[10]["band2"][1] == pytest.approx(1.2 * 2.5e9, rel=0.02)
     assert points[10]["band2"][0][12] == pytest.approx(36e-6)
-    tag, lock, settle, charge = bench.lock_worst(TABLE, curves, points, corner, 40e-9, FILTER, 2000.0, 0, 50e-12, 11, 3)
+    # a boost of one edge is next to none
+    plain = loop.BoostRule(1, 0, 1, 50e-12)
+    tag, lock, settle, charge = bench.lock_worst(TABLE, curves, points, corner, 40e-9, FILTER, 2000.0, plain, 11, 3)
     assert charge == pytest.approx(40e-9 * 1.2)
     assert lock == pytest.approx(loop.lock_time(settle, charge, 11, 3))
     assert 16 / loop.F_REF < settle < 450e-9
     assert "C1.2" in tag
-    # with the boost, lock is counted only after it, and the boosted loop settles within it
-    _, _, boosted, _ = bench.lock_worst(TABLE, curves, points, corner, 40e-9, FILTER, 2000.0, 48, 50e-12, 11, 3)
-    assert 63 / loop.F_REF <= boosted < settle
+    # with the boost, lock is counted only after it, and comes sooner
+    rule = loop.BoostRule(16, 16, 64, 50e-12)
+    _, _, boosted, _ = bench.lock_worst(TABLE, curves, points, corner, 40e-9, FILTER, 2000.0, rule, 11, 3)
+    assert 32 / loop.F_REF <= boosted < settle
 
 
 def test_operating_points_refuse_a_ratio_no_band_holds():
@@ -577,7 +614,8 @@ def test_operating_points_refuse_a_ratio_no_band_holds():
 def test_code_table_reads_the_logic_with_ratio_8_lowest(literal, expected):
     bench = bench_model()
     text = f"module pll_ctrl #(\n  parameter int GATE_CYCLES = 2,\n  parameter int CONV_CYCLES = 7,\n" \
-           f"  parameter int PRE_MIN_CYCLES = 3,\n  parameter int LOCK_CYCLES = 16,\n  parameter int BOOST_CYCLES = 48,\n" \
+           f"  parameter int PRE_MIN_CYCLES = 3,\n  parameter int LOCK_CYCLES = 16,\n  parameter int BOOST_MIN = 16,\n" \
+           f"  parameter int BOOST_CLEAN = 16,\n  parameter int BOOST_MAX = 64,\n" \
            f"  parameter logic [31:0] CODE_TABLE = {literal}\n) ();"
     parameters = bench.logic_parameters(text)
     assert [parameters["CODE_TABLE"][ratio] for ratio in loop.RATIOS] == expected
@@ -594,15 +632,16 @@ def test_code_table_refuses_a_garbled_literal(literal):
 def test_logic_parameters_need_the_lock_count_of_the_model():
     bench = bench_model()
     text = "parameter int GATE_CYCLES = 2, parameter int CONV_CYCLES = 7, parameter int PRE_MIN_CYCLES = 3,\n" \
-           "parameter int BOOST_CYCLES = 48, parameter int LOCK_CYCLES = 8, parameter logic [31:0] CODE_TABLE = {8{4'd12}}"
+           "parameter int BOOST_MIN = 16, parameter int BOOST_CLEAN = 16, parameter int BOOST_MAX = 64,\n" \
+           "parameter int LOCK_CYCLES = 8, parameter logic [31:0] CODE_TABLE = {8{4'd12}}"
     with pytest.raises(bench.measure.MeasureError):
         bench.logic_parameters(text)
     right = text.replace("LOCK_CYCLES = 8", "LOCK_CYCLES = 16") + ";"
-    assert bench.logic_parameters(right)["BOOST_CYCLES"] == 48
+    assert bench.boost_rule(bench.logic_parameters(right), 50e-12) == loop.BoostRule(16, 16, 64, 50e-12)
     with pytest.raises(bench.measure.MeasureError):
         bench.logic_parameters(right.replace("CODE_TABLE", "PUMP_TABLE"))
     with pytest.raises(bench.measure.MeasureError):
-        bench.logic_parameters(right.replace("BOOST_CYCLES", "BOOST"))
+        bench.logic_parameters(right.replace("BOOST_MAX", "BOOST_LAST"))
 
 
 def test_running_curve_goes_straight_on_past_the_ends():

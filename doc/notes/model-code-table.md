@@ -34,3 +34,14 @@ current is 4.0 uA against 3.0 uA at tt. The same choice over tt, ss and ff, on t
 of the calibration that probes the neighbouring band, gives 6, 7, 8, 7, 7, 7, 6 and 7 for N = 8 to 15
 (CODE_TABLE = 32'h7677_7876). bench model then gave 6.2 to 11.5 MHz and 51.9 degrees at tt, 6.5 to
 9.8 MHz and 52.4 degrees at ss, and 7.8 to 12.7 MHz and 55.5 degrees at ff (model).
+
+## The table under the probe rule that looks at the far end
+
+With the band search's rule of doc/notes/logic-probe-direction.md, ratio 8 at ss is stored in band
+4 and locks at 0.397 V, where the ring's gain is lower, and the table above gave it 49.25 degrees
+of margin with R and C at 0.8, under the 50 of phase_margin. loop.choose_table over the three
+corners' operating points, taken from the fits and pump sweeps of the signoff runs of bench model at
+tt, ss and ff (model), gives 7, 6, 6, 7, 7, 7, 6 and 7 for N = 8 to 15, which is
+CODE_TABLE = 32'h7677_7667. bench model then gave 7.49 to 11.68 MHz and at least 54.84 degrees at
+tt, 6.18 to 9.75 MHz and 51.68 degrees at ss, and 7.81 to 12.08 MHz and 55.48 degrees at ff (model).
+

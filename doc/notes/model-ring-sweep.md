@@ -35,7 +35,7 @@ warm-up. A hold of 0.25 ns before the reading gave the same figures as 0.40 ns w
 eight bands, and 1.5 periods read on both crossings the same as two periods on rising crossings
 within 0.02 % at ss and ff (hand runs of bench/model.py, schematic). A 5 ps step cost 13 % less
 than 4 ps but read band 6 0.1 to 0.2 % lower, and was not taken. The eight bands and the check at
-1 ps took 187 s of CPU at tt, 219 s at ss and 201 s at ff in the runs of doc/notes/model-lock-time.md,
+1 ps took 193 s of CPU at tt, 213 s at ss and 197 s at ff in the runs of doc/notes/model-lock-time.md,
 where the six bands of the earlier sweep, held 2.8 ns a level, took about 30 s each at tt.
 
 ngspice stopped on a time step too small exactly at the end of band 0's staircase at tt and at ff,
