@@ -24,15 +24,16 @@ import div as div_bench  # noqa: E402
 import rnloop  # noqa: E402
 
 BANDS = range(8)
-# With the replicas 10 % off, the loop can settle up to about 0.1 V beyond the ladder's V1 and V5.
-LEVELS = (0.15, 0.20, 0.25, 0.30, 0.35, 0.40, 0.45, 0.50, 0.55, 0.60)
+# The lock points of the sweeps lie between 0.235 and 0.459 V at every corner, with the replicas 10 %
+# off, so the ring is run from 0.20 to 0.55 V.
+LEVELS = (0.20, 0.25, 0.30, 0.35, 0.40, 0.45, 0.50, 0.55)
 # Each level is held for SKIP_NS, in which the ring follows the step, and 1.5 periods at a bound
 # below the band's frequency, the band below's or SLOWEST_HZ for band 0 (0.71 GHz at 0.20 V at ss),
 # which leaves three zero crossings of p0 - p4, a whole period.
 FIRST_NS = 2.0
 SKIP_NS = 0.25
 PERIODS = 1.5
-SLOWEST_HZ = 0.5e9
+SLOWEST_HZ = 0.6e9
 # Trap at 5 ps stalls on the loaded ring (time step too small), so the sweep runs gear, at 4 ps
 # since 5 ps stalls at ff, and the point nearest 3.75 GHz is checked against trap at 1 ps. At 5 ps
 # the two differed by 1 % at tt and 2.4 % at ss, which moves Kvco and the bandwidth by about as
@@ -46,6 +47,7 @@ FIT_CELLS = ["vco_bias", "vco_cell", "ring", "div23", "div", "obuf", "cpbias", "
 
 PUMP_CELLS = ["cpbias", "cp"]
 PUMP_SWEEP = (0.15, 0.55, 0.04)
+PUMP_GROUP = 2
 
 PRESET_ERROR = 0.10
 SETTLE_CYCLES = 250
@@ -194,12 +196,21 @@ def pump_deck(codes):
 
 
 def pump_currents(codes):
-    """Up and down pump currents (A) against vctl for each code: {code: (vctl, up, down)}."""
-    folder = spice.workdir("model") / "pump"
-    folder.mkdir(parents=True, exist_ok=True)
-    body, _ = pump_deck(codes)
-    spice.run("pump", body, PUMP_CELLS, folder=folder, minutes=10)
-    return pump_table(measure.load(folder / "wave.txt"), codes)
+    """Up and down pump currents (A) against vctl for each code: {code: (vctl, up, down)}.
+
+    The codes run PUMP_GROUP to a deck. The operating point of one deck of 62 pumps took 138 s at
+    ff, where decks of four pumps take under a second each."""
+    codes = list(codes)
+    result = {}
+    for start in range(0, len(codes), PUMP_GROUP):
+        group = codes[start:start + PUMP_GROUP]
+        name = f"pump_{group[0]}_{group[-1]}"
+        folder = spice.workdir("model") / "pump" / name
+        folder.mkdir(parents=True, exist_ok=True)
+        body, _ = pump_deck(group)
+        spice.run(name, body, PUMP_CELLS, folder=folder, minutes=10)
+        result.update(pump_table(measure.load(folder / "wave.txt"), group))
+    return result
 
 
 def pump_table(wave, codes):

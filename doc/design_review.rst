@@ -459,7 +459,7 @@ that covers it in this tree, or the part not yet built that will. Rows marked *o
      - serious
      - Bench model searches the replicas' offset at each corner so that the worst start of a scan
        over every retarget is 10 % fast and 10 % slow, runs the lock sweep there and prints every
-       start. With the boost of row 49 and the table of row 60 the worst lock is 422, 514 and
+       start. With the boost of row 49 and the table of row 60 the worst lock is 422, 406 and
        370 ns at tt, ss and ff.
      - bench model (``lock_ns``, its worst pair, the offsets and every start);
        ``tests/test_model.py`` (offset search, sweep and scan parsing, the boosted cycle model).
@@ -469,7 +469,7 @@ that covers it in this tree, or the part not yet built that will. Rows marked *o
        noticed when the cells moved on. The ring was measured only from 0.20 to 0.50 V, where band
        5 at ss cannot reach 2.75 GHz, so a retarget that needs 0.51 V never locked in the model.
      - serious
-     - Every band is run at every corner from 0.15 to 0.60 V. The fit names the cells it was
+     - Every band is run at every corner from 0.20 to 0.55 V. The fit names the cells it was
        measured on with their SHA-256 and the command that makes it (``make fit``).
      - ``tests/test_model.py`` fails when the cells in spice/ no longer match the committed fit.
    * - 57
@@ -504,4 +504,4 @@ that covers it in this tree, or the part not yet built that will. Rows marked *o
      - serious
      - The table is chosen again over the three corners: CODE_TABLE = 32'h7677_7667
        (doc/notes/model-code-table.md).
-     - bench model (``pm_min_deg`` 54.84, 51.68 and 55.48 at tt, ss and ff).
+     - bench model (``pm_min_deg`` 54.88, 51.85 and 55.47 at tt, ss and ff).

@@ -1249,3 +1249,23 @@ def test_the_filter_follows_a_current_that_starts_while_it_rests(tmp_path):
     # 21.25 uA into 21.25 pF is 1 mV/ns
     assert found[0] == pytest.approx(0.1e-3, rel=0.3)
     assert found[1] == pytest.approx(0.5e-3, rel=0.1)
+
+
+def test_pump_currents_run_a_few_codes_a_deck(monkeypatch, tmp_path):
+    bench = bench_model()
+    decks = []
+
+    def fake_run(name, body, cells, folder=None, minutes=30):
+        decks.append(name)
+
+    def fake_load(path):
+        first, last = (int(value) for value in Path(path).parent.name.split("_")[1:])
+        return pump_wave(3.0e-6, 3.2e-6, codes=range(first, last + 1))
+
+    monkeypatch.setattr(bench.spice, "run", fake_run)
+    monkeypatch.setattr(bench.measure, "load", fake_load)
+    monkeypatch.setattr(bench.spice, "workdir", lambda name: tmp_path)
+    currents = bench.pump_currents(range(1, 6))
+    assert decks == ["pump_1_2", "pump_3_4", "pump_5_5"]
+    assert sorted(currents) == [1, 2, 3, 4, 5]
+    assert bench.icp_at(currents, 0.35)[5] == pytest.approx(5 * 3.1e-6)

@@ -32,7 +32,7 @@ driven through two kit-sized inverters rather than a resistor. Each step of vctl
 and is measured after 0.6 ns, which leaves two periods down to 0.9 GHz, and the sweep covers 0.20 to
 0.50 V in 50 mV steps.
 
-The staircase has since changed, and covers 0.15 to 0.60 V in every band with holds set from the
+The staircase has since changed, and covers 0.20 to 0.55 V in every band with holds set from the
 band below (doc/notes/model-ring-sweep.md). The 4 ps gear step and the check against trap at 1 ps
 are as above.
 

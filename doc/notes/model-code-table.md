@@ -42,6 +42,8 @@ With the band search's rule of doc/notes/logic-probe-direction.md, ratio 8 at ss
 of margin with R and C at 0.8, under the 50 of phase_margin. loop.choose_table over the three
 corners' operating points, taken from the fits and pump sweeps of the signoff runs of bench model at
 tt, ss and ff (model), gives 7, 6, 6, 7, 7, 7, 6 and 7 for N = 8 to 15, which is
-CODE_TABLE = 32'h7677_7667. bench model then gave 7.49 to 11.68 MHz and at least 54.84 degrees at
-tt, 6.18 to 9.75 MHz and 51.68 degrees at ss, and 7.81 to 12.08 MHz and 55.48 degrees at ff (model).
+CODE_TABLE = 32'h7677_7667. With the pump and filter of doc/notes/cp-boost-bank.md and
+doc/notes/lf-boost-path.md the choice is the same and main's table gives 49.30 degrees, and bench
+model gave 7.50 to 11.68 MHz and at least 54.88 degrees at tt, 6.24 to 9.79 MHz and 51.85 degrees
+at ss, and 7.80 to 12.08 MHz and 55.47 degrees at ff (model).
 

@@ -26,12 +26,12 @@ bench. The runs `signoff sim signoff/pll.toml model` at each corner (schematic) 
 
 | Corner | W late | W early | 2W late | 2W early | W, 2W from the crossings | bench pfdcp |
 |---|---|---|---|---|---|---|
-| tt | 52.0 | 46.1 | 103.1 | 102.2 | 63.6, 114.7 | 51, 102 |
-| ss | 73.8 | 72.6 | 146.3 | 145.0 | 90.1, 162.5 | 69, 144 |
-| ff | 34.7 | 33.9 | 76.8 | 71.1 | 46.4, 83.6 | 33, 72 |
+| tt | 52.0 | 46.0 | 103.1 | 102.1 | 63.5, 114.6 | 51, 102 |
+| ss | 73.8 | 72.5 | 146.4 | 145.0 | 90.0, 162.5 | 69, 144 |
+| ff | 34.7 | 33.9 | 76.8 | 71.0 | 46.4, 83.5 | 33, 72 |
 
-W and 2W are the smaller of late and early: 46.1 and 102.2 ps at tt, 72.6 and 145.0 ps at ss, and
-33.9 and 71.1 ps at ff. The last column is bench pfdcp's smallest W and 2W over seeds 1 and 2 from
+W and 2W are the smaller of late and early: 46.0 and 102.1 ps at tt, 72.5 and 145.0 ps at ss, and
+33.9 and 71.0 ps at ff. The last column is bench pfdcp's smallest W and 2W over seeds 1 and 2 from
 doc/notes/pfd-lean-redesign.md. That bench drives its inputs through 1 kOhm, reads the flags at
 500 MHz in 6 ps steps and draws mismatch, while this one drives them through two kit inverters
 without mismatch. With 1 kOhm sources the same flag sweep

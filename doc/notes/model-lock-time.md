@@ -37,8 +37,8 @@ At ss every retarget to 11 took 598 to 614 ns. With the replicas 9 % fast, the c
 between V4 and V5 on the replicas. The main ring, 9 % slower, reaches 2.75 GHz in band 5 only at
 0.51 V, where its gain is 2.0 GHz/V against 3.6 to 4.0 GHz/V at mid-range, so after the boost the
 loop settled at about half its bandwidth. The boost's length hardly mattered (602 to 614 ns for 32
-to 56 cycles). Until the ring sweep reached 0.60 V (doc/notes/model-ring-sweep.md) the model held
-band 5 at 2.7255 GHz above 0.50 V, and that retarget never locked.
+to 56 cycles). While the ring sweep stopped at 0.50 V (doc/notes/model-ring-sweep.md) the model held
+band 5 at 2.7255 GHz above it, and that retarget never locked.
 
 Two changes met the row on that logic: ratio 11's code from 7 to 10, which brought its retargets at
 ss to 542 ns, and then a fixed boost of 64 cycles, chosen from a scan of 44 to 72 cycles, which gave
@@ -55,24 +55,26 @@ chosen again over the three corners (doc/notes/model-code-table.md).
 ## Results
 
 The runs below are `signoff sim signoff/pll.toml model` on the logic with the clean-run end of the
-boost and CODE_TABLE = 32'h7677_7667 (model).
+boost, CODE_TABLE = 32'h7677_7667 and the pump and filter of doc/notes/cp-boost-bank.md and
+doc/notes/lf-boost-path.md (model).
 
 | Corner | Replicas | Starts in the sweep | lock_ns | Slowest retarget | Design calculator | CPU |
 |---|---|---|---|---|---|---|
-| tt | +8.44 % and -7.31 % | -10.14 to +11.06 % | 422 | 8 to 14, start -9.54 % | 432 ns | 336 s |
-| ss | +9.09 % and -7.50 % | -10.17 to +10.65 % | 514 | 11 to 14, start -7.48 % | 424 ns | 376 s |
-| ff | +7.97 % and -7.03 % | -10.45 to +10.25 % | 370 | 8 to 12, start -6.42 % | 436 ns | 366 s |
+| tt | +8.44 % and -7.31 % | -10.16 to +11.02 % | 422 | 8 to 14, start -9.54 % | 420 ns | 311 s |
+| ss | +9.09 % and -7.50 % | -10.16 to +10.66 % | 406 | 14 to 11, start -8.56 % | 416 ns | 347 s |
+| ff | +7.97 % and -7.03 % | -10.46 to +10.27 % | 370 | 8 to 12, start -6.42 % | 428 ns | 330 s |
 
-The row holds with 86 ns to spare at ss. There the slowest retargets go to ratio 14, which the
-replicas 9 % fast leave at the top of band 6 (tap t6), where the main ring locks at 0.46 V on a
-lower gain. Code 8 instead of 6 for ratio 14, in the table 32'h7877_7876, brought them to 414 ns
-in a run on the previous fits,
-but narrows that ratio's margin to bw_high (12.3 MHz at tt), and the table is chosen on the
-bandwidth and margin rows, so it was not taken.
+The row holds with 178 ns to spare at tt. The slowest retargets at ss go to ratios 11 and 14, which
+the replicas 9 % fast leave near the top of band 6 (ratio 14 on tap t6, locking at 0.46 V on a
+lower gain). Before the pump's boost bank got its own switches (doc/notes/cp-boost-bank.md) the
+retargets to 14 took up to 514 ns. Code 8 instead of 6 for ratio 14, in the table 32'h7877_7876,
+brought them to 414 ns in a run on the fits of that time, but narrows that ratio's margin to
+bw_high (12.3 MHz at tt), and the table is chosen on the bandwidth and margin rows, so it was not
+taken.
 
 The length of the boost now follows the loop, and its limits are the logic's. A scan of BOOST_MAX in
-Icarus runs of tb/lock_tb.sv on the previous fits (ns, model), against the design calculator on the
-same fits with each code's pump current from the run's sweep:
+Icarus runs of tb/lock_tb.sv on the fits made before the pump and filter changed (ns, model), against
+the design calculator on the same fits with each code's pump current from the run's sweep:
 
 | BOOST_MAX | tt | ss | ff | calculator tt | calculator ss | calculator ff |
 |---|---|---|---|---|---|---|
@@ -85,4 +87,5 @@ The calculator (model/loop.py: a start 10 % off in the band that ideal replicas 
 R/C spreads) has the real-number loop's shape at tt, where both are lowest at 48. At ss the real-number
 loop's worst case comes from the band that offset replicas choose, which the calculator does not
 model, and at ff from the corner's own R and C at 0.8, while the calculator's worst case there has R
-and C at 1.2. At 64, the logic's value, the two agree within 90 ns at every corner.
+and C at 1.2. At 64, the logic's value, the two agreed within 80 ns at every corner, and in the
+runs above within 60 ns.

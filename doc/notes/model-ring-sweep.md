@@ -21,22 +21,24 @@ the sweep of all eight bands cost more than the whole bench may.
 
 ## Fix
 
-Every band is run at every corner, and a band that was not measured stops the bench. The sweep
-runs the top level first for 2.0 ns without a reading, then the others downwards, then the top
-level again. Each level is held for 0.25 ns and 1.5 periods at a bound below its frequency, the
-band below's frequency at that level, or 0.5 GHz for band 0 (0.68 GHz at 0.15 V at ss), and is
-read over the whole periods between an odd number of zero crossings of p0 - p4. The levels run
-from 0.15 to 0.60 V, since with the replicas 10 % off the loop settles up to 0.1 V beyond V1 and V5
-(doc/notes/model-lock-time.md).
+Every band is run at every corner, and a band that was not measured stops the bench. The sweep runs
+the top level first for 2.0 ns without a reading, then the others downwards, then the top level
+again. Each level is held for 0.25 ns and 1.5 periods at a bound below its frequency, the band
+below's frequency at that level, or 0.6 GHz for band 0 (0.71 GHz at 0.20 V at ss), and is read over
+the whole periods between an odd number of zero crossings of p0 - p4. The levels run from 0.20 to
+0.55 V. With the replicas 10 % off, the lock points of every retarget in the lock sweeps lay between
+0.235 and 0.459 V at the three corners when the sweep ran from 0.15 to 0.60 V, and with the band
+search's first probe rule ratio 11 at ss needed 0.51 V (doc/notes/model-lock-time.md). Outside the
+swept range the model holds the ring at the end's frequency (ring.vmin and ring.vmax).
 
-These were checked at tt against staircases held 2.8 ns a level. Bands 2 and 6 read within 0.02
-and 0.06 % of the settled values, the largest difference at 0.45 V in band 6, just after the
-warm-up. A hold of 0.25 ns before the reading gave the same figures as 0.40 ns within 0.02 % in all
-eight bands, and 1.5 periods read on both crossings the same as two periods on rising crossings
-within 0.02 % at ss and ff (hand runs of bench/model.py, schematic). A 5 ps step cost 13 % less
-than 4 ps but read band 6 0.1 to 0.2 % lower, and was not taken. The eight bands and the check at
-1 ps took 193 s of CPU at tt, 213 s at ss and 197 s at ff in the runs of doc/notes/model-lock-time.md,
-where the six bands of the earlier sweep, held 2.8 ns a level, took about 30 s each at tt.
+These were checked at tt against staircases held 2.8 ns a level. Bands 2 and 6 read within 0.02 and
+0.06 % of the settled values, the largest difference at 0.45 V in band 6, just after the warm-up. A
+hold of 0.25 ns before the reading gave the same figures as 0.40 ns within 0.02 % in all eight
+bands, and 1.5 periods read on both crossings the same as two periods on rising crossings within
+0.02 % at ss and ff (hand runs of bench/model.py, schematic). A 5 ps step cost 13 % less than 4 ps
+but read band 6 0.1 to 0.2 % lower, and was not taken. The eight bands and the check at 1 ps took
+168 s of CPU at tt, 181 s at ss and 192 s at ff in the runs of doc/notes/model-lock-time.md, where
+the six bands of the earlier sweep, held 2.8 ns a level, took about 30 s each at tt.
 
 ngspice stopped on a time step too small exactly at the end of band 0's staircase at tt and at ff,
 where the holds come out as whole multiples of the 4 ps step, so every staircase runs 0.1 ns and

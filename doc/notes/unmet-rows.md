@@ -17,7 +17,7 @@ attempt, and its rows stay here as the record. The loop bench's own CPU time is 
 | lock_time | 3 | calibration converts once more in the next band for a bracket in a band's top interval | 430 ns at tt, 514 ns at ss (bench model, model) |
 | lock_time | 4 | acquisition boost of a fixed 48 cycles, judged with the replicas off so that the worst start is 10 % fast and 10 % slow | 394 ns at tt, 614 ns at ss (ratio 11 calibrated to the top of band 5), 362 ns at ff (hand runs of bench/model.py, model) |
 | lock_time | 5 | ratio 11's pump code from 7 to 10, then a fixed boost of 64 cycles | 430, 454 and 426 ns at tt, ss and ff (Icarus runs on the hand runs' fits, model); overtaken by the logic's clean-run end of the boost and its new probe rule |
-| lock_time | 6 | the logic's clean-run end of the boost and probe rule, with CODE_TABLE chosen again | met: 422 ns at tt, 514 ns at ss and 370 ns at ff (signoff sim of bench model, model; doc/notes/model-lock-time.md) |
+| lock_time | 6 | the logic's clean-run end of the boost and probe rule, with CODE_TABLE chosen again | met: 422 ns at tt, 406 ns at ss and 370 ns at ff (signoff sim of bench model, model; doc/notes/model-lock-time.md) |
 | loop bench CPU at tt | 1 | two-run form, settling run of 30 cycles | about 65 to 70 minutes against the 20 asked |
 | loop bench CPU at tt | 2 | lean pfd, obuf and pre, fb-only oscillator block, cheaper preset deck | 41 minutes (2475 s, signoff sim at tt): preset deck 14, fit 2, settling run 13, lock run 13 |
 | loop bench CPU at tt | 3 | settling run on an event-driven oscillator at a 20 ps step, logic loads on the nets to the logic, lock run of five cycles from the second reference edge | 24 minutes in CI of 4be9f28 (1452 s at tt, 1317 s at ss): replica sweep 1.8, conversion 9.3, fit 1.6, settling run 6.6 (100 cycles), lock run 4.4; 18 minutes (1066 s at tt, 977 s at ss) in CI of 0dcbd9f with the same loop bench; 33 minutes (1995 s) in a signoff sim at tt with ss, ff and other runs at once |
