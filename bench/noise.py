@@ -152,7 +152,7 @@ def kick_run(band, vctl, period, netlist):
     snapshot = sorted(snapshot - {"vdd", "0"})
     save = ["v(r0)", "v(r4)", *(f"v({vector})" for vector in snapshot if vector != "r0" and vector != "r4")]
     extra = [f"ikick 0 r0 pwl({' '.join(points)})"]
-    body, _ = bench_model.ring_deck(band, (vctl,), KICK_STEP, "trap", extra=extra, save=save, stop=f"{stop:.4f}")
+    body, _ = bench_model.ring_deck(band, (vctl,), KICK_STEP, "trap", extra=extra, save=save, stop=round(stop, 4))
     folder = spice.workdir("noise") / "kicks"
     folder.mkdir(parents=True, exist_ok=True)
     spice.run("kicks", body, bench_model.RING_CELLS, folder=folder, minutes=20)
