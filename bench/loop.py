@@ -57,7 +57,8 @@ WIN_LEAD = 0.2e-9               # win is read this long before the edge that sam
 TABLE_SPAN = 0.1                # V either side of the lock voltage in the oscillator's table
 TABLE_STEP = 0.005              # V; straight lines within 2e-5 of the curve
 FB_EDGE = 20e-12                # the divider output's ramp in the settling run
-FB_EVENT_DELAY = 0.1e-12        # the oscillator's delay from phase to event
+FB_EVENT_DELAY = 0.1e-12        # each of the oscillator, the divider's gate and the divider
+FB_CHAIN_DELAY = 3 * FB_EVENT_DELAY
 START_LEAD = 0.1e-9             # the filter's start is read this long before the first pump pulse
 SETTLE_CELLS = ["pfd", "cpbias", "cp", "lf", "ladder", "pre"]
 
@@ -318,8 +319,27 @@ def held_point(vctl, band, ratio, folder, stop, skip):
     point = {"vctl": vctl, "freq": measure.frequency(ring, start=RING_START + skip)}
     if feedback.size >= 2:
         point["first_fb"] = float(feedback[0] - RING_START)
-        point["div_delay"] = float(feedback[1] - ring[ring <= feedback[1]][-1])
+        point["div_delay"], point["first_extra"] = divider_timing(ring, feedback, ratio, RING_START)
     return point
+
+
+def divider_timing(ring, feedback, ratio, start):
+    """The divider's delay from the ring edge that raises fb to fb's edge (s), on the second feedback
+    edge, and the ring edges past N after the start that the first feedback edge comes on (div_model's
+    first_extra)."""
+    ring, feedback = np.asarray(ring, float), np.asarray(feedback, float)
+    ring, feedback = ring[ring > start], feedback[feedback > start]
+    if feedback.size < 2 or ring.size < 2:
+        raise measure.MeasureError(f"{feedback.size} feedback and {ring.size} ring edges after the start, two of each "
+                                   "needed")
+    counts = [int(np.count_nonzero(ring <= edge)) for edge in feedback[:2]]
+    if counts[1] - counts[0] != ratio:
+        raise measure.MeasureError(f"{counts[1] - counts[0]} ring edges between the first two feedback edges, "
+                                   f"{ratio} expected")
+    delay = float(feedback[1] - ring[counts[1] - 1])
+    if not 0 < delay < float(np.median(np.diff(ring))):
+        raise measure.MeasureError(f"the divider's delay {delay * 1e12:.1f} ps is not within a ring cycle")
+    return delay, counts[0] - ratio
 
 
 # ---- start: band search, precharge and the preset error ----
@@ -434,20 +454,20 @@ def fit(curve, band, ratio, folder):
 
 # ---- settling run ----
 
-def oscillator_table(curve, centre, ratio):
-    """Control voltages and feedback frequencies of the settling run's oscillator, the curve at
-    TABLE_STEP over TABLE_SPAN either side of the centre."""
+def oscillator_table(curve, centre):
+    """Control voltages and ring frequencies of the settling run's oscillator, the curve at TABLE_STEP
+    over TABLE_SPAN either side of the centre."""
     volts = centre + np.arange(-TABLE_SPAN, TABLE_SPAN + TABLE_STEP / 2, TABLE_STEP)
-    freqs = frequency_at(curve, volts) / ratio
+    freqs = frequency_at(curve, volts)
     if np.any(np.diff(freqs) <= 0) or freqs[0] <= 0:
         raise measure.MeasureError("the curve does not rise with vctl over the settling run's table")
     return volts, freqs
 
 
 def first_phase(frequency, edge_at):
-    """init_phase (degrees) of the oscillator for its first rising feedback edge, the ramp's midpoint,
-    at edge_at: its rising events come where the phase passes half a cycle."""
-    event = edge_at - FB_EVENT_DELAY - FB_EDGE / 2
+    """init_phase (degrees) of the oscillator for the ring edge that gives the first rising feedback
+    edge, the ramp's midpoint, at edge_at: its rising events come where the phase passes half a cycle."""
+    event = edge_at - FB_CHAIN_DELAY - FB_EDGE / 2
     return 360 * ((0.5 - frequency * event) % 1.0)
 
 
@@ -485,20 +505,22 @@ def settle_deck(state, ratio, curve, locked):
     first feedback edge comes where the ring at the preset's vctl puts it. The boost is held; the run
     ends it."""
     start = RELEASE + LOGIC_DELAY
-    volts, freqs = oscillator_table(curve, locked["vctl"], ratio)
-    frequency = frequency_at(curve, state["vctl"]) / ratio
+    volts, freqs = oscillator_table(curve, locked["vctl"])
+    frequency = frequency_at(curve, state["vctl"])
     first = start + first_feedback(locked, curve, state["vctl"], ratio)
-    enable = first - 0.5 / frequency
+    # the divider counts from a quarter of a ring cycle before the edge that gives the first feedback edge
+    enable = first - FB_CHAIN_DELAY - FB_EDGE / 2 - 0.25 / frequency - EDGE / 2
     if enable <= start:
         raise measure.MeasureError(f"the first feedback edge {(first - start) * 1e9:.2f} ns after the start "
-                                   "comes within half a cycle of the release")
+                                   "comes within a quarter of a ring cycle of the release")
     sources = boost_sources(pump_code(ratio))
     body = deck("settle", ref_delay=FIRST_EDGE - EDGE / 2, edge=EDGE, ref_high=REF_PERIOD / 2 - EDGE,
                 ref_period=REF_PERIOD, pfd_release=start, pfd_release_end=start + EDGE,
                 boost=sources["vboostsrc"], **{f"code{bit}": sources[f"vcode{bit}src"] for bit in range(5)},
                 cntl=" ".join(f"{volt:.5f}" for volt in volts), freq=" ".join(f"{freq:.7e}" for freq in freqs),
                 init_phase=f"{first_phase(frequency, first):.6f}", event_delay=FB_EVENT_DELAY, fb_edge=FB_EDGE,
-                fb_enable=enable, fb_enable_end=enable + EDGE, vctl=state["vctl"], vz=state["vz"])
+                ratio=ratio, high_cycles=ratio // 2, fb_enable=enable, fb_enable_end=enable + EDGE, vctl=state["vctl"],
+                vz=state["vz"])
     return body, SETTLE_JUDGED - 1e-9
 
 
@@ -591,19 +613,28 @@ def judge_settling(data, start, stop, ratio, boost_edge=None):
 
 # ---- the real-number loop on the same starts ----
 
-def step_params(curve, band, pump, filter_unit, r_boost, reset, corner):
-    """model_file keys of the real-number ring, pump, filter and detector for one band: the fitted
-    curve's points, the pump's current at each code (A), lf's values at unit scale, its resistance
-    with boost high (Ohm) and the detector's reset width (s)."""
-    values = {"vdd": corner["vdd"], "fref": 1 / REF_PERIOD, "ring.points": len(curve["volts"])}
+def step_params(curve, band, blocks, filter_unit, corner):
+    """model_file keys of the real-number ring, pump, filter, detector and divider for one band: the
+    fitted curve's points, with its span as the ring's range, and the blocks as measured at the corner.
+
+    blocks holds "pump" {code: mean of up and down current (A)} for codes 1 to 31, "leak" (A, positive
+    when it drains vctl), "mismatch" ((up - down) / mean), "r_boost" (Ohm), "reset", "w", "w2" and
+    "div_delay" (s) and "first_extra" (ring edges)."""
+    missing = [code for code in rnloop.CODES if code not in blocks["pump"]]
+    if missing:
+        raise measure.MeasureError(f"no pump current for code {', '.join(map(str, missing))}")
+    values = {"vdd": corner["vdd"], "fref": 1 / REF_PERIOD, "ring.points": len(curve["volts"]),
+              "ring.vmin": float(curve["volts"][0]), "ring.vmax": float(curve["volts"][-1])}
     for index, volt in enumerate(curve["volts"]):
         values[f"ring.v_{index}"] = float(volt)
         values[f"ring.f_{band}_{index}"] = float(curve["freqs"][index])
         values[f"ring.d_{band}_{index}"] = float(curve["slopes"][index])
-    values.update({f"cp.i_{code}": current for code, current in sorted(pump.items())})
-    values.update({"cp.leak": 0.0, "lf.r": filter_unit["r"], "lf.c1": filter_unit["c1"], "lf.c2": filter_unit["c2"],
-                   "lf.rscale": corner["rscale"], "lf.cscale": corner["cscale"], "lf.r_boost": r_boost,
-                   "pfd.reset_ns": reset * 1e9})
+    values.update({f"cp.i_{code}": float(blocks["pump"][code]) for code in rnloop.CODES})
+    values.update({"cp.leak": blocks["leak"], "cp.mismatch": blocks["mismatch"],
+                   "lf.r": filter_unit["r"], "lf.c1": filter_unit["c1"], "lf.c2": filter_unit["c2"],
+                   "lf.rscale": corner["rscale"], "lf.cscale": corner["cscale"], "lf.r_boost": blocks["r_boost"],
+                   "pfd.reset_ns": blocks["reset"] * 1e9, "pfd.w_ns": blocks["w"] * 1e9, "pfd.w2_ns": blocks["w2"] * 1e9,
+                   "div.delay_ns": blocks["div_delay"] * 1e9, "div.first_extra": blocks["first_extra"]})
     return values
 
 
@@ -752,6 +783,30 @@ def pump_at(currents, code, vctl):
     return float(np.interp(vctl, sweep, up)), float(np.interp(vctl, sweep, down))
 
 
+def block_values(bench, code, locked, vdd):
+    """The blocks of the real-number loop, measured at the corner with the model bench's decks: the
+    pump's up and down current of every code at the lock voltage, its leakage and mismatch at the
+    code in use, the detector's reset, W and 2W, and the filter's R with boost high. The divider's
+    timing is the lock point's own. Keys as step_params takes them."""
+    vctl = locked["vctl"]
+    currents = bench.pump_currents(rnloop.CODES)
+    sides = {each: pump_at(currents, each, vctl) for each in rnloop.CODES}
+    up, down = sides[code]
+    sweep, drained = bench.pump_leakage(code)
+    if not sweep[0] <= vctl <= sweep[-1]:
+        raise measure.MeasureError(f"the leakage sweep misses {vctl:.3f} V")
+    reset, (window, window2), _, _ = bench.detector(vdd, code)
+    # the model bench gives the mean with the value at each level; a bare mean is taken as well
+    resistance = bench.boost_resistance(vdd)
+    return {"pump": {each: (high + low) / 2 for each, (high, low) in sides.items()},
+            "up": {each: high for each, (high, _) in sides.items()},
+            "down": {each: low for each, (_, low) in sides.items()},
+            "mismatch": 2 * (up - down) / (up + down), "leak": float(np.interp(vctl, sweep, drained)),
+            "reset": reset, "w": window, "w2": window2,
+            "r_boost": float(resistance[0] if isinstance(resistance, tuple) else resistance),
+            "div_delay": locked["div_delay"], "first_extra": locked["first_extra"]}
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--start", default="", help="band,vctl,vz instead of the band search and precharge, for hand "
@@ -801,20 +856,19 @@ def main():
 
     # blocks for the real-number loop
     boosted = boost_code(code)
-    currents = bench.pump_currents(sorted({code, boosted}))
-    pump = {each: float(np.mean(pump_at(currents, each, locked["vctl"]))) for each in (code, boosted)}
-    up, down = pump_at(currents, code, locked["vctl"])
-    reset = bench.pfd_reset(code, vdd)
-    # the model bench gives the mean with the value at each level; a bare mean is taken as well
-    resistance = bench.boost_resistance(vdd)
-    r_boost = float(resistance[0] if isinstance(resistance, tuple) else resistance)
+    blocks = block_values(bench, code, locked, vdd)
     filter_unit = bench.filter_values(spice.cells(["lf"]))
     capacitance = (filter_unit["c1"] * corner["cscale"], filter_unit["c2"] * corner["cscale"])
-    params = step_params(curve, state["band"], pump, filter_unit, r_boost, reset, corner)
-    print(f"* blocks on transistors for the real-number loop: pump {pump[code] * 1e6:.2f} uA at code {code} "
-          f"(up {up * 1e6:.2f}, down {down * 1e6:.2f}) and {pump[boosted] * 1e6:.2f} uA at code {boosted} at "
-          f"{locked['vctl']:.4f} V, detector reset {reset * 1e12:.1f} ps, R with boost high {r_boost:.0f} Ohm; "
-          "no leakage is modelled")
+    params = step_params(curve, state["band"], blocks, filter_unit, corner)
+    up, down = blocks["up"][code], blocks["down"][code]
+    print(f"* blocks on transistors for the real-number loop at {locked['vctl']:.4f} V: pump {blocks['pump'][code] * 1e6:.2f} uA "
+          f"at code {code} (up {up * 1e6:.2f}, down {down * 1e6:.2f}) and {blocks['pump'][boosted] * 1e6:.2f} uA at "
+          f"code {boosted} (up {blocks['up'][boosted] * 1e6:.2f}, down {blocks['down'][boosted] * 1e6:.2f}) from DC "
+          f"sweeps of codes 1 to 31, mismatch {blocks['mismatch'] * 100:+.2f} % and leakage "
+          f"{blocks['leak'] * 1e12:.1f} pA at code {code}, detector reset {blocks['reset'] * 1e12:.1f} ps, W "
+          f"{blocks['w'] * 1e12:.1f} ps and 2W {blocks['w2'] * 1e12:.1f} ps, R with boost high {blocks['r_boost']:.0f} Ohm, "
+          f"divider delay {blocks['div_delay'] * 1e12:.1f} ps and first edge on ring edge "
+          f"{RATIO + blocks['first_extra']}")
     clock.book("blocks")
 
     # settling run

@@ -18,9 +18,16 @@ MODELS = ["model/model_file.sv", "model/pfd_model.sv", "model/cp_lf_model.sv", "
 KEY = re.compile(r"[a-z][a-z0-9_]*(\.[a-z0-9_]+)*")
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 
-# keys a phase step needs besides the ring curve and the pump's current at each code it runs
-STEP_KEYS = ("vdd", "fref", "lf.r", "lf.c1", "lf.c2", "pfd.reset_ns")
-POSITIVE = ("fref", "lf.r", "lf.c1", "lf.c2", "pfd.reset_ns", "vdd")
+# Every key that the step run's models read, besides the one band's curve. The pump model reads
+# the current of every code, not only of those the run drives.
+CODES = range(1, 32)
+STEP_KEYS = ("vdd", "fref", "ring.vmin", "ring.vmax", *(f"cp.i_{code}" for code in CODES), "cp.leak", "cp.mismatch",
+             "lf.r", "lf.rscale", "lf.r_boost", "lf.c1", "lf.c2", "lf.cscale", "pfd.reset_ns", "pfd.w_ns", "pfd.w2_ns",
+             "div.delay_ns", "div.first_extra")
+POSITIVE = ("vdd", "fref", *(f"cp.i_{code}" for code in CODES), "lf.r", "lf.rscale", "lf.r_boost", "lf.c1", "lf.c2",
+            "lf.cscale", "pfd.reset_ns", "pfd.w_ns", "pfd.w2_ns")
+# set by the run itself
+OWN_KEYS = ("lf.vctl_init", "lf.vz_init")
 
 
 class RnLoopError(RuntimeError):
@@ -72,11 +79,15 @@ def run(command, folder):
     return done.stdout
 
 
-def compile_bench(bench, folder, extra=()):
-    """Compile a testbench in tb/ with the models (and extra sources) into folder; returns the image name."""
-    image = f"{Path(bench).stem}.vvp"
+def compile_bench(bench, folder, extra=(), parameters=None):
+    """Compile a testbench in tb/ with the models (and extra sources) into folder, with the testbench
+    as the only top, so that no model it leaves out reads the parameter file; returns the image name.
+    parameters are the testbench's own, {name: integer}."""
+    top = Path(bench).stem
+    image = f"{top}.vvp"
     sources = [str(ROOT / path) for path in [*MODELS, *extra, bench]]
-    run(["iverilog", "-g2012", "-o", image, *sources], folder)
+    overrides = [f"-P{top}.{name}={int(value)}" for name, value in (parameters or {}).items()]
+    run(["iverilog", "-g2012", "-s", top, *overrides, "-o", image, *sources], folder)
     return image
 
 
@@ -104,8 +115,9 @@ def step_band(params):
     return band
 
 
-def check_step_params(params, codes=()):
-    """The band of a phase step's parameters, after checking them; each pump code needs cp.i_<code>."""
+def check_step_params(params):
+    """The band of a phase step's parameters, after checking them: every key in STEP_KEYS and none of
+    OWN_KEYS."""
     if not isinstance(params, dict):
         raise RnLoopError("params must be a dict of model_file keys")
     for key, value in params.items():
@@ -114,12 +126,19 @@ def check_step_params(params, codes=()):
         if isinstance(value, bool) or not isinstance(value, (int, float, np.integer, np.floating)) \
                 or not math.isfinite(float(value)):
             raise RnLoopError(f"{key}: {value!r} is not a finite number")
-    missing = [key for key in (*STEP_KEYS, *(f"cp.i_{code}" for code in codes)) if key not in params]
+    missing = [key for key in STEP_KEYS if key not in params]
     if missing:
         raise RnLoopError(f"params lack {', '.join(missing)}")
-    for key in (*POSITIVE, *(f"cp.i_{code}" for code in codes)):
+    given = [key for key in OWN_KEYS if key in params]
+    if given:
+        raise RnLoopError(f"params give {', '.join(given)}, which the run sets")
+    for key in POSITIVE:
         if not params[key] > 0:
             raise RnLoopError(f"{key} must be positive")
+    if not params["ring.vmin"] < params["ring.vmax"]:
+        raise RnLoopError("ring.vmin is not below ring.vmax")
+    if params["div.first_extra"] != int(params["div.first_extra"]):
+        raise RnLoopError(f"div.first_extra {params['div.first_extra']!r} is not a whole count")
     return step_band(params)
 
 
@@ -129,7 +148,7 @@ def pump_code(code, name="pump code"):
     return int(code)
 
 
-def phase_step(params, ratio, code, vctl, vz, first_error_s, cycles, folder, boost=None, ref_step=None):
+def phase_step(params, ratio, code, vctl, vz, first_error_s, cycles, folder, boost=None, ref_step=None, comments=()):
     """Unwrapped feedback-minus-reference edge errors (s), one a reference cycle for cycles cycles, and
     the slips among them, of the real-number loop started at vctl and vz with its first feedback edge
     first_error_s after the first reference edge (positive: feedback late). No logic runs and the
@@ -137,16 +156,16 @@ def phase_step(params, ratio, code, vctl, vz, first_error_s, cycles, folder, boo
 
     boost is (code, end_s): the filter's boost and that pump code from the start until end_s after the
     first reference edge. ref_step is (edge, step_s): the reference's edges from that one on come
-    step_s later."""
+    step_s later. comments head the run's parameter file."""
     code = pump_code(code)
-    codes, arguments = [code], []
+    arguments = []
     if boost is not None:
         boost_code, boost_end = boost
-        codes.append(pump_code(boost_code, "boost code"))
+        boost_code = pump_code(boost_code, "boost code")
         if not math.isfinite(float(boost_end)) or boost_end <= 0:
             raise RnLoopError(f"boost end {boost_end!r} is not a time after the first reference edge")
         arguments += [f"+boost_code={boost_code}", f"+boost_end_ns={boost_end * 1e9:.6f}"]
-    band = check_step_params(params, codes)
+    band = check_step_params(params)
     if isinstance(ratio, bool) or ratio not in range(8, 16):
         raise RnLoopError(f"ratio {ratio!r} is not 8 to 15")
     if isinstance(cycles, bool) or not isinstance(cycles, int) or cycles < 2:
@@ -167,9 +186,9 @@ def phase_step(params, ratio, code, vctl, vz, first_error_s, cycles, folder, boo
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     values = {**params, "lf.vctl_init": float(vctl), "lf.vz_init": float(vz)}
-    (folder / "step.params").write_text(format_params(values, ["phase step of the real-number loop"]))
-    image = compile_bench("tb/step_tb.sv", folder)
-    text = run(["vvp", "-n", image, "+model_params=step.params", f"+band={band}", f"+ratio={ratio}",
+    (folder / "step.params").write_text(format_params(values, ["phase step of the real-number loop", *comments]))
+    image = compile_bench("tb/step_tb.sv", folder, parameters={"BAND": band})
+    text = run(["vvp", "-n", image, "+model_params=step.params", f"+ratio={ratio}",
                 f"+code={code}", f"+cycles={cycles}", f"+first_error_ns={first_error_s * 1e9:.9f}", *arguments], folder)
     (folder / "step.log").write_text(text)
     reference, feedback = step_edges(text)

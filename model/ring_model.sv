@@ -7,7 +7,8 @@ module ring_model #(
   parameter real K          = 1.0,
   parameter real VMID       = 0.35,
   parameter real VMIN       = 0.10,
-  parameter real VMAX       = 0.60
+  parameter real VMAX       = 0.60,
+  parameter logic [7:0] BANDS = 8'hFF
 ) (
   input  real        vctl,
   input  logic       en,
@@ -22,7 +23,7 @@ module ring_model #(
 
   real vmin, vmax;
 
-  ring_curve #(.F0_LOW(F0_LOW), .BAND_RATIO(BAND_RATIO), .K(K), .VMID(VMID)) shape ();
+  ring_curve #(.F0_LOW(F0_LOW), .BAND_RATIO(BAND_RATIO), .K(K), .VMID(VMID), .BANDS(BANDS)) shape ();
 
   initial begin
     vmin = lookup("ring.vmin", VMIN);

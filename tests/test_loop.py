@@ -383,17 +383,18 @@ def pwl_points(body, source):
     return values[0::2], values[1::2]
 
 
-def test_oscillator_table_follows_the_curve_divided_by_the_ratio():
-    volts, freqs = loop.oscillator_table(CURVE, 0.35, 15)
+def test_oscillator_table_follows_the_curve_at_the_ring_rate():
+    volts, freqs = loop.oscillator_table(CURVE, 0.35)
     assert volts[0] == pytest.approx(0.25) and volts[-1] == pytest.approx(0.45)
-    assert np.interp(0.35, volts, freqs) == pytest.approx(250e6, rel=1e-6)
+    assert np.interp(0.35, volts, freqs) == pytest.approx(3.75e9, rel=1e-6)
     middle = 0.35 + loop.TABLE_STEP / 2
-    assert np.interp(middle, volts, freqs) / (loop.frequency_at(CURVE, middle) / 15) - 1 < 2e-5
+    assert abs(np.interp(middle, volts, freqs) / loop.frequency_at(CURVE, middle) - 1) < 2e-5
 
 
 @pytest.mark.parametrize("edge_at, degrees", [(2e-9, 0.0), (1e-9, 90.0), (3e-9, 270.0)])
 def test_first_phase_puts_the_ramp_midpoint_on_the_edge(edge_at, degrees):
-    shift = loop.FB_EVENT_DELAY + loop.FB_EDGE / 2
+    # at 250 MHz a nanosecond is a quarter cycle; the rising event comes at half a cycle
+    shift = 3 * loop.FB_EVENT_DELAY + loop.FB_EDGE / 2
     assert loop.first_phase(250e6, edge_at + shift) == pytest.approx(degrees, abs=1e-6)
 
 
@@ -422,11 +423,16 @@ def test_settle_deck_holds_the_boost_from_the_release(monkeypatch):
     assert [code_at(sources, time) for time in (release - 1e-9, release + 1e-9, release + 1e-6)] == [7, 28, 28]
     times, levels = pwl_values(sources["vboostsrc"])
     assert np.interp([release - 1e-12, release + 30e-12, release + 1e-6], times, levels) == pytest.approx([0, VDD, VDD])
-    enable = float(body.split("vfb_en fb_en 0 pwl(0 0 ")[1].split()[0])
-    assert enable == pytest.approx(release + 4.12e-9 - 2e-9, rel=1e-6)
+    # the divider's gate opens a quarter of a ring cycle before the ring edge of the first feedback edge
+    enable = float(body.split("vfb_en fb_en 0 pwl(0 0 ")[1].split()[0]) + loop.EDGE / 2
+    ring_edge = release + 4.12e-9 - 3 * loop.FB_EVENT_DELAY - loop.FB_EDGE / 2
+    assert enable == pytest.approx(ring_edge - 0.25 / 3.75e9, abs=1e-15)
+    assert "div_factor=15 high_cycles=7 i_count=0" in body
+    assert loop.first_phase(3.75e9, release + 4.12e-9) == pytest.approx(
+        float(re.search(r"init_phase=(\S+)", body)[1]), abs=1e-5)
     assert not re.search(r"^tran", body, re.M) and "save v(ref) v(fb) v(vctl) v(vz) v(win) v(boost)" in body
     with pytest.raises(measure.MeasureError):
-        loop.settle_deck({"vctl": 0.35, "vz": 0.35}, 15, CURVE, {**LOCKED, "first_fb": 1.5e-9})
+        loop.settle_deck({"vctl": 0.35, "vz": 0.35}, 15, CURVE, {**LOCKED, "first_fb": 0.08e-9})
 
 
 @pytest.mark.parametrize("code, boosted", [(7, 28), (8, 31), (6, 24)])
@@ -475,6 +481,105 @@ def test_pump_at_reads_each_half():
     assert loop.pump_at(currents, 7, 0.40) == pytest.approx((21e-6, 20.5e-6))
     with pytest.raises(measure.MeasureError):
         loop.pump_at(currents, 7, 0.6)
+
+
+# ---- divider timing and the real-number loop's keys ----
+
+RING_PERIOD = PERIOD / RATIO
+
+
+def divider_edges(first_count, delay, start=0.5e-9):
+    """Ring edges from half a cycle after the start, and feedback edges `delay` after ring edge
+    first_count and every RATIO after it."""
+    ring = start + (np.arange(60) + 0.5) * RING_PERIOD
+    return ring, ring[[first_count - 1, first_count - 1 + RATIO, first_count - 1 + 2 * RATIO]] + delay
+
+
+@pytest.mark.parametrize("first_count, extra", [(15, 0), (16, 1), (13, -2)])
+def test_divider_timing_reads_the_delay_and_the_first_edge(first_count, extra):
+    ring, feedback = divider_edges(first_count, 40e-12)
+    delay, found = loop.divider_timing(ring, feedback, RATIO, 0.5e-9)
+    assert delay == pytest.approx(40e-12, abs=1e-15) and found == extra
+
+
+def test_divider_timing_ignores_edges_before_the_start():
+    ring, feedback = divider_edges(15, 40e-12)
+    early = np.concatenate(([0.1e-9, 0.2e-9], ring))
+    assert loop.divider_timing(early, np.concatenate(([0.25e-9], feedback)), RATIO, 0.5e-9) == \
+        pytest.approx((40e-12, 0), abs=1e-15)
+
+
+@pytest.mark.parametrize("case", ["wrong count", "one feedback edge", "no ring", "no delay"])
+def test_divider_timing_of_a_wrong_run_fails(case):
+    ring, feedback = divider_edges(15, 40e-12)
+    if case == "wrong count":
+        ring = np.delete(ring, 20)
+    elif case == "one feedback edge":
+        feedback = feedback[:1]
+    elif case == "no ring":
+        ring = ring[:0]
+    else:
+        feedback = ring[[14, 29, 44]]
+    with pytest.raises(measure.MeasureError):
+        loop.divider_timing(ring, feedback, RATIO, 0.5e-9)
+
+
+class FakeBlocks:
+    """The model bench's block measurements, with known answers: code c sources 3.1 c uA and sinks 2.9 c uA
+    at every vctl."""
+
+    def __init__(self):
+        self.asked = {}
+
+    def pump_currents(self, codes):
+        self.asked["pump"] = list(codes)
+        sweep = np.linspace(0.15, 0.55, 11)
+        return {code: (sweep, np.full(11, 3.1e-6 * code), np.full(11, 2.9e-6 * code)) for code in codes}
+
+    def pump_leakage(self, code):
+        self.asked["leakage"] = code
+        sweep = np.linspace(0.15, 0.55, 11)
+        return sweep, 1e-9 * sweep
+
+    def detector(self, vdd, code):
+        self.asked["detector"] = code
+        return 60e-12, (45e-12, 100e-12), {}, {}
+
+    def boost_resistance(self, vdd):
+        return 2000.0, [1900.0, 2100.0]
+
+
+def test_block_values_at_the_lock_point():
+    fake = FakeBlocks()
+    blocks = loop.block_values(fake, 7, {"vctl": 0.35, "div_delay": 40e-12, "first_extra": 0}, VDD)
+    assert fake.asked == {"pump": list(range(1, 32)), "leakage": 7, "detector": 7}
+    assert blocks["pump"][28] == pytest.approx(84e-6) and blocks["up"][7] == pytest.approx(21.7e-6)
+    assert blocks["down"][7] == pytest.approx(20.3e-6)
+    # up over down, not the other way
+    assert blocks["mismatch"] == pytest.approx(0.0667, abs=1e-4)
+    assert blocks["leak"] == pytest.approx(0.35e-9)
+    assert (blocks["reset"], blocks["w"], blocks["w2"], blocks["r_boost"]) == (60e-12, 45e-12, 100e-12, 2000.0)
+
+
+def test_step_params_carry_every_key_of_the_step_run(tmp_path):
+    fake = FakeBlocks()
+    blocks = loop.block_values(fake, 7, {"vctl": 0.35, "div_delay": 40e-12, "first_extra": 0}, VDD)
+    corner = {"vdd": VDD, "rscale": 1.1, "cscale": 0.9}
+    params = loop.step_params(CURVE, 6, blocks, {"r": 4e3, "c1": C1, "c2": C2}, corner)
+    assert set(loop.rnloop.STEP_KEYS) <= set(params)
+    assert params["ring.vmin"] == LEVELS[0] and params["ring.vmax"] == LEVELS[-1]
+    assert params["ring.f_6_3"] == CURVE["freqs"][3] and params["div.delay_ns"] == pytest.approx(0.04)
+    assert params["pfd.w_ns"] == pytest.approx(0.045) and params["lf.rscale"] == 1.1
+    errors, slips = loop.rnloop.phase_step(params, RATIO, 7, 0.35, 0.35, 20e-12, 6, tmp_path)
+    assert errors[0] == pytest.approx(20e-12, abs=0.5e-12) and slips == 0
+
+
+def test_step_params_without_every_pump_code_fail():
+    fake = FakeBlocks()
+    blocks = loop.block_values(fake, 7, {"vctl": 0.35, "div_delay": 40e-12, "first_extra": 0}, VDD)
+    del blocks["pump"][31]
+    with pytest.raises(measure.MeasureError, match="31"):
+        loop.step_params(CURVE, 6, blocks, {"r": 4e3, "c1": C1, "c2": C2}, {"vdd": VDD, "rscale": 1, "cscale": 1})
 
 
 # ---- the boost's end ----

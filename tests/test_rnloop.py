@@ -15,8 +15,10 @@ PS = 1e-12
 
 def step_params(band=3, centre=3.0e9, gain=1.0):
     """One band that runs at 3 GHz at 0.35 V with 3 GHz/V times gain, the filter of lf and 3 uA a pump unit."""
-    values = {"ring.points": 7, "vdd": 0.7, "fref": 250e6, "cp.i_12": 36e-6, "cp.i_7": 21e-6, "cp.i_28": 84e-6,
-              "cp.leak": 0.0, "lf.r": 4e3, "lf.c1": 20e-12, "lf.c2": 1.25e-12, "lf.r_boost": 2e3, "pfd.reset_ns": 0.06}
+    values = {"ring.points": 7, "ring.vmin": 0.1, "ring.vmax": 0.6, "vdd": 0.7, "fref": 250e6,
+              **{f"cp.i_{code}": code * 3e-6 for code in range(1, 32)}, "cp.leak": 0.0, "cp.mismatch": 0.0,
+              "lf.r": 4e3, "lf.rscale": 1.0, "lf.c1": 20e-12, "lf.c2": 1.25e-12, "lf.cscale": 1.0, "lf.r_boost": 2e3,
+              "pfd.reset_ns": 0.06, "pfd.w_ns": 0.05, "pfd.w2_ns": 0.1, "div.delay_ns": 0.0, "div.first_extra": 0}
     for index, vctl in enumerate(np.linspace(0.20, 0.50, 7)):
         values[f"ring.v_{index}"] = float(vctl)
         values[f"ring.f_{band}_{index}"] = centre * (1 + gain * (vctl - 0.35))
@@ -164,8 +166,9 @@ def test_boost_corrects_faster_and_ends_when_told(tmp_path):
     plain = rnloop.phase_step(step_params(), 12, 7, 0.35, 0.35, 100 * PS, 8, tmp_path / "plain")[0]
     boosted = rnloop.phase_step(step_params(), 12, 7, 0.35, 0.35, 100 * PS, 8, tmp_path / "boost",
                                 boost=(28, 30e-9))[0]
-    # four times the current, half the resistance: about four times the first correction
-    assert 100 * PS - boosted[1] > 3 * (100 * PS - plain[1])
+    # The first correction comes mostly from the pulse's charge on C2 draining through R within the
+    # cycle. Four times the current on half the resistance gives about three times as much (2.97 here).
+    assert 2.5 < (100 * PS - boosted[1]) / (100 * PS - plain[1]) < 3.5
     # a boost that ends just after the third edge follows the long one up to that edge only
     short = rnloop.phase_step(step_params(), 12, 7, 0.35, 0.35, 100 * PS, 8, tmp_path / "short",
                               boost=(28, 8.5e-9))[0]
@@ -231,3 +234,60 @@ def test_params_round_trip_and_garbled_files_fail():
             rnloop.parse_params(garbled)
     with pytest.raises(rnloop.RnLoopError):
         rnloop.format_params({"vdd": math.inf})
+
+
+# ---- the step run's parameter file ----
+
+def step_run(tmp_path, params, band):
+    """step_tb built to hold one band, run on a parameter file as written, past the Python checks."""
+    tmp_path.mkdir(parents=True, exist_ok=True)
+    (tmp_path / "step.params").write_text(rnloop.format_params(
+        {**params, "lf.vctl_init": 0.35, "lf.vz_init": 0.35}, ["written by a test"]))
+    image = rnloop.compile_bench("tb/step_tb.sv", tmp_path, parameters={"BAND": band})
+    return rnloop.run(["vvp", "-n", image, "+model_params=step.params", "+ratio=12", "+code=12", "+cycles=4",
+                       "+first_error_ns=0.02"], tmp_path)
+
+
+def test_the_step_run_needs_the_curve_of_its_own_band_alone(tmp_path):
+    rnloop.step_edges(step_run(tmp_path / "held", step_params(), 3))
+    with pytest.raises(rnloop.RnLoopError, match="no value for ring.f_5_0"):
+        step_run(tmp_path / "other", step_params(), 5)
+
+
+@pytest.mark.parametrize("key", ["ring.d_3_4", "ring.vmax", "cp.i_1", "cp.i_31", "cp.mismatch", "pfd.w2_ns",
+                                 "div.first_extra", "lf.cscale"])
+def test_a_step_file_without_a_key_stops_the_models(tmp_path, key):
+    params = step_params()
+    del params[key]
+    with pytest.raises(rnloop.RnLoopError, match=f"no value for {key}"):
+        step_run(tmp_path, params, 3)
+    with pytest.raises(rnloop.RnLoopError, match=key):
+        rnloop.phase_step(params, 12, 12, 0.35, 0.35, 0.0, 10, tmp_path / "checked")
+
+
+def test_a_ring_asked_for_a_band_it_does_not_hold_stops(tmp_path):
+    (tmp_path / "fit.params").write_text(rnloop.format_params(
+        {key: value for key, value in step_params().items() if key.startswith("ring.")}))
+    (tmp_path / "probe.sv").write_text(
+        "`timescale 1ns/1fs\nmodule probe;\n  real freq;\n  logic p0, p2, p4, p6;\n"
+        "  ring_model #(.BANDS(8'b0000_1000)) ring (.vctl(0.35), .en(1'b0), .band(3'd3), .p0, .p2, .p4, .p6, .freq);\n"
+        "  initial begin\n    #1;\n    $display(\"HELD %e\", ring.frequency(3, 0.35));\n"
+        "    $display(\"OTHER %e\", ring.frequency(2, 0.35));\n    $finish;\n  end\nendmodule\n")
+    sources = [str(rnloop.ROOT / "model" / name) for name in ("model_file.sv", "ring_curve.sv", "ring_model.sv")]
+    rnloop.run(["iverilog", "-g2012", "-o", "probe.vvp", *sources, "probe.sv"], tmp_path)
+    with pytest.raises(rnloop.RnLoopError, match="band 2 is not held") as failure:
+        rnloop.run(["vvp", "-n", "probe.vvp", "+model_params=fit.params"], tmp_path)
+    assert "HELD 3.000000e+09" in str(failure.value)
+
+
+def test_the_run_sets_the_filter_start_itself(tmp_path):
+    with pytest.raises(rnloop.RnLoopError, match="lf.vctl_init"):
+        rnloop.phase_step({**step_params(), "lf.vctl_init": 0.3}, 12, 12, 0.35, 0.35, 0.0, 10, tmp_path)
+
+
+@pytest.mark.parametrize("extra", [-2, 1])
+def test_a_later_or_earlier_first_divider_edge_keeps_the_first_error(tmp_path, extra):
+    errors = rnloop.phase_step({**step_params(), "div.first_extra": extra, "div.delay_ns": 0.04}, 12, 12, 0.35, 0.35,
+                               30 * PS, 6, tmp_path)[0]
+    assert errors[0] == pytest.approx(30 * PS, abs=0.5 * PS)
+    assert errors[1:] == pytest.approx(step(tmp_path / "plain", 30 * PS, cycles=6)[1:], abs=0.5 * PS)

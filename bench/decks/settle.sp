@@ -39,21 +39,26 @@ cl_win2 win2 0 1f
 cl_pre_done pre_done 0 1f
 
 * oscillator and divider
-* A digital oscillator at f / N whose frequency follows vctl on the fitted curve, and the divider's
-* output stage as a ramp. Its edges are events, so the time step follows the reference and feedback
-* edges rather than the ring's, and lands on each feedback edge. It runs from the start with its
-* phase set so that an edge comes where the ring, started at the release, gives its first feedback
-* edge. The gate holds the output low until half a cycle before that edge, as the divider holds it
-* until its first count.
-aosc vctl fbd oscdiv
-.model oscdiv d_osc(cntl_array=[${cntl}] freq_array=[${freq}] duty_cycle=0.5 init_phase=${init_phase}
+* A digital oscillator at the ring's frequency, which follows vctl on a table of the fitted curve, a
+* divider by N and the divider's output stage as a ramp. Their edges are events, so the time step
+* follows the reference and feedback edges rather than the ring's, and lands on each feedback edge.
+* The oscillator runs from the start with its phase set so that a ring edge comes where the ring,
+* started at the release, gives its first feedback edge. The divider counts the ring's edges from a
+* quarter of a cycle before that one, as the real divider counts from its reset.
+* d_osc holds one frequency, read at the end, for each half cycle, so it runs at the ring's rate
+* and not at f / N, where the pump's ripple on vctl put it 0.4 % off the curve.
+aosc vctl ring oscring
+.model oscring d_osc(cntl_array=[${cntl}] freq_array=[${freq}] duty_cycle=0.5 init_phase=${init_phase}
 + rise_delay=${event_delay} fall_delay=${event_delay})
 vfb_en fb_en 0 pwl(0 0 ${fb_enable} 0 ${fb_enable_end} 1)
 afb_en [fb_en] [fb_end] fbenable
-.model fbenable adc_bridge(in_low=0.5 in_high=0.5)
-agate [fbd fb_end] fbg fbgate
-.model fbgate d_and(rise_delay=1e-15 fall_delay=1e-15)
-afb [fbg] [fbi] fbout
+.model fbenable adc_bridge(in_low=0.5 in_high=0.5 rise_delay=${event_delay} fall_delay=${event_delay})
+agate [ring fb_end] ringg ringgate
+.model ringgate d_and(rise_delay=${event_delay} fall_delay=${event_delay})
+adiv ringg fbd divider
+.model divider d_fdiv(div_factor=${ratio} high_cycles=${high_cycles} i_count=0 rise_delay=${event_delay}
++ fall_delay=${event_delay})
+afb [fbd] [fbi] fbout
 .model fbout dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=${fb_edge} t_fall=${fb_edge})
 rfb fbi fb 100
 * fb starts low; from a start at zero the operating point does not converge without it
@@ -76,8 +81,10 @@ cw_t7 t7 0 {cwire}
 cw_mid mid 0 {cwire}
 cw_fb fb 0 {cwire}
 
-* xtrtol keeps ngspice's usual truncation tolerance, 7, which the code models would lower to 1
-.option method=trap chgtol=1e-17 klu rshunt=1e12 xtrtol=7
+* xtrtol keeps ngspice's usual truncation tolerance, 7, which the code models would lower to 1. The
+* deck runs on the default sparse solver, since with KLU its operating point is not found (gmin and
+* source stepping fail) with the pump's boost bank.
+.option method=trap chgtol=1e-17 rshunt=1e12 xtrtol=7
 .control
 set wr_singlescale
 set wr_vecnames
