@@ -382,10 +382,16 @@ that covers it in this tree, or the part not yet built that will. Rows marked *o
    * - 48
      - With the boost, the pump at code 28 puts 5 to 14 % less charge on the filter than its DC
        current and loses about 0.3 fC a cycle, so the boosted settling run departs from the
-       real-number loop by 21.4 % of the step at tt (doc/notes/loop-boost-agreement.md).
+       real-number loop by 21.4 % of the step at tt (doc/notes/loop-boost-agreement.md). The
+       settling run's oscillator, a ``d_osc`` at f / N, also ran up to 0.4 % slow of the fitted
+       curve under the pump's ripple.
      - serious
-     - Open: the model should carry the pump's charge per pulse, up and down apart, at each code.
-     - bench loop (``settle_step_err_pct``), row model_agreement at tt (*open*).
+     - The boost bank on its own switches puts 0.96 to 1.00 times its DC current on the filter at
+       code 28. The settling run's oscillator runs at the ring's rate with a divider after it, and
+       every key of the real-number loop is measured at the corner
+       (doc/notes/loop-settle-oscillator-rate.md, doc/notes/loop-step-run-keys.md).
+     - bench loop (``settle_step_err_pct`` 2.43, 3.55 and 2.37 % at tt, ss and ff), row
+       model_agreement met at every corner (``step_err_pct`` 7.38, 3.69 and 2.37 %).
    * - 49
      - The boost lasted a fixed 48 cycles wherever the loop then was. At ratio 14 in band 5 with R
        and C at 1.2 and the ring 10 % slow it ended in the overshoot, the error in normal mode

@@ -54,3 +54,17 @@ CPU of each part (s) in `signoff sim signoff/pll.toml loop` (schematic), on a sh
 The start at ss searched three bands, at tt two and at ff one. The real-number runs and the
 watchdog's run take under a second each. The bench's time limit in signoff/pll.toml went from 100
 minutes to signoff's default of 30.
+
+With every key of the real-number loop measured at the corner (loop-step-run-keys.md) and the
+settling run's oscillator at the ring's rate on the sparse solver (loop-settle-oscillator-rate.md,
+loop-settle-sparse-solver.md), `signoff sim signoff/pll.toml loop` on f5771d2 took, in s of CPU
+(schematic, two corners at a time on a shared machine):
+
+| Corner | Start | Fit | Blocks | Settling run | Lock run | Real-number runs and watchdog | Total |
+|---|---|---|---|---|---|---|---|
+| tt | 115.8 | 25.6 | 52.6 | 79.5 | 231.5 | 0.5 | 505.9 |
+| ss | 134.7 | 24.0 | 46.0 | 52.2 | 208.2 | 0.4 | 465.8 |
+| ff | 96.2 | 33.2 | 57.5 | 78.6 | 283.1 | 0.5 | 549.6 |
+
+The settling run was 56, 40 and 51 cycles long. Each total also holds the bench's start-up before
+its first part, under half a second.

@@ -32,3 +32,14 @@ None in the bench, which takes the pump as the model bench measures it. The row 
 until the model carries the pump's charge per pulse at each code (and its up and down currents
 apart), or the pump delivers its DC current in a pulse. The lock run, at code 7 without the boost,
 shows the same effect much smaller (charge ratios 0.87 to 1.17 against the pump's current).
+
+## Closed
+
+The pump's boost bank now has its own switches (cp-boost-bank.md). In the settling run at tt on that
+pump, the filter took 0.96 to 1.00 times the DC current at code 28 times the edge error over the
+boosted cycles, so the pump's charge per pulse is no longer the difference, and the bench keeps the
+DC sweep. The rest of the miss came from the settling run's oscillator, which lagged the fitted curve
+under the pump's ripple (loop-settle-oscillator-rate.md). With that fixed and every key of the
+real-number loop measured at the corner (loop-step-run-keys.md), settle_step_err_pct is 2.43 % at
+tt, 3.55 % at ss and 2.37 % at ff, and step_err_pct, the worse of the two runs, is 7.38, 3.69 and
+2.37 % (the runs of loop-settle-oscillator-rate.md).

@@ -52,3 +52,6 @@ last 20 cycles start 15 cycles after the loop comes inside 25 ps at ss (257 ns) 
 (233 ns). In `signoff sim` the settling run then cost 491 s at tt (100 cycles) against 755 s
 for 90 cycles before, and the loop bench held 17.2 ps at tt and 3.4 ps at ss over its last 20
 cycles.
+
+The oscillator later moved to the ring's rate with a divider after it, since `d_osc` at f / N
+lagged the curve under the pump's ripple (loop-settle-oscillator-rate.md).
