@@ -861,14 +861,16 @@ def main():
     capacitance = (filter_unit["c1"] * corner["cscale"], filter_unit["c2"] * corner["cscale"])
     params = step_params(curve, state["band"], blocks, filter_unit, corner)
     up, down = blocks["up"][code], blocks["down"][code]
-    print(f"* blocks on transistors for the real-number loop at {locked['vctl']:.4f} V: pump {blocks['pump'][code] * 1e6:.2f} uA "
-          f"at code {code} (up {up * 1e6:.2f}, down {down * 1e6:.2f}) and {blocks['pump'][boosted] * 1e6:.2f} uA at "
-          f"code {boosted} (up {blocks['up'][boosted] * 1e6:.2f}, down {blocks['down'][boosted] * 1e6:.2f}) from DC "
-          f"sweeps of codes 1 to 31, mismatch {blocks['mismatch'] * 100:+.2f} % and leakage "
-          f"{blocks['leak'] * 1e12:.1f} pA at code {code}, detector reset {blocks['reset'] * 1e12:.1f} ps, W "
-          f"{blocks['w'] * 1e12:.1f} ps and 2W {blocks['w2'] * 1e12:.1f} ps, R with boost high {blocks['r_boost']:.0f} Ohm, "
-          f"divider delay {blocks['div_delay'] * 1e12:.1f} ps and first edge on ring edge "
-          f"{RATIO + blocks['first_extra']}")
+    print(f"* blocks on transistors for the real-number loop at {locked['vctl']:.4f} V: pump "
+          f"{blocks['pump'][code] * 1e6:.2f} uA at code {code} (up {up * 1e6:.2f}, down {down * 1e6:.2f}) and "
+          f"{blocks['pump'][boosted] * 1e6:.2f} uA at code {boosted} (up {blocks['up'][boosted] * 1e6:.2f}, down "
+          f"{blocks['down'][boosted] * 1e6:.2f}) from DC sweeps of codes 1 to 31, mismatch "
+          f"{blocks['mismatch'] * 100:+.2f} % and leakage {blocks['leak'] * 1e12:.1f} pA at code {code}, detector reset "
+          f"{blocks['reset'] * 1e12:.1f} ps, W {blocks['w'] * 1e12:.1f} ps and 2W {blocks['w2'] * 1e12:.1f} ps, R with "
+          f"boost high {blocks['r_boost']:.0f} Ohm, divider delay {blocks['div_delay'] * 1e12:.1f} ps and first edge on "
+          f"ring edge {RATIO + blocks['first_extra']}")
+    sources = [f"loop bench at {corner['name']}: band {state['band']} from its staircase, scaled through the lock point; "
+               f"pump, detector, filter and divider measured at {locked['vctl']:.4f} V"]
     clock.book("blocks")
 
     # settling run
@@ -898,7 +900,7 @@ def main():
 
     model, model_slips = rnloop.phase_step(params, RATIO, code, settled["start_vctl"], settled["start_vz"],
                                            settled["errors"][0], len(settled["errors"]), folder / "step_settle",
-                                           boost=(boosted, boost_fall - SETTLE_JUDGED))
+                                           boost=(boosted, boost_fall - SETTLE_JUDGED), comments=sources)
     settle_agreement, settle_step = agreement.step_err_pct(settled["unwrapped"], model)
     print(f"* settling-run agreement: the real-number loop on the fitted curve with the boost ending on the same "
           f"edge, from the same release; step {settle_step * 1e12:.1f} ps, the run's largest edge error; slips "
@@ -935,7 +937,7 @@ def main():
     lock_agreement = None
     if lock["errors"].size == LOCK_EDGES and not lock["slips"]:
         model, _ = rnloop.phase_step(params, RATIO, code, lock["start_vctl"], lock["start_vz"], lock["errors"][0],
-                                     LOCK_EDGES, folder / "step_lock", ref_step=(STEP_EDGE, REF_STEP))
+                                     LOCK_EDGES, folder / "step_lock", ref_step=(STEP_EDGE, REF_STEP), comments=sources)
         lock_agreement = agreement.difference_pct(lock["errors"], model, REF_STEP)
         print(f"* lock-run agreement: the real-number loop on the fitted curve from the lock run's own start and "
               f"first error, with the same reference step, as a share of the step; model edge errors (ps): "
