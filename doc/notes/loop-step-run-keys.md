@@ -18,8 +18,9 @@ not use them, and they read their keys as well.
 
 ## Fix
 
-The bench now measures every value at the corner and writes every key. Nothing is shared with bench
-model, which measures the same blocks on its own.
+The bench now measures every block value at the corner and writes every key (vdd and fref are the
+corner's and the specification's). Nothing is shared with bench model, which measures the same blocks
+on its own.
 
 | Keys | Where the loop bench takes them |
 |---|---|
@@ -33,8 +34,9 @@ model, which measures the same blocks on its own.
 
 The sweeps and the detector's runs are those of bench model, called from the loop bench. Codes that
 the step run never drives are measured too, since the pump model reads them. This part of the bench
-(`cpu_blocks_s`) took 52.6, 46.0 and 57.5 s of CPU at tt, ss and ff, against about 19 s when it ran
-the detector's reset, the boost path and two pump codes alone.
+(`cpu_blocks_s`) took 52.6, 46.0 and 57.5 s of CPU at tt, ss and ff in the runs of
+loop-settle-oscillator-rate.md, against about 19 s when it ran the detector's reset, the boost path
+and two pump codes alone (loop-bench-cpu.md).
 
 The ring model got a parameter `BANDS`, a mask of the bands it reads and holds, all eight by
 default. step_tb is built for one band (`BAND`, set with `-P` at compile time) and gives the ring
