@@ -892,6 +892,10 @@ def logic_parameters(text):
     return values
 
 
+# the largest table code that the boost (four times, held at code 31) still raises 3.9 times or more
+BOOST_TABLE_MAX = 8
+
+
 def code_table(literal):
     """{ratio: code} from a 32-bit SystemVerilog literal, ratio 8 in the low nibble.
 
@@ -912,6 +916,10 @@ def code_table(literal):
         raise measure.MeasureError(f"cannot read the code table {literal!r}")
     if any(not 1 <= nibble <= 15 for nibble in nibbles):
         raise measure.MeasureError(f"a pump code of {literal!r} is outside 1 to 15")
+    if max(nibbles) > BOOST_TABLE_MAX:
+        raise measure.MeasureError(f"a pump code of {literal!r} is over {BOOST_TABLE_MAX}: the boost, four times the "
+                                   f"code held at {loop.boost_code(15)}, would raise it only "
+                                   f"{loop.boost_code(max(nibbles)) / max(nibbles):.2f} times")
     return {ratio: nibble for ratio, nibble in zip(loop.RATIOS, nibbles)}
 
 

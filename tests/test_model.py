@@ -607,9 +607,9 @@ def test_operating_points_refuse_a_ratio_no_band_holds():
 
 
 @pytest.mark.parametrize("literal, expected", [
-    ("{8{4'd12}}", [12] * 8),
-    ("{4'd7, 4'd15, 4'd6, 4'd5, 4'd6, 4'd10, 4'd5, 4'd6}", [6, 5, 10, 6, 5, 6, 15, 7]),
-    ("32'h7F65_6A56", [6, 5, 10, 6, 5, 6, 15, 7]),
+    ("{8{4'd7}}", [7] * 8),
+    ("{4'd7, 4'd8, 4'd6, 4'd5, 4'd6, 4'd3, 4'd5, 4'd6}", [6, 5, 3, 6, 5, 6, 8, 7]),
+    ("32'h7865_6356", [6, 5, 3, 6, 5, 6, 8, 7]),
 ])
 def test_code_table_reads_the_logic_with_ratio_8_lowest(literal, expected):
     bench = bench_model()
@@ -622,7 +622,7 @@ def test_code_table_reads_the_logic_with_ratio_8_lowest(literal, expected):
     assert bench.sequence_cycles(parameters) == 20
 
 
-@pytest.mark.parametrize("literal", ["{8{4'd0}}", "{7{4'd12}}", "32'h7F65", "table"])
+@pytest.mark.parametrize("literal", ["{8{4'd0}}", "{7{4'd7}}", "32'h7F65", "table", "32'h7677_76A7", "{8{4'd9}}"])
 def test_code_table_refuses_a_garbled_literal(literal):
     bench = bench_model()
     with pytest.raises(bench.measure.MeasureError):
@@ -633,7 +633,7 @@ def test_logic_parameters_need_the_lock_count_of_the_model():
     bench = bench_model()
     text = "parameter int GATE_CYCLES = 2, parameter int CONV_CYCLES = 7, parameter int PRE_MIN_CYCLES = 3,\n" \
            "parameter int BOOST_MIN = 16, parameter int BOOST_CLEAN = 16, parameter int BOOST_MAX = 64,\n" \
-           "parameter int LOCK_CYCLES = 8, parameter logic [31:0] CODE_TABLE = {8{4'd12}}"
+           "parameter int LOCK_CYCLES = 8, parameter logic [31:0] CODE_TABLE = {8{4'd7}}"
     with pytest.raises(bench.measure.MeasureError):
         bench.logic_parameters(text)
     right = text.replace("LOCK_CYCLES = 8", "LOCK_CYCLES = 16") + ";"
