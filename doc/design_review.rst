@@ -511,3 +511,72 @@ that covers it in this tree, or the part not yet built that will. Rows marked *o
      - The table is chosen again over the three corners: CODE_TABLE = 32'h7677_7667
        (doc/notes/model-code-table.md).
      - bench model (``pm_min_deg`` 54.88, 51.85 and 55.47 at tt, ss and ff).
+   * - 61
+     - At ff the ring bias's tail floated between the control device and its degeneration device
+       while the ring was stopped (17.9 mV between two shunts), and pre's dx floated between the
+       done NOR's two PMOS while go was low (about 475 mV), so the operating points of the decks
+       that hold them rested on leakage.
+     - serious
+     - The tail goes to vss through 10 MOhm, where it sits while the ring runs, and a one-fin NMOS
+       holds dx low while go is low (doc/notes/ff-held-nodes.md).
+     - ``bench/oppoint.py`` at tt, ss and ff (doc/operating_points.md, the tail under 1 mV); benches
+       preset, model and loop at ff in the CI of a6ea24a.
+   * - 62
+     - The preset bench gave no figure at ff, so preset_error was judged at two corners of three.
+     - serious
+     - Rows 54 and 61. Each bench's shunt is stated in doc/operating_points.md.
+     - bench preset at ff: 8.49 % (seed 1, ratio 12) in the CI of a6ea24a, 6.31 and 6.01 % at tt and
+       ss.
+   * - 63
+     - The design calculator took R, C1 and C2 as typed-in nominal values, so bandwidth and phase
+       margin did not follow lf.sp.
+     - minor
+     - Bench model reads R, C1 and C2 from lf.sp's subcircuit and scales them with the corner, and
+       measures R with boost high from an operating point at five vz levels.
+     - bench model prints the values it took (``fit: R ...``); ``tests/test_model.py``.
+   * - 64
+     - ``make loop`` stopped on a missing scipy on a fresh clone, since only ``.ci/run`` made the
+       venv, so neither of the README's commands worked on a new machine.
+     - minor
+     - Every Makefile target that runs Python makes build/venv first (doc/notes/fresh-machine-venv.md).
+     - ``make pytest`` on a fresh clone with an empty HOME; the clean-clone CI of a6ea24a ran
+       ``make test`` with no venv.
+   * - 65
+     - flow/constraint.sdc clocked wdog_clk at 2000 ps, half the watchdog's rate at ff, so the
+       watchdog's paths were timed at half their fastest rate.
+     - minor
+     - wdog_clk at 1013 ps, the watchdog's period at ff from the div bench
+       (doc/notes/flow-wdog-clock.md).
+     - bench flow: no violation, worst setup slack 408.3 ps and hold slack 10.2 ps in the CI of
+       a6ea24a.
+   * - 66
+     - The jitter figure differed across signoff/pending (8.3 ps), the README (7.4) and a note (6.6),
+       each from a different run.
+     - minor
+     - The pending rows and the README's results take their figures from one named clean-clone CI
+       run.
+     - the CI of a6ea24a: 7.39 ps at tt (estimate), in signoff/pending and the README.
+   * - 67
+     - The whole signoff run took 256 minutes of CPU against 180 (loop 67, preset 48 and model 32
+       over three corners), so CI would not finish in 120 minutes on a 2-core machine.
+     - serious
+     - The loop bench starts from the main ring's staircase with no replica sweep, the watchdog is
+       out of the lock run, the settling run's oscillator runs at the ring's rate on the sparse
+       solver, and the preset bench runs each main-ring pair once a seed, fine sweeps of four
+       replicas and 2 ns holds (doc/notes/loop-bench-cpu.md, doc/notes/preset-cpu.md). One
+       conversion deck a replica was tried and cost as much as the whole deck.
+     - the CI of a6ea24a: 86 minutes of CPU and 16 of wall time, every bench under 11 minutes a
+       corner (preset 608 s at ff the largest).
+   * - 68
+     - A pump code table with a code over 8 is boosted less than four times (the boost holds the
+       code at 31), so a retuned table could halve the boost's gain step at one ratio unnoticed.
+     - minor
+     - Bench model refuses a table with a code over 8, and analyses boost mode from the held code.
+     - ``tests/test_model.py`` (tables with 9 and 10 are refused).
+   * - 69
+     - The dummy branch's buffer, with a one-unit tail, might saturate at the boost codes, where the
+       idle difference of the two banks grows with the code.
+     - minor
+     - None needed: with the boost bank on its own switches the largest V(vdm) - V(vctl) at ss on
+       CI's seeds is 16.84 mV, far from a saturated buffer (doc/notes/cp-boost-bank.md).
+     - bench pfdcp prints ``vdm_mv`` at each seed and level (16.84 mV at ss in the CI of a6ea24a).

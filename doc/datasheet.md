@@ -46,28 +46,29 @@ it. Registers, modes and the logic's ports are described in doc/logic.md.
 ## Performance
 
 The specification's rows, with the run behind each figure, are in the results table of the README.
-The detector, precharge and output-buffer rows below come from `signoff sim` runs of the redesigned
-cells, one bench and corner a run (pfd 120, pre 63 and obuf 114 devices). The other rows come from
-the `signoff run` of commit 21312c6 where a bench is named, and otherwise from the hand runs named
-beside them. All are schematic (pre-layout) figures.
+The rows below marked CI come from the `signoff run` in the clean-clone CI of commit a6ea24a, one
+bench at each corner it runs. The detector's static phase error at tt and ff comes from `signoff sim`
+runs of bench pfdcp on the present cells, the filter leakage at tt and ff, the ladder current and the
+precharge's settled error from runs of bench pfdcp and bench pre on earlier cells, and the divider's figures from a hand run of bench div, which signoff
+does not run yet. All are schematic (pre-layout) figures.
 
 | Block figure | tt | ss | ff | Run |
 |---|---|---|---|---|
-| Ring Kvco, band 0 to band 7 (GHz/V) | 2.49 to 7.93 | 1.49 to 6.00 | 3.81 to 9.03 | bench ring |
-| Ring power at 3.75 GHz (mW) | 0.20 | 0.13 | 0.31 | bench ring |
-| Converter-window margin, worst ratio (%) | 6.6 | 2.5 | 11.3 | bench ring |
-| Pump unit current Iu (uA) | 3.03 | 2.40 | 4.01 | bench model |
-| Pump code, N = 8 to 15 | 10, 7, 7, 7, 7, 8, 6, 7 | same | same | model bench, from tt and ss |
-| Static phase error, seeds 1 and 2 (ps) | 9.94 | 12.25 | 12.38 | bench pfdcp, signoff sim |
-| W and 2W of the lock detector (ps) | 51, 102 | 69 to 75, 144 to 150 | 33 to 39, 72 to 78 | bench pfdcp, signoff sim |
-| Filter leakage, pump and pre off (nA) | 0.63 | 1.79 | 0.66 | bench pfdcp, signoff sim |
-| Precharge time, worst tap (ns) | 28.7 | 43.5 | 18.8 | bench pre, signoff sim |
+| Ring Kvco, band 0 to band 7 (GHz/V) | 2.49 to 7.91 | 1.49 to 5.99 | 3.81 to 9.03 | bench ring, CI |
+| Ring power at 3.75 GHz (mW) | 0.21 | 0.13 | 0.31 | bench ring, CI |
+| Converter-window margin, worst ratio (%) | 6.67 | 1.89 | 11.57 | bench ring, CI |
+| Pump unit current Iu (uA) | 3.04 | 2.41 | 4.00 | bench model, CI |
+| Pump code, N = 8 to 15 | 7, 6, 6, 7, 7, 7, 6, 7 | same | same | CODE_TABLE, chosen with bench model |
+| Static phase error, seeds 1 and 2 (ps) | 3.6 | 5.37 | 4.1 | bench pfdcp (ss: CI) |
+| W and 2W of the lock detector, as the flags turn (ps) | 46, 102 | 72.5, 145 | 33.9, 71 | bench model, CI |
+| Filter leakage, pump and pre off (nA) | 0.63 | 1.55 | 0.66 | bench pfdcp (ss: CI) |
+| Precharge time, worst tap (ns) | 28.7 | 43.5 | 18.8 | bench model, CI |
 | Ladder current (uA) | 20.0 | 15.9 | 26.3 | bench pre, signoff sim |
-| Narrowest gated output pulse (ps) | 129.5 | 122.8 | 130.9 | bench obuf, signoff sim |
-| Output duty cycle (%) | 48.2 | 46.0 | 49.1 | bench obuf, signoff sim |
+| Narrowest gated output pulse (ps) | 129.5 | 122.8 | 130.8 | bench obuf, CI |
+| Output duty cycle (%) | 48.2 | 45.9 | 49.1 | bench obuf, CI |
 | Divider ratio errors, N = 8 to 15 | 0 | 0 | 0 | bench div, by hand |
 | Watchdog frequency (GHz) | 0.51 | 0.28 | 0.99 | bench div, by hand |
-| Converter swing (mV) and decision error (%) | 169, 1.1 | 99, 1.4 | no operating point | bench preset |
+| Converter swing (mV) and decision error (%) | 164, 1.56 | 102, 1.37 | 246, 2.06 | bench preset, CI |
 | Precharge settled error, worst tap (mV) | 0.49 | 0.68 | 1.44 | bench pre, signoff sim |
 
 

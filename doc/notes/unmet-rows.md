@@ -1,15 +1,16 @@
 # Unmet rows and their attempts
 
 Each row below is unmet on the last run and is listed in signoff/pending. An attempt is a design
-change made to meet the row and run on its bench. lock_typical has been met at tt since its third
-attempt, and its rows stay here as the record. The loop bench's own CPU time is kept the same way.
+change made to meet the row and run on its bench. Rows met since stay here as the record: lock_typical
+since its third attempt, lock_time since its sixth, preset_error at ff and the loop bench's CPU
+since the CI of a6ea24a. jitter is the one row of the specification still unmet.
 
 | Row | Attempt | What was tried | Result |
 |---|---|---|---|
 | lock_typical | 1 | two-run loop bench, settling run of 80 cycles from a 5.1 % preset | the run exceeded its 40-minute limit at tt on a loaded machine |
 | lock_typical | 2 | settling run cut to 55, then 30 cycles, to fit the CI time | ends before the loop settles (see loop-settling-length.md) |
 | lock_typical | 3 | pfd, obuf and pre at 120, 114 and 63 devices, oscillator and divider as one block emitting fb, 90-cycle settling run | met at tt: 8.99 ps over the last 20 cycles, settled after 237 ns (signoff sim, schematic) |
-| jitter | 1 | ring as built, estimate from impulse sensitivity and .noise | 8.3 ps, ring 7.2 ps |
+| jitter | 1 | ring as built, estimate from impulse sensitivity and .noise | 8.3 ps, ring 7.2 ps; 7.39 ps in the CI of a6ea24a (ring devices 6.06, control path 4.03, estimate), on the cells and noise bench of that commit; the ring itself was not redesigned for noise |
 | preset_error | 1 | composed bench, replica search and one conversion | 7.6 % at tt, 6.4 % at ss, no operating point at ff |
 | bw_low, bw_high, phase_margin, lock_time | 1 | code table from measured Kvco at tt and ss | met at tt and ss, no operating point at ff |
 | preset_error, half the limit | 1 | second conversion on the midpoints and a precharge to quarter taps; each seed's precharge stage with mismatch, from both ends | 6.54 % at tt on seeds 1 and 2 (7.66 % before), 7.25 % at tt and 5.99 % at ss in the CI of 3639c92 with the calibration's band probes; 9.72 % at tt and 6.61 % at ss on the full sweep of eight seeds (doc/preset_sweep.md), set by replica mismatch |
@@ -22,21 +23,13 @@ attempt, and its rows stay here as the record. The loop bench's own CPU time is 
 | loop bench CPU at tt | 2 | lean pfd, obuf and pre, fb-only oscillator block, cheaper preset deck | 41 minutes (2475 s, signoff sim at tt): preset deck 14, fit 2, settling run 13, lock run 13 |
 | loop bench CPU at tt | 3 | settling run on an event-driven oscillator at a 20 ps step, logic loads on the nets to the logic, lock run of five cycles from the second reference edge | 24 minutes in CI of 4be9f28 (1452 s at tt, 1317 s at ss): replica sweep 1.8, conversion 9.3, fit 1.6, settling run 6.6 (100 cycles), lock run 4.4; 18 minutes (1066 s at tt, 977 s at ss) in CI of 0dcbd9f with the same loop bench; 33 minutes (1995 s) in a signoff sim at tt with ss, ff and other runs at once |
 | loop bench CPU | 4 | preset from the replica frequencies with no conversion, settling run from the release | 1329 s at tt, 1147 s at ss and 1518 s at ff in the CI of 3639c92, where the lock run now starts a reference period earlier and the ff ring decks run at 2.5 ps |
+| loop bench CPU | 5 | start from the main ring's own staircase (no replica sweep), watchdog out of the lock run, settling run on its oscillator at the ring's rate and the sparse solver, ten-cycle lock run | met: 533 s at tt, 491 s at ss and 563 s at ff in the CI of a6ea24a, where the whole signoff run took 86 minutes of CPU and 16 minutes of wall time |
+| preset_error at ff | 2 | the conversion started from its operating point at 1 GOhm, held by .ic, fwin's stack nodes tied in reset | met: 6.31 % at tt, 6.01 % at ss and 8.49 % at ff in the CI of a6ea24a (doc/notes/fdc-ff-start.md) |
 
-## Loop bench CPU after three attempts
+## Loop bench CPU
 
-The loop bench's time is not reliably under the 20 minutes a corner. The same bench took 24
-minutes at tt in one clean-clone CI run and 18 in the next, since CPU time on this host moves by
-about a third from run to run; the breakdown below is from the first. Its preset deck
-runs one conversion of the flash converter on transistors: five replica rings, their window
-counters, ten integrators, five comparators and the timer, 1784 devices for 22 ns. The five rings at
-3.75 GHz run at their own phases, so their edges set the step for the whole deck (about 7400 points
-at the 3 ps maximum step, 6150 at 4 ps, and runs at 6 and 10 ps stopped on a time step too small
-with no saving up to that point). With the replica sweep that picks its band, the preset deck took
-12 of the 24 minutes in CI. The closed-loop part (fit, settling run and lock run) took the other 12.
-The cuts still seen on the closed-loop side come to about 3 minutes in that run: the watchdog
-out of the settling run (it shares only the ideal supply with the loop there) with a 50 ps step,
-about 2 minutes, and a lock run of four cycles that starts on the first reference edge, about 1.
-They were not taken: against the 4.2 minutes over in that run they would not meet the row, and the
-run-to-run spread is larger than what they save. The row stays in signoff/pending until the whole
-specification is built.
+Three attempts left the loop bench over its 20 minutes a corner, with CPU time on this host moving
+by about a third from run to run. The fifth attempt took the replica sweep and the conversion out of
+the loop bench's start, since bench preset runs both, and the start now needs only the main ring's
+staircase at the ladder levels in each band the search visits (121 to 141 s). In the CI of a6ea24a
+the lock run of ten cycles was the largest part, 221 to 296 s a corner.
