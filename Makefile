@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python3
 # the benches run under signoff as python3, so the venv goes first on the path
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: test pytest signoff loop bench fit sweep-pfdcp sweep-preset clean
+.PHONY: test pytest signoff loop bench fit wires sweep-pfdcp sweep-preset clean
 
 test: pytest signoff
 
@@ -33,6 +33,13 @@ loop: $(VENV)/ready
 # the fit at tt that the logic bench runs on, with the hash of the cells it was measured on
 fit: $(VENV)/ready
 	$(PYTHON) bench/model.py --write model/fit_tt.params
+
+# every bench at every corner with the wire load at 1x and 2x, compared in doc/wire_loads.md; a missed
+# row is a result here, so the report is written whatever signoff says, and fails only on a missing run
+WIRE_BENCHES := preset pre ring div obuf pfdcp loop model noise
+wires: $(VENV)/ready
+	-signoff sim signoff/pll.toml $(WIRE_BENCHES) --corner tt,ss,ff --at cwire=0.15e-15,0.30e-15 --out build/wires
+	$(PYTHON) bench/wire_loads.py build/wires/spec doc/wire_loads.md --benches "$(WIRE_BENCHES)"
 
 # full mismatch sweeps, recorded by hand in doc/ (too long for CI)
 sweep-pfdcp: $(VENV)/ready
