@@ -14,4 +14,6 @@ requirements.txt, and puts the venv first on PATH, so the benches that signoff s
 it as well. .ci/run only installs the system packages and calls `make test` (f46e9d3).
 
 `make pytest` on a fresh clone with an empty HOME made the venv and passed, and the clean-clone CI
-run that the README names ran `make test` the same way.
+run that the README names ran `make test` the same way. `make loop` on a fresh clone of 38e6735, with
+an empty HOME and no venv, made the venv, ran the loop bench at tt (lock error 1.183 ps, model
+agreement 7.38 %) and drew doc/lock_tt.png, and exited 0.
