@@ -51,9 +51,33 @@ def test_release_delay_without_feedback_fails():
 
 def test_ratio_errors_counts_cases():
     good = {(5.4, 8): [8, 8, 8], (2.0, 15): [15, 15, 15]}
-    assert div.ratio_errors(good) == 0
-    assert div.ratio_errors({**good, (5.4, 9): [9, 10, 9]}) == 1
-    assert div.ratio_errors({**good, (5.4, 9): [10, 9, 9], (2.0, 9): [9]}) == 2
+    assert div.ratio_errors(good, 2) == 0
+    assert div.ratio_errors({**good, (5.4, 9): [9, 10, 9]}, 2) == 1
+    assert div.ratio_errors({**good, (5.4, 9): [10, 9, 9], (2.0, 9): [9]}, 2) == 2
+
+
+def test_ratio_errors_counts_a_short_run():
+    assert div.ratio_errors({(2.0, 12): [12]}, 1) == 0
+    assert div.ratio_errors({(2.0, 12): [12]}, 2) == 1
+    assert div.ratio_errors({(2.0, 12): []}, 1) == 1
+
+
+def test_fastest_code_in_both_orders():
+    assert div.fastest({6: 0.547, 7: 0.544}) == (6, 0.547)
+    assert div.fastest({7: 0.544, 6: 0.547}) == (6, 0.547)
+    assert div.fastest({6: 0.544, 7: 0.547}) == (7, 0.547)
+    with pytest.raises(measure.MeasureError):
+        div.fastest({})
+
+
+def test_every_ratio_runs_at_the_top_rate():
+    assert sorted(ratio for group in div.TOP_GROUPS for ratio in group) == list(div.RATIOS)
+    assert div.TOP_PERIODS >= 2
+
+
+def test_the_low_sweep_has_each_cell_swallow_alone_and_together():
+    swallows = {ratio - 8 for ratio in div.LOW_RATIOS}
+    assert {0, 1, 2, 4, 7} <= swallows
 
 
 def test_code_pins():
@@ -128,3 +152,68 @@ def test_worst_keeps_the_sign_in_both_orders():
 def test_worst_of_nothing_fails():
     with pytest.raises(measure.MeasureError):
         div.worst({})
+
+
+def pump_curve(knee=0.52, slope=200e-6, current=20e-6):
+    """A pump current flat at current up to knee, then falling by slope per volt, on 5 mV steps from 0.35 V."""
+    vctl = np.round(np.arange(0.35, 0.70001, 0.005), 6)
+    return vctl, np.where(vctl <= knee, current, current - slope * (vctl - knee))
+
+
+def test_compliance_known():
+    vctl, current = pump_curve()
+    # 10 % of 20 uA is lost 10 mV past the knee
+    assert div.compliance(vctl, current) == pytest.approx(0.53)
+    assert div.compliance(vctl, current, drop=0.2) == pytest.approx(0.54)
+
+
+def test_compliance_takes_the_first_fall():
+    vctl, current = pump_curve()
+    current[-3:] = 20e-6
+    assert div.compliance(vctl, current) == pytest.approx(0.53)
+
+
+def test_compliance_reads_a_current_that_holds_as_a_failure():
+    vctl, current = pump_curve(knee=0.9)
+    with pytest.raises(measure.MeasureError):
+        div.compliance(vctl, current)
+
+
+def test_compliance_refuses_a_sinking_or_garbled_sweep():
+    vctl, current = pump_curve()
+    with pytest.raises(measure.MeasureError):
+        div.compliance(vctl, -current)
+    with pytest.raises(measure.MeasureError):
+        div.compliance(vctl[::-1], current[::-1])
+    with pytest.raises(measure.MeasureError):
+        div.compliance(vctl[:5], current)
+    with pytest.raises(measure.MeasureError):
+        div.compliance(vctl[:1], current[:1])
+
+
+def chirp(first_ghz, last_ghz, start=0.0, stop=3e-9):
+    """Rising edges of a clock whose frequency moves linearly in time from first_ghz to last_ghz."""
+    edges, time = [], start
+    while time < stop:
+        edges.append(time)
+        rate = first_ghz + (last_ghz - first_ghz) * (time - start) / (stop - start)
+        time += 1e-9 / rate
+    return np.array(edges)
+
+
+def test_settling_from_above_known():
+    first, second = div.settling_from_above(chirp(5.0, 5.0), 1e-9, 3e-9)
+    assert first == pytest.approx(5e9, rel=1e-6) and second == pytest.approx(5e9, rel=1e-6)
+    first, second = div.settling_from_above(chirp(4.8, 4.6), 1e-9, 3e-9)
+    assert 4.6e9 < second < first < 4.8e9
+
+
+def test_settling_from_above_refuses_a_ring_speeding_up():
+    with pytest.raises(measure.MeasureError):
+        div.settling_from_above(chirp(4.6, 4.8), 1e-9, 3e-9)
+
+
+def test_settling_from_above_needs_edges_in_each_half():
+    edges = chirp(5.0, 5.0)
+    with pytest.raises(measure.MeasureError):
+        div.settling_from_above(edges[edges < 1.5e-9], 1e-9, 3e-9)
