@@ -4,9 +4,9 @@ current_design pll_ctrl
 
 # clocks
 create_clock -name ref_clk -period 4000 [get_ports ref_clk]
-# The watchdog runs at 0.9868 GHz at ff, with its fastest period 1013.3 ps (bench div,
-# signoff sim signoff/pll.toml div --corner ff, schematic).
-create_clock -name wdog_clk -period 1013 [get_ports wdog_clk]
+# The watchdog's fastest period is 1013.4 ps at ff (bench div, schematic). We time the detector at
+# 950 ps to leave about 6 % for mismatch, which bench div does not draw.
+create_clock -name wdog_clk -period 950 [get_ports wdog_clk]
 set_clock_groups -asynchronous -group ref_clk -group wdog_clk
 set_clock_uncertainty 50 [all_clocks]
 
