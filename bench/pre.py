@@ -1,5 +1,6 @@
 """Bench pre: precharge to every tap from both ends of the control range, and the off-state leakage."""
 
+import resource
 import sys
 
 import measure
@@ -47,6 +48,8 @@ def main():
     print(f"time_ns = {slowest:.2f}")
     print(f"leak_na = {leak * 1e9:.3f}")
     print(f"ladder_ua = {max(ladder):.2f}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {used.ru_utime + used.ru_stime:.1f}")
 
 
 if __name__ == "__main__":
