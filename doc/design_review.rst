@@ -54,8 +54,8 @@ that covers it in this tree, or the part not yet built that will. Rows marked *o
      - serious
      - No reset to ground. Ratioed sources drive vz and vctl from where they are, stop on vz, and
        sit behind T-switches when off.
-     - bench pre prints the off-state leakage (1.6 nA at ss); bench pfdcp holds pre switched off
-       and prints its leakage; row static_phase at ss.
+     - bench pre prints the off-state leakage (1.6 nA at ss), judged by the project's row
+       pre_leak; bench pfdcp holds pre switched off and prints its leakage; row static_phase at ss.
    * - 6
      - Loss of reference judged on the feedback clock misses a reference lost while the ring is
        off, can flag falsely in lock, and leaves lock high after a long outage.
@@ -276,7 +276,8 @@ that covers it in this tree, or the part not yet built that will. Rows marked *o
      - The clear sets every mod node high and every out low, the one chain state that is right at
        every ratio, and a latch holds fb low until the first counted edge. The first edge follows
        the Nth rising edge of the ring after the release.
-     - bench div (``rst_delay_errors``, ``first_edge_err_ps``); the model bench's divider fit; the
+     - bench div (``rst_delay_errors``, ``first_edge_err_ps``, the project's row div_release at
+       every corner); the model bench's divider fit; the
        loop bench's settling run, which starts from the release.
    * - 37
      - A detector released after the first feedback edge took the next reference edge as leading
@@ -545,10 +546,10 @@ that covers it in this tree, or the part not yet built that will. Rows marked *o
      - flow/constraint.sdc clocked wdog_clk at 2000 ps, half the watchdog's rate at ff, so the
        watchdog's paths were timed at half their fastest rate.
      - minor
-     - wdog_clk at 1013 ps, the watchdog's period at ff from the div bench
-       (doc/notes/flow-wdog-clock.md).
-     - bench flow: no violation, worst setup slack 408.3 ps and hold slack 10.2 ps in the CI of
-       a6ea24a.
+     - wdog_clk at 950 ps, under the watchdog's period at ff from the div bench (1013.4 ps), which
+       the project's row wdog_fast holds at 950 ps or more (doc/notes/flow-wdog-clock.md).
+     - bench flow (no violation; setup slack 408.3 ps and hold slack 10.2 ps at 1013 ps in the CI
+       of a6ea24a, 347.5 and 14.1 ps at 950 ps); row wdog_fast of bench div.
    * - 66
      - The jitter figure differed across signoff/pending (8.3 ps), the README (7.4) and a note (6.6),
        each from a different run.
@@ -580,3 +581,14 @@ that covers it in this tree, or the part not yet built that will. Rows marked *o
      - None needed: with the boost bank on its own switches the largest V(vdm) - V(vctl) at ss on
        CI's seeds is 16.84 mV, far from a saturated buffer (doc/notes/cp-boost-bank.md).
      - bench pfdcp prints ``vdm_mv`` at each seed and level (16.84 mV at ss in the CI of a6ea24a).
+   * - 70
+     - The div bench clocked the divider at a fixed 5.4, 3.9 and 5.4 GHz at tt, ss and ff while the
+       ring reaches 5.64, 4.65 and 6.39 GHz, and signoff never ran the div or pre benches, since no
+       row named their figures.
+     - serious
+     - Bench div measures the pump's upper compliance for each code of the table, runs the ring in
+       band 7 there and counts every ratio at that rate (doc/notes/div-top-rate.md). The project's
+       rows div_count, div_release, div_power, wdog_fast, wdog_slow, wdog_power, pre_error,
+       pre_time and pre_leak bound the div and pre benches' figures (doc/notes/pre-rows.md).
+     - bench div at every corner (5.859, 4.651 and 6.853 GHz, no ratio error); bench pre at every
+       corner; ``tests/test_div.py``.

@@ -49,8 +49,7 @@ The specification's rows, with the run behind each figure, are in the results ta
 The rows below marked CI come from the `signoff run` in the clean-clone CI of commit a6ea24a, one
 bench at each corner it runs. The detector's static phase error at tt and ff comes from `signoff sim`
 runs of bench pfdcp on the present cells, the filter leakage at tt and ff, the ladder current and the
-precharge's settled error from runs of bench pfdcp and bench pre on earlier cells, and the divider's figures from a hand run of bench div, which signoff
-does not run yet. All are schematic (pre-layout) figures.
+precharge's settled error from runs of bench pfdcp and bench pre on earlier cells, and the divider's figures from `signoff sim` runs of bench div on 190885b. All are schematic (pre-layout) figures.
 
 | Block figure | tt | ss | ff | Run |
 |---|---|---|---|---|
@@ -66,8 +65,8 @@ does not run yet. All are schematic (pre-layout) figures.
 | Ladder current (uA) | 20.0 | 15.9 | 26.3 | bench pre, signoff sim |
 | Narrowest gated output pulse (ps) | 129.5 | 122.8 | 130.8 | bench obuf, CI |
 | Output duty cycle (%) | 48.2 | 45.9 | 49.1 | bench obuf, CI |
-| Divider ratio errors, N = 8 to 15 | 0 | 0 | 0 | bench div, by hand |
-| Watchdog frequency (GHz) | 0.51 | 0.28 | 0.99 | bench div, by hand |
+| Divider ratio errors, N = 8 to 15, at the ring's top rate | 0 at 5.859 GHz | 0 at 4.651 GHz | 0 at 6.853 GHz | bench div, signoff sim |
+| Watchdog period (ps) | 1963.9 | 3612.4 | 1013.4 | bench div, signoff sim |
 | Converter swing (mV) and decision error (%) | 164, 1.56 | 102, 1.37 | 246, 2.06 | bench preset, CI |
 | Precharge settled error, worst tap (mV) | 0.49 | 0.68 | 1.44 | bench pre, signoff sim |
 

@@ -401,9 +401,10 @@ brackets at its far end, and have not been repeated with them.
 
 flow/config.mk and flow/constraint.sdc take pll_ctrl through the stock ORFS flow on asap7. Synthesis
 uses the slow corner (CORNER = WC) and repair uses both, and the SDC is in ps. The reference is
-timed at 4000 ps and the watchdog at 1013 ps, as asynchronous groups. The watchdog's period is its
-fastest at ff, where bench div measures 0.9868 GHz (schematic, `signoff sim signoff/pll.toml div
---corner ff`), so no corner clocks the detector faster than it is timed. The register port is launched
+timed at 4000 ps and the watchdog at 950 ps, as asynchronous groups. The watchdog's period is its
+shortest at ff, where bench div measures 1013.4 ps (schematic, `signoff sim signoff/pll.toml div
+--corner ff`), and row wdog_fast holds it at 950 ps or more, so no corner clocks the detector faster
+than it is timed. The register port is launched
 by reference flip-flops outside the block, so it gets 800 ps of input delay, and 300 ps at least.
 win and win2 get the same delays from the falling edge of the reference, where the PFD retimes them,
 so the rising edge that samples them has half a period. q, done and rst_n are not timed, because q
@@ -415,9 +416,9 @@ cell area without fill and, at each corner, the worst setup and hold path by sta
 
 | Figure | Value | Run |
 |---|---|---|
-| violations | 0 | `signoff sim signoff/pll.toml flow` with the boost and the watchdog at 1013 ps, routed layout |
-| setup_slack_ps | 398.3 (slow corner, wdog_clk, from return_count[1] to return_count[3]) | same run, extracted parasitics |
-| hold_slack_ps | 10.0 (fast corner, removal check from ref_rst_sync[1] to lor_flag) | same run |
+| violations | 0 | `signoff sim signoff/pll.toml flow` with the boost and the watchdog at 950 ps, routed layout |
+| setup_slack_ps | 347.5 (slow corner, wdog_clk) | same run, extracted parasitics |
+| hold_slack_ps | 14.1 (fast corner) | same run |
 | cell_area_um2 | 196.89 (standard cells without fill) | same run |
 
 The worst setup path of the reference domain is from win to the timer, 702.0 ps at the slow corner,
