@@ -41,5 +41,13 @@ sweep-pfdcp: $(VENV)/ready
 sweep-preset: $(VENV)/ready
 	PRESET_SEEDS=1,2,3,4,5,6,7,8 PRESET_CONVERSIONS=all signoff sim signoff/pll.toml preset --corner $(CORNER)
 
+# each block's bench once at every crossing of the ranges, outside CI, recorded in doc/crossings.md
+CROSSINGS_OUT := build/crossings
+
+.PHONY: crossings
+crossings: $(VENV)/ready
+	$(PYTHON) bench/crossings.py run --out $(CROSSINGS_OUT)
+	$(PYTHON) bench/crossings.py record --out $(CROSSINGS_OUT) --doc doc/crossings.md
+
 clean:
 	rm -rf build
