@@ -164,13 +164,14 @@ def markdown(records, commit, command_line):
             lines.append(f"| {figure} | " + " | ".join("" if value is None else number(value) for value in values)
                          + " |")
         lines.append("| CPU (s) | " + " | ".join(f"{records[(name, bench)]['cpu_s']:.0f}" for name in present) + " |")
-        lines += ["| Exit | " + " | ".join(str(records[(name, bench)]["exit"]) for name in present) + " |", ""]
+        lines.append("| Exit | " + " | ".join(str(records[(name, bench)]["exit"]) for name in present) + " |")
+        notes = []
         for name in present:
             record = records[(name, bench)]
             for row, worst, unit, status in record["rows"]:
-                lines.append(f"* {name}: {row}: {worst} {unit}, {status}." if worst else f"* {name}: {row}: {status}.")
-            for error in record["errors"]:
-                lines.append(f"* {name}: failed: {error}")
+                notes.append(f"* {name}: {row}: {worst} {unit}, {status}." if worst else f"* {name}: {row}: {status}.")
+            notes += [f"* {name}: failed: {error}" for error in record["errors"]]
+        lines += [""] + notes if notes else []
     missing = [f"{bench} at {name}" for bench in BENCHES for name in CROSSINGS if (name, bench) not in records]
     total = sum(record["cpu_s"] for record in records.values())
     lines += ["", f"The {len(records)} runs took {total / 60:.0f} minutes of CPU in all.",
