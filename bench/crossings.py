@@ -112,7 +112,7 @@ def run_one(name, bench, out):
     logs = sorted(folder.glob(f"spec/{bench}/*/command.log"))
     log = logs[0].read_text() if len(logs) == 1 else ""
     table = folder / "spec" / "table.md"
-    record = {"crossing": name, "bench": bench, "command": " ".join(line), "exit": done.returncode,
+    record = {"crossing": name, "bench": bench, "commit": commit(), "command": " ".join(line), "exit": done.returncode,
               "cpu_s": round(cpu, 1), "figures": figures(log),
               "rows": rows(table.read_text()) if table.exists() else [],
               "errors": [match.group(1) for match in map(ERROR.match, log.splitlines()) if match]}
@@ -142,7 +142,9 @@ def number(value):
 def markdown(records, commit, command_line):
     """The generated part of doc/crossings.md."""
     known = corners()
-    lines = [BEGIN, "", f"Made by `{command_line}` on commit {commit}. Every figure is from the schematic.", "",
+    made = sorted({record.get("commit", "unknown") for record in records.values()})
+    lines = [BEGIN, "", f"Made by `{command_line}`, run on commit {', '.join(made)} and recorded on commit {commit}. "
+             "Every figure is from the schematic.", "",
              "| Crossing | Process | Supply (V) | Temperature (C) | rscale | cscale | Meaning |",
              "|---|---|---|---|---|---|---|"]
     for name in CROSSINGS:

@@ -75,14 +75,15 @@ def test_merge_replaces_only_the_generated_part():
 
 def record(name, bench, value, errors=()):
     return {"crossing": name, "bench": bench, "command": "signoff sim", "exit": 1 if errors else 0, "cpu_s": 12.3,
-            "figures": {"fmin_ghz": value}, "rows": [], "errors": list(errors)}
+            "figures": {"fmin_ghz": value}, "rows": [], "errors": list(errors), "commit": "abc1234"}
 
 
 def test_markdown_tabulates_each_crossing_and_lists_what_did_not_run(monkeypatch):
     monkeypatch.setattr(crossings, "corners", lambda: CORNERS)
     records = {("ss_cold", "ring"): record("ss_cold", "ring", 0.7411),
                ("ff_hot_low", "ring"): record("ff_hot_low", "ring", 1.9, ["ring_b0: timestep too small"])}
-    text = crossings.markdown(records, "abc1234", "make crossings")
+    text = crossings.markdown(records, "def5678", "make crossings")
+    assert "run on commit abc1234 and recorded on commit def5678" in text
     assert "| fmin_ghz | 0.7411 | 1.9 |" in text
     assert "* ff_hot_low: failed: ring_b0: timestep too small" in text
     assert "| ss_cold | ss | 0.665 | -40 | 1.2 | 1.2 |" in text
