@@ -93,8 +93,27 @@ which no bench can see.
 
 The added capacitance is three times a device's own drain capacitance without it, and a two-fin
 inverter's output gains about 0.13 fF, close to the 0.15 fF of wire that every net already carries.
-Ring, divider and buffer speeds will move by several percent, so every block's rows need a rerun
-after the rule is applied.
+To see the size on a block, we ran the ring bench at tt and at ss, directly with the SIGNOFF_*
+environment, once on the ring's cells as they are (vco_bias, vco_cell, ring and the div23, div and
+obuf loads) and once on the same cells with the fin rule applied by `bench/junctions.py annotate`.
+These are schematic figures from those four runs on the cells of main at 8b901a9.
+
+| Figure | tt as drawn | tt, fin rule | ss as drawn | ss, fin rule |
+|---|---|---|---|---|
+| fmin_ghz | 1.0696 | 1.0240 | 0.7148 | 0.6852 |
+| fmax_ghz | 5.6364 | 4.7813 | 4.6505 | 3.8349 |
+| overlap_pct | 25.87 | 29.56 | 17.98 | 21.87 |
+| window_margin_pct | 6.67 | 7.36 | 1.89 | -4.49 |
+| window_worst_ratio | 13 | 8 | 10 | 15 |
+| kvco_b0_ghz_per_v | 2.485 | 2.418 | 1.486 | 1.449 |
+| kvco_b7_ghz_per_v | 7.915 | 6.855 | 5.989 | 5.083 |
+| power_mw at 3.75 GHz | 0.2059 | 0.1984 | 0.1306 | 0.1667 |
+
+The fastest band loses most (15 % at tt, 18 % at ss), since its bank capacitors are switched out and
+the junctions then make a larger share of each node. At ss the ring's top falls to 3.83 GHz, under
+the 3.9 GHz of the ring_high row, and ratio 15 (3.75 GHz) no longer lies inside any band's converter
+window. So applying the rule breaks the ring at ss as it stands, and the ring needs more speed at
+its top before or with the rule. Every other block's rows need a rerun once the rule is in.
 
 `python3 bench/junctions.py annotate spice/CELL.sp` prints a cell with the rule applied to every
 device line and leaves other lines as they are (continuations are folded). It refuses a device that
