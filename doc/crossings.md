@@ -22,8 +22,7 @@ crossing, with the crossing's base corner and the moved settings as `--at` value
 supply, temperature and any corner parameter with `--at`, so a crossing needs no corner of its own in
 the locked limits file. signoff then writes the header (model card, `.temp`, `vdd`, `rscale`, `cscale`
 and `cwire`) and sets the SIGNOFF_* environment that bench/spice.py reads, the corner keeps its name
-(ss or ff), and the rows that hold at that corner are judged by signoff as usual. We checked the
-header of each run. The benches that key a setting on the corner's name keep the base corner's value,
+(ss or ff), and signoff judges the bench's rows there. We checked the header of all 20 runs. The benches that key a setting on the corner's name keep the base corner's value,
 so div clocks the divider at 3.9 GHz at both ss crossings and at 5.4 GHz at both ff crossings, and the
 ring bench takes its frequency guesses and time step from the base corner.
 
