@@ -592,3 +592,20 @@ that covers it in this tree, or the part not yet built that will. Rows marked *o
        pre_time and pre_leak bound the div and pre benches' figures (doc/notes/pre-rows.md).
      - bench div at every corner (5.859, 4.651 and 6.853 GHz, no ratio error); bench pre at every
        corner; ``tests/test_div.py``.
+   * - 71
+     - No device carries asej, adej, psej or pdej, and BSIM-CMG derives none of them from the fin
+       count, so the schematic has no source or drain junction capacitance at all. With the fin
+       rule the former ring's top at ss fell from 4.65 to 3.83 GHz, under ring_high, and the
+       window margin at ss went to -4.49 %.
+     - serious
+     - The fin rule of doc/junctions.md, applied by ``bench/junctions.py annotate``, once the ring
+       has the speed to carry it (*open*, ``junction_areas``).
+     - ``bench/junctions.py check`` (CJDT 0 without geometry, 36.4 aF a fin at 0 V with it);
+       ``tests/test_junctions.py``; the ring bench at ss after the rule.
+   * - 72
+     - The obuf bench resets the buffers 800 ps after the last gate edge, while the buffer's
+       opening latency reaches about three ring periods (805 ps at ss with R and C low), so at that
+       crossing the bench found no pulse and gave no gate_pulse figure.
+     - minor
+     - The reset is to be timed in ring periods with margin (*open*, ``crossings``).
+     - ``make crossings`` (doc/crossings.md, doc/notes/junction-obuf-opening-latency.md).

@@ -73,5 +73,6 @@ precharge's settled error from runs of bench pfdcp and bench pre on earlier cell
 
 ## Not yet characterised
 
-The lock-time table in both modes at every ratio and corner, the margins with doubled wire load,
-and the runs at the range crossings are not made yet. They are listed in `signoff/pending`.
+The lock-time table in both modes at every ratio and corner and the margins with doubled wire load
+are not made yet, and the devices carry no junction geometry yet (doc/junctions.md). The block
+benches at the range crossings are in doc/crossings.md. All are listed in `signoff/pending`.
