@@ -2,6 +2,7 @@
 """Detector-and-pump bench: static phase error with mismatch, window thresholds, leakage, up/down match and the
 acquisition boost's pump codes."""
 
+import fnmatch
 import os
 import re
 import resource
@@ -16,7 +17,8 @@ import mismatch  # noqa: E402
 import spice  # noqa: E402
 
 # Mismatch: each device draws delvtrand from numpy's default_rng(seed), sigma 15 mV / sqrt(nfin nf L / 21 nm).
-# CI runs seeds 1 and 2; PFDCP_SEEDS="1-10" runs the full list.
+# CI runs seeds 1 and 2; PFDCP_SEEDS="1-10" runs the full list. PFDCP_DRAW="pfd" or "cp,cpbias" or
+# "pfd/nfu*" keeps the draws of those cells or devices only, to split the error by block.
 SEEDS = "1,2"
 VCTL = (0.20, 0.35, 0.50)
 CODE = 12
@@ -55,6 +57,37 @@ def seeds(text):
     if not chosen:
         raise ValueError("no seeds")
     return chosen
+
+
+def draw_list(text, cells):
+    """[(cell, device pattern)] from a list such as 'pfd,cp/nbu*'; each entry must name a cell of the
+    netlist text and match one of its devices."""
+    known = {name.lower(): body for name, (_, body) in mismatch.subcircuits(cells).items()}
+    chosen = []
+    for part in text.replace(" ", "").lower().split(","):
+        cell, _, pattern = part.partition("/")
+        if cell not in known:
+            raise ValueError(f"draw list {text!r}: no cell {cell!r}")
+        devices = [line.split()[0].lower() for line in known[cell] if line.strip()[:1].lower() == "n"]
+        if not fnmatch.filter(devices, pattern or "*"):
+            raise ValueError(f"draw list {text!r}: no device of {cell} matches {pattern!r}")
+        chosen.append((cell, pattern or "*"))
+    return chosen
+
+
+def keep_draws(copies, chosen):
+    """The cell copies of mismatch.apply with delvtrand left on the chosen devices only."""
+    out, cell = [], None
+    for line in copies.split("\n"):
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            cell = words[1].lower().split("__")[0]
+        elif "delvtrand=" in line:
+            device = words[0].lower()
+            if not any(cell == name and fnmatch.fnmatch(device, pattern) for name, pattern in chosen):
+                line = re.sub(r"\s+delvtrand=\S+", "", line)
+        out.append(line)
+    return "\n".join(out)
 
 
 def clock(rising, period, vdd, edge=EDGE):
@@ -166,6 +199,10 @@ class Bench:
         for cell, expected in (("ring", RING_PORTS), ("pre", PRE_PORTS), ("ladder", LADDER_PORTS)):
             if ports(self.cells, cell) != expected:
                 raise measure.MeasureError(f"spice/{cell}.sp does not have the {cell} ports the bench drives")
+        draws = os.environ.get("PFDCP_DRAW", "")
+        self.draws = draw_list(draws, self.cells) if draws else None
+        if self.draws:
+            self.notes.append(f"mismatch drawn only for {draws}")
         self.notes.append("ring input on vctl: ring held off")
         self.notes.append("precharge stage present, switched off")
 
@@ -184,7 +221,10 @@ class Bench:
 
     def deck(self, seed, lines):
         """Cells with this seed's draw and the body that uses them."""
-        return mismatch.apply(self.cells, "\n".join(lines), seed)
+        cells, body = mismatch.apply(self.cells, "\n".join(lines), seed)
+        if self.draws:
+            cells = keep_draws(cells, self.draws)
+        return cells, body
 
     def run(self, name, seed, lines, control):
         cells, body = self.deck(seed, lines)

@@ -139,3 +139,50 @@ def test_ratio_error_sign_and_size():
     assert pfdcp.ratio_error_pct(3.875 * normal, normal, 31, 8) == pytest.approx([0.0, 0.0])
     with pytest.raises(measure.MeasureError):
         pfdcp.ratio_error_pct(-normal, normal, 24, 6)
+
+
+DRAW_CELLS = """* a detector and a pump stand-in
+.subckt pfd a y vdd vss
+Nia y a vdd vdd pmos_lvt l=21n nfin=2 $ input
+Nfa y a vss vss nmos_lvt l=21n nfin=2
+.ends
+.subckt cp a y vdd vss
+Nbias y a vss vss nmos_lvt l=84n nfin=4
+.ends
+"""
+
+
+def drawn_devices(copies):
+    found, cell = set(), None
+    for line in copies.split("\n"):
+        words = line.split()
+        if words and words[0] == ".subckt":
+            cell = words[1].split("__")[0]
+        elif "delvtrand=" in line:
+            found.add((cell, words[0]))
+    return found
+
+
+def test_keep_draws_by_cell_and_device():
+    copies, _ = pfdcp.mismatch.apply(DRAW_CELLS, "Xpfd a b vdd 0 pfd\nXcp b c vdd 0 cp", 4)
+    assert drawn_devices(copies) == {("pfd", "Nia"), ("pfd", "Nfa"), ("cp", "Nbias")}
+    only_pfd = pfdcp.keep_draws(copies, pfdcp.draw_list("pfd", DRAW_CELLS))
+    assert drawn_devices(only_pfd) == {("pfd", "Nia"), ("pfd", "Nfa")}
+    only_cp = pfdcp.keep_draws(copies, pfdcp.draw_list("cp", DRAW_CELLS))
+    assert drawn_devices(only_cp) == {("cp", "Nbias")}
+    inputs = pfdcp.keep_draws(copies, pfdcp.draw_list("pfd/ni*, cp", DRAW_CELLS))
+    assert drawn_devices(inputs) == {("pfd", "Nia"), ("cp", "Nbias")}
+    assert "$ input" in inputs
+
+
+def test_kept_draws_keep_their_values():
+    copies, _ = pfdcp.mismatch.apply(DRAW_CELLS, "Xpfd a b vdd 0 pfd\nXcp b c vdd 0 cp", 4)
+    kept = pfdcp.keep_draws(copies, pfdcp.draw_list("cp", DRAW_CELLS))
+    line = next(line for line in copies.split("\n") if line.startswith("Nbias"))
+    assert line in kept.split("\n")
+
+
+@pytest.mark.parametrize("text", ["lf", "pfd/nq*", "pfd,,cp", ""])
+def test_draw_list_refuses_what_the_netlist_lacks(text):
+    with pytest.raises(ValueError):
+        pfdcp.draw_list(text, DRAW_CELLS)
