@@ -18,7 +18,7 @@ import spice  # noqa: E402
 
 # Mismatch: each device draws delvtrand from numpy's default_rng(seed), sigma 15 mV / sqrt(nfin nf L / 21 nm).
 # CI runs seeds 1 and 2; PFDCP_SEEDS="1-10" runs the full list. PFDCP_DRAW="pfd" or "cp,cpbias" or
-# "pfd/nfu*" keeps the draws of those cells or devices only, to split the error by block.
+# "pfd/nfu*" keeps the draws of those cells or devices only ("none" keeps none), to split the error by block.
 SEEDS = "1,2"
 VCTL = (0.20, 0.35, 0.50)
 CODE = 12
@@ -61,9 +61,11 @@ def seeds(text):
 
 def draw_list(text, cells):
     """[(cell, device pattern)] from a list such as 'pfd,cp/nbu*'; each entry must name a cell of the
-    netlist text and match one of its devices."""
+    netlist text and match one of its devices. 'none' keeps no draw."""
     known = {name.lower(): body for name, (_, body) in mismatch.subcircuits(cells).items()}
     chosen = []
+    if text.strip().lower() == "none":
+        return chosen
     for part in text.replace(" ", "").lower().split(","):
         cell, _, pattern = part.partition("/")
         if cell not in known:
@@ -201,7 +203,7 @@ class Bench:
                 raise measure.MeasureError(f"spice/{cell}.sp does not have the {cell} ports the bench drives")
         draws = os.environ.get("PFDCP_DRAW", "")
         self.draws = draw_list(draws, self.cells) if draws else None
-        if self.draws:
+        if self.draws is not None:
             self.notes.append(f"mismatch drawn only for {draws}")
         self.notes.append("ring input on vctl: ring held off")
         self.notes.append("precharge stage present, switched off")
@@ -222,7 +224,7 @@ class Bench:
     def deck(self, seed, lines):
         """Cells with this seed's draw and the body that uses them."""
         cells, body = mismatch.apply(self.cells, "\n".join(lines), seed)
-        if self.draws:
+        if self.draws is not None:
             cells = keep_draws(cells, self.draws)
         return cells, body
 

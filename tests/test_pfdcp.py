@@ -173,6 +173,7 @@ def test_keep_draws_by_cell_and_device():
     inputs = pfdcp.keep_draws(copies, pfdcp.draw_list("pfd/ni*, cp", DRAW_CELLS))
     assert drawn_devices(inputs) == {("pfd", "Nia"), ("cp", "Nbias")}
     assert "$ input" in inputs
+    assert drawn_devices(pfdcp.keep_draws(copies, pfdcp.draw_list("none", DRAW_CELLS))) == set()
 
 
 def test_kept_draws_keep_their_values():
