@@ -16,7 +16,8 @@ import measure  # noqa: E402
 import mismatch  # noqa: E402
 import spice  # noqa: E402
 
-# Mismatch: each device draws delvtrand from numpy's default_rng(seed), sigma 15 mV / sqrt(nfin nf L / 21 nm).
+# Mismatch: each device draws delvtrand from the seed and its path (mismatch.path_offset), sigma 15 mV /
+# sqrt(nfin nf L / 21 nm).
 # CI runs seeds 1 and 2; PFDCP_SEEDS="1-10" runs the full list. PFDCP_DRAW="pfd" or "cp,cpbias" or
 # "pfd/nfu*" keeps the draws of those cells or devices only ("none" keeps none), to split the error by block.
 SEEDS = "1,2"

@@ -5,7 +5,7 @@
 * bias
 Nbias ib ib vss vss nmos_lvt l=84n nfin=4 $ one unit: every source below is a multiple of it, long for matching
 Nbfeed vbp ib vss vss nmos_lvt l=84n nfin=16 $ 4 units, so vbp recovers from a bank's gate charge in about 0.5 ns
-Nbpdio vbp vbp vdd vdd pmos_lvt l=84n nfin=16 $ 4 units, sets vbp
+Nbpdio vbp vbp vdd vdd pmos_lvt l=84n nfin=48 $ 4 units, sets vbp
 Nbafeed vbpa ib vss vss nmos_lvt l=84n nfin=4 $ one unit
 Nbadio vbpa vbpa vdd vdd pmos_lvt l=84n nfin=4 $ one unit, sets vbpa for the amplifier away from the banks' gates
 
@@ -50,16 +50,18 @@ Ngn3p vbn cb3 gn3 vdd pmos_lvt l=21n nfin=1 $ carries no DC current, minimum
 Ngn3d gn3 cb3 vss vss nmos_lvt l=21n nfin=1 $ holds an unused bank off, minimum
 
 * source banks, binary weighted
-Nps0 px gp0 vdd vdd pmos_lvt l=84n nfin=4 $ 1 unit; long channel for output resistance and matching
-Nps1 px gp1 vdd vdd pmos_lvt l=84n nfin=8 $ 2 units
-Nps2 px gp2 vdd vdd pmos_lvt l=84n nfin=16 $ 4 units
-Nps3 px gp3 vdd vdd pmos_lvt l=84n nfin=32 $ 8 units
-Nps4 px4 vbp vdd vdd pmos_lvt l=84n nfin=64 $ 16 units for the acquisition boost, always biased
-Nns0 nx gn0 vss vss nmos_lvt l=84n nfin=4 $ 1 unit; long channel for output resistance and matching
-Nns1 nx gn1 vss vss nmos_lvt l=84n nfin=8 $ 2 units
-Nns2 nx gn2 vss vss nmos_lvt l=84n nfin=16 $ 4 units
-Nns3 nx gn3 vss vss nmos_lvt l=84n nfin=32 $ 8 units
-Nns4 nx4 vbn vss vss nmos_lvt l=84n nfin=64 $ 16 units for the acquisition boost, always biased
+* Each device on vbp or vbn has its bank's density: 12 fins a unit at 84 nm on the PMOS side, for
+* headroom at the top of the range, and 8 fins a unit at 168 nm on the NMOS side, for matching.
+Nps0 px gp0 vdd vdd pmos_lvt l=84n nfin=12 $ 1 unit
+Nps1 px gp1 vdd vdd pmos_lvt l=84n nfin=24 $ 2 units
+Nps2 px gp2 vdd vdd pmos_lvt l=84n nfin=48 $ 4 units
+Nps3 px gp3 vdd vdd pmos_lvt l=84n nfin=96 $ 8 units
+Nps4 px4 vbp vdd vdd pmos_lvt l=84n nfin=192 $ 16 units for the acquisition boost, always biased
+Nns0 nx gn0 vss vss nmos_lvt l=168n nfin=8 $ 1 unit
+Nns1 nx gn1 vss vss nmos_lvt l=168n nfin=16 $ 2 units
+Nns2 nx gn2 vss vss nmos_lvt l=168n nfin=32 $ 4 units
+Nns3 nx gn3 vss vss nmos_lvt l=168n nfin=64 $ 8 units
+Nns4 nx4 vbn vss vss nmos_lvt l=168n nfin=128 $ 16 units for the acquisition boost, always biased
 
 * steering switches
 Nsuo vctl upb px vdd pmos_lvt l=21n nfin=6 $ small drop at 45 uA, little charge injection
@@ -69,8 +71,8 @@ Nsdd vdm dnb nx vss nmos_lvt l=21n nfin=6 $ matches its output switch
 
 * boost bank switches
 * The 16-unit banks keep their gates on vbp and vbn and steer through their own switches, so the
-* shared switches never carry more than 15 units. Switching 64 fins of gate on and off would pull
-* the bias lines by over 100 mV at every boost edge. With code4 low the boost switches are all off
+* shared switches never carry more than 15 units. Switching the boost banks' gates on and off would
+* pull the bias lines by over 100 mV at every boost edge. With code4 low the boost switches are all off
 * and each bank runs into its own park diode, away from vctl and vdm.
 Nsbuo vctl bupb px4 vdd pmos_lvt l=21n nfin=12 $ 16 units at the shared switches' density at code 8, so code 24 acts as three code 8s
 Nsbud vdm bup px4 vdd pmos_lvt l=21n nfin=12 $ matches its output switch
@@ -94,11 +96,11 @@ Npkn nx4 cb4 nk4 vss nmos_lvt l=21n nfin=4 $ NMOS, to pass nx4's low resting lev
 Npke nk4 nk4 vdd vdd pmos_lvt l=21n nfin=8 $ park diode, nx4 rests near 0.21 V
 
 * replica leg
-Nrps rpx vbp vdd vdd pmos_lvt l=84n nfin=32 $ 8 units, a copy of the bank, large for a fast replica loop
-Nrpw rep vss rpx vdd pmos_lvt l=21n nfin=4 $ the output switch at code 12's density
-Nrnw rep vdd rnx vss nmos_lvt l=21n nfin=4 $ the output switch at code 12's density
-Nrns rnx vbn vss vss nmos_lvt l=84n nfin=32 $ 8 units
-Crep rep vss {0.05p*cscale} $ replica loop settles in about 1 ns after a code step
+Nrps rpx vbp vdd vdd pmos_lvt l=84n nfin=192 $ 16 units, a copy of the bank; its mismatch against the banks sets the up/down match
+Nrpw rep vss rpx vdd pmos_lvt l=21n nfin=8 $ the output switch at code 12's density
+Nrnw rep vdd rnx vss nmos_lvt l=21n nfin=8 $ the output switch at code 12's density
+Nrns rnx vbn vss vss nmos_lvt l=168n nfin=128 $ 16 units
+Crep rep vss {0.1p*cscale} $ scaled with the leg, so the replica loop keeps its speed
 
 * replica amplifier: moves vbn until the replica node sits at vctl
 Nrat rat ib vss vss nmos_lvt l=84n nfin=32 $ tail of 8 units
@@ -106,10 +108,10 @@ Nraa fold vctl rat vss nmos_slvt l=42n nfin=192 $ wide for a low gate drive, so 
 Nrab vdd rep rat vss nmos_slvt l=42n nfin=192 $ matches its pair
 Nraf fold vbpa vdd vdd pmos_lvt l=84n nfin=32 $ 8 units against the pair's 4, so 4 units refill vbn after a bank's gate charge
 Nrac vbn vss fold vdd pmos_rvt l=84n nfin=4 $ high threshold keeps fold well above the pair's tail
-Nrad vbn vbn vss vss nmos_lvt l=84n nfin=16 $ 4 units, sets vbn
+Nrad vbn vbn vss vss nmos_lvt l=168n nfin=32 $ 4 units, sets vbn
 
 * dummy-branch buffer
-Nbut but ib vss vss nmos_lvt l=84n nfin=4 $ tail of 1 unit
+Nbut but ib vss vss nmos_lvt l=84n nfin=16 $ tail of 4 units, so the banks' idle mismatch moves vdm little
 Nbua bua vctl but vss nmos_slvt l=84n nfin=64 $ wide for a low gate drive at 0.2 V, long for a small offset
 Nbub vdm vdm but vss nmos_slvt l=84n nfin=64 $ matches its pair
 Nbuc bua bua vdd vdd pmos_slvt l=84n nfin=16 $ large, its offset moves vdm and so the charge shared at each switching
