@@ -436,9 +436,8 @@ that covers it in this tree, or the part not yet built that will. Rows marked *o
      - The boost bank steers through its own switches, at the shared switches' density at code 8,
        gated by code4 so that the detector's lines see only two pass-gate drains in normal mode
        (doc/notes/cp-boost-bank.md).
-     - bench pfdcp prints ``boost_ratio_pct`` and ``boost_iu_pct`` at each corner. At ss the boost
-       codes are 12.7 % below code x Iu at the top of the control range, where code 8 is 11.1 %
-       low (*open*).
+     - bench pfdcp prints ``boost_ratio_pct`` and ``boost_iu_pct`` at each corner; the headroom at
+       ss is row 74.
    * - 53
      - A code step between the boost code and the normal code switched up to 96 fins of bank gate
        between the rails and the bias lines. vbn fell by up to 190 mV, and the sinking current took
@@ -609,3 +608,27 @@ that covers it in this tree, or the part not yet built that will. Rows marked *o
      - minor
      - The reset is to be timed in ring periods with margin (*open*, ``crossings``).
      - ``make crossings`` (doc/crossings.md, doc/notes/junction-obuf-opening-latency.md).
+   * - 73
+     - On ten seeds at ss the pump's up and down currents differed by up to 7 % and the dummy node sat
+       35 mV off vctl, which gave 13.1 ps of static phase error; the detector's own mismatch moved it
+       by 2.5 ps at most.
+     - minor
+     - The replica leg is 16 units, the NMOS banks and diode are at 168 nm with 8 fins a unit, the
+       PMOS side at 12 fins a unit and the dummy buffer's tail at 4 units, with the same device
+       count (doc/notes/cp-static-phase-split.md, doc/notes/cp-matching.md).
+     - ``make sweep-pfdcp`` (worst 9.465 ps at ss on a619afb, doc/pfdcp_sweep.md); row
+       static_phase; bench pfdcp with ``PFDCP_DRAW`` for the split by cell.
+   * - 74
+     - The boost codes fell 12.7 % below code x Iu at the top of the control range at ss, where the
+       PMOS bank ran out of headroom.
+     - minor
+     - The PMOS side at 12 fins a unit (row 73).
+     - bench pfdcp ``boost_iu_pct`` (5.28, 9.17 and 4.15 % at tt, ss and ff on a619afb); the
+       crossing ss_rc_low is *open* (``boost_pump_range``).
+   * - 75
+     - The dummy branch's buffer keeps a systematic offset of about 8 to 15 mV from vctl at 0.20 V,
+       where its diode-connected input device has about 73 mV across it, worth 1 to 2 ps of static
+       phase error.
+     - minor
+     - None yet (*open*).
+     - bench pfdcp ``vdm_mv`` at each seed and level.
