@@ -64,6 +64,10 @@ boost adds at most 1.7 %. The boost codes stay within 6.1 % over the ladder's sp
 V at ss), where the preset puts vctl. Closing the last 2 % would mean wider shared switches or a
 different control range, and both move the normal codes.
 
+The pump was later resized for matching (cp-matching.md): with the PMOS side at 12 fins a unit the
+boost codes hold within 9.17 % at ss (5.28 % at tt, 4.15 % at ff), so the figures above and the fin
+counts in cp-code-step.md describe the earlier sizes.
+
 ## Static phase error
 
 Bench pfdcp at ss on CI's seeds (`signoff sim signoff/pll.toml pfdcp --corner ss`, schematic) now
