@@ -24,11 +24,12 @@ FIRST_EVENT = 2.2e-9
 LOAD = "20f"
 CLEAR = 200e-12
 
-# Gate edges come three ring periods apart (and a step of the walk), which leaves the synchroniser
-# and the enable chain, at most two and a quarter periods, done with one edge before the next. The
-# reset comes after the last edge, with the gate open, and the buffers reopen after it.
+# Gate edges come three ring periods apart (and a step of the walk). The reset comes four periods
+# after the last edge, with the gate open, and the buffers reopen after it. The first output edge
+# after an opening takes up to about three periods (805 ps at ss with R and C low), so a reset at a
+# fixed 800 ps could fall before it.
 APART = 3
-RESET_AFTER = 0.8e-9
+RESET_PERIODS = 4
 RESET_LENGTH = 0.6e-9
 REOPEN = 1.5e-9
 
@@ -241,7 +242,7 @@ def distinct_offsets(events, reference, period, separation):
 def run_gates(band, vctl, period, vdd):
     """The ring and obuf with the gate stepped through the offsets, then reset with the gate open."""
     events = event_times(period)
-    reset = events[-1] + RESET_AFTER
+    reset = events[-1] + RESET_PERIODS * period
     restart = reset + RESET_LENGTH
     stop = restart + REOPEN
 

@@ -606,8 +606,9 @@ that covers it in this tree, or the part not yet built that will. Rows marked *o
        opening latency reaches about three ring periods (805 ps at ss with R and C low), so at that
        crossing the bench found no pulse and gave no gate_pulse figure.
      - minor
-     - The reset is to be timed in ring periods with margin (*open*, ``crossings``).
-     - ``make crossings`` (doc/crossings.md, doc/notes/junction-obuf-opening-latency.md).
+     - The bench resets the buffers four ring periods after the last gate edge.
+     - bench obuf at ss with R and C at 0.8: 122.67 ps (doc/notes/junction-obuf-opening-latency.md);
+       ``make crossings``.
    * - 73
      - On ten seeds at ss the pump's up and down currents differed by up to 7 % and the dummy node sat
        35 mV off vctl, which gave 13.1 ps of static phase error; the detector's own mismatch moved it

@@ -24,6 +24,7 @@ short reading of the saved waveforms, not from a bench figure.
 
 ## Fix
 
-None here, since the bench and the buffer are owned elsewhere. Two ways out are open: count the
-reset's distance from the last gate edge in ring periods with margin (for example four periods), or
-bound the opening latency as a figure of its own and keep the reset after it.
+The bench now resets the buffers four ring periods after the last gate edge (RESET_PERIODS), about
+1.07 ns at 3.75 GHz. `signoff sim signoff/pll.toml obuf --corner ss --at rscale=0.8 --at cscale=0.8`
+then ran to its end on the cells of that time (schematic): narrowest pulse 122.67 ps, no reset
+error, 58.5 s of CPU. The other crossings were not run again.
