@@ -28,7 +28,7 @@ LADDER = (0.25, 0.45)
 # the enable, which is about how long the ring takes to start.
 ENABLE = 0.1e-9
 SETTLE = 0.15e-9
-SLOWEST = {"ss": 0.6e9, "tt": 0.9e9, "ff": 1.4e9}
+SLOWEST = {"ss": 1.1e9, "tt": 1.3e9, "ff": 1.4e9}
 SPEEDUP = [1.0, 1.0, 1.3, 1.3]
 CYCLES = 1.6
 EDGE = 10e-12
@@ -43,7 +43,7 @@ TAIL = 20e-12
 STEPS = 88
 MIN_STEPS = 80
 TOP_STEP = 1.4
-TOP_FIRST = 2.0
+TOP_FIRST = 2.2
 LONGEST_STEP = {"ff": 2.5e-12}
 LONGEST_OTHER = 6e-12
 
@@ -91,9 +91,8 @@ def load_lines():
 
 
 def deck(band, vctl_points, stop, step, loads, data):
-    # Every run starts from zero (uic). The floating band plates then start below their running
-    # level and read the ring up to 0.4 % slow in the first nanoseconds (band 7 at ss). From the
-    # stopped ring's operating point they start above it and read up to 1 % fast.
+    # Every run starts from zero (uic), so the divider and buffers need no operating point. The bank
+    # lines start low as well and reach their level about 0.2 ns after the supply.
     return "\n".join([
         "vring vdd 0 {vdd}",
         "vloads vload 0 {vdd}",
@@ -159,6 +158,11 @@ def band_figures(table):
     """fmin, fmax and the smallest overlap of adjacent bands from {band: [f(0.20), f(V1), f(V5), f(0.50)]}."""
     if sorted(table) != list(BANDS):
         raise measure.MeasureError(f"bands {sorted(table)} measured, 0 to 7 needed")
+    # The band search assumes that a higher band runs faster at every level.
+    for band in BANDS[:-1]:
+        for level, (slow, fast) in enumerate(zip(table[band], table[band + 1])):
+            if fast <= slow:
+                raise measure.MeasureError(f"band {band + 1} runs no faster than band {band} at level {level}")
     overlaps = {}
     for band in BANDS[:-1]:
         top, bottom = table[band][-1], table[band + 1][0]

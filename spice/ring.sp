@@ -3,10 +3,20 @@
 Xbias vctl en vb vdd vss vco_bias
 
 * stages, the skip inputs come from two stages back
-Xstage0 p7 p3 p6 p2 p0 p4 band0 band1 band2 vb vdd vss vco_cell
-Xstage1 p0 p4 p7 p3 p1 p5 band0 band1 band2 vb vdd vss vco_cell
-Xstage2 p1 p5 p0 p4 p2 p6 band0 band1 band2 vb vdd vss vco_cell
-Xstage3 p2 p6 p1 p5 p3 p7 band0 band1 band2 vb vdd vss vco_cell
+Xstage0 p7 p3 p6 p2 p0 p4 bank0 bank1 bank2 vb vdd vss vco_cell
+Xstage1 p0 p4 p7 p3 p1 p5 bank0 bank1 bank2 vb vdd vss vco_cell
+Xstage2 p1 p5 p0 p4 p2 p6 bank0 bank1 bank2 vb vdd vss vco_cell
+Xstage3 p2 p6 p1 p5 p3 p7 bank0 bank1 bank2 vb vdd vss vco_cell
+
+* bank lines, each the inverse of its band bit, so a capacitor is in while its bit is low
+* Each line carries the channel charge of its bank devices. The eight phases spread it evenly over
+* the cycle, so little is left on the line, but it settles within about 0.2 ns of a band change.
+Nline0n bank0 band0 vss vss nmos_lvt l=21n nfin=16 $ drives 248 bank fins
+Nline0p bank0 band0 vdd vdd pmos_lvt l=21n nfin=16 $ as above
+Nline1n bank1 band1 vss vss nmos_lvt l=21n nfin=16 $ drives 544 bank fins
+Nline1p bank1 band1 vdd vdd pmos_lvt l=21n nfin=16 $ as above
+Nline2n bank2 band2 vss vss nmos_lvt l=21n nfin=16 $ drives 1152 bank fins
+Nline2p bank2 band2 vdd vdd pmos_lvt l=21n nfin=16 $ as above
 
 * hold while stopped
 * With the headers off, every node low is the only state in which no device fights. Starting from
@@ -29,6 +39,9 @@ Nhold7 p7 enb vss vss nmos_lvt l=21n nfin=2 $ as p0
 
 * wire load
 Cwvb vb vss {cwire}
+Cwbank0 bank0 vss {cwire}
+Cwbank1 bank1 vss {cwire}
+Cwbank2 bank2 vss {cwire}
 Cwenb enb vss {cwire}
 Cwenslow enslow vss {cwire}
 Cwlate late vss {cwire}

@@ -111,7 +111,8 @@ def test_cycle_frequency_needs_a_whole_cycle():
 def test_guesses_from_the_band_below():
     below = [1.0e9, 1.1e9, 1.5e9, 1.6e9]
     assert ring.guesses(below, "tt") == below
-    assert ring.guesses(None, "ss") == pytest.approx([0.6e9, 0.6e9, 0.78e9, 0.78e9])
+    bottom = ring.SLOWEST["ss"]
+    assert ring.guesses(None, "ss") == pytest.approx([bottom, bottom, 1.3 * bottom, 1.3 * bottom])
     assert ring.holds([1e9, 2e9]) == pytest.approx([ring.SETTLE + ring.CYCLES * 1e-9,
                                                     ring.SETTLE + ring.CYCLES * 0.5e-9])
 
@@ -122,7 +123,8 @@ def test_time_step_follows_the_top_of_the_band_below():
     assert slow == pytest.approx(min(ring.LONGEST_OTHER, 1 / (ring.STEPS * ring.TOP_STEP * 3.2e9)))
     assert fast == pytest.approx(1 / (ring.STEPS * ring.TOP_STEP * 6.4e9))
     assert fast < slow
-    assert ring.time_step(None, "ss") == pytest.approx(ring.LONGEST_OTHER)
+    assert ring.time_step(None, "ss") == pytest.approx(min(ring.LONGEST_OTHER,
+                                                           1 / (ring.STEPS * ring.TOP_FIRST * ring.SLOWEST["ss"])))
     assert ring.time_step(None, "ff") == pytest.approx(ring.LONGEST_STEP["ff"])
 
 
@@ -147,6 +149,18 @@ def test_band_figures_sign_of_a_gap():
     _, _, overlap = ring.band_figures(table)
     assert overlap == pytest.approx(100 * (1.4 / 1.5 - 1))
     assert overlap < 0
+
+
+def test_band_figures_refuse_bands_out_of_order():
+    for band in (0, 5):
+        table = geometric_table()
+        table[band], table[band + 1] = table[band + 1], table[band]
+        with pytest.raises(measure.MeasureError, match=f"band {band + 1} runs no faster"):
+            ring.band_figures(table)
+    table = geometric_table()
+    table[6][2] = table[7][2]
+    with pytest.raises(measure.MeasureError, match="at level 2"):
+        ring.band_figures(table)
 
 
 def test_band_figures_need_every_band():
