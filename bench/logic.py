@@ -32,13 +32,9 @@ CASE_PARAMS = {"lor_aligned": ALIGNED, "spread": SPREAD, "replicas_fast": "fdc.o
 VARIANTS = {"boost_min": ".BOOST_CLEAN(4)"}
 
 # Failed checks that are known and listed in signoff/pending, by case and the start of the message.
-# With the replicas 10 % off, no rule on the converter's answers keeps these ratios inside V1..V5 of
-# the main ring (doc/notes/logic-probe-direction.md). A listed miss that no longer fails counts as a
-# failure until it is taken off the list.
-MISSES = {
-    "replicas_fast": ["ratio 12 stored in band 4,", "ratio 14 stored in band 5,"],
-    "replicas_slow": ["ratio 8 stored in band 4,", "ratio 12 stored in band 6,"],
-}
+# None is listed on the present fit. A listed miss that no longer fails counts as a failure until it
+# is taken off the list.
+MISSES = {}
 
 # every case runs on the fit that bench model wrote at tt, with its own values appended
 FIT = ROOT / "model" / "fit_tt.params"

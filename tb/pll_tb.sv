@@ -651,16 +651,23 @@ module pll_tb;
   endtask
 
   // c: the target falls in a hole between two bands, 3 % from each
+  // Bands overlap by more than one step, so every band that would still reach the target moves too.
   task automatic open_hole(input integer ratio);
     real target;
     integer below;
     target = ratio * 1e9 / TREF;
     below  = dut.band_table[ratio - 8];
     if (below == 7) below = 6;
-    u_fdc.shape.scale[below]     *= target / 1.03 / u_fdc.frequency(below, u_fdc.level(4));
-    u_fdc.shape.scale[below + 1] *= target * 1.03 / u_fdc.frequency(below + 1, u_fdc.level(0));
-    u_ring.shape.scale[below]     = u_fdc.shape.scale[below];
-    u_ring.shape.scale[below + 1] = u_fdc.shape.scale[below + 1];
+    for (int b = 0; b < 8; b++) begin
+      if (b <= below && u_fdc.frequency(b, u_fdc.level(4)) > target / 1.03) begin
+        u_fdc.shape.scale[b] *= target / 1.03 / u_fdc.frequency(b, u_fdc.level(4));
+        u_ring.shape.scale[b] = u_fdc.shape.scale[b];
+      end
+      if (b > below && u_fdc.frequency(b, u_fdc.level(0)) < target * 1.03) begin
+        u_fdc.shape.scale[b] *= target * 1.03 / u_fdc.frequency(b, u_fdc.level(0));
+        u_ring.shape.scale[b] = u_fdc.shape.scale[b];
+      end
+    end
   endtask
 
   task automatic retarget_into_hole(input integer ratio, output integer conversions);

@@ -18,3 +18,6 @@ plates floating, band 0 none. The bias node vb settles within 0.2 ns and is not 
 The testbench holds the first level for 1.1 ns longer before it measures. With that, the staircase
 agrees with a run that settles 4 ns first within 0.3 % at band 7. The loop sees the same drift in the first
 nanoseconds after a precharge. It is small next to the preset error budget, and the loop removes it.
+
+The plates are gone since the bank became gate capacitance on driven bank lines
+(ring-bank-gate-capacitance.md).

@@ -35,3 +35,6 @@ the loop removes that drift with the rest of the preset error.
 
 All figures are from the schematic, in scratch runs of the ring bench's staircase deck at a 2 ps
 step, and from the model bench's `ring_frequencies` called at each corner.
+
+The plates are gone since the bank became gate capacitance on driven bank lines
+(ring-bank-gate-capacitance.md), so this drift no longer arises.

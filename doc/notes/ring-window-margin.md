@@ -17,5 +17,6 @@ between bands 5 and 6.
 
 ## Fix
 
-Not done yet. The next step is to trim the weights for ss rather than tt, since ff has margin to
-spare (bit 1 smaller against bits 0 and 2), or to widen the window by a steeper control device.
+The bank is now gate capacitance of the fixed load's own device, and its weights were trimmed for
+even steps (ring-bank-gate-capacitance.md). The steps no longer grow at ss, and the window margin
+is 12.58 %, 9.77 % and 9.63 % at tt, ss and ff (ring bench on cd899a1, schematic).
