@@ -22,8 +22,8 @@ enough to do no harm.
 | obuf | tuning grid and point, rate check, gate run | 1e10 |
 | div | divider decks | 1e10 |
 
-The ring bench starts from zero because the floating band plates then read the ring closer to its
-settled rate in the first nanoseconds (doc/notes/ring-plate-settling.md). Its divider is held in
+The ring bench starts from zero. On the earlier cells the floating band plates then read the ring
+closer to its settled rate in the first nanoseconds (doc/notes/ring-plate-settling.md). Its divider is held in
 reset and its buffers are cleared, so the same decks also have an operating point (below).
 
 ## The check
@@ -96,30 +96,33 @@ deck measures does not depend on them. The nodes with gates 0 are of three kinds
   and fcmp's qam and qabm
 * the rails and skip rails of the ring cells, which sit a few tens of mV or less above vss behind
   their off headers while the ring is stopped, and which the headers charge as soon as vb falls
-* the band capacitors' bottom plates, held at vdd by their 1 MOhm keepers (about 1 mV at 1 GOhm)
+* the band capacitors' bottom plates, held at vdd by their 1 MOhm keepers (about 1 mV at 1 GOhm).
+  The scaled ring has no plates, since its bank is gate capacitance on driven bank lines.
 
 The ring bias's tail (now tied to vss through 10 MOhm) moves under 1 mV in every deck, against 3.45
 mV at tt and 17.9 mV at ff in the replica sweep before the tie.
 
 ## Ring decks at every corner
 
-The model bench's `ring_frequencies` ran every band at every corner, called from a scratch script
-with the corner's SIGNOFF_ environment on 86203d3. Every deck found its operating point and ran to
-its end. Its figures are from the schematic at gear and 4 ps.
+The model bench's `ring_frequencies` ran every band at every corner on the scaled ring of cd899a1,
+with each band's holds bounded by the band below as in the bench. At tt it ran inside `make fit`,
+and at ss and ff from a scratch script with the corner's SIGNOFF_ environment. Every deck found its
+operating point at the bench's own 1 TOhm shunt and ran to its end. The figures are from the
+schematic at gear and 4 ps.
 
 | Corner | Bands run | Band 0 at 0.20 and 0.50 V (GHz) | Band 7 at 0.20 and 0.50 V (GHz) | CPU a band (s) |
 |---|---|---|---|---|
-| tt | 0 to 7 | 1.0695, 1.7250 | 3.5493, 5.6173 | 32 to 37 |
-| ss | 0 to 7 | no figure (see below) | 3.0847, 4.6475 | 30 to 36 |
-| ff | 0 to 7 | 1.6647, 2.6313 | 4.0714, 6.3497 | 35 to 43 |
+| tt | 0 to 7 | 1.5029, 2.5793 | 3.2540, 5.2838 | 162 for all eight and the step check |
+| ss | 0 to 7 | 1.3114, 2.1345 | 2.8135, 4.3758 | 12.5 to 34.3 |
+| ff | 0 to 7 | 1.6866, 2.8503 | 3.7455, 5.9753 | 14.0 to 42.1 |
 
-At ss band 0 found its operating point and ran, but its first level (0.20 V) holds one rising edge
-of p0 - p4 in the 0.6 to 2.5 ns that `level_frequencies` measures, since band 0 runs at 0.715 GHz
-there. The model bench measures only the bands its search visits, and its ss run in the CI of
-3639c92 completed, so that search did not ask for band 0.
+Band 0 takes the longest because its holds are bounded by the bench's fixed 0.6 GHz. On the cells
+of 86203d3 band 0 at ss ran at 0.715 GHz at 0.20 V, too slow for one period in the measured part
+of its first level. It now runs at 1.31 GHz there.
 
-The ring bench's decks with the divider in reset and the buffers cleared find their operating point
-with no shunt, as they stand, for every band at every corner.
+On the cells of 86203d3, the ring bench's decks with the divider in reset and the buffers cleared
+found their operating point with no shunt for every band at every corner. That was not checked
+again on the scaled ring, since the ring bench starts from zero.
 
 ## Operating points at ff
 
