@@ -11,11 +11,11 @@ Xstage3 p2 p6 p1 p5 p3 p7 bank0 bank1 bank2 vb vdd vss vco_cell
 * bank lines, each the inverse of its band bit, so a capacitor is in while its bit is low
 * Each line carries the channel charge of its bank devices. The eight phases spread it evenly over
 * the cycle, so little is left on the line, but it settles within about 0.2 ns of a band change.
-Nline0n bank0 band0 vss vss nmos_lvt l=21n nfin=16 $ drives 248 bank fins
+Nline0n bank0 band0 vss vss nmos_lvt l=21n nfin=16 $ drives 280 bank fins
 Nline0p bank0 band0 vdd vdd pmos_lvt l=21n nfin=16 $ as above
-Nline1n bank1 band1 vss vss nmos_lvt l=21n nfin=16 $ drives 544 bank fins
+Nline1n bank1 band1 vss vss nmos_lvt l=21n nfin=16 $ drives 616 bank fins
 Nline1p bank1 band1 vdd vdd pmos_lvt l=21n nfin=16 $ as above
-Nline2n bank2 band2 vss vss nmos_lvt l=21n nfin=16 $ drives 1152 bank fins
+Nline2n bank2 band2 vss vss nmos_lvt l=21n nfin=16 $ drives 1304 bank fins
 Nline2p bank2 band2 vdd vdd pmos_lvt l=21n nfin=16 $ as above
 
 * hold while stopped

@@ -22,21 +22,21 @@ Nlatchpp outp outn rail vdd pmos_lvt l=21n nfin=12 $ as the outn side
 Nlatchnp outp outn vss vss nmos_lvt l=21n nfin=12 $ as the outn side
 
 * fixed load, gate capacitance over the whole swing
-Nloadnp vss outp vss vss nmos_lvt l=168n nfin=66 $ sets the fastest band
-Nloadpp vdd outp vdd vdd pmos_lvt l=168n nfin=66 $ as above, holds the load while outp is low
-Nloadnn vss outn vss vss nmos_lvt l=168n nfin=66 $ as outp
-Nloadpn vdd outn vdd vdd pmos_lvt l=168n nfin=66 $ as outp
+Nloadnp vss outp vss vss nmos_lvt l=168n nfin=59 $ sets the fastest band
+Nloadpp vdd outp vdd vdd pmos_lvt l=168n nfin=59 $ as above, holds the load while outp is low
+Nloadnn vss outn vss vss nmos_lvt l=168n nfin=59 $ as outp
+Nloadpn vdd outn vdd vdd pmos_lvt l=168n nfin=59 $ as outp
 
 * band bank, gate capacitance on the bank lines
 * A bank line high puts the channel at vdd, and the device loads the lower part of the swing, where
 * the skip pull-ups act. A bank line low leaves only the overlap. Being the fixed load's own device,
 * the bank keeps about its ratio to the fixed load over the corners.
-Nbank0p bank0 outp bank0 vdd pmos_lvt l=168n nfin=31 $ smallest step of the bank
-Nbank0n bank0 outn bank0 vdd pmos_lvt l=168n nfin=31 $ as outp
-Nbank1p bank1 outp bank1 vdd pmos_lvt l=168n nfin=68 $ about twice bit 0, trimmed for even band steps
-Nbank1n bank1 outn bank1 vdd pmos_lvt l=168n nfin=68 $ as outp
-Nbank2p bank2 outp bank2 vdd pmos_lvt l=168n nfin=144 $ about twice bit 1, trimmed for even band steps
-Nbank2n bank2 outn bank2 vdd pmos_lvt l=168n nfin=144 $ as outp
+Nbank0p bank0 outp bank0 vdd pmos_lvt l=168n nfin=35 $ smallest step of the bank
+Nbank0n bank0 outn bank0 vdd pmos_lvt l=168n nfin=35 $ as outp
+Nbank1p bank1 outp bank1 vdd pmos_lvt l=168n nfin=77 $ about twice bit 0, trimmed for even band steps
+Nbank1n bank1 outn bank1 vdd pmos_lvt l=168n nfin=77 $ as outp
+Nbank2p bank2 outp bank2 vdd pmos_lvt l=168n nfin=163 $ about twice bit 1, trimmed for even band steps
+Nbank2n bank2 outn bank2 vdd pmos_lvt l=168n nfin=163 $ as outp
 
 * wire load
 Cwrail rail vss {cwire}
