@@ -30,13 +30,15 @@ Nloadpn vdd outn vdd vdd pmos_lvt l=168n nfin=59 $ as outp
 * band bank, gate capacitance on the bank lines
 * A bank line high puts the channel at vdd, and the device loads the lower part of the swing, where
 * the skip pull-ups act. A bank line low leaves only the overlap. Being the fixed load's own device,
-* the bank keeps about its ratio to the fixed load over the corners.
-Nbank0p bank0 outp bank0 vdd pmos_lvt l=168n nfin=35 $ smallest step of the bank
-Nbank0n bank0 outn bank0 vdd pmos_lvt l=168n nfin=35 $ as outp
-Nbank1p bank1 outp bank1 vdd pmos_lvt l=168n nfin=77 $ about twice bit 0, trimmed for even band steps
-Nbank1n bank1 outn bank1 vdd pmos_lvt l=168n nfin=77 $ as outp
-Nbank2p bank2 outp bank2 vdd pmos_lvt l=168n nfin=163 $ about twice bit 1, trimmed for even band steps
-Nbank2n bank2 outn bank2 vdd pmos_lvt l=168n nfin=163 $ as outp
+* the bank keeps about its ratio to the fixed load over the corners. Each device's body sits on its
+* bank line, in its own well, so that an off device has no bias at all: with the body on vdd the
+* operating point at ff failed for bands 1, 2 and 4 at a 1 TOhm shunt.
+Nbank0p bank0 outp bank0 bank0 pmos_lvt l=168n nfin=35 $ smallest step of the bank
+Nbank0n bank0 outn bank0 bank0 pmos_lvt l=168n nfin=35 $ as outp
+Nbank1p bank1 outp bank1 bank1 pmos_lvt l=168n nfin=77 $ about twice bit 0, trimmed for even band steps
+Nbank1n bank1 outn bank1 bank1 pmos_lvt l=168n nfin=77 $ as outp
+Nbank2p bank2 outp bank2 bank2 pmos_lvt l=168n nfin=163 $ about twice bit 1, trimmed for even band steps
+Nbank2n bank2 outn bank2 bank2 pmos_lvt l=168n nfin=163 $ as outp
 
 * wire load
 Cwrail rail vss {cwire}

@@ -15,11 +15,11 @@ The ring drives each bank line from its band bit through one inverter, so a line
 devices load the phase, while the bit is low. The cell's band ports became bank ports, since the
 inverters sit in the ring and are shared by its four cells.
 
-| Bit | Fins a side (p device, 168 nm) | Share of the bank |
+| Bit | Fins a side (p device, 168 nm), cd899a1 | Fins now (ring-range-replica-offset.md) |
 |---|---|---|
-| 0 | 31 | smallest step |
-| 1 | 68 | about twice bit 0 |
-| 2 | 144 | about twice bit 1 |
+| 0 | 31 | 35 |
+| 1 | 68 | 77 |
+| 2 | 144 | 163 |
 
 Gate capacitance moves with the corner far more than cscale does. A 10-fin, 168 nm device in
 inversion has 3.8 fF at tt, 2.8 fF at ss and 5.4 fF at ff (ngspice AC at 1 GHz, 0.7 V on the gate,
