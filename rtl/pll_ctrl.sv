@@ -24,7 +24,7 @@ module pll_ctrl #(
   parameter int LOR_IDLE       = 8,
   parameter int LOR_RETURN     = 8,
   // pump code for ratios 15 down to 8, four bits each
-  parameter logic [31:0] CODE_TABLE = 32'h7677_7667
+  parameter logic [31:0] CODE_TABLE = 32'h7866_6666
 ) (
   input  logic       ref_clk,
   input  logic       wdog_clk,

@@ -16,8 +16,7 @@ given frequency, so with a 13 mW budget the ring had room to trade current for n
 Every device of vco_cell and vco_bias got six times its fins, and the fixed load and the bank grew
 with them, so the device count stays as it was (22 in a cell, 5 in the bias). The main header is
 now at 42 nm (twice the minimum) with ten times its old fins, and the control device at 84 nm with
-twelve times, for flicker. The fixed load was raised again to bring the top of band 7 back to about
-its old frequency. The tail resistor of the bias went from 10 MOhm to 1.7 MOhm so that it still
+twelve times, for flicker. The fixed load has 59 fins, against the 60 that six times the old 10 would give. The tail resistor of the bias went from 10 MOhm to 1.7 MOhm so that it still
 holds the tail against six times the leakage while the ring is stopped. The bank itself became
 gate capacitance at the same time (ring-bank-gate-capacitance.md).
 
@@ -28,7 +27,7 @@ gate capacitance at the same time (ring-bank-gate-capacitance.md).
 | main inverters | 4 fins | 24 fins |
 | skip pull-ups | 8 fins | 48 fins |
 | cross-coupled pair | 2 fins | 12 fins |
-| fixed load, each side and type | 10 fins, 168 nm | 66 fins, 168 nm |
+| fixed load, each side and type | 10 fins, 168 nm | 59 fins, 168 nm |
 | Nctl | 12 fins, 42 nm | 144 fins, 84 nm |
 | Nctlen | 4 fins, 84 nm | 24 fins, 84 nm |
 | Nbase | 3 fins, 336 nm | 18 fins, 336 nm |
@@ -38,27 +37,28 @@ The replica rings are full copies of the ring (rring), so they follow without a 
 
 ## Results
 
-Noise bench, `signoff sim signoff/pll.toml noise --corner tt` on cd899a1 (run n1), schematic. The
-jitter is an estimate from the noise budget. Ring power is from the ring bench's power point
-(run r1 at tt).
+Noise bench, `signoff sim signoff/pll.toml noise --corner tt`, schematic, on cd899a1 (run n1, fixed
+load 66 fins, bank 31, 68 and 144 fins) and on the present cells (run n3, 9bad958). The jitter is an
+estimate from the noise budget. Ring power is from the ring bench's power point (runs r1 and r3 at
+tt).
 
-| Figure | Before (CI of a6ea24a) | After (n1) |
-|---|---|---|
-| rj_ps | 7.391 | 2.400 |
-| rj_ring_ps | 6.057 | 1.125 |
-| rj_control_ps | 4.028 | 1.626 |
-| rj_pump_ps | 0.512 | 0.528 |
-| rj_resistor_ps | 1.206 | 1.253 |
-| band, vctl, Kvco at 3.75 GHz | 6, 0.349 V, 7.06 GHz/V | 6, 0.341 V, 7.63 GHz/V |
-| free-running ring at 1 MHz (dBc/Hz) | -72.1 | -82.3 |
-| rms kick sensitivity (rad/C) | 1.26e14 | 9.22e12 |
-| ring power at 3.75 GHz (mW) | 0.206 | 1.179 |
-| bench CPU (s) | 149.9 | 172.9 |
+| Figure | Before (CI of a6ea24a) | cd899a1 (n1) | Present cells (n3) |
+|---|---|---|---|
+| rj_ps | 7.391 | 2.400 | 2.473 |
+| rj_ring_ps | 6.057 | 1.125 | 1.151 |
+| rj_control_ps | 4.028 | 1.626 | 1.672 |
+| rj_pump_ps | 0.512 | 0.528 | 0.545 |
+| rj_resistor_ps | 1.206 | 1.253 | 1.303 |
+| band, vctl, Kvco at 3.75 GHz | 6, 0.349 V, 7.06 GHz/V | 6, 0.341 V, 7.63 GHz/V | 6, 0.326 V, 8.27 GHz/V |
+| free-running ring at 1 MHz (dBc/Hz) | -72.1 | -82.3 | -81.7 |
+| rms kick sensitivity (rad/C) | 1.26e14 | 9.22e12 | 9.84e12 |
+| ring power at 3.75 GHz (mW) | 0.206 | 1.179 | 1.136 |
+| bench CPU (s) | 149.9 | 172.9 | 185.6 |
 
 The control path fell by 2.5, as the square root of six predicts. The ring's own part fell by 5.4,
 more than the power alone explains. The old kick response was not linear in the charge
 (model-jitter-estimate.md), so the old figure was too high, and the new response is. Copies of the
-bench in a scratch folder, with only the kick charge or the kick run's step changed, gave:
+bench in a scratch folder on cd899a1, with only the kick charge or the kick run's step changed, gave:
 
 | Kick | Shifts (fs) | rms sensitivity (rad/C) | rj_ring_ps | rj_ps | CPU (s) |
 |---|---|---|---|---|---|
@@ -69,7 +69,7 @@ bench in a scratch folder, with only the kick charge or the kick run's step chan
 The shifts scale with the charge within 8 % over a factor of four, and halving the step moves the
 sensitivity by 4 %. The old cells were not run again with these kicks.
 
-The free-running figure, -82.3 dBc/Hz at 1 MHz from 3.75 GHz on 1.18 mW, is a figure of merit of
+The free-running figure, -81.7 dBc/Hz at 1 MHz from 3.75 GHz on 1.14 mW, is a figure of merit of
 about -153 dB. The whole loop's power at 3.75 GHz was not measured again; from the loop bench's
-0.586 mW in the CI of a6ea24a, with the ring's 0.97 mW added, it should be about 1.6 mW (estimate),
-against 13 mW.
+0.586 mW in the CI of a6ea24a, with the ring's extra 0.93 mW added, it should be about 1.5 mW
+(estimate), against 13 mW.

@@ -19,8 +19,8 @@ V1, 9.6 % under 2.0 GHz.
 ## Fix
 
 The fixed load went from 66 to 59 fins and the bank from 31, 68 and 144 to 35, 77 and 163 fins, which
-widens the range at both ends by about 5 %. Ring bench on b6ab6ae (copy of the same cells in the
-scratch runs c2), schematic:
+widens the range at both ends by about 5 %. Ring bench on 9bad958 (runs r3), schematic. The scratch
+runs c2 of the same sizes with the bank's body on vdd gave the same figures to four digits.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
