@@ -31,7 +31,7 @@ is `make fit`, which also wrote model/fit_tt.params.
 |---|---|---|---|---|---|
 | tt | 342.0 | 6.681 | 11.191 | 53.03 | make fit |
 | ss | 426.0 | 6.401 | 8.932 | 52.30 | m3 |
-| ff | FF_LOCK | FF_BWMIN | FF_BWMAX | FF_PM | m3 |
+| ff | 366.0 | 7.694 | 12.229 | 55.26 | m3 |
 
 With the old table on the same ring the tt figures were 422.0 ns, 7.459 to 12.295 MHz and 54.79 deg
 (make fit on b6ab6ae).

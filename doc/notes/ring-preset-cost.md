@@ -1,0 +1,31 @@
+# Preset bench CPU on the scaled ring
+
+## What failed
+
+On the scaled ring the preset bench took 804 s of CPU at tt and 562 s at ss (b6ab6ae, runs p2) and
+1234 s at ff (9bad958, run p3), against 478, 457 and 608 s in the CI of a6ea24a. At ff that is over
+the 20 minutes a bench may take at a corner. Its parts that run no ring (bias, precharge) took 1.1 to
+1.15 times their CI figures, so the machine's load explains only that much. The ring bench and the
+noise bench grew far less (75 against 62 s at tt, 186 against 150 s).
+
+## Cause
+
+The ring decks of the preset bench run trap at a fixed largest step (2.5 ps at ff, 3 ps elsewhere),
+and ngspice cuts the step where the charge changes fastest. The ring bench already runs at about 88
+points a period, under that limit. A paired run of the preset bench's replica sweep at ff (five
+replicas and the ladder, 16.2 ns), both decks at once on the same machine, gave:
+
+| Deck | CPU (s) | Time points |
+|---|---|---|
+| cells of a6ea24a (CI deck) | 108.8 | 6921 |
+| scaled ring (run p3 deck) | 191.3 | 9445 |
+| scaled ring with the bank devices taken out | 206.4 | not counted |
+
+The bank is not the cost, since the deck without it is slower still (its ring runs faster). The
+scaled ring needs 36 % more time points and more work at each.
+
+## What we did
+
+Nothing yet. The step control is in bench/preset.py, and the preset bench's row is met at every
+corner (5.655, 4.432 and 6.335 % at tt, ss and ff). A looser step or tolerance would have to be
+checked against the present one on the replica frequencies before it is used.
