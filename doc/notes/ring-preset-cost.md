@@ -27,5 +27,5 @@ scaled ring needs 36 % more time points and more work at each.
 ## What we did
 
 Nothing yet. The step control is in bench/preset.py, and the preset bench's row is met at every
-corner (5.655, 4.432 and 6.335 % at tt, ss and ff). A looser step or tolerance would have to be
+corner (4.553, 4.432 and 6.335 % at tt, ss and ff). A looser step or tolerance would have to be
 checked against the present one on the replica frequencies before it is used.
