@@ -16,8 +16,9 @@ given frequency, so with a 13 mW budget the ring had room to trade current for n
 Every device of vco_cell and vco_bias got six times its fins, and the fixed load and the bank grew
 with them, so the device count stays as it was (22 in a cell, 5 in the bias). The main header is
 now at 42 nm (twice the minimum) with ten times its old fins, and the control device at 84 nm with
-twelve times, for flicker. The fixed load has 59 fins, against the 60 that six times the old 10 would give. The tail resistor of the bias went from 10 MOhm to 1.7 MOhm so that it still
-holds the tail against six times the leakage while the ring is stopped. The bank itself became
+twelve times, for flicker. The fixed load has 59 fins, against the 60 that six times the old 10
+would give. The tail resistor of the bias went from 10 MOhm to 1.7 MOhm so that it still holds the
+tail against six times the leakage while the ring is stopped. The bank itself became
 gate capacitance at the same time (ring-bank-gate-capacitance.md).
 
 | Device | Before | After |
