@@ -71,6 +71,7 @@ The shifts scale with the charge within 8 % over a factor of four, and halving t
 sensitivity by 4 %. The old cells were not run again with these kicks.
 
 The free-running figure, -81.7 dBc/Hz at 1 MHz from 3.75 GHz on 1.14 mW, is a figure of merit of
-about -153 dB. The whole loop's power at 3.75 GHz was not measured again; from the loop bench's
-0.586 mW in the CI of a6ea24a, with the ring's extra 0.93 mW added, it should be about 1.5 mW
-(estimate), against 13 mW.
+about -153 dB. The loop bench at tt (`signoff sim signoff/pll.toml loop --corner tt` on 2797d5d, run
+lp3, schematic) measured 1.522 mW for the locked loop at 3.75 GHz with the converter off, against
+0.586 mW in the CI of a6ea24a and the 13 mW limit. Its CPU rose from 533 to 999 s
+(ring-preset-cost.md).

@@ -6,7 +6,9 @@ On the scaled ring the preset bench took 804 s of CPU at tt and 562 s at ss (b6a
 1234 s at ff (9bad958, run p3), against 478, 457 and 608 s in the CI of a6ea24a. At ff that is over
 the 20 minutes a bench may take at a corner. Its parts that run no ring (bias, precharge) took 1.1 to
 1.15 times their CI figures, so the machine's load explains only that much. The ring bench and the
-noise bench grew far less (75 against 62 s at tt, 186 against 150 s).
+noise bench grew far less (79 against 62 s at tt, 186 against 150 s). The loop bench at tt, whose
+decks hold the ring as well, took 999 s against 533 s (run lp3 on 2797d5d), and the detector-and-pump
+bench at ss 313 s against 195 s (run pf3).
 
 ## Cause
 
