@@ -30,13 +30,14 @@ that covers it in this tree, or the part not yet built that will. Rows marked *o
      - serious
      - Every target sits at least 5 % inside some band's [f(V1), f(V5)] at every corner, so the
        ring covers about 1.45 to 5.4 GHz at tt.
-     - bench ring prints ``window_margin_pct`` (met at tt and ff, 2.5 % at ss and open); bench
-       preset covers ratios 8 and 15.
+     - the project's row window_margin of bench ring, at least 5 % at every corner (12.58, 9.49 and
+       13.58 % at tt, ss and ff on the scaled ring, row 77); bench preset covers ratios 8 and 15.
    * - 3
      - A binary capacitor bank makes the fastest band step the largest, and the two fastest bands
        overlap by only 5.5 % at ss.
      - serious
-     - Bands in near-geometric steps, each about 1.35x wide.
+     - Bands in near-geometric steps, each about 1.35x wide, and since row 77 a bank of gate
+       capacitance whose steps stay 1.08 to 1.19 at every corner.
      - row band_overlap at every corner.
    * - 4
      - With a fixed 8-cycle window and a target capacitor set by the ratio, the converter swing
@@ -265,8 +266,9 @@ that covers it in this tree, or the part not yet built that will. Rows marked *o
        replica at v3 runs 3.6 % fast in band 4, and with the decision allowance a ratio-11 preset
        can land 6.5 % slow.
      - serious
-     - *open*. The frequency of a replica is set by its bias devices (vco_bias and the skip
-       headers), which have to grow in area with the ring's rescaling for noise.
+     - The ring cells and their bias, which the replica rings copy, have six times their fins
+       (row 76), so their offsets fall with the area; the preset error at ff went from 8.49 to
+       6.34 % (bench preset, doc/notes/ring-noise-scaling.md).
      - bench preset on CI's seeds and ``make sweep-preset`` (doc/preset_sweep.md); row
        preset_error.
    * - 36
@@ -508,7 +510,8 @@ that covers it in this tree, or the part not yet built that will. Rows marked *o
      - With the probe rule of row 50, ratio 8 at ss locks in band 4 at 0.397 V, and the pump table
        gave it 49.25 degrees of phase margin with R and C at 0.8.
      - serious
-     - The table is chosen again over the three corners: CODE_TABLE = 32'h7677_7667
+     - The table is chosen again over the three corners: CODE_TABLE = 32'h7677_7667, and again
+       on the scaled ring (row 78)
        (doc/notes/model-code-table.md).
      - bench model (``pm_min_deg`` 54.88, 51.85 and 55.47 at tt, ss and ff).
    * - 61
@@ -633,3 +636,33 @@ that covers it in this tree, or the part not yet built that will. Rows marked *o
      - minor
      - None yet (*open*).
      - bench pfdcp ``vdm_mv`` at each seed and level.
+   * - 76
+     - The ring ran on about 0.2 mW of the 13 mW budget with minimum-length header and control
+       devices, and the jitter estimate was 7.39 ps at tt against 5 ps (ring devices 6.06 ps,
+       control path 4.03 ps).
+     - serious
+     - Every device of vco_cell and vco_bias has six times its fins, the main header is at 42 nm and
+       the control device at 84 nm, with the same device count (doc/notes/ring-noise-scaling.md).
+     - bench noise (row jitter, estimate); bench ring (power at 3.75 GHz).
+   * - 77
+     - The band bank's capacitors scaled with cscale while the ring's MOS load did not, so the
+       binary steps grew unevenly at ss, the window margin was 1.89 % there, and a replica 3 % off
+       failed calibration at ratio 10.
+     - serious
+     - The bank is gate capacitance on bank lines driven from the band bits, re-weighted (35, 77 and
+       163 fins) for even steps at every corner (doc/notes/ring-bank-gate-capacitance.md,
+       doc/notes/ring-window-margin.md).
+     - the project's row window_margin at every corner; bench ring refuses bands out of order
+       (``tests/test_ring.py``).
+   * - 78
+     - On the scaled ring the code table of row 60 gave 49.89 degrees of phase margin at ss.
+     - serious
+     - CODE_TABLE = 32'h7866_6666, chosen over the three corners with ``bench/model.py --choose``
+       (doc/notes/ring-code-table.md).
+     - bench model (``pm_min_deg`` at every corner).
+   * - 79
+     - With the replicas 9 % slow at ss, ratio 15 had no band whose window held it, so the model
+       bench's offset scan stopped.
+     - serious
+     - The ring's range is widened at both ends (doc/notes/ring-range-replica-offset.md).
+     - bench model's offset scan at every corner; bench ring (``fmin_ghz``, ``fmax_ghz``).
