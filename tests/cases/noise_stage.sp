@@ -13,3 +13,7 @@ Xbias vctl en vb vdd vss vco_bias
 Xfirst p7 p3 p6 p2 p1 p5 band0 band1 band2 vb vdd vss vco_cell
 Xsecond p1 p5 p7 p3 p0 p4 band0 band1 band2 vb vdd vss vco_cell
 .ends ring
+.subckt vco_bias vctl en vb vdd vss
+Ndiode vb vb vdd vdd pmos_lvt l=42n nfin=4
+Nctl vb vctl vss vss nmos_lvt l=42n nfin=4
+.ends vco_bias
