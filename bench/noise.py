@@ -33,10 +33,10 @@ DIV_CELLS = ["div23", "div"]
 SUPPLIES = ("vdd", "0")
 
 # ring: a free run for the period and the bias points, then one run of kicks
-LEAD_NS = 4.0
-# the band plates still pull the period after the lead-in, so the free run reads it over the
-# periods just before the first kick
-FREE_NS = 3.4
+# The period still drifts after the start, by 0.5 % over the first 6 ns at ss, so the kicks start
+# after LEAD_NS and the free run reads the period just before that.
+LEAD_NS = 6.5
+FREE_NS = 6.0
 SNAPSHOTS = 20
 # (charge C, kicks, periods between kicks, cycles walked, edges skipped after each kick)
 # The output's sensitivity has no symmetry, so its kicks walk the whole cycle. A header's rail feeds
@@ -44,8 +44,10 @@ SNAPSHOTS = 20
 # reaches the edges over two periods. The rail holds a few fF, and 0.4 fC there moved the edges only
 # 0.78 times as far as four times 0.1 fC would, so the rails take a quarter of the output's charge.
 OUTPUT_KICKS = (0.1e-15, 20, 3, 1.0, 1)
-INNER_KICKS = (0.025e-15, 10, 4, 0.5, 2)
-CHECK_KICKS = {"output": 6, "inner": 3}
+INNER_KICKS = (0.025e-15, 12, 4, 0.5, 2)
+# the check kicks land on the phases of every fifth or fourth main kick, so that a steep
+# sensitivity is compared at the same phase
+CHECK_KICKS = {"output": 4, "inner": 3}
 CHECK_SCALE = noise.CHECK_SCALE
 KICK_WIDTH = 2e-12
 KICK_RAMP = 0.5e-12
@@ -241,6 +243,8 @@ def kick_plan(output, inner, period):
     plan = [("output", output, OUTPUT_KICKS)] + [(f"inner{index}", node, INNER_KICKS) for index, node in enumerate(inner)]
     for label, node, (charge, count, every, span, settle) in plan:
         kind = "output" if label == "output" else "inner"
+        if count % CHECK_KICKS[kind]:
+            raise measure.MeasureError(f"{CHECK_KICKS[kind]} check kicks do not fall on the phases of {count}")
         for tag, scale, number in ((label, 1.0, count), (f"{label}_check", CHECK_SCALE, CHECK_KICKS[kind])):
             times = noise.kick_times(start, period, number, every, span)
             groups.append((tag, node, charge * scale, times, span, settle))
@@ -561,16 +565,19 @@ def edge_terms(name, devices, capacitors, wave, paths, vdd):
 
 
 def detector_lines(vctl, code):
-    """The detector on ref and fb from one clock at PFD_PERIOD, with the pump at vctl as its load."""
+    """The detector on ref and fb from one clock at PFD_PERIOD, with the pump at vctl as its load,
+    enabled after the first clock edge so that its latches start cleared, as in the model bench."""
     bits = " ".join("vdd" if code >> index & 1 else "0" for index in range(5))
     half = PFD_PERIOD / 2
     return ["vsupply vdd 0 {vdd}",
             f"vclock clock 0 pulse(0 {{vdd}} 0.3n 20p 20p {half - 20e-12:.4e} {PFD_PERIOD:.4e})",
             *precharge.driver("ref", "clock", "ref").strip().split("\n"),
             *precharge.driver("fb", "clock", "fb").strip().split("\n"),
-            "xpfd ref fb vdd up upb dn dnb win win2 vdd 0 pfd", "xbias vdd ib vdd 0 cpbias",
+            "ven en 0 pwl(0 0 0.5n 0 0.52n {vdd})",
+            "xpfd ref fb en up upb dn dnb win win2 vdd 0 pfd", "xbias vdd ib vdd 0 cpbias",
             f"xcp up upb dn dnb {bits} vctl ib vdd 0 cp", f"vctl vctl 0 {vctl:.6f}",
-            *(f"cw_{net} {net} 0 {{cwire}}" for net in ("up", "upb", "dn", "dnb")), ".option method=trap"]
+            *(f"cw_{net} {net} 0 {{cwire}}" for net in ("up", "upb", "dn", "dnb")),
+            bench_model.WINDOW_OPTIONS]
 
 
 def edge_run(name, netlist, lines, cells, stop):
@@ -603,11 +610,12 @@ def reset_pulse(wave, vdd, after):
 
 def detector_noise(netlist, vdd, vctl, code):
     """Edge time spectrum of the detector at its input (s^2/Hz), rms edge jitter, the paths' figures
-    and the reset pulse, from its second cycle."""
-    cycles = 2
+    and the reset pulse, from its third cycle."""
+    cycles = 3
     devices, capacitors, wave = edge_run("pfd", netlist, detector_lines(vctl, code), PFD_CELLS,
                                          0.3e-9 + cycles * PFD_PERIOD)
-    after = 0.3e-9 + PFD_PERIOD - 0.1e-9
+    # the first cycle comes before the enable, the second is the first comparison
+    after = 0.3e-9 + (cycles - 1) * PFD_PERIOD - 0.1e-9
     on_time = reset_pulse(wave, vdd, after)
     paths = [trace_path(devices, wave, source, output, rising, after, vdd) for source, output, rising in PFD_PATHS]
     return edge_terms("pfd", devices, capacitors, wave, paths, vdd) + (on_time,)

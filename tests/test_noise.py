@@ -341,6 +341,12 @@ def test_kick_plan_and_sources_carry_each_charge():
     times = np.concatenate([group[3] for group in groups])
     assert np.all(np.diff(times) > 2.5 * PERIOD) and stop > times[-1]
     assert groups[1][2] == pytest.approx(4 * groups[0][2])
+    # each check kick falls on the phase of a main kick of its node, within the span its kicks walk
+    for main, check in ((groups[0], groups[1]), (groups[2], groups[3])):
+        span = main[4]
+        phases = lambda group: np.mod(group[3] / PERIOD, span)  # noqa: E731
+        distance = np.abs(phases(check)[:, None] - phases(main)[None, :])
+        assert np.all(np.min(np.minimum(distance, span - distance), axis=1) < 1e-6)
     lines = bench.kick_sources(groups)
     assert len(lines) == 2
     for line, node in zip(lines, ("r0", "xring.x.rail")):
