@@ -41,10 +41,10 @@ SNAPSHOTS = 20
 # (charge C, kicks, periods between kicks, cycles walked, edges skipped after each kick)
 # The output's sensitivity has no symmetry, so its kicks walk the whole cycle. A header's rail feeds
 # both sides of the cell and repeats every half cycle, so its kicks walk half a cycle, and its charge
-# reaches the edges over two periods. The rail holds a few fF, and 0.4 fC there moved the edges only
-# 0.78 times as far as four times 0.1 fC would, so the rails take a quarter of the output's charge.
+# reaches the edges over two periods. The main rail holds a few fF: 0.1 fC there moved the edges 10 %
+# less than four times 0.025 fC did, so the rails take an eighth of the output's charge.
 OUTPUT_KICKS = (0.1e-15, 20, 3, 1.0, 1)
-INNER_KICKS = (0.025e-15, 12, 4, 0.5, 2)
+INNER_KICKS = (0.0125e-15, 12, 4, 0.5, 2)
 # the check kicks land on the phases of every fifth or fourth main kick, so that a steep
 # sensitivity is compared at the same phase
 CHECK_KICKS = {"output": 4, "inner": 3}
@@ -221,8 +221,34 @@ def ring_run(name, band, vctl, stop_ns, save, extra=()):
     return measure.load(folder / "wave.txt")
 
 
+def fine_crossings(time, signal):
+    """Rising zero crossings, each from a cubic through the two samples on either side of it.
+
+    A straight line between the two samples around a crossing missed shifts by up to 6 fs at a 1 ps
+    step, as much as a 0.025 fC kick moves the edges; the cubic left under 1 fs there."""
+    time, signal = np.asarray(time, float), np.asarray(signal, float)
+    if time.shape != signal.shape or time.size < 4 or not np.all(np.isfinite(signal)):
+        raise measure.MeasureError("a crossing needs four samples or more of a finite signal")
+    if np.any(np.diff(time) < 0):
+        raise measure.MeasureError("time must not decrease")
+    # ngspice repeats a time point at a breakpoint: keep the later value
+    keep = np.append(np.diff(time) > 0, True)
+    time, signal = time[keep], signal[keep]
+    index = np.nonzero((signal[1:] > 0) & (signal[:-1] <= 0))[0]
+    index = index[(index >= 1) & (index + 2 < time.size)]
+    found = []
+    for start in index:
+        near = slice(start - 1, start + 3)
+        origin, width = time[start], time[start + 1] - time[start]
+        roots = np.roots(np.polyfit((time[near] - origin) / width, signal[near], 3))
+        roots = roots[(np.abs(roots.imag) < 1e-9) & (roots.real >= 0) & (roots.real <= 1)].real
+        fraction = roots[0] if roots.size == 1 else -signal[start] / (signal[start + 1] - signal[start])
+        found.append(origin + fraction * width)
+    return np.array(found)
+
+
 def ring_edges(wave, after):
-    edges = measure.crossings(wave["time"], wave["v(r0)"] - wave["v(r4)"], 0.0)
+    edges = fine_crossings(wave["time"], wave["v(r0)"] - wave["v(r4)"])
     return edges[edges > after]
 
 

@@ -434,3 +434,28 @@ def test_plot_script_refuses_a_garbled_spectra_file(tmp_path, case):
         path.write_text(text)
     with pytest.raises((OSError, ValueError)):
         plot.read_spectra(path)
+
+
+def test_fine_crossings_beat_a_straight_line_and_refuse_garbage():
+    bench = bench_noise()
+    # a sine with a second harmonic, so that it bends through its crossings, 20 samples a period
+    period = 265e-12
+    time = np.arange(0, 5 * period, period / 20)
+    phase = 2 * math.pi * time / period + 0.3
+    signal = np.sin(phase) + 0.3 * np.sin(2 * phase + 1.0)
+    exact = []
+    for start in np.nonzero((signal[1:] > 0) & (signal[:-1] <= 0))[0]:
+        fine = np.linspace(time[start], time[start + 1], 200001)
+        values = np.sin(2 * math.pi * fine / period + 0.3) + 0.3 * np.sin(2 * (2 * math.pi * fine / period + 0.3) + 1.0)
+        exact.append(fine[np.argmin(np.abs(values))])
+    exact = np.array(exact)
+    found = bench.fine_crossings(time, signal)
+    straight = bench.measure.crossings(time, signal, 0.0)
+    assert found.size >= exact.size - 1
+    error = lambda edges: np.max(np.min(np.abs(edges[:, None] - exact[None, :]), axis=1))  # noqa: E731
+    assert error(found) < error(straight) / 10
+    assert error(found) < 0.1e-12
+    with pytest.raises(bench.measure.MeasureError):
+        bench.fine_crossings(time, np.where(time > period, math.nan, signal))
+    with pytest.raises(bench.measure.MeasureError):
+        bench.fine_crossings(time[::-1], signal)
