@@ -31,6 +31,7 @@ PFD_CELLS = ["pfd", "cpbias", "cp"]
 PUMP_FIT = 30e6
 DIV_CELLS = ["div23", "div"]
 SUPPLIES = ("vdd", "0")
+SEARCH_FLOOR = 0.4
 
 # ring: a free run for the period and the bias points, then one run of kicks
 # The period still drifts after the start, by 0.5 % over the first 6 ns at ss, so the kicks start
@@ -193,12 +194,15 @@ def stage_devices(netlist):
 def find_band(vdd):
     """The band that the logic's search settles on for the target, and its full curve.
 
-    Each step of the search runs the ring at V1 and V5 only, as the converter would see it."""
+    Each step of the search runs the ring at V1 and V5 only, as the converter would see it. Every
+    level is held for 1.5 periods at SEARCH_FLOOR of the target, a bound under any band the search
+    reaches, where the model bench's default bound suits band 0 at ss and holds a level 2.75 ns."""
     scale = vdd / 0.70
     window = (bench_model.V1 * scale, bench_model.V5 * scale)
+    floor = SEARCH_FLOOR * TARGET
     low, top, band = 0, 8, 4
     while True:
-        slow, fast = bench_model.ring_frequencies(band, window)
+        slow, fast = bench_model.ring_frequencies(band, window, slowest=[floor] * 2)
         if fast < TARGET:
             low = band + 1
         elif slow >= TARGET:
@@ -208,7 +212,8 @@ def find_band(vdd):
         if low == top:
             raise measure.MeasureError(f"the band search finds no band for {TARGET / 1e9:.2f} GHz")
         band = (low + top) // 2
-    return band, loop.fit_curve(bench_model.LEVELS, bench_model.ring_frequencies(band))
+    levels = bench_model.LEVELS
+    return band, loop.fit_curve(levels, bench_model.ring_frequencies(band, levels, slowest=[floor] * len(levels)))
 
 
 # ---- ring runs ----
