@@ -45,10 +45,10 @@ SNAPSHOTS = 20
 # reaches the edges over two periods. The main rail holds a few fF: 0.1 fC there moved the edges 10 %
 # less than four times 0.025 fC did, so the rails take an eighth of the output's charge.
 OUTPUT_KICKS = (0.1e-15, 20, 3, 1.0, 1)
-INNER_KICKS = (0.0125e-15, 12, 4, 0.5, 2)
-# the check kicks land on the phases of every fifth or fourth main kick, so that a steep
+INNER_KICKS = (0.0125e-15, 8, 4, 0.5, 2)
+# the check kicks land on the phases of every fifth or second main kick, so that a steep
 # sensitivity is compared at the same phase
-CHECK_KICKS = {"output": 4, "inner": 3}
+CHECK_KICKS = {"output": 4, "inner": 4}
 CHECK_SCALE = noise.CHECK_SCALE
 KICK_WIDTH = 2e-12
 KICK_RAMP = 0.5e-12
