@@ -50,8 +50,10 @@ INNER_KICKS = (0.0125e-15, 8, 4, 0.5, 2)
 # sensitivity is compared at the same phase
 CHECK_KICKS = {"output": 4, "inner": 4}
 CHECK_SCALE = noise.CHECK_SCALE
-KICK_WIDTH = 2e-12
-KICK_RAMP = 0.5e-12
+# Each kick is a Gaussian pulse of current, exp(-(t / KICK_WIDTH)^2), from a B-source. A PWL source's
+# breakpoints alone, at no charge, moved the edges by up to 0.9 fs at ff, as much as 0.0125 fC does
+# at a rail's quieter phases.
+KICK_WIDTH = 1e-12
 
 # detector and divider: the path of each edge, back to its source
 TRACE_WINDOW = 100e-12
@@ -284,16 +286,14 @@ def kick_plan(output, inner, period):
 
 
 def kick_sources(groups):
-    """One PWL current source a node, each kick a trapezoid that carries its group's charge."""
+    """One B-source a node, each kick a Gaussian pulse centred on its time that carries its group's
+    charge."""
     lines = []
     for index, node in enumerate(dict.fromkeys(node for _, node, *_ in groups)):
-        points = ["0 0"]
         kicks = sorted((time, charge) for _, where, charge, times, _, _ in groups if where == node for time in times)
-        for time, charge in kicks:
-            current = charge / (KICK_WIDTH - KICK_RAMP)
-            points.append(f"{time:.6e} 0 {time + KICK_RAMP:.6e} {current:.6e} {time + KICK_WIDTH - KICK_RAMP:.6e} "
-                          f"{current:.6e} {time + KICK_WIDTH:.6e} 0")
-        lines.append(f"ikick{index} 0 {node} pwl({' '.join(points)})")
+        terms = [f"{charge / (KICK_WIDTH * math.sqrt(math.pi)):.6e}*exp(-((time-{time:.6e})/{KICK_WIDTH:.3e})^2)"
+                 for time, charge in kicks]
+        lines.append(f"bkick{index} 0 {node} i = {' + '.join(terms)}")
     return lines
 
 
@@ -308,7 +308,8 @@ def group_sensitivities(edges, groups, frequency):
     settle = np.concatenate([[group[5]] * len(group[3]) for group in groups])
     order = np.argsort(times)
     shifts = np.empty(times.size)
-    shifts[order] = noise.kick_steps(edges, times[order], settle[order])
+    # an edge within two widths before a kick's centre already sees part of its charge
+    shifts[order] = noise.kick_steps(edges, times[order] - 2 * KICK_WIDTH, settle[order])
     phases = noise.kick_phases(edges, times)
     result, start = {}, 0
     for label, node, charge, kicks, span, _ in groups:

@@ -2,6 +2,7 @@
 
 import math
 import sys
+import textwrap
 from pathlib import Path
 
 import matplotlib
@@ -61,11 +62,11 @@ def main(folder, output, title):
     axes.set_ylim(top - 70, top)
     axes.set_xlabel("offset (Hz)")
     axes.set_ylabel("phase noise at the output (dBc/Hz)")
-    axes.set_title(title, fontsize=9)
+    axes.set_title("\n".join(textwrap.wrap(title, 90)), fontsize=9)
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(loc="lower center", fontsize=8, ncol=3)
-    if header:
-        figure.text(0.01, 0.01, header[0], fontsize=6, color="gray")
+    footer = f"{header[0]}; " if header else ""
+    figure.text(0.01, 0.01, f"{footer}plotted by bench/plot_noise.py from the run's {SPECTRA}", fontsize=6, color="gray")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     figure.savefig(output)
 

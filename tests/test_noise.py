@@ -1,5 +1,6 @@
 import importlib.util
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -350,12 +351,17 @@ def test_kick_plan_and_sources_carry_each_charge():
     lines = bench.kick_sources(groups)
     assert len(lines) == 2
     for line, node in zip(lines, ("r0", "xring.x.rail")):
-        assert line.split()[2] == node
-        values = np.array(line.split("pwl(")[1].rstrip(")").split(), float).reshape(-1, 2)
-        time, current = values[:, 0], values[:, 1]
-        assert np.all(np.diff(time) > 0)
-        expected = sum(group[2] * len(group[3]) for group in groups if group[1] == node)
-        assert np.trapezoid(current, time) == pytest.approx(expected, rel=1e-6)
+        assert line.split()[:3] == [line.split()[0], "0", node]
+        terms = re.findall(r"([0-9.e+-]+)\*exp\(-\(\(time-([0-9.e+-]+)\)/([0-9.e+-]+)\)\^2\)", line)
+        mine = [group for group in groups if group[1] == node]
+        assert len(terms) == sum(len(group[3]) for group in mine)
+        # each Gaussian carries its group's charge, centred on its kick
+        charges = sorted((float(centre), float(scale) * float(width) * math.sqrt(math.pi)) for scale, centre, width in terms)
+        expected = sorted((time, group[2]) for group in mine for time in group[3])
+        assert np.array(charges) == pytest.approx(np.array(expected), rel=1e-5)
+        # and its current is negligible two kicks' spacing away
+        width = float(terms[0][2])
+        assert 2.5 * PERIOD / width > 100
 
 
 def test_flatten_names_nested_nets_and_keeps_capacitors():
