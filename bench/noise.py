@@ -44,11 +44,11 @@ SNAPSHOTS = 20
 # both sides of the cell and repeats every half cycle, so its kicks walk half a cycle, and its charge
 # reaches the edges over two periods. The main rail holds a few fF: 0.1 fC there moved the edges 10 %
 # less than four times 0.025 fC did, so the rails take an eighth of the output's charge.
-OUTPUT_KICKS = (0.1e-15, 20, 3, 1.0, 1)
-INNER_KICKS = (0.0125e-15, 8, 4, 0.5, 2)
-# the check kicks land on the phases of every fifth or second main kick, so that a steep
+OUTPUT_KICKS = (0.1e-15, 16, 3, 1.0, 1)
+INNER_KICKS = (0.0125e-15, 6, 4, 0.5, 2)
+# the check kicks land on the phases of every fourth or second main kick, so that a steep
 # sensitivity is compared at the same phase
-CHECK_KICKS = {"output": 4, "inner": 4}
+CHECK_KICKS = {"output": 4, "inner": 3}
 CHECK_SCALE = noise.CHECK_SCALE
 # Each kick is a Gaussian pulse of current, exp(-(t / KICK_WIDTH)^2), from a B-source. A PWL source's
 # breakpoints alone, at no charge, moved the edges by up to 0.9 fs at ff, as much as 0.0125 fC does
