@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python3
 # the benches run under signoff as python3, so the venv goes first on the path
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: test pytest signoff loop bench fit wires sweep-pfdcp sweep-preset clean
+.PHONY: test pytest signoff loop noise bench fit wires sweep-pfdcp sweep-preset clean
 
 test: pytest signoff
 
@@ -29,6 +29,11 @@ bench: $(VENV)/ready
 loop: $(VENV)/ready
 	signoff sim signoff/pll.toml loop --corner $(CORNER)
 	$(PYTHON) bench/plot_lock.py build/signoff/pll.sim.loop/spec/loop/$(CORNER)/settle doc/lock_$(CORNER).png "settling run at $(CORNER), ratio 15"
+
+# the noise bench at tt, its phase noise by source plotted to doc/
+noise: $(VENV)/ready
+	signoff sim signoff/pll.toml noise --corner tt
+	$(PYTHON) bench/plot_noise.py build/signoff/pll.sim.noise/spec/noise/tt doc/phase_noise_tt.png "phase noise at 3.75 GHz by source, tt, schematic, bench noise (estimate)"
 
 # the fit at tt that the logic bench runs on, with the hash of the cells it was measured on
 fit: $(VENV)/ready

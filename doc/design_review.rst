@@ -666,3 +666,41 @@ that covers it in this tree, or the part not yet built that will. Rows marked *o
      - serious
      - The ring's range is widened at both ends (doc/notes/ring-range-replica-offset.md).
      - bench model's offset scan at every corner; bench ring (``fmin_ghz``, ``fmax_ghz``).
+   * - 80
+     - The first kick of the noise bench came at 2.5 ns, while the ring's period was still
+       settling, and its shift alone set the rms sensitivity (1.26e14 rad/C with it, 5.7e13
+       without), so the ring's noise power was about 4.8 times too high.
+     - serious
+     - A free run gives the settled period, the kicks start after 6.5 ns, each kick's shift is fitted
+       with equal edge counts on both sides, and every run kicks again at four times the charge and
+       fails unless the shifts scale by 4 within 10 % (doc/notes/noise-kick-linearity.md).
+     - bench noise (the kick ratio at p0 and on each rail); ``tests/test_noise.py``.
+   * - 81
+     - The kicks were spaced from the nominal period, so with the ring 0.9 % off the twenty kicks
+       covered less than a tenth of a cycle.
+     - serious
+     - Kicks are spaced from the measured period, and the bench fails when the largest gap between
+       kick phases is over 1.5 times the mean (doc/notes/noise-kick-spacing.md).
+     - bench noise; ``tests/test_noise.py`` (a clustered set of phases fails).
+   * - 82
+     - Flicker noise was weighted by the mean square of the impulse sensitivity rather than by its
+       DC part, which overstated it at p0 by a factor of about 200.
+     - minor
+     - Each device's spectrum is split into white and flicker parts, flicker weighted by the square
+       of the sensitivity's DC part and white by its mean square, and the bench prints which
+       (doc/notes/noise-flicker-weighting.md).
+     - bench noise; ``tests/test_noise.py``.
+   * - 83
+     - The ring's headers were counted as moving the ring a quarter as much as vb does, with no
+       measurement behind the factor.
+     - minor
+     - The header rails are kicked like p0, at an eighth of its charge where the response is linear
+       (doc/notes/noise-ring-headers.md).
+     - bench noise (``rj_header_ps``); ``tests/test_noise.py``.
+   * - 84
+     - The jitter budget had no detector, divider or reference-buffer term.
+     - minor
+     - The detector's and divider's edges are traced back to their source nodes, each node's noise
+       taken over its slew at the crossing (doc/notes/noise-edge-paths.md). No reference buffer
+       exists in spice/ (*open*, ``reference_buffer``).
+     - bench noise (``rj_pfd_ps``, ``rj_div_ps``, and ``rj_refbuf_ps`` printed as not built).
