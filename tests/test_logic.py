@@ -93,7 +93,7 @@ def test_misses_and_variants_name_cases_of_the_bench():
 
 def test_every_listed_miss_is_on_the_pending_list():
     rows = [line for line in (ROOT / "signoff/pending").read_text().splitlines() if line.startswith("logic_replicas_off ")]
-    assert len(rows) == 1
+    assert len(rows) == (1 if any(logic.MISSES.values()) else 0)
     for name, misses in logic.MISSES.items():
         for miss in misses:
             ratio = re.match(r"ratio (\d+) stored in band (\d+),$", miss)
