@@ -195,12 +195,16 @@ def pump_top(here, codes):
     return {code: compliance(wave[scale[0]], -wave[f"i(vsense{code})"]) for code in codes}
 
 
+# On the settled ring the two halves read up to 2e-5 apart, either way (tt and ss, scaled ring).
+SPEEDUP_ALLOWED = 1e-3
+
+
 def settling_from_above(rising, start, stop):
     """Frequency over the first and the second half of the window (Hz); fails where the second is
-    higher, since the window would then read the ring slow."""
+    higher by more than SPEEDUP_ALLOWED, since the window would then read the ring slow."""
     middle = (start + stop) / 2
     first, second = measure.frequency(rising, start, middle), measure.frequency(rising, middle, stop)
-    if second > first:
+    if second > first * (1 + SPEEDUP_ALLOWED):
         raise measure.MeasureError(f"the ring speeds up from {first:.5g} to {second:.5g} Hz in its window")
     return first, second
 
@@ -306,6 +310,7 @@ def main():
         tops = pump_top(here, table_codes())
         code, vctl = fastest(tops)
         top, low, high, halves = ring_rate(here, vctl)
+        top = max(top, halves[1])
         print(f"* pump compliance {', '.join(f'code {key} {value:.4f} V' for key, value in tops.items())}")
         print(f"* ring band {TOP_BAND} at {vctl:.4f} V (code {code}): {top * 1e-9:.4f} GHz, "
               f"{halves[0] * 1e-9:.4f} then {halves[1] * 1e-9:.4f} GHz, p0 from {low:.3f} to {high:.3f} V")

@@ -208,6 +208,11 @@ def test_settling_from_above_known():
     assert 4.6e9 < second < first < 4.8e9
 
 
+def test_settling_from_above_takes_a_speed_up_within_its_resolution():
+    first, second = div.settling_from_above(chirp(5.0, 5.002), 1e-9, 3e-9)
+    assert first < second < first * (1 + div.SPEEDUP_ALLOWED)
+
+
 def test_settling_from_above_refuses_a_ring_speeding_up():
     with pytest.raises(measure.MeasureError):
         div.settling_from_above(chirp(4.6, 4.8), 1e-9, 3e-9)

@@ -111,3 +111,11 @@ mismatch that bench div does not draw. `signoff sim signoff/pll.toml flow` with 
 worst setup slack of 347.5 ps at the slow corner (from return_count[1] to return_count[3] on the
 watchdog clock, against 398.3 ps at 1013 ps in doc/logic.md) and a worst hold slack of 14.1 ps at
 the fast corner (from last_dir[2] to last_dir[1]), in 432.8 s of CPU.
+## The settling check on the scaled ring
+
+On the scaled ring the bench stopped at tt and ss in the clean-clone CI of 090585b with "the ring
+speeds up from 5.8835e+09 to 5.8835e+09 Hz in its window": the second half of the window read 2e-5
+faster than the first, at the resolution of the edge times, and the check refused any rise at all.
+It now allows a rise of 0.1 % (SPEEDUP_ALLOWED) and clocks the divider at the faster of the whole
+window and its second half. `signoff sim signoff/pll.toml div` then gave 5.8835 GHz at tt and 4.6574
+GHz at ss with no ratio or release error (schematic, 166 and 170 s of CPU).
