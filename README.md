@@ -30,29 +30,44 @@ internal net carries `cwire` of wire load. The logic is SystemVerilog in `rtl/`.
 ## Results
 
 The figures below come from `signoff run signoff/pll.toml`, run by `bash .ci/run` on a clean clone
-of commit a6ea24a (2026-12-21) with an empty HOME, which ended SIGNOFF OPEN with 19 of 20 rows met.
-The whole of `.ci/run` took 16 minutes of wall time and 86 minutes of CPU on 8 cores. All transistor
-figures are from the schematic (pre-layout); nothing is drawn.
+of commit d8ee855 (2026-12-22) with an empty HOME, which ended SIGNOFF PASS: every row that
+signoff judges is met. The parts of the specification not built yet are listed in `signoff/pending`. The whole of `.ci/run`
+took 22 minutes of wall time and 141 minutes of CPU on 8 cores. All transistor figures are
+from the schematic (pre-layout); nothing is drawn.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| ring_low, slowest band at 0.20 V | at most 2.0 GHz | 1.07 | 0.71 | 1.67 | transistors, bench ring |
-| ring_high, fastest band at 0.50 V | at least 3.9 GHz | 5.64 | 4.65 | 6.39 | transistors, bench ring |
-| band_overlap | at least 10 % | 25.9 | 18.0 | 29.7 | transistors, bench ring |
-| preset_error, ratios 8 to 15, seeds 1 and 2 | at most 10 % | 6.31 | 6.01 | 8.49 | transistors, bench preset |
-| lock_time after a retarget, starts 10 % off | at most 600 ns | 422 | 406 | 370 | real-number loop around the logic, bench model |
-| bandwidth over ratios and R/C spreads | 5 to 15 MHz | 7.50 to 11.68 | 6.24 to 9.79 | 7.80 to 12.08 | model, bench model |
-| phase_margin | at least 50 deg | 54.9 | 51.9 | 55.5 | model, bench model |
-| gate_pulse | at least 100 ps | 129.5 | 122.8 | 130.8 | transistors, bench obuf |
-| static_phase, seeds 1 and 2 | at most 20 ps | | 5.37 | | transistors, bench pfdcp |
-| jitter, 100 kHz to 125 MHz at 3.75 GHz | at most 5 ps | 7.39 (unmet) | | | estimate, bench noise |
-| power at 3.75 GHz, converter off | at most 13 mW | 0.586 | | | transistors, lock run of bench loop |
-| lock_typical, last 20 reference cycles | at most 25 ps | 1.18 | | | settling run of bench loop |
-| lock_corners | at most 25 ps | 1.18 | 7.49 | 2.55 | settling run of bench loop |
-| model_agreement, phase-step response | at most 20 % | 7.38 | 3.69 | 2.37 | real-number loop against the lock run and the settling run, the worse |
+| ring_low, slowest band at 0.20 V | at most 2.0 GHz | 1.44 | 1.25 | 1.61 | transistors, bench ring |
+| ring_high, fastest band at 0.50 V | at least 3.9 GHz | 5.61 | 4.61 | 6.41 | transistors, bench ring |
+| band_overlap | at least 10 % | 40.3 | 34.5 | 36.7 | transistors, bench ring |
+| preset_error, ratios 8 to 15, seeds 1 and 2 | at most 10 % | 4.55 | 4.43 | 6.34 | transistors, bench preset |
+| lock_time after a retarget, starts 10 % off | at most 600 ns | 342 | 426 | 366 | real-number loop around the logic, bench model |
+| bandwidth over ratios and R/C spreads | 5 to 15 MHz | 6.86 to 11.44 | 6.69 to 9.23 | 7.85 to 12.43 | model, bench model |
+| phase_margin | at least 50 deg | 53.5 | 53.1 | 55.6 | model, bench model |
+| gate_pulse | at least 100 ps | 128.1 | 123.8 | 129.4 | transistors, bench obuf |
+| static_phase, seeds 1 and 2 | at most 20 ps | | 4.48 | | transistors, bench pfdcp |
+| jitter, 100 kHz to 125 MHz at 3.75 GHz | at most 5 ps (stretch 4) | 2.07 | | | estimate, bench noise |
+| power at 3.75 GHz, converter off | at most 13 mW | 1.55 | | | transistors, lock run of bench loop |
+| lock_typical, last 20 reference cycles | at most 25 ps | 4.62 | | | settling run of bench loop |
+| lock_corners | at most 25 ps | 4.62 | 12.8 | 1.72 | settling run of bench loop |
+| model_agreement, phase-step response | at most 20 % | 8.09 | 9.69 | 10.04 | real-number loop against the lock run and the settling run, the worse |
 | logic_bench failures | 0 | 0 | | | logic against the real-number models |
 | logic_reset unknown outputs | 0 | 0 | | | Icarus |
-| flow violations, setup and hold slack | 0, at least 0, at least 0 | 0, 408.3 ps, 10.2 ps | | | routed logic, stock ORFS flow |
+| flow violations, setup and hold slack | 0, at least 0, at least 0 | 0, 450.9 ps, 14.4 ps | | | routed logic, stock ORFS flow |
+
+The project's own rows hold the figures that the plan sets for the blocks:
+
+| Row | Bound | tt | ss | ff | Source |
+|---|---|---|---|---|---|
+| window_margin, converter window | at least 5 % | 12.58 | 9.49 | 13.58 | transistors, bench ring |
+| div_count, ratio errors at the ring's top rate | 0 | 0 at 5.88 GHz | 0 at 4.66 GHz | 0 at 6.90 GHz | transistors, bench div |
+| div_release, first edge after N clock edges | 0 errors | 0 | 0 | 0 | transistors, bench div |
+| div_power | at most 500 uW | 9.4 | 8.1 | 11.4 | transistors, bench div |
+| wdog_fast and wdog_slow, watchdog period | 950 to 4000 ps | 1963.9 | 3612.4 | 1013.4 | transistors, bench div |
+| wdog_power | at most 50 uW | 8.3 | 4.9 | 14.6 | transistors, bench div |
+| pre_error, settled error at the worst tap | at most 8.3 mV | 0.49 | 0.68 | 1.41 | transistors, bench pre |
+| pre_time, precharge time at the worst tap | at most 45 ns | 28.7 | 41.9 | 18.1 | transistors, bench pre |
+| pre_leak, leakage with pre off | at most 10 nA | 0.10 | 1.64 | 0.12 | transistors, bench pre |
 
 The loop bench uses the specification's two-run form at ratio 15. Its start is the main ring's own
 staircase at the ladder levels in each band the search visits, taken as ideal replicas: band search,
@@ -62,40 +77,48 @@ transistors, with the oscillator and divider as one event-driven block that runs
 on the curve fitted to transistor runs of ring, divider and output buffers at the same corner, and
 ends the acquisition boost by the logic's rule on the transistor detector's window flag. The lock
 run holds every loop block on transistors for ten reference cycles, started at the lock voltage on
-the fitted curve (within 0.02 % of 3.75 GHz) with the feedback about 20 ps late; from the fifth edge
+the fitted curve (within 0.02 % of 3.75 GHz) with the feedback about 25 ps late; from the fifth edge
 the reference comes 40 ps later, so the error turns early. It must count 15 on every cycle, and the
 charge on the filter after the late and the early edges must lie within a factor of two of the pump
-current times the error: 0.92 and 1.05 at tt, 1.12 and 0.93 at ss, 0.90 and 1.06 at ff. The
+current times the error: 0.88 and 1.07 at tt, 1.01 and 0.98 at ss, 0.88 and 1.11 at ff. The
 real-number loop runs the same start and step with the ring curve the loop bench fits at that
-corner, and is compared with the lock run edge by edge (7.38, 3.69 and 0.64 % at tt, ss and ff)
-and with the settling run (2.43, 3.55 and 2.37 %); model_agreement takes the worse.
+corner, and is compared with the lock run edge by edge (8.09, 9.69 and 10.04 % at tt, ss and ff)
+and with the settling run (1.84, 2.38 and 1.34 %); model_agreement takes the worse.
 
 lock_time comes from the real-number models closed around `rtl/pll_ctrl.sv` in Icarus, fitted at
 each corner from transistor runs of the ring, pump, filter, precharge, detector and divider, over
 every ordered pair of ratios and a retarget abandoned by a second write. The replicas are set off
 the main ring so that the worst start of the sweep is 10 % fast and 10 % slow, as the preset row
-allows (+8.4 and -7.3 % at tt, +9.1 and -7.5 % at ss, +8.0 and -7.0 % at ff). The worst pair is
-9 to 14 at tt (422 ns), 14 to 11 at ss (406 ns) and 8 to 12 at ff (370 ns). The acquisition boost
-raises the pump to four times its code and halves R until the detector sees 16 clean comparisons,
-which doubles the bandwidth at the same damping. The Python cycle model in `model/loop.py` is the
-design calculator and gives the bandwidth and phase margin from the same fit and lf.sp's R, C1 and C2.
+allows (replicas +8.3 and -6.8 % at tt, +9.5 and -7.9 % at ss, +8.1 and -6.4 % at ff). The worst
+pair is 8 to 12 at tt (342 ns), 15 to 13 at ss (426 ns) and 8 to 13 at ff (366 ns). The acquisition boost raises the pump to four times its
+code and halves R until the detector sees 16 clean comparisons, which doubles the bandwidth at the
+same damping. The Python cycle model in `model/loop.py` is the design calculator and gives the
+bandwidth and phase margin from the same fit and lf.sp's R, C1 and C2.
 
-The jitter figure is an estimate from the ring's impulse sensitivity and device noise, since ngspice
-devices are silent in transient.
+The jitter figure is an estimate, since ngspice devices are silent in transient: the ring's impulse
+sensitivity from charge kicks (checked for linearity at four times the charge on every run) and
+each device's .noise at 20 bias points of the cycle, shaped by the linear loop. By source at tt:
+ring cells 0.84 ps (headers 0.49), ring bias 1.23, filter resistor 1.29, pump 0.61, detector 0.15
+and divider 0.11 ps; there is no reference buffer cell. doc/phase_noise_tt.png plots it.
 
 CPU time of each bench (s) in that run:
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| ring | 62 | 62 | 73 |
-| obuf | 44 | 42 | 46 |
-| preset | 478 | 457 | 608 |
-| model | 265 | 290 | 257 |
-| loop | 533 | 491 | 563 |
-| pfdcp | | 195 | |
-| noise | 150 | | |
-| logic | 49 | | |
-| flow | 409 | | |
+| ring | 76 | 73 | 88 |
+| obuf | 57 | 53 | 59 |
+| div | 185 | 201 | 200 |
+| pre | 82 | 107 | 75 |
+| preset | 852 | 617 | 1199 |
+| model | 301 | 312 | 308 |
+| loop | 794 | 700 | 802 |
+| pfdcp | | 237 | |
+| noise | 350 | | |
+| logic | 60 | | |
+| flow | 562 | | |
+
+The preset bench at ff is at the 20 minutes a bench may take at one corner (listed in
+`signoff/pending`).
 
 Rows not met yet, and parts not built yet, are listed in `signoff/pending`, which CI prints.
 
@@ -116,7 +139,10 @@ make test        # pytest of the measurement code, then signoff run signoff/pll.
 
 Both make `build/venv` from requirements.txt on their first run. `bash .ci/run` installs the system
 packages and runs `make test`.
-`make bench BENCH=ring CORNER=ss` runs one bench at one corner while designing.
+`make bench BENCH=ring CORNER=ss` runs one bench at one corner while designing. Longer runs, recorded
+in doc/ rather than run by CI, have targets of their own: `make noise` (the noise bench and its plot),
+`make fit` (the fit the logic bench runs on), `make crossings`, `make wires` (every bench at 1x and 2x
+wire load), `make sweep-pfdcp` and `make sweep-preset`.
 
 ## Layout of the tree
 

@@ -46,30 +46,31 @@ it. Registers, modes and the logic's ports are described in doc/logic.md.
 ## Performance
 
 The specification's rows, with the run behind each figure, are in the results table of the README.
-The rows below marked CI come from the `signoff run` in the clean-clone CI of commit a6ea24a, one
+The rows below marked CI come from the `signoff run` in the clean-clone CI of commit d8ee855, one
 bench at each corner it runs. The detector's static phase error at tt and ff comes from `signoff sim`
-runs of bench pfdcp on the present cells, the filter leakage at tt and ff, the ladder current and the
-precharge's settled error from runs of bench pfdcp and bench pre on earlier cells, and the divider's figures from `signoff sim` runs of bench div on 190885b. All are schematic (pre-layout) figures.
+runs of bench pfdcp on a619afb, whose pump is the present one, and the filter leakage at tt and ff
+from runs on earlier cells. All are schematic (pre-layout) figures.
 
 | Block figure | tt | ss | ff | Run |
 |---|---|---|---|---|
-| Ring Kvco, band 0 to band 7 (GHz/V) | 2.49 to 7.91 | 1.49 to 5.99 | 3.81 to 9.03 | bench ring, CI |
-| Ring power at 3.75 GHz (mW) | 0.21 | 0.13 | 0.31 | bench ring, CI |
-| Converter-window margin, worst ratio (%) | 6.67 | 1.89 | 11.57 | bench ring, CI |
-| Pump unit current Iu (uA) | 3.04 | 2.41 | 4.00 | bench model, CI |
-| Pump code, N = 8 to 15 | 7, 6, 6, 7, 7, 7, 6, 7 | same | same | CODE_TABLE, chosen with bench model |
-| Static phase error, seeds 1 and 2 (ps) | 3.6 | 5.37 | 4.1 | bench pfdcp (ss: CI) |
+| Ring Kvco, band 0 to band 7 (GHz/V) | 3.95 to 8.19 | 2.92 to 6.09 | 4.44 to 9.39 | bench ring, CI |
+| Ring power at 3.75 GHz (mW) | 1.14 | 0.78 | 1.87 | bench ring, CI |
+| Loop power at 3.75 GHz, converter off (mW) | 1.55 | 1.11 | 2.68 | lock run of bench loop, CI |
+| Converter-window margin, worst ratio (%) | 12.58 | 9.49 | 13.58 | bench ring, CI |
+| Pump unit current Iu (uA) | 3.12 | 2.52 | 4.08 | bench model, CI |
+| Pump code, N = 8 to 15 | 6, 6, 6, 6, 6, 6, 8, 7 | same | same | CODE_TABLE, chosen with bench model |
+| Static phase error, seeds 1 and 2 (ps) | 1.86 | 4.48 | 2.00 | bench pfdcp (ss: CI) |
 | W and 2W of the lock detector, as the flags turn (ps) | 46, 102 | 72.5, 145 | 33.9, 71 | bench model, CI |
-| Filter leakage, pump and pre off (nA) | 0.63 | 1.55 | 0.66 | bench pfdcp (ss: CI) |
-| Precharge time, worst tap (ns) | 28.7 | 43.5 | 18.8 | bench model, CI |
-| Ladder current (uA) | 20.0 | 15.9 | 26.3 | bench pre, signoff sim |
-| Narrowest gated output pulse (ps) | 129.5 | 122.8 | 130.8 | bench obuf, CI |
-| Output duty cycle (%) | 48.2 | 45.9 | 49.1 | bench obuf, CI |
-| Divider ratio errors, N = 8 to 15, at the ring's top rate | 0 at 5.859 GHz | 0 at 4.651 GHz | 0 at 6.853 GHz | bench div, signoff sim |
-| Watchdog period (ps) | 1963.9 | 3612.4 | 1013.4 | bench div, signoff sim |
-| Converter swing (mV) and decision error (%) | 164, 1.56 | 102, 1.37 | 246, 2.06 | bench preset, CI |
-| Precharge settled error, worst tap (mV) | 0.49 | 0.68 | 1.44 | bench pre, signoff sim |
-
+| Filter leakage, pump and pre off (nA) | 0.63 | 1.98 | 0.66 | bench pfdcp (ss: CI) |
+| Precharge time, worst tap (ns) | 28.7 | 41.9 | 18.1 | bench pre, CI |
+| Precharge settled error, worst tap (mV) | 0.49 | 0.68 | 1.41 | bench pre, CI |
+| Ladder current (uA) | 20.0 | 15.9 | 26.3 | bench pre, CI |
+| Narrowest gated output pulse (ps) | 128.1 | 123.8 | 129.4 | bench obuf, CI |
+| Output duty cycle (%) | 47.6 | 46.7 | 48.1 | bench obuf, CI |
+| Divider ratio errors, N = 8 to 15, at the ring's top rate | 0 at 5.88 GHz | 0 at 4.66 GHz | 0 at 6.90 GHz | bench div, CI |
+| Watchdog period (ps) | 1963.9 | 3612.4 | 1013.4 | bench div, CI |
+| Converter swing (mV) and decision error (%) | 169, 0.98 | 99, 1.34 | 246, 2.04 | bench preset, CI |
+| Random jitter, 100 kHz to 125 MHz at 3.75 GHz (ps) | 2.07 | | | bench noise, CI (estimate) |
 
 ## Not yet characterised
 

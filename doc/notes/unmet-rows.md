@@ -1,9 +1,10 @@
 # Unmet rows and their attempts
 
-Each row below is unmet on the last run and is listed in signoff/pending. An attempt is a design
+Each row below was unmet when its attempts were made, and stood in signoff/pending. An attempt is a design
 change made to meet the row and run on its bench. Rows met since stay here as the record: lock_typical
 since its third attempt, lock_time since its sixth, preset_error at ff and the loop bench's CPU
-since the CI of a6ea24a. jitter is the one row of the specification still unmet.
+since the CI of a6ea24a, and jitter since its second attempt. No row of the specification is unmet
+in the CI of d8ee855; the stretch row lock_time_stretch (300 ns) is.
 
 | Row | Attempt | What was tried | Result |
 |---|---|---|---|
@@ -11,6 +12,7 @@ since the CI of a6ea24a. jitter is the one row of the specification still unmet.
 | lock_typical | 2 | settling run cut to 55, then 30 cycles, to fit the CI time | ends before the loop settles (see loop-settling-length.md) |
 | lock_typical | 3 | pfd, obuf and pre at 120, 114 and 63 devices, oscillator and divider as one block emitting fb, 90-cycle settling run | met at tt: 8.99 ps over the last 20 cycles, settled after 237 ns (signoff sim, schematic) |
 | jitter | 1 | ring as built, estimate from impulse sensitivity and .noise | 8.3 ps, ring 7.2 ps; 7.39 ps in the CI of a6ea24a (ring devices 6.06, control path 4.03, estimate), on the cells and noise bench of that commit; the ring itself was not redesigned for noise |
+| jitter | 2 | ring cells and bias at six times their fins, header and control device at twice the minimum length or more; kicks started on the settled ring and checked for linearity, flicker weighted by the sensitivity's DC part | met: 2.07 ps at tt in the CI of d8ee855 (estimate; ring cells 0.84, ring bias 1.23, filter resistor 1.29 ps), under the 4 ps stretch, with the loop at 1.55 mW (doc/notes/ring-noise-scaling.md, doc/notes/noise-kick-linearity.md) |
 | preset_error | 1 | composed bench, replica search and one conversion | 7.6 % at tt, 6.4 % at ss, no operating point at ff |
 | bw_low, bw_high, phase_margin, lock_time | 1 | code table from measured Kvco at tt and ss | met at tt and ss, no operating point at ff |
 | preset_error, half the limit | 1 | second conversion on the midpoints and a precharge to quarter taps; each seed's precharge stage with mismatch, from both ends | 6.54 % at tt on seeds 1 and 2 (7.66 % before), 7.25 % at tt and 5.99 % at ss in the CI of 3639c92 with the calibration's band probes; 9.72 % at tt and 6.61 % at ss on the full sweep of eight seeds (doc/preset_sweep.md), set by replica mismatch |
