@@ -9,9 +9,10 @@ doc/wire_loads.md was not written. The figures below are from signoff's own summ
 
 * At ss with 2x wire load, bench model and bench loop stopped with "the flags at 100, 105, 110, 115,
   120 ps do not bracket the threshold", and bench pfdcp with "the sweep does not bracket the
-  threshold". The detector's 2W grows past the skews that these benches search, so lock_time,
-  bandwidth, phase margin, lock error, model agreement and static phase error have no 2x figure at
-  ss. The fix is to search the skews from the delay line's own measured step, not a fixed list.
+  threshold". The skews that these benches try around their first estimate of a window flag do
+  not reach where the flag turns at 2x, so lock_time, bandwidth, phase margin, lock error, model
+  agreement and static phase error have no 2x figure at ss. The search has to widen until it
+  brackets the flag; why the estimate moves that far at 2x was not looked into.
 * bench noise stopped at ff at both 1x and 2x: the ring_band4_4p deck found no operating point on
   the scaled ring. CI runs the noise bench at tt only, so no row failed there, but the bench must
   start at every corner.
