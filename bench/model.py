@@ -495,8 +495,9 @@ def flag_threshold(skews, raised):
     return float((skews[first - 1] + skews[first]) / 2)
 
 
-def pulse_width(wave, vdd, after, before=math.inf):
-    """Mean width (s) of the up and down pulses that start between the given times."""
+def pulse_width(wave, vdd, after, before=math.inf, least=2):
+    """Mean width (s) of the up and down pulses that start between the given times, at least `least`
+    of each."""
     widths = []
     for name in ("v(up)", "v(dn)"):
         if name not in wave:
@@ -504,8 +505,8 @@ def pulse_width(wave, vdd, after, before=math.inf):
         rises = measure.crossings(wave["time"], wave[name], vdd / 2)
         falls = measure.crossings(wave["time"], wave[name], vdd / 2, rising=False)
         rises = rises[(rises > after) & (rises < before)]
-        if rises.size < 2:
-            raise measure.MeasureError(f"{name}: {rises.size} pulses after {after * 1e9:g} ns, two needed")
+        if rises.size < least:
+            raise measure.MeasureError(f"{name}: {rises.size} pulses after {after * 1e9:g} ns, {least} needed")
         for rise in rises:
             later = falls[falls > rise]
             if later.size == 0:

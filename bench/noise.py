@@ -623,23 +623,6 @@ def edge_run(name, netlist, lines, cells, stop):
     return devices, capacitors, measure.load(folder / "wave.txt")
 
 
-def reset_pulse(wave, vdd, after):
-    """Mean width of the up and down pulses (s) after a given time."""
-    widths = []
-    for name in ("v(up)", "v(dn)"):
-        rises = measure.crossings(wave["time"], wave[name], vdd / 2)
-        falls = measure.crossings(wave["time"], wave[name], vdd / 2, rising=False)
-        rises = rises[rises > after]
-        if rises.size < 1:
-            raise measure.MeasureError(f"{name}: no pulse after {after:g} s")
-        for rise in rises:
-            later = falls[falls > rise]
-            if later.size == 0:
-                raise measure.MeasureError(f"{name}: a pulse never ends")
-            widths.append(later[0] - rise)
-    return float(np.mean(widths))
-
-
 def detector_noise(netlist, vdd, vctl, code):
     """Edge time spectrum of the detector at its input (s^2/Hz), rms edge jitter, the paths' figures
     and the reset pulse, from its third cycle."""
@@ -648,7 +631,7 @@ def detector_noise(netlist, vdd, vctl, code):
                                          0.3e-9 + cycles * PFD_PERIOD)
     # the first cycle comes before the enable, the second is the first comparison
     after = 0.3e-9 + (cycles - 1) * PFD_PERIOD - 0.1e-9
-    on_time = reset_pulse(wave, vdd, after)
+    on_time = bench_model.pulse_width(wave, vdd, after, least=1)
     paths = [trace_path(devices, wave, source, output, rising, after, vdd) for source, output, rising in PFD_PATHS]
     return edge_terms("pfd", devices, capacitors, wave, paths, vdd) + (on_time,)
 
