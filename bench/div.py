@@ -29,7 +29,7 @@ TOP_BAND = 7
 # level, and en rises at ring.ENABLE. The plates settle with a time constant of about 5 ns, so the
 # window reads the ring fast (about 1 % at ss), which errs on the divider's side. From zero (uic, as
 # in bench ring) they start below and read it up to 0.5 % slow. The run fails if the ring is still
-# speeding up in its window.
+# speeding up in its window by more than SPEEDUP_ALLOWED.
 RING_SETTLE = 1.2e-9
 RING_WINDOW = 1.2e-9
 RING_STEP = 1e-12
