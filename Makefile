@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python3
 # the benches run under signoff as python3, so the venv goes first on the path
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: test pytest signoff loop noise bench fit wires sweep-pfdcp sweep-preset clean
+.PHONY: test pytest signoff loop noise bench fit wires sweep-pfdcp sweep-preset lock-table clean
 
 test: pytest signoff
 
@@ -45,6 +45,19 @@ WIRE_BENCHES := preset pre ring div obuf pfdcp loop model noise
 wires: $(VENV)/ready
 	-signoff sim signoff/pll.toml $(WIRE_BENCHES) --corner tt,ss,ff --at cwire=0.15e-15,0.30e-15 --out build/wires
 	$(PYTHON) bench/wire_loads.py build/wires/spec doc/wire_loads.md --benches "$(WIRE_BENCHES)"
+
+# lock time in both modes at every ratio and corner, into doc/lock_time.md and doc/lock_time.png, on
+# the fits that bench model made in the last signoff run (or in LOCK_FITS, named by LOCK_SOURCE); with
+# no fit there, bench model runs at the three corners first, one at a time
+LOCK_FITS ?= build/signoff/pll/spec/model
+LOCK_SOURCE ?= the signoff run in $(LOCK_FITS)
+lock-table: $(VENV)/ready
+	fits="$(LOCK_FITS)"; source="$(LOCK_SOURCE)"; \
+	if [ ! -f "$$fits/tt/fit.params" ]; then \
+		signoff sim signoff/pll.toml model --corner tt,ss,ff -j 1 --out build/lock_table/fits || exit 1; \
+		fits=build/lock_table/fits/spec/model; source="a run of bench model at every corner by make lock-table"; \
+	fi; \
+	$(PYTHON) bench/lock_table.py "$$fits" --out build/lock_table/runs --source "$$source"
 
 # full mismatch sweeps, recorded by hand in doc/ (too long for CI)
 sweep-pfdcp: $(VENV)/ready

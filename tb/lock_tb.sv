@@ -49,6 +49,7 @@ module lock_tb;
   integer tap = 0;
   real    start_error = 0;
   logic   scan = 0;
+  logic   preset = 1;
 
   task automatic fail(input string what);
     failures++;
@@ -66,7 +67,7 @@ module lock_tb;
   task automatic write_ctrl(input integer ratio);
     @(negedge ref_clk);
     reg_sel   = 0;
-    reg_wdata = {2'b0, 1'b1, 1'b1, 4'(ratio)};
+    reg_wdata = {2'b0, 1'b1, preset, 4'(ratio)};
     reg_wr    = 1;
     write_time = $realtime;
     @(negedge ref_clk);
@@ -143,6 +144,7 @@ module lock_tb;
     if (fd == 0)
       $fatal(1, "lock_tb: cannot open %s", path);
     scan = $test$plusargs("scan");
+    preset = !$test$plusargs("nopreset");
 
     // start-up: calibration, then the ratio in CTRL after reset, 8
     #20;
@@ -165,6 +167,12 @@ module lock_tb;
       last = ratio;
     end
     $fclose(fd);
+
+    // With +nopreset no retarget converts, so there is no fine conversion to abandon.
+    if (!preset) begin
+      $display("RESULT retargets=%0d failures=%0d", retargets, failures);
+      $finish;
+    end
 
     // a retarget abandoned by a second write, timed from the second
     write_ctrl(15);
