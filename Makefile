@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python3
 # the benches run under signoff as python3, so the venv goes first on the path
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: test pytest signoff loop noise bench fit wires sweep-pfdcp sweep-preset lock-table clean
+.PHONY: test pytest signoff loop noise bench fit wires sweep-pfdcp sweep-preset lock-table datasheet clean
 
 test: pytest signoff
 
@@ -58,6 +58,12 @@ lock-table: $(VENV)/ready
 		fits=build/lock_table/fits/spec/model; source="a run of bench model at every corner by make lock-table"; \
 	fi; \
 	$(PYTHON) bench/lock_table.py "$$fits" --out build/lock_table/runs --source "$$source"
+
+# doc/datasheet.md, doc/tuning_curves.png and the results between README.md's markers, from one
+# signoff run: make datasheet REPORT=build/signoff/pll/report.json [COMMIT=the run's commit]
+REPORT ?= build/signoff/pll/report.json
+datasheet: $(VENV)/ready
+	$(PYTHON) bench/datasheet.py $(REPORT) --readme README.md $(if $(COMMIT),--commit $(COMMIT))
 
 # full mismatch sweeps, recorded by hand in doc/ (too long for CI)
 sweep-pfdcp: $(VENV)/ready
