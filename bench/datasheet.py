@@ -572,7 +572,8 @@ def datasheet(template, config, run, commit, tuning, lock_time):
                "from the schematic (pre-layout), the model or an estimate; nothing is drawn, so none comes from an "
                "extracted layout.")
     fields = {"run": heading, "conditions": conditions(config["corners"]), "code_table": code_table(),
-              "rows": performance(config, run), "blocks": block_table(run, config["corners"]), "power": power_table(run, config["corners"]),
+              "rows": performance(config, run), "blocks": block_table(run, config["corners"]),
+              "power": power_table(run, config["corners"]),
               "jitter": jitter_table(run), "lock_time": lock_time_section(lock_time),
               "plots": plots_section(tuning, identity)}
     return fill(template, fields)

@@ -179,7 +179,8 @@ def check_against_row(corner, runs, folder, entry):
                              "models have changed since that run, so run bench model again")
     worst = worst_pair(runs, preset=True)[2]
     if abs(worst - entry["lock_ns"]) > 0.01:
-        raise TableError(f"at {corner} the preset sweeps' worst is {worst:.2f} ns, the row's lock_ns {entry['lock_ns']:.2f}")
+        raise TableError(f"at {corner} the preset sweeps' worst is {worst:.2f} ns, the row's lock_ns "
+                         f"{entry['lock_ns']:.2f}")
 
 
 # ---- the table ----
