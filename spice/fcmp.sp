@@ -2,12 +2,12 @@
 .subckt fcmp inp inn ck q vdd vss
 
 * clock, evaluate while ck is high
-Nckbn ckb ck vss vss nmos_lvt l=21n nfin=2 $ drives the latch tail, four resets and the q clear
-Nckbp ckb ck vdd vdd pmos_lvt l=21n nfin=2 $ as above
+Nckbn ckb ck vss vss nmos_lvt l=21n nfin=2 asej=4.29e-16 adej=4.29e-16 psej=1.45e-07 pdej=1.45e-07 $ drives the latch tail, four resets and the q clear
+Nckbp ckb ck vdd vdd pmos_lvt l=21n nfin=2 asej=4.29e-16 adej=4.29e-16 psej=1.45e-07 pdej=1.45e-07 $ as above
 
 * preamplifier, gain near 5, always on
-Npa pa inp tail vss nmos_lvt l=21n nfin=4 nf=2 $ wide for gain at 10 uA a side; its offset is stored
-Npb pb inn tail vss nmos_lvt l=21n nfin=4 nf=2 $ as above
+Npa pa inp tail vss nmos_lvt l=21n nfin=4 nf=2 asej=1.716e-15 adej=8.58e-16 psej=5.8e-07 pdej=2.64e-07 $ wide for gain at 10 uA a side; its offset is stored
+Npb pb inn tail vss nmos_lvt l=21n nfin=4 nf=2 asej=1.716e-15 adej=8.58e-16 psej=5.8e-07 pdej=2.64e-07 $ as above
 rtail tail vss {20k*rscale} $ about 20 uA with both inputs near vdd
 rla vdd pa {25k*rscale} $ gain near 5, outputs near 0.45 V
 rlb vdd pb {25k*rscale} $ as above
@@ -17,44 +17,44 @@ rlb vdd pb {25k*rscale} $ as above
 * precharged, so the preamplifier's offset and the integrators' clamp charge are stored here.
 coa pb c {20f*cscale} $ five times the latch input, little loss
 cob pa d {20f*cscale} $ as above
-Nzc c az vss vss nmos_lvt l=21n nfin=1 $ small, matched charge on both sides
-Nzd d az vss vss nmos_lvt l=21n nfin=1 $ as above
+Nzc c az vss vss nmos_lvt l=21n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.25e-08 pdej=7.25e-08 $ small, matched charge on both sides
+Nzd d az vss vss nmos_lvt l=21n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.25e-08 pdej=7.25e-08 $ as above
 
 * latch, p inputs near vss
-Ntail t ckb vdd vdd pmos_lvt l=21n nfin=4 $ fast regeneration at ss
-Nic di1 c t vdd pmos_lvt l=42n nfin=4 nf=4 $ large for a 2.7 mV threshold sigma
-Nid di2 d t vdd pmos_lvt l=42n nfin=4 nf=4 $ as above
-Nxp1 o1 o2 di1 vdd pmos_lvt l=21n nfin=2 $ cross-coupled pair
-Nxp2 o2 o1 di2 vdd pmos_lvt l=21n nfin=2 $ as above
-Nxn1 o1 o2 vss vss nmos_lvt l=21n nfin=2 $ as above
-Nxn2 o2 o1 vss vss nmos_lvt l=21n nfin=2 $ as above
-Nro1 o1 ckb vss vss nmos_lvt l=21n nfin=1 $ precharge to vss
-Nro2 o2 ckb vss vss nmos_lvt l=21n nfin=1 $ as above
-Nrd1 di1 ckb vss vss nmos_lvt l=21n nfin=1 $ as above
-Nrd2 di2 ckb vss vss nmos_lvt l=21n nfin=1 $ as above
+Ntail t ckb vdd vdd pmos_lvt l=21n nfin=4 asej=8.58e-16 adej=8.58e-16 psej=2.9e-07 pdej=2.9e-07 $ fast regeneration at ss
+Nic di1 c t vdd pmos_lvt l=42n nfin=4 nf=4 asej=2.574e-15 adej=1.716e-15 psej=8.44e-07 pdej=5.28e-07 $ large for a 2.7 mV threshold sigma
+Nid di2 d t vdd pmos_lvt l=42n nfin=4 nf=4 asej=2.574e-15 adej=1.716e-15 psej=8.44e-07 pdej=5.28e-07 $ as above
+Nxp1 o1 o2 di1 vdd pmos_lvt l=21n nfin=2 asej=4.29e-16 adej=4.29e-16 psej=1.45e-07 pdej=1.45e-07 $ cross-coupled pair
+Nxp2 o2 o1 di2 vdd pmos_lvt l=21n nfin=2 asej=4.29e-16 adej=4.29e-16 psej=1.45e-07 pdej=1.45e-07 $ as above
+Nxn1 o1 o2 vss vss nmos_lvt l=21n nfin=2 asej=4.29e-16 adej=4.29e-16 psej=1.45e-07 pdej=1.45e-07 $ as above
+Nxn2 o2 o1 vss vss nmos_lvt l=21n nfin=2 asej=4.29e-16 adej=4.29e-16 psej=1.45e-07 pdej=1.45e-07 $ as above
+Nro1 o1 ckb vss vss nmos_lvt l=21n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.25e-08 pdej=7.25e-08 $ precharge to vss
+Nro2 o2 ckb vss vss nmos_lvt l=21n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.25e-08 pdej=7.25e-08 $ as above
+Nrd1 di1 ckb vss vss nmos_lvt l=21n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.25e-08 pdej=7.25e-08 $ as above
+Nrd2 di2 ckb vss vss nmos_lvt l=21n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.25e-08 pdej=7.25e-08 $ as above
 
 * auto-zero while a decision is held
-Nvn1 dec o1 vss vss nmos_lvt l=21n nfin=1 $ nor of the latch outputs
-Nvn2 dec o2 vss vss nmos_lvt l=21n nfin=1 $ as above
-Nvp1 decm o1 vdd vdd pmos_lvt l=21n nfin=1 $ as above
-Nvp2 dec o2 decm vdd pmos_lvt l=21n nfin=1 $ as above
-Nazn az dec vss vss nmos_lvt l=21n nfin=1 $ drives two switch gates
-Nazp az dec vdd vdd pmos_lvt l=21n nfin=1 $ as above
+Nvn1 dec o1 vss vss nmos_lvt l=21n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.25e-08 pdej=7.25e-08 $ nor of the latch outputs
+Nvn2 dec o2 vss vss nmos_lvt l=21n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.25e-08 pdej=7.25e-08 $ as above
+Nvp1 decm o1 vdd vdd pmos_lvt l=21n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.25e-08 pdej=7.25e-08 $ as above
+Nvp2 dec o2 decm vdd pmos_lvt l=21n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.25e-08 pdej=7.25e-08 $ as above
+Nazn az dec vss vss nmos_lvt l=21n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.25e-08 pdej=7.25e-08 $ drives two switch gates
+Nazp az dec vdd vdd pmos_lvt l=21n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.25e-08 pdej=7.25e-08 $ as above
 
 * output latch
 * o2 high means inp above inn. q is cleared when the next conversion precharges the latch, and then
 * set or left low by its decision.
-Nqn1 qa o1 vss vss nmos_lvt l=21n nfin=1 $ nor latch
-Nqn2 qa qab vss vss nmos_lvt l=21n nfin=1 $ as above
-Nqcn qa ckb vss vss nmos_lvt l=21n nfin=1 $ clears q to low while the latch is precharged
-Nqp1 qam o1 vdd vdd pmos_lvt l=21n nfin=1 $ as above
-Nqp2 qa qab qam vdd pmos_lvt l=21n nfin=1 $ as above
-Nqbn1 qab o2 vss vss nmos_lvt l=21n nfin=1 $ as above
-Nqbn2 qab qa vss vss nmos_lvt l=21n nfin=1 $ as above
-Nqbp1 qabm o2 vdd vdd pmos_lvt l=21n nfin=1 $ as above
-Nqbp2 qab qa qabm vdd pmos_lvt l=21n nfin=1 $ as above
-Nqon q qab vss vss nmos_lvt l=21n nfin=2 $ drives the logic input
-Nqop q qab vdd vdd pmos_lvt l=21n nfin=2 $ as above
+Nqn1 qa o1 vss vss nmos_lvt l=21n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.25e-08 pdej=7.25e-08 $ nor latch
+Nqn2 qa qab vss vss nmos_lvt l=21n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.25e-08 pdej=7.25e-08 $ as above
+Nqcn qa ckb vss vss nmos_lvt l=21n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.25e-08 pdej=7.25e-08 $ clears q to low while the latch is precharged
+Nqp1 qam o1 vdd vdd pmos_lvt l=21n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.25e-08 pdej=7.25e-08 $ as above
+Nqp2 qa qab qam vdd pmos_lvt l=21n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.25e-08 pdej=7.25e-08 $ as above
+Nqbn1 qab o2 vss vss nmos_lvt l=21n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.25e-08 pdej=7.25e-08 $ as above
+Nqbn2 qab qa vss vss nmos_lvt l=21n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.25e-08 pdej=7.25e-08 $ as above
+Nqbp1 qabm o2 vdd vdd pmos_lvt l=21n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.25e-08 pdej=7.25e-08 $ as above
+Nqbp2 qab qa qabm vdd pmos_lvt l=21n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.25e-08 pdej=7.25e-08 $ as above
+Nqon q qab vss vss nmos_lvt l=21n nfin=2 asej=4.29e-16 adej=4.29e-16 psej=1.45e-07 pdej=1.45e-07 $ drives the logic input
+Nqop q qab vdd vdd pmos_lvt l=21n nfin=2 asej=4.29e-16 adej=4.29e-16 psej=1.45e-07 pdej=1.45e-07 $ as above
 
 * wire load
 cwckb ckb vss {cwire}

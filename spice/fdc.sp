@@ -4,24 +4,24 @@
 * replica levels
 * fine low puts replicas 1 to 4 on v1 to v4, fine high on the midpoints above them. fine only
 * changes while en is low, so a replica's level has the whole stop to settle.
-Nfbn fineb fine vss vss nmos_lvt l=21n nfin=2 $ eight switch gates
-Nfbp fineb fine vdd vdd pmos_lvt l=21n nfin=2 $ as above
-Nc1n lev1 fineb v1 vss nmos_lvt l=21n nfin=2 $ the ring input is within 0.02 mV of its level 0.1 ns after fine moves at ss
-Nc1p lev1 fine v1 vdd pmos_lvt l=21n nfin=2 $ as above
-Nf1n lev1 fine m12 vss nmos_lvt l=21n nfin=2 $ as above
-Nf1p lev1 fineb m12 vdd pmos_lvt l=21n nfin=2 $ as above
-Nc2n lev2 fineb v2 vss nmos_lvt l=21n nfin=2 $ as above
-Nc2p lev2 fine v2 vdd pmos_lvt l=21n nfin=2 $ as above
-Nf2n lev2 fine m23 vss nmos_lvt l=21n nfin=2 $ as above
-Nf2p lev2 fineb m23 vdd pmos_lvt l=21n nfin=2 $ as above
-Nc3n lev3 fineb v3 vss nmos_lvt l=21n nfin=2 $ as above
-Nc3p lev3 fine v3 vdd pmos_lvt l=21n nfin=2 $ as above
-Nf3n lev3 fine m34 vss nmos_lvt l=21n nfin=2 $ as above
-Nf3p lev3 fineb m34 vdd pmos_lvt l=21n nfin=2 $ as above
-Nc4n lev4 fineb v4 vss nmos_lvt l=21n nfin=2 $ as above
-Nc4p lev4 fine v4 vdd pmos_lvt l=21n nfin=2 $ as above
-Nf4n lev4 fine m45 vss nmos_lvt l=21n nfin=2 $ as above
-Nf4p lev4 fineb m45 vdd pmos_lvt l=21n nfin=2 $ as above
+Nfbn fineb fine vss vss nmos_lvt l=21n nfin=2 asej=4.29e-16 adej=4.29e-16 psej=1.45e-07 pdej=1.45e-07 $ eight switch gates
+Nfbp fineb fine vdd vdd pmos_lvt l=21n nfin=2 asej=4.29e-16 adej=4.29e-16 psej=1.45e-07 pdej=1.45e-07 $ as above
+Nc1n lev1 fineb v1 vss nmos_lvt l=21n nfin=2 asej=4.29e-16 adej=4.29e-16 psej=1.45e-07 pdej=1.45e-07 $ the ring input is within 0.02 mV of its level 0.1 ns after fine moves at ss
+Nc1p lev1 fine v1 vdd pmos_lvt l=21n nfin=2 asej=4.29e-16 adej=4.29e-16 psej=1.45e-07 pdej=1.45e-07 $ as above
+Nf1n lev1 fine m12 vss nmos_lvt l=21n nfin=2 asej=4.29e-16 adej=4.29e-16 psej=1.45e-07 pdej=1.45e-07 $ as above
+Nf1p lev1 fineb m12 vdd pmos_lvt l=21n nfin=2 asej=4.29e-16 adej=4.29e-16 psej=1.45e-07 pdej=1.45e-07 $ as above
+Nc2n lev2 fineb v2 vss nmos_lvt l=21n nfin=2 asej=4.29e-16 adej=4.29e-16 psej=1.45e-07 pdej=1.45e-07 $ as above
+Nc2p lev2 fine v2 vdd pmos_lvt l=21n nfin=2 asej=4.29e-16 adej=4.29e-16 psej=1.45e-07 pdej=1.45e-07 $ as above
+Nf2n lev2 fine m23 vss nmos_lvt l=21n nfin=2 asej=4.29e-16 adej=4.29e-16 psej=1.45e-07 pdej=1.45e-07 $ as above
+Nf2p lev2 fineb m23 vdd pmos_lvt l=21n nfin=2 asej=4.29e-16 adej=4.29e-16 psej=1.45e-07 pdej=1.45e-07 $ as above
+Nc3n lev3 fineb v3 vss nmos_lvt l=21n nfin=2 asej=4.29e-16 adej=4.29e-16 psej=1.45e-07 pdej=1.45e-07 $ as above
+Nc3p lev3 fine v3 vdd pmos_lvt l=21n nfin=2 asej=4.29e-16 adej=4.29e-16 psej=1.45e-07 pdej=1.45e-07 $ as above
+Nf3n lev3 fine m34 vss nmos_lvt l=21n nfin=2 asej=4.29e-16 adej=4.29e-16 psej=1.45e-07 pdej=1.45e-07 $ as above
+Nf3p lev3 fineb m34 vdd pmos_lvt l=21n nfin=2 asej=4.29e-16 adej=4.29e-16 psej=1.45e-07 pdej=1.45e-07 $ as above
+Nc4n lev4 fineb v4 vss nmos_lvt l=21n nfin=2 asej=4.29e-16 adej=4.29e-16 psej=1.45e-07 pdej=1.45e-07 $ as above
+Nc4p lev4 fine v4 vdd pmos_lvt l=21n nfin=2 asej=4.29e-16 adej=4.29e-16 psej=1.45e-07 pdej=1.45e-07 $ as above
+Nf4n lev4 fine m45 vss nmos_lvt l=21n nfin=2 asej=4.29e-16 adej=4.29e-16 psej=1.45e-07 pdej=1.45e-07 $ as above
+Nf4p lev4 fineb m45 vdd pmos_lvt l=21n nfin=2 asej=4.29e-16 adej=4.29e-16 psej=1.45e-07 pdej=1.45e-07 $ as above
 
 * timing and integrator bias
 xtime ref en rst start twin smp cmp ib vdd vss ftime

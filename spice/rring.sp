@@ -7,18 +7,18 @@
 Xring vlev en band0 band1 band2 p0 p1 p2 p3 p4 p5 p6 p7 vdd vss ring
 
 * loads as the main ring sees them: divider and buffer inputs on p0, buffer inputs on p2, p4, p6
-Nckan cka p0 vss vss nmos_lvt l=21n nfin=2 $ restores p0 for fwin, as the divider input
-Nckap cka p0 vdd vdd pmos_lvt l=21n nfin=2 $ as above
-Nckn ck cka vss vss nmos_lvt l=21n nfin=2 $ drives the fwin input
-Nckp ck cka vdd vdd pmos_lvt l=21n nfin=2 $ as above
-Nl0n l0 p0 vss vss nmos_lvt l=21n nfin=2 $ dummy of the buffer input
-Nl0p l0 p0 vdd vdd pmos_lvt l=21n nfin=2 $ as above
-Nl2n l2 p2 vss vss nmos_lvt l=21n nfin=2 $ as above
-Nl2p l2 p2 vdd vdd pmos_lvt l=21n nfin=2 $ as above
-Nl4n l4 p4 vss vss nmos_lvt l=21n nfin=2 $ as above
-Nl4p l4 p4 vdd vdd pmos_lvt l=21n nfin=2 $ as above
-Nl6n l6 p6 vss vss nmos_lvt l=21n nfin=2 $ as above
-Nl6p l6 p6 vdd vdd pmos_lvt l=21n nfin=2 $ as above
+Nckan cka p0 vss vss nmos_lvt l=21n nfin=2 asej=4.29e-16 adej=4.29e-16 psej=1.45e-07 pdej=1.45e-07 $ restores p0 for fwin, as the divider input
+Nckap cka p0 vdd vdd pmos_lvt l=21n nfin=2 asej=4.29e-16 adej=4.29e-16 psej=1.45e-07 pdej=1.45e-07 $ as above
+Nckn ck cka vss vss nmos_lvt l=21n nfin=2 asej=4.29e-16 adej=4.29e-16 psej=1.45e-07 pdej=1.45e-07 $ drives the fwin input
+Nckp ck cka vdd vdd pmos_lvt l=21n nfin=2 asej=4.29e-16 adej=4.29e-16 psej=1.45e-07 pdej=1.45e-07 $ as above
+Nl0n l0 p0 vss vss nmos_lvt l=21n nfin=2 asej=4.29e-16 adej=4.29e-16 psej=1.45e-07 pdej=1.45e-07 $ dummy of the buffer input
+Nl0p l0 p0 vdd vdd pmos_lvt l=21n nfin=2 asej=4.29e-16 adej=4.29e-16 psej=1.45e-07 pdej=1.45e-07 $ as above
+Nl2n l2 p2 vss vss nmos_lvt l=21n nfin=2 asej=4.29e-16 adej=4.29e-16 psej=1.45e-07 pdej=1.45e-07 $ as above
+Nl2p l2 p2 vdd vdd pmos_lvt l=21n nfin=2 asej=4.29e-16 adej=4.29e-16 psej=1.45e-07 pdej=1.45e-07 $ as above
+Nl4n l4 p4 vss vss nmos_lvt l=21n nfin=2 asej=4.29e-16 adej=4.29e-16 psej=1.45e-07 pdej=1.45e-07 $ as above
+Nl4p l4 p4 vdd vdd pmos_lvt l=21n nfin=2 asej=4.29e-16 adej=4.29e-16 psej=1.45e-07 pdej=1.45e-07 $ as above
+Nl6n l6 p6 vss vss nmos_lvt l=21n nfin=2 asej=4.29e-16 adej=4.29e-16 psej=1.45e-07 pdej=1.45e-07 $ as above
+Nl6p l6 p6 vdd vdd pmos_lvt l=21n nfin=2 asej=4.29e-16 adej=4.29e-16 psej=1.45e-07 pdej=1.45e-07 $ as above
 
 * wire load, the phases as in the loop's top level
 cwp0 p0 vss {cwire}
