@@ -83,21 +83,28 @@ def expected(area, perimeter, reverse):
     return CJS * area * (1 + reverse / PBS) ** -MJS + CJSWS * perimeter * (1 + reverse / PBSWS) ** -MJSWS
 
 
+def parse(line):
+    """{name: value} of a kit device line's parameters, or None for any other line."""
+    words = line.partition("$")[0].split()
+    if not words or words[0][0] not in "Nn" or len(words) < 6 or not MODEL.match(words[5]):
+        return None
+    params = {}
+    for word in words[6:]:
+        if "=" not in word:
+            raise JunctionError(f"expected name=value after the model: {line.strip()!r}")
+        key, value = word.lower().split("=", 1)
+        params[key] = value
+    return params
+
+
 def annotate(text, rule="fin"):
     """Netlist text with the junction geometry on every kit device line; other lines are kept as they are."""
     out = []
     for line in mismatch.joined(text):
-        code, bar, comment = line.partition("$")
-        words = code.split()
-        if not words or words[0][0] not in "Nn" or len(words) < 6 or not MODEL.match(words[5]):
+        params = parse(line)
+        if params is None:
             out.append(line)
             continue
-        params = {}
-        for word in words[6:]:
-            if "=" not in word:
-                raise JunctionError(f"expected name=value after the model: {line.strip()!r}")
-            key, value = word.lower().split("=", 1)
-            params[key] = value
         given = [key for key in GEOMETRY if key in params]
         if given:
             raise JunctionError(f"already has {', '.join(given)}: {line.strip()!r}")
@@ -106,8 +113,37 @@ def annotate(text, rule="fin"):
         fins = mismatch.number(params["nfin"])
         fingers = mismatch.number(params.get("nf", "1"))
         extra = " ".join(f"{key}={value:.4g}" for key, value in geometry(fins, fingers, rule).items())
+        code, bar, comment = line.partition("$")
         out.append(f"{code.rstrip()} {extra}" + (f" {bar}{comment}" if bar else ""))
     return "\n".join(out)
+
+
+def devices(text):
+    """(line, params) of every kit device line in a netlist."""
+    found = []
+    for line in mismatch.joined(text):
+        params = parse(line)
+        if params is not None:
+            found.append((line.strip(), params))
+    return found
+
+
+def stale(text, rule="fin", tolerance=1e-3):
+    """Device lines whose junction geometry is missing or is not the rule's for their fins and fingers."""
+    problems = []
+    for line, params in devices(text):
+        if "nfin" not in params:
+            problems.append(f"nfin missing: {line!r}")
+            continue
+        want = geometry(mismatch.number(params["nfin"]), mismatch.number(params.get("nf", "1")), rule)
+        for key, value in want.items():
+            if key not in params:
+                problems.append(f"{key} missing: {line!r}")
+                break
+            if abs(mismatch.number(params[key]) / value - 1) > tolerance:
+                problems.append(f"{key}={params[key]} against {value:.4g} by the {rule} rule: {line!r}")
+                break
+    return problems
 
 
 def check_deck(biases=BIASES, fins=FINS):
@@ -211,7 +247,7 @@ def check(folder):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("action", choices=("check", "annotate"))
+    parser.add_argument("action", choices=("check", "annotate", "stale"))
     parser.add_argument("files", nargs="*", help="netlists to annotate; the result goes to standard output")
     parser.add_argument("--rule", default="fin", choices=("fin", "footprint"))
     parser.add_argument("--out", default=None, help="run folder of the check")
@@ -221,6 +257,12 @@ def main():
             raise JunctionError("no netlist given")
         for name in args.files:
             sys.stdout.write(annotate(Path(name).read_text(), args.rule))
+        return
+    if args.action == "stale":
+        problems = [f"{name}: {problem}" for name in args.files for problem in stale(Path(name).read_text(), args.rule)]
+        print("\n".join(problems) or f"{len(args.files)} netlists follow the {args.rule} rule")
+        if problems or not args.files:
+            sys.exit(1)
         return
     folder = Path(args.out) if args.out else spice.workdir("junctions")
     folder.mkdir(parents=True, exist_ok=True)

@@ -22,10 +22,10 @@ Nlatchpp outp outn rail vdd pmos_lvt l=21n nfin=12 asej=2.574e-15 adej=2.574e-15
 Nlatchnp outp outn vss vss nmos_lvt l=21n nfin=12 asej=2.574e-15 adej=2.574e-15 psej=8.7e-07 pdej=8.7e-07 $ as the outn side
 
 * fixed load, gate capacitance over the whole swing
-Nloadnp vss outp vss vss nmos_lvt l=168n nfin=59 asej=1.266e-14 adej=1.266e-14 psej=4.278e-06 pdej=4.278e-06 $ sets the fastest band
-Nloadpp vdd outp vdd vdd pmos_lvt l=168n nfin=59 asej=1.266e-14 adej=1.266e-14 psej=4.278e-06 pdej=4.278e-06 $ as above, holds the load while outp is low
-Nloadnn vss outn vss vss nmos_lvt l=168n nfin=59 asej=1.266e-14 adej=1.266e-14 psej=4.278e-06 pdej=4.278e-06 $ as outp
-Nloadpn vdd outn vdd vdd pmos_lvt l=168n nfin=59 asej=1.266e-14 adej=1.266e-14 psej=4.278e-06 pdej=4.278e-06 $ as outp
+Nloadnp vss outp vss vss nmos_lvt l=168n nfin=46 asej=9.867e-15 adej=9.867e-15 psej=3.335e-06 pdej=3.335e-06 $ sets the fastest band
+Nloadpp vdd outp vdd vdd pmos_lvt l=168n nfin=46 asej=9.867e-15 adej=9.867e-15 psej=3.335e-06 pdej=3.335e-06 $ as above, holds the load while outp is low
+Nloadnn vss outn vss vss nmos_lvt l=168n nfin=46 asej=9.867e-15 adej=9.867e-15 psej=3.335e-06 pdej=3.335e-06 $ as outp
+Nloadpn vdd outn vdd vdd pmos_lvt l=168n nfin=46 asej=9.867e-15 adej=9.867e-15 psej=3.335e-06 pdej=3.335e-06 $ as outp
 
 * band bank, gate capacitance on the bank lines
 * A bank line high puts the channel at vdd, and the device loads the lower part of the swing, where

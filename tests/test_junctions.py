@@ -125,3 +125,23 @@ def test_verdicts_catch_a_factor_of_two_and_a_junction_without_geometry():
     assert len(junctions.verdicts(junctions.table(case(scale=2.0)))) == 1
     assert len(junctions.verdicts(junctions.table(case(scale=0.5)))) == 1
     assert len(junctions.verdicts(junctions.table(case(cjdt_none=5e-18)))) == 1
+
+
+def test_stale_finds_missing_and_outdated_geometry():
+    good = junctions.annotate("Nn y a vss vss nmos_lvt l=21n nfin=2 $ pull-down")
+    assert junctions.stale(good) == []
+    assert "asej missing" in junctions.stale("Nn y a vss vss nmos_lvt l=21n nfin=2")[0]
+    resized = good.replace("nfin=2", "nfin=4")
+    assert "asej=4.29e-16 against 8.58e-16" in junctions.stale(resized)[0]
+    halved = good.replace("pdej=1.45e-07", "pdej=7.25e-08")
+    assert "pdej" in junctions.stale(halved)[0]
+    assert "nfin missing" in junctions.stale("Nn y a vss vss nmos_lvt l=21n")[0]
+    with pytest.raises(junctions.JunctionError):
+        junctions.stale("Nn y a vss vss nmos_lvt l=21n nfin=2 junk")
+
+
+def test_every_device_of_the_cells_follows_the_fin_rule():
+    cells = sorted((Path(__file__).resolve().parent.parent / "spice").glob("*.sp"))
+    assert len(cells) > 10
+    problems = [f"{cell.name}: {problem}" for cell in cells for problem in junctions.stale(cell.read_text())]
+    assert problems == []
