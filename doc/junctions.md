@@ -2,7 +2,7 @@
 
 Every transistor in spice/ is a BSIM-CMG device of the kit's cards (nmos_* and pmos_*, `bulkmod = 1`,
 `geomod = 1`), and none of them carries source or drain junction geometry. This page shows that the
-model then has no junction capacitance at all, and gives the rule that the cells need to add.
+model then has no junction capacitance at all, and gives the rule that every device in spice/ now carries.
 
 ## What the model does
 
@@ -53,7 +53,7 @@ fin and flat with bias. With geometry Cdd grows by CJDT, and CJDT follows the ha
 digits shown and falls with reverse bias as a graded junction should. The model therefore uses the
 instance parameters as given and derives nothing by itself.
 
-## The rule to add
+## The fin rule
 
 Every device line of the kit's eight models (nmos and pmos, lvt, rvt, slvt and sram alike) needs
 `asej`, `adej`, `psej` and `pdej`. We take the junction of a bulk fin as the base of the fin under
@@ -89,7 +89,7 @@ shape and scales exactly with nfin.
 The junction diode's current with this geometry is about 2e-20 A a fin (JSS = 1e-4 A/m^2, JSWS = 0),
 which no bench can see.
 
-## What it would change
+## What it changed
 
 The added capacitance is three times a device's own drain capacitance without it, and a two-fin
 inverter's output gains about 0.13 fF, close to the 0.15 fF of wire that every net already carries.
@@ -112,12 +112,18 @@ These are schematic figures from those four runs on the cells of main at 8b901a9
 The fastest band loses most (15 % at tt, 18 % at ss), since its bank capacitors are switched out and
 the junctions then make a larger share of each node. At ss the ring's top falls to 3.83 GHz, under
 the 3.9 GHz of the ring_high row, and ratio 15 (3.75 GHz) no longer lies inside any band's converter
-window. So applying the rule breaks the ring at ss as it stands, and the ring needs more speed at
-its top before or with the rule. Every other block's rows need a rerun once the rule is in.
+window. The rule therefore broke that ring at ss, and the ring needed more speed at its top with it.
 
-`python3 bench/junctions.py annotate spice/CELL.sp` prints a cell with the rule applied to every
-device line and leaves other lines as they are (continuations are folded). It refuses a device that
-already has any of the four parameters or has no nfin. It has been run on every file in spice/, where
-it annotated all 823 device lines, but it has not been applied to spice/, whose cells are owned and
-changed elsewhere. The mismatch draw of bench/mismatch.py reads the same lines and is not disturbed by
-the extra parameters.
+## How the cells carry it
+
+Every device line in spice/ (829 lines in 18 cells) carries `asej`, `adej`, `psej` and `pdej` by the
+fin rule, written by `python3 bench/junctions.py annotate spice/CELL.sp`, which prints a cell with the
+rule applied to every device line and refuses a device that already has any of the four or has no
+nfin. A device whose fins or fingers change needs its four values again, so
+`python3 bench/junctions.py stale spice/*.sp` lists every device whose geometry is missing or is not
+the rule's for its nfin and nf, and a pytest case fails on any such line. The mismatch draw of
+bench/mismatch.py reads the same lines and is not disturbed by the extra parameters.
+
+The ring took the junctions as more fixed load, as the table above shows, so its fixed load was cut
+from 59 to 46 fins to keep each node's capacitance and the bands where they were
+(doc/notes/ring-junction-load.md). Every bench's figures since then include the junctions.
