@@ -116,7 +116,8 @@ def parse_violations(text):
 
 
 def make(arguments, folder, log):
-    env = dict(os.environ, TMPDIR="/tmp", NUM_CORES=os.environ.get("NUM_CORES", "2"))
+    # One thread by default: the same layout came out of two threads with about 7 % more CPU time.
+    env = dict(os.environ, TMPDIR="/tmp", NUM_CORES=os.environ.get("NUM_CORES", "1"))
     command = ["make", "-C", os.environ.get("FLOW_HOME", "/opt/orfs/flow"),
                f"DESIGN_CONFIG={folder / 'design' / 'config.mk'}", f"WORK_HOME={folder / 'work'}", *arguments]
     with open(log, "w") as output:

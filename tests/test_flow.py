@@ -113,3 +113,55 @@ def test_area_from_final_metrics():
 def test_area_rejects_garbled_or_missing_metrics(text):
     with pytest.raises(flow.FlowError):
         flow.parse_area(text)
+
+
+import plot_layout  # noqa: E402
+
+
+def test_layout_needs_the_final_database(tmp_path):
+    with pytest.raises(plot_layout.LayoutError):
+        plot_layout.find_database(tmp_path)
+    database = tmp_path / plot_layout.DATABASE
+    database.parent.mkdir(parents=True)
+    database.write_bytes(b"")
+    assert plot_layout.find_database(tmp_path) == database
+
+
+def test_layout_fails_on_a_garbled_database(tmp_path):
+    database = tmp_path / "6_final.odb"
+    database.write_text("not a database\n")
+    with pytest.raises(plot_layout.LayoutError):
+        plot_layout.export(database, tmp_path / "full.png")
+    assert not (tmp_path / "full.png").exists()
+
+
+def test_layout_image_keeps_its_colours_and_note(tmp_path):
+    from PIL import Image
+
+    picture = Image.new("RGB", (120, 80), (0, 0, 0))
+    picture.paste((200, 30, 40), (10, 10, 60, 40))
+    picture.paste((40, 200, 30), (70, 20, 110, 70))
+    picture.save(tmp_path / "full.png")
+    size = plot_layout.reduce(tmp_path / "full.png", tmp_path / "small.png", "run flow8")
+    assert 0 < size <= plot_layout.LIMIT_BYTES
+    with Image.open(tmp_path / "small.png") as small:
+        assert small.size == (120, 80)
+        assert small.text["Description"] == "run flow8"
+        rgb = small.convert("RGB")
+        assert rgb.getpixel((30, 20)) == (200, 30, 40)
+        assert rgb.getpixel((90, 50)) == (40, 200, 30)
+        assert rgb.getpixel((5, 75)) == (0, 0, 0)
+
+
+def test_layout_image_over_the_limit_fails(tmp_path):
+    from PIL import Image
+
+    Image.effect_noise((200, 200), 60).convert("RGB").save(tmp_path / "full.png")
+    with pytest.raises(plot_layout.LayoutError):
+        plot_layout.reduce(tmp_path / "full.png", tmp_path / "small.png", "noise", limit=1000)
+
+
+@pytest.mark.parametrize("arguments", [[], ["run"], ["run", "image.png"], ["run", "image.png", "note", "more"]])
+def test_layout_command_line_needs_three_arguments(arguments):
+    with pytest.raises(plot_layout.LayoutError):
+        plot_layout.main(arguments)
