@@ -116,7 +116,7 @@ def parse_violations(text):
 
 
 def make(arguments, folder, log):
-    # One thread by default: the same layout came out of two threads with about 7 % more CPU time.
+    # one thread unless told otherwise, since the run is held to CPU time and two threads give the same layout
     env = dict(os.environ, TMPDIR="/tmp", NUM_CORES=os.environ.get("NUM_CORES", "1"))
     command = ["make", "-C", os.environ.get("FLOW_HOME", "/opt/orfs/flow"),
                f"DESIGN_CONFIG={folder / 'design' / 'config.mk'}", f"WORK_HOME={folder / 'work'}", *arguments]

@@ -412,17 +412,54 @@ is static when it is sampled and the other two pass synchronisers. The set of lo
 the watchdog domain and the reset pin, so it is not timed either. `python3 bench/flow.py` runs the
 flow on a copy in build/run/flow (or signoff's run folder), then times the routed netlist with its
 parasitics in OpenSTA at each corner with a 5 % derate, including recovery and removal. It prints the
-cell area without fill and, at each corner, the worst setup and hold path by start and end point.
+cell area without fill and, at each corner, the worst setup and hold path by start and end point. The
+flow runs on one thread unless NUM_CORES says otherwise, because the run is held to CPU time, and one
+and two threads give the same layout.
 
-| Figure | Value | Run |
-|---|---|---|
-| violations | 0 | `signoff sim signoff/pll.toml flow` with the boost and the watchdog at 950 ps, routed layout |
-| setup_slack_ps | 347.5 (slow corner, wdog_clk) | same run, extracted parasitics |
-| hold_slack_ps | 14.1 (fast corner) | same run |
-| cell_area_um2 | 196.89 (standard cells without fill) | same run |
+The figures below come from `signoff sim signoff/pll.toml flow --corner tt` on a93c0ea, whose logic
+is that of main at b158119 (clean-run boost end and probe_dir included). Slack is from the routed
+layout with extracted parasitics.
 
-The worst setup path of the reference domain is from win to the timer, 702.0 ps at the slow corner,
-and its worst hold path from bracket[1] to sel[2], 13.4 ps at the fast corner. The flow took 561 s of
-CPU with NUM_CORES = 2 in that run. These figures predate the clean-run boost end and probe_dir, and the flow
-has not been run on the logic since. Yosys alone (`synth` on read_slang, no flow) maps the new logic
-to 1,271 generic cells with 156 flip-flops, against 1,163 cells and 155 flip-flops before.
+| Figure | Value |
+|---|---|
+| violations | 0 |
+| setup_slack_ps | 450.9 (slow corner, wdog_clk) |
+| hold_slack_ps | 14.4 (fast corner, ref_clk) |
+| cell_area_um2 | 206.53 (1,933 standard cells, fill excluded) |
+| core and die | 424.4 um2 and 613.8 um2, 48.7 % of the core filled by cells |
+| cpu_s | 641.6 (one thread, on a loaded machine) |
+
+The worst path of each corner, as the bench prints it:
+
+| Corner | Check | Slack (ps) | From | To |
+|---|---|---|---|---|
+| slow | setup | 450.9 | return_count[0] | return_count[3] |
+| slow | hold | 86.2 | band[2] | band[2] |
+| fast | setup | 686.0 | return_count[0] | return_count[0] |
+| fast | hold | 14.4 | bracket[1] | sel[2] |
+
+In the reference domain the worst setup path runs from win2 to timer[0], with 703.9 ps at the slow
+corner. The recovery and removal checks of the resets leave 697.6 ps (slow) and 14.6 ps (fast), from
+wdog_rst_sync[1] to idle_count[1] and to return_count[3] (timing_slow.log and timing_fast.log of
+the same run).
+
+The routed block is drawn in doc/logic_layout.png with power nets and fill cells hidden. `python3
+bench/plot_layout.py RUN IMAGE NOTE` makes it from the run's 6_final.odb through OpenROAD's image
+export, keeps it under 200 kB with a 32-colour palette, and stores NOTE in the PNG's Description.
+The committed image was made from the run above.
+
+![pll_ctrl after routing](logic_layout.png)
+
+Detailed routing takes about two thirds of the flow's CPU time, and its first two passes alone about
+four minutes. We tried a sparser placement to cut that, with no gain that stood out from the spread
+of CPU time on a shared machine (doc/notes/flow-cpu.md), so the floorplan is unchanged.
+
+### Planted fault
+
+tests/faults/flow_skip_repair.patch switches off the timing repair after clock tree synthesis and
+after global routing (SKIP_CTS_REPAIR_TIMING and SKIP_INCREMENTAL_REPAIR). signoff plants it for row
+flow_hold, which reruns the flow bench once. On a planted copy of a93c0ea the bench gave a hold slack
+of -26.3 ps at the fast corner, from lor_sync[0] to lor_sync[1], and 2.1 ps at the slow corner, so
+flow_hold fails, while routing and setup still pass (`signoff sim signoff/pll.toml flow` on the
+patched copy, 591.3 s of CPU). Because the row needs the extracted parasitics of the finished layout,
+the rerun goes through every stage of the flow.
