@@ -444,8 +444,8 @@ wdog_rst_sync[1] to idle_count[1] and to return_count[3] (timing_slow.log and ti
 the same run).
 
 The routed block is drawn in doc/logic_layout.png with power nets and fill cells hidden. `python3
-bench/plot_layout.py RUN IMAGE NOTE` makes it from the run's 6_final.odb through OpenROAD's image
-export, keeps it under 200 kB with a 32-colour palette, and stores NOTE in the PNG's Description.
+bench/plot_layout.py RUN IMAGE NOTE` makes it from 6_final.odb in the flow bench's run folder RUN
+(spec/flow/tt under signoff's output folder) through OpenROAD's image export, keeps it under 200 kB with a 32-colour palette, and stores NOTE in the PNG's Description.
 The committed image was made from the run above.
 
 ![pll_ctrl after routing](logic_layout.png)
@@ -461,5 +461,6 @@ after global routing (SKIP_CTS_REPAIR_TIMING and SKIP_INCREMENTAL_REPAIR). signo
 flow_hold, which reruns the flow bench once. On a planted copy of a93c0ea the bench gave a hold slack
 of -26.3 ps at the fast corner, from lor_sync[0] to lor_sync[1], and 2.1 ps at the slow corner, so
 flow_hold fails, while routing and setup still pass (`signoff sim signoff/pll.toml flow` on the
-patched copy, 591.3 s of CPU). Because the row needs the extracted parasitics of the finished layout,
+patched copy, 591.3 s of CPU). The planted netlist holds no hold buffer, against 254 in the clean
+run. Because the row needs the extracted parasitics of the finished layout,
 the rerun goes through every stage of the flow.
