@@ -119,7 +119,7 @@ A retarget runs these steps:
 While boost is high the pump runs at four times the table's code, saturated at 31, and a switched
 second path in the filter halves R. That doubles the loop bandwidth at the same damping, so a
 preset that leaves the ring 10 % off still settles in time. Lock is counted only after the boost,
-so that it is declared on the loop at its own bandwidth. With the table of today, ratio 10 (code 8)
+so that it is declared on the loop at its own bandwidth. With the table of today, ratio 14 (code 8)
 saturates at 31 and every other ratio runs at exactly four times its code, for example 28 for
 code 7. The code is the table's in every other state, calibration included.
 
@@ -230,7 +230,7 @@ the CTRL ratio from the ring stop, which boosts again.
 | TIMEOUT_CYCLES | 500 | reference |
 | BAND_STEPS | 2 | conversions a retarget |
 | LOR_IDLE, LOR_RETURN | 8, 8 | watchdog cycles, halved-reference toggles |
-| CODE_TABLE | 6, 7, 8, 7, 7, 7, 6, 7 for ratios 8 to 15 | four bits a ratio, ratio 15 in the top nibble |
+| CODE_TABLE | 6, 6, 6, 6, 6, 6, 8, 7 for ratios 8 to 15 | four bits a ratio, ratio 15 in the top nibble |
 
 ## Real-number models
 
@@ -365,16 +365,15 @@ x or z.
 A failed check that is known and cannot be fixed in the logic is a listed miss. bench/logic.py holds
 the list (MISSES, by case and the start of the message), and signoff/pending names every entry under
 logic_replicas_off. A listed miss is printed and counted in `listed_misses`, not in `failures`. An
-entry that no longer fails exactly once counts as a failure, so the list cannot go stale. The four
-entries today are the ratios that the band search leaves outside V1..V5 with the replicas 10 % off
-(doc/notes/logic-probe-direction.md).
+entry that no longer fails exactly once counts as a failure, so the list cannot go stale. The list
+is empty today.
 
 | Figure | Value | Run |
 |---|---|---|
-| failures | 0 of 20,025 checks | `python3 bench/logic.py` with the clean-run boost end and the probe rule, on model/fit_tt.params, model |
-| listed_misses | 4 | same run |
+| failures | 0 | bench logic at tt in a signoff run of commit 92d9628, the cells with junction geometry, on the fit made before them (model/fit_tt.params), model |
+| listed_misses | 0 | same run |
 | unknown_outputs | 0 | same run, Icarus reset test |
-| lock_ns_worst | 419.0 ns (replicas_fast, ratio 14) | same run, model fitted at tt |
+| lock_ns_worst | 351.0 ns | same run, model fitted at tt |
 
 Among the cases that ran before these two changes, the slowest preset retarget went from 387.0 ns
 (drift) to 315.0 ns (doc/notes/logic-boost-clean-end.md). That fit has no keys for the boost yet
