@@ -726,3 +726,10 @@ that covers it in this tree, or the part not yet built that will. Rows marked *o
      - Every device carries asej, adej, psej and pdej by the fin rule (doc/junctions.md); the ring's
        fixed load gave up what its junctions add (doc/notes/ring-junction-load.md).
      - ``tests/test_junctions.py`` (every device in spice/ follows the rule); every bench.
+   * - 88
+     - The flow's timing repair can be switched off (SKIP_CTS_REPAIR_TIMING,
+       SKIP_INCREMENTAL_REPAIR), which leaves hold at the fast corner at -26.3 ps, and nothing showed
+       that flow_hold would catch it.
+     - minor
+     - tests/faults/flow_skip_repair.patch is a [[fault]] on flow_hold.
+     - signoff's faults check; the planted ``signoff sim flow`` on a93c0ea (hold -26.3 ps).
