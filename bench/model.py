@@ -14,6 +14,7 @@ import numpy as np
 # the project root goes first so that the model package wins over this script's own name
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+import flag_search  # noqa: E402
 import measure  # noqa: E402
 import precharge  # noqa: E402
 import spice  # noqa: E402
@@ -322,15 +323,18 @@ def precharge_fit(runs, capacitance):
 
 # The window flags compare the window line's taps w5 (W) and w9 (2W), which start on the first of
 # the two edges, with the start of the reset (rs0 falling), which follows the later edge. The tap's
-# delay from the first edge less the reset's from the later one, read at vdd/2, comes out 12 to 20 ps
+# delay from the first edge less the reset's from the later one, read at vdd/2, comes out 12 to 35 ps
 # above the skew at which the flag really turns, because the samplers need the tap some time before
-# the reset. So a first run reads those delays in one cycle with fb late and one with fb early by
-# SKEW, which is past 2W at every corner, and a second run sets fb late and early by the estimate less
-# each of FLAG_BELOW, one reference cycle each, and reads win and win2 as the logic does. Each
-# threshold is the midpoint between the largest skew that leaves its flag clear and the smallest that
-# raises it.
+# the reset, and that time grows with the load on the samplers. So a first run reads those delays in
+# one cycle with fb late and one with fb early by SKEW, and a second run sets fb late and early by the
+# estimate less each of FLAG_BELOW, one reference cycle each, and reads win and win2 as the logic
+# does. A flag that does not turn inside its skews is run again with as many skews beyond the end
+# that missed, at most FLAG_WIDENINGS times. Each threshold is the midpoint between the largest skew
+# that leaves its flag clear and the smallest that raises it.
 SKEW = 200e-12
-FLAG_BELOW = np.arange(5, 26, 5) * 1e-12
+FLAG_SPACING = 5e-12
+FLAG_BELOW = np.arange(1, 6) * FLAG_SPACING
+FLAG_WIDENINGS = 4
 # At a 10 ps step the flags turned within 0.4 ps of a 2 ps run at tt, at a third of its cost. The
 # drivers' inner nodes stop trap on a time step too small at 5 ps and more unless the options
 # below are used (doc/notes/model-detector-windows.md).
@@ -388,22 +392,25 @@ def pfd_reset(code, vdd):
 def detector(vdd, code):
     """The reset width (s) with ref and fb aligned, and W and 2W of the detector (s), each the smaller
     of fb late and fb early, from the flags: a run with two aligned cycles and the two skewed ones,
-    then the flag run."""
+    then the flag runs (flag_search.bracket)."""
     period = 1 / loop.F_REF
     skews = (0.0, 0.0, SKEW, -SKEW)
     wave, reference = window_run("window", skews, vdd, code, WINDOW_NODES + PULSE_NODES)
     reset = pulse_width(wave, vdd, reference[1] - period / 4, reference[3] - period / 4)
     estimates = window_estimates(wave, vdd, reference[3:], skews[2:])
-    cases = [(tap, sign, estimates[tap][sign] - below) for tap, _ in TAPS for sign in (1, -1) for below in FLAG_BELOW]
-    flag_skews = [sign * skew for _, sign, skew in cases]
-    wave, reference = window_run("window_flags", flag_skews, vdd, code, FLAG_NODES)
-    flags = window_flags(wave, vdd, reference[1:], flag_skews)
-    found = {}
-    for tap, flag in TAPS:
-        for sign in (1, -1):
-            chosen = [index for index, case in enumerate(cases) if case[0] == tap and case[1] == sign]
-            found[(tap, sign)] = flag_threshold([cases[index][2] for index in chosen],
-                                                [flags[flag][index] for index in chosen])
+    first = {(tap, sign): estimates[tap][sign] - FLAG_BELOW for tap, _ in TAPS for sign in (1, -1)}
+    runs = []
+
+    def flags_at(cases):
+        flag_skews = [key[1] * skew for key, skew in cases]
+        name = "window_flags" + (f"_{len(runs)}" if runs else "")
+        runs.append(name)
+        wave, reference = window_run(name, flag_skews, vdd, code, FLAG_NODES)
+        flags = window_flags(wave, vdd, reference[1:], flag_skews)
+        return [flags[dict(TAPS)[key[0]]][index] for index, (key, _) in enumerate(cases)]
+
+    tried = flag_search.bracket(first, flags_at, FLAG_SPACING, FLAG_WIDENINGS)
+    found = {key: flag_threshold(list(seen), list(seen.values())) for key, seen in tried.items()}
     windows = (min(found[("w5", 1)], found[("w5", -1)]), min(found[("w9", 1)], found[("w9", -1)]))
     if not 0 < windows[0] < windows[1]:
         raise measure.MeasureError(f"window thresholds {windows[0] * 1e12:.1f} and {windows[1] * 1e12:.1f} ps are not "

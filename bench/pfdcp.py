@@ -12,6 +12,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import flag_search  # noqa: E402
 import measure  # noqa: E402
 import mismatch  # noqa: E402
 import spice  # noqa: E402
@@ -29,10 +30,14 @@ EDGE = 20e-12
 # static phase error: two cycles either side of zero, interpolated
 SPE_OFFSETS = (-10e-12, 10e-12)
 
-# window thresholds: a sweep for W, then one around the 2W guess
+# window thresholds: a sweep for W, then one around the 2W guess. A side whose flag does not turn
+# inside its sweep is run again with as many offsets beyond the end that missed, at most
+# WINDOW_WIDENINGS times.
 WINDOW_PERIOD = 2e-9
-W_SWEEP = np.arange(30, 91, 6) * 1e-12
-W2_SPAN = np.arange(-21, 22, 6) * 1e-12
+WINDOW_SPACING = 6e-12
+W_SWEEP = np.arange(5, 16) * WINDOW_SPACING
+W2_SPAN = np.arange(-3.5, 4) * WINDOW_SPACING
+WINDOW_WIDENINGS = 4
 
 # acquisition boost: each normal code against four times it (31 at most), over the control range scaled
 # with vdd as the ladder is, and a code step from the boost code to the normal one and back
@@ -300,17 +305,24 @@ class Bench:
 
     def windows(self, seed):
         """W and 2W on each side: ref leading (fb lags) and fb leading."""
-        sweep = np.concatenate((W_SWEEP, -W_SWEEP))
-        flags = self.window_run(seed, sweep, "w")
-        half = W_SWEEP.size
-        found = {"lag": threshold(W_SWEEP, flags["win"][:half]), "lead": threshold(W_SWEEP, flags["win"][half:])}
+        found = self.flag_thresholds(seed, "win", {"lag": W_SWEEP, "lead": W_SWEEP}, "w")
         guess = {side: 2 * found[side] for side in found}
-        second = np.concatenate((guess["lag"] + W2_SPAN, -(guess["lead"] + W2_SPAN)))
-        flags2 = self.window_run(seed, second, "w2")
-        half = W2_SPAN.size
-        found2 = {"lag": threshold(guess["lag"] + W2_SPAN, flags2["win2"][:half]),
-                  "lead": threshold(guess["lead"] + W2_SPAN, flags2["win2"][half:])}
+        found2 = self.flag_thresholds(seed, "win2", {side: guess[side] + W2_SPAN for side in guess}, "w2")
         return found, found2
+
+    def flag_thresholds(self, seed, flag, first, tag):
+        """{side: threshold (s)} of one flag with fb lagging and leading, from the offsets in first,
+        widened until each side's flag turns (flag_search.bracket)."""
+        runs = []
+
+        def flags_at(cases):
+            offsets = [skew if side == "lag" else -skew for side, skew in cases]
+            flags = self.window_run(seed, offsets, tag + (f"_{len(runs)}" if runs else ""))
+            runs.append(tag)
+            return flags[flag]
+
+        tried = flag_search.bracket(first, flags_at, WINDOW_SPACING, WINDOW_WIDENINGS)
+        return {side: threshold(list(seen), list(seen.values())) for side, seen in tried.items()}
 
     def match(self, seed):
         """Up and down current (A) into vctl over the control range, one side on at a time."""

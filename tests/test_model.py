@@ -1122,6 +1122,33 @@ def test_flag_threshold_needs_one_clean_turn(skews, raised):
         bench.flag_threshold(skews, raised)
 
 
+def test_detector_widens_each_flag_search_on_its_own_side(monkeypatch):
+    bench = bench_model()
+    # true thresholds below the crossing estimates by 33, 17, 31 and -1 ps
+    estimates = {"w5": {1: 140e-12, -1: 100e-12}, "w9": {1: 250e-12, -1: 200e-12}}
+    edges = {"win": {1: 106e-12, -1: 83e-12}, "win2": {1: 219e-12, -1: 201e-12}}
+    runs = []
+
+    def window_run(name, skews, vdd, code, save):
+        runs.append(name)
+        return {"skews": list(skews)}, 1e-9 + np.arange(len(skews) + 1) * 4e-9
+
+    def window_flags(wave, vdd, reference, skews):
+        assert list(skews) == wave["skews"] and len(reference) == len(skews)
+        return {flag: [abs(skew) > sides[int(np.sign(skew))] for skew in skews] for flag, sides in edges.items()}
+
+    monkeypatch.setattr(bench, "window_run", window_run)
+    monkeypatch.setattr(bench, "window_flags", window_flags)
+    monkeypatch.setattr(bench, "window_estimates", lambda *args: estimates)
+    monkeypatch.setattr(bench, "pulse_width", lambda *args: 60e-12)
+    reset, windows, found, _ = bench.detector(0.7, 7)
+    assert reset == 60e-12
+    assert found == pytest.approx({("w5", 1): 107.5e-12, ("w5", -1): 82.5e-12, ("w9", 1): 217.5e-12,
+                                   ("w9", -1): 202.5e-12})
+    assert windows == pytest.approx((82.5e-12, 202.5e-12))
+    assert runs == ["window", "window_flags", "window_flags_1"]
+
+
 def test_window_flags_refuse_a_missing_edge_or_a_moving_flag():
     bench = bench_model()
     skews = [30e-12, 40e-12]

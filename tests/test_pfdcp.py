@@ -187,3 +187,22 @@ def test_kept_draws_keep_their_values():
 def test_draw_list_refuses_what_the_netlist_lacks(text):
     with pytest.raises(ValueError):
         pfdcp.draw_list(text, DRAW_CELLS)
+
+
+def test_window_thresholds_widen_on_each_side(monkeypatch):
+    # W past the first sweep with fb lagging and inside it with fb leading, and 2W off the guess of
+    # twice W on both sides
+    edges = {"win": (97e-12, 41e-12), "win2": (230e-12, 50e-12)}
+    runs = []
+
+    def window_run(seed, offsets, tag):
+        runs.append(tag)
+        return {flag: [offset > late if offset > 0 else -offset > early for offset in offsets]
+                for flag, (late, early) in edges.items()}
+
+    bench = object.__new__(pfdcp.Bench)
+    monkeypatch.setattr(bench, "window_run", window_run, raising=False)
+    found, found2 = bench.windows(1)
+    assert found == pytest.approx({"lag": 99e-12, "lead": 39e-12})
+    assert found2 == pytest.approx({"lag": 228e-12, "lead": 48e-12})
+    assert runs == ["w", "w_1", "w2", "w2_1"]
