@@ -95,10 +95,11 @@ def staircase(levels, first_ns, hold_ns):
     return " ".join(points), edges, edges[-1]
 
 
-def ring_deck(band, levels, step, method, extra=(), save=("v(r0)", "v(r4)"), stop=None, holds=()):
+def ring_deck(band, levels, step, method, extra=(), save=("v(r0)", "v(r4)"), stop=None, holds=(), from_zero=False):
     """The ring in one band with its divider and output buffers as load, vctl stepped through levels.
 
-    extra lines go into the deck, and stop (ns) overrides the staircase's length."""
+    extra lines go into the deck, stop (ns) overrides the staircase's length, and from_zero starts the
+    run with every node at 0 V (uic) in place of an operating point."""
     pwl, _, length = staircase(levels, FIRST_NS, holds)
     # Band 0's staircase stopped on a time step too small exactly at its end, at 34.5 ns at tt and at
     # 34.6 ns at ff, both whole multiples of the 4 ps step. Both ran to 34.602 ns, so the run goes on
@@ -122,7 +123,8 @@ def ring_deck(band, levels, step, method, extra=(), save=("v(r0)", "v(r4)"), sto
         f".option method={method} rshunt=1e12",
         *extra,
     ]
-    return "\n".join(lines) + "\n" + spice.control(f"tran 1p {stop:g}n 0 {step}", save), stop
+    analysis = f"tran 1p {stop:g}n 0 {step}" + (" uic" if from_zero else "")
+    return "\n".join(lines) + "\n" + spice.control(analysis, save), stop
 
 
 def ring_sequence(levels, slowest=None):
@@ -143,15 +145,15 @@ def ring_sequence(levels, slowest=None):
     return order, [levels[top]] + [levels[index] for index in order], holds
 
 
-def ring_frequencies(band, levels=LEVELS, step=STEP, method=METHOD, slowest=None):
+def ring_frequencies(band, levels=LEVELS, step=STEP, method=METHOD, slowest=None, from_zero=False):
     """Ring frequency (Hz) at each vctl level of one band, from the differential p0 - p4 rising edges.
 
-    slowest is as for ring_sequence."""
+    slowest is as for ring_sequence, from_zero as for ring_deck."""
     name = f"ring_band{band}_{step}"
     folder = spice.workdir("model") / name
     folder.mkdir(parents=True, exist_ok=True)
     order, sequence, holds = ring_sequence(levels, slowest)
-    body, _ = ring_deck(band, sequence, step, method, holds=holds)
+    body, _ = ring_deck(band, sequence, step, method, holds=holds, from_zero=from_zero)
     spice.run(name, body, RING_CELLS, folder=folder, minutes=20)
     found = level_frequencies(measure.load(folder / "wave.txt"), holds)
     result = np.zeros(len(levels))

@@ -204,7 +204,7 @@ def find_band(vdd):
     floor = SEARCH_FLOOR * TARGET
     low, top, band = 0, 8, 4
     while True:
-        slow, fast = bench_model.ring_frequencies(band, window, slowest=[floor] * 2)
+        slow, fast = bench_model.ring_frequencies(band, window, slowest=[floor] * 2, from_zero=True)
         if fast < TARGET:
             low = band + 1
         elif slow >= TARGET:
@@ -215,15 +215,19 @@ def find_band(vdd):
             raise measure.MeasureError(f"the band search finds no band for {TARGET / 1e9:.2f} GHz")
         band = (low + top) // 2
     levels = bench_model.LEVELS
-    return band, loop.fit_curve(levels, bench_model.ring_frequencies(band, levels, slowest=[floor] * len(levels)))
+    frequencies = bench_model.ring_frequencies(band, levels, slowest=[floor] * len(levels), from_zero=True)
+    return band, loop.fit_curve(levels, frequencies)
 
 
 # ---- ring runs ----
 
+# Every ring deck here starts from 0 V (uic), as the ring bench's do. At ff the stopped ring's
+# operating point rests on leakage of a few pA, and ngspice found none for band 4 at V5.
 def ring_run(name, band, vctl, stop_ns, save, extra=()):
     folder = spice.workdir("noise") / name
     folder.mkdir(parents=True, exist_ok=True)
-    body, _ = bench_model.ring_deck(band, (vctl,), STEP, "trap", extra=list(extra), save=save, stop=round(stop_ns, 4))
+    body, _ = bench_model.ring_deck(band, (vctl,), STEP, "trap", extra=list(extra), save=save, stop=round(stop_ns, 4),
+                                    from_zero=True)
     spice.run(name, body, bench_model.RING_CELLS, folder=folder, minutes=20)
     return measure.load(folder / "wave.txt")
 

@@ -465,3 +465,27 @@ def test_fine_crossings_beat_a_straight_line_and_refuse_garbage():
         bench.fine_crossings(time, np.where(time > period, math.nan, signal))
     with pytest.raises(bench.measure.MeasureError):
         bench.fine_crossings(time[::-1], signal)
+
+
+class Stop(Exception):
+    pass
+
+
+def test_every_ring_deck_starts_from_zero(monkeypatch, tmp_path):
+    bench = bench_noise()
+    bodies = []
+
+    def run(name, body, *args, **keywords):
+        bodies.append(body)
+        raise Stop
+
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(bench.spice, "run", run)
+    for start in (lambda: bench.find_band(0.7), lambda: bench.ring_run("free", 4, 0.35, 7.1, ["v(r0)"])):
+        with pytest.raises(Stop):
+            start()
+    analyses = [line for body in bodies for line in body.splitlines() if line.startswith("tran ")]
+    assert len(analyses) == 2 and all(line.endswith(" uic") for line in analyses)
+    # the model bench keeps its operating point
+    body, _ = bench.bench_model.ring_deck(4, (0.35,), "4p", "gear")
+    assert [line for line in body.splitlines() if line.startswith("tran ")] == ["tran 1p 2.102n 0 4p"]
