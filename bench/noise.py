@@ -60,6 +60,9 @@ TRACE_WINDOW = 100e-12
 # The detector runs at 1 GHz here. Its edges and reset pulse do not depend on the rate.
 PFD_PERIOD = 1e-9
 PFD_PATHS = (("ref", "upb", False), ("fb", "dn", True))
+# The detector's two input inverters on ref (refb_i, ref_i) are the reference buffer: the ref path
+# is split after REFBUF_OUTPUT, and the nodes up to it are the buffer's term.
+REFBUF_OUTPUT = "ref_i"
 DIV_RATE = 3.75e9
 
 
@@ -627,17 +630,32 @@ def edge_run(name, netlist, lines, cells, stop):
     return devices, capacitors, measure.load(folder / "wave.txt")
 
 
+def split_reference(path, output=REFBUF_OUTPUT):
+    """(buffer, detector) parts of the ref path, split at the buffer's output node, which both hold
+    (as the buffer's last node and the detector's source)."""
+    names = [node.split(".")[-1] for node, _ in path]
+    if names.count(output) != 1 or names[0] == output:
+        raise measure.MeasureError(f"the ref path {' '.join(names)} does not pass {output} once after its source")
+    cut = names.index(output)
+    if cut == len(names) - 1:
+        raise measure.MeasureError(f"the ref path ends at {output}")
+    return path[:cut + 1], path[cut:]
+
+
 def detector_noise(netlist, vdd, vctl, code):
-    """Edge time spectrum of the detector at its input (s^2/Hz), rms edge jitter, the paths' figures
-    and the reset pulse, from its third cycle."""
+    """Edge time spectra of the reference buffer and the detector at its input (s^2/Hz), their rms edge
+    jitter, the paths' figures and the reset pulse, from its third cycle."""
     cycles = 3
     devices, capacitors, wave = edge_run("pfd", netlist, detector_lines(vctl, code), PFD_CELLS,
                                          0.3e-9 + cycles * PFD_PERIOD)
     # the first cycle comes before the enable, the second is the first comparison
     after = 0.3e-9 + (cycles - 1) * PFD_PERIOD - 0.1e-9
     on_time = bench_model.pulse_width(wave, vdd, after, least=1)
-    paths = [trace_path(devices, wave, source, output, rising, after, vdd) for source, output, rising in PFD_PATHS]
-    return edge_terms("pfd", devices, capacitors, wave, paths, vdd) + (on_time,)
+    reference, feedback = (trace_path(devices, wave, source, output, rising, after, vdd)
+                           for source, output, rising in PFD_PATHS)
+    buffer, detector = split_reference(reference)
+    return (edge_terms("refbuf", devices, capacitors, wave, [buffer], vdd),
+            edge_terms("pfd", devices, capacitors, wave, [detector, feedback], vdd), on_time)
 
 
 def divider_noise(netlist, vdd):
@@ -742,11 +760,13 @@ def main():
     icp = bench_model.icp_at(currents_table, vctl)[code]
     watch.mark("pump")
 
-    pfd_frequencies, pfd, pfd_jitter, pfd_figures, on_time = detector_noise(netlist, vdd, vctl, code)
+    refbuf_terms, pfd_terms, on_time = detector_noise(netlist, vdd, vctl, code)
+    refbuf_frequencies, refbuf, _, refbuf_figures = refbuf_terms
+    pfd_frequencies, pfd, _, pfd_figures = pfd_terms
     watch.mark("detector")
-    div_frequencies, div, div_jitter, div_figures = divider_noise(netlist, vdd)
+    div_frequencies, div, _, div_figures = divider_noise(netlist, vdd)
     watch.mark("divider")
-    for found_frequencies in (pfd_frequencies, div_frequencies):
+    for found_frequencies in (refbuf_frequencies, pfd_frequencies, div_frequencies):
         if not np.allclose(found_frequencies, frequencies):
             raise measure.MeasureError("the noise sweeps disagree in frequency")
 
@@ -757,7 +777,7 @@ def main():
     oscillator = {"ring": ring, "header": header, "control": control,
                   "resistor": noise.resistor_phase_noise(case, frequencies, temperature)}
     reference = {"pump": noise.pump_reference(frequencies, pump_white, pump_flicker, icp, on_time),
-                 "pfd": pfd, "div": div}
+                 "pfd": pfd, "div": div, "refbuf": refbuf}
     spectra = noise.output_spectra(case, frequencies, oscillator, reference)
     parts = {name: math.sqrt(noise.integrate(frequencies, spectrum)) for name, spectrum in spectra.items()}
     total = math.sqrt(sum(value ** 2 for value in parts.values()))
@@ -796,20 +816,19 @@ def main():
         "control": "vco_bias with its control device, .noise at vb referred to vctl, times Kvco",
         "resistor": "thermal noise of the filter's R at the corner, through the filter",
         "pump": "pump .noise with up and down on, gated by the reset pulse",
-        "pfd": "detector's paths from ref to upb and fb to dn, .noise and capacitance of each node at its crossing",
+        "pfd": "detector's paths from ref_i to upb and fb to dn, .noise and capacitance of each node at its crossing",
         "div": "divider's path from ck to fb, .noise and capacitance of each node at its crossing",
-        "refbuf": "no cell in spice/ buffers ref into the detector (its own input inverters are in rj_pfd_ps)",
+        "refbuf": "the detector's two input inverters on ref (refb_i, ref_i), which buffer the reference, as pfd",
     }
     for name, text in methods.items():
         print(f"* rj_{name}_ps: {text}")
-    for path, nodes, jitter in pfd_figures + div_figures:
+    for path, nodes, jitter in refbuf_figures + pfd_figures + div_figures:
         steps = ", ".join(f"{node.split('.')[-1]} {load * 1e15:.2f} fF {rate / 1e9:.0f} V/ns" for node, load, rate, _ in nodes)
         print(f"* edge from {path[0][0]} to {path[-1][0]}: {jitter * 1e15:.1f} fs rms; {steps}")
     print("* cpu: " + ", ".join(f"{name} {seconds:.0f} s" for name, seconds in watch.steps))
     print(f"rj_ring_ps = {math.hypot(parts['ring'], parts['header']) * 1e12:.4f}")
-    for name in ("header", "control", "resistor", "pump", "pfd", "div"):
+    for name in ("header", "control", "resistor", "pump", "pfd", "div", "refbuf"):
         print(f"rj_{name}_ps = {parts[name] * 1e12:.4f}")
-    print("rj_refbuf_ps = not built")
     print(f"rj_ps = {total * 1e12:.4f}")
     print(f"kick_ratio = {linear['output'][2]:.3f}")
     print(f"cpu_s = {watch.total():.1f}")

@@ -15,7 +15,8 @@ SPECTRA = "phase_noise.txt"
 F_LOW, F_HIGH = 10e3, 125e6
 BAND = (100e3, 125e6)
 LABELS = {"ring": "ring cells, output devices", "header": "ring cells, headers", "control": "ring bias (vco_bias)",
-          "resistor": "filter R", "pump": "pump", "pfd": "detector", "div": "divider", "total": "total",
+          "resistor": "filter R", "pump": "pump", "pfd": "detector", "div": "divider", "refbuf": "reference buffer",
+          "total": "total",
           "free_ring": "free-running ring"}
 
 

@@ -489,3 +489,23 @@ def test_every_ring_deck_starts_from_zero(monkeypatch, tmp_path):
     # the model bench keeps its operating point
     body, _ = bench.bench_model.ring_deck(4, (0.35,), "4p", "gear")
     assert [line for line in body.splitlines() if line.startswith("tran ")] == ["tran 1p 2.102n 0 4p"]
+
+
+def test_reference_path_splits_at_the_buffer_output():
+    path = [("ref", 1.0), ("xpfd.refb_i", 2.0), ("xpfd.ref_i", 3.0), ("xpfd.up_eval", 4.0), ("upb", 5.0)]
+    buffer, detector = bench_noise().split_reference(path)
+    assert buffer == path[:3]
+    assert detector == path[2:]
+    # every node after the source lands in exactly one part
+    assert buffer[1:] + detector[1:] == path[1:]
+
+
+@pytest.mark.parametrize("path", [
+    [("ref", 1.0), ("xpfd.up_eval", 2.0), ("upb", 3.0)],
+    [("ref", 1.0), ("xpfd.ref_i", 2.0)],
+    [("ref", 1.0), ("xpfd.ref_i", 2.0), ("x.ref_i", 3.0), ("upb", 4.0)],
+])
+def test_reference_path_without_one_inner_buffer_output_fails(path):
+    bench = bench_noise()
+    with pytest.raises(bench.measure.MeasureError):
+        bench.split_reference(path)
