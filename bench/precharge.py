@@ -36,6 +36,7 @@ RATIO = 16.0
 # the filter and the ladder taps set by .ic (uic) instead.
 OPTIONS = "* shunt: none, the run starts from a supply ramp with uic\n.option chgtol=1e-16\n"
 RETRY_STEPS = (5, 2)
+WRITTEN = ("v(go)", "v(done)", "v(vz)", "v(vctl)", "v(xpre.tap)", "i(vlad)")
 
 # The leakage sweep's first operating point fails on the FF card without a shunt. 100 GOhm on
 # every node raises the figure by about 30 pA (0.066 to 0.096 nA at tt), against 10 nA allowed.
@@ -88,8 +89,9 @@ def deck(sel, vctl0, vz0, vdd, step_ps, stop_ns, go_fall_ns=None):
         "rlate done late 30k\nclate late 0 100f\n"
         f".ic v(vz)={vz0} v(vctl)={vctl0} {ladder}\n"
         + OPTIONS
-        + spice.control(f"stop when v(late) > {vdd / 2:.4f}\ntran {step_ps}p {stop_ns}n 0 {step_ps}p uic",
-                        ["v(go)", "v(done)", "v(vz)", "v(vctl)", "v(xpre.tap)", "i(vlad)"]))
+        # ngspice keeps every node at every step without a .save, for about a tenth more CPU
+        + f".save {' '.join(WRITTEN)} v(late)\n"
+        + spice.control(f"stop when v(late) > {vdd / 2:.4f}\ntran {step_ps}p {stop_ns}n 0 {step_ps}p uic", WRITTEN))
 
 
 def precharge(sel, vctl0, vz0, name="precharge", folder=None, step_ps=5, stop_ns=STOP_NS, go_fall_ns=None,
@@ -125,8 +127,7 @@ def precharge(sel, vctl0, vz0, name="precharge", folder=None, step_ps=5, stop_ns
 
 def summary(wave, vdd, go_falls=False):
     """Figures of one precharge run from its saved vectors (see precharge)."""
-    missing = [key for key in ("time", "v(go)", "v(done)", "v(vz)", "v(vctl)", "v(xpre.tap)", "i(vlad)")
-               if key not in wave]
+    missing = [key for key in ("time", *WRITTEN) if key not in wave]
     if missing:
         raise measure.MeasureError(f"run lacks {', '.join(missing)}")
     time = wave["time"]

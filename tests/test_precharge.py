@@ -239,3 +239,13 @@ def test_cells_from_spice_without_a_netlist(monkeypatch, tmp_path):
     steps = fake_runs(monkeypatch, [None])
     precharge.precharge(0, 0.5, 0.5, folder=tmp_path)
     assert steps.netlists == [None]
+
+
+def test_deck_saves_the_written_vectors_and_the_stop_node():
+    body = precharge.deck(0, 0.5, 0.5, 0.70, 5, 65)
+    saved = [line for line in body.split("\n") if line.startswith(".save ")]
+    assert len(saved) == 1
+    assert set(saved[0].split()[1:]) == {*precharge.WRITTEN, "v(late)"}
+    written = next(line for line in body.split("\n") if line.startswith("wrdata "))
+    assert written.split()[2:] == list(precharge.WRITTEN)
+    assert "stop when v(late) > 0.3500" in body
