@@ -3,6 +3,7 @@
 import contextlib
 import json
 import os
+import re
 import resource
 import sys
 from pathlib import Path
@@ -31,10 +32,16 @@ FAST_STEP = "2.5p"
 def max_step():
     return FAST_STEP if spice.corner()["name"] == "ff" else STEP
 
-# A tight charge tolerance keeps the step from growing until the models stall on an edge, and the
-# 1 TOhm shunt lets KLU solve the nodes that only device capacitance ties down (0.5 pA at most
-# onto an integrator, well under its 10 uA).
-OPTIONS = "* shunt: 1 TOhm from every node to ground\n.option chgtol=1e-16 klu rshunt=1e12\n"
+# The maximum step sets the step of the ring decks. A charge tolerance under 1e-15 makes the small
+# devices' charges cut it further and reject about a fifth of the steps, for 0.1 % at most on the
+# replicas (doc/notes/preset-charge-tolerance.md). The 1 TOhm shunt lets KLU solve the nodes that
+# only device capacitance ties down (0.5 pA at most onto an integrator, well under its 10 uA).
+CHARGE_TOLERANCE = "1e-15"
+OPTIONS = f"* shunt: 1 TOhm from every node to ground\n.option chgtol={CHARGE_TOLERANCE} klu rshunt=1e12\n"
+# A run that stops on a time step too small runs once more at the tolerance that the bench had
+# before, which every deck has run at.
+STALL_TOLERANCE = "1e-16"
+STALL = re.compile(r"timestep too small", re.I)
 # At ff no operating point of the conversion deck is found at the 1 TOhm shunt, because nodes that
 # only leakage holds in the window counters' divider cells and elsewhere have no defined level
 # (doc/notes/fdc-ff-start.md). At every corner the conversion therefore solves its operating point
@@ -51,8 +58,9 @@ REGISTER_EDGES = {"rst": 1, "start": 2, "twin_end": 3, "compare": 5}
 Q_READ = 0.6e-9
 
 
-# CPU of the ngspice runs by part of the bench (s)
+# CPU of the ngspice runs by part of the bench (s), and the runs repeated after a stall
 CPU_BY_PART = {}
+STALLED = []
 
 
 def children_cpu():
@@ -68,6 +76,18 @@ def part(name):
         yield
     finally:
         CPU_BY_PART[name] = CPU_BY_PART.get(name, 0.0) + children_cpu() - before
+
+
+def simulate(name, body, cell_names, folder, netlist=None):
+    """spice.run, repeated once at STALL_TOLERANCE if the run stops on a time step too small."""
+    try:
+        return spice.run(name, body, cell_names, folder=folder, netlist=netlist)
+    except spice.SimulationError as error:
+        if not STALL.search(str(error)) or OPTIONS not in body:
+            raise
+    STALLED.append(f"{Path(folder).name}/{name}")
+    tight = OPTIONS.replace(f"chgtol={CHARGE_TOLERANCE}", f"chgtol={STALL_TOLERANCE}")
+    return spice.run(name, body.replace(OPTIONS, tight), cell_names, folder=folder, netlist=netlist)
 
 
 def bits(value, count):
@@ -124,7 +144,7 @@ def bias_level(folder, seed=None):
             + reference(BIAS_RUN) + f".ic v(ib)={start:.5f} v(xtime.ibr)={start:.5f}\n" + OPTIONS
             + saved(["v(ib)"]) + spice.control(f"tran {BIAS_STEP} {BIAS_RUN:.4e} 0 {BIAS_STEP}", ["v(ib)"]))
     with part("bias"):
-        spice.run("bias", body, ["ftime"], folder=folder, netlist=seeded(["ftime"], seed, {"xtime": "ftime"}))
+        simulate("bias", body, ["ftime"], folder, netlist=seeded(["ftime"], seed, {"xtime": "ftime"}))
     return settled_bias(measure.load(Path(folder) / "wave.txt"))
 
 
@@ -170,7 +190,7 @@ def start_point(name, body, cell_names, folder, netlist):
 
     Device-internal nodes are left out, since the transient solves them again."""
     text = body.replace(OPTIONS, f"* shunt: {START_SHUNT:.0e} Ohm from every node to ground, for the start only\n"
-                                 f".option chgtol=1e-16 klu rshunt={START_SHUNT:.0e}\n")
+                                 f".option chgtol={CHARGE_TOLERANCE} klu rshunt={START_SHUNT:.0e}\n")
     if text == body:
         raise ValueError("the deck does not hold the bench's options")
     text += (".control\nset filetype=ascii\ntran 1e-15 1e-15\nwrite start.raw\n"
@@ -285,7 +305,7 @@ def conversion(ratio, band, name="conversion", folder=None, seed=None, fine=Fals
         start = start_point(f"{name}_start", deck, names, folder, netlist)
         body = (held_start(deck, start) + saved(conversion_save())
                 + spice.control(f"tran {max_step()} {stop:.4e} 0 {max_step()}", conversion_save()))
-        spice.run(name, body, names, folder=folder, netlist=netlist)
+        simulate(name, body, names, folder, netlist=netlist)
     result = judge_conversion(measure.load(folder / "wave.txt"), ratio, spice.corner()["vdd"])
     result["bias_v"] = bias
     return result
@@ -487,8 +507,7 @@ def replica_sweep(folder, seed=None, bands=tuple(range(8)), lead=0.0, fine=False
     clocks = [f"v(ck{k})" for k in range(1, count + 1)]
     body += saved(clocks) + spice.control(f"tran {max_step()} {starts[-1]:.4e} 0 {max_step()}", clocks, data=f"{name}.txt")
     with part("fine" if fine else "replicas"):
-        spice.run(name, body, RING_CELLS + ["ladder"], folder=folder,
-                  netlist=seeded(RING_CELLS + ["ladder"], seed, tops))
+        simulate(name, body, RING_CELLS + ["ladder"], folder, netlist=seeded(RING_CELLS + ["ladder"], seed, tops))
     return held_frequencies(measure.load(Path(folder) / f"{name}.txt"), clocks, starts, bound=True)
 
 
@@ -535,7 +554,7 @@ def main_ring(pairs, folder, seed=None):
     starts = hold_starts(bands)
     body += saved(["v(ck)"]) + spice.control(f"tran {max_step()} {starts[-1]:.4e} 0 {max_step()}", ["v(ck)"], data="mainring.txt")
     with part("mainring"):
-        spice.run("mainring", body, RING_CELLS, folder=folder, netlist=seeded(RING_CELLS, seed, {"xring": "rring"}))
+        simulate("mainring", body, RING_CELLS, folder, netlist=seeded(RING_CELLS, seed, {"xring": "rring"}))
     return held_frequencies(measure.load(Path(folder) / "mainring.txt"), ["v(ck)"], starts)[0]
 
 
@@ -948,6 +967,7 @@ def main():
     if any(count is None for count in counts):
         raise measure.MeasureError("a conversion closed no replica window before the hold")
     print(f"window_err_cycles = {max(counts):.4f}")
+    print(f"* runs repeated at chgtol={STALL_TOLERANCE} after a stall: {', '.join(STALLED) or 'none'}")
     for name, seconds in CPU_BY_PART.items():
         print(f"cpu_{name}_s = {seconds:.1f}")
     print(f"cpu_s = {children_cpu():.1f}")

@@ -490,3 +490,69 @@ def test_band_search_keeps_the_first_band_where_the_probed_one_brackets_at_its_f
     assert preset.band_search(codes.__getitem__)[0] == 5
     codes = {4: [True, False, False, False, False], 3: [True, True, True, False, False]}
     assert preset.band_search(codes.__getitem__)[0] == 3
+
+
+# runs repeated after a stall
+
+def fake_runs(monkeypatch, outcomes):
+    """Replace ngspice: each call takes the next outcome, an error text or None for a clean run, and
+    the decks are kept in order."""
+    decks = []
+
+    def run(name, body, cells, folder=None, netlist=None):
+        decks.append(body)
+        outcome = outcomes[len(decks) - 1]
+        if outcome:
+            raise preset.spice.SimulationError(outcome)
+        return "bench finished"
+
+    monkeypatch.setattr(preset.spice, "run", run)
+    monkeypatch.setattr(preset, "STALLED", [])
+    return decks
+
+
+def test_a_stalled_run_is_repeated_at_the_tighter_tolerance(monkeypatch, tmp_path):
+    decks = fake_runs(monkeypatch, ["replicas: ['doAnalyses: TRAN:  Timestep too small; time = 5.9e-10']", None])
+    preset.simulate("replicas", "r1 a 0 1k\n" + preset.OPTIONS, [], tmp_path / "seed1")
+    assert len(decks) == 2
+    assert "chgtol=1e-15" in decks[0] and "chgtol=1e-16" not in decks[0]
+    assert "chgtol=1e-16" in decks[1] and "chgtol=1e-15" not in decks[1]
+    assert decks[1].replace("chgtol=1e-16", "chgtol=1e-15") == decks[0]
+    assert preset.STALLED == ["seed1/replicas"]
+
+
+def test_a_clean_run_runs_once(monkeypatch, tmp_path):
+    decks = fake_runs(monkeypatch, [None])
+    preset.simulate("mainring", "r1 a 0 1k\n" + preset.OPTIONS, [], tmp_path)
+    assert len(decks) == 1 and preset.STALLED == []
+
+
+def test_other_errors_and_a_second_stall_are_not_repeated(monkeypatch, tmp_path):
+    decks = fake_runs(monkeypatch, ["bias: ['unable to open ftime.sp']"])
+    with pytest.raises(preset.spice.SimulationError):
+        preset.simulate("bias", "r1 a 0 1k\n" + preset.OPTIONS, [], tmp_path)
+    assert len(decks) == 1
+    decks = fake_runs(monkeypatch, ["Timestep too small", "Timestep too small", None])
+    with pytest.raises(preset.spice.SimulationError):
+        preset.simulate("conversion", "r1 a 0 1k\n" + preset.OPTIONS, [], tmp_path)
+    assert len(decks) == 2
+
+
+def test_a_deck_without_the_bench_options_is_not_repeated(monkeypatch, tmp_path):
+    decks = fake_runs(monkeypatch, ["Timestep too small", None])
+    with pytest.raises(preset.spice.SimulationError):
+        preset.simulate("other", "r1 a 0 1k\n.option chgtol=1e-15\n", [], tmp_path)
+    assert len(decks) == 1
+
+
+def test_ring_decks_carry_the_bench_options(monkeypatch, tmp_path):
+    decks = fake_runs(monkeypatch, [None, None])
+    monkeypatch.setattr(preset.spice, "corner", lambda: {"name": "tt", "vdd": 0.70})
+    monkeypatch.setattr(preset.measure, "load", lambda path: {})
+    monkeypatch.setattr(preset, "held_frequencies", lambda *args, **kwargs: [[2e9]])
+    preset.main_ring([(4, 0.35)], tmp_path)
+    preset.replica_sweep(tmp_path)
+    for deck in decks:
+        assert deck.count(preset.OPTIONS) == 1
+        assert ".option chgtol=1e-15 klu rshunt=1e12" in deck
+        assert "tran 3p " in deck
