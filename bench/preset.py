@@ -25,21 +25,21 @@ BIAS_STEP = "20p"               # ib within 0.01 mV of a 10 ps run at tt
 BIAS_DRIFT = 0.5e-3             # V a reference period at the end of the bias run, 1 mV over the last two
 STEP = "3p"                     # about 90 steps a replica cycle; 4 ps and 5 ps stall on a ring edge
 # At ff the ring cells' load devices ring under trap at 3 ps and the step collapses
-# (doc/notes/rring-ff-step.md), so the fastest corner runs at 2.5 ps.
+# (doc/notes/rring-ff-step.md), at either charge tolerance, so the fastest corner runs at 2.5 ps.
 FAST_STEP = "2.5p"
 
 
 def max_step():
     return FAST_STEP if spice.corner()["name"] == "ff" else STEP
 
-# The maximum step sets the step of the ring decks. A charge tolerance under 1e-15 makes the small
-# devices' charges cut it further and reject about a fifth of the steps, for 0.1 % at most on the
-# replicas (doc/notes/preset-charge-tolerance.md). The 1 TOhm shunt lets KLU solve the nodes that
-# only device capacitance ties down (0.5 pA at most onto an integrator, well under its 10 uA).
+# The maximum step sets the step of the ring decks. At a charge tolerance of 1e-16 the small
+# devices' charges cut the step at tt and ff and a fifth of the steps were rejected, for about 40 %
+# more CPU and replicas within 0.1 % of these (doc/notes/preset-charge-tolerance.md). The 1 TOhm
+# shunt lets KLU solve the nodes that only device capacitance ties down (0.5 pA at most onto an
+# integrator, well under its 10 uA).
 CHARGE_TOLERANCE = "1e-15"
 OPTIONS = f"* shunt: 1 TOhm from every node to ground\n.option chgtol={CHARGE_TOLERANCE} klu rshunt=1e12\n"
-# A run that stops on a time step too small runs once more at the tolerance that the bench had
-# before, which every deck has run at.
+# A run that stops on a time step too small runs once more at the tighter tolerance.
 STALL_TOLERANCE = "1e-16"
 STALL = re.compile(r"timestep too small", re.I)
 # At ff no operating point of the conversion deck is found at the 1 TOhm shunt, because nodes that
