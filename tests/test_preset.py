@@ -556,3 +556,4 @@ def test_ring_decks_carry_the_bench_options(monkeypatch, tmp_path):
         assert deck.count(preset.OPTIONS) == 1
         assert ".option chgtol=1e-15 klu rshunt=1e12" in deck
         assert "tran 3p " in deck
+    assert preset.conversion_deck(12, 4, 0.46, 21.6e-9).count(preset.OPTIONS) == 1
