@@ -733,3 +733,17 @@ that covers it in this tree, or the part not yet built that will. Rows marked *o
      - minor
      - tests/faults/flow_skip_repair.patch is a [[fault]] on flow_hold.
      - signoff's faults check; the planted ``signoff sim flow`` on a93c0ea (hold -26.3 ps).
+   * - 89
+     - The jitter budget printed no reference-buffer term, although the detector's two input
+       inverters on ref buffer the reference.
+     - minor
+     - bench noise splits the ref path at the buffer's output (ref_i) and prints the two inverters'
+       share as rj_refbuf_ps (0.0227 ps at tt), the rest of the detector as rj_pfd_ps.
+     - bench noise; ``tests/test_noise.py`` (the split, and paths without one buffer output fail).
+   * - 90
+     - A preset ring deck at a charge tolerance of 1e-15 can stop on a time step too small (3 ps at
+       ff does).
+     - minor
+     - The deck runs again at 1e-16 and the bench names it on its ``* runs repeated`` line
+       (doc/notes/preset-charge-tolerance.md).
+     - ``tests/test_preset.py`` (the stall cases); preset runs tol_tt, tol_ss and tol_ff.

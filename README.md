@@ -128,7 +128,7 @@ The jitter figure is an estimate, since ngspice devices are silent in transient:
 sensitivity from charge kicks (checked for linearity at four times the charge on every run) and
 each device's .noise at 20 bias points of the cycle, shaped by the linear loop. By source at tt:
 ring cells 0.84 ps (headers 0.49), ring bias 1.23, filter resistor 1.29, pump 0.61, detector 0.15
-and divider 0.11 ps; there is no reference buffer cell. doc/phase_noise_tt.png plots it.
+and divider 0.11 ps. doc/phase_noise_tt.png plots it.
 
 Rows not met yet, and parts not built yet, are listed in `signoff/pending`, which CI prints.
 

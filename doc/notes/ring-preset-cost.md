@@ -28,6 +28,6 @@ scaled ring needs 36 % more time points and more work at each.
 
 ## What we did
 
-Nothing yet. The step control is in bench/preset.py, and the preset bench's row is met at every
-corner (4.553, 4.432 and 6.335 % at tt, ss and ff). A looser step or tolerance would have to be
-checked against the present one on the replica frequencies before it is used.
+The ring decks of the preset bench now run at a charge tolerance of 1e-15, where the maximum step
+sets the step, which took about 30 % off the bench at tt and ff with every figure within 0.1 %
+(doc/notes/preset-charge-tolerance.md).
