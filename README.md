@@ -98,7 +98,7 @@ CPU time of each bench (s) in that run:
 
 <!-- end of generated results -->
 
-The loop bench uses the specification's two-run form at ratio 15. Its start is the main ring's own
+The loop bench uses the specification's two-run form at ratio 15, since the whole loop on transistors would take about 45 minutes a corner: the lock run's deck took 360 s of CPU for ten reference cycles at tt in the CI of d8ee855, and from a start 10 % off, as the preset row allows, settling takes about 75 reference cycles after the sequencer (bench model). Its start is the main ring's own
 staircase at the ladder levels in each band the search visits, taken as ideal replicas: band search,
 fine answer and precharge run on transistors, and bench preset runs the converter itself and judges
 its decisions. The settling run then holds pfd, cp, cpbias, lf, ladder, pre (off) and wdog on
