@@ -98,21 +98,24 @@ CPU time of each bench (s) in that run:
 
 <!-- end of generated results -->
 
-The loop bench uses the specification's two-run form at ratio 15, since the whole loop on transistors would take about 45 minutes a corner: the lock run's deck took 360 s of CPU for ten reference cycles at tt in the CI of d8ee855, and from a start 10 % off, as the preset row allows, settling takes about 75 reference cycles after the sequencer (bench model). Its start is the main ring's own
-staircase at the ladder levels in each band the search visits, taken as ideal replicas: band search,
-fine answer and precharge run on transistors, and bench preset runs the converter itself and judges
-its decisions. The settling run then holds pfd, cp, cpbias, lf, ladder, pre (off) and wdog on
-transistors, with the oscillator and divider as one event-driven block that runs at the ring's rate
-on the curve fitted to transistor runs of ring, divider and output buffers at the same corner, and
-ends the acquisition boost by the logic's rule on the transistor detector's window flag. The lock
-run holds every loop block on transistors for ten reference cycles, started at the lock voltage on
-the fitted curve (within 0.02 % of 3.75 GHz) with the feedback about 25 ps late; from the fifth edge
-the reference comes 40 ps later, so the error turns early. It must count 15 on every cycle, and the
-charge on the filter after the late and the early edges must lie within a factor of two of the pump
-current times the error: 0.88 and 1.07 at tt, 1.01 and 0.98 at ss, 0.88 and 1.11 at ff. The
-real-number loop runs the same start and step with the ring curve the loop bench fits at that
-corner, and is compared with the lock run edge by edge (8.09, 9.69 and 10.04 % at tt, ss and ff)
-and with the settling run (1.84, 2.38 and 1.34 %); model_agreement takes the worse.
+The loop bench uses the specification's two-run form at ratio 15, since the whole loop on
+transistors would take about 45 minutes a corner: the lock run's deck took 360 s of CPU for ten
+reference cycles at tt in the CI of d8ee855, and from a start 10 % off, as the preset row allows,
+settling takes about 75 reference cycles after the sequencer (bench model). Its start is the main
+ring's own staircase at the ladder levels in each band the search visits, taken as ideal replicas:
+band search, fine answer and precharge run on transistors, and bench preset runs the converter
+itself and judges its decisions. The settling run then holds pfd, cp, cpbias, lf, ladder, pre (off)
+and wdog on transistors, with the oscillator and divider as one event-driven block that runs at the
+ring's rate on the curve fitted to transistor runs of ring, divider and output buffers at the same
+corner, and ends the acquisition boost by the logic's rule on the transistor detector's window flag.
+The lock run holds every loop block on transistors for ten reference cycles, started at the lock
+voltage on the fitted curve (within 0.02 % of 3.75 GHz) with the feedback about 25 ps late; from the
+fifth edge the reference comes 40 ps later, so the error turns early. It must count 15 on every
+cycle, and the charge on the filter after the late and the early edges must lie within a factor of
+two of the pump current times the error: 0.88 and 1.07 at tt, 1.01 and 0.98 at ss, 0.88 and 1.11 at
+ff. The real-number loop runs the same start and step with the ring curve the loop bench fits at
+that corner, and is compared with the lock run edge by edge (8.09, 9.69 and 10.04 % at tt, ss and
+ff) and with the settling run (1.84, 2.38 and 1.34 %); model_agreement takes the worse.
 
 lock_time comes from the real-number models closed around `rtl/pll_ctrl.sv` in Icarus, fitted at
 each corner from transistor runs of the ring, pump, filter, precharge, detector and divider, over
