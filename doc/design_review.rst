@@ -747,3 +747,11 @@ that covers it in this tree, or the part not yet built that will. Rows marked *o
      - The deck runs again at 1e-16 and the bench names it on its ``* runs repeated`` line
        (doc/notes/preset-charge-tolerance.md).
      - ``tests/test_preset.py`` (the stall cases); preset runs tol_tt, tol_ss and tol_ff.
+   * - 91
+     - A bank device on the wrong bank line puts the bands out of order; the ring bench stops on it
+       with an error instead of failing a row, so no fault can name it.
+     - minor
+     - Listed miss: tests/faults/ring_band_bits_swapped.patch is kept and not entered as a [[fault]]
+       (doc/notes/faults-ring-and-pump.md). The two circuit faults are the floor device at the
+       control device's length (band_overlap) and pump bank 2 at one unit (bw_low).
+     - signoff's faults check for the two entered faults; the listed miss is run by hand only.
