@@ -139,6 +139,7 @@ def main():
     parser.add_argument("spec_folder", help="the spec/ folder of a signoff sim sweep over cwire")
     parser.add_argument("output")
     parser.add_argument("--benches", required=True, help="benches that must have run, with spaces between them")
+    parser.add_argument("--run", help="the runs that made the folder, where they are more than one make wires")
     args = parser.parse_args()
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
                             check=True).stdout.strip()
@@ -146,7 +147,7 @@ def main():
                            text=True, check=True).stdout.strip()
     run_name = f"`make wires` on {commit}" + (" with uncommitted changes in spice/ or bench/" if dirty else "")
     runs = collect(args.spec_folder, args.benches.split())
-    Path(args.output).write_text(report(runs, (ROOT / "signoff/pll.limits.toml").read_text(), run_name))
+    Path(args.output).write_text(report(runs, (ROOT / "signoff/pll.limits.toml").read_text(), args.run or run_name))
 
 
 if __name__ == "__main__":
