@@ -13,7 +13,11 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/pll.toml"
 LIMITS = ROOT / "signoff/pll.limits.toml"
-BENCHES = ("ring", "obuf", "pfdcp", "pre", "div")
+BENCHES = ("ring", "obuf", "pfdcp", "pre", "div", "preset")
+
+# The converter's cells run in the preset bench only, so it runs here too, on one mismatch seed to
+# keep it near ten minutes of CPU.
+ENVIRONMENT = {"preset": {"PRESET_SEEDS": "1"}}
 
 # Each crossing is a corner of the limits file with some of its settings moved to the other end of
 # the specification's range. signoff sim takes the moved settings with --at, so the header, model
@@ -73,6 +77,11 @@ def command(name, bench, out):
     return line
 
 
+def assignments(bench):
+    """The bench's own environment settings as shell assignments."""
+    return [f"{key}={value}" for key, value in ENVIRONMENT.get(bench, {}).items()]
+
+
 def figures(text):
     """{name: value} of the 'name = number' lines a bench printed; a name printed twice fails."""
     found = {}
@@ -105,14 +114,16 @@ def run_one(name, bench, out):
     folder.parent.mkdir(parents=True, exist_ok=True)
     line = command(name, bench, folder)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    done = subprocess.run(line, cwd=ROOT, capture_output=True, text=True)
+    done = subprocess.run(line, cwd=ROOT, capture_output=True, text=True,
+                          env={**os.environ, **ENVIRONMENT.get(bench, {})})
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
     (Path(out) / name / f"{bench}.out").write_text(done.stdout + done.stderr)
     logs = sorted(folder.glob(f"spec/{bench}/*/command.log"))
     log = logs[0].read_text() if len(logs) == 1 else ""
     table = folder / "spec" / "table.md"
-    record = {"crossing": name, "bench": bench, "commit": commit(), "command": " ".join(line), "exit": done.returncode,
+    record = {"crossing": name, "bench": bench, "commit": commit(), "exit": done.returncode,
+              "command": " ".join(assignments(bench) + line),
               "cpu_s": round(cpu, 1), "figures": figures(log),
               "rows": rows(table.read_text()) if table.exists() else [],
               "errors": [match.group(1) for match in map(ERROR.match, log.splitlines()) if match]}
@@ -154,6 +165,8 @@ def markdown(records, commit, command_line):
     for bench in BENCHES:
         present = [name for name in CROSSINGS if (name, bench) in records]
         lines += ["", f"### {bench}", ""]
+        if assignments(bench):
+            lines += [f"Run with `{' '.join(assignments(bench))}`.", ""]
         if not present:
             lines.append("Not run.")
             continue

@@ -98,3 +98,34 @@ def test_load_records_refuses_a_foreign_file(tmp_path):
     (tmp_path / "ss_cold" / "other.json").write_text(json.dumps({"crossing": "ss_cold", "bench": "loop"}))
     with pytest.raises(crossings.CrossingError):
         crossings.load_records(tmp_path)
+
+
+class Done:
+    returncode = 0
+    stdout = ""
+    stderr = ""
+
+
+def test_run_one_gives_the_preset_bench_its_seed_and_no_other_bench(monkeypatch, tmp_path):
+    seen = {}
+
+    def fake_run(line, **options):
+        seen[line[3]] = options["env"]
+        return Done()
+
+    monkeypatch.delenv("PRESET_SEEDS", raising=False)
+    monkeypatch.setattr(crossings.subprocess, "run", fake_run)
+    monkeypatch.setattr(crossings, "commit", lambda: "abc1234")
+    preset = crossings.run_one("ss_cold", "preset", tmp_path)
+    ring = crossings.run_one("ss_cold", "ring", tmp_path)
+    assert seen["preset"]["PRESET_SEEDS"] == "1" and "PRESET_SEEDS" not in seen["ring"]
+    assert preset["command"].startswith("PRESET_SEEDS=1 signoff sim signoff/pll.toml preset --corner ss")
+    assert ring["command"].startswith("signoff sim signoff/pll.toml ring")
+    assert "0 command logs" in preset["errors"][0]
+
+
+def test_markdown_names_the_preset_seed(monkeypatch):
+    monkeypatch.setattr(crossings, "corners", lambda: CORNERS)
+    text = crossings.markdown({("ss_cold", "preset"): record("ss_cold", "preset", 2.1)}, "def5678", "make crossings")
+    assert "### preset\n\nRun with `PRESET_SEEDS=1`.\n\n| Figure | ss_cold |" in text
+    assert "preset at ff_rc_high" in text
