@@ -113,6 +113,7 @@ def run_one(name, bench, out):
     record_path = Path(out) / name / f"{bench}.json"
     folder.parent.mkdir(parents=True, exist_ok=True)
     line = command(name, bench, folder)
+    started = commit()
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     done = subprocess.run(line, cwd=ROOT, capture_output=True, text=True,
                           env={**os.environ, **ENVIRONMENT.get(bench, {})})
@@ -122,7 +123,7 @@ def run_one(name, bench, out):
     logs = sorted(folder.glob(f"spec/{bench}/*/command.log"))
     log = logs[0].read_text() if len(logs) == 1 else ""
     table = folder / "spec" / "table.md"
-    record = {"crossing": name, "bench": bench, "commit": commit(), "exit": done.returncode,
+    record = {"crossing": name, "bench": bench, "commit": started, "exit": done.returncode,
               "command": " ".join(assignments(bench) + line),
               "cpu_s": round(cpu, 1), "figures": figures(log),
               "rows": rows(table.read_text()) if table.exists() else [],
