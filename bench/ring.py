@@ -36,12 +36,14 @@ TAIL = 20e-12
 
 # Trap at a step that gives each band at least STEPS points a period at its top, guessed as TOP_STEP
 # times the top of the band below (band 0: TOP_FIRST times its SLOWEST guess), and no more than
-# LONGEST_STEP. A run whose top gets under MIN_STEPS points a period fails. Against 1 ps, 88 points
-# read band 7 at 0.50 V at tt 0.04 % slow and 59 points 0.12 % slow; band 0 at 6 ps (96 points)
-# read within 0.03 % of 2 ps. At ff trap stalls on the ring cells' load devices above 2.5 ps
-# (band 0 stopped at 6 ps), as in the preset and loop benches.
+# LONGEST_STEP. A run whose top gets under MIN_STEPS points a period runs again at STEPS points for
+# the top it showed, and fails if it is still under (band 0 at ss and -40 C outruns the slow
+# corner's guess). Against 1 ps, 88 points read band 7 at 0.50 V at tt 0.04 % slow and 59 points
+# 0.12 % slow; band 0 at 6 ps (96 points) read within 0.03 % of 2 ps. At ff trap stalls on the ring
+# cells' load devices above 2.5 ps (band 0 stopped at 6 ps), as in the preset and loop benches.
 STEPS = 88
 MIN_STEPS = 80
+RETRIES = 1
 TOP_STEP = 1.4
 TOP_FIRST = 2.2
 LONGEST_STEP = {"ff": 2.5e-12}
@@ -227,16 +229,19 @@ def sweep_band(band, vctls, vdd, loads, cells, folder, below=None, corner_name="
     begins = ENABLE + 1 / guess[0] + np.concatenate(([0.0], np.cumsum(holds(guess))))
     stop = begins[-1]
     name = f"ring_b{band}"
-    body = deck(band, staircase(vctls, begins), stop, step, loads, f"{name}.txt")
-    spice.run(name, body, RING + cells, folder=folder)
-    wave = measure.load(folder / f"{name}.txt")
-    figures = [window_figures(wave["time"], wave["v(p0)"], wave["i(vring)"], vdd, begins[index] + SETTLE,
-                              begins[index + 1]) for index in range(len(vctls))]
-    points = 1 / (step * max(level["freq"] for level in figures))
-    if points < MIN_STEPS:
-        raise measure.MeasureError(f"band {band}: {points:.0f} time steps a period at its top, "
-                                   f"{MIN_STEPS} needed")
-    return figures, step
+    for _ in range(RETRIES + 1):
+        body = deck(band, staircase(vctls, begins), stop, step, loads, f"{name}.txt")
+        spice.run(name, body, RING + cells, folder=folder)
+        wave = measure.load(folder / f"{name}.txt")
+        figures = [window_figures(wave["time"], wave["v(p0)"], wave["i(vring)"], vdd, begins[index] + SETTLE,
+                                  begins[index + 1]) for index in range(len(vctls))]
+        top = max(level["freq"] for level in figures)
+        points = 1 / (step * top)
+        if points >= MIN_STEPS:
+            return figures, step
+        step = 1 / (STEPS * top)
+    raise measure.MeasureError(f"band {band}: {points:.0f} time steps a period at its top, "
+                               f"{MIN_STEPS} needed")
 
 
 def power_point(band, vctl, vdd, loads, cells, folder):

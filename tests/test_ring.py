@@ -229,3 +229,41 @@ def test_ring_loads_with_every_cell(tmp_path, monkeypatch):
     assert cells == ["div23", "div", "obuf"]
     assert any(line.startswith("Xobuf ") for line in lines) and any(line.startswith("Xdiv ") for line in lines)
     assert not any(line.startswith(("Cdiv", "Cobuf")) for line in lines)
+
+
+def fake_band(monkeypatch, frequency_at):
+    """sweep_band with no ngspice: every level reads frequency_at(step); returns the steps run."""
+    steps = []
+
+    def deck(band, levels, stop, step, loads, data):
+        steps.append(step)
+        return ""
+
+    monkeypatch.setattr(ring, "deck", deck)
+    monkeypatch.setattr(ring.spice, "run", lambda *args, **options: "")
+    monkeypatch.setattr(ring.measure, "load", lambda path: {"time": None, "v(p0)": None, "i(vring)": None})
+    monkeypatch.setattr(ring, "window_figures", lambda *args: {"freq": frequency_at(steps[-1])})
+    return steps
+
+
+def test_a_band_faster_than_its_guess_runs_again_at_a_finer_step(monkeypatch, tmp_path):
+    vctls = ring.levels(0.665)
+    first = ring.time_step(None, "ss")
+    steps = fake_band(monkeypatch, lambda step: 2.67e9)
+    figures, step = ring.sweep_band(0, vctls, 0.665, [], [], tmp_path, None, "ss")
+    assert 1 / (first * 2.67e9) < ring.MIN_STEPS
+    assert steps == [first, pytest.approx(1 / (ring.STEPS * 2.67e9))] and step == steps[-1]
+    assert step < first and figures[0]["freq"] == 2.67e9
+
+
+def test_a_band_within_its_guess_runs_once(monkeypatch, tmp_path):
+    steps = fake_band(monkeypatch, lambda step: 2.3e9)
+    ring.sweep_band(0, ring.levels(0.665), 0.665, [], [], tmp_path, None, "ss")
+    assert steps == [ring.time_step(None, "ss")]
+
+
+def test_a_band_that_outruns_every_step_fails(monkeypatch, tmp_path):
+    steps = fake_band(monkeypatch, lambda step: 1 / (60 * step))
+    with pytest.raises(measure.MeasureError, match="60 time steps a period"):
+        ring.sweep_band(0, ring.levels(0.665), 0.665, [], [], tmp_path, None, "ss")
+    assert len(steps) == ring.RETRIES + 1
