@@ -43,7 +43,8 @@ def test_margins_at_both_loads(tmp_path):
     runs = wire_loads.collect(sweep(tmp_path))
     assert runs[("ring", "tt", 2.0)]["fmax_ghz"] == 4.5
     lines, moves = wire_loads.row_table(runs, wire_loads.bounds(LIMITS))
-    assert sorted(moves) == [pytest.approx((-1.0, "preset_error", "tt")), pytest.approx((-0.5, "ring_high", "tt"))]
+    # the change of margin over the row's bound: -1 of 10 and -0.5 of 3.9
+    assert sorted(moves) == [pytest.approx((-0.5 / 3.9, "ring_high", "tt")), pytest.approx((-0.1, "preset_error", "tt"))]
     # converter path first
     assert lines[2].startswith("| preset_error | tt | 6 | 7 | 4 | 3 | -1 |")
     assert lines[3].startswith("| ring_high | tt | 5 | 4.5 | 1.1 | 0.6 | -0.5 |")
@@ -52,8 +53,8 @@ def test_margins_at_both_loads(tmp_path):
 def test_worst_move_in_either_order(tmp_path):
     one = wire_loads.report(wire_loads.collect(sweep(tmp_path / "a", ring=(5.0, 3.0))), LIMITS, "test")
     two = wire_loads.report(wire_loads.collect(sweep(tmp_path / "b", preset=(6.0, 9.5))), LIMITS, "test")
-    assert "shrink most at 2x: ring_high at tt (-2)" in one
-    assert "shrink most at 2x: preset_error at tt (-3.5)" in two
+    assert "bound: ring_high at tt (-51.28 % of the bound); preset_error at tt (-10.00 % of the bound)." in one
+    assert "bound: preset_error at tt (-35.00 % of the bound); ring_high at tt (-12.82 % of the bound)." in two
 
 
 def test_window_margin_leads_the_ring(tmp_path):
@@ -93,3 +94,17 @@ def test_a_row_figure_not_printed_fails(tmp_path):
     del runs[("ring", "tt", 2.0)]["fmax_ghz"]
     with pytest.raises(MeasureError):
         wire_loads.row_table(runs, wire_loads.bounds(LIMITS))
+
+
+def test_a_stopped_run_is_recorded_and_one_without_error_fails(tmp_path):
+    sweep(tmp_path)
+    write(tmp_path, "noise", "ff", "1.5e-16", "rj_ps = 2.1\n")
+    write(tmp_path, "noise", "ff", "3e-16", "* kicks\nerror: the response is not linear\n")
+    runs = wire_loads.collect(tmp_path)
+    text = wire_loads.report(runs, LIMITS, "test")
+    assert "* noise at ff, 2x: the response is not linear" in text
+    assert "| noise | rj_ps | ff | 2.1 | not printed | |" in text
+    write(tmp_path, "pre", "ff", "1.5e-16", "err_mv = 1\n")
+    write(tmp_path, "pre", "ff", "3e-16", "* nothing\n")
+    with pytest.raises(MeasureError):
+        wire_loads.collect(tmp_path)
