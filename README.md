@@ -25,7 +25,9 @@ supply (0.665 to 0.735 V) from -40 to 125 C.
 This is a pre-layout design on the kit's predictive models. Every analog block is a hand-written
 SPICE subcircuit in `spice/`, one cell a file, with the reason for each size beside the device.
 Resistors and capacitors are ideal and scale with the corner's `rscale` and `cscale`, and every
-internal net carries `cwire` of wire load. The logic is SystemVerilog in `rtl/`.
+internal net carries `cwire` of wire load. Every device carries its source and drain junction
+geometry by the fin rule of doc/junctions.md, and doc/wire_loads.md records every figure with the
+wire load doubled. The logic is SystemVerilog in `rtl/`.
 
 ## Results
 
