@@ -755,3 +755,11 @@ that covers it in this tree, or the part not yet built that will. Rows marked *o
        (doc/notes/faults-ring-and-pump.md). The two circuit faults are the floor device at the
        control device's length (band_overlap) and pump bank 2 at one unit (bw_low).
      - signoff's faults check for the two entered faults; the listed miss is run by hand only.
+   * - 92
+     - The logic bench's cases with a ring too slow for ratio 15 used a fixed factor of 0.70, which
+       on a faster fit let ratio 15 calibrate, so the case no longer tested a calibration that cannot
+       succeed.
+     - serious
+     - The factor is computed from the fit so that band 7 at V5 lies halfway between ratios 14 and
+       15 (doc/notes/logic-narrow-scale.md).
+     - bench logic (narrow, refused_calibration).

@@ -462,14 +462,22 @@ module pll_tb;
     check(!value[3], "range_err not cleared by the read");
   endtask
 
-  // replica and ring both too slow for ratio 15 in every band
+  // Replica and ring both too slow for ratio 15 in every band: the fastest band at V5 is put halfway
+  // between the targets of ratios 14 and 15, whatever the fit, so ratio 14 still calibrates.
+  task automatic narrow_rings();
+    real factor;
+    factor = 14.5e9 / TREF / u_ring.frequency(3'd7, u_fdc.level(4));
+    for (int b = 0; b < 8; b++) begin
+      u_ring.shape.scale[b] *= factor;
+      u_fdc.shape.scale[b]  *= factor;
+    end
+    $display("NOTE %s rings scaled by %.3f", name, factor);
+  endtask
+
   task automatic case_narrow();
     logic [8:0] value;
     #0.001;
-    for (int b = 0; b < 8; b++) begin
-      u_ring.shape.scale[b] *= 0.70;
-      u_fdc.shape.scale[b]  *= 0.70;
-    end
+    narrow_rings();
     first_lock(8'b1000_0000);
     retarget(12, 1, LOCK_LIMIT_NS);
     #100;
@@ -781,10 +789,7 @@ module pll_tb;
   task automatic case_refused_calibration();
     real elapsed;
     #0.001;
-    for (int b = 0; b < 8; b++) begin
-      u_ring.shape.scale[b] *= 0.70;
-      u_fdc.shape.scale[b]  *= 0.70;
-    end
+    narrow_rings();
     start_up();
     #300;
     check(dut.sweep && !dut.cal_done, "not calibrating at 300 ns");
