@@ -10,9 +10,9 @@ block's shortest bench runs once, outside CI, at four crossings:
 * passives against transistors, with R and C at the other end of their spread from the transistor
   corner (ss_rc_low and ff_rc_high).
 
-The benches are ring, obuf, pfdcp, pre and div. The preset, model, loop and noise benches are not
-run here because they are long. The converter's own cells (rring, fwin, fvc, fcmp and ftime) appear
-only in the preset bench, so they have not been run at any crossing.
+The benches are ring, obuf, pfdcp, pre and div, and the preset bench with mismatch seed 1 alone,
+since the converter's own cells (rring, fwin, fvc, fcmp and ftime) appear only there. The model,
+loop and noise benches are not run here because they are long.
 
 ## How they run
 
@@ -22,7 +22,7 @@ crossing, with the crossing's base corner and the moved settings as `--at` value
 supply, temperature and any corner parameter with `--at`, so a crossing needs no corner of its own in
 the locked limits file. signoff then writes the header (model card, `.temp`, `vdd`, `rscale`, `cscale`
 and `cwire`) and sets the SIGNOFF_* environment that bench/spice.py reads, the corner keeps its name
-(ss or ff), and signoff judges the bench's rows there. We checked the header of all 20 runs. The benches that key a setting on the corner's name keep the base corner's value,
+(ss or ff), and signoff judges the bench's rows there. The benches that key a setting on the corner's name keep the base corner's value,
 so div clocks the divider at 3.9 GHz at both ss crossings and at 5.4 GHz at both ff crossings, and the
 ring bench takes its frequency guesses and time step from the base corner.
 
@@ -32,21 +32,22 @@ on with the next one.
 
 ## Findings
 
-The runs below were made on the cells and benches of main at 8b901a9. Every locked row that the five benches print held at every crossing, except that
-gate_pulse was not measured at ss_rc_low because bench obuf stopped there.
+The runs below were made on the cells with junction geometry, with the benches of 6676f40 and
+b1a5586 (the ring bench's step retry came in between). Every locked row that the benches print held
+at every crossing where the bench ran to its end. The misses and stops are:
 
-| Block | Crossing | What was seen | Who mends it |
-|---|---|---|---|
-| obuf | ss_rc_low | The bench stopped with "ck270: no pulse after the gate opened". The buffer opens, but its first ck270 edge after the last opening came 805 ps after the gate edge, 5 ps after the bench's reset at 800 ps. The worst opening latency is 767 to 805 ps at all four crossings, about three ring periods (doc/notes/junction-obuf-opening-latency.md). | obuf bench |
-| ring | ff_hot_low | The converter-window margin is 4.65 % at ratio 10, under the 5 % that the design review asks at every corner and crossing (case 2). The band rows hold (1.41 to 5.18 GHz, overlap 23 %). | vco_cell, ladder |
-| cp | ss_rc_low | The boost codes fall 18.8 % below code x Iu (boost_iu_pct), and 11.7 % at ff_hot_low, against the 10 % that the open boost_pump_range item asks. Up/down mismatch reaches 9.8 % and the dummy branch sits 40.9 mV off vctl there, and the static phase error rises to 13.0 ps (row limit 20 ps). | cp |
-| pfd | all | The lock window W spans 33 ps (ff_rc_high) to 75 ps (ss_rc_low) over the crossings, and 2W spans 72 to 150 ps. No row bounds W, so this is for the lock detector's owner to weigh. | pfd, logic |
+| Block | Crossing | What was seen |
+|---|---|---|
+| pre | ss_cold | The precharge took 45.39 ns at its worst tap, 0.39 ns over the plan's 45 ns (pre_time, a project row). The error (1.13 mV) and leakage (0.081 nA) hold. |
+| cp | ss_rc_low | The boost codes fall 15.84 % below code x Iu (boost_iu_pct) against the 10 % of the open boost_pump_range item (18.8 % with the former pump). It is 8.54 % at ff_hot_low and under 4.4 % at the other two crossings. The static phase error there is 14.16 ps (row limit 20 ps). |
+| fdc (ftime) | ss_cold | The preset bench stopped on its bias run, which found no operating point at the 1 TOhm shunt ("timestep too small"). ftime's stacked nand nodes that only leakage holds while en is low make the solve fail with the junction geometry, as at ff for seeds 1, 4 and 7 (doc/notes/preset-ff-bias-junctions.md). |
+| fdc | ff_rc_high | The preset bench was not run there. |
 
-The precharge stage settled within 1.44 mV of every tap at every crossing and took at most 45.2 ns
-(ss_cold). Its off-state leakage onto the filter was at most 2.70 nA (ff_hot_low). The divider
-counted every ratio at both clock rates at every crossing, and its first feedback edge came within
-9 ps of the figures at the base corners in doc/notes/div-first-edge.md. The watchdog ran at 0.33 GHz at ss_cold and up to 0.68 GHz at ff_hot_low, a factor of
-two that no row bounds yet (the open div_wdog_gate item).
+The ring held its window margin at every crossing (7.93 % at ff_hot_low, the least), and the band
+rows held (fmin at most 1.47 GHz, fmax at least 4.65 GHz, overlap at least 27.5 %). The output
+buffer's narrowest pulse was at least 125.98 ps, and its opening latency no longer passes the
+bench's reset, which is now four ring periods. The divider counted every ratio at its top rate at
+every crossing. The preset error was 4.80 % at ff_hot_low and 5.36 % at ss_rc_low on seed 1.
 
 Note that `signoff sim` judges every row of a bench at the corner it is given, so static_phase, which
 the limits file sets at ss alone, is also judged at the ff crossings here. Those verdicts are
@@ -56,7 +57,7 @@ printed for information.
 
 <!-- begin generated by bench/crossings.py record; edit the generator, not this part -->
 
-Made by `make crossings`, run on commit 8b901a9 and recorded on commit ee4a87d. Every figure is from the schematic.
+Made by `make crossings`, run on commit 6676f40, b1a5586 and recorded on commit 21f7523. Every figure is from the schematic.
 
 | Crossing | Process | Supply (V) | Temperature (C) | rscale | cscale | Meaning |
 |---|---|---|---|---|---|---|
@@ -69,164 +70,240 @@ Made by `make crossings`, run on commit 8b901a9 and recorded on commit ee4a87d. 
 
 | Figure | ss_cold | ff_hot_low | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|
-| fmin_ghz | 0.7411 | 1.413 | 0.9625 | 1.28 |
-| fmax_ghz | 5.627 | 5.176 | 4.679 | 6.369 |
-| overlap_pct | 25.68 | 23 | 22.33 | 24.94 |
-| window_margin_pct | 7.79 | 4.65 | 5.66 | 8.86 |
-| window_worst_ratio | 11 | 10 | 11 | 15 |
-| kvco_b0_ghz_per_v | 2.068 | 2.577 | 1.981 | 2.959 |
-| kvco_b1_ghz_per_v | 2.303 | 2.784 | 2.176 | 3.249 |
-| kvco_b2_ghz_per_v | 2.689 | 3.113 | 2.494 | 3.713 |
-| kvco_b3_ghz_per_v | 3.1 | 3.413 | 2.8 | 4.164 |
-| kvco_b4_ghz_per_v | 4.253 | 4.148 | 3.587 | 5.317 |
-| kvco_b5_ghz_per_v | 5.269 | 4.641 | 4.167 | 6.193 |
-| kvco_b6_ghz_per_v | 7.125 | 5.439 | 5.128 | 7.626 |
-| kvco_b7_ghz_per_v | 8.989 | 6.171 | 6.031 | 9.008 |
-| power_band | 7 | 6 | 7 | 5 |
-| power_vctl_v | 0.2858 | 0.331 | 0.317 | 0.4106 |
-| power_freq_ghz | 3.745 | 3.749 | 3.748 | 3.754 |
-| power_mw | 0.1146 | 0.2211 | 0.1307 | 0.3652 |
-| swing_low_v | 0.0101 | 0.0147 | 0.0149 | 0.0114 |
-| swing_high_v | 0.6602 | 0.6408 | 0.636 | 0.7259 |
-| duty_pct | 47.94 | 49.23 | 49.09 | 49.69 |
+| fmin_ghz | 1.47 | 1.346 | 1.239 | 1.653 |
+| fmax_ghz | 5.596 | 5.491 | 4.649 | 6.888 |
+| overlap_pct | 51.4 | 27.45 | 36.14 | 36.34 |
+| window_margin_pct | 17.6 | 7.93 | 9.84 | 11.41 |
+| window_worst_ratio | 14 | 10 | 9 | 8 |
+| kvco_b0_ghz_per_v | 4.852 | 2.954 | 2.989 | 4.626 |
+| kvco_b1_ghz_per_v | 5.168 | 3.175 | 3.207 | 4.954 |
+| kvco_b2_ghz_per_v | 5.602 | 3.501 | 3.498 | 5.452 |
+| kvco_b3_ghz_per_v | 6.026 | 3.823 | 3.791 | 5.928 |
+| kvco_b4_ghz_per_v | 6.831 | 4.506 | 4.374 | 6.861 |
+| kvco_b5_ghz_per_v | 7.453 | 5.06 | 4.811 | 7.65 |
+| kvco_b6_ghz_per_v | 8.412 | 5.928 | 5.551 | 8.872 |
+| kvco_b7_ghz_per_v | 9.376 | 6.883 | 6.296 | 10.21 |
+| power_band | 6 | 6 | 7 | 5 |
+| power_vctl_v | 0.3435 | 0.3242 | 0.3253 | 0.3302 |
+| power_freq_ghz | 3.756 | 3.748 | 3.747 | 3.739 |
+| power_mw | 0.8212 | 1.312 | 0.8037 | 1.804 |
+| swing_low_v | 0.0046 | 0.012 | 0.0077 | 0.0094 |
+| swing_high_v | 0.6631 | 0.6457 | 0.6425 | 0.7303 |
+| duty_pct | 48.76 | 48.87 | 49.78 | 47.06 |
 | power_runs | 2 | 2 | 2 | 2 |
-| cpu_sweep_s | 69.8 | 75 | 64.1 | 85.4 |
-| cpu_power_s | 5.8 | 5.8 | 5.7 | 6.3 |
-| cpu_s | 75.6 | 80.7 | 69.8 | 91.8 |
-| CPU (s) | 77 | 82 | 71 | 93 |
+| cpu_sweep_s | 95.4 | 93.5 | 87.2 | 102.9 |
+| cpu_power_s | 7.1 | 7.2 | 7.6 | 7.8 |
+| cpu_s | 102.4 | 100.7 | 94.8 | 110.7 |
+| CPU (s) | 104 | 102 | 96 | 112 |
 | Exit | 0 | 0 | 0 | 0 |
 
-* ss_cold: Ring reaches down to 2.0 GHz: slowest band at the low end of the control range (transistors): 0.7411 GHz, met on the schematic.
-* ss_cold: Ring reaches up to 3.9 GHz: fastest band at the high end of the control range (transistors): 5.6266 GHz, met on the schematic.
-* ss_cold: Smallest overlap of adjacent bands, (top of the slower - bottom of the faster) / bottom of the faster (transistors): 25.68 %, met on the schematic.
-* ff_hot_low: Ring reaches down to 2.0 GHz: slowest band at the low end of the control range (transistors): 1.4126 GHz, met on the schematic.
-* ff_hot_low: Ring reaches up to 3.9 GHz: fastest band at the high end of the control range (transistors): 5.1764 GHz, met on the schematic.
-* ff_hot_low: Smallest overlap of adjacent bands, (top of the slower - bottom of the faster) / bottom of the faster (transistors): 23 %, met on the schematic.
-* ss_rc_low: Ring reaches down to 2.0 GHz: slowest band at the low end of the control range (transistors): 0.9625 GHz, met on the schematic.
-* ss_rc_low: Ring reaches up to 3.9 GHz: fastest band at the high end of the control range (transistors): 4.6789 GHz, met on the schematic.
-* ss_rc_low: Smallest overlap of adjacent bands, (top of the slower - bottom of the faster) / bottom of the faster (transistors): 22.33 %, met on the schematic.
-* ff_rc_high: Ring reaches down to 2.0 GHz: slowest band at the low end of the control range (transistors): 1.2801 GHz, met on the schematic.
-* ff_rc_high: Ring reaches up to 3.9 GHz: fastest band at the high end of the control range (transistors): 6.3688 GHz, met on the schematic.
-* ff_rc_high: Smallest overlap of adjacent bands, (top of the slower - bottom of the faster) / bottom of the faster (transistors): 24.94 %, met on the schematic.
+* ss_cold: Ring reaches down to 2.0 GHz: slowest band at the low end of the control range (transistors): 1.4704 GHz, met on the schematic.
+* ss_cold: Ring reaches up to 3.9 GHz: fastest band at the high end of the control range (transistors): 5.5961 GHz, met on the schematic.
+* ss_cold: Smallest overlap of adjacent bands, (top of the slower - bottom of the faster) / bottom of the faster (transistors): 51.4 %, met on the schematic.
+* ss_cold: Converter window: for each ratio, the best band's distance from N x 250 MHz to the nearer end of its window f(V1)..f(V5), as a share of the target, least over the ratios, so that a replica that far off still calibrates (transistors, project row): 17.6 %, met on the schematic.
+* ff_hot_low: Ring reaches down to 2.0 GHz: slowest band at the low end of the control range (transistors): 1.3457 GHz, met on the schematic.
+* ff_hot_low: Ring reaches up to 3.9 GHz: fastest band at the high end of the control range (transistors): 5.4908 GHz, met on the schematic.
+* ff_hot_low: Smallest overlap of adjacent bands, (top of the slower - bottom of the faster) / bottom of the faster (transistors): 27.45 %, met on the schematic.
+* ff_hot_low: Converter window: for each ratio, the best band's distance from N x 250 MHz to the nearer end of its window f(V1)..f(V5), as a share of the target, least over the ratios, so that a replica that far off still calibrates (transistors, project row): 7.93 %, met on the schematic.
+* ss_rc_low: Ring reaches down to 2.0 GHz: slowest band at the low end of the control range (transistors): 1.2393 GHz, met on the schematic.
+* ss_rc_low: Ring reaches up to 3.9 GHz: fastest band at the high end of the control range (transistors): 4.6486 GHz, met on the schematic.
+* ss_rc_low: Smallest overlap of adjacent bands, (top of the slower - bottom of the faster) / bottom of the faster (transistors): 36.14 %, met on the schematic.
+* ss_rc_low: Converter window: for each ratio, the best band's distance from N x 250 MHz to the nearer end of its window f(V1)..f(V5), as a share of the target, least over the ratios, so that a replica that far off still calibrates (transistors, project row): 9.84 %, met on the schematic.
+* ff_rc_high: Ring reaches down to 2.0 GHz: slowest band at the low end of the control range (transistors): 1.6533 GHz, met on the schematic.
+* ff_rc_high: Ring reaches up to 3.9 GHz: fastest band at the high end of the control range (transistors): 6.8881 GHz, met on the schematic.
+* ff_rc_high: Smallest overlap of adjacent bands, (top of the slower - bottom of the faster) / bottom of the faster (transistors): 36.34 %, met on the schematic.
+* ff_rc_high: Converter window: for each ratio, the best band's distance from N x 250 MHz to the nearer end of its window f(V1)..f(V5), as a share of the target, least over the ratios, so that a replica that far off still calibrates (transistors, project row): 11.41 %, met on the schematic.
 
 ### obuf
 
 | Figure | ss_cold | ff_hot_low | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|
-| ring_ghz | 3.716 | 3.752 |  | 3.737 |
-| min_pulse_ps | 131.4 | 129.8 |  | 132.8 |
-| duty_ck0_pct | 48.94 | 48.7 |  | 50.21 |
-| duty_ck90_pct | 49.04 | 48.86 |  | 50.34 |
-| duty_ck180_pct | 49.02 | 48.83 |  | 50.33 |
-| duty_ck270_pct | 49.07 | 48.87 |  | 50.35 |
-| offsets_open | 8 | 8 |  | 8 |
-| offsets_close | 8 | 8 |  | 8 |
-| reset_clear_ps | 73.35 | 58.58 |  | 50.61 |
-| reset_errors | 0 | 0 |  | 0 |
-| cpu_tune_s | 9.3 | 11.4 |  | 11.6 |
-| cpu_check_s | 9.6 | 8.7 |  | 8.9 |
-| cpu_gate_s | 34 | 31.9 |  | 31.3 |
-| cpu_s | 52.9 | 52 |  | 51.8 |
-| CPU (s) | 54 | 53 | 49 | 53 |
-| Exit | 0 | 0 | 1 | 0 |
+| ring_ghz | 3.695 | 3.764 | 3.754 | 3.739 |
+| min_pulse_ps | 130.4 | 130.1 | 126 | 128.7 |
+| duty_ck0_pct | 48.24 | 49 | 47.43 | 48.14 |
+| duty_ck90_pct | 48.37 | 49.11 | 47.6 | 48.23 |
+| duty_ck180_pct | 48.37 | 49.1 | 47.59 | 48.22 |
+| duty_ck270_pct | 48.38 | 49.11 | 47.6 | 48.23 |
+| offsets_open | 8 | 8 | 8 | 8 |
+| offsets_close | 8 | 8 | 8 | 8 |
+| reset_clear_ps | 83.36 | 67.29 | 80.83 | 56.58 |
+| reset_errors | 0 | 0 | 0 | 0 |
+| cpu_tune_s | 12.4 | 14.7 | 11.3 | 17.4 |
+| cpu_check_s | 9.1 | 9.6 | 9 | 9.7 |
+| cpu_gate_s | 37.4 | 42.9 | 35.2 | 40.8 |
+| cpu_s | 58.8 | 67.3 | 55.5 | 67.9 |
+| CPU (s) | 60 | 68 | 56 | 69 |
+| Exit | 0 | 0 | 0 | 0 |
 
-* ss_cold: Narrowest output pulse, high or low, on any phase as the gate opens or closes (transistors): 131.37 ps, met on the schematic.
-* ff_hot_low: Narrowest output pulse, high or low, on any phase as the gate opens or closes (transistors): 129.75 ps, met on the schematic.
-* ss_rc_low: Narrowest output pulse, high or low, on any phase as the gate opens or closes (transistors): not measured.
-* ss_rc_low: failed: ck270: no pulse after the gate opened at 1.53231e-08 s
-* ff_rc_high: Narrowest output pulse, high or low, on any phase as the gate opens or closes (transistors): 132.79 ps, met on the schematic.
+* ss_cold: Narrowest output pulse, high or low, on any phase as the gate opens or closes (transistors): 130.39 ps, met on the schematic.
+* ff_hot_low: Narrowest output pulse, high or low, on any phase as the gate opens or closes (transistors): 130.12 ps, met on the schematic.
+* ss_rc_low: Narrowest output pulse, high or low, on any phase as the gate opens or closes (transistors): 125.98 ps, met on the schematic.
+* ff_rc_high: Narrowest output pulse, high or low, on any phase as the gate opens or closes (transistors): 128.69 ps, met on the schematic.
 
 ### pfdcp
 
 | Figure | ss_cold | ff_hot_low | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|
-| icp_ua | 27.54 | 43.16 | 38.83 | 32.7 |
-| mismatch_nom_pct | 1.242 | 4.413 | 4.75 | 0.7166 |
-| vdm_mv_s1_v200 | -0.1526 | 14.47 | 40.92 | 2.902 |
-| spe_ps_s1_v200 | 0.1048 | -4.073 | -13 | -1.568 |
-| vdm_mv_s1_v350 | 3.553 | 10.3 | 19.94 | 4.833 |
-| spe_ps_s1_v350 | 0.1479 | -2.433 | -6.149 | -1.654 |
-| vdm_mv_s1_v500 | 0.579 | -6.095 | -2.105 | 2.727 |
-| spe_ps_s1_v500 | 0.123 | 2.177 | 0.03005 | -0.8417 |
-| w_lag_ps_s1 | 51 | 57 | 69 | 33 |
-| w2_lag_ps_s1 | 108 | 108 | 144 | 72 |
-| w_lead_ps_s1 | 51 | 57 | 69 | 33 |
-| w2_lead_ps_s1 | 108 | 108 | 144 | 72 |
-| w_ps_s1 | 51 | 57 | 69 | 33 |
-| w2_ps_s1 | 108 | 108 | 144 | 72 |
-| vdm_mv_s2_v200 | -14.07 | 6.976 | 25.04 | -13.2 |
-| spe_ps_s2_v200 | 6.728 | -0.2995 | -5.95 | 4.692 |
-| vdm_mv_s2_v350 | -10.65 | 1.644 | 11.92 | -12.62 |
-| spe_ps_s2_v350 | 5.895 | 1.114 | -1.2 | 3.906 |
-| vdm_mv_s2_v500 | -5.347 | -7.56 | -1.247 | -13.41 |
-| spe_ps_s2_v500 | 3.958 | 4.469 | 2.276 | 3.923 |
-| w_lag_ps_s2 | 51 | 57 | 75 | 39 |
-| w2_lag_ps_s2 | 114 | 114 | 150 | 78 |
-| w_lead_ps_s2 | 51 | 57 | 69 | 33 |
-| w2_lead_ps_s2 | 108 | 108 | 144 | 72 |
-| w_ps_s2 | 51 | 57 | 69 | 33 |
-| w2_ps_s2 | 108 | 108 | 144 | 72 |
-| spe_ps | 6.728 | 4.469 | 13 | 4.692 |
-| leak_na | 0.9893 | 2.652 | 3.352 | 1.069 |
-| mismatch_pct | 4.058 | 5.17 | 9.826 | 4.497 |
-| kpd_ua | 31.75 | 46.54 | 40.07 | 38.44 |
-| pre_leak_na | 0.3988 | 3.102 | 2.014 | 0.4392 |
-| vdm_mv | 14.07 | 14.47 | 40.92 | 13.41 |
-| boost_ratio_pct | 1.246 | 3.217 | 6.678 | 0.437 |
-| boost_iu_pct | 5.753 | 11.72 | 18.79 | 4.173 |
-| step_ns_24_up_down | 0.395 | 0.39 | 0.445 | 0.34 |
-| step_ns_24_up_up | 0.46 | 0.465 | 0.465 | 0.415 |
-| step_ns_24_dn_down | 0.575 | 0.79 | 0.65 | 0.77 |
-| step_ns_24_dn_up | 0.765 | 0.71 | 0.9 | 0.66 |
-| step_ns_28_up_down | 0.365 | 0.355 | 0.405 | 0.315 |
-| step_ns_28_up_up | 0.49 | 0.495 | 0.495 | 0.445 |
-| step_ns_28_dn_down | 0.63 | 0.82 | 0.75 | 0.805 |
-| step_ns_28_dn_up | 0.79 | 0.74 | 0.925 | 0.85 |
-| step_ns_31_up_down | 0.23 | 0.24 | 0.285 | 0.185 |
-| step_ns_31_up_up | 0.515 | 0.515 | 0.5 | 0.48 |
-| step_ns_31_dn_down | 0.69 | 0.625 | 0.785 | 0.775 |
-| step_ns_31_dn_up | 0.815 | 0.765 | 0.925 | 0.72 |
-| step_ns | 0.815 | 0.82 | 0.925 | 0.85 |
-| w_ps | 51 | 57 | 69 | 33 |
-| w_ps_max | 51 | 57 | 75 | 39 |
-| w2_ps | 108 | 108 | 144 | 72 |
-| w2_ps_max | 114 | 114 | 150 | 78 |
-| cpu_s | 237 | 228.7 | 223.2 | 264.4 |
-| CPU (s) | 239 | 230 | 225 | 266 |
+| icp_ua | 28.19 | 45.06 | 41.6 | 33.26 |
+| mismatch_nom_pct | 0.9477 | 2.081 | 5.14 | 0.6017 |
+| vdm_mv_s1_v200 | -1.855 | 8.253 | 23.45 | -0.1057 |
+| spe_ps_s1_v200 | 1.663 | -2.997 | -14.16 | -0.9133 |
+| vdm_mv_s1_v350 | -0.6629 | 4.448 | 10.55 | 0.02264 |
+| spe_ps_s1_v350 | 3.059 | 0.09829 | -4.948 | 1.107 |
+| vdm_mv_s1_v500 | -3.122 | -4.621 | -1.063 | -1.835 |
+| spe_ps_s1_v500 | 4.621 | 3.875 | -1.394 | 2.901 |
+| w_lag_ps_s1 | 57 | 57 | 81 | 39 |
+| w2_lag_ps_s1 | 126 | 120 | 168 | 84 |
+| w_lead_ps_s1 | 57 | 57 | 81 | 39 |
+| w2_lead_ps_s1 | 126 | 120 | 168 | 84 |
+| w_ps_s1 | 57 | 57 | 81 | 39 |
+| w2_ps_s1 | 126 | 120 | 168 | 84 |
+| vdm_mv_s2_v200 | 1.561 | 11.95 | 20.52 | 3.536 |
+| spe_ps_s2_v200 | 8.091 | 0.09847 | -5.841 | 4.093 |
+| vdm_mv_s2_v350 | 2.848 | 8.493 | 12.08 | 3.504 |
+| spe_ps_s2_v350 | 7.608 | 1.729 | -0.2514 | 3.953 |
+| vdm_mv_s2_v500 | 0.9182 | 0.01112 | 3.316 | 1.686 |
+| spe_ps_s2_v500 | 5.788 | 4.16 | -0.007515 | 3.741 |
+| w_lag_ps_s2 | 57 | 63 | 81 | 39 |
+| w2_lag_ps_s2 | 126 | 126 | 168 | 84 |
+| w_lead_ps_s2 | 57 | 57 | 81 | 39 |
+| w2_lead_ps_s2 | 126 | 120 | 168 | 84 |
+| w_ps_s2 | 57 | 57 | 81 | 39 |
+| w2_ps_s2 | 126 | 120 | 168 | 84 |
+| spe_ps | 8.091 | 4.16 | 14.16 | 4.093 |
+| leak_na | 1.043 | 2.094 | 6.266 | 1.067 |
+| mismatch_pct | 2.197 | 2.086 | 9.731 | 2.271 |
+| kpd_ua | 32.67 | 49 | 43.29 | 38.81 |
+| pre_leak_na | 0.4084 | 3.102 | 2.014 | 0.4393 |
+| vdm_mv | 3.122 | 11.95 | 23.45 | 3.536 |
+| boost_ratio_pct | 0.8415 | 2.731 | 6.159 | 0.4226 |
+| boost_iu_pct | 4.324 | 8.538 | 15.84 | 3.875 |
+| step_ns_24_up_down | 0.79 | 0.72 | 0.88 | 0.645 |
+| step_ns_24_up_up | 1.01 | 0.83 | 0.93 | 0.78 |
+| step_ns_24_dn_down | 3.09 | 2.805 | 1.355 | 3.195 |
+| step_ns_24_dn_up | 3.135 | 2.775 | 1.43 | 3.225 |
+| step_ns_28_up_down | 0.725 | 0.635 | 0.78 | 0.59 |
+| step_ns_28_up_up | 1.06 | 0.885 | 0.99 | 0.835 |
+| step_ns_28_dn_down | 3.14 | 2.86 | 1.415 | 3.25 |
+| step_ns_28_dn_up | 3.24 | 2.865 | 1.485 | 3.35 |
+| step_ns_31_up_down | 0.49 | 0.465 | 0.55 | 0.37 |
+| step_ns_31_up_up | 1.05 | 0.87 | 0.93 | 0.855 |
+| step_ns_31_dn_down | 3.075 | 2.81 | 1.46 | 3.205 |
+| step_ns_31_dn_up | 3.29 | 2.39 | 1.475 | 3.405 |
+| step_ns | 3.29 | 2.865 | 1.485 | 3.405 |
+| w_ps | 57 | 57 | 81 | 39 |
+| w_ps_max | 57 | 63 | 81 | 39 |
+| w2_ps | 126 | 120 | 168 | 84 |
+| w2_ps_max | 126 | 126 | 168 | 84 |
+| cpu_s | 309.2 | 291.6 | 262.2 | 313.4 |
+| CPU (s) | 311 | 293 | 264 | 315 |
 | Exit | 0 | 0 | 0 | 0 |
 
-* ss_cold: Static phase error before trim, worst over the control range and mismatch seeds (transistors, detector-and-pump bench): 6.728 ps, met on the schematic.
-* ff_hot_low: Static phase error before trim, worst over the control range and mismatch seeds (transistors, detector-and-pump bench): 4.469 ps, met on the schematic.
-* ss_rc_low: Static phase error before trim, worst over the control range and mismatch seeds (transistors, detector-and-pump bench): 13 ps, met on the schematic.
-* ff_rc_high: Static phase error before trim, worst over the control range and mismatch seeds (transistors, detector-and-pump bench): 4.692 ps, met on the schematic.
+* ss_cold: Static phase error before trim, worst over the control range and mismatch seeds (transistors, detector-and-pump bench): 8.091 ps, met on the schematic.
+* ff_hot_low: Static phase error before trim, worst over the control range and mismatch seeds (transistors, detector-and-pump bench): 4.16 ps, met on the schematic.
+* ss_rc_low: Static phase error before trim, worst over the control range and mismatch seeds (transistors, detector-and-pump bench): 14.16 ps, met on the schematic.
+* ff_rc_high: Static phase error before trim, worst over the control range and mismatch seeds (transistors, detector-and-pump bench): 4.093 ps, met on the schematic.
 
 ### pre
 
 | Figure | ss_cold | ff_hot_low | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|
-| err_mv | -0.46 | -1.03 | 1.44 | -1.09 |
-| err_abs_mv | 0.46 | 1.03 | 1.44 | 1.09 |
-| time_ns | 45.24 | 18.23 | 22.52 | 37.11 |
+| err_mv | 1.13 | -1.96 | 2.3 | -0.64 |
+| err_abs_mv | 1.13 | 1.96 | 2.3 | 0.64 |
+| time_ns | 45.39 | 18.29 | 22.59 | 37.19 |
 | leak_na | 0.081 | 2.697 | 1.641 | 0.122 |
 | ladder_ua | 15.85 | 23.79 | 23.79 | 17.52 |
-| CPU (s) | 104 | 55 | 64 | 117 |
-| Exit | 0 | 0 | 0 | 0 |
+| cpu_s | 119.5 | 58 | 69.1 | 105 |
+| CPU (s) | 121 | 59 | 70 | 106 |
+| Exit | 1 | 0 | 0 | 0 |
+
+* ss_cold: Precharge settled error, worst tap from either end of the control range: 1 % of frequency, the plan's share for precharge overshoot and ring start, at its steepest gain of 1.2 f per volt (transistors, project row): 1.13 mV, met on the schematic.
+* ss_cold: Precharge time from go to done, worst tap from either end of the control range, against the plan's 45 ns in the lock-time budget (transistors, project row): 45.39 ns, missed on the schematic.
+* ss_cold: Current that pre, switched off, drives onto vz and vctl over the control range, against the plan's 10 nA (transistors, project row): 0.081 nA, met on the schematic.
+* ss_cold: failed: Not a sign-off. Schematic of ladder, pre, lf; runs in /work/runs/sweep8/crossings/ss_cold/pre/spec
+* ff_hot_low: Precharge settled error, worst tap from either end of the control range: 1 % of frequency, the plan's share for precharge overshoot and ring start, at its steepest gain of 1.2 f per volt (transistors, project row): 1.96 mV, met on the schematic.
+* ff_hot_low: Precharge time from go to done, worst tap from either end of the control range, against the plan's 45 ns in the lock-time budget (transistors, project row): 18.29 ns, met on the schematic.
+* ff_hot_low: Current that pre, switched off, drives onto vz and vctl over the control range, against the plan's 10 nA (transistors, project row): 2.697 nA, met on the schematic.
+* ss_rc_low: Precharge settled error, worst tap from either end of the control range: 1 % of frequency, the plan's share for precharge overshoot and ring start, at its steepest gain of 1.2 f per volt (transistors, project row): 2.3 mV, met on the schematic.
+* ss_rc_low: Precharge time from go to done, worst tap from either end of the control range, against the plan's 45 ns in the lock-time budget (transistors, project row): 22.59 ns, met on the schematic.
+* ss_rc_low: Current that pre, switched off, drives onto vz and vctl over the control range, against the plan's 10 nA (transistors, project row): 1.641 nA, met on the schematic.
+* ff_rc_high: Precharge settled error, worst tap from either end of the control range: 1 % of frequency, the plan's share for precharge overshoot and ring start, at its steepest gain of 1.2 f per volt (transistors, project row): 0.64 mV, met on the schematic.
+* ff_rc_high: Precharge time from go to done, worst tap from either end of the control range, against the plan's 45 ns in the lock-time budget (transistors, project row): 37.19 ns, met on the schematic.
+* ff_rc_high: Current that pre, switched off, drives onto vz and vctl over the control range, against the plan's 10 nA (transistors, project row): 0.122 nA, met on the schematic.
 
 ### div
 
 | Figure | ss_cold | ff_hot_low | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|
-| top_ghz | 3.9 | 5.4 | 3.9 | 5.4 |
+| pump_top_v | 0.5596 | 0.5174 | 0.4938 | 0.6339 |
+| top_ghz | 5.842 | 5.551 | 4.63 | 7.457 |
 | ratio_errors | 0 | 0 | 0 | 0 |
 | rst_delay_errors | 0 | 0 | 0 | 0 |
-| first_edge_err_ps | -455.6 | -461.5 | -448.4 | -469.8 |
-| power_uw | 7.54 | 9.85 | 8.13 | 11.44 |
-| wdog_ghz | 0.3262 | 0.6818 | 0.4058 | 0.6764 |
-| wdog_power_uw | 5.58 | 8.51 | 4.96 | 14.44 |
-| CPU (s) | 495 | 440 | 464 | 457 |
+| first_edge_err_ps | -193.9 | -202.4 | -184.9 | -213.3 |
+| power_uw | 10.11 | 12.63 | 10.85 | 14.67 |
+| wdog_ghz | 0.323 | 0.6723 | 0.4001 | 0.6699 |
+| wdog_period_ps | 3096 | 1487 | 2500 | 1493 |
+| wdog_power_uw | 5.6 | 8.56 | 4.99 | 14.5 |
+| cpu_top_s | 18.5 | 14.9 | 15.3 | 15.3 |
+| cpu_sweep_s | 134.7 | 134 | 141.4 | 172.7 |
+| cpu_power_s | 31.7 | 29.1 | 29.7 | 33.4 |
+| cpu_s | 184.9 | 178 | 186.4 | 221.4 |
+| CPU (s) | 187 | 180 | 189 | 224 |
 | Exit | 0 | 0 | 0 | 0 |
 
-The 20 runs took 61 minutes of CPU in all.
-Not run: none.
+* ss_cold: Divider runs with a period that is not exactly N: every ratio at the ring's fastest rate (top band at the pump's upper compliance) and five ratios at 2 GHz (transistors, project row): 0 , met on the schematic.
+* ss_cold: Divider runs whose first feedback edge after reset does not follow the Nth rising clock edge (transistors, project row): 0 , met on the schematic.
+* ss_cold: Divider supply power at 3.75 GHz and N = 15, against its 0.5 mW share of the plan's power budget (transistors, project row): 10.11 uW, met on the schematic.
+* ss_cold: Watchdog period no shorter than the period at which flow/constraint.sdc times the loss-of-reference detector (transistors, project row): 3096 ps, met on the schematic.
+* ss_cold: Watchdog period under one reference period, the time between toggles of the halved reference, so that the detector samples every toggle (transistors, project row): 3096 ps, met on the schematic.
+* ss_cold: Watchdog supply power, against the plan's 50 uW (transistors, project row): 5.6 uW, met on the schematic.
+* ff_hot_low: Divider runs with a period that is not exactly N: every ratio at the ring's fastest rate (top band at the pump's upper compliance) and five ratios at 2 GHz (transistors, project row): 0 , met on the schematic.
+* ff_hot_low: Divider runs whose first feedback edge after reset does not follow the Nth rising clock edge (transistors, project row): 0 , met on the schematic.
+* ff_hot_low: Divider supply power at 3.75 GHz and N = 15, against its 0.5 mW share of the plan's power budget (transistors, project row): 12.63 uW, met on the schematic.
+* ff_hot_low: Watchdog period no shorter than the period at which flow/constraint.sdc times the loss-of-reference detector (transistors, project row): 1487.4 ps, met on the schematic.
+* ff_hot_low: Watchdog period under one reference period, the time between toggles of the halved reference, so that the detector samples every toggle (transistors, project row): 1487.4 ps, met on the schematic.
+* ff_hot_low: Watchdog supply power, against the plan's 50 uW (transistors, project row): 8.56 uW, met on the schematic.
+* ss_rc_low: Divider runs with a period that is not exactly N: every ratio at the ring's fastest rate (top band at the pump's upper compliance) and five ratios at 2 GHz (transistors, project row): 0 , met on the schematic.
+* ss_rc_low: Divider runs whose first feedback edge after reset does not follow the Nth rising clock edge (transistors, project row): 0 , met on the schematic.
+* ss_rc_low: Divider supply power at 3.75 GHz and N = 15, against its 0.5 mW share of the plan's power budget (transistors, project row): 10.85 uW, met on the schematic.
+* ss_rc_low: Watchdog period no shorter than the period at which flow/constraint.sdc times the loss-of-reference detector (transistors, project row): 2499.6 ps, met on the schematic.
+* ss_rc_low: Watchdog period under one reference period, the time between toggles of the halved reference, so that the detector samples every toggle (transistors, project row): 2499.6 ps, met on the schematic.
+* ss_rc_low: Watchdog supply power, against the plan's 50 uW (transistors, project row): 4.99 uW, met on the schematic.
+* ff_rc_high: Divider runs with a period that is not exactly N: every ratio at the ring's fastest rate (top band at the pump's upper compliance) and five ratios at 2 GHz (transistors, project row): 0 , met on the schematic.
+* ff_rc_high: Divider runs whose first feedback edge after reset does not follow the Nth rising clock edge (transistors, project row): 0 , met on the schematic.
+* ff_rc_high: Divider supply power at 3.75 GHz and N = 15, against its 0.5 mW share of the plan's power budget (transistors, project row): 14.67 uW, met on the schematic.
+* ff_rc_high: Watchdog period no shorter than the period at which flow/constraint.sdc times the loss-of-reference detector (transistors, project row): 1492.8 ps, met on the schematic.
+* ff_rc_high: Watchdog period under one reference period, the time between toggles of the halved reference, so that the detector samples every toggle (transistors, project row): 1492.8 ps, met on the schematic.
+* ff_rc_high: Watchdog supply power, against the plan's 50 uW (transistors, project row): 14.5 uW, met on the schematic.
+
+### preset
+
+Run with `PRESET_SEEDS=1`.
+
+| Figure | ss_cold | ff_hot_low | ss_rc_low |
+|---|---|---|---|
+| err_pct |  | 4.8 | 5.364 |
+| chain_err_pct |  | 2.518 | 5.364 |
+| swing_mv |  | 191.8 | 134.5 |
+| decision_err_pct |  | 1.658 | 1.461 |
+| wrong_decisions |  | 0 | 0 |
+| window_err_cycles |  | 0.0259 | 0.0341 |
+| cpu_replicas_s |  | 107.3 | 86.3 |
+| cpu_precharge_s |  | 14.3 | 15.1 |
+| cpu_fine_s |  | 74.9 | 72.9 |
+| cpu_mainring_s |  | 33.7 | 27.9 |
+| cpu_bias_s |  | 19.6 | 14.9 |
+| cpu_conversion_s |  | 484.3 | 381.2 |
+| cpu_s |  | 734 | 598.3 |
+| CPU (s) | 246 | 737 | 601 |
+| Exit | 1 | 0 | 0 |
+
+* ss_cold: Frequency after precharge against N x 250 MHz, worst over ratios 8-15 and mismatch seeds, before trim (transistors, converter-precharge-ring bench): not measured.
+* ss_cold: failed: bias: ['Error: Transient op failed, timestep too small', 'Error: The operating point could not be simulated successfully.'] (see /work/runs/sweep8/crossings/ss_cold/preset/spec/preset/ss_temp_-40.0/seed1/ratio13/bias.log)
+* ff_hot_low: Frequency after precharge against N x 250 MHz, worst over ratios 8-15 and mismatch seeds, before trim (transistors, converter-precharge-ring bench): 4.8 %, met on the schematic.
+* ss_rc_low: Frequency after precharge against N x 250 MHz, worst over ratios 8-15 and mismatch seeds, before trim (transistors, converter-precharge-ring bench): 5.364 %, met on the schematic.
+
+The 23 runs took 76 minutes of CPU in all.
+Not run: preset at ff_rc_high.
 
 <!-- end generated -->

@@ -10,41 +10,61 @@ the seed and its path, so a seed gives each device the same draw in every run.
 CI runs seeds 1 and 2. The full sweep is `make sweep-pfdcp`, which runs
 `PFDCP_SEEDS=1-10 signoff sim signoff/pll.toml pfdcp --corner ss` (schematic).
 
-## ss (0.665 V, 125 C), commit a619afb
+## ss (0.665 V, 125 C), cells of 5cf008c
+
+These cells carry source and drain junction geometry on every device (doc/junctions.md). The sweep
+ran on commit 6676f40, whose cells and pfdcp bench are those of 5cf008c, with
+`PFDCP_SEEDS=1-10 signoff sim signoff/pll.toml pfdcp --corner ss --out /work/runs/sweep8/pfdcp_ss`
+(schematic). That is the command of `make sweep-pfdcp` with its own output folder.
 
 Static phase error (ps) and the dummy node's offset from vctl with the pump idle (mV) at each
 control voltage, and the window thresholds W and 2W (ps, the smaller of the two sides).
 
 | Seed | spe_ps at 0.20 V | 0.35 V | 0.50 V | vdm_mv at 0.20 V | 0.35 V | 0.50 V | w_ps | w2_ps |
 |---|---|---|---|---|---|---|---|---|
-| 1 | -4.47 | -1.56 | 1.24 | 9.3 | 4.7 | -3.2 | 69 | 144 |
-| 2 | -1.54 | 0.10 | 1.38 | 12.1 | 8.5 | 1.6 | 69 | 144 |
-| 3 | -6.12 | -2.42 | -0.87 | 14.9 | 8.3 | -0.1 | 75 | 144 |
-| 4 | -6.59 | -4.83 | -4.24 | 13.2 | 8.5 | 1.3 | 69 | 144 |
-| 5 | -9.46 | -6.91 | -1.86 | 14.9 | 10.5 | -1.6 | 69 | 144 |
-| 6 | -3.67 | -1.12 | 0.32 | 10.6 | 5.9 | -0.5 | 75 | 150 |
-| 7 | 1.19 | 2.03 | 5.55 | -0.7 | -2.2 | -9.6 | 75 | 144 |
-| 8 | -3.44 | -1.23 | 2.68 | 5.1 | 3.0 | -4.9 | 69 | 144 |
-| 9 | -2.74 | -3.22 | 0.18 | 9.4 | 7.6 | -1.6 | 69 | 144 |
-| 10 | 0.03 | 0.10 | 5.00 | 3.0 | 2.8 | -7.0 | 69 | 144 |
+| 1 | -4.16 | 0.65 | 4.39 | 9.3 | 4.7 | -3.2 | 81 | 168 |
+| 2 | 0.53 | 2.96 | 4.44 | 12.1 | 8.5 | 1.6 | 81 | 168 |
+| 3 | -5.87 | -0.79 | 1.30 | 14.9 | 8.3 | -0.1 | 81 | 168 |
+| 4 | -6.34 | -3.96 | -3.53 | 13.2 | 8.5 | 1.3 | 81 | 168 |
+| 5 | -10.81 | -6.74 | 0.43 | 14.9 | 10.5 | -1.6 | 81 | 168 |
+| 6 | -2.80 | 0.95 | 2.48 | 10.6 | 5.9 | -0.5 | 81 | 168 |
+| 7 | 4.05 | 5.51 | 9.75 | -0.7 | -2.2 | -9.6 | 81 | 168 |
+| 8 | -2.38 | 1.48 | 7.23 | 5.1 | 3.0 | -4.9 | 75 | 162 |
+| 9 | -0.92 | -1.78 | 2.36 | 9.4 | 7.6 | -1.6 | 81 | 168 |
+| 10 | 2.40 | 3.17 | 9.74 | 3.0 | 2.8 | -7.0 | 81 | 168 |
 
-Every seed holds the row. The worst is 9.465 ps, at seed 5 and 0.20 V, where the pump's up current
-is 4.5 % above its down current and vdm sits 14.9 mV above vctl. Over all seeds the bench printed:
+Every seed holds the row, and no run failed. The worst is 10.81 ps, at seed 5 and 0.20 V, where
+vdm sits 14.9 mV above vctl. Over all seeds the bench printed:
 
 | Figure | Value |
 |---|---|
-| spe_ps | 9.465 |
+| spe_ps | 10.81 |
 | mismatch_pct (0.20 to 0.50 V) | 6.194 |
 | mismatch_nom_pct | 1.163 |
 | vdm_mv | 14.9 |
-| leak_na | 2.412 |
-| pre_leak_na | 2.187 |
-| kpd_ua (mean) | 31.4 |
-| w_ps, w_ps_max | 69, 75 |
-| w2_ps, w2_ps_max | 144, 150 |
+| leak_na | 2.434 |
+| pre_leak_na | 2.186 |
+| kpd_ua (mean) | 31.3 |
+| w_ps, w_ps_max | 75, 87 |
+| w2_ps, w2_ps_max | 162, 174 |
+| boost_ratio_pct | 3.183 |
 | boost_iu_pct | 9.172 |
-| step_ns | 1.6 |
-| cpu_s | 902 |
+| step_ns | 2.69 |
+| cpu_s | 1109 |
+
+### Against the cells of a619afb
+
+The same sweep on the cells of a619afb gave a worst of 9.465 ps (seed 5, 0.20 V), W of 69 to 75 ps,
+2W of 144 to 150 ps, step_ns 1.6 and 902 s of CPU. Between the two, the junction geometry went onto
+every device and the ring's bank and fixed load changed (the ring sits on vctl here, held off). The
+pump's DC figures did not move: vdm, mismatch_pct, mismatch_nom_pct and boost_iu_pct are the same to
+the digits printed, and leak_na went from 2.412 to 2.434 nA. What moved is timed. The static phase
+error moved positive by 0.2 to 4.7 ps at 29 of the 30 points, most at 0.50 V (seed 10 from 5.00 to
+9.74 ps, seed 8 from 2.68 to 7.23 ps). Seed 5 at 0.20 V moved 1.35 ps the other way and is now the
+worst. W grew by 6 to 12 ps and 2W by 18 to 24 ps, and the pump takes 2.69 ns instead of 1.6 ns to
+settle within 1 % after a code step. We expect the junction load on the detector's gates and the
+pump's switch nodes to be the cause, but no run separates it. No row bounds W or step_ns, and
+static_phase keeps 9 ps of margin.
 
 ## ss, cells of 8b901a9
 

@@ -64,6 +64,30 @@ The worst is 6.61 % (seed 5, ratio 13), and 7 of the 64 presets are over 5 %. Th
 that seed and ratio read 10000, 0.34 % from its replica frequencies, with a 99.3 mV target swing and
 its windows within 0.044 cycles of N. The bench took 3290 s of CPU.
 
+## ff (0.735 V, -40 C), a conversion at every seed and ratio
+
+This is `make sweep-preset CORNER=ff` (PRESET_SEEDS and PRESET_CONVERSIONS=all), run as one process a
+seed outside signoff, with signoff's header and start-up, on the cells with junction geometry and
+the preset bench of 6676f40 (before its ring decks moved to a charge tolerance of 1e-15). Seeds 7 and
+8 were not run, and no tt or ss sweep was made on these cells.
+
+| Seed | err_pct | Worst preset | Decision errors of the coarse conversions (%) | wrong_decisions | CPU (s) |
+|---|---|---|---|---|---|
+| 1 | stopped | the bias run found no operating point ("timestep too small") | | | |
+| 2 | 7.503 | ratio 15, band 4, tap t3, precharged down, -7.50 % | +1.40 to +1.46 | 1 | 5833 |
+| 3 | 6.133 | | -1.41 to +0.71 | 0 | 5878 |
+| 4 | stopped | the bias run found no operating point, as seed 1 | | | |
+| 5 | 6.490 | | -2.73 to +2.35 | 0 | 6102 |
+| 6 | 5.976 | | -0.44 to +2.05 | 0 | 6055 |
+
+Every seed that ran holds the 10 % row, and the worst is 7.50 % at seed 2. Seed 2 gave one decision
+that the composed search did not expect, and seeds 5 and 6 decision errors of up to 2.73 % against
+the 1.5 % allowance, so the allowance is wider at ff than the CI seeds show. Seeds 1 and 4 stopped on
+the bias run, whose operating point at a 1 TOhm shunt fails on ftime's stacked nodes with the
+junction geometry (doc/notes/preset-ff-bias-junctions.md). CI's preset bench at ff ran seeds 1 and 2
+to their end in the same session, so the failure depends on the run's start and is not understood
+yet. The four seeds took 6.6 hours of CPU.
+
 ## What these runs left out
 
 `make sweep-preset` also sets `PRESET_CONVERSIONS=all`, which runs a conversion at every seed and
