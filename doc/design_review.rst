@@ -763,3 +763,17 @@ that covers it in this tree, or the part not yet built that will. Rows marked *o
      - The factor is computed from the fit so that band 7 at V5 lies halfway between ratios 14 and
        15 (doc/notes/logic-narrow-scale.md).
      - bench logic (narrow, refused_calibration).
+   * - 93
+     - With the junction geometry at ss, and with 2x wire load, the detector's window flags turned
+       outside the fixed skews that bench model, bench loop and bench pfdcp tried around their first
+       estimate, so those benches stopped.
+     - serious
+     - The flag searches widen past a sweep that misses the threshold, a fixed number of times, and
+       fail after that (bench/flag_search.py).
+     - ``tests/test_flag_search.py``; bench model and bench loop at ss in CI; ``make wires``.
+   * - 94
+     - bench noise found no operating point at ff on the scaled ring (ring_band4_4p deck).
+     - minor
+     - The noise bench's ring decks start from zero with uic, as the ring bench's do.
+     - bench noise at ff in ``make wires`` (1x ran to its end; 2x stopped on the rail kicks'
+       linearity check, doc/notes/wire-loads-2x.md).
