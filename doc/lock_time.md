@@ -6,34 +6,34 @@ The table gives the time from a write of CTRL to the lock flag, in ns, for every
 
 | N | tt, preset | ss, preset | ff, preset | tt, mid-rail | ss, mid-rail | ff, mid-rail |
 |---|---|---|---|---|---|---|
-| 8 | 342 | 398 | 298 | 282 | 310 | 266 |
-| 9 | 338 | 402 | 298 | 282 | 326 | 262 |
-| 10 | 338 | 390 | 334 | 278 | 330 | 262 |
-| 11 | 338 | 390 | 302 | 270 | 342 | 226 |
-| 12 | 342 | 394 | 350 | 182 | 318 | 250 |
-| 13 | 342 | 426 | 366 | 270 | 366 | 298 |
-| 14 | 338 | 398 | 298 | 326 | 314 | 222 |
-| 15 | 338 | 386 | 346 | 270 | 326 | 282 |
+| 8 | 338 | 398 | 306 | 274 | 306 | 270 |
+| 9 | 334 | 402 | 298 | 278 | 322 | 226 |
+| 10 | 334 | 390 | 326 | 258 | 326 | 226 |
+| 11 | 334 | 386 | 298 | 270 | 334 | 226 |
+| 12 | 342 | 394 | 354 | 230 | 318 | 286 |
+| 13 | 338 | 386 | 350 | 266 | 366 | 274 |
+| 14 | 330 | 390 | 302 | 278 | 310 | 210 |
+| 15 | 338 | 386 | 294 | 266 | 326 | 226 |
 
 The slowest retarget of each mode and corner:
 
 | Mode | Corner | From | To | Lock (ns) |
 |---|---|---|---|---|
 | with preset | tt | 8 | 12 | 342 |
-| with preset | ss | 15 | 13 | 426 |
-| with preset | ff | 8 | 13 | 366 |
-| preset off, from mid-rail | tt | 13 | 14 | 326 |
+| with preset | ss | 13 | 9 | 402 |
+| with preset | ff | 8 | 12 | 354 |
+| preset off, from mid-rail | tt | 8 | 9 | 278 |
 | preset off, from mid-rail | ss | 15 | 13 | 366 |
-| preset off, from mid-rail | ff | 8 | 13 | 298 |
+| preset off, from mid-rail | ff | 8 | 12 | 286 |
 
-The preset row's retarget abandoned by a second write (15, then 9 during the fine conversion) is timed from the second write and counts in the preset mode's slowest retarget. From reset, calibration and the first lock at ratio 8 take 954 ns at tt, 1094 ns at ss, 950 ns at ff.
+The preset row's retarget abandoned by a second write (15, then 9 during the fine conversion) is timed from the second write and counts in the preset mode's slowest retarget. From reset, calibration and the first lock at ratio 8 take 954 ns at tt, 1058 ns at ss, 978 ns at ff.
 
 ## How the figures were made
 
 Every figure comes from the model: the real-number models in model/ closed around rtl/pll_ctrl.sv in Icarus by tb/lock_tb.sv, over every ordered pair of ratios. None comes from the transistor loop, since bench loop runs only the two-run form at ratio 15.
 
-The model's parameters are the fit that bench model measured at each corner in the signoff run in the clean-clone CI of d8ee855, whose cells are those of this commit, the same fit that the lock_time row of that run was judged on. The fit names the cells it was measured on, and the script refuses a fit whose cells differ from those in spice/. The replicas run off the main ring by the two offsets that bench model found for the row (-6.75 % and +8.34 % at tt, -7.88 % and +9.47 % at ss, -6.38 % and +8.06 % at ff), so that the worst start of its preset sweep is 10 % fast and 10 % slow. The preset sweeps were run again here and gave exactly the retarget times of bench model's own, whose worst is the row's lock_ns (342 ns at tt, 426 ns at ss, 366 ns at ff).
+The model's parameters are the fit that bench model measured at each corner in bench model in the clean-clone CI of 21f7523, the same fit that the lock_time row of that run was judged on. The fit names the cells it was measured on, and the script refuses a fit whose cells differ from those in spice/. The replicas run off the main ring by the two offsets that bench model found for the row (-7.12 % and +9.19 % at tt, -7.31 % and +10.12 % at ss, -6.94 % and +8.16 % at ff), so that the worst start of its preset sweep is 10 % fast and 10 % slow. The preset sweeps were run again here and gave exactly the retarget times of bench model's own, whose worst is the row's lock_ns (342 ns at tt, 402 ns at ss, 354 ns at ff).
 
 A retarget that has not locked 1000 reference cycles after its write is shown as not locked. The logic gives up an acquisition after 500 cycles and searches the band again.
 
-Made on commit 0b4d836 by `python3 bench/lock_table.py /tmp/ci/build/signoff/pll/spec/model --out build/lock_table/runs --source 'the signoff run in the clean-clone CI of d8ee855, whose cells are those of this commit'`. The Icarus runs took 145 s of CPU. doc/lock_time.png plots the table.
+Made on commit d18d47c by `python3 bench/lock_table.py /tmp/ci/build/signoff/pll/spec/model --out build/lock_table/runs --source 'bench model in the clean-clone CI of 21f7523'`. The Icarus runs took 142 s of CPU. doc/lock_time.png plots the table.
