@@ -32,7 +32,7 @@ The preset row's retarget abandoned by a second write (15, then 9 during the fin
 
 Every figure comes from the model: the real-number models in model/ closed around rtl/pll_ctrl.sv in Icarus by tb/lock_tb.sv, over every ordered pair of ratios. None comes from the transistor loop, since bench loop runs only the two-run form at ratio 15.
 
-The model's parameters are the fit that bench model measured at each corner in bench model in the clean-clone CI of 21f7523, the same fit that the lock_time row of that run was judged on. The fit names the cells it was measured on, and the script refuses a fit whose cells differ from those in spice/. The replicas run off the main ring by the two offsets that bench model found for the row (-7.12 % and +9.19 % at tt, -7.31 % and +10.12 % at ss, -6.94 % and +8.16 % at ff), so that the worst start of its preset sweep is 10 % fast and 10 % slow. The preset sweeps were run again here and gave exactly the retarget times of bench model's own, whose worst is the row's lock_ns (342 ns at tt, 402 ns at ss, 354 ns at ff).
+The model's parameters are the fit that bench model measured at each corner in the clean-clone CI of 21f7523, the same fit that the lock_time row of that run was judged on. The fit names the cells it was measured on, and the script refuses a fit whose cells differ from those in spice/. The replicas run off the main ring by the two offsets that bench model found for the row (-7.12 % and +9.19 % at tt, -7.31 % and +10.12 % at ss, -6.94 % and +8.16 % at ff), so that the worst start of its preset sweep is 10 % fast and 10 % slow. The preset sweeps were run again here and gave exactly the retarget times of bench model's own, whose worst is the row's lock_ns (342 ns at tt, 402 ns at ss, 354 ns at ff).
 
 A retarget that has not locked 1000 reference cycles after its write is shown as not locked. The logic gives up an acquisition after 500 cycles and searches the band again.
 
