@@ -114,17 +114,18 @@ The lock run holds every loop block on transistors for ten reference cycles, sta
 voltage on the fitted curve (within 0.02 % of 3.75 GHz) with the feedback about 25 ps late; from the
 fifth edge the reference comes 40 ps later, so the error turns early. It must count 15 on every
 cycle, and the charge on the filter after the late and the early edges must lie within a factor of
-two of the pump current times the error: 0.88 and 1.07 at tt, 1.01 and 0.98 at ss, 0.88 and 1.11 at
+two of the pump current times the error: 0.78 and 1.18 at tt, 0.97 and 1.01 at ss, 0.77 and 1.26 at
 ff. The real-number loop runs the same start and step with the ring curve the loop bench fits at
-that corner, and is compared with the lock run edge by edge (8.09, 9.69 and 10.04 % at tt, ss and
-ff) and with the settling run (1.84, 2.38 and 1.34 %); model_agreement takes the worse.
+that corner, and is compared with the lock run edge by edge (10.42, 8.50 and 12.45 % at tt, ss and
+ff) and with the settling run (4.22, 6.49 and 5.42 %); model_agreement takes the worse.
 
 lock_time comes from the real-number models closed around `rtl/pll_ctrl.sv` in Icarus, fitted at
 each corner from transistor runs of the ring, pump, filter, precharge, detector and divider, over
 every ordered pair of ratios and a retarget abandoned by a second write. The replicas are set off
 the main ring so that the worst start of the sweep is 10 % fast and 10 % slow, as the preset row
-allows (replicas +8.3 and -6.8 % at tt, +9.5 and -7.9 % at ss, +8.1 and -6.4 % at ff). The worst
-pair is 8 to 12 at tt (342 ns), 15 to 13 at ss (426 ns) and 8 to 13 at ff (366 ns). The acquisition boost raises the pump to four times its
+allows (replicas +9.19 and -7.12 % at tt, +10.12 and -7.31 % at ss, +8.16 and -6.94 % at ff). The
+worst pair is 8 to 12 at tt (342 ns), 13 to 9 at ss (402 ns) and 8 to 12 at ff (354 ns). doc/lock_time.md
+tabulates every ratio in both modes. The acquisition boost raises the pump to four times its
 code and halves R until the detector sees 16 clean comparisons, which doubles the bandwidth at the
 same damping. The Python cycle model in `model/loop.py` is the design calculator and gives the
 bandwidth and phase margin from the same fit and lf.sp's R, C1 and C2.
@@ -132,8 +133,9 @@ bandwidth and phase margin from the same fit and lf.sp's R, C1 and C2.
 The jitter figure is an estimate, since ngspice devices are silent in transient: the ring's impulse
 sensitivity from charge kicks (checked for linearity at four times the charge on every run) and
 each device's .noise at 20 bias points of the cycle, shaped by the linear loop. By source at tt:
-ring cells 0.84 ps (headers 0.49), ring bias 1.23, filter resistor 1.29, pump 0.61, detector 0.15
-and divider 0.11 ps. doc/phase_noise_tt.png plots it.
+ring cells 0.89 ps (headers 0.52), ring bias 1.29, filter resistor 1.31, pump 0.68, detector 0.16,
+divider 0.12 and reference buffer (the detector's input inverters on ref) 0.02 ps.
+doc/phase_noise_tt.png plots it.
 
 Rows not met yet, and parts not built yet, are listed in `signoff/pending`, which CI prints.
 
