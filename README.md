@@ -139,6 +139,22 @@ doc/phase_noise_tt.png plots it.
 
 Rows not met yet, and parts not built yet, are listed in `signoff/pending`, which CI prints.
 
+### Release run
+
+`signoff run signoff/pll.toml --release` was run once, on a clean clone of 83075f1 with an empty
+HOME. It ended SIGNOFF PASS: the spec check passed 30 of 30 items and the faults check 4 of 4, in
+1551 s of wall time and 138 CPU-minutes on an otherwise idle machine. No signoff item holds the
+release, because no key of `signoff/pending` is one of signoff's. The release is still held by the
+project's own open items in `signoff/pending`, which signoff does not judge:
+
+| Item | Why it holds the release |
+|---|---|
+| crossings | pre_time is 45.39 ns at ss at -40 C (limit 45 ns), and the preset bench finds no operating point for its bias run there and has not been run at ff at 125 C with 0.665 V |
+| seed_sweeps | the preset sweep at ff lost seeds 1 and 4 on the bias run's operating point, did not run seeds 7 and 8, and its decision errors reach 2.73 % against the 1.5 % allowance; tt and ss were not swept again on the present cells |
+| boost_pump_range | the boost codes fall 15.84 % below code times Iu at ss with low RC, against 10 % |
+| operating_points | some nodes that no gate reads move by more than 1 mV between two shunt values |
+| signoff_cpu | the CPU of the whole signoff run was about 187 minutes in the CI of 21f7523 and 138 minutes in this run, against 180, so it does not yet hold with margin |
+
 ## Running it
 
 The sign-off command `signoff` is a tool the project needs: it runs every bench at the typical,
