@@ -143,7 +143,7 @@ Rows not met yet, and parts not built yet, are listed in `signoff/pending`, whic
 
 `signoff run signoff/pll.toml --release` was run once, on a clean clone of 83075f1 with an empty
 HOME. It ended SIGNOFF PASS: the spec check passed 30 of 30 items and the faults check 4 of 4, in
-1551 s of wall time and 138 CPU-minutes on an otherwise idle machine. No signoff item holds the
+1551 s of wall time and 138 CPU-minutes (the venv's install included). No signoff item holds the
 release, because no key of `signoff/pending` is one of signoff's. The release is still held by the
 project's own open items in `signoff/pending`, which signoff does not judge:
 
@@ -153,7 +153,7 @@ project's own open items in `signoff/pending`, which signoff does not judge:
 | seed_sweeps | the preset sweep at ff lost seeds 1 and 4 on the bias run's operating point, did not run seeds 7 and 8, and its decision errors reach 2.73 % against the 1.5 % allowance; tt and ss were not swept again on the present cells |
 | boost_pump_range | the boost codes fall 15.84 % below code times Iu at ss with low RC, against 10 % |
 | operating_points | some nodes that no gate reads move by more than 1 mV between two shunt values |
-| signoff_cpu | the CPU of the whole signoff run was about 187 minutes in the CI of 21f7523 and 138 minutes in this run, against 180, so it does not yet hold with margin |
+| signoff_cpu | the CPU of the whole signoff run was about 187 minutes in the CI of 21f7523 (pytest and the venv's install included) and 138 minutes in this run, against 180, and why the two differ was not looked into |
 
 ## Running it
 
