@@ -229,6 +229,12 @@ def rows_table(rows, run, corners):
     return lines
 
 
+BANDWIDTH_ROWS = ("bw_low", "bw_high")
+BANDWIDTH_NOTE = ("Bandwidth in bw_low and bw_high is the closed-loop -3 dB bandwidth of the linear loop, the "
+                  "frequency at which the output's phase follows the reference's 3 dB down from its low-frequency "
+                  "gain. The open-loop unity-gain frequency, which some texts call the loop bandwidth, is lower.")
+
+
 def performance(config, run):
     """The three tables of rows: the specification's binding rows, the project's own, and stretch."""
     rows = config["rows"]
@@ -237,9 +243,11 @@ def performance(config, run):
     binding = [row for row in rows if row not in project and row not in stretch]
     corners = config["corners"]
     lines = ["The specification's rows, with each figure at every corner where the row holds, the margin of "
-             "the worst corner and what made the figure:", "", *rows_table(binding, run, corners), "",
-             "The project's own rows bound figures that the plan sets for the blocks:", "",
-             *rows_table(project, run, corners)]
+             "the worst corner and what made the figure:", "", *rows_table(binding, run, corners), ""]
+    if any(row["name"] in BANDWIDTH_ROWS for row in binding):
+        lines += [BANDWIDTH_NOTE, ""]
+    lines += ["The project's own rows bound figures that the plan sets for the blocks:", "",
+              *rows_table(project, run, corners)]
     if stretch:
         lines += ["", "Stretch rows are printed and gate nothing:", "", *rows_table(stretch, run, corners)]
     return "\n".join(lines)

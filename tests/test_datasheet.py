@@ -79,9 +79,20 @@ def test_known_table(run_folder):
     assert "| logic_reset | at most 0 | 0 |  |  | 0 | met | logic, bench logic |" in text
     assert "| pre_time | at most 45 ns | 28.73 | 41.92 | 18.09 | 3.08 ns (7 %) | met | schematic, bench pre |" in text
     assert "| lock_time_stretch | at most 300 ns | 342 | 426 | 366 | -126 ns (-42 %) | missed (stretch) |" in text
+    assert "closed-loop -3 dB bandwidth" not in text
     # the project's row goes in its own table, after the specification's
     assert text.index("| lock_time |") < text.index("project's own rows") < text.index("| pre_time |") \
         < text.index("Stretch rows") < text.index("| lock_time_stretch |")
+
+
+def test_bandwidth_definition(run_folder):
+    config, run = loaded(run_folder)
+    row = next(row for row in config["rows"] if row["name"] == "ring_high")
+    row["name"] = "bw_high"
+    run["values"]["bw_high"] = run["values"].pop("ring_high")
+    run["status"]["bw_high"] = run["status"].pop("ring_high")
+    text = sheet.performance(config, run)
+    assert text.index("| bw_high |") < text.index("closed-loop -3 dB bandwidth") < text.index("project's own rows")
 
 
 def test_worst_in_both_orders():

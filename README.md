@@ -60,6 +60,8 @@ The specification's rows, with each figure at every corner where the row holds, 
 | flow_setup | at least 0 ps | 450.9 |  |  | 450.9 ps | met | logic, bench flow |
 | flow_hold | at least 0 ps | 14.4 |  |  | 14.4 ps | met | logic, bench flow |
 
+Bandwidth in bw_low and bw_high is the closed-loop -3 dB bandwidth of the linear loop, the frequency at which the output's phase follows the reference's 3 dB down from its low-frequency gain. The open-loop unity-gain frequency, which some texts call the loop bandwidth, is lower.
+
 The project's own rows bound figures that the plan sets for the blocks:
 
 | Row | Limit | tt | ss | ff | Margin | Status | Source |
