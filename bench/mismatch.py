@@ -153,16 +153,21 @@ def path_offset(seed, path):
     return float(np.random.default_rng([int.from_bytes(digest, "little"), seed]).standard_normal())
 
 
-def by_path(text, tops, seed, top_name):
+def by_path(text, tops, seed, top_name, fixed=None):
     """Cell text in which every instance has its own copy of its subcircuit, with delvtrand drawn.
 
     tops maps each instance of a deck to its cell, for example {"xring1": "rring"}, and top_name(cell,
     instance) names the copy that the deck instantiates. Each device's draw follows from the seed and
     its path below the deck's own instances, so a replica keeps its offsets in every deck that names it
     alike. A top copy that keeps its cell's own name (a parent level such as fdc) adds nothing to the
-    paths below it. Deeper copies are named CELL__PATH."""
+    paths below it. Deeper copies are named CELL__PATH.
+
+    fixed ({path: V}, for example {"xcmp4/npb": -17.64e-3}) sets the delvtrand of the devices it names,
+    and every other device keeps the seed's draw. Each path must name exactly one device of the deck."""
     cells = {name.lower(): found for name, found in subcircuits(text).items()}
     copies = []
+    chosen = fixed_draws(fixed)
+    used = set()
 
     def copy(cell, name, path):
         if cell not in cells:
@@ -179,6 +184,11 @@ def by_path(text, tops, seed, top_name):
             elif words and words[0][0].lower() == "n":
                 device = f"{path}/{words[0].lower()}" if path else words[0].lower()
                 value = device_sigma(" ".join(words)) * path_offset(seed, device)
+                if device in chosen:
+                    if device in used:
+                        raise MismatchError(f"device {device} is placed twice in the deck")
+                    used.add(device)
+                    value = chosen[device]
                 lines.append(" ".join(words) + f" delvtrand={value:.6f}")
             else:
                 lines.append(line)
@@ -188,4 +198,26 @@ def by_path(text, tops, seed, top_name):
     for instance, cell in tops.items():
         name = top_name(cell, instance)
         copy(cell.lower(), name, "" if name == cell.lower() else instance.lower())
+    missing = sorted(set(chosen) - used)
+    if missing:
+        raise MismatchError(f"no device of the deck at {', '.join(missing)}")
     return "\n\n".join(copies) + "\n"
+
+
+def fixed_draws(fixed):
+    """{path: V} with lower-case paths, from a dict of device paths and threshold offsets in volts.
+
+    An offset must be a finite number under 0.2 V, so that a value typed in mV fails."""
+    chosen = {}
+    for path, value in (fixed or {}).items():
+        key = str(path).strip().lower()
+        if not re.fullmatch(r"[a-z0-9_]+(/[a-z0-9_]+)*", key):
+            raise MismatchError(f"not a device path: {path!r}")
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise MismatchError(f"offset of {path} is not a number: {value!r}")
+        if abs(value) >= 0.2:
+            raise MismatchError(f"offset of {path} is {value} V, not a threshold offset in volts")
+        if key in chosen:
+            raise MismatchError(f"device {key} is given twice")
+        chosen[key] = float(value)
+    return chosen

@@ -114,13 +114,15 @@ def logic_load(net):
             f"cwl{net} l{net} 0 {{cwire}}\n")
 
 
-def reference(stop):
-    """A 250 MHz reference with 20 ps edges, first rising edge at REF_FIRST."""
+def reference(stop, gap=None):
+    """A 250 MHz reference with 20 ps edges, first rising edge at REF_FIRST. gap (begin, end) is an
+    outage: the periods that would start inside it stay low."""
     points = ["0 0"]
     time = REF_FIRST
     while time < stop:
-        points += [f"{time - EDGE / 2:.4e} 0", f"{time + EDGE / 2:.4e} {{vdd}}",
-                   f"{time + REF_PERIOD / 2 - EDGE / 2:.4e} {{vdd}}", f"{time + REF_PERIOD / 2 + EDGE / 2:.4e} 0"]
+        if gap is None or not gap[0] <= time < gap[1]:
+            points += [f"{time - EDGE / 2:.4e} 0", f"{time + EDGE / 2:.4e} {{vdd}}",
+                       f"{time + REF_PERIOD / 2 - EDGE / 2:.4e} {{vdd}}", f"{time + REF_PERIOD / 2 + EDGE / 2:.4e} 0"]
         time += REF_PERIOD
     return f"vrefsrc refsrc 0 pwl({' '.join(points)})\n" + driver("ref", "refsrc", "ref")
 
@@ -132,20 +134,77 @@ def bias_level(folder, seed=None):
     conversion starts from this level. The run starts from the diode against the switched
     capacitor's mean resistance and lasts BIAS_RUN."""
     Path(folder).mkdir(parents=True, exist_ok=True)
-    # a copy of ftime's diode, for the starting point only
-    estimate = ("* shunt: none, a diode against one resistor\nvsup vdd 0 {vdd}\n"
-                "rsc vdd ibr {1/(200f*cscale*250e6)}\n"
-                "Ndiode ibr ibr 0 0 nmos_lvt l=840n nfin=5 nf=2\n"
-                + spice.control("op", ["v(ibr)"]))
     with part("bias"):
-        spice.run("bias_estimate", estimate, [], folder=folder)
-    start = float(measure.load(Path(folder) / "wave.txt")["v(ibr)"][0])
+        start = settled_start(folder)
     body = (f"vsup vdd 0 {{vdd}}\nxtime ref 0 rst start twin smp cmp ib vdd 0 {cell_name('ftime', 'xtime', seed)}\n"
             + reference(BIAS_RUN) + f".ic v(ib)={start:.5f} v(xtime.ibr)={start:.5f}\n" + OPTIONS
             + saved(["v(ib)"]) + spice.control(f"tran {BIAS_STEP} {BIAS_RUN:.4e} 0 {BIAS_STEP}", ["v(ib)"]))
     with part("bias"):
         simulate("bias", body, ["ftime"], folder, netlist=seeded(["ftime"], seed, {"xtime": "ftime"}))
     return settled_bias(measure.load(Path(folder) / "wave.txt"))
+
+
+# Relock after a lost reference. ftime's bias only runs on the reference, and the logic raises en on
+# the 14th reference edge after the return: 8 edges for the detector to clear lor, two for its
+# synchroniser, then FROZEN, START and STOP (rtl/pll_ctrl.sv, confirmed in Icarus on the logic bench's
+# outage cases at tt). The reference stops low, which leaves csw off the diode, and for RELOCK_STOP.
+RELOCK_EDGES = 14
+RELOCK_STOP = 2e-6
+
+
+def relock_times(stop=RELOCK_STOP):
+    """(first edge after the outage, start of the conversion deck's time axis) in the relock run (s).
+
+    The outage begins at BIAS_RUN and the reference returns on its own grid. The conversion deck
+    begins REF_FIRST before the edge that raises en, so that its first edge is that one."""
+    if stop < 2 * REF_PERIOD:
+        raise ValueError(f"a stop of {stop * 1e9:.1f} ns is no outage")
+    first = REF_FIRST + np.ceil((BIAS_RUN + stop - REF_FIRST) / REF_PERIOD - 1e-9) * REF_PERIOD
+    return float(first), float(first + (RELOCK_EDGES - 1) * REF_PERIOD - REF_FIRST)
+
+
+def relock_bias(folder, seed=None, stop=RELOCK_STOP):
+    """ftime's bias where a conversion after a lost reference starts: the bias run of bias_level, then
+    the reference stopped for stop and back for RELOCK_EDGES edges.
+
+    Returns settled (ib before the stop), ib and ibr at the start of the conversion deck (V), and low
+    (V), how far ib lies below its settled level there."""
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    _, begin = relock_times(stop)
+    with part("relock"):
+        start = settled_start(folder)
+    body = (f"vsup vdd 0 {{vdd}}\nxtime ref 0 rst start twin smp cmp ib vdd 0 {cell_name('ftime', 'xtime', seed)}\n"
+            + reference(begin + REF_PERIOD, (BIAS_RUN, BIAS_RUN + stop))
+            + f".ic v(ib)={start:.5f} v(xtime.ibr)={start:.5f}\n" + OPTIONS
+            + saved(["v(ib)", "v(xtime.ibr)"])
+            + spice.control(f"tran {BIAS_STEP} {begin + 1e-12:.4e} 0 {BIAS_STEP}", ["v(ib)", "v(xtime.ibr)"]))
+    with part("relock"):
+        simulate("relock_bias", body, ["ftime"], folder, netlist=seeded(["ftime"], seed, {"xtime": "ftime"}))
+    return relocked(measure.load(Path(folder) / "wave.txt"), begin)
+
+
+def relocked(wave, begin):
+    """settled, ib, ibr and low of relock_bias from its waves, with the conversion deck starting at begin."""
+    time = wave["time"]
+    if time[-1] < begin - 1e-12:
+        raise measure.MeasureError(f"the relock run ends at {time[-1] * 1e9:.1f} ns, before {begin * 1e9:.1f} ns")
+    if begin <= BIAS_RUN:
+        raise ValueError("the conversion must start after the bias run")
+    end = time[np.searchsorted(time, BIAS_RUN - 1e-12)]
+    settled = settled_bias({name: values[time <= end] for name, values in wave.items()})
+    ib = float(np.interp(begin, time, wave["v(ib)"]))
+    ibr = float(np.interp(begin, time, wave["v(xtime.ibr)"]))
+    return {"settled": settled, "ib": ib, "ibr": ibr, "low": settled - ib}
+
+
+def settled_start(folder):
+    """ib of ftime's diode against the switched capacitor's mean resistance (V), where a bias run starts."""
+    estimate = ("* shunt: none, a diode against one resistor\nvsup vdd 0 {vdd}\n"
+                "rsc vdd ibr {1/(200f*cscale*250e6)}\n"
+                "Ndiode ibr ibr 0 0 nmos_lvt l=840n nfin=5 nf=2\n"
+                + spice.control("op", ["v(ibr)"]))
+    spice.run("bias_estimate", estimate, [], folder=folder)
+    return float(measure.load(Path(folder) / "wave.txt")["v(ibr)"][0])
 
 
 def settled_bias(wave):
@@ -166,8 +225,9 @@ def settled_bias(wave):
     return float(ib[last].mean())
 
 
-def conversion_deck(ratio, band, bias, stop, seed=None, fine=False):
-    """fdc with its ladder, one conversion from en at EN_AT, coarse or fine."""
+def conversion_deck(ratio, band, bias, stop, seed=None, fine=False, diode=None):
+    """fdc with its ladder, one conversion from en at EN_AT, coarse or fine. ib starts at bias and
+    ftime's diode node at diode, which is bias unless the reference has just returned."""
     band_bits, divide_bits = bits(band, 3), bits(ratio - 8, 3)
     lines = ["vsup vdd 0 {vdd}",
              f"xladder {precharge.LADDER_PORTS} vdd 0 {cell_name('ladder', 'xladder', seed)}",
@@ -180,7 +240,7 @@ def conversion_deck(ratio, band, bias, stop, seed=None, fine=False):
     body += f"vensrc ensrc 0 pwl(0 0 {EN_AT - EDGE / 2:.4e} 0 {EN_AT + EDGE / 2:.4e} {{vdd}})\n"
     body += driver("en", "ensrc", "en")
     body += "".join(logic_load(f"q{k}") for k in range(LEVELS))
-    body += f".ic v(xfdc.ib)={bias:.5f} v(xfdc.xtime.ibr)={bias:.5f}\n"
+    body += f".ic v(xfdc.ib)={bias:.5f} v(xfdc.xtime.ibr)={bias if diode is None else diode:.5f}\n"
     body += OPTIONS
     return body
 
@@ -292,16 +352,21 @@ def judge_conversion(wave, ratio, vdd):
             "q": [level["q"] for level in levels], "code": sum(int(level["q"]) << k for k, level in enumerate(levels))}
 
 
-def conversion(ratio, band, name="conversion", folder=None, seed=None, fine=False):
-    """One conversion at a ratio and band on transistors; returns judge_conversion's dict."""
+def conversion(ratio, band, name="conversion", folder=None, seed=None, fine=False, fixed=None, start=None,
+               label="conversion"):
+    """One conversion at a ratio and band on transistors; returns judge_conversion's dict.
+
+    fixed ({device path: V}) sets some devices' draws (mismatch.by_path). start is relock_bias's dict
+    for a conversion after a lost reference; without it the conversion starts from the settled bias.
+    label names the part of the bench that the deck's CPU counts in."""
     folder = spice.workdir(name) if folder is None else Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    bias = bias_level(folder, seed)
+    bias, diode = (bias_level(folder, seed), None) if start is None else (start["ib"], start["ibr"])
     stop = REF_FIRST + REGISTER_EDGES["compare"] * REF_PERIOD + Q_READ
-    deck = conversion_deck(ratio, band, bias, stop, seed, fine)
-    netlist = seeded(CONVERTER, seed, {"xladder": "ladder", "xfdc": "fdc"})
+    deck = conversion_deck(ratio, band, bias, stop, seed, fine, diode)
+    netlist = seeded(CONVERTER, seed, {"xladder": "ladder", "xfdc": "fdc"}, fixed)
     names = CONVERTER if netlist is None else [cell for cell in CONVERTER if cell != "fdc"]
-    with part("conversion"):
+    with part(label):
         start = start_point(f"{name}_start", deck, names, folder, netlist)
         body = (held_start(deck, start) + saved(conversion_save())
                 + spice.control(f"tran {max_step()} {stop:.4e} 0 {max_step()}", conversion_save()))
@@ -579,15 +644,18 @@ def cell_name(cell, instance, seed):
     return cell if seed is None or cell == "fdc" else f"{cell}__{instance}".lower()
 
 
-def seeded(cell_names, seed, tops):
-    """Netlist text for a deck with the seed's mismatch, or None for none (the cells as they are)."""
+def seeded(cell_names, seed, tops, fixed=None):
+    """Netlist text for a deck with the seed's mismatch, or None for none (the cells as they are).
+    fixed sets the draws of the devices it names (mismatch.by_path)."""
     if seed is None:
+        if fixed:
+            raise ValueError("a fixed draw needs a seed for the other devices")
         return None
     names = [name for name in cell_names if name != "fdc"]
     text = spice.cells(names)
     if "fdc" in cell_names:
         text += "\n" + spice.level("fdc")
-    return mismatch.by_path(text, tops, seed, lambda cell, instance: cell_name(cell, instance, seed))
+    return mismatch.by_path(text, tops, seed, lambda cell, instance: cell_name(cell, instance, seed), fixed)
 
 
 # ---- precharge ----
@@ -871,58 +939,128 @@ def worst_preset(errors):
     return max(keys, key=lambda key: abs(errors[key[0]][key[1]][key[2]]))
 
 
+
+# ---- the comparator case ----
+
+# Seed 1 with comparator 4's preamplifier pair set to a draw of its own. Npb at -17.64 mV is 3.3
+# sigma of its 5.3 mV, an ordinary tail among the converter's 1800 devices.
+CASE_SEED = 1
+CASE_RATIO = 12
+CASE_DRAW = {"xcmp4/npa": 2.51e-3, "xcmp4/npb": -17.64e-3}
+
+
+def relock_wanted():
+    """Whether PRESET_RELOCK=1 asks for the case's conversion after a lost reference as well."""
+    text = os.environ.get("PRESET_RELOCK", "").strip()
+    if text not in ("", "0", "1"):
+        raise ValueError(f"PRESET_RELOCK={text!r} is neither 0 nor 1")
+    return text == "1"
+
+
+def case_seeds(listed):
+    """The seed list with the case's seed added where it is missing."""
+    return listed if CASE_SEED in listed else [*listed, CASE_SEED]
+
+
+def reached_taps(result, ratio, band, replicas, fine, uncertainty_pct, sweep):
+    """(outcome, {(band, tap)}) that a coarse conversion's own code leads to.
+
+    The code goes through retarget (exact decisions in a neighbour band where it brackets nothing),
+    and the fine answer is composed from the fine replicas, either way within uncertainty_pct.
+    sweep(bands) returns fine rows for bands that fine ({band: [level]}) does not hold yet."""
+    outcome = retarget(replicas, ratio, band, result["q"])
+    if outcome[0] == "bracket" and outcome[1] not in fine:
+        fine.update(sweep([outcome[1]]))
+    return outcome, fine_taps(outcome, fine, ratio, uncertainty_pct)
+
+
+def worst_reached(table, reached):
+    """((band, tap, direction), err) of the largest |err| in {(band, tap, direction): err} over the
+    (band, tap) pairs reached, from either end."""
+    keys = [(band, sel, direction) for band, sel in sorted(reached) for direction in PRECHARGE_STARTS]
+    if not keys:
+        raise measure.MeasureError("a conversion reached no tap")
+    worst = max(keys, key=lambda key: abs(table[key]))
+    return worst, table[worst]
+
+
+def level_lines(result, ratio):
+    """One text line a level: frequency against the target and the answer read."""
+    lines = []
+    for k, level in enumerate(result["levels"], start=1):
+        offset = (level["f_ghz"] * 1e9 * REF_PERIOD / ratio - 1) * 100
+        lines.append(f"level {k} {level['f_ghz']:.4f} GHz ({offset:+.2f} %) read {'slow' if level['q'] else 'fast'}")
+    return lines
+
+
 def main():
     corner = spice.corner()
     vdd = corner["vdd"]
     folder = spice.workdir("preset")
-    seed_list = seeds() or [None]
+    listed = seeds() or [None]
+    seed_list = case_seeds(listed)
     every = os.environ.get("PRESET_CONVERSIONS", "") == "all"
+    relock = relock_wanted()
     replicas = {seed: replica_sweep(seed_folder(folder, seed), seed) for seed in seed_list}
     fine = {seed: {} for seed in seed_list}
     charged = {seed: precharge_errors(seed_folder(folder, seed) / "precharge", vdd, seed) for seed in seed_list}
     rings = {seed: {} for seed in seed_list}
 
-    # composition with the allowed decision error, then the conversion at the ratio with least margin
+    # composition with the allowed decision error
     plans = {seed: planned(replicas[seed], fine[seed], folder, seed, DECISION_ALLOWANCE_PCT) for seed in seed_list}
     errors = {seed: ring_errors(plans[seed], folder, vdd, seed, charged[seed], replicas[seed], rings[seed]) for seed in seed_list}
-    worst_seed, worst_ratio = max(((seed, ratio) for seed in seed_list for ratio in RATIOS),
-                                  key=lambda key: max(abs(value) for value in errors[key[0]][key[1]].values()))
-    checked = [(worst_seed, worst_ratio)]
-    if every:
-        checked = [(seed, ratio) for seed in seed_list for ratio in RATIOS]
+
+    # the comparator case on transistors, and every seed and ratio in a full sweep
+    case_band = plans[CASE_SEED][CASE_RATIO]["band"]
+    case_folder = seed_folder(folder, CASE_SEED)
+    case = conversion(CASE_RATIO, case_band, name="case", folder=case_folder / "case", seed=CASE_SEED,
+                      fixed=CASE_DRAW, label="case")
     conversions = {}
-    for seed, ratio in checked:
-        band = plans[seed][ratio]["band"]
-        conversions[(seed, ratio)] = conversion(ratio, band, name=f"conversion_{ratio}",
-                                                folder=seed_folder(folder, seed) / f"ratio{ratio}",
-                                                seed=seed)
+    if every:
+        for seed, ratio in [(seed, ratio) for seed in seed_list for ratio in RATIOS]:
+            conversions[(seed, ratio)] = conversion(ratio, plans[seed][ratio]["band"], name=f"conversion_{ratio}",
+                                                    folder=seed_folder(folder, seed) / f"ratio{ratio}", seed=seed)
+    start, after = None, None
+    if relock:
+        start = relock_bias(case_folder / "relock", CASE_SEED)
+        after = conversion(CASE_RATIO, case_band, name="relock", folder=case_folder / "relock", seed=CASE_SEED,
+                           fixed=CASE_DRAW, start=start, label="relock")
 
     # recompose if the measured decision error is larger than allowed
-    measured = max(abs(decision_error(result, ratio)) for (seed, ratio), result in conversions.items())
+    measured = max(abs(decision_error(result, ratio)) for (seed, ratio), result in
+                   [((CASE_SEED, CASE_RATIO), case), *conversions.items()])
     uncertainty = max(measured, DECISION_ALLOWANCE_PCT)
     if measured > DECISION_ALLOWANCE_PCT:
         plans = {seed: planned(replicas[seed], fine[seed], folder, seed, measured) for seed in seed_list}
         errors = {seed: ring_errors(plans[seed], folder, vdd, seed, charged[seed], replicas[seed], rings[seed]) for seed in seed_list}
 
-    # every converted ratio: the taps its own coarse code leads to must be ones the composition allowed
-    chain = {}
-    wrong = 0
-    for (seed, ratio), result in conversions.items():
-        wrong += len(wrong_decisions(result, ratio, uncertainty))
-        outcome = retarget(replicas[seed], ratio, plans[seed][ratio]["band"], result["q"])
-        if outcome[0] == "bracket" and outcome[1] not in fine[seed]:
-            fine[seed].update(fine_sweep(seed_folder(folder, seed) / f"fine{len(fine[seed])}", seed, [outcome[1]],
-                                         top_levels(replicas[seed])))
-        reached = fine_taps(outcome, fine[seed], ratio, uncertainty)
+    # every converted ratio: the taps its own code reaches join the ratio's choices
+    def chained(seed, ratio, result, allowance):
+        def sweep(bands):
+            return fine_sweep(seed_folder(folder, seed) / f"fine{len(fine[seed])}", seed, bands, top_levels(replicas[seed]))
+
+        outcome, reached = reached_taps(result, ratio, result["band"], replicas[seed], fine[seed], allowance, sweep)
         if not reached <= set(plans[seed][ratio]["choices"]):
             plans[seed][ratio]["choices"] = sorted(set(plans[seed][ratio]["choices"]) | reached)
             errors[seed] = ring_errors(plans[seed], folder, vdd, seed, charged[seed], replicas[seed], rings[seed])
-        chain[(seed, ratio)] = max((errors[seed][ratio][(band, sel, direction)] for band, sel in reached
-                                    for direction in PRECHARGE_STARTS), key=abs)
+        return outcome, reached, worst_reached(errors[seed][ratio], reached)
+
+    case["band"] = case_band
+    case_chain = chained(CASE_SEED, CASE_RATIO, case, uncertainty)
+    chain, wrong = {}, len(wrong_decisions(case, CASE_RATIO, uncertainty))
+    for (seed, ratio), result in conversions.items():
+        result["band"] = plans[seed][ratio]["band"]
+        wrong += len(wrong_decisions(result, ratio, uncertainty))
+        chain[(seed, ratio)] = chained(seed, ratio, result, uncertainty)[2][1]
+    if relock:
+        after["band"] = case_band
+        relock_error = decision_error(after, CASE_RATIO)
+        relock_chain = chained(CASE_SEED, CASE_RATIO, after, max(uncertainty, abs(relock_error)))
 
     worst_key = worst_preset(errors)
     worst = abs(errors[worst_key[0]][worst_key[1]][worst_key[2]])
-    swings = [level["swing_target_mv"] for result in conversions.values() for level in result["levels"]]
+    judged = [case, *conversions.values()]
+    swings = [level["swing_target_mv"] for result in judged for level in result["levels"]]
     report = {"corner": corner, "seeds": seed_list,
               "replicas_ghz": {str(seed): [[value / 1e9 for value in row] for row in replicas[seed]]
                                for seed in seed_list},
@@ -934,14 +1072,18 @@ def main():
                                          for ratio, table in errors[seed].items()} for seed in seed_list},
               "precharge_mv": {str(seed): {direction: [(level, error * 1e3) for level, error in points]
                                            for direction, points in charged[seed].items()} for seed in seed_list},
+              "case": {"seed": CASE_SEED, "ratio": CASE_RATIO, "draw_v": CASE_DRAW, "coarse": case,
+                       "relock_start": start, "relock": after},
               "conversions": {f"{seed}/{ratio}": result for (seed, ratio), result in conversions.items()}}
     (folder / "preset.json").write_text(json.dumps(report, indent=1, default=str))
 
+    if CASE_SEED not in listed:
+        print(f"* seed {CASE_SEED} is composed as well, because the comparator case runs on it")
     print("* composed: each ratio's band search, coarse and fine decisions from the seed's replica "
           f"frequencies (either answer where a replica is within {uncertainty:.2f} % of the target), the "
           "precharge error of each direction interpolated from runs to v1 and v5 from both ends, and the "
           "main ring run at the mean settled level of both directions and moved on the replicas' slope for "
-          "each; only the ratios named under conversion ran a conversion")
+          "each; the taps that a conversion on transistors reaches join its ratio's choices")
     for seed in seed_list:
         for direction, points in charged[seed].items():
             print(f"* seed {seed} precharge {direction}: " + ", ".join(f"{error * 1e3:+.2f} mV at {level:.3f} V"
@@ -951,6 +1093,31 @@ def main():
             taps = ", ".join(f"band {band} {precharge.tap_node(sel)} {direction} {errors[seed][ratio][(band, sel, direction)]:+.2f} %"
                              for band, sel in plan["choices"] for direction in PRECHARGE_STARTS)
             print(f"* seed {seed} ratio {ratio}: searched band {plan['band']}, {taps}")
+
+    def chain_text(result, found):
+        outcome, reached, ((band, sel, direction), value) = found
+        taps = ", ".join(f"band {band} {precharge.tap_node(tap_code)}" for band, tap_code in sorted(reached))
+        kind = "brackets" if outcome[0] == "bracket" else "ends"
+        return (f"q {''.join(str(int(q)) for q in result['q'])} {kind} in band {outcome[1]}, reaching {taps}; "
+                f"worst band {band} {precharge.tap_node(sel)} precharged {direction}, {value:+.2f} %")
+
+    print(f"* comparator case: seed {CASE_SEED}, every device with its own draw but comparator 4's Npa at "
+          f"{CASE_DRAW['xcmp4/npa'] * 1e3:+.2f} mV and Npb at {CASE_DRAW['xcmp4/npb'] * 1e3:+.2f} mV (3.3 sigma on "
+          f"Npb, an ordinary tail among the converter's 1800 devices), ratio {CASE_RATIO}, band {case_band} as the "
+          "seed's band search stores it; the coarse conversion ran on transistors and the fine answer is composed "
+          "from the seed's fine replicas, because a fine conversion on transistors does not fit the CPU of a corner")
+    print("* comparator case levels: " + ", ".join(level_lines(case, CASE_RATIO)))
+    print(f"* comparator case: {chain_text(case, case_chain)}, decision error from the integrators "
+          f"{decision_error(case, CASE_RATIO):+.3f} %")
+    if relock:
+        print(f"* relock: the reference stops {RELOCK_STOP * 1e9:.0f} ns after the bias run and returns, and the "
+              f"conversion starts {RELOCK_EDGES} edges later with ib at {start['ib'] * 1e3:.1f} mV, "
+              f"{start['low'] * 1e3:.1f} mV below its settled {start['settled'] * 1e3:.1f} mV (ibr {start['ibr'] * 1e3:.1f} mV)")
+        print("* relock levels: " + ", ".join(level_lines(after, CASE_RATIO)))
+        print(f"* relock: {chain_text(after, relock_chain)}, decision error from the integrators {relock_error:+.3f} %; "
+              "the fine answer is composed with that error allowed")
+    else:
+        print("* relock: not run (PRESET_RELOCK=1 runs the comparator case's conversion after a lost reference)")
     for (seed, ratio), result in conversions.items():
         print(f"* conversion seed {seed} ratio {ratio} (coarse, on transistors): "
               f"q {''.join(str(int(q)) for q in result['q'])}, decision error {decision_error(result, ratio):+.3f} %, "
@@ -959,11 +1126,16 @@ def main():
     print(f"* worst preset: seed {seed} ratio {ratio}, band {band} tap {precharge.tap_node(sel)} precharged {direction}, "
           f"{errors[seed][ratio][(band, sel, direction)]:+.3f} %")
     print(f"err_pct = {worst:.3f}")
-    print(f"chain_err_pct = {max(abs(value) for value in chain.values()):.3f}")
+    print(f"case_err_pct = {abs(case_chain[2][1]):.3f}")
+    print(f"chain_err_pct = {max([abs(case_chain[2][1]), *map(abs, chain.values())]):.3f}")
+    if relock:
+        print(f"relock_err_pct = {abs(relock_chain[2][1]):.3f}")
+        print(f"relock_low_mv = {start['low'] * 1e3:.2f}")
+        print(f"relock_decision_err_pct = {abs(relock_error):.3f}")
     print(f"swing_mv = {min(swings):.2f}")
     print(f"decision_err_pct = {measured:.3f}")
     print(f"wrong_decisions = {wrong}")
-    counts = [result["window_err_cycles"] for result in conversions.values()]
+    counts = [result["window_err_cycles"] for result in judged]
     if any(count is None for count in counts):
         raise measure.MeasureError("a conversion closed no replica window before the hold")
     print(f"window_err_cycles = {max(counts):.4f}")
@@ -971,7 +1143,6 @@ def main():
     for name, seconds in CPU_BY_PART.items():
         print(f"cpu_{name}_s = {seconds:.1f}")
     print(f"cpu_s = {children_cpu():.1f}")
-
 
 if __name__ == "__main__":
     try:

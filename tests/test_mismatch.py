@@ -103,3 +103,46 @@ def test_no_seed_copies_without_a_draw():
     cells, body = mismatch.apply(CELLS, "Xa in out vdd 0 pair", None)
     assert "delvtrand" not in cells
     assert cells.count(".subckt") == 3 and body.endswith("pair__Xa")
+
+
+def by_path_offsets(text):
+    """{subcircuit/device: delvtrand} of a by_path text."""
+    found, cell = {}, None
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0] == ".subckt":
+            cell = words[1]
+        elif words and words[0][0] in "Nn":
+            found[f"{cell}/{words[0]}"] = float(words[-1].split("=")[1])
+    return found
+
+
+def named(cell, instance):
+    return f"{cell}__{instance}"
+
+
+def test_a_fixed_draw_replaces_only_the_devices_it_names():
+    tops = {"xa": "pair", "xb": "pair"}
+    drawn = by_path_offsets(mismatch.by_path(CELLS, tops, 4, named))
+    fixed = by_path_offsets(mismatch.by_path(CELLS, tops, 4, named, {"xa/x2/Nn": -17.64e-3, "XB/X1/NP": 2.51e-3}))
+    assert fixed["inv__xa_x2/Nn"] == pytest.approx(-0.01764)
+    assert fixed["inv__xb_x1/Np"] == pytest.approx(0.00251)
+    others = {key: value for key, value in fixed.items() if key not in ("inv__xa_x2/Nn", "inv__xb_x1/Np")}
+    assert others == {key: drawn[key] for key in others} and len(others) == 6
+    assert mismatch.by_path(CELLS, tops, 4, named, {}) == mismatch.by_path(CELLS, tops, 4, named)
+
+
+@pytest.mark.parametrize("fixed", [
+    {"xa/x3/nn": 1e-3},
+    {"xc/x1/nn": 1e-3},
+    {"xa/x1": 1e-3},
+    {"xa/x1/nn": 17.64},
+    {"xa/x1/nn": float("nan")},
+    {"xa/x1/nn": "1e-3"},
+    {"xa/x1/nn": True},
+    {"xa/x1/nn": 1e-3, "XA/X1/NN": 2e-3},
+    {"xa x1 nn": 1e-3},
+])
+def test_a_fixed_draw_that_names_no_device_or_no_offset_fails(fixed):
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.by_path(CELLS, {"xa": "pair"}, 4, named, fixed)
