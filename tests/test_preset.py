@@ -557,3 +557,172 @@ def test_ring_decks_carry_the_bench_options(monkeypatch, tmp_path):
         assert ".option chgtol=1e-15 klu rshunt=1e12" in deck
         assert "tran 3p " in deck
     assert preset.conversion_deck(12, 4, 0.46, 21.6e-9).count(preset.OPTIONS) == 1
+
+
+# the comparator case and the relock
+
+def test_the_case_draw_lands_on_comparator_four_of_the_converter_only():
+    tops = {"xladder": "ladder", "xfdc": "fdc"}
+    fixed = preset.seeded(preset.CONVERTER, preset.CASE_SEED, tops, preset.CASE_DRAW).splitlines()
+    plain = preset.seeded(preset.CONVERTER, preset.CASE_SEED, tops).splitlines()
+    changed = [(before, after) for before, after in zip(plain, fixed) if before != after]
+    assert len(fixed) == len(plain) and len(changed) == 2
+    assert changed[0][1].startswith("Npa pa inp ") and changed[0][1].endswith("delvtrand=0.002510")
+    assert changed[1][1].startswith("Npb pb inn ") and changed[1][1].endswith("delvtrand=-0.017640")
+    cell = next(line for line in reversed(fixed[:fixed.index(changed[0][1])]) if line.startswith(".subckt"))
+    assert cell.split()[1] == "fcmp__xcmp4"
+    # 3.3 sigma of a four-fin, two-finger device
+    assert abs(preset.CASE_DRAW["xcmp4/npb"]) / mismatch.sigma(4, 2, 21e-9) == pytest.approx(3.33, abs=0.01)
+    with pytest.raises(ValueError):
+        preset.seeded(preset.CONVERTER, None, tops, preset.CASE_DRAW)
+    with pytest.raises(mismatch.MismatchError):
+        preset.seeded(["ftime"], preset.CASE_SEED, {"xtime": "ftime"}, preset.CASE_DRAW)
+
+
+def rising_edges(text):
+    """Rising edges (s) of the reference source in a deck's text."""
+    values = [float(item) for item in text.split("pwl(")[1].split(")")[0].split()]
+    points = list(zip(values[::2], values[1::2]))
+    return [time for (time, level), (_, after) in zip(points, points[1:]) if level == 0 and after != 0]
+
+
+def test_reference_leaves_its_outage_low():
+    def edges(text):
+        return [round(time * 1e9 + 0.01, 2) for time in rising_edges(text.replace("{vdd}", "0.7"))]
+
+    assert edges(preset.reference(20e-9)) == [1.0, 5.0, 9.0, 13.0, 17.0]
+    assert edges(preset.reference(30e-9, (8e-9, 21e-9))) == [1.0, 5.0, 21.0, 25.0, 29.0]
+
+
+def test_relock_times_count_the_edges_after_the_return():
+    first, begin = preset.relock_times(400e-9)
+    # the first edge at or after 550 ns on the 4 ns grid from 1 ns, en on the 14th edge from there
+    assert first == pytest.approx(553e-9)
+    assert begin == pytest.approx(553e-9 + 13 * 4e-9 - preset.REF_FIRST)
+    assert preset.relock_times(2e-6)[0] == pytest.approx(2153e-9)
+    with pytest.raises(ValueError):
+        preset.relock_times(4e-9)
+
+
+def relock_wave(stop=400e-9, settled=0.46, low=0.06, diode=0.445):
+    _, begin = preset.relock_times(stop)
+    time = np.arange(0, begin + 2e-9, 20e-12)
+    ripple = 0.6e-3 * np.sin(2 * np.pi * time / preset.REF_PERIOD)
+    ib = np.where(time <= preset.BIAS_RUN, settled + ripple, settled - low + (time - begin) * 1e6)
+    return {"time": time, "v(ib)": ib, "v(xtime.ibr)": np.where(time <= preset.BIAS_RUN, settled, diode)}, begin
+
+
+def test_relocked_reads_the_bias_where_the_conversion_starts():
+    wave, begin = relock_wave()
+    found = preset.relocked(wave, begin)
+    assert found["settled"] == pytest.approx(0.46, abs=1e-5)
+    assert found["ib"] == pytest.approx(0.40, abs=1e-5)
+    assert found["low"] == pytest.approx(0.06, abs=2e-5)
+    assert found["ibr"] == pytest.approx(0.445)
+    # a bias above its settled level reads as a negative low
+    wave, begin = relock_wave(low=-0.01)
+    assert preset.relocked(wave, begin)["low"] == pytest.approx(-0.01, abs=2e-5)
+
+
+def test_relocked_fails_on_a_short_or_garbled_run():
+    wave, begin = relock_wave()
+    with pytest.raises(measure.MeasureError, match="ends at"):
+        preset.relocked(wave, begin + 5e-9)
+    with pytest.raises(ValueError):
+        preset.relocked(wave, preset.BIAS_RUN - 1e-9)
+    del wave["v(xtime.ibr)"]
+    with pytest.raises(KeyError):
+        preset.relocked(wave, begin)
+    wave, begin = relock_wave()
+    moving = dict(wave, **{"v(ib)": wave["v(ib)"] + np.where(wave["time"] <= preset.BIAS_RUN, wave["time"] * 2e5, 0)})
+    with pytest.raises(measure.MeasureError, match="still moves"):
+        preset.relocked(moving, begin)
+
+
+def test_relock_decks_stop_the_reference_and_end_where_the_conversion_starts(monkeypatch, tmp_path):
+    decks = []
+
+    def run(name, body, cells, folder=None, netlist=None):
+        decks.append(body)
+        return "bench finished"
+
+    monkeypatch.setattr(preset.spice, "run", run)
+    monkeypatch.setattr(preset, "settled_start", lambda folder: 0.45)
+    monkeypatch.setattr(preset, "relocked", lambda wave, begin: {"begin": begin})
+    monkeypatch.setattr(preset.measure, "load", lambda path: {})
+    assert preset.relock_bias(tmp_path, None, 400e-9) == {"begin": pytest.approx(604e-9)}
+    edges = rising_edges(decks[0].replace("{vdd}", "0.7"))
+    assert max(edge for edge in edges if edge < 300e-9) == pytest.approx(149e-9, abs=0.1e-9)
+    assert min(edge for edge in edges if edge > 150e-9) == pytest.approx(553e-9, abs=0.1e-9)
+    assert "tran 20p 6.0400e-07 0 20p" in decks[0] and ".ic v(ib)=0.45000 v(xtime.ibr)=0.45000" in decks[0]
+
+
+def test_a_conversion_after_the_return_starts_ib_and_the_diode_apart():
+    deck = preset.conversion_deck(12, 4, 0.402, 21.6e-9, diode=0.445)
+    assert ".ic v(xfdc.ib)=0.40200 v(xfdc.xtime.ibr)=0.44500" in deck
+    assert ".ic v(xfdc.ib)=0.46000 v(xfdc.xtime.ibr)=0.46000" in preset.conversion_deck(12, 4, 0.46, 21.6e-9)
+
+
+def test_relock_is_asked_for_by_zero_or_one_only(monkeypatch):
+    monkeypatch.delenv("PRESET_RELOCK", raising=False)
+    assert not preset.relock_wanted()
+    monkeypatch.setenv("PRESET_RELOCK", "1")
+    assert preset.relock_wanted()
+    monkeypatch.setenv("PRESET_RELOCK", "0")
+    assert not preset.relock_wanted()
+    monkeypatch.setenv("PRESET_RELOCK", "yes")
+    with pytest.raises(ValueError):
+        preset.relock_wanted()
+
+
+def test_the_case_seed_joins_the_list_once():
+    assert preset.case_seeds([1, 2]) == [1, 2]
+    assert preset.case_seeds([3, 5]) == [3, 5, 1]
+    assert preset.case_seeds([None]) == [None, 1]
+
+
+def test_reached_taps_follow_the_code_and_sweep_a_new_band_once():
+    centres = [2.0e9 * 1.12 ** band for band in range(8)]
+    table = [[centre * scale for centre in centres] for scale in (0.9, 0.95, 1.0, 1.05, 1.1)]
+    swept = []
+
+    def sweep(bands):
+        swept.append(bands)
+        return {band: [centres[band] * scale for scale in (0.925, 0.975, 1.025, 1.075)] + [centres[band] * 1.1]
+                for band in bands}
+
+    fine = {}
+    # band 4 runs 3.15 GHz at its middle: 3 GHz lies between levels 2 and 3, where m23 (3.07 GHz) is fast
+    result = {"q": [True, True, False, False, False]}
+    outcome, reached = preset.reached_taps(result, 12, 4, table, fine, 1.0, sweep)
+    assert outcome == ("bracket", 4, (True, True, False, False, False)) and reached == {(4, 2)}
+    # a wrong answer on level 4 (3.31 GHz, 10 % fast, read slow) moves the bracket to levels 4 and 5
+    result = {"q": [True, True, True, True, False]}
+    outcome, reached = preset.reached_taps(result, 12, 4, table, fine, 1.0, sweep)
+    assert outcome[2] == (True, True, True, True, False) and reached == {(4, 6)}
+    assert swept == [[4]]
+    # all slow: the next band up with exact decisions
+    outcome, reached = preset.reached_taps({"q": [True] * 5}, 12, 3, table, fine, 1.0, sweep)
+    assert outcome[:2] == ("bracket", 4) and swept == [[4]]
+    with pytest.raises(ValueError):
+        preset.reached_taps({"q": [True, False]}, 12, 4, table, fine, 1.0, sweep)
+
+
+def test_worst_reached_takes_the_largest_magnitude_in_either_order():
+    table = {(4, 6, "up"): 13.2, (4, 6, "down"): 12.9, (4, 7, "up"): -14.0, (4, 7, "down"): -13.5, (5, 1, "up"): 30.0}
+    assert preset.worst_reached(table, {(4, 6)}) == ((4, 6, "up"), 13.2)
+    assert preset.worst_reached(table, {(4, 6), (4, 7)}) == ((4, 7, "up"), -14.0)
+    reverse = {key: -value for key, value in table.items()}
+    assert preset.worst_reached(reverse, {(4, 7), (4, 6)}) == ((4, 7, "up"), 14.0)
+    with pytest.raises(measure.MeasureError):
+        preset.worst_reached(table, set())
+    with pytest.raises(KeyError):
+        preset.worst_reached(table, {(6, 2)})
+
+
+def test_level_lines_give_each_offset_and_answer():
+    result = {"levels": [{"f_ghz": 2.7, "q": True}, {"f_ghz": 3.334, "q": True}, {"f_ghz": 3.3, "q": False}]}
+    lines = preset.level_lines(result, 12)
+    assert lines[0] == "level 1 2.7000 GHz (-10.00 %) read slow"
+    assert lines[1] == "level 2 3.3340 GHz (+11.13 %) read slow"
+    assert lines[2].endswith("(+10.00 %) read fast")
