@@ -135,13 +135,27 @@ def bias_level(folder, seed=None):
     capacitor's mean resistance and lasts BIAS_RUN."""
     Path(folder).mkdir(parents=True, exist_ok=True)
     with part("bias"):
-        start = settled_start(folder)
-    body = (f"vsup vdd 0 {{vdd}}\nxtime ref 0 rst start twin smp cmp ib vdd 0 {cell_name('ftime', 'xtime', seed)}\n"
-            + reference(BIAS_RUN) + f".ic v(ib)={start:.5f} v(xtime.ibr)={start:.5f}\n" + OPTIONS
-            + saved(["v(ib)"]) + spice.control(f"tran {BIAS_STEP} {BIAS_RUN:.4e} 0 {BIAS_STEP}", ["v(ib)"]))
-    with part("bias"):
-        simulate("bias", body, ["ftime"], folder, netlist=seeded(["ftime"], seed, {"xtime": "ftime"}))
+        held_run("bias", bias_deck(settled_start(folder), BIAS_RUN, seed), ["v(ib)"], BIAS_RUN, folder, seed)
     return settled_bias(measure.load(Path(folder) / "wave.txt"))
+
+
+def bias_deck(start, stop, seed=None, gap=None):
+    """ftime alone with en low and the reference running to stop, ib and the diode starting at start."""
+    return (f"vsup vdd 0 {{vdd}}\nxtime ref 0 rst start twin smp cmp ib vdd 0 {cell_name('ftime', 'xtime', seed)}\n"
+            + reference(stop, gap) + f".ic v(ib)={start:.5f} v(xtime.ibr)={start:.5f}\n" + OPTIONS)
+
+
+def held_run(name, deck, vectors, stop, folder, seed):
+    """A bias deck run to stop from its operating point at START_SHUNT, every node held there.
+
+    At ff the operating point at the bench's 1 TOhm shunt is not found for some seeds, because the
+    inner nodes of ftime's nand stacks sit between two off devices while en is low
+    (doc/notes/preset-ff-bias-junctions.md), so the bias runs start as the conversion does."""
+    netlist = seeded(["ftime"], seed, {"xtime": "ftime"})
+    voltages = start_point(f"{name}_start", deck, ["ftime"], folder, netlist)
+    body = (held_start(deck, voltages) + saved(vectors)
+            + spice.control(f"tran {BIAS_STEP} {stop:.4e} 0 {BIAS_STEP}", vectors))
+    simulate(name, body, ["ftime"], folder, netlist=netlist)
 
 
 # Relock after a lost reference. ftime's bias only runs on the reference, and the logic raises en on
@@ -172,14 +186,8 @@ def relock_bias(folder, seed=None, stop=RELOCK_STOP):
     Path(folder).mkdir(parents=True, exist_ok=True)
     _, begin = relock_times(stop)
     with part("relock"):
-        start = settled_start(folder)
-    body = (f"vsup vdd 0 {{vdd}}\nxtime ref 0 rst start twin smp cmp ib vdd 0 {cell_name('ftime', 'xtime', seed)}\n"
-            + reference(begin + REF_PERIOD, (BIAS_RUN, BIAS_RUN + stop))
-            + f".ic v(ib)={start:.5f} v(xtime.ibr)={start:.5f}\n" + OPTIONS
-            + saved(["v(ib)", "v(xtime.ibr)"])
-            + spice.control(f"tran {BIAS_STEP} {begin + 1e-12:.4e} 0 {BIAS_STEP}", ["v(ib)", "v(xtime.ibr)"]))
-    with part("relock"):
-        simulate("relock_bias", body, ["ftime"], folder, netlist=seeded(["ftime"], seed, {"xtime": "ftime"}))
+        deck = bias_deck(settled_start(folder), begin + REF_PERIOD, seed, (BIAS_RUN, BIAS_RUN + stop))
+        held_run("relock_bias", deck, ["v(ib)", "v(xtime.ibr)"], begin + 1e-12, folder, seed)
     return relocked(measure.load(Path(folder) / "wave.txt"), begin)
 
 

@@ -646,15 +646,25 @@ def test_relock_decks_stop_the_reference_and_end_where_the_conversion_starts(mon
         decks.append(body)
         return "bench finished"
 
+    starts = []
+
+    def start_point(name, body, cells, folder, netlist):
+        starts.append(body)
+        return {"ib": 0.45, "xtime.ibr": 0.451, "refsrc": 0.0}
+
     monkeypatch.setattr(preset.spice, "run", run)
     monkeypatch.setattr(preset, "settled_start", lambda folder: 0.45)
+    monkeypatch.setattr(preset, "start_point", start_point)
     monkeypatch.setattr(preset, "relocked", lambda wave, begin: {"begin": begin})
     monkeypatch.setattr(preset.measure, "load", lambda path: {})
     assert preset.relock_bias(tmp_path, None, 400e-9) == {"begin": pytest.approx(604e-9)}
     edges = rising_edges(decks[0].replace("{vdd}", "0.7"))
     assert max(edge for edge in edges if edge < 300e-9) == pytest.approx(149e-9, abs=0.1e-9)
     assert min(edge for edge in edges if edge > 150e-9) == pytest.approx(553e-9, abs=0.1e-9)
-    assert "tran 20p 6.0400e-07 0 20p" in decks[0] and ".ic v(ib)=0.45000 v(xtime.ibr)=0.45000" in decks[0]
+    assert "tran 20p 6.0400e-07 0 20p" in decks[0] and ".ic v(ib)=0.450000 v(xtime.ibr)=0.451000\n" in decks[0]
+    # the operating point is solved on the same deck, from the diode's estimate
+    assert len(starts) == 1 and ".ic v(ib)=0.45000 v(xtime.ibr)=0.45000" in starts[0]
+    assert starts[0].count(preset.OPTIONS) == 1 and ".control" not in starts[0]
 
 
 def test_a_conversion_after_the_return_starts_ib_and_the_diode_apart():
