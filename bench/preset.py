@@ -1018,7 +1018,9 @@ def main():
     plans = {seed: planned(replicas[seed], fine[seed], folder, seed, DECISION_ALLOWANCE_PCT) for seed in seed_list}
     errors = {seed: ring_errors(plans[seed], folder, vdd, seed, charged[seed], replicas[seed], rings[seed]) for seed in seed_list}
 
-    # the comparator case on transistors, and every seed and ratio in a full sweep
+    # The comparator case runs on transistors in place of a conversion at the seed and ratio of least
+    # composed margin, and its decision error widens the composition. A full sweep converts every
+    # seed and ratio as well.
     case_band = plans[CASE_SEED][CASE_RATIO]["band"]
     case_folder = seed_folder(folder, CASE_SEED)
     case = conversion(CASE_RATIO, case_band, name="case", folder=case_folder / "case", seed=CASE_SEED,
@@ -1034,9 +1036,12 @@ def main():
         after = conversion(CASE_RATIO, case_band, name="relock", folder=case_folder / "relock", seed=CASE_SEED,
                            fixed=CASE_DRAW, start=start, label="relock")
 
-    # recompose if the measured decision error is larger than allowed
-    measured = max(abs(decision_error(result, ratio)) for (seed, ratio), result in
-                   [((CASE_SEED, CASE_RATIO), case), *conversions.items()])
+    # Recompose if the measured decision error is larger than allowed. A relock can follow a retarget
+    # to any ratio, so its decision error widens every ratio's choices as well.
+    judged = [((CASE_SEED, CASE_RATIO), case), *conversions.items()]
+    if relock:
+        judged.append(((CASE_SEED, CASE_RATIO), after))
+    measured = max(abs(decision_error(result, ratio)) for (seed, ratio), result in judged)
     uncertainty = max(measured, DECISION_ALLOWANCE_PCT)
     if measured > DECISION_ALLOWANCE_PCT:
         plans = {seed: planned(replicas[seed], fine[seed], folder, seed, measured) for seed in seed_list}
@@ -1063,12 +1068,13 @@ def main():
     if relock:
         after["band"] = case_band
         relock_error = decision_error(after, CASE_RATIO)
-        relock_chain = chained(CASE_SEED, CASE_RATIO, after, max(uncertainty, abs(relock_error)))
+        relock_chain = chained(CASE_SEED, CASE_RATIO, after, uncertainty)
+        relock_wrong = len(wrong_decisions(after, CASE_RATIO, uncertainty))
 
     worst_key = worst_preset(errors)
     worst = abs(errors[worst_key[0]][worst_key[1]][worst_key[2]])
-    judged = [case, *conversions.values()]
-    swings = [level["swing_target_mv"] for result in judged for level in result["levels"]]
+    settled_runs = [case, *conversions.values()]
+    swings = [level["swing_target_mv"] for result in settled_runs for level in result["levels"]]
     report = {"corner": corner, "seeds": seed_list,
               "replicas_ghz": {str(seed): [[value / 1e9 for value in row] for row in replicas[seed]]
                                for seed in seed_list},
@@ -1122,8 +1128,8 @@ def main():
               f"conversion starts {RELOCK_EDGES} edges later with ib at {start['ib'] * 1e3:.1f} mV, "
               f"{start['low'] * 1e3:.1f} mV below its settled {start['settled'] * 1e3:.1f} mV (ibr {start['ibr'] * 1e3:.1f} mV)")
         print("* relock levels: " + ", ".join(level_lines(after, CASE_RATIO)))
-        print(f"* relock: {chain_text(after, relock_chain)}, decision error from the integrators {relock_error:+.3f} %; "
-              "the fine answer is composed with that error allowed")
+        print(f"* relock: {chain_text(after, relock_chain)}, decision error from the integrators {relock_error:+.3f} %, "
+              "which the composition of every ratio allows")
     else:
         print("* relock: not run (PRESET_RELOCK=1 runs the comparator case's conversion after a lost reference)")
     for (seed, ratio), result in conversions.items():
@@ -1140,10 +1146,11 @@ def main():
         print(f"relock_err_pct = {abs(relock_chain[2][1]):.3f}")
         print(f"relock_low_mv = {start['low'] * 1e3:.2f}")
         print(f"relock_decision_err_pct = {abs(relock_error):.3f}")
+        print(f"relock_wrong_decisions = {relock_wrong}")
     print(f"swing_mv = {min(swings):.2f}")
     print(f"decision_err_pct = {measured:.3f}")
     print(f"wrong_decisions = {wrong}")
-    counts = [result["window_err_cycles"] for result in judged]
+    counts = [result["window_err_cycles"] for result in settled_runs]
     if any(count is None for count in counts):
         raise measure.MeasureError("a conversion closed no replica window before the hold")
     print(f"window_err_cycles = {max(counts):.4f}")
