@@ -957,6 +957,130 @@ CASE_RATIO = 12
 CASE_DRAW = {"xcmp4/npa": 2.51e-3, "xcmp4/npb": -17.64e-3}
 
 
+# The integrators' swings leave the comparator out of the decision error, so the case's drawn
+# comparator also runs alone on the conversion's own target, replica and cmp waves, with the
+# replica's fall scaled until its answer turns. The ideal sources leave out its kickback onto the
+# integrators. At tt, seed 1, the turn moved by 0.07 % between waves kept to 1 mV and to 0.2 mV, and
+# by 0.1 % at a 3 ps step.
+TURN_LEVEL = 4
+TURN_SPAN_PCT = 25.0
+TURN_STEPS = 7
+TURN_STEP = "10p"
+WAVE_TOLERANCE = 1e-3
+WAVE_GAP = 100e-12
+
+
+def thinned(time, values, tolerance=WAVE_TOLERANCE, gap=WAVE_GAP):
+    """Indices of the points that a PWL source needs: each point that lies more than tolerance from
+    the last one kept or gap after it, and the last point."""
+    keep = [0]
+    for index in range(1, len(time)):
+        if abs(values[index] - values[keep[-1]]) > tolerance or time[index] - time[keep[-1]] > gap:
+            keep.append(index)
+    if keep[-1] != len(time) - 1:
+        keep.append(len(time) - 1)
+    return keep
+
+
+def pwl_source(name, node, time, values):
+    points = " ".join(f"{time[index]:.5e} {values[index]:.6f}" for index in thinned(time, values))
+    return f"v{name} {node} 0 pwl({points})\n"
+
+
+def comparator_deck(wave, level, scale, vdd, cell, start):
+    """fcmp's copy at a level (cell) alone, driven by a conversion's target, replica and cmp waves,
+    the replica's fall from its level before the target window scaled by scale; q carries one logic
+    input. Its nodes start where the conversion's start point (start, {node: V}) holds them, since
+    its latch starts undecided there. Returns (deck body, the moment q is read)."""
+    time = wave["time"]
+    half = vdd / 2
+    en = measure.crossings(time, wave["v(en)"], half)
+    opens = measure.crossings(time, wave["v(xfdc.twin)"], half)
+    if en.size != 1 or opens.size != 1:
+        raise measure.MeasureError(f"en rose {en.size} and twin opened {opens.size} times, once each expected")
+    edges = measure.crossings(time, wave["v(ref)"], half)
+    edges = edges[edges > en[0]]
+    if edges.size < REGISTER_EDGES["compare"]:
+        raise measure.MeasureError("the conversion's waves end before the comparators decide")
+    sample = edges[REGISTER_EDGES["compare"] - 1] + Q_READ - 0.05e-9
+    if time[-1] < sample:
+        raise measure.MeasureError("the conversion's waves end before q can be read")
+    replica = wave[f"v(xfdc.rep{level})"]
+    pivot = float(np.interp(opens[0] - 0.1e-9, time, replica))
+    inside = time <= sample + 0.02e-9
+    cut = time[inside]
+    body = (f"vsup vdd 0 {{vdd}}\n" + pwl_source("inp", "inp", cut, wave[f"v(xfdc.tgt{level})"][inside])
+            + pwl_source("inn", "inn", cut, (pivot - scale * (pivot - replica))[inside])
+            + pwl_source("ck", "ck", cut, wave["v(xfdc.cmp)"][inside])
+            + f"xcmp inp inn ck q vdd 0 {cell}\n" + logic_load("q") + held_nodes(start, level) + OPTIONS
+            + saved(["v(q)"]) + spice.control(f"tran {TURN_STEP} {cut[-1]:.4e} 0 {TURN_STEP}", ["v(q)"]))
+    return body, sample
+
+
+def held_nodes(start, level):
+    """.ic lines for the nodes of comparator level's copy and its q, from a conversion deck's start."""
+    prefix = f"xfdc.xcmp{level}."
+    items = [f"v(xcmp.{node[len(prefix):]})={value:.6f}" for node, value in sorted(start.items())
+             if node.startswith(prefix)]
+    if not items or f"q{level - 1}" not in start:
+        raise measure.MeasureError(f"the conversion's start holds no node of comparator {level}")
+    items.append(f"v(q)={start[f'q{level - 1}']:.6f}")
+    return "".join(f".ic {' '.join(items[index:index + 8])}\n" for index in range(0, len(items), 8))
+
+
+def turning_point(decide, frequency, ratio, answer):
+    """The replica frequency (Hz) at which a comparator turns, by bisection within TURN_SPAN_PCT of
+    the target: (low, high), the comparator reading slow at low and fast at high.
+
+    decide(scale) is the comparator's answer (True for slow) with the replica's fall scaled, so a
+    replica of frequency f reads like one of frequency / scale. answer is the conversion's own, which
+    must agree where frequency lies outside (low, high)."""
+    target = ratio / REF_PERIOD
+    low, high = target * (1 - TURN_SPAN_PCT / 100), target * (1 + TURN_SPAN_PCT / 100)
+    seen = set()
+    for _ in range(TURN_STEPS):
+        middle = (low + high) / 2
+        slow = bool(decide(frequency / middle))
+        seen.add(slow)
+        if slow:
+            low = middle
+        else:
+            high = middle
+    if len(seen) < 2:
+        raise measure.MeasureError(f"the comparator does not turn within {TURN_SPAN_PCT} % of the target")
+    if (frequency < low and not answer) or (frequency > high and answer):
+        raise measure.MeasureError(f"the comparator alone reads a replica at {frequency / 1e9:.4f} GHz otherwise "
+                                   "than in its conversion")
+    return low, high
+
+
+def comparator_turn(folder, result, seed, fixed, ratio, level=TURN_LEVEL, label="turn"):
+    """turning_point of the comparator at a level, run alone on the waves of the conversion in folder.
+    Returns low_pct, high_pct and turn_pct (their middle), against the target."""
+    vdd = spice.corner()["vdd"]
+    wave = measure.load(Path(folder) / "wave.txt")
+    start = oppoint.parse_raw((Path(folder) / "start.raw").read_text())
+    cell = f"fcmp__xcmp{level}"
+    netlist = seeded(CONVERTER, seed, {"xladder": "ladder", "xfdc": "fdc"}, fixed)
+    header, lines = mismatch.subcircuits(netlist)[cell]
+    text = "\n".join([header, *lines, f".ends {cell}"]) + "\n"
+    runs = Path(folder) / f"turn{level}"
+    runs.mkdir(parents=True, exist_ok=True)
+
+    def decide(scale):
+        body, sample = comparator_deck(wave, level, scale, vdd, cell, start)
+        name = f"turn_{scale:.5f}"
+        with part(label):
+            simulate(name, body, [], runs, netlist=text)
+        answer = measure.load(runs / "wave.txt")
+        return float(np.interp(sample, answer["time"], answer["v(q)"])) > vdd / 2
+
+    state = result["levels"][level - 1]
+    low, high = turning_point(decide, state["f_ghz"] * 1e9, ratio, state["q"])
+    low_pct, high_pct = error_pct(low, ratio), error_pct(high, ratio)
+    return {"level": level, "low_pct": low_pct, "high_pct": high_pct, "turn_pct": (low_pct + high_pct) / 2}
+
+
 def relock_wanted():
     """Whether PRESET_RELOCK=1 asks for the case's conversion after a lost reference as well."""
     text = os.environ.get("PRESET_RELOCK", "").strip()
@@ -1030,18 +1154,25 @@ def main():
         for seed, ratio in [(seed, ratio) for seed in seed_list for ratio in RATIOS]:
             conversions[(seed, ratio)] = conversion(ratio, plans[seed][ratio]["band"], name=f"conversion_{ratio}",
                                                     folder=seed_folder(folder, seed) / f"ratio{ratio}", seed=seed)
-    start, after = None, None
+    turn = comparator_turn(case_folder / "case", case, CASE_SEED, CASE_DRAW, CASE_RATIO)
+    start, after, relock_turn = None, None, None
     if relock:
         start = relock_bias(case_folder / "relock", CASE_SEED)
         after = conversion(CASE_RATIO, case_band, name="relock", folder=case_folder / "relock", seed=CASE_SEED,
                            fixed=CASE_DRAW, start=start, label="relock")
+        relock_turn = comparator_turn(case_folder / "relock", after, CASE_SEED, CASE_DRAW, CASE_RATIO, label="relock")
 
-    # Recompose if the measured decision error is larger than allowed. A relock can follow a retarget
-    # to any ratio, so its decision error widens every ratio's choices as well.
+    # Recompose if the measured decision error is larger than allowed: the integrators' share of
+    # every conversion, or where the case's comparator turns. A relock can follow a retarget to any
+    # ratio, so its decision error widens every ratio's choices as well.
     judged = [((CASE_SEED, CASE_RATIO), case), *conversions.items()]
+    turns = [turn]
     if relock:
         judged.append(((CASE_SEED, CASE_RATIO), after))
-    measured = max(abs(decision_error(result, ratio)) for (seed, ratio), result in judged)
+        turns.append(relock_turn)
+    integrators = max(abs(decision_error(result, ratio)) for (seed, ratio), result in judged)
+    comparator = max(max(abs(found["low_pct"]), abs(found["high_pct"])) for found in turns)
+    measured = max(integrators, comparator)
     uncertainty = max(measured, DECISION_ALLOWANCE_PCT)
     if measured > DECISION_ALLOWANCE_PCT:
         plans = {seed: planned(replicas[seed], fine[seed], folder, seed, measured) for seed in seed_list}
@@ -1086,15 +1217,16 @@ def main():
                                          for ratio, table in errors[seed].items()} for seed in seed_list},
               "precharge_mv": {str(seed): {direction: [(level, error * 1e3) for level, error in points]
                                            for direction, points in charged[seed].items()} for seed in seed_list},
-              "case": {"seed": CASE_SEED, "ratio": CASE_RATIO, "draw_v": CASE_DRAW, "coarse": case,
-                       "relock_start": start, "relock": after},
+              "case": {"seed": CASE_SEED, "ratio": CASE_RATIO, "draw_v": CASE_DRAW, "coarse": case, "turn": turn,
+                       "relock_start": start, "relock": after, "relock_turn": relock_turn},
               "conversions": {f"{seed}/{ratio}": result for (seed, ratio), result in conversions.items()}}
     (folder / "preset.json").write_text(json.dumps(report, indent=1, default=str))
 
     if CASE_SEED not in listed:
         print(f"* seed {CASE_SEED} is composed as well, because the comparator case runs on it")
     print("* composed: each ratio's band search, coarse and fine decisions from the seed's replica "
-          f"frequencies (either answer where a replica is within {uncertainty:.2f} % of the target), the "
+          f"frequencies (either answer where a replica is within {uncertainty:.2f} % of the target, the "
+          "measured decision error with the case's comparator), the "
           "precharge error of each direction interpolated from runs to v1 and v5 from both ends, and the "
           "main ring run at the mean settled level of both directions and moved on the replicas' slope for "
           "each; the taps that a conversion on transistors reaches join its ratio's choices")
@@ -1123,6 +1255,8 @@ def main():
     print("* comparator case levels: " + ", ".join(level_lines(case, CASE_RATIO)))
     print(f"* comparator case: {chain_text(case, case_chain)}, decision error from the integrators "
           f"{decision_error(case, CASE_RATIO):+.3f} %")
+    print(f"* comparator case: comparator {turn['level']} alone on the conversion's waves turns between "
+          f"{turn['low_pct']:+.2f} and {turn['high_pct']:+.2f} % of the target (slow below, fast above)")
     if relock:
         print(f"* relock: the reference stops {RELOCK_STOP * 1e9:.0f} ns after the bias run and returns, and the "
               f"conversion starts {RELOCK_EDGES} edges later with ib at {start['ib'] * 1e3:.1f} mV, "
@@ -1130,6 +1264,8 @@ def main():
         print("* relock levels: " + ", ".join(level_lines(after, CASE_RATIO)))
         print(f"* relock: {chain_text(after, relock_chain)}, decision error from the integrators {relock_error:+.3f} %, "
               "which the composition of every ratio allows")
+        print(f"* relock: comparator {relock_turn['level']} alone turns between {relock_turn['low_pct']:+.2f} and "
+              f"{relock_turn['high_pct']:+.2f} % of the target")
     else:
         print("* relock: not run (PRESET_RELOCK=1 runs the comparator case's conversion after a lost reference)")
     for (seed, ratio), result in conversions.items():
@@ -1149,6 +1285,8 @@ def main():
         print(f"relock_wrong_decisions = {relock_wrong}")
     print(f"swing_mv = {min(swings):.2f}")
     print(f"decision_err_pct = {measured:.3f}")
+    print(f"integrator_err_pct = {integrators:.3f}")
+    print(f"comparator_err_pct = {comparator:.3f}")
     print(f"wrong_decisions = {wrong}")
     counts = [result["window_err_cycles"] for result in settled_runs]
     if any(count is None for count in counts):

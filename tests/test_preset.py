@@ -736,3 +736,63 @@ def test_level_lines_give_each_offset_and_answer():
     assert lines[0] == "level 1 2.7000 GHz (-10.00 %) read slow"
     assert lines[1] == "level 2 3.3340 GHz (+11.13 %) read slow"
     assert lines[2].endswith("(+10.00 %) read fast")
+
+
+# where the case's comparator turns
+
+def test_thinned_keeps_moves_gaps_and_the_end():
+    time = np.arange(0, 1e-9, 10e-12)
+    values = np.where(time < 0.5e-9, 0.7, 0.5)
+    kept = preset.thinned(time, values, tolerance=1e-3, gap=100e-12)
+    assert kept[0] == 0 and kept[-1] == len(time) - 1
+    assert int(np.argmax(values < 0.6)) in kept
+    assert all(later - earlier <= 11 for earlier, later in zip(kept, kept[1:]))
+    assert len(kept) < len(time) / 5
+
+
+def test_turning_point_finds_where_a_comparator_turns_in_either_direction():
+    target = 3e9
+    frequency = 3.342e9
+
+    def comparator(turn, replica=frequency):
+        # slow while the replica reads below turn, a replica of f reading like f / scale
+        return lambda scale: replica / scale < turn
+
+    low, high = preset.turning_point(comparator(1.113 * target), frequency, 12, False)
+    assert low < 1.113 * target < high and high - low < 0.005 * target
+    low, high = preset.turning_point(comparator(0.94 * target, 2.9e9), 2.9e9, 12, False)
+    assert low < 0.94 * target < high and high - low < 0.005 * target
+    # an exact comparator turns at the target
+    low, high = preset.turning_point(comparator(target), frequency, 12, False)
+    assert low <= target <= high and high - low < 0.005 * target
+
+
+def test_turning_point_fails_without_a_turn_or_against_its_conversion():
+    with pytest.raises(measure.MeasureError, match="does not turn"):
+        preset.turning_point(lambda scale: True, 3.342e9, 12, True)
+    with pytest.raises(measure.MeasureError, match="does not turn"):
+        preset.turning_point(lambda scale: False, 3.342e9, 12, False)
+    # turning at +5 %, the comparator alone reads 3.342 GHz fast, which its conversion read slow
+    with pytest.raises(measure.MeasureError, match="otherwise"):
+        preset.turning_point(lambda scale: 3.342e9 / scale < 3.15e9, 3.342e9, 12, True)
+
+
+def test_comparator_deck_scales_the_replica_about_its_level_and_starts_the_latch_held():
+    wave = synthetic(frequencies=(2.7e9, 2.85e9, 3.0e9, 3.15e9, 3.3e9))
+    start = {"xfdc.xcmp4.o1": 0.3281, "xfdc.xcmp4.o2": 0.3202, "xfdc.xcmp3.o1": 0.1, "q3": 0.7}
+    body, sample = preset.comparator_deck(wave, 4, 1.1, VDD, "fcmp__xcmp4", start)
+    # q is read as the judge reads it, Q_READ after the comparators' reference edge
+    assert sample == pytest.approx(21e-9 + preset.Q_READ - 0.05e-9, abs=0.02e-9)
+    sources = {line.split()[0]: line for line in body.split("\n") if line.startswith("v")}
+    values = [float(item) for item in sources["vinn"].split("pwl(")[1].rstrip(")").split()]
+    replica = min(values[1::2])
+    held = float(wave["v(xfdc.rep4)"][np.searchsorted(wave["time"], sample)])
+    assert VDD - replica == pytest.approx(1.1 * (VDD - held), rel=0.01)
+    assert ".ic v(xcmp.o1)=0.328100 v(xcmp.o2)=0.320200 v(q)=0.700000" in body
+    assert "xcmp3" not in body and "xcmp inp inn ck q vdd 0 fcmp__xcmp4" in body
+    assert body.count(preset.OPTIONS) == 1 and f"tran {preset.TURN_STEP} " in body
+    with pytest.raises(measure.MeasureError):
+        preset.comparator_deck(wave, 4, 1.0, VDD, "fcmp__xcmp4", {"xfdc.xcmp3.o1": 0.1, "q3": 0.7})
+    short = {name: values[wave["time"] < 20e-9] for name, values in wave.items()}
+    with pytest.raises(measure.MeasureError):
+        preset.comparator_deck(short, 4, 1.0, VDD, "fcmp__xcmp4", start)
