@@ -961,10 +961,11 @@ CASE_DRAW = {"xcmp4/npa": 2.51e-3, "xcmp4/npb": -17.64e-3}
 # comparator also runs alone on the conversion's own target, replica and cmp waves, with the
 # replica's fall scaled until its answer turns. The ideal sources leave out its kickback onto the
 # integrators. At tt, seed 1, the turn moved by 0.07 % between waves kept to 1 mV and to 0.2 mV, and
-# by 0.1 % at a 3 ps step.
+# by 0.1 % at a 3 ps step. The search spans half the target either way, because at ss this comparator
+# still reads a replica 24.6 % fast as slow.
 TURN_LEVEL = 4
-TURN_SPAN_PCT = 25.0
-TURN_STEPS = 7
+TURN_SPAN_PCT = 50.0
+TURN_STEPS = 8
 TURN_STEP = "10p"
 WAVE_TOLERANCE = 1e-3
 WAVE_GAP = 100e-12
