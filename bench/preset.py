@@ -947,7 +947,6 @@ def worst_preset(errors):
     return max(keys, key=lambda key: abs(errors[key[0]][key[1]][key[2]]))
 
 
-
 # ---- the comparator case ----
 
 # Seed 1 with comparator 4's preamplifier pair set to a draw of its own. Npb at -17.64 mV is 3.3
@@ -1019,12 +1018,18 @@ def comparator_deck(wave, level, scale, vdd, cell, start):
 
 
 def held_nodes(start, level):
-    """.ic lines for the nodes of comparator level's copy and its q, from a conversion deck's start."""
+    """.ic lines for the nodes of comparator level's copy and its q, from a conversion deck's start.
+
+    That start leaves the latch undecided (o1 and o2 within about 10 mV), which stalled some runs of
+    the copy alone within 50 ps, so o1 and o2 start at the rails on the side they lean to. The
+    precharge clears that decision long before the integrators start."""
     prefix = f"xfdc.xcmp{level}."
-    items = [f"v(xcmp.{node[len(prefix):]})={value:.6f}" for node, value in sorted(start.items())
-             if node.startswith(prefix)]
-    if not items or f"q{level - 1}" not in start:
-        raise measure.MeasureError(f"the conversion's start holds no node of comparator {level}")
+    nodes = {node[len(prefix):]: value for node, value in start.items() if node.startswith(prefix)}
+    if not {"o1", "o2"} <= set(nodes) or f"q{level - 1}" not in start or "vdd" not in start:
+        raise measure.MeasureError(f"the conversion's start holds no latch of comparator {level}")
+    leans = nodes["o1"] >= nodes["o2"]
+    nodes["o1"], nodes["o2"] = (start["vdd"], 0.0) if leans else (0.0, start["vdd"])
+    items = [f"v(xcmp.{node})={value:.6f}" for node, value in sorted(nodes.items())]
     items.append(f"v(q)={start[f'q{level - 1}']:.6f}")
     return "".join(f".ic {' '.join(items[index:index + 8])}\n" for index in range(0, len(items), 8))
 

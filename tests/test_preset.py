@@ -779,7 +779,8 @@ def test_turning_point_fails_without_a_turn_or_against_its_conversion():
 
 def test_comparator_deck_scales_the_replica_about_its_level_and_starts_the_latch_held():
     wave = synthetic(frequencies=(2.7e9, 2.85e9, 3.0e9, 3.15e9, 3.3e9))
-    start = {"xfdc.xcmp4.o1": 0.3281, "xfdc.xcmp4.o2": 0.3202, "xfdc.xcmp3.o1": 0.1, "q3": 0.7}
+    start = {"xfdc.xcmp4.o1": 0.3281, "xfdc.xcmp4.o2": 0.3202, "xfdc.xcmp4.az": 0.69998, "xfdc.xcmp3.o1": 0.1,
+             "q3": 0.7, "vdd": 0.7}
     body, sample = preset.comparator_deck(wave, 4, 1.1, VDD, "fcmp__xcmp4", start)
     # q is read as the judge reads it, Q_READ after the comparators' reference edge
     assert sample == pytest.approx(21e-9 + preset.Q_READ - 0.05e-9, abs=0.02e-9)
@@ -788,11 +789,16 @@ def test_comparator_deck_scales_the_replica_about_its_level_and_starts_the_latch
     replica = min(values[1::2])
     held = float(wave["v(xfdc.rep4)"][np.searchsorted(wave["time"], sample)])
     assert VDD - replica == pytest.approx(1.1 * (VDD - held), rel=0.01)
-    assert ".ic v(xcmp.o1)=0.328100 v(xcmp.o2)=0.320200 v(q)=0.700000" in body
+    # the undecided latch starts on the side it leans to
+    assert ".ic v(xcmp.az)=0.699980 v(xcmp.o1)=0.700000 v(xcmp.o2)=0.000000 v(q)=0.700000" in body
+    leaning = dict(start, **{"xfdc.xcmp4.o1": 0.3202, "xfdc.xcmp4.o2": 0.3281})
+    assert "v(xcmp.o1)=0.000000 v(xcmp.o2)=0.700000" in preset.comparator_deck(wave, 4, 1.1, VDD, "fcmp__xcmp4", leaning)[0]
     assert "xcmp3" not in body and "xcmp inp inn ck q vdd 0 fcmp__xcmp4" in body
     assert body.count(preset.OPTIONS) == 1 and f"tran {preset.TURN_STEP} " in body
     with pytest.raises(measure.MeasureError):
-        preset.comparator_deck(wave, 4, 1.0, VDD, "fcmp__xcmp4", {"xfdc.xcmp3.o1": 0.1, "q3": 0.7})
+        preset.comparator_deck(wave, 4, 1.0, VDD, "fcmp__xcmp4", {"xfdc.xcmp3.o1": 0.1, "q3": 0.7, "vdd": 0.7})
+    with pytest.raises(measure.MeasureError):
+        preset.comparator_deck(wave, 4, 1.0, VDD, "fcmp__xcmp4", {"xfdc.xcmp4.o1": 0.3, "q3": 0.7, "vdd": 0.7})
     short = {name: values[wave["time"] < 20e-9] for name, values in wave.items()}
     with pytest.raises(measure.MeasureError):
         preset.comparator_deck(short, 4, 1.0, VDD, "fcmp__xcmp4", start)
