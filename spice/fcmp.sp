@@ -1,22 +1,37 @@
-* fcmp: clocked comparator with output offset storage
+* fcmp: clocked comparator with input and output offset storage
 .subckt fcmp inp inn ck q vdd vss
 
 * clock, evaluate while ck is high
 Nckbn ckb ck vss vss nmos_lvt l=21n nfin=2 asej=4.29e-16 adej=4.29e-16 psej=1.45e-07 pdej=1.45e-07 $ drives the latch tail, four resets and the q clear
 Nckbp ckb ck vdd vdd pmos_lvt l=21n nfin=2 asej=4.29e-16 adej=4.29e-16 psej=1.45e-07 pdej=1.45e-07 $ as above
 
-* preamplifier, gain near 5, always on
-Npa pa inp tail vss nmos_lvt l=21n nfin=4 nf=2 asej=1.716e-15 adej=8.58e-16 psej=5.8e-07 pdej=2.64e-07 $ wide for gain at 10 uA a side; its offset is stored
-Npb pb inn tail vss nmos_lvt l=21n nfin=4 nf=2 asej=1.716e-15 adej=8.58e-16 psej=5.8e-07 pdej=2.64e-07 $ as above
-rtail tail vss {20k*rscale} $ about 20 uA with both inputs near vdd
-rla vdd pa {25k*rscale} $ gain near 5, outputs near 0.45 V
-rlb vdd pb {25k*rscale} $ as above
+* input offset storage
+* While a decision is held, each input pair device is tied as a diode and its gate stores its own
+* threshold on the input capacitor, so the offset cancels at whatever level the inputs fall to.
+cia inp ga {20f*cscale} $ large against the gate and switch, so little of the fall is lost
+cib inn gb {20f*cscale} $ as above
+Nga ga dec pa vdd pmos_lvt l=21n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.25e-08 pdej=7.25e-08 $ small, matched charge on both sides
+Ngb gb dec pb vdd pmos_lvt l=21n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.25e-08 pdej=7.25e-08 $ as above
 
-* offset storage
-* The latch inputs are cleared to vss while the latch holds a decision, and float while it is
-* precharged, so the preamplifier's offset and the integrators' clamp charge are stored here.
-coa pb c {20f*cscale} $ five times the latch input, little loss
-cob pa d {20f*cscale} $ as above
+* first stage, constant current so that its gain holds as the gates fall
+Npa pa ga tail vss nmos_lvt l=42n nfin=4 nf=2 asej=1.716e-15 adej=8.58e-16 psej=5.8e-07 pdej=2.64e-07 $ long for gain that holds with the drain voltage
+Npb pb gb tail vss nmos_lvt l=42n nfin=4 nf=2 asej=1.716e-15 adej=8.58e-16 psej=5.8e-07 pdej=2.64e-07 $ as above
+Nsink tail bias vss vss nmos_lvt l=210n nfin=4 asej=8.58e-16 adej=8.58e-16 psej=2.9e-07 pdej=2.9e-07 $ stays saturated with the gates 250 mV down
+Nbias bias bias vss vss nmos_lvt l=210n nfin=4 asej=8.58e-16 adej=8.58e-16 psej=2.9e-07 pdej=2.9e-07 $ mirror of the tail
+rbias vdd bias {60k*rscale} $ about 5 uA, from vdd so that it holds while the reference is lost
+rla vdd pa {55k*rscale} $ gain 3 to 5, outputs near 0.53 V
+rlb vdd pb {55k*rscale} $ as above
+
+* second stage, at the fixed level of the first stage's outputs
+Nsa sa pa tail2 vss nmos_lvt l=21n nfin=4 nf=2 asej=1.716e-15 adej=8.58e-16 psej=5.8e-07 pdej=2.64e-07 $ wide for gain at 10 uA a side
+Nsb sb pb tail2 vss nmos_lvt l=21n nfin=4 nf=2 asej=1.716e-15 adej=8.58e-16 psej=5.8e-07 pdej=2.64e-07 $ as above
+rtail2 tail2 vss {13.5k*rscale} $ about 20 uA; a resistor is enough, since its input level is fixed
+rsa vdd sa {20k*rscale} $ gain near 4, and low enough that the latch's kick settles alike on both sides
+rsb vdd sb {20k*rscale} $ as above
+
+* output offset storage onto the latch inputs, cleared while a decision is held
+coa sa c {40f*cscale} $ large against the latch input, so its kick moves c and d little
+cob sb d {40f*cscale} $ as above
 Nzc c az vss vss nmos_lvt l=21n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.25e-08 pdej=7.25e-08 $ small, matched charge on both sides
 Nzd d az vss vss nmos_lvt l=21n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.25e-08 pdej=7.25e-08 $ as above
 
@@ -24,8 +39,8 @@ Nzd d az vss vss nmos_lvt l=21n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.25e-
 Ntail t ckb vdd vdd pmos_lvt l=21n nfin=4 asej=8.58e-16 adej=8.58e-16 psej=2.9e-07 pdej=2.9e-07 $ fast regeneration at ss
 Nic di1 c t vdd pmos_lvt l=42n nfin=4 nf=4 asej=2.574e-15 adej=1.716e-15 psej=8.44e-07 pdej=5.28e-07 $ large for a 2.7 mV threshold sigma
 Nid di2 d t vdd pmos_lvt l=42n nfin=4 nf=4 asej=2.574e-15 adej=1.716e-15 psej=8.44e-07 pdej=5.28e-07 $ as above
-Nxp1 o1 o2 di1 vdd pmos_lvt l=21n nfin=2 asej=4.29e-16 adej=4.29e-16 psej=1.45e-07 pdej=1.45e-07 $ cross-coupled pair
-Nxp2 o2 o1 di2 vdd pmos_lvt l=21n nfin=2 asej=4.29e-16 adej=4.29e-16 psej=1.45e-07 pdej=1.45e-07 $ as above
+Nxp1 o1 o2 di1 vdd pmos_lvt l=42n nfin=4 asej=8.58e-16 adej=8.58e-16 psej=2.9e-07 pdej=2.9e-07 $ cross-coupled pair, large since its offset reaches the input
+Nxp2 o2 o1 di2 vdd pmos_lvt l=42n nfin=4 asej=8.58e-16 adej=8.58e-16 psej=2.9e-07 pdej=2.9e-07 $ as above
 Nxn1 o1 o2 vss vss nmos_lvt l=21n nfin=2 asej=4.29e-16 adej=4.29e-16 psej=1.45e-07 pdej=1.45e-07 $ as above
 Nxn2 o2 o1 vss vss nmos_lvt l=21n nfin=2 asej=4.29e-16 adej=4.29e-16 psej=1.45e-07 pdej=1.45e-07 $ as above
 Nro1 o1 ckb vss vss nmos_lvt l=21n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.25e-08 pdej=7.25e-08 $ precharge to vss
@@ -40,7 +55,6 @@ Nvp1 decm o1 vdd vdd pmos_lvt l=21n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.
 Nvp2 dec o2 decm vdd pmos_lvt l=21n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.25e-08 pdej=7.25e-08 $ as above
 Nazn az dec vss vss nmos_lvt l=21n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.25e-08 pdej=7.25e-08 $ drives two switch gates
 Nazp az dec vdd vdd pmos_lvt l=21n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.25e-08 pdej=7.25e-08 $ as above
-
 * output latch
 * o2 high means inp above inn. q is cleared when the next conversion precharges the latch, and then
 * set or left low by its decision.
@@ -58,9 +72,15 @@ Nqop q qab vdd vdd pmos_lvt l=21n nfin=2 asej=4.29e-16 adej=4.29e-16 psej=1.45e-
 
 * wire load
 cwckb ckb vss {cwire}
+cwga ga vss {cwire}
+cwgb gb vss {cwire}
 cwpa pa vss {cwire}
 cwpb pb vss {cwire}
 cwtail tail vss {cwire}
+cwbias bias vss {cwire}
+cwsa sa vss {cwire}
+cwsb sb vss {cwire}
+cwtail2 tail2 vss {cwire}
 cwc c vss {cwire}
 cwd d vss {cwire}
 cwt t vss {cwire}
