@@ -1,4 +1,4 @@
-* fcmp: clocked comparator with input and output offset storage
+* fcmp: clocked comparator, two preamplifier stages with offset storage
 .subckt fcmp inp inn ck q vdd vss
 
 * clock, evaluate while ck is high
@@ -19,25 +19,33 @@ Npb pb gb tail vss nmos_lvt l=42n nfin=4 nf=2 asej=1.716e-15 adej=8.58e-16 psej=
 Nsink tail bias vss vss nmos_lvt l=210n nfin=4 asej=8.58e-16 adej=8.58e-16 psej=2.9e-07 pdej=2.9e-07 $ stays saturated with the gates 250 mV down
 Nbias bias bias vss vss nmos_lvt l=210n nfin=4 asej=8.58e-16 adej=8.58e-16 psej=2.9e-07 pdej=2.9e-07 $ mirror of the tail
 rbias vdd bias {60k*rscale} $ about 5 uA, from vdd so that it holds while the reference is lost
-rla vdd pa {55k*rscale} $ gain 3 to 5, outputs near 0.53 V
-rlb vdd pb {55k*rscale} $ as above
+rla vdd pa {45k*rscale} $ gain near 3, outputs near 0.58 V, so that the tail stays saturated at ff's 250 mV fall
+rlb vdd pb {45k*rscale} $ as above
 
-* second stage, at the fixed level of the first stage's outputs
-Nsa sa pa tail2 vss nmos_lvt l=21n nfin=4 nf=2 asej=1.716e-15 adej=8.58e-16 psej=5.8e-07 pdej=2.64e-07 $ wide for gain at 10 uA a side
-Nsb sb pb tail2 vss nmos_lvt l=21n nfin=4 nf=2 asej=1.716e-15 adej=8.58e-16 psej=5.8e-07 pdej=2.64e-07 $ as above
-rtail2 tail2 vss {13.5k*rscale} $ about 20 uA; a resistor is enough, since its input level is fixed
-rsa vdd sa {20k*rscale} $ gain near 4, and low enough that the latch's kick settles alike on both sides
-rsb vdd sb {20k*rscale} $ as above
+* second stage, its offset stored at its gates as in the first
+* Coupled from the first stage, so that the offset left at the first stage's outputs is not carried into
+* the second stage's levels.
+cpa pa ga2 {10f*cscale} $ passes only the change since the auto-zero
+cpb pb gb2 {10f*cscale} $ as above
+Nha ga2 dec sa vdd pmos_lvt l=21n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.25e-08 pdej=7.25e-08 $ small, matched charge on both sides
+Nhb gb2 dec sb vdd pmos_lvt l=21n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.25e-08 pdej=7.25e-08 $ as above
+Nsa sa ga2 tail2 vss nmos_lvt l=21n nfin=4 nf=2 asej=1.716e-15 adej=8.58e-16 psej=5.8e-07 pdej=2.64e-07 $ wide for gain at 7 uA a side
+Nsb sb gb2 tail2 vss nmos_lvt l=21n nfin=4 nf=2 asej=1.716e-15 adej=8.58e-16 psej=5.8e-07 pdej=2.64e-07 $ as above
+rtail2 tail2 vss {13.5k*rscale} $ about 15 uA; a resistor is enough, since its gates return to their own level
+rsa vdd sa {32k*rscale} $ gain near 4, outputs near 0.46 V
+rsb vdd sb {32k*rscale} $ as above
 
-* output offset storage onto the latch inputs, cleared while a decision is held
-coa sa c {40f*cscale} $ large against the latch input, so its kick moves c and d little
-cob sb d {40f*cscale} $ as above
-Nzc c az vss vss nmos_lvt l=21n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.25e-08 pdej=7.25e-08 $ small, matched charge on both sides
-Nzd d az vss vss nmos_lvt l=21n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.25e-08 pdej=7.25e-08 $ as above
+* output offset storage onto the latch inputs, held at the bias level while a decision is held
+* The bias level rather than vss puts the latch's input pair near its threshold, where its gain
+* outweighs the offset of the cross-coupled pair.
+coa sa c {20f*cscale} $ eight times the latch input, little loss
+cob sb d {20f*cscale} $ as above
+Nzc c az bias vss nmos_lvt l=21n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.25e-08 pdej=7.25e-08 $ small, matched charge on both sides
+Nzd d az bias vss nmos_lvt l=21n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.25e-08 pdej=7.25e-08 $ as above
 
-* latch, p inputs near vss
+* latch, p inputs near the bias level
 Ntail t ckb vdd vdd pmos_lvt l=21n nfin=4 asej=8.58e-16 adej=8.58e-16 psej=2.9e-07 pdej=2.9e-07 $ fast regeneration at ss
-Nic di1 c t vdd pmos_lvt l=42n nfin=4 nf=4 asej=2.574e-15 adej=1.716e-15 psej=8.44e-07 pdej=5.28e-07 $ large for a 2.7 mV threshold sigma
+Nic di1 c t vdd pmos_lvt l=42n nfin=4 nf=4 asej=2.574e-15 adej=1.716e-15 psej=8.44e-07 pdej=5.28e-07 $ large for a 2.7 mV threshold sigma, which reaches the input divided by about 10
 Nid di2 d t vdd pmos_lvt l=42n nfin=4 nf=4 asej=2.574e-15 adej=1.716e-15 psej=8.44e-07 pdej=5.28e-07 $ as above
 Nxp1 o1 o2 di1 vdd pmos_lvt l=42n nfin=4 asej=8.58e-16 adej=8.58e-16 psej=2.9e-07 pdej=2.9e-07 $ cross-coupled pair, large since its offset reaches the input
 Nxp2 o2 o1 di2 vdd pmos_lvt l=42n nfin=4 asej=8.58e-16 adej=8.58e-16 psej=2.9e-07 pdej=2.9e-07 $ as above
@@ -78,6 +86,8 @@ cwpa pa vss {cwire}
 cwpb pb vss {cwire}
 cwtail tail vss {cwire}
 cwbias bias vss {cwire}
+cwga2 ga2 vss {cwire}
+cwgb2 gb2 vss {cwire}
 cwsa sa vss {cwire}
 cwsb sb vss {cwire}
 cwtail2 tail2 vss {cwire}
