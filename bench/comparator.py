@@ -33,8 +33,7 @@ HOLD_CAP = "50f"
 # One compare cycle (s): release of clamp and latch, the fall of both inputs over RAMP from LEAD
 # after it, the hold SETTLE after the fall, ck rising CK_DELAY after the hold as ftime's nand
 # makes it, q read READ after ck, then clamp and auto-zero again from RESET after the hold for AUTO_ZERO.
-# The converter auto-zeroes for 20 ns or more; 4 ns settles the stored levels at ss within 0.03 % of
-# the swing of an 8 ns auto-zero.
+# The converter auto-zeroes for 20 ns or more; 4 ns gives the same trips at ss as 8 ns.
 TIMING = {"first": 0.3e-9, "lead": 0.3e-9, "ramp": 1.0e-9, "settle": 0.5e-9, "ck_delay": 20e-12, "read": 0.6e-9,
           "reset": 0.8e-9, "auto_zero": 4.0e-9}
 EDGE = 20e-12
@@ -129,10 +128,10 @@ def pwl(points):
     return "pwl(" + " ".join(f"{time:.5e} {value}" for time, value in points) + ")"
 
 
-def edges(level_at, times, low, high):
-    """PWL points of a logic level: high/low per interval, given as [(time, level)] changes."""
-    points = [(0.0, high if level_at[0][1] else low)]
-    for moment, level in level_at[1:]:
+def edges(changes, low, high):
+    """PWL points of a logic signal from [(time, level)], the first at time 0."""
+    points = [(0.0, high if changes[0][1] else low)]
+    for moment, level in changes[1:]:
         before = points[-1][1]
         value = high if level else low
         points += [(moment - EDGE / 2, before), (moment + EDGE / 2, value)]
@@ -155,9 +154,9 @@ def drives(times, timing=TIMING):
                  (hold + timing["reset"] + 0.1e-9, 0.0)]
     lines = ""
     for name, changes in (("ck", ck), ("rstb", rstb), ("smp", smp)):
-        lines += f"v{name}src {name}src 0 {pwl(edges(changes, times, '0', '{vdd}'))}\n"
+        lines += f"v{name}src {name}src 0 {pwl(edges(changes, '0', '{vdd}'))}\n"
         lines += preset.driver(name, f"{name}src", name)
-    lines += f"vsmpbsrc smpbsrc 0 {pwl(edges([(t, not v) for t, v in smp], times, '0', '{vdd}'))}\n"
+    lines += f"vsmpbsrc smpbsrc 0 {pwl(edges([(moment, not level) for moment, level in smp], '0', '{vdd}'))}\n"
     lines += preset.driver("smpb", "smpbsrc", "smpb")
     lines += f"vramp ramp 0 {pwl(ramp)}\n"
     return lines
@@ -168,7 +167,7 @@ def kit_device(name, drain, gate, source, bulk, model, fins):
     return f"{name} {drain} {gate} {source} {bulk} {model} l=21n nfin={fins} {extra}\n"
 
 
-def input_path(side, level):
+def input_path(side):
     """One integrator output as fvc drives fcmp: follower source, sample switch, hold and clamp."""
     return (f"r{side} {side}y {side}src {{{SOURCE_OHMS:g}*rscale}}\n"
             + kit_device(f"Ns{side}n", f"{side}y", "smp", f"{side}z", "0", "nmos_lvt", 1)
@@ -179,7 +178,9 @@ def input_path(side, level):
 
 
 def tally(k, times, range_pct=RANGE_PCT):
-    """The successive approximation of comparator k: node d{k} holds the replica's shortfall (1 V = 1 %)."""
+    """The successive approximation of comparator k: node d{k} holds the replica's shortfall (1 V = 1 %).
+
+    The tally is bookkeeping, not circuit, so its capacitor takes no cscale."""
     points = [(0.0, 0.0)]
     for index, (_, _, read) in enumerate(times):
         size = range_pct / 2 ** (index + 1)
@@ -200,7 +201,7 @@ def deck(swing_mv, names, timing=TIMING, cycles=CYCLES, range_pct=RANGE_PCT, sav
     for k, name in zip(range(1, COMPARATORS + 1), names):
         lines += (f"btsrc{k} t{k}src 0 v = {{vdd-{FOLLOWER_DROP}}} - {swing:.6g} * v(ramp)\n"
                   f"brsrc{k} r{k}src 0 v = {{vdd-{FOLLOWER_DROP}}} - {swing:.6g} * (1 - v(d{k}) / 100) * v(ramp)\n"
-                  + input_path(f"t{k}", k) + input_path(f"r{k}", k)
+                  + input_path(f"t{k}") + input_path(f"r{k}")
                   + f"xcmp{k} t{k} r{k} ck q{k} vdd 0 {name}\n"
                   + preset.logic_load(f"q{k}") + tally(k, times, range_pct))
     saved = ["v(ck)"] + [f"v(q{k})" for k in range(1, COMPARATORS + 1)] + [f"v(d{k})" for k in range(1, COMPARATORS + 1)]
@@ -322,6 +323,7 @@ def main():
         print(f"trip_mean_pct = {np.mean(every):+.3f}")
         print(f"trip_sigma_pct = {np.std(every, ddof=1):.3f}")
     print(f"bracket_pct = {max(width for found in results.values() for _, width in found):.4f}")
+    print(f"cpu_s = {preset.children_cpu():.1f}")
     (folder / "trips.json").write_text(json.dumps({"corner": corner, "swing_mv": swing, "plant": args.plant,
                                                    "trips": results}, indent=1))
 
