@@ -1,4 +1,4 @@
-* fcmp: clocked comparator, two preamplifier stages with offset storage
+* fcmp: clocked comparator, three preamplifier stages with offset storage
 .subckt fcmp inp inn ck q vdd vss
 
 * clock, evaluate while ck is high
@@ -35,17 +35,29 @@ rtail2 tail2 vss {13.5k*rscale} $ about 15 uA; a resistor is enough, since its g
 rsa vdd sa {32k*rscale} $ gain near 4, outputs near 0.46 V
 rsb vdd sb {32k*rscale} $ as above
 
+* third stage, stored at its gates like the second
+cqa sa ga3 {10f*cscale} $ passes only the change since the auto-zero
+cqb sb gb3 {10f*cscale} $ as above
+Nka ga3 dec ua vdd pmos_lvt l=21n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.25e-08 pdej=7.25e-08 $ small, matched charge on both sides
+Nkb gb3 dec ub vdd pmos_lvt l=21n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.25e-08 pdej=7.25e-08 $ as above
+Nwa ua ga3 tail3 vss nmos_lvt l=21n nfin=4 nf=2 asej=1.716e-15 adej=8.58e-16 psej=5.8e-07 pdej=2.64e-07 $ wide for gain at 7 uA a side
+Nwb ub gb3 tail3 vss nmos_lvt l=21n nfin=4 nf=2 asej=1.716e-15 adej=8.58e-16 psej=5.8e-07 pdej=2.64e-07 $ as above
+rtail3 tail3 vss {13.5k*rscale} $ about 15 uA
+rua vdd ua {32k*rscale} $ gain near 4, outputs near 0.46 V
+rub vdd ub {32k*rscale} $ as above
+
 * output offset storage onto the latch inputs, held at the bias level while a decision is held
+* The third stage's outputs cross over, so that c still rises with inp.
 * The bias level rather than vss puts the latch's input pair near its threshold, where its gain
 * outweighs the offset of the cross-coupled pair.
-coa sa c {20f*cscale} $ eight times the latch input, little loss
-cob sb d {20f*cscale} $ as above
+coa ub c {20f*cscale} $ eight times the latch input, little loss
+cob ua d {20f*cscale} $ as above
 Nzc c az bias vss nmos_lvt l=21n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.25e-08 pdej=7.25e-08 $ small, matched charge on both sides
 Nzd d az bias vss nmos_lvt l=21n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.25e-08 pdej=7.25e-08 $ as above
 
 * latch, p inputs near the bias level
 Ntail t ckb vdd vdd pmos_lvt l=21n nfin=4 asej=8.58e-16 adej=8.58e-16 psej=2.9e-07 pdej=2.9e-07 $ fast regeneration at ss
-Nic di1 c t vdd pmos_lvt l=42n nfin=4 nf=4 asej=2.574e-15 adej=1.716e-15 psej=8.44e-07 pdej=5.28e-07 $ large for a 2.7 mV threshold sigma, which reaches the input divided by about 10
+Nic di1 c t vdd pmos_lvt l=42n nfin=4 nf=4 asej=2.574e-15 adej=1.716e-15 psej=8.44e-07 pdej=5.28e-07 $ large for a 2.7 mV threshold sigma, which reaches the input divided by about 35
 Nid di2 d t vdd pmos_lvt l=42n nfin=4 nf=4 asej=2.574e-15 adej=1.716e-15 psej=8.44e-07 pdej=5.28e-07 $ as above
 Nxp1 o1 o2 di1 vdd pmos_lvt l=42n nfin=4 asej=8.58e-16 adej=8.58e-16 psej=2.9e-07 pdej=2.9e-07 $ cross-coupled pair, large since its offset reaches the input
 Nxp2 o2 o1 di2 vdd pmos_lvt l=42n nfin=4 asej=8.58e-16 adej=8.58e-16 psej=2.9e-07 pdej=2.9e-07 $ as above
@@ -91,6 +103,11 @@ cwgb2 gb2 vss {cwire}
 cwsa sa vss {cwire}
 cwsb sb vss {cwire}
 cwtail2 tail2 vss {cwire}
+cwga3 ga3 vss {cwire}
+cwgb3 gb3 vss {cwire}
+cwua ua vss {cwire}
+cwub ub vss {cwire}
+cwtail3 tail3 vss {cwire}
 cwc c vss {cwire}
 cwd d vss {cwire}
 cwt t vss {cwire}
