@@ -50,6 +50,11 @@ TALLY_FARAD = 90e-15            # tally capacitor; 1 mA for 90 ps moves it by 1 
 # stopped on a time step too small while a latch regenerated.
 STEP = "5p"
 OPTIONS = ".option chgtol=1e-16 rshunt=1e12 method=gear\n"
+# A run that stops on a time step too small, as a latch that starts from balanced inputs can, runs
+# once more at STALL_STEP.
+STALL_STEP = "2p"
+STALL = re.compile(r"timestep too small", re.I)
+STALLED = []
 # At ff and -40 C no operating point is found at 1 TOhm, with or without .ic, since the stored gates
 # and latch inputs float while ck is low. Each run therefore starts (uic) from the node voltages of a
 # first point solved at START_SHUNT.
@@ -274,8 +279,16 @@ def trips(swing_mv, seed=None, draws=None, folder=None, timing=TIMING, cycles=CY
     names = ["fcmp" if text is None else f"fcmp__{instance}" for instance in INSTANCES]
     circuit, control, times = deck(swing_mv, names, timing, cycles, range_pct)
     voltages = start_point(name, circuit, folder, text)
-    spice.run(name, circuit + held(circuit, voltages) + OPTIONS + control.replace(f" 0 {STEP}\n", f" 0 {STEP} uic\n"),
-              ["fcmp"], folder=folder, netlist=text)
+    start = circuit + held(circuit, voltages) + OPTIONS
+    try:
+        spice.run(name, start + control.replace(f" 0 {STEP}\n", f" 0 {STEP} uic\n"), ["fcmp"], folder=folder,
+                  netlist=text)
+    except spice.SimulationError as error:
+        if not STALL.search(str(error)):
+            raise
+        STALLED.append(str(folder))
+        step = control.replace(f"tran {STEP} ", f"tran {STALL_STEP} ").replace(f" 0 {STEP}\n", f" 0 {STALL_STEP} uic\n")
+        spice.run(name, start + step, ["fcmp"], folder=folder, netlist=text)
     wave = measure.load(folder / "wave.txt")
     return [trip(record) for record in records(wave, times, spice.corner()["vdd"])]
 
@@ -323,6 +336,7 @@ def main():
         print(f"trip_mean_pct = {np.mean(every):+.3f}")
         print(f"trip_sigma_pct = {np.std(every, ddof=1):.3f}")
     print(f"bracket_pct = {max(width for found in results.values() for _, width in found):.4f}")
+    print(f"* runs repeated at a {STALL_STEP}s step after a stall: {', '.join(STALLED) or 'none'}")
     print(f"cpu_s = {preset.children_cpu():.1f}")
     (folder / "trips.json").write_text(json.dumps({"corner": corner, "swing_mv": swing, "plant": args.plant,
                                                    "trips": results}, indent=1))

@@ -31,7 +31,7 @@ Nha ga2 dec sa vdd pmos_lvt l=21n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.25
 Nhb gb2 dec sb vdd pmos_lvt l=21n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.25e-08 pdej=7.25e-08 $ as above
 Nsa sa ga2 tail2 vss nmos_lvt l=21n nfin=4 nf=2 asej=1.716e-15 adej=8.58e-16 psej=5.8e-07 pdej=2.64e-07 $ wide for gain at 7 uA a side
 Nsb sb gb2 tail2 vss nmos_lvt l=21n nfin=4 nf=2 asej=1.716e-15 adej=8.58e-16 psej=5.8e-07 pdej=2.64e-07 $ as above
-rtail2 tail2 vss {13.5k*rscale} $ about 15 uA; a resistor is enough, since its gates return to their own level
+rtail2 tail2 vss {13.5k*rscale} $ about 15 uA, and a resistor is enough, since its gates return to their own level
 rsa vdd sa {32k*rscale} $ gain near 4, outputs near 0.46 V
 rsb vdd sb {32k*rscale} $ as above
 
@@ -61,7 +61,7 @@ Nic di1 c t vdd pmos_lvt l=42n nfin=4 nf=4 asej=2.574e-15 adej=1.716e-15 psej=8.
 Nid di2 d t vdd pmos_lvt l=42n nfin=4 nf=4 asej=2.574e-15 adej=1.716e-15 psej=8.44e-07 pdej=5.28e-07 $ as above
 Nxp1 o1 o2 di1 vdd pmos_lvt l=42n nfin=4 asej=8.58e-16 adej=8.58e-16 psej=2.9e-07 pdej=2.9e-07 $ cross-coupled pair, large since its offset reaches the input
 Nxp2 o2 o1 di2 vdd pmos_lvt l=42n nfin=4 asej=8.58e-16 adej=8.58e-16 psej=2.9e-07 pdej=2.9e-07 $ as above
-Nxn1 o1 o2 vss vss nmos_lvt l=21n nfin=2 asej=4.29e-16 adej=4.29e-16 psej=1.45e-07 pdej=1.45e-07 $ as above
+Nxn1 o1 o2 vss vss nmos_lvt l=21n nfin=2 asej=4.29e-16 adej=4.29e-16 psej=1.45e-07 pdej=1.45e-07 $ cross-coupled pair
 Nxn2 o2 o1 vss vss nmos_lvt l=21n nfin=2 asej=4.29e-16 adej=4.29e-16 psej=1.45e-07 pdej=1.45e-07 $ as above
 Nro1 o1 ckb vss vss nmos_lvt l=21n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.25e-08 pdej=7.25e-08 $ precharge to vss
 Nro2 o2 ckb vss vss nmos_lvt l=21n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.25e-08 pdej=7.25e-08 $ as above

@@ -9,21 +9,21 @@ after a loss of reference) and are held when the comparator decides. So the inpu
 the same level, but the comparator decides 100 to 250 mV lower, and whatever stores the offset must
 hold over that fall.
 
-fcmp now has two preamplifier stages and the latch, and stores every offset while a decision is held
+fcmp now has three preamplifier stages and the latch, and stores every offset while a decision is held
 (ck high, the latch's nor output dec low):
 
 | Part | What it does while a decision is held | At the decision |
 |---|---|---|
 | First stage (Npa, Npb) | inputs coupled through 20 fF, each device tied as a diode, so its gate stores its own threshold | the gates fall with the inputs, and the stored threshold cancels at any level |
 | First stage tail (Nsink, Nbias, rbias) | 5 uA from a mirror fed from vdd | the current, and so the gain, holds as the tail node falls |
-| Second stage (Nsa, Nsb) | coupled from the first stage through 10 fF and tied as diodes like the first | sees only the change since the auto-zero, at its own fixed level |
-| Latch inputs (c, d) | coupled from the second stage through 20 fF, held at the mirror's bias level (0.37 V) | float, and the latch decides on the change alone |
+| Second and third stages (Nsa, Nsb, Nwa, Nwb) | each coupled from the stage before through 10 fF and tied as diodes like the first | see only the change since the auto-zero, at their own fixed level |
+| Latch inputs (c, d) | coupled from the third stage through 20 fF, held at the mirror's bias level (0.37 V) | float, and the latch decides on the change alone |
 
-The first stage's gain (about 3) and the second's (about 4) divide the latch's own offset, which
-is not stored. Holding c and d at the bias level instead of vss puts the latch's PMOS input pair
+The gains of the three stages (about 3, 4 and 4) divide the latch's own offset, which is not
+stored, by about 35 at ss. Holding c and d at the bias level instead of vss puts the latch's PMOS input pair
 near its threshold, where its gain is high against the offset of the cross-coupled pair. The bias
 comes from vdd, not from ftime's ib, so it does not move while the reference is lost. The cell has
-42 devices (34 before), so the converter's conversion deck grows by 40.
+46 devices (34 before), so the converter's conversion deck grows by 60.
 
 ## What failed
 
@@ -79,7 +79,9 @@ target swing, at which q changes: positive means that the comparator reads slow 
 is that much fast.
 
 The draws are mismatch.by_path's under xcmp1 to xcmp5, the same paths as in the converter's
-conversion deck, and `--plant xcmp4/npb=-17.64m` fixes a draw on named devices. Each run starts from the node voltages of a first point solved with a 1 GOhm shunt, since at ff and
+conversion deck, and `--plant xcmp4/npb=-17.64m` fixes a draw on named devices. A run that stops on a time step too small runs once more at 2 ps. That happened for seeds 15 and 19 at
+ff, at full and at half swing, where the first decision, on equal inputs, was nearly balanced.
+Each run starts from the node voltages of a first point solved with a 1 GOhm shunt, since at ff and
 -40 C no operating point is found at 1 TOhm while ck is low. On the old fcmp at tt with planted draws,
 gear at 5 ps gave every trip within 0.011 % of trap at 1 ps (trap at 5 ps stopped on a time step
 too small). On the new fcmp at ss, an 8 ns auto-zero gave the same trips as the 4 ns one
@@ -101,8 +103,9 @@ comparator testbench with planted draws (schematic), at full swing unless named.
 | c and d held at the bias level | -0.06 % | +0.21 % | trip -0.29 % | one sigma on Nxp1 at ss -0.11 %, ss half swing +0.53 % |
 | twice the input PMOS of the latch | | +0.31 % | | Nic per sigma 0.23 % for 0.30 %, not kept |
 | second stage coupled and stored at its gates | -0.12 % | 0.00 % | -0.37 % | ss half swing 0.00 %, ff out |
-| first stage loads 45 kOhm, second 32 kOhm, 20 fF onto the latch (kept) | -0.09 % | -0.03 % | -0.25 % | |
-| second stage loads 44 kOhm | | -0.03 % | | Nic per sigma at ss 0.23 % for 0.26 %, not kept since the other corners were not run |
+| first stage loads 45 kOhm, second 32 kOhm, 20 fF onto the latch | -0.09 % | -0.03 % | -0.25 % | seeds at ss: worst 1.26 % at full swing, 2.51 % at half (below) |
+| second stage loads 44 kOhm | | -0.03 % | | Nic per sigma at ss 0.23 % for 0.26 %, too little |
+| a third stage like the second (kept) | -0.12 % | -0.03 % | -0.22 % | Nic per sigma at ss 0.075 % |
 
 The second and third rows ran with a 2 ns auto-zero. The first stage stored at its gates settles
 more slowly at ss, so from the fourth row on the testbench auto-zeroes for 4 ns. The figures of the old
@@ -110,18 +113,19 @@ fcmp in the tables below are from the final testbench.
 
 ## Results
 
-Schematic figures from `bench/comparator.py` on commit 7ab338e (gear, 5 ps, 9 cycles), the old fcmp
-on the same testbench with 12 cycles over 32 %. Planted draws are one sigma of each device: Nic
-2.65 mV, Nxp1 and Nsa 5.3 mV.
+Schematic figures from `bench/comparator.py` on commit adba20b (gear, 5 ps, 9 cycles), the two-stage
+cell of 7ab338e on the same testbench, and the old fcmp on it with 12 cycles over 32 %. Planted
+draws are one sigma of each device: Nic 2.65 mV, Nxp1 and Nsa 5.3 mV.
 
 | Trip (% of the swing) | tt | ss | ff | ss, half swing | tt, half | ff, half |
 |---|---|---|---|---|---|---|
-| no mismatch | -0.014 | -0.014 | +0.014 | -0.014 | -0.014 | -0.015 |
-| failing draw on comparator 4 | -0.107 | -0.044 | -0.232 | -0.014 | -0.044 | -0.076 |
-| shift by the failing draw | -0.09 | -0.03 | -0.25 | 0.00 | -0.03 | -0.06 |
-| one sigma on Nic | -0.107 | -0.263 | -0.044 | -0.545 | -0.200 | -0.076 |
-| one sigma on Nxp1 | -0.044 | -0.138 | -0.014 | -0.263 | -0.075 | -0.015 |
-| one sigma on Nsa | -0.014 | -0.044 | -0.014 | -0.076 | -0.014 | +0.015 |
+| no mismatch | -0.014 | -0.014 | -0.014 | -0.014 | -0.014 | -0.015 |
+| failing draw on comparator 4 | -0.138 | -0.044 | -0.232 | -0.014 | -0.075 | -0.108 |
+| shift by the failing draw | -0.12 | -0.03 | -0.22 | 0.00 | -0.06 | -0.09 |
+| one sigma on Nic | -0.014 | -0.075 | -0.014 | -0.138 | -0.044 | -0.015 |
+| one sigma on Nxp1 | -0.014 | -0.044 | -0.014 | -0.075 | -0.014 | -0.015 |
+| one sigma on Nsa | -0.014 | -0.014 | -0.014 | -0.014 | -0.014 | -0.015 |
+| two stages, one sigma on Nic | -0.107 | -0.263 | -0.044 | -0.545 | -0.200 | -0.076 |
 | old fcmp, no mismatch | +0.028 | +0.028 | +0.028 | +0.076 | | |
 | old fcmp, failing draw | +9.403 | +16.622 | +6.325 | +29.950 | | |
 | old fcmp, +7.5 mV on Npb | -3.747 | -6.450 | -2.544 | -11.951 | | |
@@ -130,22 +134,29 @@ Seeds 1 to 30, every device of the five comparators drawn (150 trips a column):
 
 | Full draws | tt | ss | ff | ss, half swing | tt, half | ff, half |
 |---|---|---|---|---|---|---|
-| sigma (%) | 0.149 | 0.428 | 0.090 | 0.847 | 0.288 | 0.145 |
-| worst (%) | +0.450 | +1.263 | +0.263 | +2.513 | +0.857 | -0.482 |
-| mean (%) | -0.014 | -0.041 | -0.008 | -0.081 | -0.024 | -0.012 |
-| trips beyond 1 % | 0 | 4 | 0 | 36 | 0 | 0 |
+| sigma (%) | 0.051 | 0.117 | 0.061 | 0.226 | 0.089 | 0.336 |
+| worst (%) | -0.169 | -0.450 | +0.139 | -0.888 | -0.357 | -4.015 |
+| mean (%) | -0.006 | -0.013 | -0.008 | -0.023 | -0.005 | -0.036 |
+| trips beyond 1 % | 0 | 0 | 0 | 0 | 0 | 1 |
+| two stages, sigma (%) | 0.149 | 0.428 | 0.090 | 0.847 | 0.288 | 0.145 |
+| two stages, worst (%) | +0.450 | +1.263 | +0.263 | +2.513 | +0.857 | -0.482 |
+| two stages, trips beyond 1 % | 0 | 4 | 0 | 36 | 0 | 0 |
 | old fcmp, sigma (%) | 3.43 (seeds 1 to 10) | 7.03 | | | | |
 | old fcmp, worst (%) | -9.17 | -21.45 | | | | |
 | old fcmp, trips beyond 1 % | 37 of 50 | 129 of 150 | | | | |
 
-Without mismatch every trip is within 0.02 % of the swing, and the failing draw moves its
-comparator's trip by at most 0.25 % (ff) at every corner and at half the swing. With full draws
-every trip stays within 1 % at tt and ff, at full and half swing. At ss the latch's own offset,
-which is not stored and reaches the input divided by a preamplifier gain near 10, sets the spread:
-4 of 150 trips lie beyond 1 % at full swing (worst 1.26 %) and 36 of 150 at half swing (worst
-2.51 %), so that aim is missed by 0.26 % and 1.51 %. One sigma on the latch's input PMOS alone moves
-the trip 0.26 % at ss. Meeting 1 % at ss with half the swing needs the latch's share divided by
-about 2.5, for example a third stage stored like the second, which was not tried.
+Without mismatch every trip is within 0.02 % of the swing. The failing draw moves its comparator's
+trip by at most 0.22 % (ff) at every corner and at half the swing, against 0.3 % allowed. With full
+draws 899 of the 900 trips of seeds 1 to 30 lie within 1 % of the swing (worst 0.89 %, at ss with
+half the swing). The spread is widest at ss, where the swing is smallest.
+
+One trip is not understood. At ff with half the swing, comparator 3 of seed 15 read -4.015 %: the
+second decision of its search read fast although the replica swing was 4 % (5 mV) larger than the
+target's, and the search could not come back from it. Without it the column gives sigma 0.076 % and
+worst -0.263 %. The same seed at full swing reads -0.015 %. Seeds 15 and 19 at ff, at both swings,
+stopped on a time step too small at the first, balanced decision and ran again at 2 ps. Planting
+that comparator's largest draws alone (Nrd1 at +60 mV, 4 sigma, and Nga at +32 mV) on a nominal
+comparator gives -0.015 %, so the cause, in the cell or in the testbench's start, is open.
 
 The comparator no longer depends on ftime's ib, and its trip without mismatch holds at half the
 swing, so the lost-reference case sees the same comparator. The preset's move from 0.9 % to 4.6 %
@@ -154,12 +165,11 @@ after a loss of reference comes from elsewhere in the converter.
 ## In the converter
 
 One coarse conversion through `preset.conversion()` at tt, seed 1, ratio 12, band 4 (the band the
-composition searches for ratio 12 at seed 1), on the old and on the new fcmp. Both read 11000,
-which is the code of the replicas' own frequencies, since level 3 is 3.3 % fast at this seed. The
-integrators' swings agree to 0.001 mV between the two runs. The held difference at the comparator
-inputs (held_mv) differs by up to 0.1 mV
-(40.58, 15.32, -7.75, -15.96 and -25.44 mV against 40.68, 15.34, -7.79, -15.98 and -25.54 mV). The new
-fcmp's run:
+composition searches for ratio 12 at seed 1), on the old fcmp and on the new one (adba20b). Both
+read 11000, which is the code of the replicas' own frequencies, since level 3 is 3.3 % fast at this
+seed. The integrators' swings agree to 0.001 mV between the two runs, and the held difference at
+the comparator inputs (held_mv) by 0.1 mV at most (40.57, 15.31, -7.77, -15.95 and -25.45 mV against
+40.68, 15.34, -7.79, -15.98 and -25.54 mV). The new fcmp's run:
 
 | Level | Replica (GHz) | Target swing (mV) | Replica swing (mV) | implied_err_pct | q |
 |---|---|---|---|---|---|
@@ -172,5 +182,5 @@ fcmp's run:
 The preset bench at tt (`signoff sim signoff/pll.toml preset --corner tt`, seeds 1 and 2) on the new
 fcmp gave err_pct 5.434, chain_err_pct 5.434, swing_mv 168.60, decision_err_pct 1.133,
 wrong_decisions 0 and window_err_cycles 0.0507, with its conversion at seed 2, ratio 15 reading
-11000. Its row is composed from the replicas with exact decisions, so it does not see the
-comparator beyond that conversion.
+11000, the same figures as the two-stage cell of 7ab338e. Its row is composed from the replicas
+with exact decisions, so it does not see the comparator beyond that conversion.
