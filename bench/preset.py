@@ -949,11 +949,25 @@ def worst_preset(errors):
 
 # ---- the comparator case ----
 
-# Seed 1 with comparator 4's preamplifier pair set to a draw of its own. Npb at -17.64 mV is 3.3
-# sigma of its 5.3 mV, an ordinary tail among the converter's 1800 devices.
+# Seed 1 with comparator 4's input pair set to a draw of its own. Npb at -17.64 mV is 4.7 sigma of
+# its 3.75 mV (case_sigmas), more than the converter's 1800 devices are expected to draw.
 CASE_SEED = 1
 CASE_RATIO = 12
 CASE_DRAW = {"xcmp4/npa": 2.51e-3, "xcmp4/npb": -17.64e-3}
+
+
+def case_sigmas(draw=None):
+    """{device path: the fixed draw in units of that device's sigma}, from fcmp as it stands."""
+    draw = CASE_DRAW if draw is None else draw
+    _, lines = mismatch.subcircuits(spice.cells(["fcmp"]))["fcmp"]
+    devices = {line.split()[0].lower(): line for line in lines if line.strip()[:1].lower() == "n"}
+    sigmas = {}
+    for path, value in draw.items():
+        device = path.split("/")[-1]
+        if device not in devices:
+            raise measure.MeasureError(f"fcmp has no device {device}")
+        sigmas[path] = value / mismatch.device_sigma(devices[device])
+    return sigmas
 
 
 # The integrators' swings leave the comparator out of the decision error, so the case's drawn
@@ -1253,9 +1267,10 @@ def main():
         return (f"q {''.join(str(int(q)) for q in result['q'])} {kind} in band {outcome[1]}, reaching {taps}; "
                 f"worst band {band} {precharge.tap_node(sel)} precharged {direction}, {value:+.2f} %")
 
+    sigmas = case_sigmas()
     print(f"* comparator case: seed {CASE_SEED}, every device with its own draw but comparator 4's Npa at "
-          f"{CASE_DRAW['xcmp4/npa'] * 1e3:+.2f} mV and Npb at {CASE_DRAW['xcmp4/npb'] * 1e3:+.2f} mV (3.3 sigma on "
-          f"Npb, an ordinary tail among the converter's 1800 devices), ratio {CASE_RATIO}, band {case_band} as the "
+          f"{CASE_DRAW['xcmp4/npa'] * 1e3:+.2f} mV ({sigmas['xcmp4/npa']:+.2f} sigma) and Npb at "
+          f"{CASE_DRAW['xcmp4/npb'] * 1e3:+.2f} mV ({sigmas['xcmp4/npb']:+.2f} sigma), ratio {CASE_RATIO}, band {case_band} as the "
           "seed's band search stores it; the coarse conversion ran on transistors and the fine answer is composed "
           "from the seed's fine replicas, because a fine conversion on transistors does not fit the CPU of a corner")
     print("* comparator case levels: " + ", ".join(level_lines(case, CASE_RATIO)))

@@ -567,12 +567,16 @@ def test_the_case_draw_lands_on_comparator_four_of_the_converter_only():
     plain = preset.seeded(preset.CONVERTER, preset.CASE_SEED, tops).splitlines()
     changed = [(before, after) for before, after in zip(plain, fixed) if before != after]
     assert len(fixed) == len(plain) and len(changed) == 2
-    assert changed[0][1].startswith("Npa pa inp ") and changed[0][1].endswith("delvtrand=0.002510")
-    assert changed[1][1].startswith("Npb pb inn ") and changed[1][1].endswith("delvtrand=-0.017640")
+    assert changed[0][1].startswith("Npa pa ") and changed[0][1].endswith("delvtrand=0.002510")
+    assert changed[1][1].startswith("Npb pb ") and changed[1][1].endswith("delvtrand=-0.017640")
     cell = next(line for line in reversed(fixed[:fixed.index(changed[0][1])]) if line.startswith(".subckt"))
     assert cell.split()[1] == "fcmp__xcmp4"
-    # 3.3 sigma of a four-fin, two-finger device
-    assert abs(preset.CASE_DRAW["xcmp4/npb"]) / mismatch.sigma(4, 2, 21e-9) == pytest.approx(3.33, abs=0.01)
+    # 4.7 sigma of a four-fin, two-finger device at twice the minimum length
+    sigmas = preset.case_sigmas()
+    assert sigmas["xcmp4/npb"] == pytest.approx(-17.64 / 3.75, abs=0.01)
+    assert sigmas["xcmp4/npa"] == pytest.approx(2.51 / 3.75, abs=0.01)
+    with pytest.raises(measure.MeasureError):
+        preset.case_sigmas({"xcmp4/nzz": 1e-3})
     with pytest.raises(ValueError):
         preset.seeded(preset.CONVERTER, None, tops, preset.CASE_DRAW)
     with pytest.raises(mismatch.MismatchError):
