@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python3
 # the benches run under signoff as python3, so the venv goes first on the path
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: test pytest signoff loop noise bench fit wires sweep-pfdcp sweep-preset lock-table datasheet clean
+.PHONY: test pytest signoff loop noise bench fit wires sweep-pfdcp sweep-preset sweep-comparator lock-table datasheet clean
 
 test: pytest signoff
 
@@ -70,7 +70,12 @@ sweep-pfdcp: $(VENV)/ready
 	PFDCP_SEEDS=1-10 signoff sim signoff/pll.toml pfdcp --corner ss
 
 sweep-preset: $(VENV)/ready
-	PRESET_SEEDS=1,2,3,4,5,6,7,8 PRESET_CONVERSIONS=all signoff sim signoff/pll.toml preset --corner $(CORNER)
+	PRESET_SEEDS=1,2,3,4,5,6,7,8 PRESET_CONVERSIONS=all PRESET_RELOCK=1 signoff sim signoff/pll.toml preset --corner $(CORNER)
+
+# the comparator testbench over 30 mismatch seeds at one corner (doc/notes/fcmp-offset-storage.md)
+COMPARATOR_SEEDS := $(shell seq -s, 1 30)
+sweep-comparator: $(VENV)/ready
+	$(PYTHON) bench/comparator.py --corner $(CORNER) --seeds $(COMPARATOR_SEEDS) --out build/comparator/$(CORNER)
 
 # each block's bench once at every crossing of the ranges, outside CI, recorded in doc/crossings.md
 CROSSINGS_OUT := build/crossings

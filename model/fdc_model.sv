@@ -44,7 +44,9 @@ module fdc_model #(
     return (1 + offset) * shape.at(code, control);
   endfunction
 
-  // q_k is 1 when replica k runs slower than the target
+  // q_k is 1 when replica k runs slower than the target. The decisions are exact: the converter's
+  // decision error, from its integrators and comparators (bench preset), only moves the preset
+  // within the preset row's 10 %, and the lock-time sweep already starts the ring 10 % off.
   function automatic logic [4:0] answer(logic [2:0] code, logic [2:0] ratio, logic midpoints = 1'b0);
     logic [4:0] result;
     for (int i = 0; i < 5; i++)

@@ -30,7 +30,7 @@ LOGS = {
             for corner, power, wdog in (("tt", 9.37, 8.31), ("ss", 8.13, 4.92), ("ff", 11.44, 14.58))},
     "model": {"tt": "iu_ua = 3.115\nw_ps = 46.0\nw2_ps = 102.1\nlock_ns = 342.00\ncpu_s = 300.6"},
     "obuf": {"tt": "duty_ck0_pct = 47.62\nduty_ck90_pct = 47.74\nduty_ck180_pct = 47.73\nduty_ck270_pct = 47.50\n"},
-    "preset": {"tt": "swing_mv = 168.87\ndecision_err_pct = 0.983\n"},
+    "preset": {"tt": "swing_mv = 168.87\ndecision_err_pct = 0.983\nintegrator_err_pct = 0.983\ncomparator_err_pct = 0.117\n"},
     "pfdcp": {"ss": "spe_ps = 4.478\nleak_na = 1.975\n"},
     "pre": {corner: f"ladder_ua = {ladder}\ncpu_s = 80.0" for corner, ladder in (("tt", 20.0), ("ss", 16.0), ("ff", 26.0))},
     "loop": {corner: f"* a comment\nlock_run_power_mw = {total}\ncpu_s = 700.0"

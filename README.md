@@ -177,7 +177,7 @@ packages and runs `make test`.
 `make bench BENCH=ring CORNER=ss` runs one bench at one corner while designing. Longer runs, recorded
 in doc/ rather than run by CI, have targets of their own: `make noise` (the noise bench and its plot),
 `make fit` (the fit the logic bench runs on), `make crossings`, `make wires` (every bench at 1x and 2x
-wire load), `make sweep-pfdcp`, `make sweep-preset`, `make lock-table` (lock time in both modes at every
+wire load), `make sweep-pfdcp`, `make sweep-preset`, `make sweep-comparator` (the converter's comparators over 30 seeds), `make lock-table` (lock time in both modes at every
 ratio and corner, doc/lock_time.md) and `make datasheet REPORT=build/signoff/pll/report.json`, which
 writes doc/datasheet.md and the results above from one run's report.
 

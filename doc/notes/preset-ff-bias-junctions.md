@@ -44,7 +44,8 @@ others was not looked into further.
 
 ## Fix
 
-Not made yet. One candidate is a tie like the one the nor stacks already have (ftime-ff-stack.md),
-holding each mbm node and twm while the timer is cleared, in spice/ftime.sp. The other is the
-two-run start that the conversion deck already uses (fdc-ff-start.md), applied to the bias run in
-bench/preset.py. The tie is the better of the two, since the same stacks sit in the conversion deck.
+The bias runs now take the two-run start of the conversion deck (fdc-ff-start.md): each solves its
+operating point at the 1 GOhm start shunt and then runs at the bench's 1 TOhm from .ic on every
+node of that solution. At tt, seed 1, ib is 460.14483 mV either way. The preset bench ran to its
+end at ff on seeds 1 and 2 with this start. The tie in spice/ftime.sp, which would also hold the
+same stacks in the conversion deck, was not made, and seeds 4 and 7 at ff were not run again.
