@@ -22,6 +22,9 @@ REF_FIRST = 1e-9                # first reference rising edge
 EN_AT = REF_FIRST + 0.5e-9      # en rises half a nanosecond after a reference edge, as from the logic
 BIAS_RUN = 150e-9
 BIAS_STEP = "20p"               # ib within 0.01 mV of a 10 ps run at tt
+# The relock run at tt, seed 1, stops on a time step too small at a reference edge 86 ns after the
+# return at 20 ps, at either charge tolerance, and runs to its end at 10 ps.
+BIAS_STALL_STEP = "10p"
 BIAS_DRIFT = 0.5e-3             # V a reference period at the end of the bias run, 1 mV over the last two
 STEP = "3p"                     # about 90 steps a replica cycle; 4 ps and 5 ps stall on a ring edge
 # At ff the ring cells' load devices ring under trap at 3 ps and the step collapses
@@ -153,16 +156,23 @@ def held_run(name, deck, vectors, stop, folder, seed):
     (doc/notes/preset-ff-bias-junctions.md), so the bias runs start as the conversion does."""
     netlist = seeded(["ftime"], seed, {"xtime": "ftime"})
     voltages = start_point(f"{name}_start", deck, ["ftime"], folder, netlist)
-    body = (held_start(deck, voltages) + saved(vectors)
-            + spice.control(f"tran {BIAS_STEP} {stop:.4e} 0 {BIAS_STEP}", vectors))
-    simulate(name, body, ["ftime"], folder, netlist=netlist)
+    for step in (BIAS_STEP, BIAS_STALL_STEP):
+        body = (held_start(deck, voltages) + saved(vectors)
+                + spice.control(f"tran {step} {stop:.4e} 0 {step}", vectors))
+        try:
+            return simulate(name, body, ["ftime"], folder, netlist=netlist)
+        except spice.SimulationError as error:
+            if step == BIAS_STALL_STEP or not STALL.search(str(error)):
+                raise
+            STALLED.append(f"{Path(folder).name}/{name} at {BIAS_STALL_STEP}")
 
 
 # Relock after a lost reference. ftime's bias only runs on the reference, and the logic raises en on
-# the 14th reference edge after the return: 8 edges for the detector to clear lor, two for its
-# synchroniser, then FROZEN, START and STOP (rtl/pll_ctrl.sv, confirmed in Icarus on the logic bench's
-# outage cases at tt). The reference stops low, which leaves csw off the diode, and for RELOCK_STOP.
-RELOCK_EDGES = 14
+# the 77th reference edge after the return: 8 edges for the detector to clear lor, two for its
+# synchroniser, RETURN_CYCLES (64) in FROZEN for the bias, then START and STOP (rtl/pll_ctrl.sv,
+# confirmed in Icarus on the logic bench's case lor_convert). The reference stops low, which leaves
+# csw off the diode, and for RELOCK_STOP.
+RELOCK_EDGES = 77
 RELOCK_STOP = 2e-6
 
 

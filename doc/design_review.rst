@@ -777,3 +777,9 @@ that covers it in this tree, or the part not yet built that will. Rows marked *o
      - The noise bench's ring decks start from zero with uic, as the ring bench's do.
      - bench noise at ff in ``make wires`` (1x ran to its end; 2x stopped on the rail kicks'
        linearity check, doc/notes/wire-loads-2x.md).
+   * - 95
+     - fcmp stored its offset with the input pair in triode, so a 17.6 mV draw misread a replica
+       11 % fast.
+     - serious
+     - Every stage stores its offset at its gates (doc/notes/fcmp-offset-storage.md).
+     - bench preset's comparator case; ``make sweep-comparator``.

@@ -23,6 +23,7 @@ module pll_ctrl #(
   parameter int BAND_STEPS     = 2,
   parameter int LOR_IDLE       = 8,
   parameter int LOR_RETURN     = 8,
+  parameter int RETURN_CYCLES  = 64,
   // pump code for ratios 15 down to 8, four bits each
   parameter logic [31:0] CODE_TABLE = 32'h7866_6666
 ) (
@@ -301,6 +302,7 @@ module pll_ctrl #(
         next     = FROZEN;
         lor_flag <= 1'b1;
         lock     <= 1'b0;
+        timer    <= '0;
       end else begin
         case (state)
           BIAS:
@@ -513,20 +515,24 @@ module pll_ctrl #(
             end
           end
 
-          // the reference is back: search again if calibration was cut short
+          // The reference is back. The converter's integrator bias runs only on the reference and
+          // sags through an outage, so wait for it before converting, then search again if
+          // calibration was cut short.
           FROZEN: begin
             fdc_fine <= 1'b0;
-            if (!cal_done) begin
-              next         = SEARCH;
-              sweep        <= 1'b1;
-              search_index <= '0;
-              p            <= '0;
-              search_low   <= 4'd0;
-              search_top   <= 4'd8;
-              probe_dir    <= DIR_NONE;
-              band         <= 3'd4;
-            end else begin
-              next = START;
+            if (timer == 10'(RETURN_CYCLES - 1)) begin
+              if (!cal_done) begin
+                next         = SEARCH;
+                sweep        <= 1'b1;
+                search_index <= '0;
+                p            <= '0;
+                search_low   <= 4'd0;
+                search_top   <= 4'd8;
+                probe_dir    <= DIR_NONE;
+                band         <= 3'd4;
+              end else begin
+                next = START;
+              end
             end
           end
 

@@ -574,7 +574,7 @@ module pll_tb;
     #10;
     stop_reference(1000);
     check(fdc_fine, "fdc_fine not held through the outage");
-    wait_state(dut.STOP, 200, ok);
+    wait_state(dut.STOP, 500, ok);
     check(ok && !fdc_fine, "fdc_fine still high when the retarget restarts");
     wait_lock(2000, elapsed);
     check(elapsed >= 0, "no lock after an outage during the fine conversion");

@@ -600,9 +600,9 @@ def test_reference_leaves_its_outage_low():
 
 def test_relock_times_count_the_edges_after_the_return():
     first, begin = preset.relock_times(400e-9)
-    # the first edge at or after 550 ns on the 4 ns grid from 1 ns, en on the 14th edge from there
+    # the first edge at or after 550 ns on the 4 ns grid from 1 ns, en on the 77th edge from there
     assert first == pytest.approx(553e-9)
-    assert begin == pytest.approx(553e-9 + 13 * 4e-9 - preset.REF_FIRST)
+    assert begin == pytest.approx(553e-9 + 76 * 4e-9 - preset.REF_FIRST)
     assert preset.relock_times(2e-6)[0] == pytest.approx(2153e-9)
     with pytest.raises(ValueError):
         preset.relock_times(4e-9)
@@ -661,11 +661,11 @@ def test_relock_decks_stop_the_reference_and_end_where_the_conversion_starts(mon
     monkeypatch.setattr(preset, "start_point", start_point)
     monkeypatch.setattr(preset, "relocked", lambda wave, begin: {"begin": begin})
     monkeypatch.setattr(preset.measure, "load", lambda path: {})
-    assert preset.relock_bias(tmp_path, None, 400e-9) == {"begin": pytest.approx(604e-9)}
+    assert preset.relock_bias(tmp_path, None, 400e-9) == {"begin": pytest.approx(856e-9)}
     edges = rising_edges(decks[0].replace("{vdd}", "0.7"))
     assert max(edge for edge in edges if edge < 300e-9) == pytest.approx(149e-9, abs=0.1e-9)
     assert min(edge for edge in edges if edge > 150e-9) == pytest.approx(553e-9, abs=0.1e-9)
-    assert "tran 20p 6.0400e-07 0 20p" in decks[0] and ".ic v(ib)=0.450000 v(xtime.ibr)=0.451000\n" in decks[0]
+    assert "tran 20p 8.5600e-07 0 20p" in decks[0] and ".ic v(ib)=0.450000 v(xtime.ibr)=0.451000\n" in decks[0]
     # the operating point is solved on the same deck, from the diode's estimate
     assert len(starts) == 1 and ".ic v(ib)=0.45000 v(xtime.ibr)=0.45000" in starts[0]
     assert starts[0].count(preset.OPTIONS) == 1 and ".control" not in starts[0]
@@ -806,3 +806,26 @@ def test_comparator_deck_scales_the_replica_about_its_level_and_starts_the_latch
     short = {name: values[wave["time"] < 20e-9] for name, values in wave.items()}
     with pytest.raises(measure.MeasureError):
         preset.comparator_deck(short, 4, 1.0, VDD, "fcmp__xcmp4", start)
+
+
+def test_a_bias_run_that_stalls_runs_again_at_the_finer_step(monkeypatch, tmp_path):
+    bodies = []
+
+    def simulate(name, body, cells, folder, netlist=None):
+        bodies.append(body)
+        if len(bodies) == 1:
+            raise preset.spice.SimulationError("relock_bias: ['Timestep too small; time = 2.2e-06']")
+        return "bench finished"
+
+    monkeypatch.setattr(preset, "simulate", simulate)
+    monkeypatch.setattr(preset, "start_point", lambda *args: {"ib": 0.45})
+    deck = preset.bias_deck(0.45, 20e-9)
+    preset.held_run("relock_bias", deck, ["v(ib)"], 20e-9, tmp_path, None)
+    assert "tran 20p 2.0000e-08 0 20p" in bodies[0] and "tran 10p 2.0000e-08 0 10p" in bodies[1]
+
+    def broken(name, body, cells, folder, netlist=None):
+        raise preset.spice.SimulationError("relock_bias: ['singular matrix']")
+
+    monkeypatch.setattr(preset, "simulate", broken)
+    with pytest.raises(preset.spice.SimulationError):
+        preset.held_run("relock_bias", deck, ["v(ib)"], 20e-9, tmp_path, None)

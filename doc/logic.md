@@ -165,7 +165,7 @@ model. Two ones put the target between V2 and V3. In the fine conversion replica
 | ACQUIRE | off | running, boosted until 16 clean comparisons (16 to 64 cycles) | lock, or a timeout after 500 cycles |
 | LOCKED, UNLOCKED | off | running | loss of lock, or lock again |
 | HOLD | off | running | a write |
-| FROZEN | off | held | the reference is back |
+| FROZEN | off | held | RETURN_CYCLES after the reference is back |
 
 A write or a loss of reference during the fine conversion, or between the two conversions, acts as
 during the coarse one. A write goes to STOP, and the loss of reference to FROZEN with fdc_fine
@@ -213,9 +213,13 @@ In the reference domain, lor passes a two-stage synchroniser, and it also sets a
 either shows the loss, so the first reference edge after an outage already finds it frozen. It sets
 the sticky lor bit and clears lock, and no state body runs and no write is served until the
 synchroniser releases. band, code, p, sel and ring_en therefore hold through the outage and the
-return, after code has fallen back to the table's if the outage cut a boost. Then the logic runs the
-full band search again if cal_done is clear (an outage during calibration), and otherwise retargets
-the CTRL ratio from the ring stop, which boosts again.
+return, after code has fallen back to the table's if the outage cut a boost. The logic then waits
+RETURN_CYCLES (64) reference cycles in FROZEN, because the converter's integrator bias runs only on
+the reference and sags through an outage. At ss after a 2 us outage it is still 143 mV low 14 edges
+after the return and within 4 mV after 77, where the converter now starts (runs of the preset
+bench's `relock_bias`, schematic, seed 1). Then the logic runs the full band search again if
+cal_done is clear (an outage during calibration), and otherwise retargets the CTRL ratio from the
+ring stop, which boosts again.
 
 ## Timing parameters
 
@@ -230,6 +234,7 @@ the CTRL ratio from the ring stop, which boosts again.
 | TIMEOUT_CYCLES | 500 | reference |
 | BAND_STEPS | 2 | conversions a retarget |
 | LOR_IDLE, LOR_RETURN | 8, 8 | watchdog cycles, halved-reference toggles |
+| RETURN_CYCLES | 64 | reference |
 | CODE_TABLE | 6, 6, 6, 6, 6, 6, 8, 7 for ratios 8 to 15 | four bits a ratio, ratio 15 in the top nibble |
 
 ## Real-number models

@@ -179,8 +179,10 @@ the comparator inputs (held_mv) by 0.1 mV at most (40.57, 15.31, -7.77, -15.95 a
 | 4 | 3.3420 | 164.94 | 148.45 | -0.260 | 0 |
 | 5 | 3.5962 | 163.96 | 137.55 | -0.563 | 0 |
 
-The preset bench at tt (`signoff sim signoff/pll.toml preset --corner tt`, seeds 1 and 2) on the new
-fcmp gave err_pct 5.434, chain_err_pct 5.434, swing_mv 168.60, decision_err_pct 1.133,
-wrong_decisions 0 and window_err_cycles 0.0507, with its conversion at seed 2, ratio 15 reading
-11000, the same figures as the two-stage cell of 7ab338e. Its row is composed from the replicas
-with exact decisions, so it does not see the comparator beyond that conversion.
+The preset bench as it stood before its comparator case (`signoff sim signoff/pll.toml preset
+--corner tt`, seeds 1 and 2, commit adba20b) gave err_pct 5.434, chain_err_pct 5.434, swing_mv
+168.60, decision_err_pct 1.133, wrong_decisions 0 and window_err_cycles 0.0507 on the new fcmp,
+with its conversion at seed 2, ratio 15 reading 11000, the same figures as the two-stage cell of
+7ab338e. That bench composed its row from the replicas with exact decisions, so it did not see the
+comparator beyond its conversion. With the comparator case (doc/notes/preset-comparator-case.md)
+the bench now runs the failing draw in the converter at every corner.
