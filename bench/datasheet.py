@@ -340,7 +340,7 @@ BLOCK_FIGURES = (
     ("W and 2W of the lock detector, as the flags turn (ps)", "model", ["w_ps", "w2_ps"], "pair"),
     ("Divider checked up to (GHz)", "div", ["top_ghz"], "one"),
     ("Output duty cycle, worst phase (%)", "obuf", [f"duty_ck{phase}_pct" for phase in (0, 90, 180, 270)], "least"),
-    ("Converter swing (mV), and decision error of the integrators and of the drawn comparator (%)", "preset",
+    ("Converter swing (mV), and decision error of the integrators and at the drawn comparator's level (%)", "preset",
      ["swing_mv", "integrator_err_pct", "comparator_err_pct"], "pair"),
     ("Ladder current (uA)", "pre", ["ladder_ua"], "one"),
     ("Static phase error, worst seed and level (ps)", "pfdcp", ["spe_ps"], "one"),

@@ -103,7 +103,7 @@ and changes nothing else, so a locked loop stays locked.
 | Lock | 16 clean cycles after the boost | lock set and the gate opened |
 | Loss of lock | win2 on 4 cycles in a row | lol set; with relock_en the ratio is acquired again, otherwise the gate stays open |
 | Timeout | no lock 500 cycles after the start | timeout set, the band searched again and the acquisition retried once |
-| Loss of reference | no reference edge for 8 watchdog cycles | lor set, gate closed and the loop frozen; on return the CTRL ratio is acquired again |
+| Loss of reference | no reference edge for 8 watchdog cycles | lor set, gate closed and the loop frozen; 64 reference cycles after the return, for the converter's bias, the CTRL ratio is acquired again |
 
 The pump code of each ratio comes from the logic's CODE_TABLE:
 

@@ -420,37 +420,36 @@ cell area without fill and, at each corner, the worst setup and hold path by sta
 flow runs on one thread unless NUM_CORES says otherwise, because the run is held to CPU time, and one
 and two threads give the same layout.
 
-The figures below come from `signoff sim signoff/pll.toml flow --corner tt` on a93c0ea, whose logic
-is that of main at b158119 (clean-run boost end and probe_dir included). Slack is from the routed
-layout with extracted parasitics.
+The figures below come from bench flow in the clean-clone CI of a823504, with the wait after an
+outage in the logic. Slack is from the routed layout with extracted parasitics.
 
 | Figure | Value |
 |---|---|
 | violations | 0 |
-| setup_slack_ps | 450.9 (slow corner, wdog_clk) |
-| hold_slack_ps | 14.4 (fast corner, ref_clk) |
-| cell_area_um2 | 206.53 (1,933 standard cells, fill excluded) |
-| core and die | 424.4 um2 and 613.8 um2, 48.7 % of the core filled by cells |
-| cpu_s | 641.6 (one thread, on a loaded machine) |
+| setup_slack_ps | 334.9 (slow corner, wdog_clk) |
+| hold_slack_ps | 12.5 (fast corner, ref_clk) |
+| cell_area_um2 | 201.00 (fill excluded) |
+| cpu_s | 284.8 (one thread) |
 
 The worst path of each corner, as the bench prints it:
 
 | Corner | Check | Slack (ps) | From | To |
 |---|---|---|---|---|
-| slow | setup | 450.9 | return_count[0] | return_count[3] |
-| slow | hold | 86.2 | band[2] | band[2] |
-| fast | setup | 686.0 | return_count[0] | return_count[0] |
-| fast | hold | 14.4 | bracket[1] | sel[2] |
+| slow | setup | 334.9 | return_count[1] | return_count[3] |
+| slow | hold | 83.0 | pend_data[1] | ctrl_ratio[1] |
+| fast | setup | 631.8 | return_count[1] | return_count[3] |
+| fast | hold | 12.5 | pend_data[1] | ctrl_ratio[1] |
 
-In the reference domain the worst setup path runs from win2 to timer[0], with 703.9 ps at the slow
-corner. The recovery and removal checks of the resets leave 697.6 ps (slow) and 14.6 ps (fast), from
-wdog_rst_sync[1] to idle_count[1] and to return_count[3] (timing_slow.log and timing_fast.log of
-the same run).
+In the flow run of a93c0ea, on the logic before that wait (450.9 ps of setup and 14.4 ps of hold
+slack, 206.53 um2 in 1,933 cells, a core of 424.4 um2 in a die of 613.8 um2), the worst setup path
+of the reference domain ran from win2 to timer[0], with 703.9 ps at the slow corner, and the recovery
+and removal checks of the resets left 697.6 ps (slow) and 14.6 ps (fast), from wdog_rst_sync[1] to
+idle_count[1] and to return_count[3] (timing_slow.log and timing_fast.log of that run).
 
 The routed block is drawn in doc/logic_layout.png with power nets and fill cells hidden. `python3
 bench/plot_layout.py RUN IMAGE NOTE` makes it from 6_final.odb in the flow bench's run folder RUN
 (spec/flow/tt under signoff's output folder) through OpenROAD's image export, keeps it under 200 kB with a 32-colour palette, and stores NOTE in the PNG's Description.
-The committed image was made from the run above.
+The committed image was made from the flow run of a93c0ea.
 
 ![pll_ctrl after routing](logic_layout.png)
 

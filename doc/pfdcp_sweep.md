@@ -14,7 +14,7 @@ CI runs seeds 1 and 2. The full sweep is `make sweep-pfdcp`, which runs
 
 These cells carry source and drain junction geometry on every device (doc/junctions.md). The sweep
 ran on commit 6676f40, whose cells and pfdcp bench are those of 5cf008c, with
-`PFDCP_SEEDS=1-10 signoff sim signoff/pll.toml pfdcp --corner ss --out /work/runs/sweep8/pfdcp_ss`
+`PFDCP_SEEDS=1-10 signoff sim signoff/pll.toml pfdcp --corner ss --out build/runs/sweep8/pfdcp_ss`
 (schematic). That is the command of `make sweep-pfdcp` with its own output folder.
 
 Static phase error (ps) and the dummy node's offset from vctl with the pump idle (mV) at each

@@ -1,13 +1,16 @@
 # Preset error over the mismatch seeds
 
-The preset bench composes each ratio's preset from transistor runs: the five replicas of a seed in
-every band at their coarse levels and, in the bands the search ends in, at their fine levels; the
-seed's precharge stage run to v1 and v5 from both ends of the control range; and the seed's main
-ring run where the precharge leaves the filter. A replica within the decision allowance (1.5 %, or
-the conversion's measured decision error if that is larger) of the target may read either way, so
-each ratio keeps every tap that such a reading leads to, and the worst of them counts. One coarse
-conversion on transistors, at the seed and ratio with the largest error, checks the comparators'
-decision error against that allowance.
+These sweeps ran on the converter before its comparators stored their offset at their gates
+(doc/notes/fcmp-offset-storage.md) and on the preset bench before its comparator case
+(doc/notes/preset-comparator-case.md), and have not been made again. The bench then composed each
+ratio's preset from transistor runs: the five replicas of a seed in every band at their coarse
+levels and, in the bands the search ends in, at their fine levels; the seed's precharge stage run
+to v1 and v5 from both ends of the control range; and the seed's main ring run where the precharge
+leaves the filter. A replica within the decision allowance (1.5 %, or the conversion's measured
+decision error if that was larger) of the target could read either way, so each ratio kept every tap
+that such a reading leads to, and the worst of them counted. One coarse conversion on transistors,
+at the seed and ratio with the largest error, measured the integrators' decision error against that
+allowance.
 
 CI runs seeds 1 and 2. The tables below are full sweeps of eight seeds, from
 `PRESET_SEEDS=1,2,3,4,5,6,7,8 python3 bench/preset.py`, run outside signoff on the schematic. This is

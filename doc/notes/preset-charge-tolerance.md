@@ -30,7 +30,7 @@ edges are slower and the step was already the maximum.
 | conversion, ff (seed 2, ratio 8) | 1e-15 | 8720 | 0 | 2.48 ps | 32620 | 389 |
 
 These are copies of the bench's own decks from runs base_ff and base_tt, run with `rusage` in
-/work/runs/presetcpu8/prof. CPU moved with the machine's load (8 to 17 here), so the iterations are
+build/runs/presetcpu8/prof. CPU moved with the machine's load (8 to 17 here), so the iterations are
 the figure to compare. At ss the replica sweep of run base_ss accepted 5490 steps at 1e-16 and 5459
 at 1e-15, and the bench's CPU did not change there.
 
@@ -51,7 +51,7 @@ So near the targets the decks are about 0.015 % further from the finer run than 
 decision allowance of 1.5 %.
 
 The whole bench was then run before and after the change, `signoff sim signoff/pll.toml preset
---corner C --out /work/runs/presetcpu8/RUN`, schematic, seeds 1 and 2. Runs base_tt, base_ss and
+--corner C --out build/runs/presetcpu8/RUN`, schematic, seeds 1 and 2. Runs base_tt, base_ss and
 base_ff are junc8 at 5cf008c, and tol_tt, tol_ss and tol_ff this change at ccfd070. base_ss and
 tol_ss ran side by side at a load of about 9, base_tt and base_ff side by side at about 17, and
 tol_tt and tol_ff side by side at 12 to 17.

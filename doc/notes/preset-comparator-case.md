@@ -58,7 +58,7 @@ A fine conversion on transistors would cost as much as the coarse one (184 to 29
 runs below, about 490 s at ff in CI). That would take ff's 908 s in CI past the 1200 s a bench may
 take at a corner, so the fine answer is composed, and the bench says so.
 
-## Figures on the present cells
+## Figures on the cells before the comparator's repair
 
 Runs of `signoff sim signoff/pll.toml preset --corner C` on the schematic, seeds 1 and 2, at commit
 ec4ba67 (runs tt, ss and ff). Runs tt1, ss1 and ff1 are the same case at commits 1dbaa16 (tt) and
@@ -136,6 +136,50 @@ swings are smaller and its offset is a larger share of them. At ss, on the reloc
 of a run at commit 12c6056, comparator 4 read slow at every step up to +50 %, so the relock form of
 the bench stops at ss with "does not turn within 50 %". The relock was not run at ff.
 
+## On the repaired comparator
+
+fcmp now stores the offset of each of its three stages at that stage's gates
+(doc/notes/fcmp-offset-storage.md). The clean-clone CI of commit a823504 ran the bench on it
+(schematic, seeds 1 and 2; the CI of 3d9137e gave the same figures):
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Coarse code of the case | 11000 | 11000 | 11000 |
+| Replica 4 against the target, read | +11.40 %, fast | +16.81 %, fast | +11.89 %, fast |
+| Comparator 4 turns between (%) | +0.39, +0.78 | +1.56, +1.95 | +0.00, +0.39 |
+| integrator_err_pct | 1.658 | 1.607 | 2.109 |
+| decision_err_pct | 1.658 | 1.953 | 2.109 |
+| case_err_pct | 1.807 | 1.005 | 2.434 |
+| err_pct (preset_error, at most 10 %) | 5.434 | 4.934 | 5.457 |
+| cpu_s | 378.9 | 356.8 | 441.4 |
+
+The turning point is found on the conversion's own waves, so it holds level 4's integrator error as
+well as the comparator's, to the 0.39 % that eight bisection steps resolve.
+
+The relock form on the repaired comparator (runs relock_tt and relock_ss, `PRESET_SEEDS=1
+PRESET_RELOCK=1`, commit 1e1e211) read every level right at tt and at ss, but the integrators were
+now the limit. At ss ib was 143.2 mV below its settled level when the conversion started on the 14th
+edge, the integrators' swings fell from about 99 mV to about 30 mV, and their decision error reached
+-8.56 % (-3.69 % at tt). Composed over every ratio with that error, the row reached 15.48 % at ss
+(9.36 % at tt), although the case's own code landed 5.80 % off. The logic now waits RETURN_CYCLES
+(64) reference cycles in FROZEN before it converts (doc/logic.md), so en rises on the 77th edge
+after the return (confirmed in Icarus on lor_convert). The same run at ss on that logic (commit
+a823504, run relock2_ss) started with ib 3.6 mV low and gave:
+
+| Figure | relock_ss (14 edges) | relock2_ss (77 edges) |
+|---|---|---|
+| ib below its settled level | 143.23 mV | 3.57 mV |
+| Coarse code | 11000 | 11000 |
+| Decision error from the integrators | -8.560 % | +1.559 % |
+| Comparator 4 turns between (%) | +12.89, +13.28 | +1.95, +2.34 |
+| relock_err_pct | 5.800 | 1.005 |
+| err_pct, seed 1 only | 15.475 | 5.421 |
+
+At tt the same run (relock2_tt) started with ib 0.1 mV low, read 11000 and gave relock_err_pct
+1.807, a decision error of +1.672 % from the integrators and err_pct 5.395 (seed 1 only). Its bias
+run stopped on a time step too small at a reference edge 86 ns after the return at 20 ps, at either
+charge tolerance, and ran to its end at 10 ps, which the bench now does by itself.
+
 ## CPU
 
 CPU of the runs by part (s). The machine was shared, and CI's runs of the bench before this change
@@ -161,8 +205,7 @@ does. No other saving was looked for.
 ## Not covered
 
 * The fine conversion of the case is composed, not run on transistors.
-* Comparators 1, 2, 3 and 5 are not run alone, so their own errors enter only through their answers
-  in the case's conversion.
-* The relock ran in full at tt only, on seed 1, with one stop length. At ss its comparator does not
-  turn within 50 %, and at ff it was not run.
+* Comparators 1, 2, 3 and 5 are not run alone in the bench, so their own errors enter only through
+  their answers in the case's conversion. bench/comparator.py runs all five over 30 seeds outside CI.
+* The relock ran on seed 1 only, with one stop length, at tt and ss. It was not run at ff.
 * Only seeds 1 and 2 were run.

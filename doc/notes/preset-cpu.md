@@ -8,7 +8,7 @@ part (`cpu_replicas_s` and so on), so we can see where it goes.
 
 ## Where it goes
 
-Runs of `signoff sim signoff/pll.toml preset --corner C --out /work/runs/preset/RUN`, schematic,
+Runs of `signoff sim signoff/pll.toml preset --corner C --out build/runs/preset/RUN`, schematic,
 seeds 1 and 2, on the shared 8-core machine. The first three runs already had the fine sweeps of
 four replicas and the main-ring runs kept between compositions (below). The last three add the
 2 ns holds.

@@ -12,7 +12,7 @@ converts at one of them only, so CI stops at ff only when seed 1 has the least m
 ## What was found
 
 Scratch runs of the bias deck (bench/preset.py's `bias_level` with signoff's header and start-up,
-ff, folder /work/runs/sweep8/diag):
+ff, in a scratch folder):
 
 | Deck | Result | ib (V) |
 |---|---|---|
