@@ -1282,7 +1282,7 @@ def main():
           f"{CASE_DRAW['xcmp4/npa'] * 1e3:+.2f} mV ({sigmas['xcmp4/npa']:+.2f} sigma) and Npb at "
           f"{CASE_DRAW['xcmp4/npb'] * 1e3:+.2f} mV ({sigmas['xcmp4/npb']:+.2f} sigma), ratio {CASE_RATIO}, band {case_band} as the "
           "seed's band search stores it; the coarse conversion ran on transistors and the fine answer is composed "
-          "from the seed's fine replicas, because a fine conversion on transistors does not fit the CPU of a corner")
+          "from the seed's fine replicas, since a fine conversion on transistors would cost as much CPU as the coarse one")
     print("* comparator case levels: " + ", ".join(level_lines(case, CASE_RATIO)))
     print(f"* comparator case: {chain_text(case, case_chain)}, decision error from the integrators "
           f"{decision_error(case, CASE_RATIO):+.3f} %")
