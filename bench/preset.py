@@ -832,7 +832,7 @@ def preset(ratio, seed=None, folder=None, search="conversions"):
     range, and the main ring measured there, all on transistors.
 
     With search="conversions" the logic's binary search runs with one full conversion of fdc a step
-    (about 1800 devices for 22 ns, about 5 minutes of CPU at tt), and the fine conversion is run in
+    (about 1900 devices for 22 ns, about 5 minutes of CPU at tt), and the fine conversion is run in
     full as well. With search="replicas" the search and the fine answer are the replicas' own
     frequencies against the target, bands 4 to 7 first and bands 0 to 3 only when the search asks for
     one (about 3 minutes), and no conversion runs: the decisions are exact, and bench preset measures
@@ -960,7 +960,7 @@ def worst_preset(errors):
 # ---- the comparator case ----
 
 # Seed 1 with comparator 4's input pair set to a draw of its own. Npb at -17.64 mV is 4.7 sigma of
-# its 3.75 mV (case_sigmas), more than the converter's 1800 devices are expected to draw.
+# its 3.75 mV (case_sigmas), more than the converter's 1900 devices are expected to draw.
 CASE_SEED = 1
 CASE_RATIO = 12
 CASE_DRAW = {"xcmp4/npa": 2.51e-3, "xcmp4/npb": -17.64e-3}
