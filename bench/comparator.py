@@ -80,26 +80,6 @@ def planted(text):
     return draws
 
 
-def plant(text, draws):
-    """Netlist text with each planted device's delvtrand replaced by its draw."""
-    for (instance, device), value in draws.items():
-        name = f"fcmp__{instance}"
-        block = re.search(rf"^\.subckt {name} .*?^\.ends {name}$", text, re.M | re.S)
-        if not block:
-            raise TripError(f"no copy {name} in the netlist")
-        lines = block.group(0).split("\n")
-        hits = [index for index, line in enumerate(lines) if line.split()[:1] == [device] or
-                line.lower().split()[:1] == [device]]
-        if len(hits) != 1:
-            raise TripError(f"{instance}: {len(hits)} devices named {device}")
-        line = lines[hits[0]]
-        if "delvtrand=" not in line:
-            raise TripError(f"{instance}/{device} carries no draw")
-        lines[hits[0]] = re.sub(r"delvtrand=\S+", f"delvtrand={value:.6f}", line)
-        text = text.replace(block.group(0), "\n".join(lines))
-    return text
-
-
 def netlist(seed=None, draws=None):
     """fcmp once for each instance, each with its own draws as in the converter's conversion deck, or
     None (fcmp itself for all five) with neither a seed nor a planted draw.
@@ -108,11 +88,12 @@ def netlist(seed=None, draws=None):
     preset.seeded gives the comparators under fdc. Without a seed every draw is zero but the planted ones."""
     if seed is None and not draws:
         return None
-    text = mismatch.by_path(spice.cells(["fcmp"]), {instance: "fcmp" for instance in INSTANCES},
-                            0 if seed is None else seed, lambda cell, instance: f"{cell}__{instance}")
-    if seed is None:
-        text = re.sub(r"delvtrand=\S+", "delvtrand=0.000000", text)
-    return plant(text, draws or {})
+    fixed = {f"{instance}/{device}": value for (instance, device), value in (draws or {}).items()}
+    try:
+        return mismatch.by_path(spice.cells(["fcmp"]), {instance: "fcmp" for instance in INSTANCES}, seed,
+                                lambda cell, instance: f"{cell}__{instance}", fixed)
+    except mismatch.MismatchError as error:
+        raise TripError(str(error)) from error
 
 
 # ---- the deck ----

@@ -163,7 +163,8 @@ def by_path(text, tops, seed, top_name, fixed=None):
     paths below it. Deeper copies are named CELL__PATH.
 
     fixed ({path: V}, for example {"xcmp4/npb": -17.64e-3}) sets the delvtrand of the devices it names,
-    and every other device keeps the seed's draw. Each path must name exactly one device of the deck."""
+    and every other device keeps the seed's draw, or a draw of zero with seed None. Each path must
+    name exactly one device of the deck."""
     cells = {name.lower(): found for name, found in subcircuits(text).items()}
     copies = []
     chosen = fixed_draws(fixed)
@@ -183,7 +184,8 @@ def by_path(text, tops, seed, top_name, fixed=None):
                 lines.append(" ".join(words))
             elif words and words[0][0].lower() == "n":
                 device = f"{path}/{words[0].lower()}" if path else words[0].lower()
-                value = device_sigma(" ".join(words)) * path_offset(seed, device)
+                spread = device_sigma(" ".join(words))
+                value = 0.0 if seed is None else spread * path_offset(seed, device)
                 if device in chosen:
                     if device in used:
                         raise MismatchError(f"device {device} is placed twice in the deck")

@@ -132,6 +132,15 @@ def test_a_fixed_draw_replaces_only_the_devices_it_names():
     assert mismatch.by_path(CELLS, tops, 4, named, {}) == mismatch.by_path(CELLS, tops, 4, named)
 
 
+def test_no_seed_by_path_draws_zero_but_the_fixed_devices():
+    tops = {"xa": "pair", "xb": "pair"}
+    fixed = by_path_offsets(mismatch.by_path(CELLS, tops, None, named, {"xb/x1/np": 2.51e-3}))
+    assert fixed.pop("inv__xb_x1/Np") == pytest.approx(0.00251)
+    assert set(fixed.values()) == {0.0} and len(fixed) == 7
+    drawn = by_path_offsets(mismatch.by_path(CELLS, tops, 4, named))
+    assert all(value != 0.0 for value in drawn.values())
+
+
 @pytest.mark.parametrize("fixed", [
     {"xa/x3/nn": 1e-3},
     {"xc/x1/nn": 1e-3},
