@@ -385,8 +385,8 @@ def conversion(ratio, band, name="conversion", folder=None, seed=None, fine=Fals
     netlist = seeded(CONVERTER, seed, {"xladder": "ladder", "xfdc": "fdc"}, fixed)
     names = CONVERTER if netlist is None else [cell for cell in CONVERTER if cell != "fdc"]
     with part(label):
-        start = start_point(f"{name}_start", deck, names, folder, netlist)
-        body = (held_start(deck, start) + saved(conversion_save())
+        voltages = start_point(f"{name}_start", deck, names, folder, netlist)
+        body = (held_start(deck, voltages) + saved(conversion_save())
                 + spice.control(f"tran {max_step()} {stop:.4e} 0 {max_step()}", conversion_save()))
         simulate(name, body, names, folder, netlist=netlist)
     result = judge_conversion(measure.load(folder / "wave.txt"), ratio, spice.corner()["vdd"])
