@@ -795,7 +795,7 @@ def sweep_text(sequence, times, abandoned=512.0, fails=(), starts=None):
     lines += [f"FAIL 100.000 ns: {what}" for what in fails]
     lines += [f"ABANDON from={sequence[-1]} via=15 to=9 ns={abandoned:.3f} band=2 tap=1 start=0.031000",
               f"RESULT retargets={len(sequence)} failures={len(fails)}",
-              "/work/main/tb/lock_tb.sv:141: $finish called at 46010000000 (1fs)"]
+              "tb/lock_tb.sv:141: $finish called at 46010000000 (1fs)"]
     return "\n".join(lines) + "\n"
 
 
@@ -839,7 +839,7 @@ def scan_text(sequence, starts, abandoned=-0.05, fails=()):
     lines += [f"FAIL 100.000 ns: {what}" for what in fails]
     lines += [f"START from={sequence[-1]} via=15 to=9 start={abandoned:.6f} band=3 tap=5",
               f"RESULT retargets={len(sequence)} failures={len(fails)}",
-              "/work/main/tb/lock_tb.sv:186: $finish called at 7010000000 (1fs)"]
+              "tb/lock_tb.sv:186: $finish called at 7010000000 (1fs)"]
     return "\n".join(lines) + "\n"
 
 
